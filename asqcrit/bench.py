@@ -1,0 +1,105 @@
+# =============================================================================
+# bench.py : sign-off command benches that print figures
+# =============================================================================
+from __future__ import annotations
+
+from asqcrit import strike as s
+from asqcrit.deck import Circuit, Point, fmt, template
+from asqcrit.executor import Runner
+from asqcrit.kit import Setup, cell_spec
+from asqcrit.measure import least
+from asqcrit.search import START_CHARGE
+from asqcrit.study import STEP, WINDOW, build_circuits, critical_charges, find_cases
+
+HAND_LET  = 10.0
+HAND_CAP  = 1e-12
+HAND_HOLD = 1.8
+
+
+# -----------------------------------------------------------------------------
+# Charge delivered into a held node
+# -----------------------------------------------------------------------------
+def charge_point(setup: Setup, model) -> Point:
+    param = f"{model.param}_hand"
+    text = template("charge.spice").substitute(
+        model=model.name,
+        header=setup.header.rstrip(),
+        netlist=setup.netlist([]).rstrip(),
+        model_subckt=model.subckt.rstrip(),
+        params=f"{param}=0",
+        options=f".options {model.options}" if model.options else "",
+        vdd=fmt(HAND_HOLD),
+        cap=fmt(HAND_CAP),
+        strike=model.element("hand", "node", "0", param),
+    )
+    circuit = Circuit.build(text, {param: 0.0})
+    charge = s.charge_from_let(HAND_LET, model.depth_um)
+    stop = model.t_strike + WINDOW
+    return Point.make(circuit, {param: model.value(charge)}, f"tran {fmt(STEP)} {fmt(stop)} 0 {fmt(STEP)}",
+                      stop, ("v(node)",), "charge", node="v(node)", cap=HAND_CAP)
+
+
+def delivered_charge(runner: Runner, setup: Setup, model_name: str) -> float:
+    point = charge_point(setup, s.model(model_name))
+    return runner.run([point])[point.key]["charge"]
+
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+def let_to_charge(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
+    return [("charge_pC", delivered_charge(runner, setup, "dexp") * 1e12)]
+
+
+def bias_model_charge(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
+    return [("charge_pC", delivered_charge(runner, setup, "bias") * 1e12)]
+
+
+def junction_bias(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
+    """Least quiescent reverse bias over VDD, read from one strike point of each junction."""
+    spec = cell_spec(cell)
+    sc = build_circuits(setup, [spec.name], ["dexp"])[(spec.name, "dexp")]
+    cases = find_cases(runner, setup, {spec.name: sc})
+    vdd = setup.corner.vdd
+    points = {case_label(case): sc.point(case.state, vdd, sc.model.t_strike, case.junction, START_CHARGE)
+              for case in cases}
+    figures = runner.run(list(points.values()))
+    ratios = {f"bias_{label}": figures[p.key]["bias"] / vdd for label, p in points.items()}
+    name, value = least(ratios)
+    print(f"least reverse bias at {name.removeprefix('bias_')}")
+    return list(ratios.items()) + [("least_bias_over_vdd", value)]
+
+
+def strike(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
+    """Critical charge of every case of one cell under both current models."""
+    spec = cell_spec(cell)
+    models = ["dexp", "bias"]
+    circuits = build_circuits(setup, [spec.name], models)
+    cases = find_cases(runner, setup, {spec.name: circuits[(spec.name, models[0])]})
+    critical_charges(runner, setup, circuits, cases, models)
+    figures = []
+    for case in cases:
+        for name in models:
+            result = case.results[name]
+            label = figure_name(case, name)
+            if result.critical is None:
+                print(f"{label}: no upset below {result.search.ceiling * 1e12:.0f} pC")
+            else:
+                figures.append((label, result.critical * 1e15))
+    return figures
+
+
+def case_label(case) -> str:
+    return f"{case.cell.state_name(case.state).lower()}_{case.junction.label}"
+
+
+def figure_name(case, model_name: str) -> str:
+    return f"qcrit_{model_name}_{case_label(case)}"
+
+
+BENCHES = {
+    "let_to_charge":     let_to_charge,
+    "bias_model_charge": bias_model_charge,
+    "junction_bias":     junction_bias,
+    "strike":            strike,
+}

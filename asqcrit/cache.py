@@ -1,0 +1,50 @@
+# =============================================================================
+# cache.py : measured figures keyed by point
+# =============================================================================
+from __future__ import annotations
+
+import json
+import os
+import tempfile
+from pathlib import Path
+
+from asqcrit.deck import code_version
+
+
+class Cache:
+    """Figures of finished points, one JSON file each, written atomically."""
+
+    def __init__(self, root: Path):
+        self.root = Path(root)
+        self.hits = 0
+        self.misses = 0
+
+    def _path(self, key: str) -> Path:
+        return self.root / key[:2] / f"{key}.json"
+
+    def get(self, key: str) -> dict | None:
+        path = self._path(key)
+        if not path.is_file():
+            self.misses += 1
+            return None
+        try:
+            entry = json.loads(path.read_text())
+            figures = entry["figures"] if isinstance(entry, dict) else None
+        except (ValueError, KeyError, UnicodeDecodeError):
+            figures = None
+        if not isinstance(figures, dict):
+            # A garbled entry is run again, never read as figures.
+            path.unlink(missing_ok=True)
+            self.misses += 1
+            return None
+        self.hits += 1
+        return figures
+
+    def put(self, key: str, figures: dict) -> None:
+        path = self._path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        body = json.dumps({"code": code_version(), "figures": figures}, sort_keys=True)
+        handle, temp = tempfile.mkstemp(dir=path.parent, prefix=".tmp-")
+        with os.fdopen(handle, "w") as out:
+            out.write(body)
+        os.replace(temp, path)

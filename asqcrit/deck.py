@@ -1,0 +1,173 @@
+# =============================================================================
+# deck.py : circuits, points and batch decks
+# =============================================================================
+from __future__ import annotations
+
+import functools
+import hashlib
+import json
+import re
+import subprocess
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+from string import Template
+
+# ngspice start-up for every run folder
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Versions that enter every cache key
+# -----------------------------------------------------------------------------
+@functools.lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    try:
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=False,
+                             stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise DeckError("ngspice is not on PATH") from None
+    text = (out.stdout + out.stderr).strip()
+    match = re.search(r"ngspice-\S+", text)
+    if not match:
+        raise DeckError(f"ngspice -v printed no version: {text[:200]!r}")
+    return match.group(0)
+
+
+@functools.lru_cache(maxsize=None)
+def code_version() -> str:
+    """Digest of the package sources and templates that make or measure a point."""
+    digest = hashlib.sha256()
+    root = resources.files("asqcrit")
+    for path in sorted(Path(str(root)).rglob("*")):
+        if path.suffix in (".py", ".spice") and "__pycache__" not in path.parts:
+            digest.update(path.relative_to(Path(str(root))).as_posix().encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+# -----------------------------------------------------------------------------
+# Included files
+# -----------------------------------------------------------------------------
+_INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)", re.IGNORECASE)
+
+
+@functools.lru_cache(maxsize=None)
+def _file_digest(path: str, stamp: tuple[int, ...]) -> tuple[str, tuple[str, ...]]:
+    data = Path(path).read_bytes()
+    children = []
+    for line in data.decode(errors="replace").splitlines():
+        match = _INCLUDE.match(line)
+        if match:
+            children.append(match.group(2).strip("'\""))
+    return hashlib.sha256(data).hexdigest(), tuple(children)
+
+
+def include_digest(text: str, base: Path) -> str:
+    """Digest of the contents of every file that text includes, followed down."""
+    digest = hashlib.sha256()
+    seen: set[Path] = set()
+
+    def visit(name: str, folder: Path) -> None:
+        path = Path(name)
+        if not path.is_absolute():
+            path = folder / path
+        path = path.resolve()
+        if path in seen:
+            return
+        seen.add(path)
+        if not path.is_file():
+            raise DeckError(f"included file {path} is missing")
+        stat = path.stat()
+        # ctime moves on every write, even where the mtime is restored
+        stamp = (stat.st_ino, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns)
+        sha, children = _file_digest(str(path), stamp)
+        digest.update(f"{path}\n{sha}\n".encode())
+        for child in children:
+            visit(child, path.parent)
+
+    for line in text.splitlines():
+        match = _INCLUDE.match(line)
+        if match:
+            visit(match.group(2).strip("'\""), base)
+    return digest.hexdigest()
+
+
+# -----------------------------------------------------------------------------
+# Circuits and points
+# -----------------------------------------------------------------------------
+def template(name: str) -> Template:
+    return Template(resources.files("asqcrit").joinpath(f"templates/{name}").read_text())
+
+
+def fmt(value: float) -> str:
+    return f"{value:.9g}"
+
+
+@dataclass(frozen=True)
+class Circuit:
+    """A deck without its .control block, and the default of every parameter."""
+    text:     str
+    defaults: tuple[tuple[str, float], ...]
+    key:      str = field(default="", compare=False)
+
+    @classmethod
+    def build(cls, text: str, defaults: dict[str, float]) -> "Circuit":
+        if re.search(r"^\s*\.lib\b", text, re.IGNORECASE | re.MULTILINE):
+            raise DeckError("a deck must not use .lib; write the section's own lines")
+        digest = hashlib.sha256()
+        for part in (text, SPICEINIT, include_digest(text, Path.cwd()), ngspice_version(),
+                     code_version()):
+            digest.update(part.encode())
+            digest.update(b"\0")
+        return cls(text, tuple(sorted(defaults.items())), digest.hexdigest())
+
+
+@dataclass(frozen=True)
+class Point:
+    circuit:  Circuit
+    values:   tuple[tuple[str, float], ...]
+    analysis: str
+    stop:     float | None
+    saves:    tuple[str, ...]
+    measure:  str
+    args:     tuple[tuple[str, object], ...]
+
+    @classmethod
+    def make(cls, circuit: Circuit, values: dict[str, float], analysis: str,
+             stop: float | None, saves: tuple[str, ...], measure: str, **args) -> "Point":
+        names = dict(circuit.defaults)
+        unknown = set(values) - set(names)
+        if unknown:
+            raise DeckError(f"parameters {sorted(unknown)} are not in the circuit")
+        names.update(values)
+        return cls(circuit, tuple(sorted(names.items())), analysis, stop, tuple(saves),
+                   measure, tuple(sorted(args.items())))
+
+    @functools.cached_property
+    def key(self) -> str:
+        body = json.dumps([self.circuit.key, [(n, fmt(v)) for n, v in self.values],
+                           self.analysis, self.saves, self.measure, self.args],
+                          default=str)
+        return hashlib.sha256(body.encode()).hexdigest()
+
+    def control(self) -> str:
+        lines = [f"echo asqcrit-point-begin {self.key}"]
+        lines += [f"alterparam {name}={fmt(value)}" for name, value in self.values]
+        lines += ["reset", self.analysis]
+        lines.append(f"write {self.key}.raw {' '.join(self.saves)}".rstrip())
+        lines += ["destroy all", f"echo asqcrit-point-end {self.key}"]
+        return "\n".join(lines) + "\n"
+
+
+def batch_deck(points: list[Point]) -> str:
+    """One deck that loads the models once and runs every point in turn."""
+    circuits = {p.circuit.key for p in points}
+    if len(circuits) != 1:
+        raise DeckError("a batch holds points of one circuit only")
+    body = "".join(p.control() for p in points)
+    return f"{points[0].circuit.text}\n.control\n{body}quit\n.endc\n.end\n"

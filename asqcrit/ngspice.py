@@ -1,0 +1,143 @@
+# =============================================================================
+# ngspice.py : batch runs, failure signals and measurement
+# =============================================================================
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import uuid
+from dataclasses import dataclass
+from pathlib import Path
+
+from asqcrit import measure as m
+from asqcrit.deck import SPICEINIT, Point, batch_deck
+from asqcrit.raw import RawError, read_raw, trace_names
+
+# Log lines that fail the point whose segment holds them.
+_FAILURE = re.compile(r"^\s*error\b|error:|simulation\(s\) aborted|timestep too small|"
+                      r"fatal|singular matrix|no such (vector|file)|unknown (subckt|model)",
+                      re.IGNORECASE)
+_BEGIN = re.compile(r"^asqcrit-point-begin (\w+)")
+_END = re.compile(r"^asqcrit-point-end (\w+)")
+
+
+@dataclass
+class Outcome:
+    key:     str
+    figures: dict | None
+    error:   str = ""
+
+
+# -----------------------------------------------------------------------------
+# Measurements, by name
+# -----------------------------------------------------------------------------
+def _measure_strike(traces: dict, args: dict) -> dict:
+    figures = m.strike_response(traces["time"], traces[args["out"]], args["vdd"], args["t_strike"])
+    figures["bias"] = m.junction_bias(traces[args["n_side"]], traces[args["p_side"]])
+    return figures
+
+
+def _measure_charge(traces: dict, args: dict) -> dict:
+    node = traces[args["node"]]
+    return {"charge": args["cap"] * (float(node[0]) - float(node[-1])),
+            "v_start": float(node[0]), "v_end": float(node[-1])}
+
+
+def _measure_op(traces: dict, args: dict) -> dict:
+    return {"voltages": {name: float(wave[0]) for name, wave in traces.items()}}
+
+
+MEASURES = {"strike": _measure_strike, "charge": _measure_charge, "op": _measure_op}
+
+
+def measure_point(point: Point, traces: dict) -> dict:
+    return MEASURES[point.measure](traces, dict(point.args))
+
+
+# -----------------------------------------------------------------------------
+# Log reading
+# -----------------------------------------------------------------------------
+def split_log(text: str, keys: list[str]) -> tuple[dict[str, list[str]], list[str]]:
+    """Failure lines of each point's segment, and those outside every segment."""
+    own: dict[str, list[str]] = {k: [] for k in keys}
+    stray: list[str] = []
+    current = None
+    for line in text.splitlines():
+        begin, end = _BEGIN.match(line), _END.match(line)
+        if begin:
+            current = begin.group(1)
+            continue
+        if end:
+            current = None
+            continue
+        if _FAILURE.search(line):
+            (own[current] if current in own else stray).append(line.strip())
+    return own, stray
+
+
+# -----------------------------------------------------------------------------
+# Batch run
+# -----------------------------------------------------------------------------
+def ngspice_env() -> dict:
+    env = dict(os.environ)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def run_batch(points: list[Point], run_root: Path, keep: bool = False) -> list[Outcome]:
+    """Run one batch deck in a fresh folder and measure every point."""
+    folder = Path(run_root) / f"{points[0].key[:12]}-{uuid.uuid4().hex[:8]}"
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / "batch.sp"
+    deck.write_text(batch_deck(points))
+    log = folder / "batch.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                              env=ngspice_env(), stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise RuntimeError("ngspice is not on PATH") from None
+    text = (log.read_text(errors="replace") if log.is_file() else "") + "\n" + proc.stdout
+    own, stray = split_log(text, [p.key for p in points])
+
+    outcomes = []
+    for point in points:
+        outcomes.append(_outcome(point, folder, proc.returncode, own[point.key], stray))
+    if not keep and all(o.figures is not None for o in outcomes):
+        shutil.rmtree(folder, ignore_errors=True)
+    return outcomes
+
+
+def _outcome(point: Point, folder: Path, code: int, lines: list[str], stray: list[str]) -> Outcome:
+    raw = folder / f"{point.key}.raw"
+    where = f"(run folder {folder})"
+    if code != 0:
+        return Outcome(point.key, None, f"ngspice exited with {code} {where}")
+    if stray:
+        return Outcome(point.key, None, f"ngspice log outside any point: {stray[0]} {where}")
+    if lines:
+        return Outcome(point.key, None, f"ngspice log: {' | '.join(lines[:3])} {where}")
+    names = ["time"] if point.stop is not None else []
+    names += list(point.saves)
+    try:
+        traces = read_raw(raw, names) if point.saves else _all_traces(raw)
+    except RawError as exc:
+        return Outcome(point.key, None, f"{exc} {where}")
+    if point.stop is not None:
+        last = float(traces["time"][-1])
+        if last < point.stop * (1 - 1e-6):
+            return Outcome(point.key, None,
+                           f"raw file ends at {last:.4g} s, short of the stop time {point.stop:.4g} s {where}")
+    try:
+        figures = measure_point(point, traces)
+    except m.MeasureError as exc:
+        return Outcome(point.key, None, f"measurement failed: {exc} {where}")
+    raw.unlink(missing_ok=True)
+    return Outcome(point.key, figures)
+
+
+def _all_traces(raw: Path) -> dict:
+    return read_raw(raw, trace_names(raw))

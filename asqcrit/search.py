@@ -1,0 +1,77 @@
+# =============================================================================
+# search.py : critical-charge bisection in rounds
+# =============================================================================
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+START_CHARGE  = 5e-15     # first upper end of the bracket
+DOUBLINGS     = 14        # ceiling 5 fC x 2^14 = 82 pC
+REL_WIDTH     = 0.005     # stop below 0.5% of the upper end
+ABS_WIDTH     = 0.02e-15  # or below 0.02 fC, whichever is larger
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Bisection:
+    """Least charge that upsets, bracketed by doubling and then halved."""
+    start:     float = START_CHARGE
+    doublings: int = DOUBLINGS
+    rel:       float = REL_WIDTH
+    absolute:  float = ABS_WIDTH
+    low:       float = 0.0
+    high:      float | None = None
+    trial:     float | None = None
+    tried:     int = 0
+    rounds:    int = 0
+    no_upset:  bool = False
+    history:   list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.trial = self.start
+
+    @property
+    def ceiling(self) -> float:
+        return self.start * 2 ** self.doublings
+
+    @property
+    def done(self) -> bool:
+        return self.trial is None
+
+    def narrow_enough(self) -> bool:
+        return self.high is not None and self.high - self.low < max(self.rel * self.high, self.absolute)
+
+    def record(self, charge: float, upset: bool) -> None:
+        if self.done or charge != self.trial:
+            raise SearchError(f"result for {charge:g} C does not answer the open trial {self.trial}")
+        self.history.append((charge, upset))
+        self.rounds += 1
+        if self.high is None:
+            if upset:
+                self.high = charge
+            else:
+                self.low = charge
+                if self.tried >= self.doublings:
+                    self.no_upset = True
+                    self.trial = None
+                    return
+                self.tried += 1
+                self.trial = charge * 2
+                return
+        elif upset:
+            self.high = charge
+        else:
+            self.low = charge
+        self.trial = None if self.narrow_enough() else (self.low + self.high) / 2
+
+    @property
+    def critical(self) -> float:
+        """The least charge seen to upset; never a number for a case with no upset."""
+        if not self.done:
+            raise SearchError("the search is still open")
+        if self.no_upset:
+            raise SearchError(f"no upset below {self.ceiling * 1e12:.0f} pC")
+        return self.high

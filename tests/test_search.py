@@ -1,0 +1,86 @@
+# =============================================================================
+# test_search.py : critical-charge bisection
+# =============================================================================
+import pytest
+
+from asqcrit.search import Bisection, SearchError
+
+FC = 1e-15
+
+
+def narrowed(width: float, high: float) -> Bisection:
+    """A search left with the bracket [high - width, high] after a miss."""
+    middle = high - width
+    search = Bisection(start=middle, low=high - 2 * width, high=high)
+    search.record(middle, False)
+    return search
+
+
+# -----------------------------------------------------------------------------
+# Resolution
+# -----------------------------------------------------------------------------
+# upper end, width just inside, width just outside
+REGIMES = {
+    "absolute": (1 * FC, 0.0198 * FC, 0.0202 * FC),
+    "relative": (100 * FC, 0.495 * FC, 0.505 * FC),
+}
+
+
+@pytest.mark.parametrize("regime", REGIMES)
+def test_bracket_narrower_than_resolution_stops(regime):
+    high, inside, _ = REGIMES[regime]
+    search = narrowed(inside, high)
+    assert search.done
+    assert search.critical == high
+
+
+@pytest.mark.parametrize("regime", REGIMES)
+def test_bracket_just_wider_takes_one_more_round(regime):
+    high, _, outside = REGIMES[regime]
+    search = narrowed(outside, high)
+    assert not search.done
+    assert search.trial == pytest.approx(high - outside / 2)
+    search.record(search.trial, True)
+    assert search.done
+    assert search.rounds == 2
+
+
+# -----------------------------------------------------------------------------
+# Bracketing
+# -----------------------------------------------------------------------------
+def test_upset_at_first_trial_brackets_zero_to_start():
+    search = Bisection()
+    search.record(search.trial, True)
+    assert (search.low, search.high) == (0.0, 5e-15)
+    assert search.trial == 2.5e-15
+
+
+def test_no_upset_up_to_ceiling():
+    search = Bisection()
+    trials = []
+    while not search.done:
+        trials.append(search.trial)
+        search.record(search.trial, False)
+    assert search.no_upset
+    assert trials[-1] == search.ceiling == pytest.approx(81.92e-12)
+    assert len(trials) == 15
+    with pytest.raises(SearchError, match="no upset below 82 pC"):
+        search.critical
+
+
+def test_result_for_another_charge_raises():
+    search = Bisection()
+    with pytest.raises(SearchError):
+        search.record(search.trial * 2, True)
+    assert search.rounds == 0
+
+
+def test_result_after_done_raises():
+    search = narrowed(0.01 * FC, 1 * FC)
+    with pytest.raises(SearchError):
+        search.record(search.high, True)
+
+
+def test_critical_of_open_search_raises():
+    with pytest.raises(SearchError, match="still open"):
+        Bisection().critical

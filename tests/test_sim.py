@@ -1,0 +1,211 @@
+# =============================================================================
+# test_sim.py : ngspice runs, failure signals and second simulations
+# =============================================================================
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from asqcrit import bench, study
+from asqcrit.cli import main
+from asqcrit import strike as s
+from asqcrit.deck import Circuit, Point, SPICEINIT, batch_deck, fmt
+from asqcrit.executor import Runner
+from asqcrit.kit import CellSpec, kit_setup
+from asqcrit.ngspice import run_batch
+from asqcrit.raw import read_raw
+from asqcrit.search import Bisection
+
+from conftest import CASES
+
+CORNER = "tt_025C_1v80"
+INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+ISO = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+
+
+def case_point(text_file, values, analysis, stop, saves=("v(n)",)):
+    text = (CASES / text_file).read_text()
+    defaults = {m.group(1): 0.0 for m in re.finditer(r"^\.param (\w+)=", text, re.M)}
+    circuit = Circuit.build(text, defaults)
+    return Point.make(circuit, values, analysis, stop, saves, "charge", node="v(n)", cap=1e-12)
+
+
+# -----------------------------------------------------------------------------
+# Failure signals
+# -----------------------------------------------------------------------------
+def test_timestep_abort_fails_every_point(tmp_path):
+    points = [case_point("timestep_abort.spice", {"cap": c}, "tran 1n 1u 0 1n uic", 1e-6)
+              for c in (1e-12, 2e-12)]
+    outcomes = run_batch(points, tmp_path)
+    assert [o.figures for o in outcomes] == [None, None]
+    assert all("Timestep too small" in o.error for o in outcomes)
+
+
+def test_singular_operating_point_fails(tmp_path):
+    point = case_point("singular_op.spice", {"high": 2.0}, "tran 1n 1u", 1e-6)
+    (outcome,) = run_batch([point], tmp_path)
+    assert outcome.figures is None
+    assert re.search(r"aborted|error|singular", outcome.error, re.I)
+
+
+def test_raw_short_of_stop_time_fails(tmp_path):
+    point = case_point("rc.spice", {"res": 1e3}, "tran 1p 2n 0 1p", 4e-9)
+    (outcome,) = run_batch([point], tmp_path)
+    assert outcome.figures is None
+    assert "short of the stop time" in outcome.error
+
+
+def test_complete_run_passes(tmp_path):
+    point = case_point("rc.spice", {"res": 1e3}, "tran 1p 4n 0 1p", 4e-9)
+    (outcome,) = run_batch([point], tmp_path)
+    assert outcome.figures is not None
+    assert not list(tmp_path.iterdir())
+
+
+# -----------------------------------------------------------------------------
+# Current models
+# -----------------------------------------------------------------------------
+def test_exchanged_time_constants_give_one_waveform(tmp_path):
+    forward = s.DoubleExponential(tau_r=2e-12, tau_f=70e-12)
+    backward = s.DoubleExponential(tau_r=70e-12, tau_f=2e-12)
+    charge = s.charge_from_let(10, 1.5)
+    text = "\n".join([
+        "* exchanged time constants",
+        f".param q={fmt(charge)}",
+        "C1 one 0 1p", "C2 two 0 1p",
+        forward.element("one", "0", "one", "q"),
+        backward.element("two", "0", "two", "q"),
+        ".control", "tran 1p 2.1n 0 1p", "write swap.raw v(one) v(two)", ".endc", ".end", ""])
+    (tmp_path / "swap.sp").write_text(text)
+    subprocess.run(["ngspice", "-b", "swap.sp"], cwd=tmp_path, capture_output=True, check=True)
+    traces = read_raw(tmp_path / "swap.raw", ["time", "v(one)", "v(two)"])
+    assert np.max(np.abs(traces["v(one)"] - traces["v(two)"])) < 1e-9
+    assert traces["v(one)"][-1] * 1e-12 == pytest.approx(charge, rel=0.002)
+
+
+def test_hand_value_of_bias_model():
+    tau1, tau2, duration = 0.5e-12, 70e-12, 1.5e-12
+    deposited = s.charge_from_let(10, 1.5)
+    imax = deposited / ((duration + tau2 - tau1) - (tau2 - tau1) * np.exp(-duration / tau1))
+    delivered = imax * (duration + tau2 - tau1) * 2000 / 2100
+    assert deposited * 1e12 == pytest.approx(0.15525, rel=1e-9)
+    assert delivered * 1e12 == pytest.approx(0.15543, abs=5e-6)
+
+
+@pytest.mark.parametrize("name, low, high", [("dexp", 0.1537, 0.1568), ("bias", 0.1539, 0.1570)])
+def test_delivered_charge_by_simulation(runner, name, low, high):
+    setup = kit_setup(CORNER, [])
+    charge = bench.delivered_charge(runner, setup, name) * 1e12
+    assert low <= charge <= high
+
+
+# -----------------------------------------------------------------------------
+# Rendered decks
+# -----------------------------------------------------------------------------
+def test_decks_hold_no_lib_and_bias_instances_set_start():
+    setup = kit_setup(CORNER, [INV, ISO])
+    circuits = study.build_circuits(setup, [INV, ISO], ["dexp", "bias"])
+    texts = [sc.circuit.text for sc in circuits.values()]
+    texts += [bench.charge_point(setup, s.model(m)).circuit.text for m in ("dexp", "bias")]
+    for text in texts:
+        assert not re.search(r"^\s*\.lib\b", text, re.I | re.M)
+    instances = [line for text in texts for line in text.splitlines()
+                 if line.startswith("X") and "Bias_Dep_SET" in line]
+    assert instances
+    assert all("see_start_time=1e-10" in line for line in instances)
+    for sc in circuits.values():
+        if sc.model.name == "bias":
+            assert ".options vntol=1e-10 abstol=1e-15" in sc.circuit.text
+
+
+def test_included_file_change_changes_key(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "inner.spice").write_text("R1 a 0 1k\n")
+    text = "* key\n.include inner.spice\n"
+    before = Circuit.build(text, {}).key
+    (tmp_path / "inner.spice").write_text("R1 a 0 2k\n")
+    assert Circuit.build(text, {}).key != before
+
+
+# -----------------------------------------------------------------------------
+# Struck junctions
+# -----------------------------------------------------------------------------
+def test_series_stack_output_junction_is_struck(runner):
+    nand = CellSpec("sky130_fd_sc_hd__lpflow_inputiso0n_1", ("A", "SLEEP_B"), "X", "A & SLEEP_B")
+    setup = kit_setup(CORNER, [nand.name])
+    circuit = study.strike_circuit(setup, nand, s.model("dexp"))
+    cases = study.find_cases(runner, setup, {nand.name: circuit})
+    struck = {(c.cell.state_name(c.state), c.junction.node, c.junction.polarity) for c in cases}
+    # output-side nfet on, ground-side nfet off: the NAND output still collects
+    assert ("A1_SLEEP_B0", "a_59_75#", "n") in struck
+    assert all(c.op_bias >= 0.9 for c in cases)
+
+
+# -----------------------------------------------------------------------------
+# Second simulations
+# -----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def inverter():
+    setup = kit_setup(CORNER, [INV])
+    circuits = study.build_circuits(setup, [INV], ["dexp"])
+    return setup, circuits[(INV, "dexp")]
+
+
+def test_critical_charge_brackets_the_upset(tmp_path, inverter):
+    setup, sc = inverter
+    run = Runner(tmp_path / "build", workers=2, progress=False)
+    try:
+        (case,) = [c for c in study.find_cases(run, setup, {INV: sc}) if c.state == (0,)]
+        study.critical_charges(run, setup, {(INV, "dexp"): sc}, [case], ["dexp"])
+        critical = case.results["dexp"].critical
+        points = [sc.point(case.state, 1.8, 100e-12, case.junction, critical * k) for k in (0.98, 1.02)]
+        figures = run.run(points)
+    finally:
+        run.close()
+    assert [figures[p.key]["upset"] for p in points] == [False, True]
+    # junction bias from the transient's first sample against the operating point
+    assert figures[points[0].key]["bias"] == pytest.approx(case.op_bias, abs=1e-3)
+
+
+def test_python_width_matches_ngspice_meas(tmp_path, inverter):
+    setup, sc = inverter
+    (junction,) = [j for j in sc.junctions if j.polarity == "n"]
+    point = sc.point((0,), 1.8, 100e-12, junction, s.charge_from_let(10, 1.5))
+    control = point.control().replace(
+        point.analysis, point.analysis + "\nmeas tran width trig v(y) val=0.9 fall=1 targ v(y) val=0.9 rise=1")
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / "meas.sp").write_text(f"{point.circuit.text}\n.control\n{control}quit\n.endc\n.end\n")
+    out = subprocess.run(["ngspice", "-b", "meas.sp"], cwd=tmp_path, capture_output=True, text=True)
+    ngspice_width = float(re.search(r"^width\s*=\s*(\S+)", out.stdout, re.M).group(1))
+    (outcome,) = run_batch([point], tmp_path / "run")
+    assert outcome.figures["width"] == pytest.approx(ngspice_width, abs=0.5e-12)
+    assert ngspice_width > 10e-12
+
+
+# -----------------------------------------------------------------------------
+# Cache
+# -----------------------------------------------------------------------------
+def test_second_study_takes_every_point_from_cache(tmp_path):
+    setup = kit_setup(CORNER, [INV])
+    counts = []
+    for _ in range(2):
+        run = Runner(tmp_path / "build", workers=2, progress=False)
+        try:
+            study.run_corner(run, setup, [INV], ["dexp"])
+        finally:
+            run.close()
+        counts.append((run.simulated, run.cache.hits))
+    assert counts[0][0] > 0
+    assert counts[1] == (0, sum(counts[0]))
+
+
+# -----------------------------------------------------------------------------
+# Generated sign-off rows
+# -----------------------------------------------------------------------------
+def test_strike_rows_match_their_generator(tmp_path):
+    out = tmp_path / "rows.toml"
+    assert main(["--build", str(tmp_path / "build"), "rows", "--out", str(out)]) == 0
+    committed = Path(__file__).parents[1] / "signoff" / "set.strike.toml"
+    assert out.read_text() == committed.read_text()

@@ -1,0 +1,68 @@
+# =============================================================================
+# test_study.py : window doubling and least junction bias
+# =============================================================================
+import pytest
+
+from asqcrit import study
+from asqcrit.kit import kit_setup
+from asqcrit.search import Bisection
+
+CORNER = "tt_025C_1v80"
+INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+
+
+class WindowRunner:
+    """Answers every point as an upset that returns once the window reaches returns_at."""
+
+    def __init__(self, returns_at):
+        self.returns_at = returns_at
+        self.stops = []
+
+    def run(self, points):
+        figures = {}
+        for point in points:
+            self.stops.append(point.stop)
+            back = point.stop - 100e-12 >= self.returns_at * (1 - 1e-9)
+            figures[point.key] = {"upset": True, "returned": back, "width": 1e-9 if back else None,
+                                  "bias": 1.8}
+        return figures
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    setup = kit_setup(CORNER, [INV])
+    circuits = study.build_circuits(setup, [INV], ["dexp"])
+    (junction,) = [j for j in circuits[(INV, "dexp")].junctions if j.polarity == "n"]
+    case = study.Case(study.cell_spec(INV), (0,), junction, 1.8, CORNER)
+    case.results["dexp"] = study.ModelResult(Bisection())
+    return setup, circuits, case
+
+
+# -----------------------------------------------------------------------------
+# Window doubling
+# -----------------------------------------------------------------------------
+def test_window_doubles_until_the_output_returns(inverter):
+    setup, circuits, case = inverter
+    runner = WindowRunner(returns_at=8e-9)
+    study.pulse_widths(runner, setup, circuits, [case], ["dexp"], lets=(10.0,))
+    assert [round(s * 1e9, 1) for s in runner.stops] == [2.1, 4.1, 8.1]
+    assert case.results["dexp"].widths[10.0] == 1e-9
+
+
+def test_output_never_back_is_unrecovered_after_three_doublings(inverter):
+    setup, circuits, case = inverter
+    runner = WindowRunner(returns_at=1.0)
+    study.pulse_widths(runner, setup, circuits, [case], ["dexp"], lets=(10.0,))
+    assert len(runner.stops) == 4
+    assert case.results["dexp"].widths[10.0] == "unrecovered"
+
+
+# -----------------------------------------------------------------------------
+# Least junction bias
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [(1.2, 1.7), (1.7, 1.2)])
+def test_least_bias_is_kept_in_either_order(order):
+    result = study.ModelResult(Bisection())
+    for bias in order:
+        study._note_bias(result, bias)
+    assert result.bias == 1.2
