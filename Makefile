@@ -16,7 +16,7 @@ $(BIN)/asqcrit: pyproject.toml
 
 setup: $(BIN)/asqcrit
 
-# main study on the embedded default: local pool, tt corner
+# main study on the embedded default: local pool, the three tt corners
 study: setup
 	$(BIN)/asqcrit study
 

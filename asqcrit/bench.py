@@ -9,8 +9,11 @@ from asqcrit.executor import Runner
 from asqcrit.kit import Setup, cell_spec
 from asqcrit.measure import least
 from asqcrit.search import START_CHARGE
-from asqcrit.study import STEP, WINDOW, build_circuits, critical_charges, find_cases
+from asqcrit.study import LOAD, STEP, WINDOW, build_circuits, find_cases, run_corner
+from asqcrit.tables import worst
 
+SEED      = 20261222
+MODELS    = ["dexp", "bias"]
 HAND_LET  = 10.0
 HAND_CAP  = 1e-12
 HAND_HOLD = 1.8
@@ -61,7 +64,8 @@ def junction_bias(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[
     sc = build_circuits(setup, [spec.name], ["dexp"])[(spec.name, "dexp")]
     cases = find_cases(runner, setup, {spec.name: sc})
     vdd = setup.corner.vdd
-    points = {case_label(case): sc.point(case.state, vdd, sc.model.t_strike, case.junction, START_CHARGE)
+    points = {case_label(case): sc.point(case.state, case.junction, START_CHARGE, LOAD, case.rest_high,
+                                         upset_only=True)
               for case in cases}
     figures = runner.run(list(points.values()))
     ratios = {f"bias_{label}": figures[p.key]["bias"] / vdd for label, p in points.items()}
@@ -71,21 +75,33 @@ def junction_bias(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[
 
 
 def strike(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
-    """Critical charge of every case of one cell under both current models."""
+    """Critical charge of every case, and the worst playback error of the cell's tables."""
     spec = cell_spec(cell)
-    models = ["dexp", "bias"]
-    circuits = build_circuits(setup, [spec.name], models)
-    cases = find_cases(runner, setup, {spec.name: circuits[(spec.name, models[0])]})
-    critical_charges(runner, setup, circuits, cases, models)
+    cases = run_corner(runner, setup, [spec.name], MODELS, widths=False, tables=True, seed=SEED)
     figures = []
+    jobs = []
     for case in cases:
-        for name in models:
+        for name in MODELS:
             result = case.results[name]
             label = figure_name(case, name)
             if result.critical is None:
                 print(f"{label}: no upset below {result.search.ceiling * 1e12:.0f} pC")
             else:
                 figures.append((label, result.critical * 1e15))
+            jobs.append(result.tables)
+    for job in jobs:
+        for key, why in job.pending_rows():
+            print(f"pending {key}: {why}")
+        for note in job.notes:
+            print(f"{job.name}: {note}")
+    for row, errors in (("width_playback", [e for j in jobs for e in j.width_errors]),
+                        ("charge_playback", [e for j in jobs for e in j.charge_errors])):
+        pick = worst(errors)
+        if pick is None:
+            print(f"{row}: no table was written, so there is nothing to play back")
+            continue
+        print(f"{row}: {len(errors)} points, worst at {pick[0]}")
+        figures.append((row, pick[-3]))
     return figures
 
 

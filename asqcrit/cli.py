@@ -4,37 +4,41 @@
 from __future__ import annotations
 
 import argparse
+import os
 import shlex
 import sys
 import time
 from pathlib import Path
 
-from asqcrit import bench, report, study
+from asqcrit import bench, report, study, table
 from asqcrit.deck import DeckError
-from asqcrit.executor import Runner, SimulationError
+from asqcrit.executor import Runner, SchedulerError, SimulationError, dask_executor
 from asqcrit.kit import CELLS, KitError, kit_setup, setup_from_env
 from asqcrit.search import SearchError
 from asqcrit.strike import StrikeError
 
-SEED = 20261222
+SEED = bench.SEED
+TT_CORNERS = ["tt_n40C_1v80", "tt_025C_1v80", "tt_125C_1v80"]
+SAMPLE = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "sky130_fd_sc_hd__lpflow_inputiso1p_1"]
 
 
 def _study(args) -> int:
     cells = [study.cell_spec(c).name for c in args.cells] if args.cells else list(CELLS)
-    runner = Runner(Path(args.build), args.workers)
+    executor = dask_executor(args.scheduler) if args.scheduler else None
+    runner = Runner(Path(args.build), args.workers, executor=executor)
     started = time.time()
     cases = []
     try:
         for corner in args.corners:
             setup = kit_setup(corner, cells)
-            cases += study.run_corner(runner, setup, cells, args.models)
+            cases += study.run_corner(runner, setup, cells, args.models, seed=SEED)
     finally:
         runner.close()
     command = "asqcrit " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     reports = Path(args.reports)
-    report.write_side_by_side(report.rows(cases), reports, command)
-    report.write_record(reports, {
+    record = {
         "command":    command,
+        "date":       time.strftime("%Y-%m-%d"),
         "seed":       SEED,
         "corners":    args.corners,
         "cells":      cells,
@@ -43,11 +47,30 @@ def _study(args) -> int:
         "points":     runner.cache.hits + runner.simulated,
         "simulated":  runner.simulated,
         "cache_hits": runner.cache.hits,
-        "workers":    runner.workers,
+        "workers":    runner.workers if executor is None else f"Dask at {args.scheduler}",
+        "cores":      os.cpu_count(),
         "seconds":    round(time.time() - started, 1),
-    })
+    }
+    report.write_side_by_side(report.rows(cases), reports, command)
+    written = report.write_tables(cases, Path(args.tables))
+    record["table_files"] = written
+    record["histograms"] = report.write_histograms(cases, reports)
+    record["summary"] = report.corner_summary(cases)
+    report.write_study(cases, reports, command, record)
+    report.write_record(reports, record)
     print(f"{len(cases)} cases; {runner.simulated} points simulated, {runner.cache.hits} from the cache; "
-          f"tables in {reports}/")
+          f"reports in {reports}/, {written} lookup files in {args.tables}/")
+    return 0
+
+
+def _lookup(args) -> int:
+    _, tables = table.load_json(Path(args.file))
+    if args.model not in tables:
+        raise table.TableError(f"{args.file} holds no model {args.model!r}; it holds {', '.join(tables)}")
+    _, width = tables[args.model]
+    if width is None:
+        raise table.TableError(f"{args.file} holds no width table for {args.model}")
+    print(width.lookup(args.let, args.load * 1e-15).text())
     return 0
 
 
@@ -74,9 +97,9 @@ def _rows(args) -> int:
     ]
     runner = Runner(Path(args.build), args.workers, progress=False)
     try:
-        for cell in CELLS.values():
+        for cell in map(study.cell_spec, SAMPLE):
             setup = kit_setup(args.corner, [cell.name])
-            circuit = study.strike_circuit(setup, cell, study.s.model("dexp"))
+            circuit = study.StrikeCircuit(setup, cell, study.s.model("dexp"))
             for case in study.find_cases(runner, setup, {cell.name: circuit}):
                 for model in ("dexp", "bias"):
                     figure = bench.figure_name(case, model)
@@ -104,10 +127,19 @@ def main(argv: list[str] | None = None) -> int:
 
     run = sub.add_parser("study", help="critical charge and widths of the studied cells")
     run.add_argument("--cells", nargs="+", help="cells by full or short name (default: all studied)")
-    run.add_argument("--corners", nargs="+", default=["tt_025C_1v80"])
+    run.add_argument("--corners", nargs="+", default=TT_CORNERS)
     run.add_argument("--models", nargs="+", default=["dexp", "bias"], choices=["dexp", "bias"])
     run.add_argument("--reports", default="reports")
+    run.add_argument("--tables", default="tables", help="folder for the lookup files")
+    run.add_argument("--scheduler", help="address of a Dask scheduler (default: local process pool)")
     run.set_defaults(handler=_study)
+
+    look = sub.add_parser("lookup", help="generated width for a LET and load from a lookup file")
+    look.add_argument("file")
+    look.add_argument("--model", default="dexp", choices=["dexp", "bias"])
+    look.add_argument("--let", type=float, required=True, help="MeV cm2/mg")
+    look.add_argument("--load", type=float, required=True, help="fF")
+    look.set_defaults(handler=_lookup)
 
     one = sub.add_parser("bench", help="a sign-off bench; prints name = value figures")
     one.add_argument("name", choices=sorted(bench.BENCHES))
@@ -123,6 +155,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (KitError, DeckError, StrikeError, SearchError, SimulationError, study.StudyError) as exc:
+    except (KitError, DeckError, StrikeError, SearchError, SimulationError, SchedulerError,
+            study.StudyError, table.TableError) as exc:
         print(f"asqcrit: {exc}", file=sys.stderr)
         return 1

@@ -136,32 +136,52 @@ class Point:
     saves:    tuple[str, ...]
     measure:  str
     args:     tuple[tuple[str, object], ...]
+    early:    tuple[str, ...] = ()
 
     @classmethod
     def make(cls, circuit: Circuit, values: dict[str, float], analysis: str,
-             stop: float | None, saves: tuple[str, ...], measure: str, **args) -> "Point":
+             stop: float | None, saves: tuple[str, ...], measure: str,
+             early: tuple[str, ...] = (), **args) -> "Point":
         names = dict(circuit.defaults)
         unknown = set(values) - set(names)
         if unknown:
             raise DeckError(f"parameters {sorted(unknown)} are not in the circuit")
         names.update(values)
+        if early and (len(early) not in (1, 2) or stop is None):
+            raise DeckError("an early end needs a transient and one or two stop conditions")
         return cls(circuit, tuple(sorted(names.items())), analysis, stop, tuple(saves),
-                   measure, tuple(sorted(args.items())))
+                   measure, tuple(sorted(args.items())), tuple(early))
 
     @functools.cached_property
     def key(self) -> str:
         body = json.dumps([self.circuit.key, [(n, fmt(v)) for n, v in self.values],
-                           self.analysis, self.saves, self.measure, self.args],
+                           self.analysis, self.saves, self.measure, self.args, self.early],
                           default=str)
         return hashlib.sha256(body.encode()).hexdigest()
 
     def control(self) -> str:
         lines = [f"echo asqcrit-point-begin {self.key}"]
         lines += [f"alterparam {name}={fmt(value)}" for name, value in self.values]
-        lines += ["reset", self.analysis]
+        lines.append("reset")
+        if self.early:
+            lines += self._early_run()
+        else:
+            lines.append(self.analysis)
         lines.append(f"write {self.key}.raw {' '.join(self.saves)}".rstrip())
         lines += ["destroy all", f"echo asqcrit-point-end {self.key}"]
         return "\n".join(lines) + "\n"
+
+
+    def _early_run(self) -> list[str]:
+        # The transient pauses when the output leaves its rest level and, if it
+        # did, resumes until the output is back, so that a returned pulse ends
+        # its run at the return crossing and not at the end of the window.
+        lines = ["delete all", f"stop when {self.early[0]}", self.analysis]
+        if len(self.early) == 2:
+            lines += ["let asq_end = time[length(time)-1]",
+                      f"if asq_end < {fmt(self.stop * (1 - 1e-9))}",
+                      "delete all", f"stop when {self.early[1]}", "resume", "end"]
+        return lines + ["delete all"]
 
 
 def batch_deck(points: list[Point]) -> str:

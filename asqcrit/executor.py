@@ -1,11 +1,11 @@
 # =============================================================================
-# executor.py : batches onto a process pool, with the cache
+# executor.py : batches onto local or Dask workers, with the cache
 # =============================================================================
 from __future__ import annotations
 
 import os
 import sys
-from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
+from concurrent.futures import Executor, Future, ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from asqcrit.cache import Cache
@@ -47,11 +47,15 @@ class Runner:
         self.cache = Cache(self.build / "cache")
         self.run_root = self.build / "run"
         self._executor = executor
+        self._local = executor is None
         self.progress = progress
         self.simulated = 0
 
     def executor(self) -> Executor:
         if self._executor is None:
+            # a given executor, once shut down, is never replaced by the local pool
+            if not self._local:
+                raise RuntimeError("the runner's executor is shut down")
             self._executor = ProcessPoolExecutor(max_workers=self.workers)
         return self._executor
 
@@ -101,3 +105,54 @@ class Runner:
         if done == total:
             sys.stderr.write("\n")
         sys.stderr.flush()
+
+
+# -----------------------------------------------------------------------------
+# Dask distributed
+# -----------------------------------------------------------------------------
+# Seconds to reach the scheduler; no other Dask wait has a time-out.
+CONNECT_TIMEOUT = 10
+
+
+class SchedulerError(RuntimeError):
+    pass
+
+
+class DaskExecutor(Executor):
+    """The executor of a Dask client, closing the client on shutdown."""
+
+    def __init__(self, client):
+        self.client = client
+        # fresh task keys, since equal batches must each run
+        self._executor = client.get_executor(pure=False)
+
+    def submit(self, function, /, *args, **kwargs) -> Future:
+        return self._executor.submit(function, *args, **kwargs)
+
+    def shutdown(self, wait: bool = True, *, cancel_futures: bool = False) -> None:
+        try:
+            self._executor.shutdown(wait=wait and not cancel_futures)
+        finally:
+            self.client.close()
+
+
+def dask_executor(address: str, timeout: float = CONNECT_TIMEOUT) -> Executor:
+    """Executor on the Dask scheduler at address; no scheduler raises SchedulerError."""
+    from distributed import Client
+    from distributed.comm import get_address_host_port
+
+    # Client starts a local cluster when given no address, and keeps its event
+    # loop running after an address it cannot parse, so both are refused here.
+    if not isinstance(address, str) or not address:
+        raise SchedulerError("no Dask scheduler address given")
+    try:
+        get_address_host_port(address)
+    except ValueError as exc:
+        raise SchedulerError(f"bad Dask scheduler address {address!r}: {exc}") from None
+
+    try:
+        client = Client(address, timeout=timeout, set_as_default=False)
+    except (OSError, ValueError, ImportError) as exc:
+        reason = (str(exc).splitlines() or [type(exc).__name__])[0]
+        raise SchedulerError(f"no Dask scheduler at {address}: {reason}") from None
+    return DaskExecutor(client)

@@ -54,6 +54,10 @@ class CellSpec:
     output:   str
     function: str
     states:   tuple[tuple[int, ...], ...] = ()
+    storage:  str = ""
+
+    # A cell with storage lists its states as the input levels followed by the
+    # stored output, which the deck sets on the inverted storage node by .nodeset.
 
     @property
     def short(self) -> str:
@@ -66,12 +70,25 @@ class CellSpec:
         return tuple(tuple((k >> (n - 1 - i)) & 1 for i in range(n)) for k in range(2 ** n))
 
     def state_name(self, state: tuple[int, ...]) -> str:
-        return "_".join(f"{pin}{level}" for pin, level in zip(self.inputs, state))
+        parts = [f"{pin}{level}" for pin, level in zip(self.inputs, state)]
+        if self.storage:
+            parts.append(f"{self.output}{state[len(self.inputs)]}")
+        return "_".join(parts)
 
+    def stored(self, state: tuple[int, ...]) -> int | None:
+        return state[len(self.inputs)] if self.storage else None
+
+
+# hold states of the latch: D, SLEEP_B = 0, stored Q
+HOLD = ((0, 0, 0), (0, 0, 1), (1, 0, 0), (1, 0, 1))
 
 CELLS = {c.name: c for c in (
-    CellSpec("sky130_fd_sc_hd__lpflow_clkinvkapwr_8", ("A",), "Y", "!A"),
-    CellSpec("sky130_fd_sc_hd__lpflow_inputiso1p_1", ("A", "SLEEP"), "X", "A | SLEEP"),
+    CellSpec("sky130_fd_sc_hd__lpflow_inputiso1p_1",    ("A", "SLEEP"),   "X", "A | SLEEP"),
+    CellSpec("sky130_fd_sc_hd__lpflow_inputiso0n_1",    ("A", "SLEEP_B"), "X", "A & SLEEP_B"),
+    CellSpec("sky130_fd_sc_hd__lpflow_isobufsrc_1",     ("A", "SLEEP"),   "X", "A & !SLEEP"),
+    CellSpec("sky130_fd_sc_hd__lpflow_isobufsrc_4",     ("A", "SLEEP"),   "X", "A & !SLEEP"),
+    CellSpec("sky130_fd_sc_hd__lpflow_clkinvkapwr_8",   ("A",),           "Y", "!A"),
+    CellSpec("sky130_fd_sc_hd__lpflow_inputisolatch_1", ("D", "SLEEP_B"), "Q", "latch", HOLD, "a_476_47#"),
 )}
 
 

@@ -53,8 +53,11 @@ def strike_response(time, out, vdd: float, t_strike: float) -> dict:
     leave = -1 if high else 1
     upset = returned = False
     start = end = None
+    # A fast strike can cross in the step that holds the strike time, where the
+    # interpolated crossing falls just before it; count from the last rest sample.
+    rest = t[max(int(np.searchsorted(t, t_strike, side="right")) - 1, 0)]
     for at, sense in crossings(t, v, vdd / 2):
-        if at < t_strike:
+        if at < rest:
             continue
         if start is None and sense == leave:
             start, upset = at, True

@@ -126,17 +126,31 @@ def _outcome(point: Point, folder: Path, code: int, lines: list[str], stray: lis
         traces = read_raw(raw, names) if point.saves else _all_traces(raw)
     except RawError as exc:
         return Outcome(point.key, None, f"{exc} {where}")
-    if point.stop is not None:
-        last = float(traces["time"][-1])
-        if last < point.stop * (1 - 1e-6):
-            return Outcome(point.key, None,
-                           f"raw file ends at {last:.4g} s, short of the stop time {point.stop:.4g} s {where}")
     try:
         figures = measure_point(point, traces)
     except m.MeasureError as exc:
         return Outcome(point.key, None, f"measurement failed: {exc} {where}")
+    if point.stop is not None:
+        last = float(traces["time"][-1])
+        if last < point.stop * (1 - 1e-6) and not ended_at_return(point, traces["time"], figures):
+            return Outcome(point.key, None,
+                           f"raw file ends at {last:.4g} s, short of the stop time {point.stop:.4g} s {where}")
     raw.unlink(missing_ok=True)
     return Outcome(point.key, figures)
+
+
+def ended_at_return(point: Point, time, figures: dict) -> bool:
+    """A run that stopped early did so on the sample just past the crossing that
+    it waited for: the upset alone, or the return."""
+    if len(time) < 2 or not point.early or not figures.get("upset"):
+        return False
+    if len(point.early) == 1:
+        end = figures["start"]
+    elif figures.get("returned"):
+        end = figures["start"] + figures["width"]
+    else:
+        return False
+    return float(time[-2]) <= end <= float(time[-1])
 
 
 def _all_traces(raw: Path) -> dict:

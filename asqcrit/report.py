@@ -78,3 +78,128 @@ def write_side_by_side(table: list[dict], folder: Path, command: str) -> None:
 def write_record(folder: Path, record: dict) -> None:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run_record.json").write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
+
+
+# -----------------------------------------------------------------------------
+# Lookup tables, histograms and the study summary
+# -----------------------------------------------------------------------------
+def jobs_of(cases: list) -> list:
+    return [r.tables for case in cases for r in case.results.values() if r.tables is not None]
+
+
+def write_tables(cases: list, folder: Path) -> int:
+    """One lookup file for each case and corner; returns the count written."""
+    from asqcrit import table
+
+    count = 0
+    for case in cases:
+        tables = {}
+        for name, result in case.results.items():
+            job = result.tables
+            if job is None:
+                continue
+            charge = job.charge_table() if job.charge_fail is None else None
+            width = job.width_table() if job.has_width else None
+            notes = list(job.notes) + [why for _, why in job.pending_rows()]
+            tables[name] = (charge, width, notes)
+        if not tables:
+            continue
+        fields = {"cell": case.cell.name, "state": case.cell.state_name(case.state),
+                  "node": case.junction.node, "polarity": case.junction.polarity, "corner": case.corner}
+        path = folder / case.corner / f"{case.name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(table.to_json(fields, tables))
+        count += 1
+    return count
+
+
+def model_differences(cases: list) -> list[float]:
+    """Critical charge of the bias-dependent model against the double exponential, in %."""
+    values = []
+    for case in cases:
+        dexp, bias = (case.results.get(m) for m in ("dexp", "bias"))
+        if not (dexp and bias and dexp.tables and bias.tables):
+            continue
+        for load, q in dexp.tables.charges.items():
+            other = bias.tables.charges.get(load)
+            if other is not None:
+                values.append((other - q) / q * 100)
+    return values
+
+
+def write_histograms(cases: list, folder: Path) -> list[str]:
+    from asqcrit import plots
+
+    jobs = jobs_of(cases)
+    made = []
+    sets = [
+        ("width_playback.png", [e[-3] for j in jobs for e in j.width_errors],
+         "Width playback error", "error over its bound (5% or 2 ps)", 1.0),
+        ("charge_playback.png", [e[-3] for j in jobs for e in j.charge_errors],
+         "Critical-charge playback error", "error over its bound (5% or 0.2 fC)", 1.0),
+        ("model_difference.png", model_differences(cases),
+         "Bias-dependent against double exponential", "critical-charge difference (%)", None),
+    ]
+    for name, values, title, label, limit in sets:
+        if values:
+            plots.histogram(values, folder / name, title, label, limit)
+            made.append(name)
+    return made
+
+
+def corner_summary(cases: list) -> list[dict]:
+    from asqcrit.tables import worst
+
+    rows = []
+    for corner in dict.fromkeys(c.corner for c in cases):
+        jobs = jobs_of([c for c in cases if c.corner == corner])
+        widths = [e for j in jobs for e in j.width_errors]
+        charges = [e for j in jobs for e in j.charge_errors]
+        w, q = worst(widths), worst(charges)
+        rows.append({
+            "corner": corner,
+            "cases": len({j.case.name for j in jobs}),
+            "tables": len(jobs),
+            "charge_tables": sum(j.charge_fail is None for j in jobs),
+            "width_tables": sum(j.has_width for j in jobs),
+            "latched": sum(j.latched for j in jobs),
+            "width_points": len(widths),
+            "charge_points": len(charges),
+            "worst_width": (w[-3], f"{w[0]}, {next(j.name for j in jobs if w in j.width_errors)}") if w else None,
+            "worst_charge": (q[-3], f"{q[0]}, {next(j.name for j in jobs if q in j.charge_errors)}") if q else None,
+        })
+    return rows
+
+
+def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
+    summary = corner_summary(cases)
+    jobs = jobs_of(cases)
+    lines = [
+        "# Strike study: tables and playback",
+        "",
+        f"Made by `{command}` ({record['date']}, {record['workers']} workers on {record['cores']} cores, "
+        f"{record['seconds'] / 60:.1f} min wall time, {record['simulated']} points simulated and "
+        f"{record['cache_hits']} taken from the cache). Playback points are drawn with seed {record['seed']}.",
+        "",
+        "The table below gives, for each corner, the cases (cell, state and struck junction), the tables "
+        "(a case under one current model), how many critical-charge and width tables were written, the "
+        "latched upsets that have no width, and the worst playback error over its bound.",
+        "",
+        "| corner | cases | tables | charge tables | width tables | latched | width points | worst width | "
+        "charge points | worst charge |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in summary:
+        w = f"{row['worst_width'][0]:.3f} ({row['worst_width'][1]})" if row["worst_width"] else "none"
+        q = f"{row['worst_charge'][0]:.3f} ({row['worst_charge'][1]})" if row["worst_charge"] else "none"
+        lines.append(f"| {row['corner']} | {row['cases']} | {row['tables']} | {row['charge_tables']} | "
+                     f"{row['width_tables']} | {row['latched']} | {row['width_points']} | {w} | "
+                     f"{row['charge_points']} | {q} |")
+    failed = [(key, why) for j in jobs for key, why in j.pending_rows()]
+    lines += ["", "Tables that were not written stand on signoff/pending with the rows below."
+              if failed else "Every table was written.", ""]
+    lines += [f"    {key}   {why}" for key, why in failed]
+    latched = sorted({j.case.name for j in jobs if j.latched})
+    if latched:
+        lines += ["", "Latched upsets (critical charge only): " + ", ".join(latched) + "."]
+    (folder / "study.md").write_text("\n".join(lines).rstrip() + "\n")

@@ -3,12 +3,14 @@
 # =============================================================================
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 START_CHARGE  = 5e-15     # first upper end of the bracket
 DOUBLINGS     = 14        # ceiling 5 fC x 2^14 = 82 pC
-REL_WIDTH     = 0.005     # stop below 0.5% of the upper end
-ABS_WIDTH     = 0.02e-15  # or below 0.02 fC, whichever is larger
+REL_WIDTH     = 1e-4      # stop below 0.01% of the upper end
+ABS_WIDTH     = 1e-19     # or below 0.1 aC, whichever is larger
+CEILING       = START_CHARGE * 2 ** DOUBLINGS
 
 
 class SearchError(RuntimeError):
@@ -28,10 +30,20 @@ class Bisection:
     tried:     int = 0
     rounds:    int = 0
     no_upset:  bool = False
+    low_guess: float | None = None
     history:   list = field(default_factory=list)
 
     def __post_init__(self):
         self.trial = self.start
+
+    @classmethod
+    def near(cls, estimate: float, spread: float = 0.1) -> "Bisection":
+        """A search whose bracket starts around an estimate; both ends are simulated."""
+        if not (math.isfinite(estimate) and estimate > 0 and 0 < spread < 1):
+            raise SearchError(f"no bracket around {estimate!r} with spread {spread!r}")
+        high = estimate * (1 + spread)
+        doublings = max(0, math.ceil(math.log2(CEILING / high)))
+        return cls(start=high, doublings=doublings, low_guess=estimate * (1 - spread))
 
     @property
     def ceiling(self) -> float:
@@ -52,6 +64,9 @@ class Bisection:
         if self.high is None:
             if upset:
                 self.high = charge
+                if self.low_guess is not None and self.low < self.low_guess < charge:
+                    self.trial, self.low_guess = self.low_guess, None
+                    return
             else:
                 self.low = charge
                 if self.tried >= self.doublings:

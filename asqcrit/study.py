@@ -7,14 +7,13 @@ from dataclasses import dataclass, field
 
 from asqcrit import strike as s
 from asqcrit.deck import Circuit, Point, fmt, template
-from asqcrit.executor import Runner
 from asqcrit.kit import CellSpec, Setup, cell_spec
 from asqcrit.search import Bisection
 
 WINDOW       = 2e-9    # simulated time after the strike
 WINDOW_REDOS = 3       # doublings of the window for an unreturned output
 STEP         = 1e-12   # maxstep of every transient
-LOAD         = 2e-15   # output load of the critical-charge search
+LOAD         = 2e-15   # load of the side-by-side table
 WIDTH_LETS   = (10.0, 50.0)
 
 
@@ -23,47 +22,100 @@ class StudyError(RuntimeError):
 
 
 # -----------------------------------------------------------------------------
-# Strike circuit of one cell under one current model
+# Strike circuits of one cell under one current model
 # -----------------------------------------------------------------------------
-@dataclass
 class StrikeCircuit:
-    spec:      CellSpec
-    model:     object
-    circuit:   Circuit
-    junctions: list
-    nets:      dict
+    """The cell, its load and one strike source; one circuit for each junction."""
 
-    def param(self, junction: s.Junction) -> str:
-        return strike_param(self.model, junction)
+    def __init__(self, setup: Setup, spec: CellSpec, model):
+        sub = setup.subckt(spec.name)
+        self.rails = s.rail_ports(spec, sub)
+        for kind, port in (("n", "VNB"), ("p", "VPB")):
+            if sub.body_of(kind) != port:
+                raise StudyError(f"{spec.name}: {kind}-device bodies are not on {port}")
+        self.spec = spec
+        self.model = model
+        self.setup = setup
+        self.sub = sub
+        self.vdd = setup.corner.vdd
+        self.nets = {port: port.lower() for port in sub.ports}
+        self.junctions = s.candidate_junctions(sub)
+        self._circuits: dict[str, Circuit] = {}
 
     def net(self, node: str) -> str:
         return deck_net(self.nets, node)
 
-    def point(self, state: tuple[int, ...], vdd: float, t_strike: float,
-              junction: s.Junction | None = None, charge: float = 0.0,
-              load: float = LOAD, window: float = WINDOW, analysis: str = "tran") -> Point:
+    @property
+    def out(self) -> str:
+        return f"v({self.net(self.spec.output)})"
+
+    def circuit(self, junction: s.Junction | None) -> Circuit:
+        label = junction.label if junction else ""
+        if label in self._circuits:
+            return self._circuits[label]
+        spec, model = self.spec, self.model
+        params = {"load": LOAD}
+        params.update({f"in_{pin.lower()}": 0.0 for pin in spec.inputs})
+        nodeset = ""
+        if spec.storage:
+            params["stored"] = 0.0
+            nodeset = f".nodeset v({self.net(spec.storage)})={{stored}}"
+        strikes = ""
+        if junction is not None:
+            if junction not in self.junctions:
+                raise StudyError(f"{spec.name} has no junction {junction.label}")
+            params["strike"] = 0.0
+            plus, minus = junction.sides(self.net(junction.node))
+            strikes = model.element("strike", plus, minus, "strike")
+        text = template("strike.spice").substitute(
+            cell=spec.name,
+            model=model.name,
+            header=self.setup.header.rstrip(),
+            netlist=self.setup.netlist([spec.name]).rstrip(),
+            model_subckt=model.subckt.rstrip() if junction else "",
+            params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()),
+            options=f".options {model.options}" if model.options and junction else "",
+            supplies="\n".join(f"V{p.lower()} {p.lower()} 0 {fmt(self.vdd if rail == 'vdd' else 0.0)}"
+                               for p, rail in self.rails.items()),
+            inputs="\n".join(f"Vin_{pin.lower()} {pin.lower()} 0 {{in_{pin.lower()}}}" for pin in spec.inputs),
+            ports=" ".join(self.nets[p] for p in self.sub.ports),
+            output=self.nets[spec.output],
+            nodeset=nodeset,
+            strikes=strikes,
+        )
+        self._circuits[label] = Circuit.build(text, params)
+        return self._circuits[label]
+
+    def _values(self, state: tuple[int, ...], load: float) -> dict:
         values = {"load": load}
-        values.update({f"in_{pin.lower()}": level * vdd for pin, level in zip(self.spec.inputs, state)})
-        values.update({self.param(j): 0.0 for j in self.junctions})
-        if analysis == "op":
-            return Point.make(self.circuit, values, "op", None, (), "op")
-        if junction is None:
-            raise StudyError("a transient point needs a struck junction")
-        values[self.param(junction)] = self.model.value(charge)
-        stop = t_strike + window
-        n_net, p_net = self.sides(junction)
-        out = f"v({self.net(self.spec.output)})"
+        values.update({f"in_{pin.lower()}": level * self.vdd for pin, level in zip(self.spec.inputs, state)})
+        stored = self.spec.stored(state)
+        if stored is not None:
+            # The storage node holds the inverse of the output.
+            values["stored"] = (1 - stored) * self.vdd
+        return values
+
+    def op_point(self, state: tuple[int, ...]) -> Point:
+        return Point.make(self.circuit(None), self._values(state, LOAD), "op", None, (), "op")
+
+    def point(self, state: tuple[int, ...], junction: s.Junction, charge: float, load: float,
+              rest_high: bool, window: float = WINDOW, upset_only: bool = False) -> Point:
+        """A strike; the run ends at the return crossing, or at the upset when only that is asked."""
+        values = self._values(state, load)
+        values["strike"] = self.model.value(charge)
+        stop = self.model.t_strike + window
+        n_net, p_net = junction.sides(self.net(junction.node))
+        out = self.out
+        half = fmt(self.vdd / 2)
+        leave, back = (f"{out} lt {half}", f"{out} gt {half}")
+        if not rest_high:
+            leave, back = back, leave
+        early = (leave,) if upset_only else (leave, back)
         saves = tuple(dict.fromkeys((out, f"v({n_net})", f"v({p_net})")))
-        return Point.make(self.circuit, values, f"tran {fmt(STEP)} {fmt(stop)} 0 {fmt(STEP)}", stop,
-                          saves, "strike", out=out, n_side=f"v({n_net})", p_side=f"v({p_net})",
-                          vdd=vdd, t_strike=t_strike)
-
-    def sides(self, junction: s.Junction) -> tuple[str, str]:
-        return junction.sides(self.net(junction.node))
-
-
-def strike_param(model, junction: s.Junction) -> str:
-    return f"{model.param}_{junction.label}"
+        return Point.make(self.circuit(junction), values, f"tran {fmt(STEP)} {fmt(stop)} 0 {fmt(STEP)}",
+                          stop, saves, "strike", early=early, out=out, n_side=f"v({n_net})",
+                          p_side=f"v({p_net})", vdd=self.vdd, t_strike=self.model.t_strike,
+                          rest_high=rest_high)
 
 
 def deck_net(nets: dict, node: str) -> str:
@@ -71,41 +123,13 @@ def deck_net(nets: dict, node: str) -> str:
     return nets.get(node, f"xdut.{node}").lower()
 
 
-def strike_circuit(setup: Setup, spec: CellSpec, model) -> StrikeCircuit:
-    sub = setup.subckt(spec.name)
-    rails = s.rail_ports(spec, sub)
-    for kind, port in (("n", "VNB"), ("p", "VPB")):
-        if sub.body_of(kind) != port:
-            raise StudyError(f"{spec.name}: {kind}-device bodies are not on {port}")
-    nets = {port: port.lower() for port in sub.ports}
-    junctions = s.candidate_junctions(sub)
-    vdd = setup.corner.vdd
-
-    params = {"load": LOAD}
-    params.update({f"in_{pin.lower()}": 0.0 for pin in spec.inputs})
-    params.update({strike_param(model, j): 0.0 for j in junctions})
-
-    strikes = []
-    for k, junction in enumerate(junctions):
-        plus, minus = junction.sides(deck_net(nets, junction.node))
-        strikes.append(model.element(f"strike{k}", plus, minus, strike_param(model, junction)))
-
-    text = template("strike.spice").substitute(
-        cell=spec.name,
-        model=model.name,
-        header=setup.header.rstrip(),
-        netlist=setup.netlist([spec.name]).rstrip(),
-        model_subckt=model.subckt.rstrip(),
-        params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()),
-        options=f".options {model.options}" if model.options else "",
-        supplies="\n".join(f"V{p.lower()} {p.lower()} 0 {fmt(vdd if rail == 'vdd' else 0.0)}"
-                           for p, rail in rails.items()),
-        inputs="\n".join(f"Vin_{pin.lower()} {pin.lower()} 0 {{in_{pin.lower()}}}" for pin in spec.inputs),
-        ports=" ".join(nets[p] for p in sub.ports),
-        output=nets[spec.output],
-        strikes="\n".join(strikes),
-    )
-    return StrikeCircuit(spec, model, Circuit.build(text, params), junctions, nets)
+def build_circuits(setup: Setup, cells: list[str], models: list[str]) -> dict:
+    circuits = {}
+    for cell in cells:
+        spec = cell_spec(cell)
+        for name in models:
+            circuits[(spec.name, name)] = StrikeCircuit(setup, spec, s.model(name))
+    return circuits
 
 
 # -----------------------------------------------------------------------------
@@ -118,6 +142,7 @@ class Case:
     junction:  s.Junction
     op_bias:   float
     corner:    str
+    rest_high: bool = True
     results:   dict = field(default_factory=dict)
 
     @property
@@ -130,114 +155,158 @@ class ModelResult:
     search:  Bisection
     widths:  dict = field(default_factory=dict)
     bias:    float | None = None
+    tables:  object = None
 
     @property
     def critical(self) -> float | None:
         return None if self.search.no_upset else self.search.critical
 
 
-def find_cases(runner: Runner, setup: Setup, circuits: dict) -> list[Case]:
+def find_cases(runner, setup: Setup, circuits: dict) -> list[Case]:
     """Struck junctions of every state, from the operating point."""
     vdd = setup.corner.vdd
     points = {}
     for cell, sc in circuits.items():
         for state in sc.spec.all_states():
-            points[(cell, state)] = sc.point(state, vdd, 0.0, analysis="op")
+            points[(cell, state)] = sc.op_point(state)
     figures = runner.run(list(points.values()))
     cases = []
     for (cell, state), point in points.items():
         sc = circuits[cell]
         volts = {k.removeprefix("v(").removesuffix(")"): v
                  for k, v in figures[point.key]["voltages"].items()}
+        out = volts[sc.net(sc.spec.output)]
+        if abs(out - vdd / 2) < 0.1 * vdd:
+            raise StudyError(f"{sc.spec.short} {sc.spec.state_name(state)}: output rests at {out:.3f} V")
+        rest_high = out > vdd / 2
+        stored = sc.spec.stored(state)
+        if stored is not None and rest_high != bool(stored):
+            raise StudyError(f"{sc.spec.short} {sc.spec.state_name(state)}: the latch does not hold Q = {stored}")
         nodes = {j.node: volts[sc.net(j.node)] for j in sc.junctions}
         body = {"n": volts["vnb"], "p": volts["vpb"]}
-        for junction, bias in s.struck_junctions(setup.subckt(sc.spec.name), nodes, vdd, body):
-            cases.append(Case(sc.spec, state, junction, bias, setup.corner.name))
+        for junction, bias in s.struck_junctions(sc.sub, nodes, vdd, body):
+            cases.append(Case(sc.spec, state, junction, bias, setup.corner.name, rest_high))
     return cases
 
 
 # -----------------------------------------------------------------------------
-# Critical charge and widths
+# Searches and widths in rounds
 # -----------------------------------------------------------------------------
-def critical_charges(runner: Runner, setup: Setup, circuits: dict, cases: list[Case],
-                     models: list[str]) -> None:
-    vdd = setup.corner.vdd
-    for case in cases:
-        for name in models:
-            case.results[name] = ModelResult(Bisection())
+@dataclass
+class Search:
+    case:   Case
+    model:  str
+    load:   float
+    search: Bisection
+    bias:   float | None = None
+
+
+@dataclass
+class Width:
+    case:   Case
+    model:  str
+    load:   float
+    charge: float
+    result: object = None     # seconds, or "no upset", "latched", "unrecovered"
+    bias:   float | None = None
+
+
+def run_searches(runner, circuits: dict, searches: list[Search]) -> None:
+    """Bisections on deposited charge, one round of open trials at a time."""
     while True:
         trials = []
-        for case in cases:
-            for name in models:
-                result = case.results[name]
-                if result.search.done:
-                    continue
-                sc = circuits[(case.cell.name, name)]
-                point = sc.point(case.state, vdd, sc.model.t_strike, case.junction, result.search.trial)
-                trials.append((result, point))
+        for item in searches:
+            if item.search.done:
+                continue
+            sc = circuits[(item.case.cell.name, item.model)]
+            trials.append((item, sc.point(item.case.state, item.case.junction, item.search.trial,
+                                          item.load, item.case.rest_high, upset_only=True)))
         if not trials:
             return
         figures = runner.run([p for _, p in trials])
-        for result, point in trials:
+        for item, point in trials:
             got = figures[point.key]
-            _note_bias(result, got["bias"])
-            result.search.record(result.search.trial, got["upset"])
+            item.bias = got["bias"] if item.bias is None else min(item.bias, got["bias"])
+            item.search.record(item.search.trial, got["upset"])
 
 
-def pulse_widths(runner: Runner, setup: Setup, circuits: dict, cases: list[Case],
-                 models: list[str], lets=WIDTH_LETS) -> None:
-    """Generated width at each LET, doubling the window while the output has not returned."""
-    vdd = setup.corner.vdd
-    open_items = [(case, name, let, WINDOW) for case in cases for name in models for let in lets]
+def run_widths(runner, circuits: dict, widths: list[Width]) -> None:
+    """Generated widths, doubling the window while the output has not returned."""
+    open_items = [(item, WINDOW) for item in widths if item.result is None]
     redo = 0
     while open_items:
         trials = []
-        for case, name, let, window in open_items:
-            sc = circuits[(case.cell.name, name)]
-            charge = s.charge_from_let(let, sc.model.depth_um)
-            trials.append(((case, name, let, window),
-                           sc.point(case.state, vdd, sc.model.t_strike, case.junction, charge, window=window)))
-        figures = runner.run([p for _, p in trials])
+        for item, window in open_items:
+            sc = circuits[(item.case.cell.name, item.model)]
+            trials.append((item, window, sc.point(item.case.state, item.case.junction, item.charge,
+                                                  item.load, item.case.rest_high, window=window)))
+        figures = runner.run([p for _, _, p in trials])
         again = []
-        for (case, name, let, window), point in trials:
+        for item, window, point in trials:
             got = figures[point.key]
-            result = case.results[name]
-            _note_bias(result, got["bias"])
+            item.bias = got["bias"] if item.bias is None else min(item.bias, got["bias"])
             if not got["upset"]:
-                result.widths[let] = "no upset"
+                item.result = "no upset"
             elif got["returned"]:
-                result.widths[let] = got["width"]
+                item.result = got["width"]
             elif redo < WINDOW_REDOS:
-                again.append((case, name, let, window * 2))
+                again.append((item, window * 2))
             else:
-                result.widths[let] = "unrecovered"
+                item.result = "latched" if item.case.cell.storage else "unrecovered"
         open_items, redo = again, redo + 1
 
 
-def _note_bias(result: ModelResult, bias: float) -> None:
+def critical_charges(runner, circuits: dict, cases: list[Case], models: list[str]) -> None:
+    """Critical charge of every case at the side-by-side load."""
+    searches = []
+    for case in cases:
+        for name in models:
+            case.results[name] = ModelResult(Bisection())
+            searches.append(Search(case, name, LOAD, case.results[name].search))
+    run_searches(runner, circuits, searches)
+    for item in searches:
+        _note_bias(item.case.results[item.model], item.bias)
+
+
+def pulse_widths(runner, circuits: dict, cases: list[Case], models: list[str], lets=WIDTH_LETS) -> None:
+    """Generated width at each LET at the side-by-side load."""
+    items = []
+    for case in cases:
+        for name in models:
+            depth = circuits[(case.cell.name, name)].model.depth_um
+            items += [(let, Width(case, name, LOAD, s.charge_from_let(let, depth))) for let in lets]
+    run_widths(runner, circuits, [w for _, w in items])
+    for let, item in items:
+        result = item.case.results[item.model]
+        result.widths[let] = item.result
+        _note_bias(result, item.bias)
+
+
+def _note_bias(result: ModelResult, bias: float | None) -> None:
+    if bias is None:
+        return
     result.bias = bias if result.bias is None else min(result.bias, bias)
 
 
 # -----------------------------------------------------------------------------
 # Whole study at one corner
 # -----------------------------------------------------------------------------
-def build_circuits(setup: Setup, cells: list[str], models: list[str]) -> dict:
-    circuits = {}
-    for cell in cells:
-        spec = cell_spec(cell)
-        for name in models:
-            circuits[(spec.name, name)] = strike_circuit(setup, spec, s.model(name))
-    return circuits
+def run_corner(runner, setup: Setup, cells: list[str], models: list[str],
+               widths: bool = True, tables: bool = True, seed: int = 0) -> list[Case]:
+    from asqcrit import tables as t
 
-
-def run_corner(runner: Runner, setup: Setup, cells: list[str], models: list[str],
-               widths: bool = True) -> list[Case]:
     circuits = build_circuits(setup, cells, models)
     op_circuits = {cell_spec(c).name: circuits[(cell_spec(c).name, models[0])] for c in cells}
     cases = find_cases(runner, setup, op_circuits)
     if not cases:
         raise StudyError("no struck junction was found")
-    critical_charges(runner, setup, circuits, cases, models)
+    critical_charges(runner, circuits, cases, models)
     if widths:
-        pulse_widths(runner, setup, circuits, cases, models)
+        pulse_widths(runner, circuits, cases, models)
+    if tables:
+        jobs = [t.Job(case, name, circuits[(case.cell.name, name)].model.depth_um)
+                for case in cases for name in models]
+        t.build(runner, circuits, jobs, seed)
+        for job in jobs:
+            job.case.results[job.model].tables = job
     return cases

@@ -91,6 +91,16 @@ def test_crossing_before_strike_is_ignored():
     assert got["width"] == pytest.approx(1.0 * NS, rel=1e-12)
 
 
+def test_crossing_in_the_step_that_holds_the_strike_counts():
+    # the strike at 3.9 ns; the step from 3 to 4 ns crosses at 3.5 ns by interpolation
+    time = np.arange(8) * NS
+    wave = np.array([0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    got = strike_response(time, wave, VDD, 3.9 * NS)
+    assert got["upset"] and got["returned"]
+    assert got["start"] == pytest.approx(3.5 * NS, rel=1e-12)
+    assert got["width"] == pytest.approx(2.0 * NS, rel=1e-12)
+
+
 def test_window_ending_before_strike_raises():
     with pytest.raises(MeasureError):
         strike_response(TIME, np.full(6, 1.8), VDD, 10 * NS)

@@ -21,8 +21,8 @@ def narrowed(width: float, high: float) -> Bisection:
 # -----------------------------------------------------------------------------
 # upper end, width just inside, width just outside
 REGIMES = {
-    "absolute": (1 * FC, 0.0198 * FC, 0.0202 * FC),
-    "relative": (100 * FC, 0.495 * FC, 0.505 * FC),
+    "absolute": (0.5 * FC, 0.000099 * FC, 0.000101 * FC),
+    "relative": (100 * FC, 0.0099 * FC, 0.0101 * FC),
 }
 
 
@@ -84,3 +84,37 @@ def test_result_after_done_raises():
 def test_critical_of_open_search_raises():
     with pytest.raises(SearchError, match="still open"):
         Bisection().critical
+
+
+# -----------------------------------------------------------------------------
+# Bracket around an estimate
+# -----------------------------------------------------------------------------
+def test_bracket_near_an_estimate_simulates_both_ends():
+    search = Bisection.near(10 * FC)
+    assert search.trial == pytest.approx(11 * FC)
+    search.record(search.trial, True)
+    assert search.trial == pytest.approx(9 * FC)
+    search.record(search.trial, False)
+    assert (search.low, search.high) == (pytest.approx(9 * FC), pytest.approx(11 * FC))
+    assert search.trial == pytest.approx(10 * FC)
+
+
+def test_bracket_near_an_estimate_widens_upwards():
+    search = Bisection.near(10 * FC)
+    search.record(search.trial, False)
+    assert search.trial == pytest.approx(22 * FC)
+    assert search.ceiling >= 82e-12
+
+
+def test_lower_end_that_upsets_bisects_from_zero():
+    search = Bisection.near(10 * FC)
+    search.record(search.trial, True)
+    search.record(search.trial, True)
+    assert search.high == pytest.approx(9 * FC) and search.low == 0
+    assert search.trial == pytest.approx(4.5 * FC)
+
+
+@pytest.mark.parametrize("estimate", [0.0, -1 * FC, float("nan")])
+def test_bracket_near_a_bad_estimate_raises(estimate):
+    with pytest.raises(SearchError):
+        Bisection.near(estimate)

@@ -1,6 +1,7 @@
 # =============================================================================
 # test_sim.py : ngspice runs, failure signals and second simulations
 # =============================================================================
+import dataclasses
 import re
 import subprocess
 from pathlib import Path
@@ -13,7 +14,7 @@ from asqcrit.cli import main
 from asqcrit import strike as s
 from asqcrit.deck import Circuit, Point, SPICEINIT, batch_deck, fmt
 from asqcrit.executor import Runner
-from asqcrit.kit import CellSpec, kit_setup
+from asqcrit.kit import kit_setup
 from asqcrit.ngspice import run_batch
 from asqcrit.raw import read_raw
 from asqcrit.search import Bisection
@@ -107,7 +108,7 @@ def test_delivered_charge_by_simulation(runner, name, low, high):
 def test_decks_hold_no_lib_and_bias_instances_set_start():
     setup = kit_setup(CORNER, [INV, ISO])
     circuits = study.build_circuits(setup, [INV, ISO], ["dexp", "bias"])
-    texts = [sc.circuit.text for sc in circuits.values()]
+    texts = [sc.circuit(j).text for sc in circuits.values() for j in sc.junctions]
     texts += [bench.charge_point(setup, s.model(m)).circuit.text for m in ("dexp", "bias")]
     for text in texts:
         assert not re.search(r"^\s*\.lib\b", text, re.I | re.M)
@@ -117,7 +118,7 @@ def test_decks_hold_no_lib_and_bias_instances_set_start():
     assert all("see_start_time=1e-10" in line for line in instances)
     for sc in circuits.values():
         if sc.model.name == "bias":
-            assert ".options vntol=1e-10 abstol=1e-15" in sc.circuit.text
+            assert all(".options vntol=1e-10 abstol=1e-15" in sc.circuit(j).text for j in sc.junctions)
 
 
 def test_included_file_change_changes_key(tmp_path, monkeypatch):
@@ -133,9 +134,9 @@ def test_included_file_change_changes_key(tmp_path, monkeypatch):
 # Struck junctions
 # -----------------------------------------------------------------------------
 def test_series_stack_output_junction_is_struck(runner):
-    nand = CellSpec("sky130_fd_sc_hd__lpflow_inputiso0n_1", ("A", "SLEEP_B"), "X", "A & SLEEP_B")
+    nand = study.cell_spec("inputiso0n_1")
     setup = kit_setup(CORNER, [nand.name])
-    circuit = study.strike_circuit(setup, nand, s.model("dexp"))
+    circuit = study.StrikeCircuit(setup, nand, s.model("dexp"))
     cases = study.find_cases(runner, setup, {nand.name: circuit})
     struck = {(c.cell.state_name(c.state), c.junction.node, c.junction.polarity) for c in cases}
     # output-side nfet on, ground-side nfet off: the NAND output still collects
@@ -158,9 +159,10 @@ def test_critical_charge_brackets_the_upset(tmp_path, inverter):
     run = Runner(tmp_path / "build", workers=2, progress=False)
     try:
         (case,) = [c for c in study.find_cases(run, setup, {INV: sc}) if c.state == (0,)]
-        study.critical_charges(run, setup, {(INV, "dexp"): sc}, [case], ["dexp"])
+        study.critical_charges(run, {(INV, "dexp"): sc}, [case], ["dexp"])
         critical = case.results["dexp"].critical
-        points = [sc.point(case.state, 1.8, 100e-12, case.junction, critical * k) for k in (0.98, 1.02)]
+        points = [sc.point(case.state, case.junction, critical * k, study.LOAD, case.rest_high)
+                  for k in (0.995, 1.005)]
         figures = run.run(points)
     finally:
         run.close()
@@ -172,9 +174,9 @@ def test_critical_charge_brackets_the_upset(tmp_path, inverter):
 def test_python_width_matches_ngspice_meas(tmp_path, inverter):
     setup, sc = inverter
     (junction,) = [j for j in sc.junctions if j.polarity == "n"]
-    point = sc.point((0,), 1.8, 100e-12, junction, s.charge_from_let(10, 1.5))
+    point = sc.point((0,), junction, s.charge_from_let(10, 1.5), study.LOAD, True)
     control = point.control().replace(
-        point.analysis, point.analysis + "\nmeas tran width trig v(y) val=0.9 fall=1 targ v(y) val=0.9 rise=1")
+        "write", "meas tran width trig v(y) val=0.9 fall=1 targ v(y) val=0.9 rise=1\nwrite")
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
     (tmp_path / "meas.sp").write_text(f"{point.circuit.text}\n.control\n{control}quit\n.endc\n.end\n")
     out = subprocess.run(["ngspice", "-b", "meas.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -193,7 +195,7 @@ def test_second_study_takes_every_point_from_cache(tmp_path):
     for _ in range(2):
         run = Runner(tmp_path / "build", workers=2, progress=False)
         try:
-            study.run_corner(run, setup, [INV], ["dexp"])
+            study.run_corner(run, setup, [INV], ["dexp"], tables=False)
         finally:
             run.close()
         counts.append((run.simulated, run.cache.hits))
@@ -209,3 +211,50 @@ def test_strike_rows_match_their_generator(tmp_path):
     assert main(["--build", str(tmp_path / "build"), "rows", "--out", str(out)]) == 0
     committed = Path(__file__).parents[1] / "signoff" / "set.strike.toml"
     assert out.read_text() == committed.read_text()
+
+
+# -----------------------------------------------------------------------------
+# Early end of a strike run
+# -----------------------------------------------------------------------------
+def test_early_end_gives_the_width_of_the_full_window(tmp_path, inverter):
+    setup, sc = inverter
+    (junction,) = [j for j in sc.junctions if j.polarity == "n"]
+    early = sc.point((0,), junction, s.charge_from_let(10, 1.5), study.LOAD, True)
+    full = dataclasses.replace(early, early=())
+    upset = sc.point((0,), junction, s.charge_from_let(10, 1.5), study.LOAD, True, upset_only=True)
+    outcomes = {o.key: o for o in run_batch([early, full, upset], tmp_path)}
+    assert all(o.figures is not None for o in outcomes.values()), [o.error for o in outcomes.values()]
+    short, whole = outcomes[early.key].figures, outcomes[full.key].figures
+    assert short["width"] == pytest.approx(whole["width"], abs=0.01e-12)
+    assert short["t_end"] < whole["t_end"] == pytest.approx(early.stop)
+    assert outcomes[upset.key].figures["upset"]
+    assert outcomes[upset.key].figures["t_end"] < short["t_end"]
+
+
+def test_run_cut_short_away_from_its_crossing_fails():
+    from asqcrit.ngspice import ended_at_return
+
+    point = Point.make(Circuit.build("* x\n", {}), {}, "tran 1p 2n", 2e-9, (), "strike", early=("a", "b"))
+    time = np.array([0.0, 1e-10, 2e-10, 3e-10])
+    back = {"upset": True, "returned": True, "start": 1.5e-10, "width": 1.2e-10}
+    assert ended_at_return(point, time, back)
+    assert not ended_at_return(point, time, {**back, "width": 0.3e-10})
+    assert not ended_at_return(point, time, {**back, "returned": False, "width": None})
+    assert not ended_at_return(dataclasses.replace(point, early=()), time, back)
+
+
+# -----------------------------------------------------------------------------
+# Latch hold states
+# -----------------------------------------------------------------------------
+def test_latch_holds_either_stored_level_and_flips_for_good(runner):
+    latch = study.cell_spec("inputisolatch_1")
+    setup = kit_setup(CORNER, [latch.name])
+    sc = study.StrikeCircuit(setup, latch, s.model("dexp"))
+    cases = study.find_cases(runner, setup, {latch.name: sc})
+    held = {c.state: c.rest_high for c in cases}
+    assert held == {state: bool(state[2]) for state in latch.states}
+    (case,) = [c for c in cases if c.state == (0, 0, 1) and c.junction.node == "a_476_47#"
+               and c.junction.polarity == "p"]
+    item = study.Width(case, "dexp", study.LOAD, 500e-15)
+    study.run_widths(runner, {(latch.name, "dexp"): sc}, [item])
+    assert item.result == "latched"

@@ -44,7 +44,7 @@ def inverter():
 def test_window_doubles_until_the_output_returns(inverter):
     setup, circuits, case = inverter
     runner = WindowRunner(returns_at=8e-9)
-    study.pulse_widths(runner, setup, circuits, [case], ["dexp"], lets=(10.0,))
+    study.pulse_widths(runner, circuits, [case], ["dexp"], lets=(10.0,))
     assert [round(s * 1e9, 1) for s in runner.stops] == [2.1, 4.1, 8.1]
     assert case.results["dexp"].widths[10.0] == 1e-9
 
@@ -52,7 +52,7 @@ def test_window_doubles_until_the_output_returns(inverter):
 def test_output_never_back_is_unrecovered_after_three_doublings(inverter):
     setup, circuits, case = inverter
     runner = WindowRunner(returns_at=1.0)
-    study.pulse_widths(runner, setup, circuits, [case], ["dexp"], lets=(10.0,))
+    study.pulse_widths(runner, circuits, [case], ["dexp"], lets=(10.0,))
     assert len(runner.stops) == 4
     assert case.results["dexp"].widths[10.0] == "unrecovered"
 

@@ -14,6 +14,7 @@ ${inputs}
 * cell and load
 Xdut ${ports} ${cell}
 Cload ${output} 0 {load}
+${nodeset}
 
-* strike sources
+* strike source
 ${strikes}

@@ -1,0 +1,248 @@
+# =============================================================================
+# table.py : critical-charge and pulse-width lookup tables
+# =============================================================================
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from asqcrit import strike as s
+
+LOADS   = (1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15)
+U_GRID  = (0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0)
+LET_TOP = 100.0    # MeV cm2/mg, the study's highest LET
+EDGE_U  = 0.005    # first node, the resolution of the critical-charge search
+LEVELS  = 4        # midpoint refinement levels
+
+WIDTH_REL,  WIDTH_ABS  = 0.05, 2e-12
+CHARGE_REL, CHARGE_ABS = 0.05, 0.2e-15
+
+FORMAT = "asqcrit-lookup-1"
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def width_bound(reference: float) -> float:
+    return max(WIDTH_REL * abs(reference), WIDTH_ABS)
+
+
+def charge_bound(reference: float) -> float:
+    return max(CHARGE_REL * abs(reference), CHARGE_ABS)
+
+
+def _pchip(x: list[float], y: list[float], at: float) -> float:
+    """Monotone cubic through (x, y) at one point inside the span; two nodes are a line."""
+    if len(x) == 1:
+        if not math.isclose(at, x[0], rel_tol=1e-12):
+            raise TableError("a single node answers only at itself")
+        return float(y[0])
+    if not (x[0] * (1 - 1e-12) <= at <= x[-1] * (1 + 1e-12)):
+        raise TableError(f"{at:g} lies outside the nodes {x[0]:g} to {x[-1]:g}")
+    return float(PchipInterpolator(np.log(x), y)(math.log(min(max(at, x[0]), x[-1]))))
+
+
+# -----------------------------------------------------------------------------
+# Critical charge against load
+# -----------------------------------------------------------------------------
+@dataclass
+class ChargeTable:
+    loads:    list[float]
+    charges:  list[float]
+    depth_um: float
+
+    def __post_init__(self):
+        _check_axis("load", self.loads)
+        if len(self.charges) != len(self.loads):
+            raise TableError("the charge table needs one charge for each load")
+        for q in self.charges:
+            if not (isinstance(q, (int, float)) and math.isfinite(q) and q > 0):
+                raise TableError(f"critical charge {q!r} is not a positive number")
+
+    def charge(self, load: float) -> float:
+        return _pchip(self.loads, self.charges, load)
+
+    def let_crit(self, load: float) -> float:
+        return s.let_from_charge(self.charge(load), self.depth_um)
+
+    def without(self, load: float) -> "ChargeTable":
+        keep = [k for k, l in enumerate(self.loads) if l != load]
+        return ChargeTable([self.loads[k] for k in keep], [self.charges[k] for k in keep], self.depth_um)
+
+
+# -----------------------------------------------------------------------------
+# Pulse width against overdrive and load
+# -----------------------------------------------------------------------------
+@dataclass
+class Column:
+    load:     float
+    let_crit: float
+    u:        list[float]
+    width:    list[float]
+
+    def __post_init__(self):
+        _check_axis("overdrive", self.u)
+        if len(self.width) != len(self.u):
+            raise TableError(f"column at {self.load * 1e15:g} fF needs one width for each overdrive")
+        for w in self.width:
+            if not (isinstance(w, (int, float)) and math.isfinite(w) and w > 0):
+                raise TableError(f"width {w!r} is not a positive number")
+        if not (math.isfinite(self.let_crit) and self.let_crit > 0):
+            raise TableError(f"critical LET {self.let_crit!r} is not a positive number")
+
+    @property
+    def top(self) -> float:
+        return self.u[-1]
+
+    def covers(self, u: float) -> bool:
+        return self.u[0] * (1 - 1e-12) <= u <= self.u[-1] * (1 + 1e-12)
+
+    def width_at(self, u: float) -> float:
+        return _pchip(self.u, self.width, u)
+
+
+def column_nodes(let_crit: float, let_below: float | None) -> list[float]:
+    """Overdrive nodes of one load's column: the grid below LET 100, the node at
+    LET 100, and a node at the overdrive where the next lower load's column ends."""
+    u_max = LET_TOP / let_crit - 1
+    if u_max < EDGE_U:
+        return []
+    nodes = [u for u in U_GRID if u < u_max * (1 - 1e-9)] + [u_max]
+    if let_below is not None:
+        u_ext = LET_TOP / let_below - 1
+        if u_ext > u_max * (1 + 1e-6):
+            nodes.append(u_ext)
+    return nodes
+
+
+@dataclass
+class Answer:
+    upset: bool
+    width: float | None = None
+    u:     float | None = None
+    edge:  bool = False
+
+    def text(self) -> str:
+        if not self.upset:
+            return "no upset"
+        mark = " (at the critical edge)" if self.edge else ""
+        return f"{self.width * 1e12:.1f} ps at u = {self.u:.4g}{mark}"
+
+
+@dataclass
+class WidthTable:
+    charge:  ChargeTable
+    columns: list[Column] = field(default_factory=list)
+
+    def __post_init__(self):
+        self.columns.sort(key=lambda c: c.load)
+        _check_axis("column load", [c.load for c in self.columns])
+
+    def width_at(self, u: float, load: float) -> float:
+        """Width at fixed overdrive across the columns that reach it."""
+        if not self.columns:
+            raise TableError("the width table has no column")
+        loads = [c.load for c in self.columns]
+        if not (loads[0] * (1 - 1e-12) <= load <= loads[-1] * (1 + 1e-12)):
+            raise TableError(f"load {load * 1e15:g} fF lies outside the columns "
+                             f"{loads[0] * 1e15:g} to {loads[-1] * 1e15:g} fF")
+        for column in self.columns:
+            if math.isclose(column.load, load, rel_tol=1e-12):
+                if not column.covers(u):
+                    raise TableError(f"u = {u:g} lies outside the column at {load * 1e15:g} fF")
+                return column.width_at(u)
+        upper = next(k for k, l in enumerate(loads) if l > load)
+        lower = upper - 1
+        if not (self.columns[lower].covers(u) and self.columns[upper].covers(u)):
+            raise TableError(f"u = {u:g} at {load * 1e15:g} fF lies beyond the neighbouring columns")
+        first, last = lower, upper
+        while first > 0 and self.columns[first - 1].covers(u):
+            first -= 1
+        while last < len(loads) - 1 and self.columns[last + 1].covers(u):
+            last += 1
+        run = self.columns[first:last + 1]
+        return _pchip([c.load for c in run], [c.width_at(u) for c in run], load)
+
+    def lookup(self, let: float, load: float) -> Answer:
+        """Width for a LET and load, or no upset below the critical LET."""
+        if not (math.isfinite(let) and let > 0):
+            raise TableError(f"LET {let!r} is not a positive number")
+        if let > LET_TOP * (1 + 1e-9):
+            raise TableError(f"LET {let:g} lies above the table's range of {LET_TOP:g}")
+        critical = self.charge.let_crit(load)
+        if let < critical:
+            return Answer(False)
+        u = let / critical - 1
+        edge = u < EDGE_U
+        u = max(u, EDGE_U)
+        return Answer(True, self.width_at(u, load), u, edge)
+
+
+def _check_axis(name: str, values: list[float]) -> None:
+    if not values:
+        raise TableError(f"the {name} axis is empty")
+    for v in values:
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise TableError(f"{name} {v!r} is not a positive number")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise TableError(f"the {name} axis does not rise strictly")
+
+
+# -----------------------------------------------------------------------------
+# JSON files
+# -----------------------------------------------------------------------------
+def to_json(case: dict, tables: dict) -> str:
+    """One case at one corner; tables maps a model to (ChargeTable, WidthTable or None, notes)."""
+    models = {}
+    for name, (charge, width, notes) in tables.items():
+        entry = {"notes": notes}
+        if charge is not None:
+            entry["charge"] = {"depth_um": charge.depth_um,
+                               "load_fF": [l * 1e15 for l in charge.loads],
+                               "qcrit_fC": [q * 1e15 for q in charge.charges]}
+        if width is not None:
+            entry["width"] = [{"load_fF": c.load * 1e15, "let_crit": c.let_crit,
+                               "u": c.u, "width_ps": [w * 1e12 for w in c.width]}
+                              for c in width.columns]
+        models[name] = entry
+    return json.dumps({"format": FORMAT, **case, "models": models}, indent=1) + "\n"
+
+
+def load_json(path: Path) -> tuple[dict, dict]:
+    """Case fields and, by model, (ChargeTable or None, WidthTable or None)."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise TableError(f"table file {path} is missing") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
+        raise TableError(f"table file {path} is garbled: {exc}") from None
+    try:
+        if data.get("format") != FORMAT:
+            raise TableError(f"format {data.get('format')!r} is not {FORMAT}")
+        tables = {}
+        for name, entry in data["models"].items():
+            charge = width = None
+            if "charge" in entry:
+                c = entry["charge"]
+                charge = ChargeTable([l * 1e-15 for l in c["load_fF"]],
+                                     [q * 1e-15 for q in c["qcrit_fC"]], float(c["depth_um"]))
+            if "width" in entry:
+                if charge is None:
+                    raise TableError(f"model {name} has a width table and no charge table")
+                width = WidthTable(charge, [Column(col["load_fF"] * 1e-15, col["let_crit"], list(col["u"]),
+                                                   [w * 1e-12 for w in col["width_ps"]])
+                                            for col in entry["width"]])
+            tables[name] = (charge, width)
+        case = {k: v for k, v in data.items() if k not in ("format", "models")}
+    except TableError as exc:
+        raise TableError(f"table file {path}: {exc}") from None
+    except (AttributeError, KeyError, TypeError, ValueError) as exc:
+        raise TableError(f"table file {path} is garbled: {type(exc).__name__} {exc}") from None
+    return case, tables

@@ -1,0 +1,419 @@
+# =============================================================================
+# tables.py : table building, midpoint refinement and playback
+# =============================================================================
+from __future__ import annotations
+
+import math
+import random
+from dataclasses import dataclass, field
+
+from asqcrit import strike as s
+from asqcrit import table as t
+from asqcrit.search import Bisection
+from asqcrit.study import Case, Search, Width, run_searches, run_widths
+
+EDGE_POINTS = (0.007, 0.03)   # playback overdrives just above the critical edge
+RANDOM_WIDTH  = 3             # random interior width points of a table
+RANDOM_CHARGE = 2             # random interior loads of a charge table
+
+
+# -----------------------------------------------------------------------------
+# One case under one model
+# -----------------------------------------------------------------------------
+@dataclass
+class UCheck:
+    load:  float
+    low:   float
+    high:  float
+    level: int
+    item:  Width
+
+    @property
+    def mid(self) -> float:
+        return math.sqrt(self.low * self.high)
+
+
+@dataclass
+class LoadCheck:
+    low:    float
+    high:   float
+    level:  int
+    search: Search | None = None
+    column: dict | None = None
+
+    @property
+    def mid(self) -> float:
+        return math.sqrt(self.low * self.high)
+
+
+@dataclass
+class Job:
+    case:        Case
+    model:       str
+    depth_um:    float
+    charges:     dict = field(default_factory=dict)    # load -> critical charge
+    columns:     dict = field(default_factory=dict)    # load -> (critical LET, {u: Width})
+    u_checks:    list = field(default_factory=list)
+    load_checks: list = field(default_factory=list)
+    charge_fail: str | None = None
+    width_fail:  str | None = None
+    latched:     bool = False
+    notes:       list = field(default_factory=list)
+    width_points:  list = field(default_factory=list)  # (what, LET, load, Width)
+    charge_points: list = field(default_factory=list)  # (what, load, Search)
+    width_errors:  list = field(default_factory=list)  # (what, ratio, table, direct)
+    charge_errors: list = field(default_factory=list)
+
+    @property
+    def name(self) -> str:
+        return f"{self.case.name}.{self.model}"
+
+    @property
+    def has_width(self) -> bool:
+        return self.charge_fail is None and self.width_fail is None and not self.latched
+
+    # tables as they stand
+    def charge_table(self) -> t.ChargeTable:
+        loads = sorted(self.charges)
+        return t.ChargeTable(loads, [self.charges[l] for l in loads], self.depth_um)
+
+    def width_table(self) -> t.WidthTable:
+        columns = [t.Column(load, let, sorted(nodes), [nodes[u].result for u in sorted(nodes)])
+                   for load, (let, nodes) in self.columns.items()]
+        return t.WidthTable(self.charge_table(), columns)
+
+    # construction
+    def width(self, load: float, let_crit: float, u: float) -> Width:
+        charge = s.charge_from_let((1 + u) * let_crit, self.depth_um)
+        return Width(self.case, self.model, load, charge)
+
+    def column_items(self, load: float, charge: float, let_below: float | None) -> tuple[float, dict]:
+        let = s.let_from_charge(charge, self.depth_um)
+        return let, {u: self.width(load, let, u) for u in t.column_nodes(let, let_below)}
+
+    def add_column(self, load: float, let: float, nodes: dict) -> None:
+        if not nodes:
+            self.notes.append(f"no column at {load * 1e15:g} fF: critical LET {let:.1f} is above {t.LET_TOP:g}")
+            return
+        self.columns[load] = (let, nodes)
+        us = sorted(nodes)
+        for low, high in zip(us, us[1:]):
+            self.u_checks.append(UCheck(load, low, high, 1, self.width(load, let, math.sqrt(low * high))))
+
+    def fail_width(self, why: str) -> None:
+        if self.width_fail is None:
+            self.width_fail = why
+        self.u_checks.clear()
+
+    def fail_charge(self, why: str) -> None:
+        if self.charge_fail is None:
+            self.charge_fail = why
+        self.fail_width(why)
+        self.load_checks.clear()
+
+    # open work
+    def open_widths(self) -> list[Width]:
+        items = []
+        if self.charge_fail is None and self.width_fail is None and not self.latched:
+            for _, nodes in self.columns.values():
+                items += nodes.values()
+            items += [c.item for c in self.u_checks]
+        for check in self.load_checks:
+            if check.column is not None and self.width_fail is None and not self.latched:
+                items += check.column[1].values()
+        return [w for w in items if w.result is None]
+
+    def pending_rows(self) -> list[tuple[str, str]]:
+        key = f"{self.case.name}.{self.model}.{self.case.corner}"
+        rows = []
+        if self.charge_fail:
+            rows.append((f"asqcrit:charge_table:{key}", self.charge_fail))
+        elif self.width_fail:
+            rows.append((f"asqcrit:width_table:{key}", self.width_fail))
+        return rows
+
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+def _miss(table_value: float, direct: float, bound) -> float:
+    """Error over the full bound; a midpoint misses above 0.5."""
+    return abs(table_value - direct) / bound(direct)
+
+
+def _numbers(items, depth_um: float) -> str | None:
+    """What the first node that is no width holds, or None when all are widths."""
+    for item in items:
+        if not isinstance(item.result, float):
+            return (f"{item.result} at LET {s.let_from_charge(item.charge, depth_um):.4g} "
+                    f"and {item.load * 1e15:g} fF")
+    return None
+
+
+def evaluate(job: Job) -> None:
+    """Judge every check whose runs are in, then insert the midpoints that missed."""
+    if job.charge_fail:
+        return
+    inserts_u, inserts_load, keep_u, keep_load = [], [], [], []
+
+    for check in job.u_checks if job.has_width else []:
+        let, nodes = job.columns[check.load]
+        items = list(nodes.values()) + [check.item]
+        if any(i.result is None for i in items):
+            keep_u.append(check)
+            continue
+        bad = _numbers(items, job.depth_um)
+        if bad:
+            job.fail_width(f"width table node is {bad}")
+            return
+        column = t.Column(check.load, let, sorted(nodes), [nodes[u].result for u in sorted(nodes)])
+        error = _miss(column.width_at(check.mid), check.item.result, t.width_bound)
+        if error > 0.5:
+            if check.level >= t.LEVELS:
+                job.fail_width(f"width misses its midpoint at u = {check.mid:.4g}, {check.load * 1e15:g} fF "
+                               f"after {t.LEVELS} levels by {error:.2f} of the bound "
+                               f"({abs(column.width_at(check.mid) - check.item.result) * 1e12:.1f} ps)")
+                return
+            inserts_u.append(check)
+
+    need_width = job.width_fail is None and not job.latched
+    for check in job.load_checks:
+        if check.search is None or not check.search.search.done:
+            keep_load.append(check)
+            continue
+        if check.search.search.no_upset:
+            job.fail_charge(f"no upset below 82 pC at {check.mid * 1e15:.3g} fF")
+            return
+        if need_width and (check.column is None or any(i.result is None for i in check.column[1].values())):
+            keep_load.append(check)
+            continue
+        direct_q = check.search.search.critical
+        charge_error = _miss(job.charge_table().charge(check.mid), direct_q, t.charge_bound)
+        width_error, width_at = 0.0, ""
+        if need_width:
+            bad = _numbers(check.column[1].values(), job.depth_um)
+            if bad:
+                job.fail_width(f"width table node is {bad}")
+                need_width = False
+            else:
+                # Judged as the lookup answers, by LET, so that an error of the
+                # interpolated critical LET near the edge counts as a width miss.
+                table = job.width_table()
+                let_direct = check.column[0]
+                for u, item in check.column[1].items():
+                    let = (1 + u) * let_direct
+                    if let > t.LET_TOP * (1 + 1e-9):
+                        continue
+                    try:
+                        answer = table.lookup(let, check.mid)
+                    except t.TableError:
+                        continue
+                    ratio, table_width, _ = width_ratio(answer, item.result)
+                    if ratio > width_error:
+                        shown = f"{table_width * 1e12:.1f} ps" if table_width else "no upset"
+                        width_error, width_at = ratio, (f" at LET {let:.4g} (u = {u:.4g}), table {shown}, "
+                                                        f"direct {item.result * 1e12:.1f} ps")
+        if charge_error > 0.5 or width_error > 0.5:
+            if check.level >= t.LEVELS:
+                what = "critical charge" if charge_error > 0.5 else "width"
+                why = (f"{what} misses its midpoint at {check.mid * 1e15:.3g} fF after {t.LEVELS} levels "
+                       f"by {max(charge_error, width_error):.2f} of the bound"
+                       + ("" if charge_error > 0.5 else width_at))
+                if charge_error > 0.5:
+                    job.fail_charge(why)
+                    return
+                job.fail_width(why)
+                need_width = False
+                continue
+            inserts_load.append((check, direct_q))
+
+    # insert what missed
+    job.u_checks = keep_u if need_width else []
+    for check in inserts_u if need_width else []:
+        let, nodes = job.columns[check.load]
+        nodes[check.mid] = check.item
+        for low, high in ((check.low, check.mid), (check.mid, check.high)):
+            job.u_checks.append(UCheck(check.load, low, high, check.level + 1,
+                                       job.width(check.load, let, math.sqrt(low * high))))
+    next_load = []
+    for check, charge in inserts_load:
+        job.charges[check.mid] = charge
+        if need_width:
+            job.add_column(check.mid, *check.column)
+        for low, high in ((check.low, check.mid), (check.mid, check.high)):
+            next_load.append(LoadCheck(low, high, check.level + 1))
+    job.load_checks = keep_load + next_load
+
+
+# -----------------------------------------------------------------------------
+# Building
+# -----------------------------------------------------------------------------
+def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
+    """Critical-charge and width tables of every job, refined, then played back."""
+    grid = [(job, load, Search(job.case, job.model, load, Bisection())) for job in jobs for load in t.LOADS]
+    run_searches(runner, circuits, [g for _, _, g in grid])
+    for job, load, item in grid:
+        if item.search.no_upset:
+            job.fail_charge(f"no upset below {item.search.ceiling * 1e12:.0f} pC at {load * 1e15:g} fF")
+        elif job.charge_fail is None:
+            job.charges[load] = item.search.critical
+    for job in jobs:
+        if job.charge_fail:
+            continue
+        for k, load in enumerate(t.LOADS):
+            below = s.let_from_charge(job.charges[t.LOADS[k - 1]], job.depth_um) if k else None
+            job.add_column(load, *job.column_items(load, job.charges[load], below))
+        job.load_checks = [LoadCheck(a, b, 1) for a, b in zip(t.LOADS, t.LOADS[1:])]
+
+    _probe_latches(runner, circuits, jobs)
+
+    while True:
+        searches = []
+        for job in jobs:
+            for check in job.load_checks:
+                if check.search is None:
+                    estimate = job.charge_table().charge(check.mid)
+                    check.search = Search(job.case, job.model, check.mid, Bisection.near(estimate))
+                searches.append(check.search)
+        run_searches(runner, circuits, searches)
+        for job in jobs:
+            for check in job.load_checks:
+                if check.column is None and not check.search.search.no_upset and job.has_width:
+                    below = s.let_from_charge(job.charges[check.low], job.depth_um)
+                    check.column = job.column_items(check.mid, check.search.search.critical, below)
+        widths = [w for job in jobs for w in job.open_widths()]
+        run_widths(runner, circuits, widths)
+        before = [(len(j.u_checks), len(j.load_checks), j.width_fail, j.charge_fail) for j in jobs]
+        for job in jobs:
+            evaluate(job)
+        if not any(j.u_checks or j.load_checks for j in jobs):
+            break
+        after = [(len(j.u_checks), len(j.load_checks), j.width_fail, j.charge_fail) for j in jobs]
+        if after == before and not widths and not searches:
+            raise RuntimeError("table refinement made no progress")
+
+    playback(runner, circuits, jobs, seed)
+
+
+def _probe_latches(runner, circuits: dict, jobs: list[Job]) -> None:
+    """A storage cell whose first node never returns is a latched upset, with no width."""
+    probes = []
+    for job in jobs:
+        if job.case.cell.storage and job.charge_fail is None:
+            for let, nodes in job.columns.values():
+                probes.append((job, nodes[min(nodes)]))
+    run_widths(runner, circuits, [w for _, w in probes])
+    for job, item in probes:
+        if item.result == "latched":
+            job.latched = True
+            job.u_checks.clear()
+    for job in jobs:
+        if job.latched:
+            job.notes.append("latched upset: the strike flips the stored state, so the case has no width")
+
+
+# -----------------------------------------------------------------------------
+# Playback at unseen points
+# -----------------------------------------------------------------------------
+def _log_uniform(rng: random.Random, low: float, high: float) -> float:
+    return math.exp(rng.uniform(math.log(low), math.log(high)))
+
+
+def _between(rng: random.Random, axis: list[float], last: bool = False) -> float:
+    k = len(axis) - 2 if last else rng.randrange(len(axis) - 1)
+    return _log_uniform(rng, axis[k], axis[k + 1])
+
+
+def _u_axis(table: t.WidthTable, load: float) -> list[float]:
+    u_max = t.LET_TOP / table.charge.let_crit(load) - 1
+    return [u for u in t.U_GRID if u < u_max * (1 - 1e-9)] + [u_max]
+
+
+def draw_width_points(job: Job, rng: random.Random) -> list[tuple[str, float, float]]:
+    """(what, u, load) of the width playback of one table."""
+    table = job.width_table()
+    loads = [c.load for c in table.columns]
+    if len(loads) < 2:
+        return []
+    grid = lambda: _between(rng, loads)
+    points = []
+    load = grid()
+    points.append(("off the grid", _between(rng, _u_axis(table, load)), load))
+    load = grid()
+    points.append(("last overdrive interval", _between(rng, _u_axis(table, load), last=True), load))
+    load = _between(rng, loads, last=True)
+    points.append(("last load interval", _between(rng, _u_axis(table, load)), load))
+    points.append((f"u = {EDGE_POINTS[0]}", EDGE_POINTS[0], rng.choice(loads)))
+    points.append((f"u = {EDGE_POINTS[1]}", EDGE_POINTS[1], grid()))
+    points.append(("last interval of the highest load", _between(rng, _u_axis(table, loads[-1]), last=True),
+                   loads[-1]))
+    for _ in range(RANDOM_WIDTH):
+        load = _log_uniform(rng, loads[0], loads[-1])
+        axis = _u_axis(table, load)
+        points.append(("random", _log_uniform(rng, axis[0], axis[-1]), load))
+    return points
+
+
+def draw_charge_points(job: Job, rng: random.Random) -> list[tuple[str, float]]:
+    loads = sorted(job.charges)
+    points = [("off the grid", _between(rng, loads)), ("last load interval", _between(rng, loads, last=True))]
+    points += [("random", _log_uniform(rng, loads[0], loads[-1])) for _ in range(RANDOM_CHARGE)]
+    return points
+
+
+def playback(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
+    searches, widths = [], []
+    for job in jobs:
+        rng = random.Random(f"{seed}:{job.case.corner}:{job.name}")
+        if job.charge_fail is None:
+            table = job.charge_table()
+            for what, load in draw_charge_points(job, rng):
+                item = Search(job.case, job.model, load, Bisection.near(table.charge(load)))
+                job.charge_points.append((what, load, item))
+                searches.append(item)
+        if job.has_width:
+            table = job.width_table()
+            for what, u, load in draw_width_points(job, rng):
+                let = (1 + u) * table.charge.let_crit(load)
+                item = Width(job.case, job.model, load, s.charge_from_let(let, job.depth_um))
+                job.width_points.append((what, let, load, item))
+                widths.append(item)
+    run_searches(runner, circuits, searches)
+    run_widths(runner, circuits, widths)
+
+    for job in jobs:
+        if job.charge_fail is None:
+            table = job.charge_table()
+            for what, load, item in job.charge_points:
+                value = table.charge(load)
+                if item.search.no_upset:
+                    job.charge_errors.append((what, load, math.inf, value, None))
+                else:
+                    direct = item.search.critical
+                    job.charge_errors.append((what, load, _miss(value, direct, t.charge_bound), value, direct))
+        if job.has_width:
+            table = job.width_table()
+            for what, let, load, item in job.width_points:
+                answer = table.lookup(let, load)
+                job.width_errors.append((what, let, load, *width_ratio(answer, item.result)))
+
+
+def width_ratio(answer: t.Answer, direct) -> tuple[float, float | None, object]:
+    """Error over the bound of one playback point, with the table's and the direct width."""
+    table_width = answer.width if answer.upset else None
+    if isinstance(direct, float) and table_width is not None:
+        return _miss(table_width, direct, t.width_bound), table_width, direct
+    if direct == "no upset" and table_width is None:
+        return 0.0, None, direct
+    if direct == "no upset":
+        return table_width / t.WIDTH_ABS, table_width, direct
+    if isinstance(direct, float):
+        return direct / t.WIDTH_ABS, None, direct
+    return math.inf, table_width, direct
+
+
+def worst(errors: list) -> tuple | None:
+    """The entry of greatest ratio; the ratio is the third-from-last field."""
+    if not errors:
+        return None
+    return max(errors, key=lambda e: e[-3])

@@ -1,0 +1,255 @@
+# =============================================================================
+# test_table.py : lookup, refinement, playback bounds and table files
+# =============================================================================
+import json
+import math
+
+import pytest
+
+from asqcrit import report, study, table as t, tables as tb
+from asqcrit import strike as s
+from asqcrit.cli import main
+from asqcrit.kit import kit_setup
+
+FF, PS, FC = 1e-15, 1e-12, 1e-15
+CORNER = "tt_025C_1v80"
+INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+
+
+# -----------------------------------------------------------------------------
+# A table whose corners all differ
+# -----------------------------------------------------------------------------
+# Width is linear in log u and log load, and the critical charge in log load,
+# which PCHIP reproduces, so every answer has a hand value.
+def hand_width(u, load):
+    return (40 + 6 * math.log(u) + 9 * math.log(load / FF)) * PS
+
+
+def hand_charge(load):
+    return (5 + 2 * math.log(load / FF)) * FC
+
+
+def hand_table(loads=(1 * FF, 3 * FF, 10 * FF)):
+    charge = t.ChargeTable(list(loads), [hand_charge(l) for l in loads], 1.5)
+    columns = []
+    for k, load in enumerate(loads):
+        below = charge.let_crit(loads[k - 1]) if k else None
+        us = t.column_nodes(charge.let_crit(load), below)
+        columns.append(t.Column(load, charge.let_crit(load), us, [hand_width(u, load) for u in us]))
+    return t.WidthTable(charge, columns)
+
+
+def test_corners_of_the_hand_table_all_differ():
+    table = hand_table()
+    corners = [table.width_at(u, l) for u in (0.005, 1.0) for l in (1 * FF, 10 * FF)]
+    assert len(set(round(c / PS, 6) for c in corners)) == 4
+
+
+@pytest.mark.parametrize("u, load", [
+    (0.37, 2.2 * FF),     # off the grid in both axes
+    (0.37, 7.0 * FF),     # last load interval
+])
+def test_width_off_the_grid(u, load):
+    assert hand_table().width_at(u, load) == pytest.approx(hand_width(u, load), rel=1e-9)
+
+
+def test_width_in_last_overdrive_interval():
+    table = hand_table()
+    column = table.columns[0]
+    u = math.sqrt(column.u[-2] * column.u[-1])
+    assert table.width_at(u, 1 * FF) == pytest.approx(hand_width(u, 1 * FF), rel=1e-9)
+
+
+def test_width_at_one_point_by_hand():
+    # 40 + 6 ln 0.5 + 9 ln 2 = 40 - 4.1589 + 6.2383 = 42.0794 ps
+    assert hand_table().width_at(0.5, 2 * FF) / PS == pytest.approx(42.0794, abs=1e-3)
+
+
+def test_charge_off_the_grid_and_in_last_interval():
+    charge = hand_table().charge
+    for load in (2.2 * FF, 7.0 * FF):
+        assert charge.charge(load) == pytest.approx(hand_charge(load), rel=1e-12)
+
+
+def test_lookup_near_the_top_uses_the_extension_node():
+    table = hand_table()
+    load = 7.0 * FF
+    u = t.LET_TOP / table.charge.let_crit(load) - 1
+    answer = table.lookup(t.LET_TOP, load)
+    assert answer.upset and answer.u == pytest.approx(u)
+    assert answer.width == pytest.approx(hand_width(u, load), rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Critical edge and range
+# -----------------------------------------------------------------------------
+def test_just_below_the_critical_let_is_no_upset():
+    table = hand_table()
+    critical = table.charge.let_crit(2 * FF)
+    assert table.lookup(critical * (1 - 1e-6), 2 * FF).text() == "no upset"
+
+
+def test_just_above_the_critical_let_answers_at_the_edge():
+    table = hand_table()
+    critical = table.charge.let_crit(2 * FF)
+    answer = table.lookup(critical * 1.001, 2 * FF)
+    assert answer.upset and answer.edge
+    assert answer.width == pytest.approx(hand_width(t.EDGE_U, 2 * FF), rel=1e-9)
+    beyond = table.lookup(critical * 1.006, 2 * FF)
+    assert not beyond.edge and beyond.u == pytest.approx(0.006, rel=1e-6)
+
+
+@pytest.mark.parametrize("let, load", [(100.01, 2 * FF), (20, 0.9 * FF), (20, 10.1 * FF), (-1, 2 * FF)])
+def test_outside_the_table_raises(let, load):
+    with pytest.raises(t.TableError):
+        hand_table().lookup(let, load)
+
+
+# -----------------------------------------------------------------------------
+# Playback bounds
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("direct, table, passes", [
+    (100 * PS, 104.9 * PS, True), (100 * PS, 105.1 * PS, False),     # 5%
+    (20 * PS, 21.9 * PS, True), (20 * PS, 22.1 * PS, False),         # 2 ps
+])
+def test_width_bound(direct, table, passes):
+    ratio, _, _ = tb.width_ratio(t.Answer(True, table, 1.0), direct)
+    assert (ratio <= 1.0) is passes
+
+
+@pytest.mark.parametrize("direct, table, passes", [
+    (10 * FC, 10.49 * FC, True), (10 * FC, 10.51 * FC, False),       # 5%
+    (2 * FC, 2.19 * FC, True), (2 * FC, 2.21 * FC, False),           # 0.2 fC
+])
+def test_charge_bound(direct, table, passes):
+    assert (tb._miss(table, direct, t.charge_bound) <= 1.0) is passes
+
+
+def test_upset_against_no_upset_fails():
+    assert tb.width_ratio(t.Answer(True, 30 * PS, 0.01), "no upset")[0] > 1
+    assert tb.width_ratio(t.Answer(False), 30 * PS)[0] > 1
+    assert tb.width_ratio(t.Answer(False), "no upset")[0] == 0
+    assert tb.width_ratio(t.Answer(True, 30 * PS, 0.01), "unrecovered")[0] == math.inf
+
+
+@pytest.mark.parametrize("order", [(0.4, 0.9), (0.9, 0.4)])
+def test_worst_pick_in_either_order(order):
+    errors = [("a", 1.0, 2e-15, r, 1.0, 1.0) for r in order]
+    assert tb.worst(errors)[3] == 0.9
+
+
+# -----------------------------------------------------------------------------
+# Refinement and playback with a stand-in for ngspice
+# -----------------------------------------------------------------------------
+class FunctionRunner:
+    """Answers strike points from closed forms of critical charge and width."""
+
+    def __init__(self, width):
+        self.width = width
+        self.points = 0
+
+    def run(self, points):
+        figures = {}
+        for point in points:
+            values = dict(point.values)
+            charge, load = values["strike"], values["load"]
+            critical = hand_charge(load)
+            upset = charge >= critical
+            width = self.width(charge / critical - 1, load) if upset else None
+            only = len(point.early) == 1
+            figures[point.key] = {"upset": upset, "returned": upset and not only,
+                                  "width": None if only else width, "bias": 1.8}
+            self.points += 1
+        return figures
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    setup = kit_setup(CORNER, [INV])
+    circuits = study.build_circuits(setup, [INV], ["dexp"])
+    (junction,) = [j for j in circuits[(INV, "dexp")].junctions if j.polarity == "n"]
+    return circuits, study.Case(study.cell_spec(INV), (0,), junction, 1.8, CORNER)
+
+
+def smooth(u, load):
+    return (30 + 12 * math.log(1 + 20 * u) + 5 * math.log(load / FF)) * PS
+
+
+def stepped(u, load):
+    return smooth(u, load) * (1.4 if u > 0.3 else 1.0)
+
+
+def test_smooth_table_is_written_and_plays_back(inverter):
+    circuits, case = inverter
+    job = tb.Job(case, "dexp", 1.5)
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    assert job.has_width and not job.pending_rows()
+    assert len(job.width_errors) == 9 and len(job.charge_errors) == 4
+    assert {e[0] for e in job.width_errors} >= {"off the grid", "last overdrive interval", "last load interval",
+                                                "u = 0.007", "u = 0.03", "last interval of the highest load"}
+    assert tb.worst(job.width_errors)[3] < 1.0
+    assert tb.worst(job.charge_errors)[2] < 1.0
+
+
+def test_refinement_stops_at_the_fourth_level(inverter, tmp_path):
+    circuits, case = inverter
+    job = tb.Job(case, "dexp", 1.5)
+    tb.build(FunctionRunner(stepped), circuits, [job], 20261222)
+    assert not job.has_width
+    assert "after 4 levels" in job.width_fail
+    ((key, _),) = job.pending_rows()
+    assert key == f"asqcrit:width_table:{case.name}.dexp.{CORNER}"
+    assert job.width_errors == []
+
+    # the failed width table is left out of the file; the charge table stays
+    case.results = {"dexp": study.ModelResult(None, tables=job)}
+    report.write_tables([case], tmp_path)
+    data = json.loads((tmp_path / CORNER / f"{case.name}.json").read_text())
+    assert "width" not in data["models"]["dexp"] and "charge" in data["models"]["dexp"]
+
+
+# -----------------------------------------------------------------------------
+# Table files
+# -----------------------------------------------------------------------------
+def write_hand_file(path):
+    table = hand_table()
+    path.write_text(t.to_json({"cell": INV}, {"dexp": (table.charge, table, [])}))
+    return table
+
+
+def test_file_round_trip_and_command(tmp_path, capsys):
+    table = write_hand_file(tmp_path / "case.json")
+    _, tables = t.load_json(tmp_path / "case.json")
+    charge, width = tables["dexp"]
+    assert width.lookup(30, 2.2 * FF).width == pytest.approx(table.lookup(30, 2.2 * FF).width, rel=1e-12)
+    assert main(["lookup", str(tmp_path / "case.json"), "--let", "30", "--load", "2.2"]) == 0
+    assert capsys.readouterr().out.endswith(" ps at u = " + f"{table.lookup(30, 2.2 * FF).u:.4g}\n")
+    assert main(["lookup", str(tmp_path / "case.json"), "--let", "0.1", "--load", "2.2"]) == 0
+    assert capsys.readouterr().out == "no upset\n"
+
+
+@pytest.mark.parametrize("damage", ["missing", "not json", "format", "falling axis", "negative width",
+                                    "no widths"])
+def test_garbled_or_missing_file_fails(tmp_path, damage, capsys):
+    path = tmp_path / "case.json"
+    write_hand_file(path)
+    data = json.loads(path.read_text())
+    column = data["models"]["dexp"]["width"][0]
+    if damage == "missing":
+        path.unlink()
+    elif damage == "not json":
+        path.write_text(path.read_text()[:-40])
+    else:
+        if damage == "format":
+            data["format"] = "other"
+        elif damage == "falling axis":
+            column["u"][1], column["u"][2] = column["u"][2], column["u"][1]
+        elif damage == "negative width":
+            column["width_ps"][3] = -1.0
+        elif damage == "no widths":
+            del column["width_ps"]
+        path.write_text(json.dumps(data))
+    with pytest.raises(t.TableError, match="missing|garbled|format|rise|positive"):
+        t.load_json(path)
+    assert main(["lookup", str(path), "--let", "30", "--load", "2"]) == 1
+    assert "asqcrit:" in capsys.readouterr().err

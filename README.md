@@ -1,15 +1,17 @@
 # asqcrit
 
-asqcrit characterises single-event transients (SET) in sky130 low-power cells. For every
-input state it finds the reverse-biased junctions from the operating point, searches the
-critical charge of each by bisection under two current models (the double exponential and
-the bias-dependent model), and measures the generated pulse width at LET 10 and 50
-MeV cm2/mg. Every figure comes from the project's own ngspice runs on the kit's netlists and
-device models.
+asqcrit characterises single-event transients (SET) in six sky130 low-power cells. For every
+input state it finds the reverse-biased junctions from the operating point and, under two
+current models (the double exponential and the bias-dependent model), searches the critical
+charge of each against the output load and tabulates the generated pulse width against LET
+and load. The tables are refined at their midpoints and played back against fresh runs at
+points they never held. Every figure comes from the project's own ngspice runs on the kit's
+netlists and device models.
 
-This build holds the strike method on sky130_fd_sc_hd__lpflow_clkinvkapwr_8 and
-sky130_fd_sc_hd__lpflow_inputiso1p_1 at tt_025C_1v80. The parts of the design that are not
-built yet are listed, each with its reason, in `signoff/pending`.
+The study holds sky130_fd_sc_hd__lpflow_inputiso1p_1, inputiso0n_1, isobufsrc_1,
+isobufsrc_4, clkinvkapwr_8 and inputisolatch_1 (struck only in its hold state) at
+tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80. The parts of the design that are not built yet,
+and every table that missed, are listed with their reasons in `signoff/pending`.
 
 ## 1 Tools
 
@@ -23,8 +25,8 @@ The tools below must be on the machine.
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | make, patch, git | set-up and the planted faults |
 
-The Python packages (numpy, scipy, spicelib, matplotlib, pytest) are installed from PyPI by
-`make` into `.venv/`.
+The Python packages (numpy, scipy, spicelib, matplotlib, distributed, pytest) are installed
+from PyPI by `make` into `.venv/`.
 
 ## 2 Set-up and use
 
@@ -32,24 +34,45 @@ Each of the two commands below does its own set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make study` | runs the main study on the embedded default (local process pool, tt_025C_1v80) and writes `reports/side_by_side.md`, `reports/side_by_side.csv` and `reports/run_record.json` |
+| `make study` | runs the main study on the embedded default: all six cells at the three tt corners on a local process pool |
 | `make test` | passes the unit and simulation tests |
 
+The main study writes the outputs below. The reports are small and committed; the lookup
+files are results and are not.
+
+| output | content |
+|---|---|
+| `reports/study.md` | tables written, latched upsets, worst playback error per corner, and the tables that missed |
+| `reports/side_by_side.md`, `.csv` | critical charge and LET under both models at 2 fF, widths at LET 10 and 50, model difference |
+| `reports/width_playback.png`, `charge_playback.png`, `model_difference.png` | histograms of the playback error over its bound and of the difference between the models |
+| `reports/run_record.json` | command, date, seed, corners, cells, point count, cache hits, wall time and cores |
+| `tables/CORNER/CASE.json` | critical charge against load and width against overdrive and load, for both models |
+
+A lookup file answers a query by LET (MeV cm2/mg) and load (fF). Below the critical LET the
+answer is "no upset":
+
+    .venv/bin/asqcrit lookup tables/tt_025C_1v80/inputiso1p_1.A0_SLEEP0.a_68_297_n.json --model bias --let 20 --load 3
+
 The study keeps one run folder for each batch under `build/run/` and caches the figures of
-every point under `build/cache/`, so a second run takes every point from the cache. The key
-of a point covers its deck, the contents of every included file, the ngspice version and the
-package sources. Other cells, corners or models are chosen on the command line, for example
-`.venv/bin/asqcrit study --cells inputiso1p_1 --models dexp`. `--workers N` sets the number of
-ngspice processes (default: the core count).
+every point under `build/cache/`, so a second run takes every point from the cache. Other
+cells, corners or models are chosen on the command line, for example
+`.venv/bin/asqcrit study --cells inputiso1p_1 --corners tt_025C_1v80 --models dexp`.
+`--workers N` sets the number of ngspice processes (default: the core count), and
+`--scheduler tcp://HOST:PORT` sends the batches to a running Dask distributed cluster in
+place of the local pool. The workers of such a cluster must hold the same asqcrit, ngspice
+and kit as the client.
 
 ## 3 Sign-off
 
-`signoff run signoff/set.toml` is the sign-off of the strike method, run with `.venv/bin` on
+`signoff run signoff/set.toml` is the sign-off of the strike study, run with `.venv/bin` on
 `PATH` because its benches call `python3 -m asqcrit bench`. Only a last line of
-`SIGNOFF PASS` is signed off. Its spec rows are the hand checks `let_to_charge` and
-`bias_model_charge`, the junction bias `struck_junction_bias` of each cell, and one recorded
-row for the critical charge of every struck case (`signoff/set.strike.toml`, written by
-`python3 -m asqcrit rows`). Two planted faults in `tests/faults/` must each fail their row.
+`SIGNOFF PASS` is signed off. It runs clkinvkapwr_8 and inputiso1p_1 at the three tt corners,
+once, inside its benches. Its spec rows are the playback gates `width_playback` and
+`charge_playback` of each cell (worst error over its bound at most 1.0), the hand checks
+`let_to_charge` and `bias_model_charge`, the junction bias `struck_junction_bias` of each
+cell, and one recorded row for the critical charge of every struck case
+(`signoff/set.strike.toml`, written by `python3 -m asqcrit rows`). Two planted faults in
+`tests/faults/` must each fail their row.
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run signoff/set.toml`, prints
 `signoff/pending`, and fails when sign-off fails or when an accuracy row stands on the pending
@@ -59,10 +82,10 @@ list.
 
 | path | content |
 |---|---|
-| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, cache, executor, study, bench, report, cli |
+| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, cache, executor, study, bench, report, plots, cli |
 | asqcrit/templates/ | SPICE deck templates and the bias-dependent subcircuit |
 | bench/ | `points_per_second.py`, a batch deck against one ngspice process per point |
 | signoff/ | the sign-off configuration, its generated strike rows, and the pending list |
 | tests/ | unit and simulation tests, `cases/` for own decks, `faults/` for planted faults |
 | doc/ | the design review table |
-| reports/ | the side-by-side table and run record of the main study |
+| reports/ | the reports of the main study |
