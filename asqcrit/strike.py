@@ -63,8 +63,9 @@ class BiasDependent:
     t_strike: float = 100e-12
 
     name:    ClassVar[str] = "bias"
-    # The hold capacitor carries about 10 uV, near ngspice's default vntol.
-    options: ClassVar[str] = "vntol=1e-10 abstol=1e-15"
+    # The hold capacitor carries about 10 uV, near ngspice's default vntol. The
+    # collection cut-off is stiff, and trapezoidal steps failed at 41 pC at -40 C.
+    options: ClassVar[str] = "vntol=1e-10 abstol=1e-15 method=gear"
     param:   ClassVar[str] = "let"
 
     @property

@@ -396,6 +396,18 @@ def playback(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
             for what, let, load, item in job.width_points:
                 answer = table.lookup(let, load)
                 job.width_errors.append((what, let, load, *width_ratio(answer, item.result)))
+        _leave_out_misses(job)
+
+
+def _leave_out_misses(job: Job) -> None:
+    """A table that misses its playback is not written; it stands pending with its error."""
+    charge, width = worst(job.charge_errors), worst(job.width_errors)
+    if charge is not None and charge[-3] > 1.0:
+        job.fail_charge(f"critical charge misses playback by {charge[-3]:.2f} of the bound "
+                        f"({charge[0]}, {charge[1] * 1e15:.3g} fF)")
+    elif width is not None and width[-3] > 1.0:
+        job.fail_width(f"width misses playback by {width[-3]:.2f} of the bound "
+                       f"({width[0]}, LET {width[1]:.4g}, {width[2] * 1e15:.3g} fF)")
 
 
 def width_ratio(answer: t.Answer, direct) -> tuple[float, float | None, object]:

@@ -258,3 +258,13 @@ def test_latch_holds_either_stored_level_and_flips_for_good(runner):
     item = study.Width(case, "dexp", study.LOAD, 500e-15)
     study.run_widths(runner, {(latch.name, "dexp"): sc}, [item])
     assert item.result == "latched"
+
+
+def test_bias_model_strike_of_41_pc_at_minus_40_c_completes(runner):
+    # trapezoidal steps failed on this point with "Timestep too small"
+    setup = kit_setup("tt_n40C_1v80", [ISO])
+    sc = study.StrikeCircuit(setup, study.cell_spec(ISO), s.model("bias"))
+    junction = s.Junction("a_150_297#", "p")
+    point = sc.point((0, 1), junction, s.charge_from_let(2638.32528, 1.5), 2e-15, True, upset_only=True)
+    figures = runner.run([point])[point.key]
+    assert figures["upset"] is False

@@ -146,6 +146,7 @@ class FunctionRunner:
 
     def __init__(self, width):
         self.width = width
+        self.charge_scale = 1.0
         self.points = 0
 
     def run(self, points):
@@ -153,7 +154,7 @@ class FunctionRunner:
         for point in points:
             values = dict(point.values)
             charge, load = values["strike"], values["load"]
-            critical = hand_charge(load)
+            critical = hand_charge(load) * self.charge_scale
             upset = charge >= critical
             width = self.width(charge / critical - 1, load) if upset else None
             only = len(point.early) == 1
@@ -206,6 +207,43 @@ def test_refinement_stops_at_the_fourth_level(inverter, tmp_path):
     report.write_tables([case], tmp_path)
     data = json.loads((tmp_path / CORNER / f"{case.name}.json").read_text())
     assert "width" not in data["models"]["dexp"] and "charge" in data["models"]["dexp"]
+
+
+def drift_before_playback(monkeypatch, change):
+    """Playback against a runner changed after the table was built."""
+    real = tb.playback
+
+    def drifted(runner, *args):
+        change(runner)
+        return real(runner, *args)
+    monkeypatch.setattr(tb, "playback", drifted)
+
+
+def test_width_table_that_misses_playback_is_left_out(inverter, monkeypatch, tmp_path):
+    circuits, case = inverter
+    job = tb.Job(case, "dexp", 1.5)
+    drift_before_playback(monkeypatch, lambda r: setattr(r, "width", lambda u, load: smooth(u, load) * 1.2))
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    assert tb.worst(job.width_errors)[3] > 1.0
+    assert not job.has_width and job.charge_fail is None
+    assert job.width_fail.startswith("width misses playback by")
+    ((key, _),) = job.pending_rows()
+    assert key == f"asqcrit:width_table:{case.name}.dexp.{CORNER}"
+    case.results = {"dexp": study.ModelResult(None, tables=job)}
+    report.write_tables([case], tmp_path)
+    data = json.loads((tmp_path / CORNER / f"{case.name}.json").read_text())
+    assert "width" not in data["models"]["dexp"] and "charge" in data["models"]["dexp"]
+
+
+def test_charge_table_that_misses_playback_is_left_out(inverter, monkeypatch):
+    circuits, case = inverter
+    job = tb.Job(case, "dexp", 1.5)
+    drift_before_playback(monkeypatch, lambda r: setattr(r, "charge_scale", 1.1))
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    assert tb.worst(job.charge_errors)[2] > 1.0
+    assert job.charge_fail.startswith("critical charge misses playback by") and not job.has_width
+    ((key, _),) = job.pending_rows()
+    assert key == f"asqcrit:charge_table:{case.name}.dexp.{CORNER}"
 
 
 # -----------------------------------------------------------------------------
