@@ -48,7 +48,7 @@ def _study(args) -> int:
         "simulated":  runner.simulated,
         "cache_hits": runner.cache.hits,
         "workers":    runner.workers if executor is None else f"Dask at {args.scheduler}",
-        "cores":      os.cpu_count(),
+        "cores":      len(os.sched_getaffinity(0)),
         "seconds":    round(time.time() - started, 1),
     }
     report.write_side_by_side(report.rows(cases), reports, command)

@@ -43,7 +43,7 @@ class Runner:
     def __init__(self, build: Path = Path("build"), workers: int | None = None,
                  executor: Executor | None = None, progress: bool = True):
         self.build = Path(build)
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0))
         self.cache = Cache(self.build / "cache")
         self.run_root = self.build / "run"
         self._executor = executor
