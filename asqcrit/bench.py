@@ -84,7 +84,9 @@ def strike(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, fl
         for name in MODELS:
             result = case.results[name]
             label = figure_name(case, name)
-            if result.critical is None:
+            if result.search.failed:
+                print(f"{label}: {result.search.failed}")
+            elif result.critical is None:
                 print(f"{label}: no upset below {result.search.ceiling * 1e12:.0f} pC")
             else:
                 figures.append((label, result.critical * 1e15))

@@ -67,8 +67,12 @@ def _lookup(args) -> int:
     _, tables = table.load_json(Path(args.file))
     if args.model not in tables:
         raise table.TableError(f"{args.file} holds no model {args.model!r}; it holds {', '.join(tables)}")
-    _, width = tables[args.model]
+    charge, width = tables[args.model]
     if width is None:
+        # a case with no width table still answers below its critical LET
+        if charge is not None and 0 < args.let <= table.LET_TOP and args.let < charge.let_crit(args.load * 1e-15):
+            print("no upset")
+            return 0
         raise table.TableError(f"{args.file} holds no width table for {args.model}")
     print(width.lookup(args.let, args.load * 1e-15).text())
     return 0

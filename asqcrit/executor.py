@@ -64,8 +64,9 @@ class Runner:
             self._executor.shutdown()
             self._executor = None
 
-    def run(self, points: list[Point]) -> dict[str, dict]:
-        """Figures of every point, by key; a failed point fails the call."""
+    def run(self, points: list[Point], tolerate: bool = False) -> dict[str, dict]:
+        """Figures of every point, by key. A failed point fails the call, or with
+        tolerate its figures are {"error": why}, which are never cached."""
         unique = {p.key: p for p in points}
         figures: dict[str, dict] = {}
         todo = []
@@ -92,8 +93,10 @@ class Runner:
                         figures[outcome.key] = outcome.figures
                 self._bar(done, len(todo))
             self.simulated += len(todo)
-        if failures:
+        if failures and not tolerate:
             raise SimulationError(failures)
+        for point, why in failures:
+            figures[point.key] = {"error": why}
         return figures
 
     def _bar(self, done: int, total: int) -> None:

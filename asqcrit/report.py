@@ -19,9 +19,16 @@ COLUMNS = ["cell", "state", "node", "polarity", "corner", "bias_V",
 def _charge(result, depth_um: float) -> tuple[str, str]:
     if result is None:
         return "not run", ""
+    if result.search.failed:
+        return "ngspice failed", ""
     if result.critical is None:
         return f"no upset below {result.search.ceiling * 1e12:.0f} pC", ""
     return f"{result.critical * 1e15:.3f}", f"{s.let_from_charge(result.critical, depth_um):.3f}"
+
+
+def _least_bias(case) -> str:
+    values = [r.bias for r in case.results.values() if r.bias is not None]
+    return f"{min(values):.3f}" if values else "not read"
 
 
 def _width(result, let: float) -> str:
@@ -44,7 +51,7 @@ def rows(cases: list) -> list[dict]:
             "cell": case.cell.short, "state": case.cell.state_name(case.state),
             "node": case.junction.node, "polarity": case.junction.polarity,
             "corner": case.corner,
-            "bias_V": f"{min(r.bias for r in case.results.values()):.3f}",
+            "bias_V": _least_bias(case),
             "qcrit_dexp_fC": q_d, "let_dexp": l_d, "qcrit_bias_fC": q_b, "let_bias": l_b,
             "width10_dexp_ps": _width(dexp, 10.0), "width10_bias_ps": _width(bias, 10.0),
             "width50_dexp_ps": _width(dexp, 50.0), "width50_bias_ps": _width(bias, 50.0),
@@ -202,4 +209,8 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
     latched = sorted({j.case.name for j in jobs if j.latched})
     if latched:
         lines += ["", "Latched upsets (critical charge only): " + ", ".join(latched) + "."]
+    beyond = sorted(f"{j.name} at {j.case.corner}" for j in jobs if j.beyond)
+    if beyond:
+        lines += ["", "No width table, because the critical LET lies above 100 at every load (the lookup "
+                  "answers no upset below it): " + ", ".join(beyond) + "."]
     (folder / "study.md").write_text("\n".join(lines).rstrip() + "\n")

@@ -30,6 +30,7 @@ class Bisection:
     tried:     int = 0
     rounds:    int = 0
     no_upset:  bool = False
+    failed:    str | None = None
     low_guess: float | None = None
     history:   list = field(default_factory=list)
 
@@ -82,11 +83,20 @@ class Bisection:
             self.low = charge
         self.trial = None if self.narrow_enough() else (self.low + self.high) / 2
 
+    def fail(self, charge: float, why: str) -> None:
+        """Ends the search on a trial that did not simulate; it gives no charge."""
+        if self.done or charge != self.trial:
+            raise SearchError(f"failure at {charge:g} C does not answer the open trial {self.trial}")
+        self.failed = f"ngspice failed at {charge * 1e15:.4g} fC ({why})"
+        self.trial = None
+
     @property
     def critical(self) -> float:
         """The least charge seen to upset; never a number for a case with no upset."""
         if not self.done:
             raise SearchError("the search is still open")
+        if self.failed:
+            raise SearchError(self.failed)
         if self.no_upset:
             raise SearchError(f"no upset below {self.ceiling * 1e12:.0f} pC")
         return self.high

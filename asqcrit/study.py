@@ -159,7 +159,7 @@ class ModelResult:
 
     @property
     def critical(self) -> float | None:
-        return None if self.search.no_upset else self.search.critical
+        return None if self.search.no_upset or self.search.failed else self.search.critical
 
 
 def find_cases(runner, setup: Setup, circuits: dict) -> list[Case]:
@@ -207,8 +207,9 @@ class Width:
     model:  str
     load:   float
     charge: float
-    result: object = None     # seconds, or "no upset", "latched", "unrecovered"
+    result: object = None     # seconds, or "no upset", "latched", "unrecovered", "failed"
     bias:   float | None = None
+    error:  str | None = None
 
 
 def run_searches(runner, circuits: dict, searches: list[Search]) -> None:
@@ -223,9 +224,12 @@ def run_searches(runner, circuits: dict, searches: list[Search]) -> None:
                                           item.load, item.case.rest_high, upset_only=True)))
         if not trials:
             return
-        figures = runner.run([p for _, p in trials])
+        figures = runner.run([p for _, p in trials], tolerate=True)
         for item, point in trials:
             got = figures[point.key]
+            if "error" in got:
+                item.search.fail(item.search.trial, got["error"])
+                continue
             item.bias = got["bias"] if item.bias is None else min(item.bias, got["bias"])
             item.search.record(item.search.trial, got["upset"])
 
@@ -240,10 +244,15 @@ def run_widths(runner, circuits: dict, widths: list[Width]) -> None:
             sc = circuits[(item.case.cell.name, item.model)]
             trials.append((item, window, sc.point(item.case.state, item.case.junction, item.charge,
                                                   item.load, item.case.rest_high, window=window)))
-        figures = runner.run([p for _, _, p in trials])
+        figures = runner.run([p for _, _, p in trials], tolerate=True)
         again = []
         for item, window, point in trials:
             got = figures[point.key]
+            if "error" in got:
+                item.result = "failed"
+                item.error = (f"ngspice failed at {item.charge * 1e15:.4g} fC, "
+                              f"{item.load * 1e15:g} fF ({got['error']})")
+                continue
             item.bias = got["bias"] if item.bias is None else min(item.bias, got["bias"])
             if not got["upset"]:
                 item.result = "no upset"

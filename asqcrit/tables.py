@@ -58,6 +58,7 @@ class Job:
     charge_fail: str | None = None
     width_fail:  str | None = None
     latched:     bool = False
+    beyond:      bool = False                          # critical LET above 100 at every load
     notes:       list = field(default_factory=list)
     width_points:  list = field(default_factory=list)  # (what, LET, load, Width)
     charge_points: list = field(default_factory=list)  # (what, load, Search)
@@ -70,7 +71,7 @@ class Job:
 
     @property
     def has_width(self) -> bool:
-        return self.charge_fail is None and self.width_fail is None and not self.latched
+        return self.charge_fail is None and self.width_fail is None and not self.latched and not self.beyond
 
     # tables as they stand
     def charge_table(self) -> t.ChargeTable:
@@ -114,12 +115,12 @@ class Job:
     # open work
     def open_widths(self) -> list[Width]:
         items = []
-        if self.charge_fail is None and self.width_fail is None and not self.latched:
+        if self.has_width:
             for _, nodes in self.columns.values():
                 items += nodes.values()
             items += [c.item for c in self.u_checks]
         for check in self.load_checks:
-            if check.column is not None and self.width_fail is None and not self.latched:
+            if check.column is not None and self.has_width:
                 items += check.column[1].values()
         return [w for w in items if w.result is None]
 
@@ -144,9 +145,11 @@ def _miss(table_value: float, direct: float, bound) -> float:
 def _numbers(items, depth_um: float) -> str | None:
     """What the first node that is no width holds, or None when all are widths."""
     for item in items:
+        if item.error:
+            return item.error
         if not isinstance(item.result, float):
-            return (f"{item.result} at LET {s.let_from_charge(item.charge, depth_um):.4g} "
-                    f"and {item.load * 1e15:g} fF")
+            let = s.let_from_charge(item.charge, depth_um)
+            return f"width table node is {item.result} at LET {let:.4g} and {item.load * 1e15:g} fF"
     return None
 
 
@@ -164,7 +167,7 @@ def evaluate(job: Job) -> None:
             continue
         bad = _numbers(items, job.depth_um)
         if bad:
-            job.fail_width(f"width table node is {bad}")
+            job.fail_width(bad)
             return
         column = t.Column(check.load, let, sorted(nodes), [nodes[u].result for u in sorted(nodes)])
         error = _miss(column.width_at(check.mid), check.item.result, t.width_bound)
@@ -176,11 +179,14 @@ def evaluate(job: Job) -> None:
                 return
             inserts_u.append(check)
 
-    need_width = job.width_fail is None and not job.latched
+    need_width = job.has_width
     for check in job.load_checks:
         if check.search is None or not check.search.search.done:
             keep_load.append(check)
             continue
+        if check.search.search.failed:
+            job.fail_charge(f"{check.search.search.failed} at {check.mid * 1e15:.3g} fF")
+            return
         if check.search.search.no_upset:
             job.fail_charge(f"no upset below 82 pC at {check.mid * 1e15:.3g} fF")
             return
@@ -193,7 +199,7 @@ def evaluate(job: Job) -> None:
         if need_width:
             bad = _numbers(check.column[1].values(), job.depth_um)
             if bad:
-                job.fail_width(f"width table node is {bad}")
+                job.fail_width(bad)
                 need_width = False
             else:
                 # Judged as the lookup answers, by LET, so that an error of the
@@ -253,7 +259,9 @@ def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
     grid = [(job, load, Search(job.case, job.model, load, Bisection())) for job in jobs for load in t.LOADS]
     run_searches(runner, circuits, [g for _, _, g in grid])
     for job, load, item in grid:
-        if item.search.no_upset:
+        if item.search.failed:
+            job.fail_charge(f"{item.search.failed} at {load * 1e15:g} fF")
+        elif item.search.no_upset:
             job.fail_charge(f"no upset below {item.search.ceiling * 1e12:.0f} pC at {load * 1e15:g} fF")
         elif job.charge_fail is None:
             job.charges[load] = item.search.critical
@@ -263,6 +271,10 @@ def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
         for k, load in enumerate(t.LOADS):
             below = s.let_from_charge(job.charges[t.LOADS[k - 1]], job.depth_um) if k else None
             job.add_column(load, *job.column_items(load, job.charges[load], below))
+        if not job.columns:
+            job.beyond = True
+            job.u_checks.clear()
+            job.notes.append(f"no width table: the critical LET is above {t.LET_TOP:g} at every load")
         job.load_checks = [LoadCheck(a, b, 1) for a, b in zip(t.LOADS, t.LOADS[1:])]
 
     _probe_latches(runner, circuits, jobs)
@@ -278,7 +290,8 @@ def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
         run_searches(runner, circuits, searches)
         for job in jobs:
             for check in job.load_checks:
-                if check.column is None and not check.search.search.no_upset and job.has_width:
+                done = check.search.search
+                if check.column is None and not (done.no_upset or done.failed) and job.has_width:
                     below = s.let_from_charge(job.charges[check.low], job.depth_um)
                     check.column = job.column_items(check.mid, check.search.search.critical, below)
         widths = [w for job in jobs for w in job.open_widths()]
@@ -333,16 +346,18 @@ def draw_width_points(job: Job, rng: random.Random) -> list[tuple[str, float, fl
     """(what, u, load) of the width playback of one table."""
     table = job.width_table()
     loads = [c.load for c in table.columns]
-    if len(loads) < 2:
-        return []
-    grid = lambda: _between(rng, loads)
+    if len(loads) == 1:
+        grid = lambda: loads[0]
+    else:
+        grid = lambda: _between(rng, loads)
     points = []
     load = grid()
     points.append(("off the grid", _between(rng, _u_axis(table, load)), load))
     load = grid()
     points.append(("last overdrive interval", _between(rng, _u_axis(table, load), last=True), load))
-    load = _between(rng, loads, last=True)
-    points.append(("last load interval", _between(rng, _u_axis(table, load)), load))
+    if len(loads) > 1:
+        load = _between(rng, loads, last=True)
+        points.append(("last load interval", _between(rng, _u_axis(table, load)), load))
     points.append((f"u = {EDGE_POINTS[0]}", EDGE_POINTS[0], rng.choice(loads)))
     points.append((f"u = {EDGE_POINTS[1]}", EDGE_POINTS[1], grid()))
     points.append(("last interval of the highest load", _between(rng, _u_axis(table, loads[-1]), last=True),
@@ -386,7 +401,7 @@ def playback(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
             table = job.charge_table()
             for what, load, item in job.charge_points:
                 value = table.charge(load)
-                if item.search.no_upset:
+                if item.search.no_upset or item.search.failed:
                     job.charge_errors.append((what, load, math.inf, value, None))
                 else:
                     direct = item.search.critical
@@ -402,7 +417,12 @@ def playback(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
 def _leave_out_misses(job: Job) -> None:
     """A table that misses its playback is not written; it stands pending with its error."""
     charge, width = worst(job.charge_errors), worst(job.width_errors)
-    if charge is not None and charge[-3] > 1.0:
+    if charge is not None and math.isinf(charge[-3]):
+        job.fail_charge(f"critical-charge playback at {charge[1] * 1e15:.3g} fF ({charge[0]}) gave no charge")
+    elif width is not None and isinstance(width[-1], str) and width[-1] != "no upset":
+        job.fail_width(f"width playback at LET {width[1]:.4g}, {width[2] * 1e15:.3g} fF ({width[0]}) "
+                       f"gave {width[-1]}")
+    elif charge is not None and charge[-3] > 1.0:
         job.fail_charge(f"critical charge misses playback by {charge[-3]:.2f} of the bound "
                         f"({charge[0]}, {charge[1] * 1e15:.3g} fF)")
     elif width is not None and width[-3] > 1.0:

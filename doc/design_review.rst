@@ -9,8 +9,9 @@ The table below holds every failing case found in the design, most serious first
 each group. The first ten come from the review of the architecture before any work. Cases
 A to E come from a second reading of the plan and the specification, and each was checked
 against the build with the shortest run that shows it. Cases F to J were found while the
-strike method was built. A case whose part is not built yet carries its rule here and stands
-on ``signoff/pending`` until the part exists.
+strike method was built, and cases K to S while the tables, playback and the other four cells
+were built. A case whose part is not built yet carries its rule here and stands on
+``signoff/pending`` until the part exists.
 
 2 Findings
 ==========
@@ -63,9 +64,10 @@ on ``signoff/pending`` until the part exists.
      - The critical LET rises with load, so a rectangular LET grid held nodes with no
        upset and PCHIP missed a direct run by 4.9 times its bound near the onset.
      - high
-     - The width table is held against the overdrive u = LET / LET_crit(load) - 1, with a
-       playback point just above the edge. Not built yet.
-     - pending ``asqcrit:width_table``, ``asqcrit:playback``
+     - The width table is held against the overdrive u = LET / LET_crit(load) - 1, and
+       playback holds points at u = 0.007 and u = 0.03 on every table. Built.
+     - spec rows ``width_playback.*`` at the three tt corners;
+       ``test_just_above_the_critical_let_answers_at_the_edge``
    * - 6
      - A latch model of the stage gave OpenSTA no path through the ring.
      - high
@@ -93,8 +95,8 @@ on ``signoff/pending`` until the part exists.
      - Two batches in one Dask worker could read each other's raw files.
      - medium
      - Every batch runs in a fresh folder of its own, and raw files are named by point
-       key. The folders are built; the Dask path is not.
-     - ``test_complete_run_passes``; pending ``asqcrit:dask``
+       key. A Dask worker runs each batch as one task in the same way. Fixed.
+     - ``test_complete_run_passes``, ``test_dask_figures_match_local_pool``
    * - A
      - The cache key hashed the deck text only, so a netlist or model file changed in
        place at the same path returned the old figures.
@@ -116,17 +118,21 @@ on ``signoff/pending`` until the part exists.
      - Sign-off judges the strike tables of two cells and one corner, so tables of other
        cells and corners written by the study could ship unjudged.
      - high
-     - The study's default and the sign-off benches hold the same cells at the same corner.
-       A cell or corner that the study can write but no row judges stands on the pending
-       list. Held for the plan; handled in this build.
-     - pending ``asqcrit:cells:*``, ``asqcrit:corners:*``, ``asqcrit:liberty:*``
+     - Sign-off judges clkinvkapwr_8 and inputiso1p_1 at the three tt corners. The study
+       holds all six cells and leaves out every table that misses its own playback (row R),
+       but the other four cells stand on the pending list until ``signoff/release.toml``
+       judges them.
+     - pending ``asqcrit:cells:*``, ``asqcrit:release``, ``asqcrit:liberty:*``
    * - D
      - The width lookup must answer beyond the last overdrive node at high load and below
        u = 0.02, where a cubic in log u has no limit.
      - medium
-     - Every load's column must end at a node at LET 100, the range below u = 0.02 must be
-       simulated, and playback must hold points in both regions. Not built yet.
-     - pending ``asqcrit:width_table:lookup_range``
+     - Every load's column ends at a node at LET 100 (with the node of row M), the first
+       node is u = 0.005, below which the lookup answers at the edge, and playback holds
+       points at u = 0.007, u = 0.03 and in the last interval of the highest load. Built.
+     - ``test_lookup_near_the_top_uses_the_extension_node``,
+       ``test_just_above_the_critical_let_answers_at_the_edge``, spec rows
+       ``width_playback.*``
    * - E
      - A pulse longer than the strike-to-trigger distance is decoded as a shorter one with
        no warning.
@@ -167,3 +173,71 @@ on ``signoff/pending`` until the part exists.
      - low
      - None: this is the model's result and is reported as such, never as a number.
      - pending ``asqcrit:no_upset:inputiso1p_1.A0_SLEEP1.a_150_297_p.bias``
+   * - K
+     - The width rises steeply just above the critical LET, so a critical charge searched
+       to 0.5% of its upper end moved the width at u = 0.005 by several times its bound. On
+       inputiso1p_1, state A0_SLEEP1, p-hit on a_68_297#, double exponential, 47.2 fF, the
+       width is 19.0 ps at u = 0.004, 21.1 ps at 0.005 and 23.0 ps at 0.006.
+     - high
+     - Bisection stops below 0.01% of the upper end or 0.1 aC, in place of the 0.5% and
+       0.02 fC of the asqcrit architecture, section 3.3. The first node stays at u = 0.005.
+     - ``test_bracket_narrower_than_resolution_stops``,
+       ``test_bracket_just_wider_takes_one_more_round``; ``bench/edge_sensitivity.py``
+   * - L
+     - A fast strike whose output crossed VDD/2 inside the time step that holds the strike
+       was read as no upset, because crossings were counted from the first sample after
+       the strike.
+     - high
+     - Crossings are counted from the last sample at or before the strike. Fixed.
+     - ``test_crossing_in_the_step_that_holds_the_strike_counts``
+   * - M
+     - A lookup near LET 100 at a load between two columns lay above the top node of the
+       higher load's column, because that column ends lower in u.
+     - medium
+     - Every column but the first also holds a node at the top overdrive of the next lower
+       load's column. Fixed.
+     - ``test_lookup_near_the_top_uses_the_extension_node``
+   * - N
+     - Load midpoints judged at equal overdrive passed refinement, while playback by LET
+       on inputiso1p_1 at tt_025C_1v80, in the strike bench of an earlier build, missed by
+       8.8 times its bound near the edge. Critical charge bends with load (0.2
+       fC/fF between 32 and 40 fF, 0.54 fC/fF between 47 and 50 fF on the case of row K),
+       so the interpolated critical LET errs by about 0.1% and moves u at the edge.
+     - high
+     - A load midpoint is judged as the lookup answers it, by LET, against direct runs. A
+       table whose edge still misses after four levels is left out and listed.
+     - ``test_refinement_stops_at_the_fourth_level``; pending ``asqcrit:width_table:*``
+   * - O
+     - A transient took 0.15 to 0.45 s against the 0.1 s assumed, so the CI sample at
+       three corners would not end within an hour on two cores.
+     - high
+     - A search point stops at the upset, a width point at the return, and the searches
+       at load midpoints and playback points start from a bracket around the table's
+       estimate. The CI wall time is given with each landing.
+     - ``test_early_end_gives_the_width_of_the_full_window``,
+       ``test_run_cut_short_away_from_its_crossing_fails``,
+       ``test_bracket_near_an_estimate_simulates_both_ends``
+   * - P
+     - A strike that flips inputisolatch_1 in its hold state never returns, so a width
+       search would run to its last window and call the case unrecovered.
+     - medium
+     - The first node of every column is run first. When the output does not return, the
+       case is a latched upset with its critical charge and no width table.
+     - ``test_latch_holds_either_stored_level_and_flips_for_good``
+   * - Q
+     - Under the bias-dependent model at tt_n40C_1v80, a strike of 41 pC on a_150_297# of
+       inputiso1p_1 stopped with "Timestep too small", because the model's collection
+       cut-off is stiff.
+     - high
+     - The bias-dependent model runs with Gear integration. A run of every inputiso1p_1
+       case at tt_025C_1v80 and 2 fF under both methods moved critical charges by at most
+       0.05% and widths at LET 2.5 to 50 by at most 0.3%.
+     - ``test_bias_model_strike_of_41_pc_at_minus_40_c_completes``,
+       ``test_gear_and_trapezoidal_agree_on_a_bias_model_width``
+   * - R
+     - A table that missed its playback was still written to the lookup files.
+     - high
+     - Such a table is left out and stands on the pending list with its error. The spec
+       rows still fail for the sign-off cells. Fixed.
+     - ``test_width_table_that_misses_playback_is_left_out``,
+       ``test_charge_table_that_misses_playback_is_left_out``

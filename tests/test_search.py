@@ -118,3 +118,17 @@ def test_lower_end_that_upsets_bisects_from_zero():
 def test_bracket_near_a_bad_estimate_raises(estimate):
     with pytest.raises(SearchError):
         Bisection.near(estimate)
+
+
+def test_failed_trial_ends_the_search_with_no_charge():
+    search = Bisection()
+    search.record(search.trial, False)
+    with pytest.raises(SearchError, match="does not answer"):
+        search.fail(search.trial * 2, "Timestep too small")
+    search.fail(search.trial, "Timestep too small")
+    assert search.done and not search.no_upset
+    assert search.failed == "ngspice failed at 10 fC (Timestep too small)"
+    with pytest.raises(SearchError, match="ngspice failed at 10 fC"):
+        search.critical
+    with pytest.raises(SearchError):
+        search.record(10e-15, True)

@@ -13,7 +13,7 @@ from asqcrit import bench, study
 from asqcrit.cli import main
 from asqcrit import strike as s
 from asqcrit.deck import Circuit, Point, SPICEINIT, batch_deck, fmt
-from asqcrit.executor import Runner
+from asqcrit.executor import Runner, SimulationError
 from asqcrit.kit import kit_setup
 from asqcrit.ngspice import run_batch
 from asqcrit.raw import read_raw
@@ -42,6 +42,20 @@ def test_timestep_abort_fails_every_point(tmp_path):
     outcomes = run_batch(points, tmp_path)
     assert [o.figures for o in outcomes] == [None, None]
     assert all("Timestep too small" in o.error for o in outcomes)
+
+
+def test_tolerant_runner_returns_failures_and_caches_none(tmp_path):
+    points = [case_point("timestep_abort.spice", {"cap": c}, "tran 1n 1u 0 1n uic", 1e-6)
+              for c in (1e-12, 2e-12)]
+    run = Runner(tmp_path / "build", workers=1, progress=False)
+    try:
+        figures = run.run(points, tolerate=True)
+        assert all("Timestep too small" in figures[p.key]["error"] for p in points)
+        assert all(run.cache.get(p.key) is None for p in points)
+        with pytest.raises(SimulationError):
+            run.run(points)
+    finally:
+        run.close()
 
 
 def test_singular_operating_point_fails(tmp_path):
@@ -268,3 +282,18 @@ def test_bias_model_strike_of_41_pc_at_minus_40_c_completes(runner):
     point = sc.point((0, 1), junction, s.charge_from_let(2638.32528, 1.5), 2e-15, True, upset_only=True)
     figures = runner.run([point])[point.key]
     assert figures["upset"] is False
+
+
+def test_gear_and_trapezoidal_agree_on_a_bias_model_width(runner, monkeypatch):
+    setup = kit_setup(CORNER, [ISO])
+    junction = s.Junction("a_68_297#", "p")
+    charge = s.charge_from_let(10.0, 1.5)
+    assert "method=gear" in s.BiasDependent.options
+    widths = []
+    for options in (s.BiasDependent.options, s.BiasDependent.options.replace(" method=gear", "")):
+        monkeypatch.setattr(s.BiasDependent, "options", options)
+        sc = study.StrikeCircuit(setup, study.cell_spec(ISO), s.model("bias"))
+        point = sc.point((1, 1), junction, charge, 2e-15, True)
+        widths.append(runner.run([point])[point.key]["width"])
+    assert widths[0] == pytest.approx(widths[1], rel=5e-3)
+    assert 150e-12 < widths[0] < 250e-12

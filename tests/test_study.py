@@ -5,7 +5,7 @@ import pytest
 
 from asqcrit import study
 from asqcrit.kit import kit_setup
-from asqcrit.search import Bisection
+from asqcrit.search import Bisection, SearchError
 
 CORNER = "tt_025C_1v80"
 INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
@@ -18,7 +18,7 @@ class WindowRunner:
         self.returns_at = returns_at
         self.stops = []
 
-    def run(self, points):
+    def run(self, points, tolerate=False):
         figures = {}
         for point in points:
             self.stops.append(point.stop)
@@ -55,6 +55,42 @@ def test_output_never_back_is_unrecovered_after_three_doublings(inverter):
     study.pulse_widths(runner, circuits, [case], ["dexp"], lets=(10.0,))
     assert len(runner.stops) == 4
     assert case.results["dexp"].widths[10.0] == "unrecovered"
+
+
+class FailingRunner:
+    """Fails every point at or above a charge, as a runner that tolerates failures."""
+
+    def __init__(self, fails_from):
+        self.fails_from = fails_from
+
+    def run(self, points, tolerate=False):
+        assert tolerate
+        figures = {}
+        for point in points:
+            charge = dict(point.values)["strike"]
+            if charge >= self.fails_from:
+                figures[point.key] = {"error": "Timestep too small"}
+            else:
+                figures[point.key] = {"upset": False, "returned": False, "width": None, "bias": 1.8}
+        return figures
+
+
+def test_failed_search_point_gives_no_charge(inverter):
+    setup, circuits, case = inverter
+    result = study.ModelResult(Bisection())
+    item = study.Search(case, "dexp", 2e-15, result.search)
+    study.run_searches(FailingRunner(fails_from=40e-15), circuits, [item])
+    assert result.search.done and result.critical is None and not result.search.no_upset
+    assert result.search.failed.startswith("ngspice failed at 40 fC (Timestep too small")
+    with pytest.raises(SearchError, match="ngspice failed"):
+        result.search.critical
+
+
+def test_failed_width_point_is_failed_with_its_reason(inverter):
+    setup, circuits, case = inverter
+    item = study.Width(case, "dexp", 2e-15, 50e-15)
+    study.run_widths(FailingRunner(fails_from=40e-15), circuits, [item])
+    assert item.result == "failed" and "50 fC, 2 fF (Timestep too small)" in item.error
 
 
 # -----------------------------------------------------------------------------

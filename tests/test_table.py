@@ -3,6 +3,7 @@
 # =============================================================================
 import json
 import math
+import sys
 
 import pytest
 
@@ -147,13 +148,18 @@ class FunctionRunner:
     def __init__(self, width):
         self.width = width
         self.charge_scale = 1.0
+        self.fails_from = math.inf
         self.points = 0
 
-    def run(self, points):
+    def run(self, points, tolerate=False):
         figures = {}
         for point in points:
             values = dict(point.values)
             charge, load = values["strike"], values["load"]
+            if charge >= self.fails_from:
+                assert tolerate
+                figures[point.key] = {"error": "Timestep too small"}
+                continue
             critical = hand_charge(load) * self.charge_scale
             upset = charge >= critical
             width = self.width(charge / critical - 1, load) if upset else None
@@ -244,6 +250,64 @@ def test_charge_table_that_misses_playback_is_left_out(inverter, monkeypatch):
     assert job.charge_fail.startswith("critical charge misses playback by") and not job.has_width
     ((key, _),) = job.pending_rows()
     assert key == f"asqcrit:charge_table:{case.name}.dexp.{CORNER}"
+
+
+def test_case_above_let_100_at_every_load_has_charge_table_only(inverter, monkeypatch, tmp_path, capsys):
+    circuits, case = inverter
+    # critical LET about 150 at 1 fF and higher above it
+    monkeypatch.setattr(sys.modules[__name__], "hand_charge", lambda load: 2.4e-12 * (1 + load / (10 * FF)))
+    job = tb.Job(case, "dexp", 1.5)
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    assert job.beyond and not job.has_width and not job.pending_rows()
+    assert job.width_errors == [] and len(job.charge_errors) == 4
+    case.results = {"dexp": study.ModelResult(None, tables=job)}
+    report.write_tables([case], tmp_path)
+    path = tmp_path / CORNER / f"{case.name}.json"
+    assert "width" not in json.loads(path.read_text())["models"]["dexp"]
+    assert main(["lookup", str(path), "--let", "90", "--load", "2"]) == 0
+    assert capsys.readouterr().out == "no upset\n"
+    assert main(["lookup", str(path), "--let", "150", "--load", "2"]) == 1
+
+
+def test_table_with_one_column_is_played_back(inverter, monkeypatch):
+    circuits, case = inverter
+    # only the 1 fF column lies below LET 100
+    monkeypatch.setattr(sys.modules[__name__], "hand_charge", lambda load: 1.2e-12 * (load / FF) ** 0.5)
+    job = tb.Job(case, "dexp", 1.5)
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    assert [c.load for c in job.width_table().columns] == [1 * FF]
+    assert job.has_width and len(job.width_errors) >= 6
+    assert all(e[2] == pytest.approx(1 * FF, rel=1e-12) for e in job.width_errors)
+
+
+def test_failed_search_leaves_the_case_out_with_its_reason(inverter):
+    circuits, case = inverter
+    job = tb.Job(case, "dexp", 1.5)
+    runner = FunctionRunner(smooth)
+    runner.fails_from = 9 * FC      # the doubling from 5 fC reaches 10 fC above 1 fF
+    tb.build(runner, circuits, [job], 20261222)
+    assert job.charge_fail.startswith("ngspice failed at 10 fC") and not job.has_width
+    ((key, why),) = job.pending_rows()
+    assert key == f"asqcrit:charge_table:{case.name}.dexp.{CORNER}" and "Timestep too small" in why
+
+
+def test_failed_width_node_leaves_the_width_table_out(inverter):
+    circuits, case = inverter
+    job = tb.Job(case, "dexp", 1.5)
+    runner = FunctionRunner(smooth)
+    runner.fails_from = 400 * FC    # above every critical charge, inside the width columns
+    tb.build(runner, circuits, [job], 20261222)
+    assert job.charge_fail is None and not job.has_width
+    assert job.width_fail.startswith("ngspice failed at")
+
+
+def test_failed_playback_point_fails_the_table(inverter, monkeypatch):
+    circuits, case = inverter
+    job = tb.Job(case, "dexp", 1.5)
+    drift_before_playback(monkeypatch, lambda r: setattr(r, "fails_from", 0.0))
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    assert tb.worst(job.charge_errors)[2] == math.inf and tb.worst(job.width_errors)[3] == math.inf
+    assert "gave no charge" in job.charge_fail and not job.has_width
 
 
 # -----------------------------------------------------------------------------
