@@ -55,6 +55,9 @@ class Job:
     columns:     dict = field(default_factory=dict)    # load -> (critical LET, {u: Width})
     u_checks:    list = field(default_factory=list)
     load_checks: list = field(default_factory=list)
+    passed_u:    list = field(default_factory=list)    # judged again on the final table
+    passed_load: list = field(default_factory=list)
+    inserted:    bool = False                          # a node went in since the last full judgement
     charge_fail: str | None = None
     width_fail:  str | None = None
     latched:     bool = False
@@ -178,6 +181,8 @@ def evaluate(job: Job) -> None:
                                f"({abs(column.width_at(check.mid) - check.item.result) * 1e12:.1f} ps)")
                 return
             inserts_u.append(check)
+        else:
+            job.passed_u.append(check)
 
     need_width = job.has_width
     for check in job.load_checks:
@@ -232,8 +237,11 @@ def evaluate(job: Job) -> None:
                 need_width = False
                 continue
             inserts_load.append((check, direct_q))
+        else:
+            job.passed_load.append(check)
 
     # insert what missed
+    job.inserted = job.inserted or bool(inserts_u or inserts_load)
     job.u_checks = keep_u if need_width else []
     for check in inserts_u if need_width else []:
         let, nodes = job.columns[check.load]
@@ -299,6 +307,7 @@ def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
         before = [(len(j.u_checks), len(j.load_checks), j.width_fail, j.charge_fail) for j in jobs]
         for job in jobs:
             evaluate(job)
+            reopen(job)
         if not any(j.u_checks or j.load_checks for j in jobs):
             break
         after = [(len(j.u_checks), len(j.load_checks), j.width_fail, j.charge_fail) for j in jobs]
@@ -306,6 +315,16 @@ def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
             raise RuntimeError("table refinement made no progress")
 
     playback(runner, circuits, jobs, seed)
+
+
+def reopen(job: Job) -> None:
+    """Once a job's checks are closed, judge every passed midpoint again on the final
+    table, because a cubic's node slopes follow the nodes inserted beside them."""
+    if job.u_checks or job.load_checks or not job.inserted or job.charge_fail:
+        return
+    job.inserted = False
+    job.load_checks, job.passed_load = job.passed_load, []
+    job.u_checks, job.passed_u = (job.passed_u if job.has_width else []), []
 
 
 def _probe_latches(runner, circuits: dict, jobs: list[Job]) -> None:

@@ -9,7 +9,7 @@ The table below holds every failing case found in the design, most serious first
 each group. The first ten come from the review of the architecture before any work. Cases
 A to E come from a second reading of the plan and the specification, and each was checked
 against the build with the shortest run that shows it. Cases F to J were found while the
-strike method was built, and cases K to S while the tables, playback and the other four cells
+strike method was built, and cases K to T while the tables, playback and the other four cells
 were built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
@@ -241,3 +241,16 @@ were built. A case whose part is not built yet carries its rule here and stands 
        rows still fail for the sign-off cells. Fixed.
      - ``test_width_table_that_misses_playback_is_left_out``,
        ``test_charge_table_that_misses_playback_is_left_out``
+   * - S
+     - One point that ngspice could not finish stopped the whole study. On inputisolatch_1
+       at tt_n40C_1v80, strikes of 30 to 82 pC under the double exponential end in
+       "Timestep too small", and changing the integration method or tolerances only moved
+       the failures to other points of the same batch.
+     - high
+     - A failed point ends its search or width as failed, with ngspice's reason, and is
+       never cached. Its table is left out and stands on the pending list, and the rest of
+       the study goes on. A failed playback point fails its gate.
+     - ``test_tolerant_runner_returns_failures_and_caches_none``,
+       ``test_failed_trial_ends_the_search_with_no_charge``,
+       ``test_failed_search_leaves_the_case_out_with_its_reason``,
+       ``test_failed_playback_point_fails_the_table``

@@ -2,6 +2,7 @@
 # test_table.py : lookup, refinement, playback bounds and table files
 # =============================================================================
 import json
+import copy
 import math
 import sys
 
@@ -223,6 +224,35 @@ def drift_before_playback(monkeypatch, change):
         change(runner)
         return real(runner, *args)
     monkeypatch.setattr(tb, "playback", drifted)
+
+
+def kinked_charge(load):
+    """Critical charge whose slope against load triples above 3 fF."""
+    return (5 + 0.2 * load / FF + 0.4 * max(0.0, load / FF - 3)) * FC
+
+
+def judged_again(job):
+    """Inserts that one more judgement of every passed midpoint would make."""
+    again = copy.deepcopy(job)
+    again.u_checks, again.passed_u = again.passed_u, []
+    again.load_checks, again.passed_load = again.passed_load, []
+    again.inserted = False
+    tb.evaluate(again)
+    return again.inserted, again.width_fail, again.charge_fail
+
+
+@pytest.mark.parametrize("judge_again", [True, False])
+def test_every_passed_midpoint_holds_on_the_final_table(inverter, monkeypatch, judge_again):
+    circuits, case = inverter
+    monkeypatch.setattr(sys.modules[__name__], "hand_charge", kinked_charge)
+    if not judge_again:
+        monkeypatch.setattr(tb, "reopen", lambda job: None)
+    job = tb.Job(case, "dexp", 1.5)
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    assert job.has_width
+    inserted, width_fail, charge_fail = judged_again(job)
+    # without the second judgement a passed midpoint misses on the final table
+    assert bool(inserted or width_fail or charge_fail) == (not judge_again)
 
 
 def test_width_table_that_misses_playback_is_left_out(inverter, monkeypatch, tmp_path):

@@ -53,6 +53,12 @@ answer is "no upset":
 
     .venv/bin/asqcrit lookup tables/tt_025C_1v80/inputiso1p_1.A0_SLEEP0.a_68_297_n.json --model bias --let 20 --load 3
 
+A case whose critical LET lies above 100 at every load has a critical-charge table only, and
+its lookup answers "no upset" up to LET 100. A table that misses a midpoint after four
+levels or misses its playback, and a case with a point that ngspice could not finish, are
+left out of the lookup files and named in `reports/study.md` with the measured error or
+ngspice's reason.
+
 The study keeps one run folder for each batch under `build/run/` and caches the figures of
 every point under `build/cache/`, so a second run takes every point from the cache. Other
 cells, corners or models are chosen on the command line, for example
