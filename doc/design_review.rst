@@ -9,7 +9,7 @@ The table below holds every failing case found in the design, most serious first
 each group. The first ten come from the review of the architecture before any work. Cases
 A to E come from a second reading of the plan and the specification, and each was checked
 against the build with the shortest run that shows it. Cases F to J were found while the
-strike method was built, and cases K to T while the tables, playback and the other four cells
+strike method was built, and cases K to U while the tables, playback and the other four cells
 were built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
@@ -254,3 +254,24 @@ were built. A case whose part is not built yet carries its rule here and stands 
        ``test_failed_trial_ends_the_search_with_no_charge``,
        ``test_failed_search_leaves_the_case_out_with_its_reason``,
        ``test_failed_playback_point_fails_the_table``
+   * - T
+     - Under the double exponential at tt_n40C_1v80, the p-hit on a_150_297# of inputiso1p_1
+       in state A0_SLEEP1 has its critical LET above 100 at every load, so its width table
+       had no column and the study stopped on the empty table.
+     - medium
+     - Such a case writes its critical-charge table only and is named in the study report.
+       Its lookup answers "no upset" up to LET 100. A table with one column is played back
+       along that column.
+     - ``test_case_above_let_100_at_every_load_has_charge_table_only``,
+       ``test_table_with_one_column_is_played_back``
+   * - U
+     - A midpoint that passed was never judged again, but a monotone cubic's node slopes
+       follow the nodes inserted beside them. In the sign-off run at tt_125C_1v80, inserts
+       at 10.9, 11.9 and 14.1 fF moved the critical LET of inputiso1p_1, A1_SLEEP0, n-hit on
+       X, bias-dependent model, at 8.16 fF to 0.46% above the direct value, and width
+       playback at u = 0.03 missed by 1.32 times its bound.
+     - high
+     - Once a table's checks are closed, every passed midpoint is judged again on the final
+       table, and a miss is inserted as before, up to four levels.
+     - ``test_every_passed_midpoint_holds_on_the_final_table``; spec rows
+       ``width_playback.*``

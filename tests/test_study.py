@@ -4,8 +4,9 @@
 import pytest
 
 from asqcrit import study
-from asqcrit.kit import kit_setup
 from asqcrit.search import Bisection, SearchError
+
+from conftest import inverter_case
 
 CORNER = "tt_025C_1v80"
 INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
@@ -30,10 +31,7 @@ class WindowRunner:
 
 @pytest.fixture(scope="module")
 def inverter():
-    setup = kit_setup(CORNER, [INV])
-    circuits = study.build_circuits(setup, [INV], ["dexp"])
-    (junction,) = [j for j in circuits[(INV, "dexp")].junctions if j.polarity == "n"]
-    case = study.Case(study.cell_spec(INV), (0,), junction, 1.8, CORNER)
+    setup, circuits, case = inverter_case(CORNER)
     case.results["dexp"] = study.ModelResult(Bisection())
     return setup, circuits, case
 

@@ -1,8 +1,8 @@
 # =============================================================================
 # test_table.py : lookup, refinement, playback bounds and table files
 # =============================================================================
-import json
 import copy
+import json
 import math
 import sys
 
@@ -11,7 +11,8 @@ import pytest
 from asqcrit import report, study, table as t, tables as tb
 from asqcrit import strike as s
 from asqcrit.cli import main
-from asqcrit.kit import kit_setup
+
+from conftest import inverter_case
 
 FF, PS, FC = 1e-15, 1e-12, 1e-15
 CORNER = "tt_025C_1v80"
@@ -173,10 +174,8 @@ class FunctionRunner:
 
 @pytest.fixture(scope="module")
 def inverter():
-    setup = kit_setup(CORNER, [INV])
-    circuits = study.build_circuits(setup, [INV], ["dexp"])
-    (junction,) = [j for j in circuits[(INV, "dexp")].junctions if j.polarity == "n"]
-    return circuits, study.Case(study.cell_spec(INV), (0,), junction, 1.8, CORNER)
+    _, circuits, case = inverter_case(CORNER)
+    return circuits, case
 
 
 def smooth(u, load):
