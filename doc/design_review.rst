@@ -9,7 +9,7 @@ The table below holds every failing case found in the design, most serious first
 each group. The first ten come from the review of the architecture before any work. Cases
 A to E come from a second reading of the plan and the specification, and each was checked
 against the build with the shortest run that shows it. Cases F to J were found while the
-strike method was built, and cases K to U while the tables, playback and the other four cells
+strike method was built, and cases K to V while the tables, playback and the other four cells
 were built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
@@ -275,3 +275,14 @@ were built. A case whose part is not built yet carries its rule here and stands 
        table, and a miss is inserted as before, up to four levels.
      - ``test_every_passed_midpoint_holds_on_the_final_table``; spec rows
        ``width_playback.*``
+   * - V
+     - An ngspice run can grind on at tiny steps without failing, and no count limits it.
+       In the full study at tt_125C_1v80, points at 20 to 82 pC on inputisolatch_1,
+       isobufsrc_1 and isobufsrc_4, and one at 23.7 fC on inputisolatch_1 (n-hit on
+       a_27_47#, 2 fF), ran for 3 to 18 min each without finishing. Their processes were
+       ended with SIGTERM from outside the study so that it could finish, and the runner
+       failed every point of those batches and left their cases out, as for row S.
+     - high
+     - None yet. A limit by count of time steps or Newton iterations for each point is
+       needed, so that such a point fails on its own.
+     - pending ``asqcrit:limits:ngspice_steps``
