@@ -6,6 +6,7 @@ from __future__ import annotations
 import csv
 import io
 import json
+import math
 from pathlib import Path
 
 from asqcrit import strike as s
@@ -148,8 +149,13 @@ def write_histograms(cases: list, folder: Path) -> list[str]:
          "Bias-dependent against double exponential", "critical-charge difference (%)", None),
     ]
     for name, values, title, label, limit in sets:
-        if values:
-            plots.histogram(values, folder / name, title, label, limit)
+        # a playback point that gave no value has no error to plot; its table is
+        # left out and named in the study report, and the title counts it
+        finite = [v for v in values if math.isfinite(v)]
+        if len(finite) < len(values):
+            title += f" ({len(values) - len(finite)} points gave no value)"
+        if finite:
+            plots.histogram(finite, folder / name, title, label, limit)
             made.append(name)
     return made
 

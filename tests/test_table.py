@@ -339,6 +339,18 @@ def test_failed_playback_point_fails_the_table(inverter, monkeypatch):
     assert "gave no charge" in job.charge_fail and not job.has_width
 
 
+def test_histograms_plot_finite_errors_and_count_the_rest(inverter, monkeypatch, tmp_path):
+    circuits, case = inverter
+    job = tb.Job(case, "dexp", 1.5)
+    job.charge_errors = [("random", 2 * FF, 0.3, 1.0, 1.0), ("random", 3 * FF, math.inf, 1.0, None)]
+    job.width_errors = [("random", 5.0, 2 * FF, 0.2, 1.0, 1.0)]
+    case.results = {"dexp": study.ModelResult(None, tables=job)}
+    titles = []
+    monkeypatch.setattr("asqcrit.plots.histogram", lambda values, path, title, *rest: titles.append((title, values)))
+    report.write_histograms([case], tmp_path)
+    assert ("Critical-charge playback error (1 points gave no value)", [0.3]) in titles
+
+
 # -----------------------------------------------------------------------------
 # Table files
 # -----------------------------------------------------------------------------
