@@ -50,6 +50,7 @@ class Runner:
         self._local = executor is None
         self.progress = progress
         self.simulated = 0
+        self.failed: dict[str, str] = {}   # key -> reason, so a failed point runs once a process
 
     def executor(self) -> Executor:
         if self._executor is None:
@@ -70,13 +71,16 @@ class Runner:
         unique = {p.key: p for p in points}
         figures: dict[str, dict] = {}
         todo = []
+        failures = []
         for key, point in unique.items():
+            if key in self.failed:
+                failures.append((point, self.failed[key]))
+                continue
             hit = self.cache.get(key)
             if hit is None:
                 todo.append(point)
             else:
                 figures[key] = hit
-        failures = []
         if todo:
             self.run_root.mkdir(parents=True, exist_ok=True)
             pool = self.executor()
@@ -88,6 +92,7 @@ class Runner:
                     done += 1
                     if outcome.figures is None:
                         failures.append((unique[outcome.key], outcome.error))
+                        self.failed[outcome.key] = outcome.error
                     else:
                         self.cache.put(outcome.key, outcome.figures)
                         figures[outcome.key] = outcome.figures

@@ -298,8 +298,8 @@ def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
         run_searches(runner, circuits, searches)
         for job in jobs:
             for check in job.load_checks:
-                done = check.search.search
-                if check.column is None and not (done.no_upset or done.failed) and job.has_width:
+                bisection = check.search.search
+                if check.column is None and not (bisection.no_upset or bisection.failed) and job.has_width:
                     below = s.let_from_charge(job.charges[check.low], job.depth_um)
                     check.column = job.column_items(check.mid, check.search.search.critical, below)
         widths = [w for job in jobs for w in job.open_widths()]

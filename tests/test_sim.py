@@ -52,6 +52,9 @@ def test_tolerant_runner_returns_failures_and_caches_none(tmp_path):
         figures = run.run(points, tolerate=True)
         assert all("Timestep too small" in figures[p.key]["error"] for p in points)
         assert all(run.cache.get(p.key) is None for p in points)
+        # a failed point is not simulated again in the same process
+        simulated = run.simulated
+        assert run.run(points, tolerate=True) == figures and run.simulated == simulated
         with pytest.raises(SimulationError):
             run.run(points)
     finally:
