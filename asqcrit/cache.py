@@ -18,11 +18,13 @@ class Cache:
         self.root = Path(root)
         self.hits = 0
         self.misses = 0
+        self.garbled = 0
 
     def _path(self, key: str) -> Path:
         return self.root / key[:2] / f"{key}.json"
 
-    def get(self, key: str) -> dict | None:
+    def get(self, key: str, check=None) -> dict | None:
+        """Figures of a key, or None; check(figures) names a fault of an entry or gives None."""
         path = self._path(key)
         if not path.is_file():
             self.misses += 1
@@ -32,10 +34,11 @@ class Cache:
             figures = entry["figures"] if isinstance(entry, dict) else None
         except (ValueError, KeyError, UnicodeDecodeError):
             figures = None
-        if not isinstance(figures, dict):
+        if not isinstance(figures, dict) or (check is not None and check(figures)):
             # A garbled entry is run again, never read as figures.
             path.unlink(missing_ok=True)
             self.misses += 1
+            self.garbled += 1
             return None
         self.hits += 1
         return figures

@@ -4,16 +4,19 @@
 from __future__ import annotations
 
 import argparse
+import contextlib
 import os
 import shlex
 import sys
 import time
+from collections import Counter
 from pathlib import Path
 
 from asqcrit import bench, report, study, table
 from asqcrit.deck import DeckError
-from asqcrit.executor import Runner, SchedulerError, SimulationError, dask_executor
-from asqcrit.kit import CELLS, KitError, kit_setup, setup_from_env
+from asqcrit.executor import (Interrupted, Runner, SchedulerError, SimulationError, dask_executor,
+                              stopping_on_signals)
+from asqcrit.kit import CELLS, KitError, corner, kit_setup, setup_from_env
 from asqcrit.search import SearchError
 from asqcrit.strike import StrikeError
 
@@ -22,44 +25,112 @@ TT_CORNERS = ["tt_n40C_1v80", "tt_025C_1v80", "tt_125C_1v80"]
 SAMPLE = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "sky130_fd_sc_hd__lpflow_inputiso1p_1"]
 
 
-def _study(args) -> int:
-    cells = [study.cell_spec(c).name for c in args.cells] if args.cells else list(CELLS)
-    executor = dask_executor(args.scheduler) if args.scheduler else None
-    runner = Runner(Path(args.build), args.workers, executor=executor)
-    started = time.time()
-    cases = []
+class PathError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Checks before the first simulation
+# -----------------------------------------------------------------------------
+def _at_least_one(text: str) -> int:
     try:
-        for corner in args.corners:
-            setup = kit_setup(corner, cells)
-            cases += study.run_corner(runner, setup, cells, args.models, seed=SEED)
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is too few; it must be at least 1")
+    return value
+
+
+def _check_names(parser: argparse.ArgumentParser, args) -> None:
+    """Every cell and corner is known and no cell, corner or model is named twice."""
+    cells = []
+    for name in args.cells or list(CELLS):
+        try:
+            cells.append(study.cell_spec(name).name)
+        except KitError as exc:
+            parser.error(f"--cells: {exc}")
+    for name in args.corners:
+        try:
+            corner(name)
+        except KitError as exc:
+            parser.error(f"--corners: {exc}")
+    for option, names in (("--cells", cells), ("--corners", args.corners), ("--models", args.models)):
+        twice = [name for name, count in Counter(names).items() if count > 1]
+        if twice:
+            parser.error(f"{option} names {', '.join(twice)} twice")
+    args.cells = cells
+
+
+def _check_folder(path: Path, option: str) -> None:
+    """A folder option names a folder, or a path below one where it can be made."""
+    probe = path
+    while not probe.exists() and not probe.is_symlink() and probe.parent != probe:
+        probe = probe.parent
+    if not probe.is_dir():
+        where = "is a file" if probe == path else f"lies below {probe}, which is a file"
+        raise PathError(f"{option} {path} {where}, not a folder")
+    if not os.access(probe, os.W_OK | os.X_OK):
+        raise PathError(f"{option} {path}: {probe} is not writable")
+
+
+@contextlib.contextmanager
+def _running(runner: Runner):
+    """A runner that is aborted on any exception or signal and closed after."""
+    try:
+        yield runner
+    except BaseException:
+        runner.abort()
+        raise
     finally:
         runner.close()
-    command = "asqcrit " + " ".join(shlex.quote(a) for a in sys.argv[1:])
-    reports = Path(args.reports)
-    record = {
-        "command":    command,
-        "date":       time.strftime("%Y-%m-%d"),
-        "seed":       SEED,
-        "corners":    args.corners,
-        "cells":      cells,
-        "models":     args.models,
-        "cases":      len(cases),
-        "points":     runner.cache.hits + runner.simulated,
-        "simulated":  runner.simulated,
-        "cache_hits": runner.cache.hits,
-        "workers":    runner.workers if executor is None else f"Dask at {args.scheduler}",
-        "cores":      len(os.sched_getaffinity(0)),
-        "seconds":    round(time.time() - started, 1),
+
+
+# -----------------------------------------------------------------------------
+# Commands
+# -----------------------------------------------------------------------------
+def run_record(args, runner: Runner, cases: list, command: str, started: float) -> dict:
+    return {
+        "command":               command,
+        "date":                  time.strftime("%Y-%m-%d"),
+        "seed":                  SEED,
+        "corners":               args.corners,
+        "cells":                 args.cells,
+        "models":                args.models,
+        "cases":                 len(cases),
+        "points":                runner.cache.hits + runner.simulated,
+        "simulated":             runner.simulated,
+        "cache_hits":            runner.cache.hits,
+        "garbled_cache_entries": runner.cache.garbled,
+        "workers":               runner.workers if not args.scheduler else f"Dask at {args.scheduler}",
+        "cores":                 len(os.sched_getaffinity(0)),
+        "seconds":               round(time.time() - started, 1),
     }
-    report.write_side_by_side(report.rows(cases), reports, command)
-    written = report.write_tables(cases, Path(args.tables))
-    record["table_files"] = written
-    record["histograms"] = report.write_histograms(cases, reports)
-    record["summary"] = report.corner_summary(cases)
-    report.write_study(cases, reports, command, record)
-    report.write_record(reports, record)
+
+
+def _study(args) -> int:
+    build, reports, tables = Path(args.build), Path(args.reports), Path(args.tables)
+    for path, option in ((build, "--build"), (reports, "--reports"), (tables, "--tables")):
+        _check_folder(path, option)
+
+    # every corner's set-up and circuits before the first simulation
+    plans = []
+    for name in args.corners:
+        setup = kit_setup(name, args.cells)
+        plans.append((setup, study.build_circuits(setup, args.cells, args.models)))
+
+    executor = dask_executor(args.scheduler) if args.scheduler else None
+    started = time.time()
+    cases = []
+    with _running(Runner(build, args.workers, executor=executor)) as runner:
+        for setup, circuits in plans:
+            cases += study.run_corner(runner, setup, args.cells, args.models, seed=SEED,
+                                      circuits=circuits)
+    command = "asqcrit " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    record = run_record(args, runner, cases, command, started)
+    written = report.write_reports(cases, reports, tables, command, record)
     print(f"{len(cases)} cases; {runner.simulated} points simulated, {runner.cache.hits} from the cache; "
-          f"reports in {reports}/, {written} lookup files in {args.tables}/")
+          f"reports in {reports}/, {written} lookup files in {tables}/")
     return 0
 
 
@@ -82,11 +153,8 @@ def _bench(args) -> int:
     cells = [args.cell] if args.cell else []
     names = [study.cell_spec(c).name for c in cells]
     setup = setup_from_env(args.corner, names)
-    runner = Runner(Path(args.build), args.workers, progress=False)
-    try:
+    with _running(Runner(Path(args.build), args.workers, progress=False)) as runner:
         figures = bench.BENCHES[args.name](runner, setup, args.cell)
-    finally:
-        runner.close()
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
@@ -99,8 +167,7 @@ def _rows(args) -> int:
         "# One stretch row for each struck case and current model, found from the",
         f"# operating point at {args.corner}, so that signoff records every critical charge.",
     ]
-    runner = Runner(Path(args.build), args.workers, progress=False)
-    try:
+    with _running(Runner(Path(args.build), args.workers, progress=False)) as runner:
         for cell in map(study.cell_spec, SAMPLE):
             setup = kit_setup(args.corner, [cell.name])
             circuit = study.StrikeCircuit(setup, cell, study.s.model("dexp"))
@@ -116,8 +183,6 @@ def _rows(args) -> int:
                         f'about = "critical charge, {model} model, {case.name}"',
                         "stretch = true",
                     ]
-    finally:
-        runner.close()
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
     return 0
@@ -126,7 +191,8 @@ def _rows(args) -> int:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="asqcrit", description="SET characterisation of sky130 cells")
     parser.add_argument("--build", default="build", help="folder for run folders and the cache")
-    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: cores)")
+    parser.add_argument("--workers", type=_at_least_one, default=None,
+                        help="ngspice processes at once (default: cores)")
     sub = parser.add_subparsers(dest="command", required=True)
 
     run = sub.add_parser("study", help="critical charge and widths of the studied cells")
@@ -157,9 +223,23 @@ def main(argv: list[str] | None = None) -> int:
     rows.set_defaults(handler=_rows)
 
     args = parser.parse_args(argv)
-    try:
-        return args.handler(args)
-    except (KitError, DeckError, StrikeError, SearchError, SimulationError, SchedulerError,
-            study.StudyError, table.TableError) as exc:
-        print(f"asqcrit: {exc}", file=sys.stderr)
-        return 1
+    if args.command == "study":
+        _check_names(parser, args)
+    with stopping_on_signals():
+        try:
+            return args.handler(args)
+        except Interrupted as stop:
+            print(f"asqcrit: {stop}; finished points are kept in the cache, and no report or "
+                  f"lookup file was written", file=sys.stderr)
+            return 128 + stop.signum
+        except (KitError, DeckError, StrikeError, SearchError, SimulationError, SchedulerError,
+                PathError, study.StudyError, table.TableError) as exc:
+            print(f"asqcrit: {exc}", file=sys.stderr)
+            return 1
+        except OSError as exc:
+            where = f" ({exc.filename})" if exc.filename else ""
+            print(f"asqcrit: {exc.strerror or exc}{where}", file=sys.stderr)
+            return 1
+        except RuntimeError as exc:
+            print(f"asqcrit: {exc}", file=sys.stderr)
+            return 1

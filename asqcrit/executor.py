@@ -3,17 +3,97 @@
 # =============================================================================
 from __future__ import annotations
 
+import contextlib
 import os
+import signal
 import sys
 from concurrent.futures import Executor, Future, ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from asqcrit.cache import Cache
 from asqcrit.deck import Point
-from asqcrit.ngspice import run_batch
+from asqcrit.ngspice import check_figures, run_batch
 
 # Least points a batch holds when a group is split, so the model load stays small.
 MIN_BATCH = 36
+
+
+# Signals that stop a study
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+
+# Rounds of stopping the pool's processes while a new child may still appear
+STOP_ROUNDS = 5
+
+
+class Interrupted(BaseException):
+    """A stop signal, raised in the main thread; BaseException so no handler takes it for a fault."""
+
+    def __init__(self, signum: int):
+        self.signum = signum
+        super().__init__(f"stopped by {signal.Signals(signum).name}")
+
+
+@contextlib.contextmanager
+def stopping_on_signals():
+    """SIGINT and SIGTERM raise Interrupted in the main thread while the block runs."""
+    def stop(signum, frame):
+        raise Interrupted(signum)
+
+    before = {s: signal.signal(s, stop) for s in STOP_SIGNALS}
+    try:
+        yield
+    finally:
+        for s, handler in before.items():
+            signal.signal(s, handler)
+
+
+def _ignore_stop_signals() -> None:
+    # A pool worker and its ngspice leave stopping to the main process, which
+    # ends them by process id; a terminal's SIGINT would otherwise reach them all.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+
+def descendants(roots: list[int]) -> list[int]:
+    """Process ids below the roots, from the parent field of /proc/<pid>/stat."""
+    parents: dict[int, list[int]] = {}
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            continue
+        parents.setdefault(int(fields[1]), []).append(int(entry.name))
+    found, todo = [], list(roots)
+    while todo:
+        for child in parents.get(todo.pop(), []):
+            if child not in found:
+                found.append(child)
+                todo.append(child)
+    return found
+
+
+def _signal_all(pids, signum: int) -> None:
+    for pid in pids:
+        try:
+            os.kill(pid, signum)
+        except (ProcessLookupError, PermissionError):
+            pass
+
+
+def end_process_trees(roots: list[int]) -> list[int]:
+    """Stops the roots and every process below them, then kills them all."""
+    seen: list[int] = []
+    for _ in range(STOP_ROUNDS):
+        # stopped processes start no new child, so a later round finds them all
+        fresh = [p for p in list(roots) + descendants(list(roots) + seen) if p not in seen]
+        if not fresh:
+            break
+        _signal_all(fresh, signal.SIGSTOP)
+        seen += fresh
+    _signal_all(seen, signal.SIGKILL)
+    return seen
 
 
 class SimulationError(RuntimeError):
@@ -57,13 +137,30 @@ class Runner:
             # a given executor, once shut down, is never replaced by the local pool
             if not self._local:
                 raise RuntimeError("the runner's executor is shut down")
-            self._executor = ProcessPoolExecutor(max_workers=self.workers)
+            self._executor = ProcessPoolExecutor(max_workers=self.workers,
+                                                 initializer=_ignore_stop_signals)
         return self._executor
 
     def close(self) -> None:
         if self._executor is not None:
             self._executor.shutdown()
             self._executor = None
+
+    def abort(self, futures: list[Future] = ()) -> None:
+        """Cancels the futures and ends the local pool's workers and their ngspice runs."""
+        blocked = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+        try:
+            for future in futures:
+                future.cancel()
+            pool, self._executor = self._executor, None
+            if pool is None:
+                return
+            if isinstance(pool, ProcessPoolExecutor):
+                # private table of the pool's worker processes, by process id
+                end_process_trees(list(getattr(pool, "_processes", None) or {}))
+            pool.shutdown(wait=False, cancel_futures=True)
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, blocked)
 
     def run(self, points: list[Point], tolerate: bool = False) -> dict[str, dict]:
         """Figures of every point, by key. A failed point fails the call, or with
@@ -76,7 +173,7 @@ class Runner:
             if key in self.failed:
                 failures.append((point, self.failed[key]))
                 continue
-            hit = self.cache.get(key)
+            hit = self.cache.get(key, lambda figures, point=point: check_figures(point, figures))
             if hit is None:
                 todo.append(point)
             else:
@@ -84,19 +181,28 @@ class Runner:
         if todo:
             self.run_root.mkdir(parents=True, exist_ok=True)
             pool = self.executor()
-            futures = [pool.submit(run_batch, batch, self.run_root.resolve())
-                       for batch in split(todo, self.workers)]
+            futures = []
             done = 0
-            for future in as_completed(futures):
-                for outcome in future.result():
-                    done += 1
-                    if outcome.figures is None:
-                        failures.append((unique[outcome.key], outcome.error))
-                        self.failed[outcome.key] = outcome.error
-                    else:
-                        self.cache.put(outcome.key, outcome.figures)
-                        figures[outcome.key] = outcome.figures
-                self._bar(done, len(todo))
+            try:
+                for batch in split(todo, self.workers):
+                    futures.append(pool.submit(run_batch, batch, self.run_root.resolve()))
+                for future in as_completed(futures):
+                    for outcome in future.result():
+                        done += 1
+                        if outcome.figures is None:
+                            failures.append((unique[outcome.key], outcome.error))
+                            self.failed[outcome.key] = outcome.error
+                        else:
+                            self.cache.put(outcome.key, outcome.figures)
+                            figures[outcome.key] = outcome.figures
+                    self._bar(done, len(todo))
+            except BaseException:
+                # a signal or a batch that raised leaves no batch running
+                self.abort(futures)
+                self.simulated += done
+                if self.progress and 0 < done < len(todo):
+                    sys.stderr.write("\n")
+                raise
             self.simulated += len(todo)
         if failures and not tolerate:
             raise SimulationError(failures)

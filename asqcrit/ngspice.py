@@ -3,6 +3,7 @@
 # =============================================================================
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -57,6 +58,66 @@ def measure_point(point: Point, traces: dict) -> dict:
 
 
 # -----------------------------------------------------------------------------
+# Figure checks, by name, for entries read back from the cache
+# -----------------------------------------------------------------------------
+def _number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _fields(figures: dict, kinds: dict) -> str | None:
+    for name, kind in kinds.items():
+        if name not in figures:
+            return f"no {name}"
+        value = figures[name]
+        if kind == "number" and not _number(value):
+            return f"{name} is not a finite number"
+        if kind == "flag" and not isinstance(value, bool):
+            return f"{name} is not true or false"
+        if kind == "number or none" and value is not None and not _number(value):
+            return f"{name} is neither a finite number nor empty"
+    return None
+
+
+def _check_strike(figures: dict, args: dict) -> str | None:
+    fault = _fields(figures, {"rest_high": "flag", "peak": "number", "upset": "flag",
+                              "returned": "flag", "start": "number or none",
+                              "width": "number or none", "t_end": "number", "bias": "number"})
+    if fault:
+        return fault
+    if figures["upset"] != (figures["start"] is not None):
+        return "upset and start disagree"
+    if figures["returned"] != (figures["width"] is not None) or (figures["returned"] and not figures["upset"]):
+        return "returned and width disagree"
+    return None
+
+
+def _check_charge(figures: dict, args: dict) -> str | None:
+    return _fields(figures, {"charge": "number", "v_start": "number", "v_end": "number"})
+
+
+def _check_op(figures: dict, args: dict) -> str | None:
+    voltages = figures.get("voltages")
+    if not isinstance(voltages, dict) or not voltages:
+        return "no voltages"
+    if not all(isinstance(k, str) and _number(v) for k, v in voltages.items()):
+        return "a voltage is not a finite number"
+    missing = [n for n in args.get("nets", ()) if f"v({n})" not in voltages]
+    return f"no voltage of {', '.join(missing)}" if missing else None
+
+
+CHECKS = {"strike": _check_strike, "charge": _check_charge, "op": _check_op}
+
+
+def check_figures(point: Point, figures) -> str | None:
+    """What is wrong with figures for this kind of point, or None when they are whole."""
+    if point.measure not in CHECKS:
+        return f"no check for {point.measure} points"
+    if not isinstance(figures, dict):
+        return "figures are not a table"
+    return CHECKS[point.measure](figures, dict(point.args))
+
+
+# -----------------------------------------------------------------------------
 # Log reading
 # -----------------------------------------------------------------------------
 def split_log(text: str, keys: list[str]) -> tuple[dict[str, list[str]], list[str]]:
@@ -98,8 +159,9 @@ def run_batch(points: list[Point], run_root: Path, keep: bool = False) -> list[O
         proc = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
                               env=ngspice_env(), stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise RuntimeError("ngspice is not on PATH") from None
+    except OSError as exc:
+        # a missing ngspice stops the study, where a failed point would only fail itself
+        raise RuntimeError(f"ngspice could not be started: {exc.strerror or exc}") from None
     text = (log.read_text(errors="replace") if log.is_file() else "") + "\n" + proc.stdout
     own, stray = split_log(text, [p.key for p in points])
 

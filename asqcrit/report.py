@@ -7,9 +7,16 @@ import csv
 import io
 import json
 import math
+import os
+import shutil
+import tempfile
 from pathlib import Path
 
 from asqcrit import strike as s
+
+# Files of the reports folder that a study writes; others there are kept
+STUDY_FILES = ("side_by_side.csv", "side_by_side.md", "study.md", "run_record.json",
+               "width_playback.png", "charge_playback.png", "model_difference.png")
 
 COLUMNS = ["cell", "state", "node", "polarity", "corner", "bias_V",
            "qcrit_dexp_fC", "let_dexp", "qcrit_bias_fC", "let_bias",
@@ -220,3 +227,57 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
         lines += ["", "No width table, because the critical LET lies above 100 at every load (the lookup "
                   "answers no upset below it): " + ", ".join(beyond) + "."]
     (folder / "study.md").write_text("\n".join(lines).rstrip() + "\n")
+
+
+# -----------------------------------------------------------------------------
+# Publication
+# -----------------------------------------------------------------------------
+def _staging(target: Path) -> Path:
+    target.parent.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f".{target.name}.partial-", dir=target.parent))
+
+
+def publish(staged: Path, target: Path, owned: set[str]) -> None:
+    """Puts a staged folder in the place of target, carrying over the files of
+    target that the run does not own; files it owns but did not write go."""
+    target.parent.mkdir(parents=True, exist_ok=True)
+    if not target.exists():
+        os.replace(staged, target)
+        return
+    for path in sorted(target.rglob("*")):
+        relative = path.relative_to(target)
+        destination = staged / relative
+        if path.is_dir() or relative.as_posix() in owned or destination.exists():
+            continue
+        destination.parent.mkdir(parents=True, exist_ok=True)
+        try:
+            os.link(path, destination)
+        except OSError:
+            shutil.copy2(path, destination)
+    # two renames, so the folder is always whole, old or new
+    old = Path(tempfile.mkdtemp(prefix=f".{target.name}.old-", dir=target.parent))
+    os.replace(target, old / target.name)
+    os.replace(staged, target)
+    shutil.rmtree(old)
+
+
+def write_reports(cases: list, reports: Path, tables: Path, command: str, record: dict) -> int:
+    """Reports and lookup files, staged and published only once all are written;
+    returns the count of lookup files."""
+    staged_reports = _staging(reports)
+    staged_tables = _staging(tables)
+    try:
+        write_side_by_side(rows(cases), staged_reports, command)
+        written = write_tables(cases, staged_tables)
+        record["table_files"] = written
+        record["histograms"] = write_histograms(cases, staged_reports)
+        record["summary"] = corner_summary(cases)
+        write_study(cases, staged_reports, command, record)
+        write_record(staged_reports, record)
+        publish(staged_tables, tables, {f"{c.corner}/{c.name}.json" for c in cases})
+        publish(staged_reports, reports, set(STUDY_FILES))
+    finally:
+        # a published folder is no longer there to remove
+        for folder in (staged_reports, staged_tables):
+            shutil.rmtree(folder, ignore_errors=True)
+    return written

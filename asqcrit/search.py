@@ -58,8 +58,7 @@ class Bisection:
         return self.high is not None and self.high - self.low < max(self.rel * self.high, self.absolute)
 
     def record(self, charge: float, upset: bool) -> None:
-        if self.done or charge != self.trial:
-            raise SearchError(f"result for {charge:g} C does not answer the open trial {self.trial}")
+        self._check_open(charge, "result")
         self.history.append((charge, upset))
         self.rounds += 1
         if self.high is None:
@@ -83,10 +82,15 @@ class Bisection:
             self.low = charge
         self.trial = None if self.narrow_enough() else (self.low + self.high) / 2
 
+    def _check_open(self, charge, what: str) -> None:
+        if self.done:
+            raise SearchError(f"{what} at {charge!r} C came after the search closed")
+        if charge != self.trial:
+            raise SearchError(f"{what} at {charge!r} C does not answer the open trial at {self.trial!r} C")
+
     def fail(self, charge: float, why: str) -> None:
         """Ends the search on a trial that did not simulate; it gives no charge."""
-        if self.done or charge != self.trial:
-            raise SearchError(f"failure at {charge:g} C does not answer the open trial {self.trial}")
+        self._check_open(charge, "failure")
         self.failed = f"ngspice failed at {charge * 1e15:.4g} fC ({why})"
         self.trial = None
 

@@ -96,7 +96,10 @@ class StrikeCircuit:
         return values
 
     def op_point(self, state: tuple[int, ...]) -> Point:
-        return Point.make(self.circuit(None), self._values(state, LOAD), "op", None, (), "op")
+        # the nets that find_cases reads, so a cache entry without one is run again
+        nets = {self.net(self.spec.output), "vnb", "vpb"} | {self.net(j.node) for j in self.junctions}
+        return Point.make(self.circuit(None), self._values(state, LOAD), "op", None, (), "op",
+                          nets=tuple(sorted(nets)))
 
     def point(self, state: tuple[int, ...], junction: s.Junction, charge: float, load: float,
               rest_high: bool, window: float = WINDOW, upset_only: bool = False) -> Point:
@@ -301,10 +304,12 @@ def _note_bias(result: ModelResult, bias: float | None) -> None:
 # Whole study at one corner
 # -----------------------------------------------------------------------------
 def run_corner(runner, setup: Setup, cells: list[str], models: list[str],
-               widths: bool = True, tables: bool = True, seed: int = 0) -> list[Case]:
+               widths: bool = True, tables: bool = True, seed: int = 0,
+               circuits: dict | None = None) -> list[Case]:
     from asqcrit import tables as t
 
-    circuits = build_circuits(setup, cells, models)
+    if circuits is None:
+        circuits = build_circuits(setup, cells, models)
     op_circuits = {cell_spec(c).name: circuits[(cell_spec(c).name, models[0])] for c in cells}
     cases = find_cases(runner, setup, op_circuits)
     if not cases:

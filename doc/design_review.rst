@@ -10,7 +10,8 @@ each group. The first ten come from the review of the architecture before any wo
 A to E come from a second reading of the plan and the specification, and each was checked
 against the build with the shortest run that shows it. Cases F to J were found while the
 strike method was built, and cases K to V while the tables, playback and the other four cells
-were built. A case whose part is not built yet carries its rule here and stands on
+were built. Cases W to AC were found by running the study with bad inputs, ngspice faults,
+damaged cache entries and signals. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -286,3 +287,72 @@ were built. A case whose part is not built yet carries its rule here and stands 
      - None yet. A limit by count of time steps or Newton iterations for each point is
        needed, so that such a point fails on its own.
      - pending ``asqcrit:limits:ngspice_steps``
+   * - W
+     - SIGINT while a batch ran left the study waiting for ever in the pool's shutdown on
+       its running ngspice processes, and SIGTERM ended the study at once and left the pool
+       workers and their ngspice running with parent 1.
+     - high
+     - SIGINT and SIGTERM raise a stop in the main thread. The runner cancels its futures,
+       stops and then kills the local pool's workers and every process below them by
+       process id, and the study exits with 128 plus the signal number and writes no
+       report. Points that finished stay in the cache. On a Dask cluster the futures are
+       cancelled and the client closed, but ngspice runs that have started on a worker
+       go on to their end.
+     - ``test_a_signal_ends_the_study_its_workers_and_its_ngspice_runs``,
+       ``test_sigterm_ends_the_workers_and_their_children_and_keeps_finished_points``
+   * - X
+     - A cache entry of valid JSON that lacked a figure crashed every later run with a
+       KeyError and was never removed.
+     - high
+     - Each entry is checked against the fields and types of its kind of point (strike,
+       charge, operating point, whose entry must hold every net that the study reads). An
+       entry that fails is removed and run again, and ``run_record.json`` counts such
+       entries as ``garbled_cache_entries``.
+     - ``test_entries_lacking_a_figure_are_removed_and_run_again``,
+       ``test_figures_missing_or_mistyped_fail_their_check``
+   * - Y
+     - ``--workers 0`` used every core without a word, and ``--workers -1`` ended in a
+       traceback.
+     - medium
+     - A worker count below 1 is refused when the arguments are parsed.
+     - ``test_workers_below_one_are_refused``, ``test_one_worker_is_taken``
+   * - Z
+     - ``--models dexp dexp`` ended in a SearchError whose message named an open trial of
+       None, and ``--corners`` with one corner twice wrote every row twice.
+     - medium
+     - A cell (by short or full name), corner or model named twice is refused when the
+       arguments are parsed. A result that comes after its search has closed is reported
+       as such.
+     - ``test_a_name_given_twice_is_refused``,
+       ``test_result_after_done_raises_without_naming_none``
+   * - AA
+     - An unknown corner after a known one failed only once the first corner had been
+       simulated.
+     - medium
+     - Every cell and corner is checked when the arguments are parsed, and every corner's
+       set-up and strike circuits are built before the first simulation.
+     - ``test_an_unknown_name_after_a_known_one_fails_before_any_simulation``
+   * - AB
+     - ``--build`` or ``--reports`` naming a file, and ngspice missing after its version
+       was read, ended in tracebacks, the reports one only after the whole study.
+     - medium
+     - ``--build``, ``--reports`` and ``--tables`` are checked before the first simulation.
+       A batch that cannot start ngspice stops the study, and OSError and RuntimeError
+       reach the user as one line with exit status 1.
+     - ``test_a_folder_option_naming_a_file_fails_in_one_line_before_simulating``,
+       ``test_a_folder_option_below_a_file_fails_in_one_line``,
+       ``test_ngspice_vanishing_after_its_version_fails_in_one_line``
+   * - AC
+     - A failed study left the previous reports with nothing to mark them stale, and the
+       report files were written one by one, so a failure among them left a mix of two
+       runs.
+     - medium
+     - Reports and lookup files are written to staging folders beside their targets and
+       put in place by rename only when all are written. Files of the target that the
+       study does not write (such as another command's report) are carried over, and a
+       study file that this run did not write again (such as a histogram with no values)
+       is dropped.
+     - ``test_reports_that_fail_halfway_leave_the_previous_ones_whole``,
+       ``test_published_reports_replace_the_study_files_and_keep_the_rest``,
+       ``test_publish_drops_owned_files_not_written_again_and_keeps_others``,
+       ``test_a_failed_study_leaves_the_previous_reports_whole``

@@ -1,15 +1,35 @@
 # =============================================================================
 # conftest.py : shared fixtures for the tests
 # =============================================================================
+import os
+import shutil
 from pathlib import Path
 
 import pytest
 
-from asqcrit import study
+from asqcrit import deck, study
 from asqcrit.executor import Runner
 from asqcrit.kit import kit_setup
 
 CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """ngspice on PATH replaced by the stand-in; its folder also takes its marks."""
+    folder = tmp_path / "stand_in"
+    folder.mkdir()
+    shutil.copy(CASES / "stand_in_ngspice.sh", folder / "ngspice")
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("ASQ_STAND_IN_DIR", str(folder))
+    deck.ngspice_version.cache_clear()
+    yield folder
+    deck.ngspice_version.cache_clear()
+
+
+def decks_run(folder: Path) -> list[Path]:
+    """Batch decks that the stand-in was given."""
+    return sorted(folder.glob("ran.*")) + sorted(folder.glob("ngspice.*"))
 
 
 @pytest.fixture

@@ -3,12 +3,15 @@
 # =============================================================================
 import json
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from asqcrit import deck
+from asqcrit import deck, executor
 from asqcrit.cache import Cache
-from asqcrit.deck import Circuit, DeckError, include_digest
+from asqcrit.deck import Circuit, DeckError, Point, include_digest
+from asqcrit.executor import Runner
+from asqcrit.ngspice import Outcome, check_figures
 
 KEY = "ab" + "0" * 62
 FIGURES = {"upset": True, "width": 1.25e-10}
@@ -113,3 +116,100 @@ def test_circuit_key_follows_text(no_ngspice, tmp_path, monkeypatch):
     one = Circuit.build("R1 a 0 1k\n", {"q": 0.0})
     two = Circuit.build("R1 a 0 2k\n", {"q": 0.0})
     assert one.key and one.key != two.key
+
+
+# -----------------------------------------------------------------------------
+# Entries checked against their kind of point
+# -----------------------------------------------------------------------------
+STRIKE = {"rest_high": True, "peak": 0.2, "upset": True, "returned": True, "start": 1.01e-10,
+          "width": 8.5e-11, "t_end": 1.9e-10, "bias": 1.8}
+CHARGE = {"charge": 1.5e-14, "v_start": 1.8, "v_end": 0.3}
+OP     = {"voltages": {"v(a)": 0.9, "v(vnb)": 0.0}}
+
+
+def points(no_ngspice):
+    circuit = Circuit.build("* checked\nR1 a 0 1k\n", {})
+    return {
+        "strike": Point.make(circuit, {}, "tran 1p 1n", 1e-9, ("v(a)",), "strike", out="v(a)"),
+        "charge": Point.make(circuit, {}, "tran 1p 1n", 1e-9, ("v(a)",), "charge", node="v(a)"),
+        "op":     Point.make(circuit, {}, "op", None, (), "op", nets=("a", "vnb")),
+    }
+
+
+def with_change(figures, name, value):
+    changed = json.loads(json.dumps(figures))
+    if value is DROP:
+        del changed[name]
+    else:
+        changed[name] = value
+    return changed
+
+
+DROP = object()
+GOOD = {"strike": STRIKE, "charge": CHARGE, "op": OP}
+BAD = [
+    ("strike", with_change(STRIKE, "upset", DROP)),
+    ("strike", with_change(STRIKE, "upset", "yes")),
+    ("strike", with_change(STRIKE, "peak", float("nan"))),
+    ("strike", with_change(STRIKE, "bias", True)),
+    ("strike", with_change(STRIKE, "width", None)),
+    ("strike", with_change(with_change(STRIKE, "returned", False), "upset", False)),
+    ("strike", with_change(with_change(STRIKE, "upset", True), "start", None)),
+    ("strike", {}),
+    ("charge", with_change(CHARGE, "charge", DROP)),
+    ("charge", with_change(CHARGE, "v_end", "0.3")),
+    ("op",     {}),
+    ("op",     {"voltages": {}}),
+    ("op",     {"voltages": {"v(a)": 0.9}}),
+    ("op",     {"voltages": {"v(a)": "0.9", "v(vnb)": 0.0}}),
+    ("op",     {"voltages": [0.9, 0.0]}),
+]
+
+
+@pytest.mark.parametrize("kind", GOOD)
+def test_whole_figures_pass_their_check(no_ngspice, tmp_path, monkeypatch, kind):
+    monkeypatch.chdir(tmp_path)
+    assert check_figures(points(no_ngspice)[kind], GOOD[kind]) is None
+
+
+@pytest.mark.parametrize("kind, figures", BAD,
+                         ids=[f"{kind}-{i}" for i, (kind, _) in enumerate(BAD)])
+def test_figures_missing_or_mistyped_fail_their_check(no_ngspice, tmp_path, monkeypatch, kind, figures):
+    monkeypatch.chdir(tmp_path)
+    assert check_figures(points(no_ngspice)[kind], figures)
+
+
+def test_a_point_of_an_unknown_kind_fails_its_check(no_ngspice, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    circuit = Circuit.build("* checked\nR1 a 0 1k\n", {})
+    assert "no check" in check_figures(Point.make(circuit, {}, "op", None, (), "nokind"), OP)
+
+
+def answer_every_point(batch, run_root):
+    return [Outcome(p.key, GOOD[p.measure]) for p in batch]
+
+
+def test_entries_lacking_a_figure_are_removed_and_run_again(no_ngspice, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(executor, "run_batch", answer_every_point)
+    by_kind = points(no_ngspice)
+    cache = Cache(tmp_path / "build" / "cache")
+    cache.put(by_kind["strike"].key, {})
+    cache.put(by_kind["op"].key, OP)
+    cache._path(by_kind["op"].key).write_text('{"figures": {"voltages": {}}}')
+    cache.put(by_kind["charge"].key, CHARGE)
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        runner = Runner(tmp_path / "build", workers=1, executor=pool, progress=False)
+        figures = runner.run(list(by_kind.values()))
+    assert figures == {p.key: GOOD[kind] for kind, p in by_kind.items()}
+    assert (runner.cache.garbled, runner.cache.hits, runner.simulated) == (2, 1, 2)
+    again = Cache(tmp_path / "build" / "cache")
+    assert again.get(by_kind["strike"].key) == STRIKE and again.garbled == 0
+
+
+def test_unreadable_entry_counts_as_garbled(tmp_path):
+    cache = Cache(tmp_path)
+    cache.put(KEY, FIGURES)
+    (tmp_path / KEY[:2] / f"{KEY}.json").write_text("{not json")
+    assert cache.get(KEY) is None and cache.garbled == 1

@@ -75,10 +75,15 @@ def test_result_for_another_charge_raises():
     assert search.rounds == 0
 
 
-def test_result_after_done_raises():
-    search = narrowed(0.01 * FC, 1 * FC)
-    with pytest.raises(SearchError):
+def test_result_after_done_raises_without_naming_none():
+    search = narrowed(0.00005 * FC, 1 * FC)
+    assert search.done
+    with pytest.raises(SearchError, match="closed") as raised:
         search.record(search.high, True)
+    assert "None" not in str(raised.value)
+    with pytest.raises(SearchError, match="closed") as raised:
+        search.fail(search.high, "Timestep too small")
+    assert "None" not in str(raised.value)
 
 
 def test_critical_of_open_search_raises():

@@ -1,0 +1,194 @@
+# =============================================================================
+# test_cli.py : study arguments, paths and ngspice checked before simulating
+# =============================================================================
+import time
+from types import SimpleNamespace
+
+import pytest
+
+from asqcrit import report
+from asqcrit.cli import main, run_record
+from asqcrit.executor import Runner
+
+from conftest import decks_run
+
+CELL   = "clkinvkapwr_8"
+CORNER = "tt_025C_1v80"
+
+
+def study(tmp_path, *options, build=None, reports=None, tables=None, workers=None):
+    """Arguments of a one-cell study with every path inside tmp_path."""
+    front = ["--build", str(build or tmp_path / "build")]
+    if workers is not None:
+        front += ["--workers", workers]
+    return front + ["study", "--reports", str(reports or tmp_path / "reports"),
+                    "--tables", str(tables or tmp_path / "tables"), *options]
+
+
+def refused(capsys, argv) -> str:
+    """Error text of arguments that argparse must refuse."""
+    with pytest.raises(SystemExit) as exit_info:
+        main(argv)
+    assert exit_info.value.code == 2
+    return capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Arguments
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("workers", ["0", "-1"])
+def test_workers_below_one_are_refused(tmp_path, capsys, stand_in, workers):
+    err = refused(capsys, study(tmp_path, "--cells", CELL, "--corners", CORNER, workers=workers))
+    assert "--workers" in err and "at least 1" in err
+    assert decks_run(stand_in) == []
+
+
+def test_one_worker_is_taken(tmp_path, capsys, stand_in):
+    # the stand-in fails every deck, so the study ends in a simulation error
+    assert main(study(tmp_path, "--cells", CELL, "--corners", CORNER, workers="1")) == 1
+    assert len(decks_run(stand_in)) == 1
+
+
+@pytest.mark.parametrize("option, values, named", [
+    ("--models",  ["dexp", "dexp"],                                        "dexp"),
+    ("--corners", [CORNER, CORNER],                                        CORNER),
+    ("--cells",   [CELL, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"],         "lpflow_clkinvkapwr_8"),
+], ids=["models", "corners", "cells-short-and-full"])
+def test_a_name_given_twice_is_refused(tmp_path, capsys, stand_in, option, values, named):
+    options = {"--cells": [CELL], "--corners": [CORNER], "--models": ["dexp"]}
+    options[option] = values
+    argv = study(tmp_path, *[word for key, words in options.items() for word in (key, *words)])
+    err = refused(capsys, argv)
+    assert f"{option} names" in err and named in err and "twice" in err
+    assert decks_run(stand_in) == []
+
+
+@pytest.mark.parametrize("option, values", [
+    ("--corners", [CORNER, "nocorner"]),
+    ("--cells",   [CELL, "nocell"]),
+])
+def test_an_unknown_name_after_a_known_one_fails_before_any_simulation(tmp_path, capsys, stand_in,
+                                                                     option, values):
+    options = {"--cells": [CELL], "--corners": [CORNER]}
+    options[option] = values
+    err = refused(capsys, study(tmp_path, *[w for k, ws in options.items() for w in (k, *ws)]))
+    assert values[1] in err
+    assert decks_run(stand_in) == []
+    assert not (tmp_path / "build" / "run").exists()
+
+
+# -----------------------------------------------------------------------------
+# Paths and ngspice
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("option", ["build", "reports", "tables"])
+def test_a_folder_option_naming_a_file_fails_in_one_line_before_simulating(tmp_path, capsys,
+                                                                         stand_in, option):
+    blocker = tmp_path / "a_file"
+    blocker.write_text("not a folder\n")
+    code = main(study(tmp_path, "--cells", CELL, "--corners", CORNER, **{option: blocker}))
+    err = capsys.readouterr().err
+    assert code == 1
+    assert err.startswith(f"asqcrit: --{option} ") and str(blocker) in err and err.count("\n") == 1
+    assert decks_run(stand_in) == []
+
+
+def test_a_folder_option_below_a_file_fails_in_one_line(tmp_path, capsys, stand_in):
+    blocker = tmp_path / "a_file"
+    blocker.write_text("not a folder\n")
+    code = main(study(tmp_path, "--cells", CELL, "--corners", CORNER, reports=blocker / "reports"))
+    err = capsys.readouterr().err
+    assert code == 1 and err.startswith("asqcrit: --reports ") and err.count("\n") == 1
+    assert decks_run(stand_in) == []
+
+
+def test_ngspice_vanishing_after_its_version_fails_in_one_line(tmp_path, capsys, stand_in, monkeypatch):
+    monkeypatch.setenv("ASQ_STAND_IN", "vanish")
+    # the stand-in alone on PATH, so no other ngspice is found once it is gone
+    monkeypatch.setenv("PATH", str(stand_in))
+    code = main(study(tmp_path, "--cells", CELL, "--corners", CORNER))
+    err = capsys.readouterr().err
+    assert code == 1
+    assert err.startswith("asqcrit: ") and "ngspice" in err and err.count("\n") == 1
+    assert not (tmp_path / "reports").exists()
+
+
+# -----------------------------------------------------------------------------
+# Reports
+# -----------------------------------------------------------------------------
+def test_a_failed_study_leaves_the_previous_reports_whole(tmp_path, capsys, stand_in):
+    reports = tmp_path / "reports"
+    reports.mkdir()
+    (reports / "study.md").write_text("previous study\n")
+    assert main(study(tmp_path, "--cells", CELL, "--corners", CORNER)) == 1
+    assert [p.name for p in reports.iterdir()] == ["study.md"]
+    assert (reports / "study.md").read_text() == "previous study\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["build", "reports", "stand_in"]
+
+
+RECORD = {"command": "asqcrit study", "date": "2026-12-22", "seed": 1, "workers": 2, "cores": 2,
+          "seconds": 60.0, "simulated": 0, "cache_hits": 0}
+
+
+def test_reports_that_fail_halfway_leave_the_previous_ones_whole(tmp_path, monkeypatch):
+    reports, tables = tmp_path / "reports", tmp_path / "tables"
+    reports.mkdir()
+    for name in ("side_by_side.md", "side_by_side.csv", "study.md", "run_record.json"):
+        (reports / name).write_text(f"previous {name}\n")
+
+    def broken(*args):
+        raise OSError("disk full")
+
+    monkeypatch.setattr(report, "write_study", broken)
+    with pytest.raises(OSError, match="disk full"):
+        report.write_reports([], reports, tables, "asqcrit study", dict(RECORD))
+    assert sorted(p.name for p in reports.iterdir()) == ["run_record.json", "side_by_side.csv",
+                                                        "side_by_side.md", "study.md"]
+    assert all(p.read_text() == f"previous {p.name}\n" for p in reports.iterdir())
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["reports"]
+
+
+def test_published_reports_replace_the_study_files_and_keep_the_rest(tmp_path):
+    reports = tmp_path / "reports"
+    reports.mkdir()
+    (reports / "study.md").write_text("previous study\n")
+    (reports / "width_playback.png").write_text("previous histogram\n")
+    (reports / "chain.md").write_text("capture table\n")
+    report.write_reports([], reports, tmp_path / "tables", "asqcrit study", dict(RECORD))
+    names = sorted(p.name for p in reports.iterdir())
+    # no histogram this time, so the previous one must not stand beside the new study
+    assert names == ["chain.md", "run_record.json", "side_by_side.csv", "side_by_side.md", "study.md"]
+    assert (reports / "study.md").read_text() != "previous study\n"
+    assert (reports / "chain.md").read_text() == "capture table\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["reports", "tables"]
+
+
+def test_publish_drops_owned_files_not_written_again_and_keeps_others(tmp_path):
+    target, staged = tmp_path / "tables", tmp_path / ".tables.partial"
+    (target / "tt_025C_1v80").mkdir(parents=True)
+    (target / "tt_025C_1v80" / "ran_again.json").write_text("old\n")
+    (target / "tt_025C_1v80" / "left_out_now.json").write_text("old\n")
+    (target / "tt_025C_1v80" / "other_cell.json").write_text("old\n")
+    (staged / "tt_025C_1v80").mkdir(parents=True)
+    (staged / "tt_025C_1v80" / "ran_again.json").write_text("new\n")
+    owned = {"tt_025C_1v80/ran_again.json", "tt_025C_1v80/left_out_now.json"}
+    report.publish(staged, target, owned)
+    files = {p.name: p.read_text() for p in (target / "tt_025C_1v80").iterdir()}
+    assert files == {"ran_again.json": "new\n", "other_cell.json": "old\n"}
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["tables"]
+
+
+def test_publish_into_a_new_folder(tmp_path):
+    staged = tmp_path / ".reports.partial"
+    staged.mkdir()
+    (staged / "study.md").write_text("new\n")
+    report.publish(staged, tmp_path / "deep" / "reports", {"study.md"})
+    assert (tmp_path / "deep" / "reports" / "study.md").read_text() == "new\n"
+    assert not staged.exists()
+
+
+def test_run_record_counts_garbled_cache_entries(tmp_path):
+    runner = Runner(tmp_path / "build", workers=1, progress=False)
+    runner.cache.garbled = 3
+    args = SimpleNamespace(corners=[CORNER], cells=[CELL], models=["dexp"], scheduler=None)
+    record = run_record(args, runner, [], "asqcrit study", time.time())
+    assert record["garbled_cache_entries"] == 3 and record["workers"] == 1

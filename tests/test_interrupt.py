@@ -1,0 +1,153 @@
+# =============================================================================
+# test_interrupt.py : SIGINT and SIGTERM during a running batch
+# =============================================================================
+import os
+import signal
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+from asqcrit import deck, executor
+from asqcrit.cache import Cache
+from asqcrit.deck import Circuit, Point
+from asqcrit.executor import Interrupted, Runner, stopping_on_signals
+from asqcrit.ngspice import Outcome
+
+from conftest import decks_run
+
+POLLS = 600      # tenths of a second that a test waits for a child to appear
+
+
+def state(pid: int) -> str:
+    """Process state letter, or X for a process that no longer exists."""
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0]
+    except (FileNotFoundError, ProcessLookupError):
+        return "X"
+
+
+def gone(pids) -> bool:
+    for _ in range(50):
+        if all(state(p) in "XZ" for p in pids):
+            return True
+        time.sleep(0.1)
+    return False
+
+
+def children(pid: int) -> list[int]:
+    found = []
+    for entry in Path("/proc").iterdir():
+        if entry.name.isdigit():
+            try:
+                fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
+            except OSError:
+                continue
+            if int(fields[1]) == pid:
+                found.append(int(entry.name))
+    return found
+
+
+def wait_for(check) -> None:
+    for _ in range(POLLS):
+        if check():
+            return
+        time.sleep(0.1)
+    raise AssertionError("the awaited state never came")
+
+
+def end_all(pids) -> None:
+    for pid in pids:
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+
+# -----------------------------------------------------------------------------
+# Runner
+# -----------------------------------------------------------------------------
+def batch_with_a_slow_circuit(points, run_root):
+    """Answers at once, except for the slow circuit, whose batch waits on a sleeping child."""
+    if points[0].circuit.text.startswith("* slow"):
+        child = subprocess.Popen(["sleep", "600"])
+        (Path(run_root) / f"child.{child.pid}").write_text("")
+        child.wait()
+    return [Outcome(p.key, {"voltages": {"v(a)": 0.9}}) for p in points]
+
+
+def op_point(title: str) -> Point:
+    circuit = Circuit.build(f"* {title}\nR1 a 0 1k\n", {})
+    return Point.make(circuit, {}, "op", None, (), "op", nets=("a",))
+
+
+def test_sigterm_ends_the_workers_and_their_children_and_keeps_finished_points(tmp_path, monkeypatch):
+    monkeypatch.setattr(deck, "ngspice_version", lambda: "ngspice-0")
+    monkeypatch.setattr(executor, "run_batch", batch_with_a_slow_circuit)
+    monkeypatch.chdir(tmp_path)
+    fast, slow = op_point("fast"), op_point("slow")
+    runner = Runner(tmp_path / "build", workers=2, progress=False)
+    seen = {}
+
+    def send():
+        try:
+            wait_for(lambda: list(runner.run_root.glob("child.*"))
+                     and runner.cache._path(fast.key).is_file())
+            seen["workers"] = list(runner._executor._processes)
+            seen["children"] = [int(p.suffix[1:]) for p in runner.run_root.glob("child.*")]
+        finally:
+            os.kill(os.getpid(), signal.SIGTERM)
+
+    try:
+        with stopping_on_signals():
+            threading.Thread(target=send, daemon=True).start()
+            with pytest.raises(Interrupted) as stop:
+                runner.run([fast, slow])
+        assert stop.value.signum == signal.SIGTERM
+        assert gone(seen["workers"]) and gone(seen["children"])
+        assert Cache(tmp_path / "build" / "cache").get(fast.key) == {"voltages": {"v(a)": 0.9}}
+        assert Cache(tmp_path / "build" / "cache").get(slow.key) is None
+    finally:
+        end_all(seen.get("children", []))
+        runner.close()
+
+
+def test_signal_handlers_are_restored(monkeypatch):
+    before = signal.getsignal(signal.SIGTERM), signal.getsignal(signal.SIGINT)
+    with stopping_on_signals():
+        assert signal.getsignal(signal.SIGTERM) not in before
+    assert (signal.getsignal(signal.SIGTERM), signal.getsignal(signal.SIGINT)) == before
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("signum", [signal.SIGINT, signal.SIGTERM], ids=["SIGINT", "SIGTERM"])
+def test_a_signal_ends_the_study_its_workers_and_its_ngspice_runs(tmp_path, stand_in, monkeypatch, signum):
+    monkeypatch.setenv("ASQ_STAND_IN", "sleep")
+    argv = [sys.executable, "-m", "asqcrit", "--build", str(tmp_path / "build"), "--workers", "2",
+            "study", "--cells", "clkinvkapwr_8", "inputiso1p_1", "--corners", "tt_025C_1v80",
+            "--reports", str(tmp_path / "reports"), "--tables", str(tmp_path / "tables")]
+    proc = subprocess.Popen(argv, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    runs, workers = [], []
+    try:
+        # one batch for each cell's operating points
+        wait_for(lambda: len(decks_run(stand_in)) == 2)
+        runs = [int(p.suffix[1:]) for p in decks_run(stand_in)]
+        workers = children(proc.pid)
+        proc.send_signal(signum)
+        _, err = proc.communicate(timeout=60)
+    finally:
+        # what is left holds the pipes open, so it is ended before the last read
+        if proc.poll() is None:
+            proc.kill()
+        end_all(runs + workers)
+        proc.communicate(timeout=60)
+    assert proc.returncode == 128 + signum
+    assert "Traceback" not in err
+    assert err.strip().splitlines()[-1].startswith(f"asqcrit: stopped by {signal.Signals(signum).name}")
+    assert gone(runs) and gone(workers)
+    assert not (tmp_path / "reports").exists() and not (tmp_path / "tables").exists()

@@ -45,7 +45,7 @@ files are results and are not.
 | `reports/study.md` | tables written, latched upsets, worst playback error per corner, and the tables that missed |
 | `reports/side_by_side.md`, `.csv` | critical charge and LET under both models at 2 fF, widths at LET 10 and 50, model difference |
 | `reports/width_playback.png`, `charge_playback.png`, `model_difference.png` | histograms of the playback error over its bound and of the difference between the models |
-| `reports/run_record.json` | command, date, seed, corners, cells, point count, cache hits, wall time and cores |
+| `reports/run_record.json` | command, date, seed, corners, cells, point count, cache hits, garbled cache entries, wall time and cores |
 | `tables/CORNER/CASE.json` | critical charge against load and width against overdrive and load, for both models |
 
 A lookup file answers a query by LET (MeV cm2/mg) and load (fF). Below the critical LET the
@@ -67,6 +67,17 @@ cells, corners or models are chosen on the command line, for example
 `--scheduler tcp://HOST:PORT` sends the batches to a running Dask distributed cluster in
 place of the local pool. The workers of such a cluster must hold the same asqcrit, ngspice
 and kit as the client.
+
+The study checks its arguments and folders before the first simulation. Every cell and
+corner must be known and named once, `--workers` must be at least 1, and `--build`,
+`--reports` and `--tables` must name folders, or paths where folders can be made. A fault of
+the set-up, such as ngspice missing, ends the study with one line and exit status 1. The
+reports and lookup files are written to staging folders and put in place only when the
+study has finished, so a failed or stopped study leaves the previous ones whole. SIGINT or
+SIGTERM stops the study: its batches are cancelled, the pool's workers and their ngspice
+processes are ended, and it exits with 128 plus the signal number. Points that finished
+stay in the cache. A cache entry that lacks a figure of its kind of point is removed and run
+again, and the run record counts such entries.
 
 ## 3 Sign-off
 
