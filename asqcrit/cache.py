@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import json
 import os
+import shutil
 import tempfile
 from pathlib import Path
 
@@ -26,17 +27,22 @@ class Cache:
     def get(self, key: str, check=None) -> dict | None:
         """Figures of a key, or None; check(figures) names a fault of an entry or gives None."""
         path = self._path(key)
-        if not path.is_file():
+        if not path.exists() and not path.is_symlink():
             self.misses += 1
             return None
-        try:
-            entry = json.loads(path.read_text())
-            figures = entry["figures"] if isinstance(entry, dict) else None
-        except (ValueError, KeyError, UnicodeDecodeError):
-            figures = None
+        figures = None
+        if path.is_file():
+            try:
+                entry = json.loads(path.read_text())
+                figures = entry["figures"] if isinstance(entry, dict) else None
+            except (ValueError, KeyError, UnicodeDecodeError, RecursionError):
+                figures = None
         if not isinstance(figures, dict) or (check is not None and check(figures)):
-            # A garbled entry is run again, never read as figures.
-            path.unlink(missing_ok=True)
+            # A garbled entry, or a folder in its place, is run again, never read as figures.
+            if path.is_dir() and not path.is_symlink():
+                shutil.rmtree(path)
+            else:
+                path.unlink(missing_ok=True)
             self.misses += 1
             self.garbled += 1
             return None
@@ -48,6 +54,10 @@ class Cache:
         path.parent.mkdir(parents=True, exist_ok=True)
         body = json.dumps({"code": code_version(), "figures": figures}, sort_keys=True)
         handle, temp = tempfile.mkstemp(dir=path.parent, prefix=".tmp-")
-        with os.fdopen(handle, "w") as out:
-            out.write(body)
-        os.replace(temp, path)
+        try:
+            with os.fdopen(handle, "w") as out:
+                out.write(body)
+            os.replace(temp, path)
+        except BaseException:
+            Path(temp).unlink(missing_ok=True)
+            raise

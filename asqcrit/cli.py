@@ -74,6 +74,32 @@ def _check_folder(path: Path, option: str) -> None:
         raise PathError(f"{option} {path}: {probe} is not writable")
 
 
+def output_folders(args) -> tuple[Path, Path, Path]:
+    """The build, reports and tables folders, resolved so that a linked output
+    folder is replaced behind its link, and checked."""
+    build, reports, tables = (Path(p).resolve() for p in (args.build, args.reports, args.tables))
+    _check_outputs(build, reports, tables)
+    return build, reports, tables
+
+
+def _check_outputs(build: Path, reports: Path, tables: Path) -> None:
+    """The build folder and its parts, and the two output folders, which are put
+    in place by rename beside themselves."""
+    for path in (build, build / "cache", build / "run"):
+        _check_folder(path, "--build")
+    here = Path.cwd().resolve()
+    for path, option in ((reports, "--reports"), (tables, "--tables")):
+        _check_folder(path, option)
+        if path == here or here.is_relative_to(path):
+            raise PathError(f"{option} {path} holds the working folder, which would be replaced")
+        if path.exists():
+            _check_folder(path.parent, option)
+        if build == path or build.is_relative_to(path):
+            raise PathError(f"{option} {path} holds the build folder {build}")
+    if reports == tables or reports.is_relative_to(tables) or tables.is_relative_to(reports):
+        raise PathError(f"--reports {reports} and --tables {tables} must be separate folders")
+
+
 @contextlib.contextmanager
 def _running(runner: Runner):
     """A runner that is aborted on any exception or signal and closed after."""
@@ -109,9 +135,7 @@ def run_record(args, runner: Runner, cases: list, command: str, started: float) 
 
 
 def _study(args) -> int:
-    build, reports, tables = Path(args.build), Path(args.reports), Path(args.tables)
-    for path, option in ((build, "--build"), (reports, "--reports"), (tables, "--tables")):
-        _check_folder(path, option)
+    build, reports, tables = output_folders(args)
 
     # every corner's set-up and circuits before the first simulation
     plans = []
@@ -167,6 +191,9 @@ def _rows(args) -> int:
         "# One stretch row for each struck case and current model, found from the",
         f"# operating point at {args.corner}, so that signoff records every critical charge.",
     ]
+    out = Path(args.out).resolve()
+    if out.is_dir() or not out.parent.is_dir():
+        raise PathError(f"--out {args.out} must name a file in a folder that exists")
     with _running(Runner(Path(args.build), args.workers, progress=False)) as runner:
         for cell in map(study.cell_spec, SAMPLE):
             setup = kit_setup(args.corner, [cell.name])
@@ -193,9 +220,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--build", default="build", help="folder for run folders and the cache")
     parser.add_argument("--workers", type=_at_least_one, default=None,
                         help="ngspice processes at once (default: cores)")
+    # the same two options after a command, where they override those before it
+    running = argparse.ArgumentParser(add_help=False)
+    running.add_argument("--build", default=argparse.SUPPRESS, help="as before the command")
+    running.add_argument("--workers", type=_at_least_one, default=argparse.SUPPRESS,
+                         help="as before the command")
     sub = parser.add_subparsers(dest="command", required=True)
 
-    run = sub.add_parser("study", help="critical charge and widths of the studied cells")
+    run = sub.add_parser("study", parents=[running], help="critical charge and widths of the studied cells")
     run.add_argument("--cells", nargs="+", help="cells by full or short name (default: all studied)")
     run.add_argument("--corners", nargs="+", default=TT_CORNERS)
     run.add_argument("--models", nargs="+", default=["dexp", "bias"], choices=["dexp", "bias"])
@@ -211,13 +243,13 @@ def main(argv: list[str] | None = None) -> int:
     look.add_argument("--load", type=float, required=True, help="fF")
     look.set_defaults(handler=_lookup)
 
-    one = sub.add_parser("bench", help="a sign-off bench; prints name = value figures")
+    one = sub.add_parser("bench", parents=[running], help="a sign-off bench; prints name = value figures")
     one.add_argument("name", choices=sorted(bench.BENCHES))
     one.add_argument("--cell")
     one.add_argument("--corner", default="tt_025C_1v80", help="corner outside signoff")
     one.set_defaults(handler=_bench)
 
-    rows = sub.add_parser("rows", help="write the strike benches' spec rows")
+    rows = sub.add_parser("rows", parents=[running], help="write the strike benches' spec rows")
     rows.add_argument("--corner", default="tt_025C_1v80")
     rows.add_argument("--out", default="signoff/set.strike.toml")
     rows.set_defaults(handler=_rows)
@@ -229,8 +261,11 @@ def main(argv: list[str] | None = None) -> int:
         try:
             return args.handler(args)
         except Interrupted as stop:
-            print(f"asqcrit: {stop}; finished points are kept in the cache, and no report or "
-                  f"lookup file was written", file=sys.stderr)
+            if stop.published:
+                print(f"asqcrit: {stop} once the reports and lookup files were in place", file=sys.stderr)
+            else:
+                print(f"asqcrit: {stop}; finished points are kept in the cache, and no report or "
+                      f"lookup file was written", file=sys.stderr)
             return 128 + stop.signum
         except (KitError, DeckError, StrikeError, SearchError, SimulationError, SchedulerError,
                 PathError, study.StudyError, table.TableError) as exc:

@@ -4,14 +4,17 @@
 from __future__ import annotations
 
 import contextlib
+import ctypes
 import os
 import signal
 import sys
+import threading
 from concurrent.futures import Executor, Future, ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from asqcrit.cache import Cache
 from asqcrit.deck import Point
+from asqcrit import ngspice
 from asqcrit.ngspice import check_figures, run_batch
 
 # Least points a batch holds when a group is split, so the model load stays small.
@@ -28,15 +31,23 @@ STOP_ROUNDS = 5
 class Interrupted(BaseException):
     """A stop signal, raised in the main thread; BaseException so no handler takes it for a fault."""
 
-    def __init__(self, signum: int):
+    def __init__(self, signum: int, published: bool = False):
         self.signum = signum
+        self.published = published
         super().__init__(f"stopped by {signal.Signals(signum).name}")
+
+
+def _main_thread() -> bool:
+    return threading.current_thread() is threading.main_thread()
 
 
 @contextlib.contextmanager
 def stopping_on_signals():
-    """SIGINT and SIGTERM raise Interrupted in the main thread while the block runs."""
+    """The first SIGINT or SIGTERM raises Interrupted in the main thread, and
+    later ones are ignored, so that the stop is never cut short by a second."""
     def stop(signum, frame):
+        for s in STOP_SIGNALS:
+            signal.signal(s, signal.SIG_IGN)
         raise Interrupted(signum)
 
     before = {s: signal.signal(s, stop) for s in STOP_SIGNALS}
@@ -47,11 +58,50 @@ def stopping_on_signals():
             signal.signal(s, handler)
 
 
-def _ignore_stop_signals() -> None:
+@contextlib.contextmanager
+def deferred_signals(raise_after: bool = True):
+    """SIGINT and SIGTERM that come while the block runs are held, and the first
+    is raised as Interrupted once the block has ended without a fault."""
+    if not _main_thread():
+        yield
+        return
+    came: list[int] = []
+    before = {s: signal.signal(s, lambda signum, frame: came.append(signum)) for s in STOP_SIGNALS}
+    try:
+        yield
+    finally:
+        for s, handler in before.items():
+            signal.signal(s, handler)
+    if came and raise_after:
+        raise Interrupted(came[0], published=True)
+
+
+# prctl option that names the signal sent when the parent process dies
+_PR_SET_PDEATHSIG = 1
+
+
+def _worker_start(parent: int) -> None:
     # A pool worker and its ngspice leave stopping to the main process, which
     # ends them by process id; a terminal's SIGINT would otherwise reach them all.
+    # A worker whose main process dies (even by SIGKILL) gets SIGTERM from the
+    # kernel, ends its ngspice runs and exits.
     signal.signal(signal.SIGINT, signal.SIG_IGN)
-    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    signal.signal(signal.SIGTERM, _worker_end)
+    try:
+        ctypes.CDLL(None, use_errno=True).prctl(_PR_SET_PDEATHSIG, signal.SIGTERM, 0, 0, 0)
+    except (OSError, AttributeError):
+        pass
+    if os.getppid() != parent:
+        _worker_end(signal.SIGTERM, None)
+
+
+def _worker_end(signum, frame) -> None:
+    for pid in list(ngspice.RUNNING):
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    os._exit(128 + signum)
 
 
 def descendants(roots: list[int]) -> list[int]:
@@ -137,8 +187,8 @@ class Runner:
             # a given executor, once shut down, is never replaced by the local pool
             if not self._local:
                 raise RuntimeError("the runner's executor is shut down")
-            self._executor = ProcessPoolExecutor(max_workers=self.workers,
-                                                 initializer=_ignore_stop_signals)
+            self._executor = ProcessPoolExecutor(max_workers=self.workers, initializer=_worker_start,
+                                                 initargs=(os.getpid(),))
         return self._executor
 
     def close(self) -> None:
@@ -148,19 +198,18 @@ class Runner:
 
     def abort(self, futures: list[Future] = ()) -> None:
         """Cancels the futures and ends the local pool's workers and their ngspice runs."""
-        blocked = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
-        try:
+        with deferred_signals(raise_after=False):
             for future in futures:
                 future.cancel()
             pool, self._executor = self._executor, None
             if pool is None:
                 return
-            if isinstance(pool, ProcessPoolExecutor):
-                # private table of the pool's worker processes, by process id
-                end_process_trees(list(getattr(pool, "_processes", None) or {}))
-            pool.shutdown(wait=False, cancel_futures=True)
-        finally:
-            signal.pthread_sigmask(signal.SIG_SETMASK, blocked)
+            try:
+                if isinstance(pool, ProcessPoolExecutor):
+                    # private table of the pool's worker processes, by process id
+                    end_process_trees(list(getattr(pool, "_processes", None) or {}))
+            finally:
+                pool.shutdown(wait=False, cancel_futures=True)
 
     def run(self, points: list[Point], tolerate: bool = False) -> dict[str, dict]:
         """Figures of every point, by key. A failed point fails the call, or with

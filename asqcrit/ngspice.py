@@ -20,6 +20,9 @@ from asqcrit.raw import RawError, read_raw, trace_names
 _FAILURE = re.compile(r"^\s*error\b|error:|simulation\(s\) aborted|timestep too small|"
                       r"fatal|singular matrix|no such (vector|file)|unknown (subckt|model)",
                       re.IGNORECASE)
+# Process ids of the ngspice runs of this process, so that a pool worker can end them
+RUNNING: set[int] = set()
+
 _BEGIN = re.compile(r"^asqcrit-point-begin (\w+)")
 _END = re.compile(r"^asqcrit-point-end (\w+)")
 
@@ -156,13 +159,18 @@ def run_batch(points: list[Point], run_root: Path, keep: bool = False) -> list[O
     deck.write_text(batch_deck(points))
     log = folder / "batch.log"
     try:
-        proc = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
-                              env=ngspice_env(), stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        proc = subprocess.Popen(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                                env=ngspice_env(), stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as exc:
         # a missing ngspice stops the study, where a failed point would only fail itself
         raise RuntimeError(f"ngspice could not be started: {exc.strerror or exc}") from None
-    text = (log.read_text(errors="replace") if log.is_file() else "") + "\n" + proc.stdout
+    RUNNING.add(proc.pid)
+    try:
+        output, _ = proc.communicate()
+    finally:
+        RUNNING.discard(proc.pid)
+    text = (log.read_text(errors="replace") if log.is_file() else "") + "\n" + output
     own, stray = split_log(text, [p.key for p in points])
 
     outcomes = []

@@ -7,11 +7,10 @@ import csv
 import io
 import json
 import math
-import os
 import shutil
-import tempfile
 from pathlib import Path
 
+from asqcrit import publish
 from asqcrit import strike as s
 
 # Files of the reports folder that a study writes; others there are kept
@@ -232,41 +231,13 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
 # -----------------------------------------------------------------------------
 # Publication
 # -----------------------------------------------------------------------------
-def _staging(target: Path) -> Path:
-    target.parent.mkdir(parents=True, exist_ok=True)
-    return Path(tempfile.mkdtemp(prefix=f".{target.name}.partial-", dir=target.parent))
-
-
-def publish(staged: Path, target: Path, owned: set[str]) -> None:
-    """Puts a staged folder in the place of target, carrying over the files of
-    target that the run does not own; files it owns but did not write go."""
-    target.parent.mkdir(parents=True, exist_ok=True)
-    if not target.exists():
-        os.replace(staged, target)
-        return
-    for path in sorted(target.rglob("*")):
-        relative = path.relative_to(target)
-        destination = staged / relative
-        if path.is_dir() or relative.as_posix() in owned or destination.exists():
-            continue
-        destination.parent.mkdir(parents=True, exist_ok=True)
-        try:
-            os.link(path, destination)
-        except OSError:
-            shutil.copy2(path, destination)
-    # two renames, so the folder is always whole, old or new
-    old = Path(tempfile.mkdtemp(prefix=f".{target.name}.old-", dir=target.parent))
-    os.replace(target, old / target.name)
-    os.replace(staged, target)
-    shutil.rmtree(old)
-
-
 def write_reports(cases: list, reports: Path, tables: Path, command: str, record: dict) -> int:
-    """Reports and lookup files, staged and published only once all are written;
+    """Reports and lookup files, staged and put in place only once all are written;
     returns the count of lookup files."""
-    staged_reports = _staging(reports)
-    staged_tables = _staging(tables)
+    staged_reports = publish.stage(reports)
+    staged_tables = None
     try:
+        staged_tables = publish.stage(tables)
         write_side_by_side(rows(cases), staged_reports, command)
         written = write_tables(cases, staged_tables)
         record["table_files"] = written
@@ -274,10 +245,11 @@ def write_reports(cases: list, reports: Path, tables: Path, command: str, record
         record["summary"] = corner_summary(cases)
         write_study(cases, staged_reports, command, record)
         write_record(staged_reports, record)
-        publish(staged_tables, tables, {f"{c.corner}/{c.name}.json" for c in cases})
-        publish(staged_reports, reports, set(STUDY_FILES))
+        publish.publish([(staged_tables, tables, {f"{c.corner}/{c.name}.json" for c in cases}),
+                         (staged_reports, reports, set(STUDY_FILES))])
     finally:
         # a published folder is no longer there to remove
         for folder in (staged_reports, staged_tables):
-            shutil.rmtree(folder, ignore_errors=True)
+            if folder is not None:
+                shutil.rmtree(folder, ignore_errors=True)
     return written

@@ -11,7 +11,7 @@ A to E come from a second reading of the plan and the specification, and each wa
 against the build with the shortest run that shows it. Cases F to J were found while the
 strike method was built, and cases K to V while the tables, playback and the other four cells
 were built. Cases W to AC were found by running the study with bad inputs, ngspice faults,
-damaged cache entries and signals. A case whose part is not built yet carries its rule here and stands on
+damaged cache entries and signals, and cases AD to AH by a second such probe of the repair. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -356,3 +356,56 @@ damaged cache entries and signals. A case whose part is not built yet carries it
        ``test_published_reports_replace_the_study_files_and_keep_the_rest``,
        ``test_publish_drops_owned_files_not_written_again_and_keeps_others``,
        ``test_a_failed_study_leaves_the_previous_reports_whole``
+   * - AD
+     - A second signal 3 to 10 ms after the first raised again inside the stop, between
+       stopping and killing the pool's workers, so the study hung and left its workers and
+       ngspice with parent 1. A study killed with SIGKILL also left its workers running.
+     - high
+     - After the first stop signal, SIGINT and SIGTERM are ignored, and the pool is always
+       shut down once its processes are killed. Each pool worker asks the kernel for
+       SIGTERM when the main process dies, and then kills its own ngspice runs and exits.
+     - ``test_a_signal_ends_the_study_its_workers_and_its_ngspice_runs`` (two signals in
+       either order), ``test_workers_and_their_ngspice_runs_end_with_a_killed_study``,
+       ``test_a_second_signal_while_stopping_is_ignored``
+   * - AE
+     - Publication had faults of its own. A signal between the two folders' renames left new
+       lookup files beside old reports and said that nothing was written. A failed second
+       rename was not undone, and the folders came back with mode 0700. A linked reports
+       folder was replaced by a plain one. ``--reports .`` swapped the working folder, and
+       staging folders left by SIGKILL stayed for ever.
+     - medium
+     - The renames of both folders, and the removal of the old ones, run with stop
+       signals held, and a signal that came meanwhile is raised afterwards with its own
+       message. A fault undoes every rename. A staging folder takes its target's mode.
+       Output folders are resolved, so a link is kept. An output folder that holds the
+       working folder, the build folder or the other output folder is refused.
+       Leftovers of processes that no longer run are removed.
+     - ``test_a_signal_while_deferred_is_raised_after_the_block``,
+       ``test_a_failed_second_move_puts_the_first_target_back``,
+       ``test_staging_folder_takes_the_mode_of_its_target``,
+       ``test_a_linked_output_folder_is_replaced_behind_its_link``,
+       ``test_output_folders_that_would_swallow_others_are_refused``,
+       ``test_leftovers_of_ended_processes_are_cleared_and_others_kept``
+   * - AF
+     - A cache entry nested deeper than the JSON parser allows, and a folder in the place
+       of an entry, failed every later run and were never removed.
+     - medium
+     - Both are garbled entries, removed and run again. A write that fails leaves no
+       temporary file.
+     - ``test_entry_nested_past_the_parser_depth_is_garbled``,
+       ``test_folder_in_place_of_an_entry_is_removed_and_the_entry_written``
+   * - AG
+     - A cache folder that is a file, a reports folder whose parent cannot be written, and a
+       ``rows --out`` that names a folder or lies in a missing one were found only after
+       simulating.
+     - medium
+     - All are checked before the first simulation.
+     - ``test_a_cache_folder_that_is_a_file_fails_in_one_line_before_simulating``,
+       ``test_an_output_folder_whose_parent_cannot_be_written_is_refused``,
+       ``test_rows_output_that_cannot_be_written_is_refused_before_simulating``
+   * - AH
+     - ``--workers`` and ``--build`` were taken only before the command, and after it they
+       ended in "unrecognized arguments".
+     - low
+     - Both are taken before or after the command.
+     - ``test_workers_and_build_may_follow_the_command``

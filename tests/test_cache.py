@@ -213,3 +213,20 @@ def test_unreadable_entry_counts_as_garbled(tmp_path):
     cache.put(KEY, FIGURES)
     (tmp_path / KEY[:2] / f"{KEY}.json").write_text("{not json")
     assert cache.get(KEY) is None and cache.garbled == 1
+
+
+def test_entry_nested_past_the_parser_depth_is_garbled(tmp_path):
+    cache = Cache(tmp_path)
+    cache.put(KEY, FIGURES)
+    (tmp_path / KEY[:2] / f"{KEY}.json").write_text("[" * 200000 + "]" * 200000)
+    assert cache.get(KEY) is None and cache.garbled == 1
+    assert not (tmp_path / KEY[:2] / f"{KEY}.json").exists()
+
+
+def test_folder_in_place_of_an_entry_is_removed_and_the_entry_written(tmp_path):
+    cache = Cache(tmp_path)
+    (tmp_path / KEY[:2] / f"{KEY}.json" / "inner").mkdir(parents=True)
+    assert cache.get(KEY) is None and cache.garbled == 1
+    cache.put(KEY, FIGURES)
+    assert cache.get(KEY) == FIGURES
+    assert [p.name for p in (tmp_path / KEY[:2]).iterdir()] == [f"{KEY}.json"]

@@ -1,12 +1,16 @@
 # =============================================================================
 # test_cli.py : study arguments, paths and ngspice checked before simulating
 # =============================================================================
+import os
+import stat
+import subprocess
 import time
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from asqcrit import report
+from asqcrit import cli, publish, report
 from asqcrit.cli import main, run_record
 from asqcrit.executor import Runner
 
@@ -101,6 +105,77 @@ def test_a_folder_option_below_a_file_fails_in_one_line(tmp_path, capsys, stand_
     assert decks_run(stand_in) == []
 
 
+def test_a_cache_folder_that_is_a_file_fails_in_one_line_before_simulating(tmp_path, capsys, stand_in):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "cache").write_text("not a folder\n")
+    code = main(study(tmp_path, "--cells", CELL, "--corners", CORNER))
+    err = capsys.readouterr().err
+    assert code == 1 and err.startswith("asqcrit: --build ") and "cache" in err and err.count("\n") == 1
+    assert decks_run(stand_in) == []
+
+
+@pytest.mark.parametrize("reports, tables, says", [
+    (".",              "tables",          "working folder"),
+    ("..",             "tables",          "working folder"),
+    ("out",            "out",             "separate"),
+    ("out",            "out/tables",      "separate"),
+    ("out/reports",    "out",             "separate"),
+    ("out",            "tables",          "build folder"),
+], ids=["here", "above", "same", "tables-inside", "reports-inside", "holds-build"])
+def test_output_folders_that_would_swallow_others_are_refused(tmp_path, capsys, stand_in, monkeypatch,
+                                                            reports, tables, says):
+    work = tmp_path / "work"
+    work.mkdir()
+    monkeypatch.chdir(work)
+    build = work / "out" / "build" if says == "build folder" else work / "build"
+    code = main(study(tmp_path, "--cells", CELL, "--corners", CORNER, build=build,
+                      reports=reports, tables=tables))
+    err = capsys.readouterr().err
+    assert code == 1 and says in err and err.count("\n") == 1
+    assert decks_run(stand_in) == []
+
+
+def test_an_output_folder_whose_parent_cannot_be_written_is_refused(tmp_path, capsys, stand_in,
+                                                                  monkeypatch):
+    parent = tmp_path / "locked"
+    (parent / "reports").mkdir(parents=True)
+    real_access = os.access
+    monkeypatch.setattr(cli.os, "access", lambda path, mode: Path(path) != parent and real_access(path, mode))
+    code = main(study(tmp_path, "--cells", CELL, "--corners", CORNER, reports=parent / "reports"))
+    err = capsys.readouterr().err
+    assert code == 1 and err.startswith("asqcrit: --reports ") and "not writable" in err
+    assert decks_run(stand_in) == []
+
+
+def test_a_linked_output_folder_is_replaced_behind_its_link(tmp_path):
+    (tmp_path / "real_reports").mkdir()
+    (tmp_path / "reports").symlink_to("real_reports")
+    args = SimpleNamespace(build=str(tmp_path / "build"), reports=str(tmp_path / "reports"),
+                           tables=str(tmp_path / "tables"))
+    build, reports, tables = cli.output_folders(args)
+    assert reports == tmp_path.resolve() / "real_reports"
+    report.write_reports([], reports, tables, "asqcrit study", dict(RECORD))
+    assert (tmp_path / "reports").is_symlink()
+    assert (tmp_path / "reports" / "study.md").is_file()
+
+
+def test_workers_and_build_may_follow_the_command(tmp_path, capsys, stand_in):
+    code = main(["study", "--cells", CELL, "--corners", CORNER, "--workers", "1",
+                 "--build", str(tmp_path / "later"), "--reports", str(tmp_path / "reports"),
+                 "--tables", str(tmp_path / "tables")])
+    assert code == 1 and (tmp_path / "later" / "run").is_dir()
+    assert len(decks_run(stand_in)) == 1
+
+
+@pytest.mark.parametrize("out", ["no_folder/rows.toml", "."])
+def test_rows_output_that_cannot_be_written_is_refused_before_simulating(tmp_path, capsys, stand_in,
+                                                                       monkeypatch, out):
+    monkeypatch.chdir(tmp_path)
+    code = main(["--build", str(tmp_path / "build"), "rows", "--out", out])
+    assert code == 1 and capsys.readouterr().err.startswith("asqcrit: --out ")
+    assert decks_run(stand_in) == []
+
+
 def test_ngspice_vanishing_after_its_version_fails_in_one_line(tmp_path, capsys, stand_in, monkeypatch):
     monkeypatch.setenv("ASQ_STAND_IN", "vanish")
     # the stand-in alone on PATH, so no other ngspice is found once it is gone
@@ -171,7 +246,7 @@ def test_publish_drops_owned_files_not_written_again_and_keeps_others(tmp_path):
     (staged / "tt_025C_1v80").mkdir(parents=True)
     (staged / "tt_025C_1v80" / "ran_again.json").write_text("new\n")
     owned = {"tt_025C_1v80/ran_again.json", "tt_025C_1v80/left_out_now.json"}
-    report.publish(staged, target, owned)
+    publish.publish([(staged, target, owned)])
     files = {p.name: p.read_text() for p in (target / "tt_025C_1v80").iterdir()}
     assert files == {"ran_again.json": "new\n", "other_cell.json": "old\n"}
     assert sorted(p.name for p in tmp_path.iterdir()) == ["tables"]
@@ -181,9 +256,55 @@ def test_publish_into_a_new_folder(tmp_path):
     staged = tmp_path / ".reports.partial"
     staged.mkdir()
     (staged / "study.md").write_text("new\n")
-    report.publish(staged, tmp_path / "deep" / "reports", {"study.md"})
+    publish.publish([(staged, tmp_path / "deep" / "reports", {"study.md"})])
     assert (tmp_path / "deep" / "reports" / "study.md").read_text() == "new\n"
     assert not staged.exists()
+
+
+def test_a_failed_second_move_puts_the_first_target_back(tmp_path, monkeypatch):
+    targets = [tmp_path / "tables", tmp_path / "reports"]
+    staged = [tmp_path / ".tables.partial", tmp_path / ".reports.partial"]
+    for folder, new in zip(targets, staged):
+        folder.mkdir()
+        (folder / "old.txt").write_text("old\n")
+        new.mkdir()
+        (new / "new.txt").write_text("new\n")
+    real_replace = os.replace
+
+    def replace(source, destination):
+        if Path(source) == staged[1]:
+            raise OSError("no space left")
+        real_replace(source, destination)
+
+    monkeypatch.setattr(publish.os, "replace", replace)
+    with pytest.raises(OSError, match="no space left"):
+        publish.publish([(staged[0], targets[0], {"old.txt"}), (staged[1], targets[1], {"old.txt"})])
+    for folder, new in zip(targets, staged):
+        assert [p.name for p in folder.iterdir()] == ["old.txt"]
+        assert [p.name for p in new.iterdir()] == ["new.txt"]
+    assert sorted(p.name for p in tmp_path.iterdir()) == [".reports.partial", ".tables.partial",
+                                                          "reports", "tables"]
+
+
+def test_staging_folder_takes_the_mode_of_its_target(tmp_path):
+    target = tmp_path / "reports"
+    target.mkdir(mode=0o755)
+    target.chmod(0o751)
+    staged = publish.stage(target)
+    assert stat.S_IMODE(staged.stat().st_mode) == 0o751
+
+
+def test_leftovers_of_ended_processes_are_cleared_and_others_kept(tmp_path):
+    ended = subprocess.Popen(["true"])
+    ended.wait()
+    target = tmp_path / "reports"
+    names = [f".reports.partial-{ended.pid}-aaaa", f".reports.old-{ended.pid}-bbbb",
+             f".reports.partial-{os.getpid()}-cccc", ".reports.partial-1-dddd", ".reports.notes-1"]
+    for name in names:
+        (tmp_path / name).mkdir()
+    staged = publish.stage(target)
+    left = sorted(p.name for p in tmp_path.iterdir())
+    assert left == sorted(names[2:] + [staged.name])
 
 
 def test_run_record_counts_garbled_cache_entries(tmp_path):

@@ -14,7 +14,7 @@ import pytest
 from asqcrit import deck, executor
 from asqcrit.cache import Cache
 from asqcrit.deck import Circuit, Point
-from asqcrit.executor import Interrupted, Runner, stopping_on_signals
+from asqcrit.executor import Interrupted, Runner, deferred_signals, stopping_on_signals
 from asqcrit.ngspice import Outcome
 
 from conftest import decks_run
@@ -125,29 +125,87 @@ def test_signal_handlers_are_restored(monkeypatch):
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
-@pytest.mark.parametrize("signum", [signal.SIGINT, signal.SIGTERM], ids=["SIGINT", "SIGTERM"])
-def test_a_signal_ends_the_study_its_workers_and_its_ngspice_runs(tmp_path, stand_in, monkeypatch, signum):
+SEQUENCES = {
+    "SIGINT":         [signal.SIGINT],
+    "SIGTERM":        [signal.SIGTERM],
+    "SIGINT-SIGTERM": [signal.SIGINT, signal.SIGTERM],
+    "SIGTERM-SIGINT": [signal.SIGTERM, signal.SIGINT],
+}
+
+
+@pytest.mark.parametrize("sequence", SEQUENCES)
+def test_a_signal_ends_the_study_its_workers_and_its_ngspice_runs(tmp_path, stand_in, monkeypatch, sequence):
+    signals = SEQUENCES[sequence]
+    proc, runs, workers, err = stopped_study(tmp_path, stand_in, monkeypatch, signals)
+    assert proc.returncode == 128 + signals[0]
+    assert "Traceback" not in err
+    assert err.strip().splitlines()[-1].startswith(f"asqcrit: stopped by {signals[0].name}")
+    assert gone(runs) and gone(workers)
+    assert not (tmp_path / "reports").exists() and not (tmp_path / "tables").exists()
+
+
+def test_workers_and_their_ngspice_runs_end_with_a_killed_study(tmp_path, stand_in, monkeypatch):
+    proc, runs, workers, _ = stopped_study(tmp_path, stand_in, monkeypatch, [signal.SIGKILL])
+    assert proc.returncode == -signal.SIGKILL
+    assert gone(runs) and gone(workers)
+
+
+def stopped_study(tmp_path, stand_in, monkeypatch, signals):
+    """A study whose operating points sleep in the stand-in, sent the signals 3 ms apart."""
     monkeypatch.setenv("ASQ_STAND_IN", "sleep")
     argv = [sys.executable, "-m", "asqcrit", "--build", str(tmp_path / "build"), "--workers", "2",
             "study", "--cells", "clkinvkapwr_8", "inputiso1p_1", "--corners", "tt_025C_1v80",
             "--reports", str(tmp_path / "reports"), "--tables", str(tmp_path / "tables")]
     proc = subprocess.Popen(argv, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    runs, workers = [], []
+    runs, workers, err = [], [], ""
     try:
         # one batch for each cell's operating points
         wait_for(lambda: len(decks_run(stand_in)) == 2)
         runs = [int(p.suffix[1:]) for p in decks_run(stand_in)]
         workers = children(proc.pid)
-        proc.send_signal(signum)
+        for signum in signals:
+            proc.send_signal(signum)
+            time.sleep(0.003)
         _, err = proc.communicate(timeout=60)
     finally:
         # what is left holds the pipes open, so it is ended before the last read
         if proc.poll() is None:
             proc.kill()
-        end_all(runs + workers)
-        proc.communicate(timeout=60)
-    assert proc.returncode == 128 + signum
-    assert "Traceback" not in err
-    assert err.strip().splitlines()[-1].startswith(f"asqcrit: stopped by {signal.Signals(signum).name}")
-    assert gone(runs) and gone(workers)
-    assert not (tmp_path / "reports").exists() and not (tmp_path / "tables").exists()
+        if not gone(runs + workers):
+            end_all(runs + workers)
+            proc.communicate(timeout=60)
+            raise AssertionError("processes of the study were left running")
+    return proc, runs, workers, err
+
+
+# -----------------------------------------------------------------------------
+# Signal handlers
+# -----------------------------------------------------------------------------
+def test_a_second_signal_while_stopping_is_ignored():
+    with stopping_on_signals():
+        with pytest.raises(Interrupted) as first:
+            os.kill(os.getpid(), signal.SIGTERM)
+            time.sleep(1)
+        os.kill(os.getpid(), signal.SIGINT)
+        time.sleep(0.05)
+    assert first.value.signum == signal.SIGTERM and not first.value.published
+
+
+def test_a_signal_while_deferred_is_raised_after_the_block():
+    done = []
+    with stopping_on_signals():
+        with pytest.raises(Interrupted) as stop:
+            with deferred_signals():
+                os.kill(os.getpid(), signal.SIGINT)
+                time.sleep(0.05)
+                done.append("block ran to its end")
+    assert done and stop.value.signum == signal.SIGINT and stop.value.published
+
+
+def test_a_fault_inside_a_deferred_block_is_raised_and_not_the_signal():
+    with stopping_on_signals():
+        with pytest.raises(OSError):
+            with deferred_signals():
+                os.kill(os.getpid(), signal.SIGTERM)
+                time.sleep(0.05)
+                raise OSError("disk full")

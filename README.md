@@ -63,21 +63,24 @@ The study keeps one run folder for each batch under `build/run/` and caches the 
 every point under `build/cache/`, so a second run takes every point from the cache. Other
 cells, corners or models are chosen on the command line, for example
 `.venv/bin/asqcrit study --cells inputiso1p_1 --corners tt_025C_1v80 --models dexp`.
-`--workers N` sets the number of ngspice processes (default: the core count), and
+`--workers N` sets the number of ngspice processes (default: the core count), `--build DIR`
+the folder of run folders and the cache (both may stand before or after the command), and
 `--scheduler tcp://HOST:PORT` sends the batches to a running Dask distributed cluster in
 place of the local pool. The workers of such a cluster must hold the same asqcrit, ngspice
 and kit as the client.
 
 The study checks its arguments and folders before the first simulation. Every cell and
 corner must be known and named once, `--workers` must be at least 1, and `--build`,
-`--reports` and `--tables` must name folders, or paths where folders can be made. A fault of
-the set-up, such as ngspice missing, ends the study with one line and exit status 1. The
-reports and lookup files are written to staging folders and put in place only when the
-study has finished, so a failed or stopped study leaves the previous ones whole. SIGINT or
-SIGTERM stops the study: its batches are cancelled, the pool's workers and their ngspice
-processes are ended, and it exits with 128 plus the signal number. Points that finished
-stay in the cache. A cache entry that lacks a figure of its kind of point is removed and run
-again, and the run record counts such entries.
+`--reports` and `--tables` must name folders, or paths where folders can be made. The two
+output folders must be separate and must not hold the working folder or the build folder,
+and a linked output folder is written behind its link. A fault of the set-up, such as
+ngspice missing, ends the study with one line and exit status 1. The reports and lookup
+files are written to staging folders and put in place only when the study has finished, so
+a failed or stopped study leaves the previous ones whole. SIGINT or SIGTERM stops the study:
+its batches are cancelled, the pool's workers and their ngspice processes are ended, and it
+exits with 128 plus the signal number. Points that finished stay in the cache. A cache entry
+that lacks a figure of its kind of point is removed and run again, and the run record counts
+such entries.
 
 ## 3 Sign-off
 
