@@ -1,280 +1,30 @@
 # =============================================================================
-# cli.py : command line
+# cli.py : command line entry with stop signals handled
 # =============================================================================
 from __future__ import annotations
 
-import argparse
-import contextlib
-import os
-import shlex
 import sys
-import time
-from collections import Counter
-from pathlib import Path
 
-from asqcrit import bench, report, study, table
-from asqcrit.deck import DeckError
-from asqcrit.executor import (Interrupted, Runner, SchedulerError, SimulationError, dask_executor,
-                              stopping_on_signals)
-from asqcrit.kit import CELLS, KitError, corner, kit_setup, setup_from_env
-from asqcrit.search import SearchError
-from asqcrit.strike import StrikeError
+from asqcrit.signals import Interrupted, stopping_on_signals
 
-SEED = bench.SEED
-TT_CORNERS = ["tt_n40C_1v80", "tt_025C_1v80", "tt_125C_1v80"]
-SAMPLE = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "sky130_fd_sc_hd__lpflow_inputiso1p_1"]
-
-
-class PathError(RuntimeError):
-    pass
-
-
-# -----------------------------------------------------------------------------
-# Checks before the first simulation
-# -----------------------------------------------------------------------------
-def _at_least_one(text: str) -> int:
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{value} is too few; it must be at least 1")
-    return value
-
-
-def _check_names(parser: argparse.ArgumentParser, args) -> None:
-    """Every cell and corner is known and no cell, corner or model is named twice."""
-    cells = []
-    for name in args.cells or list(CELLS):
-        try:
-            cells.append(study.cell_spec(name).name)
-        except KitError as exc:
-            parser.error(f"--cells: {exc}")
-    for name in args.corners:
-        try:
-            corner(name)
-        except KitError as exc:
-            parser.error(f"--corners: {exc}")
-    for option, names in (("--cells", cells), ("--corners", args.corners), ("--models", args.models)):
-        twice = [name for name, count in Counter(names).items() if count > 1]
-        if twice:
-            parser.error(f"{option} names {', '.join(twice)} twice")
-    args.cells = cells
-
-
-def _check_folder(path: Path, option: str) -> None:
-    """A folder option names a folder, or a path below one where it can be made."""
-    probe = path
-    while not probe.exists() and not probe.is_symlink() and probe.parent != probe:
-        probe = probe.parent
-    if not probe.is_dir():
-        where = "is a file" if probe == path else f"lies below {probe}, which is a file"
-        raise PathError(f"{option} {path} {where}, not a folder")
-    if not os.access(probe, os.W_OK | os.X_OK):
-        raise PathError(f"{option} {path}: {probe} is not writable")
-
-
-def output_folders(args) -> tuple[Path, Path, Path]:
-    """The build, reports and tables folders, resolved so that a linked output
-    folder is replaced behind its link, and checked."""
-    build, reports, tables = (Path(p).resolve() for p in (args.build, args.reports, args.tables))
-    _check_outputs(build, reports, tables)
-    return build, reports, tables
-
-
-def _check_outputs(build: Path, reports: Path, tables: Path) -> None:
-    """The build folder and its parts, and the two output folders, which are put
-    in place by rename beside themselves."""
-    for path in (build, build / "cache", build / "run"):
-        _check_folder(path, "--build")
-    here = Path.cwd().resolve()
-    for path, option in ((reports, "--reports"), (tables, "--tables")):
-        _check_folder(path, option)
-        if path == here or here.is_relative_to(path):
-            raise PathError(f"{option} {path} holds the working folder, which would be replaced")
-        if path.exists():
-            _check_folder(path.parent, option)
-        if build == path or build.is_relative_to(path):
-            raise PathError(f"{option} {path} holds the build folder {build}")
-    if reports == tables or reports.is_relative_to(tables) or tables.is_relative_to(reports):
-        raise PathError(f"--reports {reports} and --tables {tables} must be separate folders")
-
-
-@contextlib.contextmanager
-def _running(runner: Runner):
-    """A runner that is aborted on any exception or signal and closed after."""
-    try:
-        yield runner
-    except BaseException:
-        runner.abort()
-        raise
-    finally:
-        runner.close()
-
-
-# -----------------------------------------------------------------------------
-# Commands
-# -----------------------------------------------------------------------------
-def run_record(args, runner: Runner, cases: list, command: str, started: float) -> dict:
-    return {
-        "command":               command,
-        "date":                  time.strftime("%Y-%m-%d"),
-        "seed":                  SEED,
-        "corners":               args.corners,
-        "cells":                 args.cells,
-        "models":                args.models,
-        "cases":                 len(cases),
-        "points":                runner.cache.hits + runner.simulated,
-        "simulated":             runner.simulated,
-        "cache_hits":            runner.cache.hits,
-        "garbled_cache_entries": runner.cache.garbled,
-        "workers":               runner.workers if not args.scheduler else f"Dask at {args.scheduler}",
-        "cores":                 len(os.sched_getaffinity(0)),
-        "seconds":               round(time.time() - started, 1),
-    }
-
-
-def _study(args) -> int:
-    build, reports, tables = output_folders(args)
-
-    # every corner's set-up and circuits before the first simulation
-    plans = []
-    for name in args.corners:
-        setup = kit_setup(name, args.cells)
-        plans.append((setup, study.build_circuits(setup, args.cells, args.models)))
-
-    executor = dask_executor(args.scheduler) if args.scheduler else None
-    started = time.time()
-    cases = []
-    with _running(Runner(build, args.workers, executor=executor)) as runner:
-        for setup, circuits in plans:
-            cases += study.run_corner(runner, setup, args.cells, args.models, seed=SEED,
-                                      circuits=circuits)
-    command = "asqcrit " + " ".join(shlex.quote(a) for a in sys.argv[1:])
-    record = run_record(args, runner, cases, command, started)
-    written = report.write_reports(cases, reports, tables, command, record)
-    print(f"{len(cases)} cases; {runner.simulated} points simulated, {runner.cache.hits} from the cache; "
-          f"reports in {reports}/, {written} lookup files in {tables}/")
-    return 0
-
-
-def _lookup(args) -> int:
-    _, tables = table.load_json(Path(args.file))
-    if args.model not in tables:
-        raise table.TableError(f"{args.file} holds no model {args.model!r}; it holds {', '.join(tables)}")
-    charge, width = tables[args.model]
-    if width is None:
-        # a case with no width table still answers below its critical LET
-        if charge is not None and 0 < args.let <= table.LET_TOP and args.let < charge.let_crit(args.load * 1e-15):
-            print("no upset")
-            return 0
-        raise table.TableError(f"{args.file} holds no width table for {args.model}")
-    print(width.lookup(args.let, args.load * 1e-15).text())
-    return 0
-
-
-def _bench(args) -> int:
-    cells = [args.cell] if args.cell else []
-    names = [study.cell_spec(c).name for c in cells]
-    setup = setup_from_env(args.corner, names)
-    with _running(Runner(Path(args.build), args.workers, progress=False)) as runner:
-        figures = bench.BENCHES[args.name](runner, setup, args.cell)
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-def _rows(args) -> int:
-    """Spec rows of the strike benches, one for each case and model."""
-    lines = [
-        "# signoff/set.strike.toml: generated by `python3 -m asqcrit rows`; do not edit.",
-        "# One stretch row for each struck case and current model, found from the",
-        f"# operating point at {args.corner}, so that signoff records every critical charge.",
-    ]
-    out = Path(args.out).resolve()
-    if out.is_dir() or not out.parent.is_dir():
-        raise PathError(f"--out {args.out} must name a file in a folder that exists")
-    with _running(Runner(Path(args.build), args.workers, progress=False)) as runner:
-        for cell in map(study.cell_spec, SAMPLE):
-            setup = kit_setup(args.corner, [cell.name])
-            circuit = study.StrikeCircuit(setup, cell, study.s.model("dexp"))
-            for case in study.find_cases(runner, setup, {cell.name: circuit}):
-                for model in ("dexp", "bias"):
-                    figure = bench.figure_name(case, model)
-                    lines += [
-                        "",
-                        "[[spec]]",
-                        f'name = "{figure.replace("qcrit_", f"qcrit.{cell.short}.", 1)}"',
-                        f'figure = "strike_{cell.short}.{figure}"',
-                        'unit = "fC"',
-                        f'about = "critical charge, {model} model, {case.name}"',
-                        "stretch = true",
-                    ]
-    Path(args.out).write_text("\n".join(lines) + "\n")
-    print(f"wrote {args.out}")
-    return 0
+# What a stopped command leaves, by command
+AFTER_STOP = {
+    "study": "; finished points are kept in the cache, and no report or lookup file was written",
+    "rows":  "; finished points are kept in the cache, and no rows file was written",
+    "bench": "; finished points are kept in the cache",
+}
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="asqcrit", description="SET characterisation of sky130 cells")
-    parser.add_argument("--build", default="build", help="folder for run folders and the cache")
-    parser.add_argument("--workers", type=_at_least_one, default=None,
-                        help="ngspice processes at once (default: cores)")
-    # the same two options after a command, where they override those before it
-    running = argparse.ArgumentParser(add_help=False)
-    running.add_argument("--build", default=argparse.SUPPRESS, help="as before the command")
-    running.add_argument("--workers", type=_at_least_one, default=argparse.SUPPRESS,
-                         help="as before the command")
-    sub = parser.add_subparsers(dest="command", required=True)
-
-    run = sub.add_parser("study", parents=[running], help="critical charge and widths of the studied cells")
-    run.add_argument("--cells", nargs="+", help="cells by full or short name (default: all studied)")
-    run.add_argument("--corners", nargs="+", default=TT_CORNERS)
-    run.add_argument("--models", nargs="+", default=["dexp", "bias"], choices=["dexp", "bias"])
-    run.add_argument("--reports", default="reports")
-    run.add_argument("--tables", default="tables", help="folder for the lookup files")
-    run.add_argument("--scheduler", help="address of a Dask scheduler (default: local process pool)")
-    run.set_defaults(handler=_study)
-
-    look = sub.add_parser("lookup", help="generated width for a LET and load from a lookup file")
-    look.add_argument("file")
-    look.add_argument("--model", default="dexp", choices=["dexp", "bias"])
-    look.add_argument("--let", type=float, required=True, help="MeV cm2/mg")
-    look.add_argument("--load", type=float, required=True, help="fF")
-    look.set_defaults(handler=_lookup)
-
-    one = sub.add_parser("bench", parents=[running], help="a sign-off bench; prints name = value figures")
-    one.add_argument("name", choices=sorted(bench.BENCHES))
-    one.add_argument("--cell")
-    one.add_argument("--corner", default="tt_025C_1v80", help="corner outside signoff")
-    one.set_defaults(handler=_bench)
-
-    rows = sub.add_parser("rows", parents=[running], help="write the strike benches' spec rows")
-    rows.add_argument("--corner", default="tt_025C_1v80")
-    rows.add_argument("--out", default="signoff/set.strike.toml")
-    rows.set_defaults(handler=_rows)
-
-    args = parser.parse_args(argv)
-    if args.command == "study":
-        _check_names(parser, args)
-    with stopping_on_signals():
-        try:
-            return args.handler(args)
-        except Interrupted as stop:
-            if stop.published:
-                print(f"asqcrit: {stop} once the reports and lookup files were in place", file=sys.stderr)
-            else:
-                print(f"asqcrit: {stop}; finished points are kept in the cache, and no report or "
-                      f"lookup file was written", file=sys.stderr)
-            return 128 + stop.signum
-        except (KitError, DeckError, StrikeError, SearchError, SimulationError, SchedulerError,
-                PathError, study.StudyError, table.TableError) as exc:
-            print(f"asqcrit: {exc}", file=sys.stderr)
-            return 1
-        except OSError as exc:
-            where = f" ({exc.filename})" if exc.filename else ""
-            print(f"asqcrit: {exc.strerror or exc}{where}", file=sys.stderr)
-            return 1
-        except RuntimeError as exc:
-            print(f"asqcrit: {exc}", file=sys.stderr)
-            return 1
+    # The handlers go in before the commands' imports, which take most of a second.
+    try:
+        with stopping_on_signals():
+            from asqcrit import commands
+            return commands.main(argv)
+    except Interrupted as stop:
+        if stop.published:
+            note = " once the reports and lookup files were in place"
+        else:
+            note = AFTER_STOP.get(getattr(stop, "command", None), "")
+        print(f"asqcrit: {stop}{note}", file=sys.stderr)
+        return 128 + stop.signum

@@ -3,77 +3,25 @@
 # =============================================================================
 from __future__ import annotations
 
-import contextlib
 import ctypes
 import os
 import signal
 import sys
-import threading
 from concurrent.futures import Executor, Future, ProcessPoolExecutor, as_completed
 from pathlib import Path
 
+from asqcrit import ngspice
 from asqcrit.cache import Cache
 from asqcrit.deck import Point
-from asqcrit import ngspice
 from asqcrit.ngspice import check_figures, run_batch
+from asqcrit.signals import deferred_signals
 
 # Least points a batch holds when a group is split, so the model load stays small.
 MIN_BATCH = 36
 
 
-# Signals that stop a study
-STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
-
 # Rounds of stopping the pool's processes while a new child may still appear
 STOP_ROUNDS = 5
-
-
-class Interrupted(BaseException):
-    """A stop signal, raised in the main thread; BaseException so no handler takes it for a fault."""
-
-    def __init__(self, signum: int, published: bool = False):
-        self.signum = signum
-        self.published = published
-        super().__init__(f"stopped by {signal.Signals(signum).name}")
-
-
-def _main_thread() -> bool:
-    return threading.current_thread() is threading.main_thread()
-
-
-@contextlib.contextmanager
-def stopping_on_signals():
-    """The first SIGINT or SIGTERM raises Interrupted in the main thread, and
-    later ones are ignored, so that the stop is never cut short by a second."""
-    def stop(signum, frame):
-        for s in STOP_SIGNALS:
-            signal.signal(s, signal.SIG_IGN)
-        raise Interrupted(signum)
-
-    before = {s: signal.signal(s, stop) for s in STOP_SIGNALS}
-    try:
-        yield
-    finally:
-        for s, handler in before.items():
-            signal.signal(s, handler)
-
-
-@contextlib.contextmanager
-def deferred_signals(raise_after: bool = True):
-    """SIGINT and SIGTERM that come while the block runs are held, and the first
-    is raised as Interrupted once the block has ended without a fault."""
-    if not _main_thread():
-        yield
-        return
-    came: list[int] = []
-    before = {s: signal.signal(s, lambda signum, frame: came.append(signum)) for s in STOP_SIGNALS}
-    try:
-        yield
-    finally:
-        for s, handler in before.items():
-            signal.signal(s, handler)
-    if came and raise_after:
-        raise Interrupted(came[0], published=True)
 
 
 # prctl option that names the signal sent when the parent process dies

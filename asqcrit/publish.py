@@ -9,7 +9,7 @@ import stat
 import uuid
 from pathlib import Path
 
-from asqcrit.executor import deferred_signals
+from asqcrit.signals import deferred_signals
 
 PARTIAL = "partial"
 OLD     = "old"
@@ -38,11 +38,24 @@ def clear_leftovers(target: Path) -> list[Path]:
         pid = rest.split("-", 1)[0]
         if kind not in (PARTIAL, OLD) or not pid.isdigit():
             continue
-        if int(pid) == os.getpid() or _running(int(pid)):
+        if int(pid) == os.getpid() or (int(pid) > 0 and _running(int(pid))):
             continue
-        shutil.rmtree(path, ignore_errors=True)
+        if path.is_symlink() or not path.is_dir():
+            path.unlink()
+        else:
+            shutil.rmtree(path, ignore_errors=True)
         removed.append(path)
     return removed
+
+
+def mounts_at_or_below(folder: Path) -> list[Path]:
+    """Mount points at folder or inside it, which a rename or removal must not cross."""
+    if not folder.is_dir():
+        return []
+    found = [folder] if os.path.ismount(folder) else []
+    for root, folders, _ in os.walk(folder):
+        found += [Path(root) / name for name in folders if os.path.ismount(Path(root) / name)]
+    return found
 
 
 def stage(target: Path) -> Path:
@@ -56,28 +69,50 @@ def stage(target: Path) -> Path:
     return staged
 
 
-def _carry_over(staged: Path, target: Path, owned: set[str]) -> None:
-    for path in sorted(target.rglob("*")):
-        relative = path.relative_to(target)
-        destination = staged / relative
-        if path.is_dir() or relative.as_posix() in owned or destination.exists():
-            continue
-        destination.parent.mkdir(parents=True, exist_ok=True)
-        try:
-            os.link(path, destination)
-        except OSError:
-            shutil.copy2(path, destination)
+def _carry_over(staged: Path, target: Path, owned) -> None:
+    """Files, links and folders of target that the run does not own, with their modes."""
+    for root, folders, files in os.walk(target):
+        here = Path(root)
+        into = staged / here.relative_to(target)
+        for name in list(folders) + files:
+            path = here / name
+            relative = path.relative_to(target).as_posix()
+            destination = into / name
+            if owned(relative) or destination.exists() or destination.is_symlink():
+                if name in folders and not destination.is_dir():
+                    folders.remove(name)
+                continue
+            if path.is_symlink():
+                os.symlink(os.readlink(path), destination)
+            elif path.is_dir():
+                destination.mkdir()
+            else:
+                try:
+                    os.link(path, destination)
+                except OSError:
+                    shutil.copy2(path, destination)
+        # os.walk does not enter linked folders, so only real ones take a mode here
+        os.chmod(into, stat.S_IMODE(here.stat().st_mode))
 
 
-def publish(moves: list[tuple[Path, Path, set[str]]]) -> None:
+class PublishError(RuntimeError):
+    pass
+
+
+def publish(moves: list[tuple[Path, Path, object]]) -> None:
     """Puts every staged folder in the place of its target, all or none. Files of
-    a target that the run does not own are carried over; files that it owns but
-    did not write again go. A signal that comes during the renames is raised
-    after them."""
+    a target that the run does not own (a set of relative paths, or a test of one)
+    are carried over, and files that it owns but did not write again go. A signal
+    that comes during the renames is raised after them."""
     for staged, target, owned in moves:
+        mounts = mounts_at_or_below(target)
+        if mounts:
+            raise PublishError(f"{target} is or holds the mount point {mounts[0]}, which is never replaced")
+    for staged, target, owned in moves:
+        test = owned if callable(owned) else owned.__contains__
         target.parent.mkdir(parents=True, exist_ok=True)
         if target.exists():
-            _carry_over(staged, target, owned)
+            _carry_over(staged, target, test)
     done = []
     with deferred_signals():
         try:

@@ -231,6 +231,20 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
 # -----------------------------------------------------------------------------
 # Publication
 # -----------------------------------------------------------------------------
+def lookup_files_of(record: dict):
+    """Test of the lookup files that a study owns: every file of a cell and corner
+    that it ran, so that a case it no longer finds leaves no file behind."""
+    from asqcrit.kit import cell_spec
+
+    corners = set(record.get("corners", ()))
+    prefixes = tuple(f"{cell_spec(name).short}." for name in record.get("cells", ()))
+
+    def owned(relative: str) -> bool:
+        corner, _, name = relative.partition("/")
+        return corner in corners and "/" not in name and name.startswith(prefixes) and name.endswith(".json")
+    return owned
+
+
 def write_reports(cases: list, reports: Path, tables: Path, command: str, record: dict) -> int:
     """Reports and lookup files, staged and put in place only once all are written;
     returns the count of lookup files."""
@@ -245,7 +259,7 @@ def write_reports(cases: list, reports: Path, tables: Path, command: str, record
         record["summary"] = corner_summary(cases)
         write_study(cases, staged_reports, command, record)
         write_record(staged_reports, record)
-        publish.publish([(staged_tables, tables, {f"{c.corner}/{c.name}.json" for c in cases}),
+        publish.publish([(staged_tables, tables, lookup_files_of(record)),
                          (staged_reports, reports, set(STUDY_FILES))])
     finally:
         # a published folder is no longer there to remove

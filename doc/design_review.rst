@@ -11,7 +11,8 @@ A to E come from a second reading of the plan and the specification, and each wa
 against the build with the shortest run that shows it. Cases F to J were found while the
 strike method was built, and cases K to V while the tables, playback and the other four cells
 were built. Cases W to AC were found by running the study with bad inputs, ngspice faults,
-damaged cache entries and signals, and cases AD to AH by a second such probe of the repair. A case whose part is not built yet carries its rule here and stands on
+damaged cache entries and signals, and cases AD to AH and AI to AM by two further probes of
+the repair. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -409,3 +410,46 @@ damaged cache entries and signals, and cases AD to AH by a second such probe of 
      - low
      - Both are taken before or after the command.
      - ``test_workers_and_build_may_follow_the_command``
+   * - AI
+     - A filesystem mounted inside ``--reports`` was emptied into a plain folder on
+       publication, and a mount point given as ``--reports`` failed only after the
+       simulations.
+     - high
+     - An output folder that is or holds a mount point is refused before the first
+       simulation, and publication refuses it again.
+     - ``test_an_output_folder_that_is_or_holds_a_mount_is_refused_before_simulating``,
+       ``test_publish_refuses_a_target_that_holds_a_mount``
+   * - AJ
+     - Carrying over the files of the old folder dropped linked and empty folders and gave
+       folders the default mode, so a setgid bit was lost and private files became
+       readable.
+     - medium
+     - Links are copied as links, and every folder is made with the mode of the old one.
+     - ``test_carry_over_keeps_links_empty_folders_and_modes``
+   * - AK
+     - A lookup file of a case that the study no longer finds stayed beside the new ones.
+     - low
+     - The study owns every lookup file of each cell and corner that it ran, so such a file
+       goes.
+     - ``test_a_lookup_file_of_a_case_no_longer_found_goes``,
+       ``test_every_lookup_file_of_a_cell_and_corner_that_ran_is_owned``
+   * - AL
+     - Signals every 2 to 3 ms around publication ended the study by signal, some with a
+       traceback or a false message, because a held signal restored the handler that
+       raises and the exit restored the default ones. SIGINT while the commands loaded
+       gave a KeyboardInterrupt traceback, and bench and rows said that no report was
+       written.
+     - medium
+     - Once a stop is raised, held or not, both signals stay ignored through the exit. The
+       handlers go in before the commands are imported, and each command says what a stop
+       left.
+     - ``test_after_a_stop_both_signals_stay_ignored_through_the_exit``,
+       ``test_after_a_deferred_signal_both_signals_are_ignored``,
+       ``test_a_signal_while_the_commands_load_is_a_clean_stop``,
+       ``test_each_command_says_what_a_stop_left``
+   * - AM
+     - Two studies that write the same reports folder at once are not kept apart. Each
+       publication is whole, and the later one replaces the other's.
+     - low
+     - None. A lock would add job control for a use the study does not have.
+     - probe of 28 pairs of warm studies, each ending with exit 0 and no leftovers

@@ -10,8 +10,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from asqcrit import cli, publish, report
-from asqcrit.cli import main, run_record
+from asqcrit import commands, publish, report
+from asqcrit.cli import main
+from asqcrit.commands import run_record
 from asqcrit.executor import Runner
 
 from conftest import decks_run
@@ -140,7 +141,7 @@ def test_an_output_folder_whose_parent_cannot_be_written_is_refused(tmp_path, ca
     parent = tmp_path / "locked"
     (parent / "reports").mkdir(parents=True)
     real_access = os.access
-    monkeypatch.setattr(cli.os, "access", lambda path, mode: Path(path) != parent and real_access(path, mode))
+    monkeypatch.setattr(commands.os, "access", lambda path, mode: Path(path) != parent and real_access(path, mode))
     code = main(study(tmp_path, "--cells", CELL, "--corners", CORNER, reports=parent / "reports"))
     err = capsys.readouterr().err
     assert code == 1 and err.startswith("asqcrit: --reports ") and "not writable" in err
@@ -152,7 +153,7 @@ def test_a_linked_output_folder_is_replaced_behind_its_link(tmp_path):
     (tmp_path / "reports").symlink_to("real_reports")
     args = SimpleNamespace(build=str(tmp_path / "build"), reports=str(tmp_path / "reports"),
                            tables=str(tmp_path / "tables"))
-    build, reports, tables = cli.output_folders(args)
+    build, reports, tables = commands.output_folders(args)
     assert reports == tmp_path.resolve() / "real_reports"
     report.write_reports([], reports, tables, "asqcrit study", dict(RECORD))
     assert (tmp_path / "reports").is_symlink()
@@ -313,3 +314,84 @@ def test_run_record_counts_garbled_cache_entries(tmp_path):
     args = SimpleNamespace(corners=[CORNER], cells=[CELL], models=["dexp"], scheduler=None)
     record = run_record(args, runner, [], "asqcrit study", time.time())
     assert record["garbled_cache_entries"] == 3 and record["workers"] == 1
+
+
+def test_carry_over_keeps_links_empty_folders_and_modes(tmp_path):
+    target = tmp_path / "reports"
+    (target / "shared").mkdir(parents=True)
+    (target / "shared").chmod(0o2770)
+    (target / "private").mkdir()
+    (target / "private" / "notes.txt").write_text("kept\n")
+    (target / "private").chmod(0o700)
+    (target / "empty").mkdir()
+    (target / "linked").symlink_to("shared")
+    (target / "study.md").write_text("previous study\n")
+    staged = publish.stage(target)
+    (staged / "study.md").write_text("new study\n")
+    publish.publish([(staged, target, {"study.md"})])
+    modes = {name: stat.S_IMODE((target / name).stat().st_mode) for name in ("shared", "private")}
+    assert modes == {"shared": 0o2770, "private": 0o700}
+    assert (target / "empty").is_dir() and os.readlink(target / "linked") == "shared"
+    assert (target / "private" / "notes.txt").read_text() == "kept\n"
+    assert (target / "study.md").read_text() == "new study\n"
+
+
+def test_every_lookup_file_of_a_cell_and_corner_that_ran_is_owned():
+    owned = report.lookup_files_of({"corners": [CORNER], "cells": ["sky130_fd_sc_hd__lpflow_isobufsrc_1"]})
+    assert owned(f"{CORNER}/isobufsrc_1.A9.y_n.json")
+    assert not owned(f"{CORNER}/isobufsrc_4.A0.y_n.json")
+    assert not owned(f"tt_125C_1v80/isobufsrc_1.A0.y_n.json")
+    assert not owned(f"{CORNER}/isobufsrc_1.A0.y_n.txt")
+    assert not owned(CORNER)
+
+
+def test_a_lookup_file_of_a_case_no_longer_found_goes(tmp_path):
+    tables = tmp_path / "tables"
+    (tables / CORNER).mkdir(parents=True)
+    (tables / CORNER / "clkinvkapwr_8.A9.y_n.json").write_text("stale\n")
+    (tables / CORNER / "isobufsrc_1.A0.y_n.json").write_text("other cell\n")
+    record = dict(RECORD, corners=[CORNER], cells=["sky130_fd_sc_hd__lpflow_clkinvkapwr_8"])
+    report.write_reports([], tmp_path / "reports", tables, "asqcrit study", record)
+    assert [p.name for p in (tables / CORNER).iterdir()] == ["isobufsrc_1.A0.y_n.json"]
+
+
+@pytest.fixture
+def mount_at(monkeypatch):
+    """Makes one folder read as a mount point."""
+    points = []
+    real = os.path.ismount
+    monkeypatch.setattr(publish.os.path, "ismount", lambda path: Path(path) in points or real(path))
+    return points
+
+
+@pytest.mark.parametrize("where", ["reports", "reports/mnt"])
+def test_an_output_folder_that_is_or_holds_a_mount_is_refused_before_simulating(tmp_path, capsys, stand_in,
+                                                                              mount_at, where):
+    (tmp_path / "reports" / "mnt").mkdir(parents=True)
+    mount_at.append((tmp_path / where).resolve())
+    code = main(study(tmp_path, "--cells", CELL, "--corners", CORNER))
+    err = capsys.readouterr().err
+    assert code == 1 and err.startswith("asqcrit: --reports ") and "mount point" in err
+    assert decks_run(stand_in) == []
+
+
+def test_publish_refuses_a_target_that_holds_a_mount(tmp_path, mount_at):
+    target, staged = tmp_path / "reports", tmp_path / ".reports.partial"
+    (target / "mnt").mkdir(parents=True)
+    (target / "mnt" / "data").write_text("precious\n")
+    staged.mkdir()
+    mount_at.append(target / "mnt")
+    with pytest.raises(publish.PublishError, match="mount point"):
+        publish.publish([(staged, target, set())])
+    assert (target / "mnt" / "data").read_text() == "precious\n" and list(staged.iterdir()) == []
+
+
+def test_leftovers_named_for_process_zero_or_linked_are_cleared(tmp_path):
+    (tmp_path / ".reports.partial-0-aaaa").mkdir()
+    (tmp_path / "elsewhere").mkdir()
+    ended = subprocess.Popen(["true"])
+    ended.wait()
+    (tmp_path / f".reports.old-{ended.pid}-bbbb").symlink_to("elsewhere")
+    staged = publish.stage(tmp_path / "reports")
+    assert sorted(p.name for p in tmp_path.iterdir()) == sorted(["elsewhere", staged.name])
+    assert (tmp_path / "elsewhere").is_dir()

@@ -14,7 +14,8 @@ import pytest
 from asqcrit import deck, executor
 from asqcrit.cache import Cache
 from asqcrit.deck import Circuit, Point
-from asqcrit.executor import Interrupted, Runner, deferred_signals, stopping_on_signals
+from asqcrit.executor import Runner
+from asqcrit.signals import Interrupted, deferred_signals, stopping_on_signals
 from asqcrit.ngspice import Outcome
 
 from conftest import decks_run
@@ -102,7 +103,7 @@ def test_sigterm_ends_the_workers_and_their_children_and_keeps_finished_points(t
             os.kill(os.getpid(), signal.SIGTERM)
 
     try:
-        with stopping_on_signals():
+        with stopping_on_signals(restore_after_stop=True):
             threading.Thread(target=send, daemon=True).start()
             with pytest.raises(Interrupted) as stop:
                 runner.run([fast, slow])
@@ -117,7 +118,7 @@ def test_sigterm_ends_the_workers_and_their_children_and_keeps_finished_points(t
 
 def test_signal_handlers_are_restored(monkeypatch):
     before = signal.getsignal(signal.SIGTERM), signal.getsignal(signal.SIGINT)
-    with stopping_on_signals():
+    with stopping_on_signals(restore_after_stop=True):
         assert signal.getsignal(signal.SIGTERM) not in before
     assert (signal.getsignal(signal.SIGTERM), signal.getsignal(signal.SIGINT)) == before
 
@@ -182,7 +183,7 @@ def stopped_study(tmp_path, stand_in, monkeypatch, signals):
 # Signal handlers
 # -----------------------------------------------------------------------------
 def test_a_second_signal_while_stopping_is_ignored():
-    with stopping_on_signals():
+    with stopping_on_signals(restore_after_stop=True):
         with pytest.raises(Interrupted) as first:
             os.kill(os.getpid(), signal.SIGTERM)
             time.sleep(1)
@@ -193,7 +194,7 @@ def test_a_second_signal_while_stopping_is_ignored():
 
 def test_a_signal_while_deferred_is_raised_after_the_block():
     done = []
-    with stopping_on_signals():
+    with stopping_on_signals(restore_after_stop=True):
         with pytest.raises(Interrupted) as stop:
             with deferred_signals():
                 os.kill(os.getpid(), signal.SIGINT)
@@ -203,9 +204,79 @@ def test_a_signal_while_deferred_is_raised_after_the_block():
 
 
 def test_a_fault_inside_a_deferred_block_is_raised_and_not_the_signal():
-    with stopping_on_signals():
+    with stopping_on_signals(restore_after_stop=True):
         with pytest.raises(OSError):
             with deferred_signals():
                 os.kill(os.getpid(), signal.SIGTERM)
                 time.sleep(0.05)
                 raise OSError("disk full")
+
+
+def test_after_a_stop_both_signals_stay_ignored_through_the_exit():
+    before = {s: signal.getsignal(s) for s in (signal.SIGINT, signal.SIGTERM)}
+    try:
+        with pytest.raises(Interrupted):
+            with stopping_on_signals():
+                os.kill(os.getpid(), signal.SIGTERM)
+                time.sleep(1)
+        assert {signal.getsignal(s) for s in before} == {signal.SIG_IGN}
+    finally:
+        for s, handler in before.items():
+            signal.signal(s, handler)
+
+
+def test_after_a_deferred_signal_both_signals_are_ignored():
+    with stopping_on_signals(restore_after_stop=True):
+        with pytest.raises(Interrupted):
+            with deferred_signals():
+                os.kill(os.getpid(), signal.SIGTERM)
+                time.sleep(0.05)
+            assert False, "the held signal was not raised"
+        assert {signal.getsignal(s) for s in (signal.SIGINT, signal.SIGTERM)} == {signal.SIG_IGN}
+
+
+@pytest.mark.parametrize("command, published, says", [
+    ("study", False, "no report or lookup file was written"),
+    ("study", True,  "once the reports and lookup files were in place"),
+    ("rows",  False, "no rows file was written"),
+    ("bench", False, "finished points are kept in the cache"),
+])
+def test_each_command_says_what_a_stop_left(monkeypatch, capsys, command, published, says):
+    from asqcrit import cli, commands
+
+    def stopped(argv):
+        stop = Interrupted(signal.SIGTERM, published=published)
+        stop.command = command
+        raise stop
+
+    monkeypatch.setattr(commands, "main", stopped)
+    before = {s: signal.getsignal(s) for s in (signal.SIGINT, signal.SIGTERM)}
+    try:
+        assert cli.main([command]) == 128 + signal.SIGTERM
+    finally:
+        for s, handler in before.items():
+            signal.signal(s, handler)
+    err = capsys.readouterr().err
+    assert err.startswith("asqcrit: stopped by SIGTERM") and says in err and err.count("\n") == 1
+
+
+# a signal while the commands are imported, from a finder that sends it then
+IMPORT_STOP = """
+import importlib.abc, os, signal, sys, time
+class Stop(importlib.abc.MetaPathFinder):
+    def find_spec(self, name, path, target=None):
+        if name == "asqcrit.commands":
+            os.kill(os.getpid(), signal.SIGINT)
+            time.sleep(0.2)
+        return None
+sys.meta_path.insert(0, Stop())
+from asqcrit.cli import main
+sys.exit(main(["lookup", "none.json", "--let", "1", "--load", "1"]))
+"""
+
+
+def test_a_signal_while_the_commands_load_is_a_clean_stop(tmp_path):
+    proc = subprocess.run([sys.executable, "-c", IMPORT_STOP], capture_output=True, text=True,
+                          cwd=tmp_path, timeout=120)
+    assert proc.returncode == 128 + signal.SIGINT
+    assert proc.stderr == "asqcrit: stopped by SIGINT\n"

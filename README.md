@@ -102,7 +102,7 @@ list.
 
 | path | content |
 |---|---|
-| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, cache, executor, study, bench, report, plots, cli |
+| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, cache, executor, signals, study, bench, report, publish, plots, commands, cli |
 | asqcrit/templates/ | SPICE deck templates and the bias-dependent subcircuit |
 | bench/ | `points_per_second.py`, a batch deck against one ngspice process per point |
 | signoff/ | the sign-off configuration, its generated strike rows, and the pending list |
