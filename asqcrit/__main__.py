@@ -1,8 +1,6 @@
 # =============================================================================
 # __main__.py : command line entry
 # =============================================================================
-import sys
+from asqcrit.cli import run
 
-from asqcrit.cli import main
-
-sys.exit(main())
+run()

@@ -5,7 +5,7 @@ from __future__ import annotations
 
 import sys
 
-from asqcrit.signals import Interrupted, stopping_on_signals
+from asqcrit.signals import Interrupted, deferred_signals, stopping_on_signals
 
 # What a stopped command leaves, by command
 AFTER_STOP = {
@@ -15,11 +15,14 @@ AFTER_STOP = {
 }
 
 
-def main(argv: list[str] | None = None) -> int:
-    # The handlers go in before the commands' imports, which take most of a second.
+def main(argv: list[str] | None = None, ignore_after: bool = False) -> int:
+    # The handlers go in before the commands' imports, and a signal during them
+    # is held until they end, because one raised inside an extension module's
+    # start leaves it half made and aborts the interpreter at exit.
     try:
-        with stopping_on_signals():
-            from asqcrit import commands
+        with stopping_on_signals(ignore_after=ignore_after):
+            with deferred_signals():
+                from asqcrit import commands
             return commands.main(argv)
     except Interrupted as stop:
         if stop.published:
@@ -28,3 +31,8 @@ def main(argv: list[str] | None = None) -> int:
             note = AFTER_STOP.get(getattr(stop, "command", None), "")
         print(f"asqcrit: {stop}{note}", file=sys.stderr)
         return 128 + stop.signum
+
+
+def run() -> None:
+    """Process entry: a signal after the command has ended no longer changes its exit."""
+    sys.exit(main(ignore_after=True))

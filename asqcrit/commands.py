@@ -77,7 +77,7 @@ def _check_folder(path: Path, option: str) -> None:
 def output_folders(args) -> tuple[Path, Path, Path]:
     """The build, reports and tables folders, resolved so that a linked output
     folder is replaced behind its link, and checked."""
-    build, reports, tables = (Path(p).resolve() for p in (args.build, args.reports, args.tables))
+    build, reports, tables = (Path(p).expanduser().resolve() for p in (args.build, args.reports, args.tables))
     _check_outputs(build, reports, tables)
     return build, reports, tables
 
@@ -99,6 +99,9 @@ def _check_outputs(build: Path, reports: Path, tables: Path) -> None:
         mounts = publish.mounts_at_or_below(path)
         if mounts:
             raise PathError(f"{option} {path} is or holds the mount point {mounts[0]}, which is never replaced")
+        blocked = publish.unreadable(path)
+        if blocked:
+            raise PathError(f"{option} {path} holds {blocked[0]}, which cannot be read to carry it over")
     if reports == tables or reports.is_relative_to(tables) or tables.is_relative_to(reports):
         raise PathError(f"--reports {reports} and --tables {tables} must be separate folders")
 
@@ -226,16 +229,18 @@ def main(argv: list[str] | None = None) -> int:
                         help="ngspice processes at once (default: cores)")
     # the same two options after a command, where they override those before it
     running = argparse.ArgumentParser(add_help=False)
-    running.add_argument("--build", default=argparse.SUPPRESS, help="as before the command")
+    running.add_argument("--build", default=argparse.SUPPRESS,
+                         help="folder for run folders and the cache (default: build)")
     running.add_argument("--workers", type=_at_least_one, default=argparse.SUPPRESS,
-                         help="as before the command")
+                         help="ngspice processes at once (default: cores)")
     sub = parser.add_subparsers(dest="command", required=True)
 
     run = sub.add_parser("study", parents=[running], help="critical charge and widths of the studied cells")
     run.add_argument("--cells", nargs="+", help="cells by full or short name (default: all studied)")
-    run.add_argument("--corners", nargs="+", default=TT_CORNERS)
-    run.add_argument("--models", nargs="+", default=["dexp", "bias"], choices=["dexp", "bias"])
-    run.add_argument("--reports", default="reports")
+    run.add_argument("--corners", nargs="+", default=TT_CORNERS, help="corners (default: the three tt)")
+    run.add_argument("--models", nargs="+", default=["dexp", "bias"], choices=["dexp", "bias"],
+                     help="current models (default: both)")
+    run.add_argument("--reports", default="reports", help="folder for the reports")
     run.add_argument("--tables", default="tables", help="folder for the lookup files")
     run.add_argument("--scheduler", help="address of a Dask scheduler (default: local process pool)")
     run.set_defaults(handler=_study)

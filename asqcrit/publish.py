@@ -29,21 +29,40 @@ def _running(pid: int) -> bool:
     return True
 
 
+def remove_tree(path: Path) -> None:
+    """Removes a folder, making each of its folders writable on the way, since a
+    read-only folder in a carried-over tree would otherwise stay for ever."""
+    def unlock(function, failed, _):
+        parent = Path(failed).parent
+        os.chmod(parent, stat.S_IMODE(parent.lstat().st_mode) | stat.S_IRWXU)
+        if Path(failed).is_dir() and not Path(failed).is_symlink():
+            os.chmod(failed, stat.S_IMODE(Path(failed).lstat().st_mode) | stat.S_IRWXU)
+        function(failed)
+
+    if path.is_symlink() or not path.is_dir():
+        path.unlink(missing_ok=True)
+    else:
+        shutil.rmtree(path, onerror=unlock)
+
+
 def clear_leftovers(target: Path) -> list[Path]:
-    """Staging and old folders beside target whose process no longer runs."""
+    """Staging and old folders beside target whose process no longer runs. An old
+    folder whose target is missing is put back, since a run stopped between its
+    two renames left the only copy there."""
     removed = []
     prefix = f".{target.name}."
-    for path in target.parent.glob(f"{prefix}*"):
+    for path in sorted(target.parent.glob(f"{prefix}*")):
         kind, _, rest = path.name[len(prefix):].partition("-")
         pid = rest.split("-", 1)[0]
         if kind not in (PARTIAL, OLD) or not pid.isdigit():
             continue
         if int(pid) == os.getpid() or (int(pid) > 0 and _running(int(pid))):
             continue
-        if path.is_symlink() or not path.is_dir():
-            path.unlink()
-        else:
-            shutil.rmtree(path, ignore_errors=True)
+        if kind == OLD and path.is_dir() and not path.is_symlink() and not target.exists() \
+                and not target.is_symlink():
+            os.replace(path, target)
+            continue
+        remove_tree(path)
         removed.append(path)
     return removed
 
@@ -69,9 +88,35 @@ def stage(target: Path) -> Path:
     return staged
 
 
+def unreadable(folder: Path) -> list[Path]:
+    """Entries below folder that cannot be carried over: folders that cannot be
+    listed or entered, and files that cannot be read."""
+    found = []
+
+    def note(error):
+        found.append(Path(error.filename))
+
+    if not folder.is_dir():
+        return []
+    for root, folders, files in os.walk(folder, onerror=note):
+        for name in files:
+            path = Path(root) / name
+            if not path.is_symlink() and path.is_file() and not os.access(path, os.R_OK):
+                found.append(path)
+        for name in folders:
+            path = Path(root) / name
+            if not path.is_symlink() and not os.access(path, os.R_OK | os.X_OK):
+                found.append(path)
+    return found
+
+
+def _raise(error: OSError) -> None:
+    raise error
+
+
 def _carry_over(staged: Path, target: Path, owned) -> None:
     """Files, links and folders of target that the run does not own, with their modes."""
-    for root, folders, files in os.walk(target):
+    for root, folders, files in os.walk(target, onerror=_raise):
         here = Path(root)
         into = staged / here.relative_to(target)
         for name in list(folders) + files:
@@ -108,13 +153,16 @@ def publish(moves: list[tuple[Path, Path, object]]) -> None:
         mounts = mounts_at_or_below(target)
         if mounts:
             raise PublishError(f"{target} is or holds the mount point {mounts[0]}, which is never replaced")
+        blocked = unreadable(target)
+        if blocked:
+            raise PublishError(f"{blocked[0]} cannot be read, so {target} cannot be carried over")
     for staged, target, owned in moves:
         test = owned if callable(owned) else owned.__contains__
         target.parent.mkdir(parents=True, exist_ok=True)
         if target.exists():
             _carry_over(staged, target, test)
     done = []
-    with deferred_signals():
+    with deferred_signals(published=True):
         try:
             for staged, target, _ in moves:
                 old = _beside(target, OLD) if target.exists() else None
@@ -132,4 +180,4 @@ def publish(moves: list[tuple[Path, Path, object]]) -> None:
             raise
         for _, _, old in done:
             if old is not None:
-                shutil.rmtree(old, ignore_errors=True)
+                remove_tree(old)

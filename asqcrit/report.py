@@ -10,7 +10,7 @@ import math
 import shutil
 from pathlib import Path
 
-from asqcrit import publish
+from asqcrit import plots, publish
 from asqcrit import strike as s
 
 # Files of the reports folder that a study writes; others there are kept
@@ -142,8 +142,6 @@ def model_differences(cases: list) -> list[float]:
 
 
 def write_histograms(cases: list, folder: Path) -> list[str]:
-    from asqcrit import plots
-
     jobs = jobs_of(cases)
     made = []
     sets = [

@@ -30,10 +30,11 @@ def ignore_stop_signals() -> None:
 
 
 @contextlib.contextmanager
-def stopping_on_signals(restore_after_stop: bool = False):
+def stopping_on_signals(restore_after_stop: bool = False, ignore_after: bool = False):
     """The first SIGINT or SIGTERM raises Interrupted in the main thread, and
     later ones are ignored, so that the stop is never cut short by a second.
-    After a stop they stay ignored through the interpreter's exit, unless asked."""
+    After a stop they stay ignored through the interpreter's exit, unless asked,
+    and with ignore_after also after a block that ended without one."""
     stopped = []
 
     def stop(signum, frame):
@@ -48,15 +49,15 @@ def stopping_on_signals(restore_after_stop: bool = False):
         stopped.append(0)
         raise
     finally:
-        if not stopped or restore_after_stop:
+        if (stopped and not restore_after_stop) or (not stopped and ignore_after):
+            ignore_stop_signals()
+        else:
             for s, handler in before.items():
                 signal.signal(s, handler)
-        else:
-            ignore_stop_signals()
 
 
 @contextlib.contextmanager
-def deferred_signals(raise_after: bool = True):
+def deferred_signals(raise_after: bool = True, published: bool = False):
     """SIGINT and SIGTERM that come while the block runs are held. The first is
     raised as Interrupted once the block has ended without a fault, and from
     then on both are ignored."""
@@ -74,4 +75,4 @@ def deferred_signals(raise_after: bool = True):
             for s, handler in before.items():
                 signal.signal(s, handler)
     if came and raise_after:
-        raise Interrupted(came[0], published=True)
+        raise Interrupted(came[0], published=published)

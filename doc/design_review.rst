@@ -11,8 +11,8 @@ A to E come from a second reading of the plan and the specification, and each wa
 against the build with the shortest run that shows it. Cases F to J were found while the
 strike method was built, and cases K to V while the tables, playback and the other four cells
 were built. Cases W to AC were found by running the study with bad inputs, ngspice faults,
-damaged cache entries and signals, and cases AD to AH and AI to AM by two further probes of
-the repair. A case whose part is not built yet carries its rule here and stands on
+damaged cache entries and signals, and cases AD to AH, AI to AM and AN to AR by three
+further probes of the repair. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -453,3 +453,41 @@ the repair. A case whose part is not built yet carries its rule here and stands 
      - low
      - None. A lock would add job control for a use the study does not have.
      - probe of 28 pairs of warm studies, each ending with exit 0 and no leftovers
+   * - AN
+     - A stop that landed while matplotlib loaded for the histograms left it half made, and
+       the interpreter aborted at exit (3 of 86 tries).
+     - medium
+     - Every module that the commands need, matplotlib too, is imported before the first
+       simulation, and a signal during those imports is held until they end.
+     - ``test_a_signal_while_the_commands_load_is_a_clean_stop``
+   * - AO
+     - A signal in the 0.2 s of interpreter exit after a finished study ended the process
+       by that signal with nothing said, although everything had been published.
+     - low
+     - The process entry ignores both signals once its command has ended.
+     - ``test_the_process_entry_ignores_signals_once_its_command_has_ended``
+   * - AP
+     - For a user other than root, a folder in the reports that could not be listed was
+       carried over empty without a word, a file that could not be read failed the study
+       after every simulation, and a read-only folder left its old copy beside the
+       reports on every run.
+     - medium
+     - An entry of an output folder that cannot be read is refused before the first
+       simulation, and publication refuses it again. The old folder is removed with its
+       read-only folders made writable first.
+     - ``test_an_unreadable_entry_of_an_output_folder_is_refused_before_simulating``,
+       ``test_publish_refuses_a_folder_that_cannot_be_listed``,
+       ``test_an_old_folder_with_a_read_only_folder_is_removed``
+   * - AQ
+     - After SIGKILL between a folder's two renames, the next run removed the old folder,
+       which then held the only copy of the files that the study does not write.
+     - low
+     - An old folder whose target is missing is put back before staging.
+     - ``test_an_old_folder_left_between_the_renames_is_put_back``
+   * - AR
+     - ``--reports=~/rep`` made a folder named "~", and the options after the command had
+       no help text.
+     - low
+     - Output paths are expanded, and every study option has a help text.
+     - ``test_output_paths_under_home_are_expanded``; the help texts were read from
+       ``asqcrit study --help``

@@ -299,13 +299,77 @@ def test_leftovers_of_ended_processes_are_cleared_and_others_kept(tmp_path):
     ended = subprocess.Popen(["true"])
     ended.wait()
     target = tmp_path / "reports"
+    target.mkdir()
     names = [f".reports.partial-{ended.pid}-aaaa", f".reports.old-{ended.pid}-bbbb",
              f".reports.partial-{os.getpid()}-cccc", ".reports.partial-1-dddd", ".reports.notes-1"]
     for name in names:
         (tmp_path / name).mkdir()
     staged = publish.stage(target)
     left = sorted(p.name for p in tmp_path.iterdir())
-    assert left == sorted(names[2:] + [staged.name])
+    assert left == sorted(names[2:] + [staged.name, "reports"])
+
+
+def test_an_old_folder_left_between_the_renames_is_put_back(tmp_path):
+    ended = subprocess.Popen(["true"])
+    ended.wait()
+    old = tmp_path / f".reports.old-{ended.pid}-bbbb"
+    old.mkdir()
+    (old / "chain.md").write_text("capture table\n")
+    (tmp_path / f".reports.partial-{ended.pid}-aaaa").mkdir()
+    staged = publish.stage(tmp_path / "reports")
+    (staged / "study.md").write_text("new\n")
+    publish.publish([(staged, tmp_path / "reports", {"study.md"})])
+    assert sorted(p.name for p in (tmp_path / "reports").iterdir()) == ["chain.md", "study.md"]
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["reports"]
+
+
+def test_an_old_folder_with_a_read_only_folder_is_removed(tmp_path, monkeypatch):
+    real_unlink = os.unlink
+
+    def unlink(path, *args, **kwargs):
+        # as for a user other than root, a read-only folder keeps its files
+        folder = kwargs.get("dir_fd")
+        mode = os.fstat(folder).st_mode if folder is not None else os.stat(Path(path).parent).st_mode
+        if not mode & stat.S_IWUSR:
+            raise PermissionError(13, "Permission denied", str(path))
+        real_unlink(path, *args, **kwargs)
+
+    monkeypatch.setattr(os, "unlink", unlink)
+    target = tmp_path / "reports"
+    (target / "frozen").mkdir(parents=True)
+    (target / "frozen" / "notes.txt").write_text("kept\n")
+    (target / "frozen").chmod(0o555)
+    staged = publish.stage(target)
+    publish.publish([(staged, target, set())])
+    assert (target / "frozen" / "notes.txt").read_text() == "kept\n"
+    assert stat.S_IMODE((target / "frozen").stat().st_mode) == 0o555
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["reports"]
+
+
+def test_an_unreadable_entry_of_an_output_folder_is_refused_before_simulating(tmp_path, capsys, stand_in,
+                                                                            monkeypatch):
+    (tmp_path / "reports" / "closed").mkdir(parents=True)
+    (tmp_path / "reports" / "foreign.txt").write_text("not ours\n")
+    closed = {(tmp_path / "reports" / "foreign.txt").resolve()}
+    real_access = os.access
+    monkeypatch.setattr(publish.os, "access", lambda path, mode: Path(path) not in closed
+                        and real_access(path, mode))
+    code = main(study(tmp_path, "--cells", CELL, "--corners", CORNER))
+    err = capsys.readouterr().err
+    assert code == 1 and err.startswith("asqcrit: --reports ") and "foreign.txt" in err
+    assert decks_run(stand_in) == []
+
+
+def test_publish_refuses_a_folder_that_cannot_be_listed(tmp_path, monkeypatch):
+    target, staged = tmp_path / "reports", tmp_path / ".reports.partial"
+    (target / "closed").mkdir(parents=True)
+    staged.mkdir()
+    real_access = os.access
+    monkeypatch.setattr(publish.os, "access", lambda path, mode: Path(path) != target / "closed"
+                        and real_access(path, mode))
+    with pytest.raises(publish.PublishError, match="closed"):
+        publish.publish([(staged, target, set())])
+    assert (target / "closed").is_dir()
 
 
 def test_run_record_counts_garbled_cache_entries(tmp_path):
@@ -395,3 +459,11 @@ def test_leftovers_named_for_process_zero_or_linked_are_cleared(tmp_path):
     staged = publish.stage(tmp_path / "reports")
     assert sorted(p.name for p in tmp_path.iterdir()) == sorted(["elsewhere", staged.name])
     assert (tmp_path / "elsewhere").is_dir()
+
+
+def test_output_paths_under_home_are_expanded(tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path))
+    monkeypatch.chdir(tmp_path)
+    args = SimpleNamespace(build="~/build", reports="~/rep", tables="~/tables")
+    build, reports, tables = commands.output_folders(args)
+    assert reports == tmp_path.resolve() / "rep" and not (tmp_path / "~").exists()

@@ -196,11 +196,17 @@ def test_a_signal_while_deferred_is_raised_after_the_block():
     done = []
     with stopping_on_signals(restore_after_stop=True):
         with pytest.raises(Interrupted) as stop:
-            with deferred_signals():
+            with deferred_signals(published=True):
                 os.kill(os.getpid(), signal.SIGINT)
                 time.sleep(0.05)
                 done.append("block ran to its end")
     assert done and stop.value.signum == signal.SIGINT and stop.value.published
+    with stopping_on_signals(restore_after_stop=True):
+        with pytest.raises(Interrupted) as stop:
+            with deferred_signals():
+                os.kill(os.getpid(), signal.SIGTERM)
+                time.sleep(0.05)
+    assert stop.value.signum == signal.SIGTERM and not stop.value.published
 
 
 def test_a_fault_inside_a_deferred_block_is_raised_and_not_the_signal():
@@ -280,3 +286,18 @@ def test_a_signal_while_the_commands_load_is_a_clean_stop(tmp_path):
                           cwd=tmp_path, timeout=120)
     assert proc.returncode == 128 + signal.SIGINT
     assert proc.stderr == "asqcrit: stopped by SIGINT\n"
+
+
+def test_the_process_entry_ignores_signals_once_its_command_has_ended(tmp_path, capsys):
+    from asqcrit import cli
+
+    before = {s: signal.getsignal(s) for s in (signal.SIGINT, signal.SIGTERM)}
+    try:
+        assert cli.main(["lookup", str(tmp_path / "none.json"), "--let", "1", "--load", "1"],
+                        ignore_after=True) == 1
+        assert {signal.getsignal(s) for s in before} == {signal.SIG_IGN}
+    finally:
+        for s, handler in before.items():
+            signal.signal(s, handler)
+    assert cli.main(["lookup", str(tmp_path / "none.json"), "--let", "1", "--load", "1"]) == 1
+    assert {s: signal.getsignal(s) for s in before} == before
