@@ -20,11 +20,11 @@ from asqcrit.raw import RawError, read_raw, trace_names
 _FAILURE = re.compile(r"^\s*error\b|error:|simulation\(s\) aborted|timestep too small|"
                       r"fatal|singular matrix|no such (vector|file)|unknown (subckt|model)",
                       re.IGNORECASE)
-# Process ids of the ngspice runs of this process, so that a pool worker can end them
-RUNNING: set[int] = set()
-
 _BEGIN = re.compile(r"^asqcrit-point-begin (\w+)")
 _END = re.compile(r"^asqcrit-point-end (\w+)")
+
+# Process ids of the ngspice runs of this process, so that a pool worker can end them
+RUNNING: set[int] = set()
 
 
 @dataclass

@@ -136,12 +136,19 @@ def test_output_folders_that_would_swallow_others_are_refused(tmp_path, capsys, 
     assert decks_run(stand_in) == []
 
 
-def test_an_output_folder_whose_parent_cannot_be_written_is_refused(tmp_path, capsys, stand_in,
-                                                                  monkeypatch):
+@pytest.fixture
+def denied(monkeypatch):
+    """Paths that os.access refuses, as for a user other than root."""
+    paths = set()
+    real_access = os.access
+    monkeypatch.setattr(os, "access", lambda path, mode: Path(path) not in paths and real_access(path, mode))
+    return paths
+
+
+def test_an_output_folder_whose_parent_cannot_be_written_is_refused(tmp_path, capsys, stand_in, denied):
     parent = tmp_path / "locked"
     (parent / "reports").mkdir(parents=True)
-    real_access = os.access
-    monkeypatch.setattr(commands.os, "access", lambda path, mode: Path(path) != parent and real_access(path, mode))
+    denied.add(parent)
     code = main(study(tmp_path, "--cells", CELL, "--corners", CORNER, reports=parent / "reports"))
     err = capsys.readouterr().err
     assert code == 1 and err.startswith("asqcrit: --reports ") and "not writable" in err
@@ -347,26 +354,21 @@ def test_an_old_folder_with_a_read_only_folder_is_removed(tmp_path, monkeypatch)
 
 
 def test_an_unreadable_entry_of_an_output_folder_is_refused_before_simulating(tmp_path, capsys, stand_in,
-                                                                            monkeypatch):
+                                                                            denied):
     (tmp_path / "reports" / "closed").mkdir(parents=True)
     (tmp_path / "reports" / "foreign.txt").write_text("not ours\n")
-    closed = {(tmp_path / "reports" / "foreign.txt").resolve()}
-    real_access = os.access
-    monkeypatch.setattr(publish.os, "access", lambda path, mode: Path(path) not in closed
-                        and real_access(path, mode))
+    denied.add((tmp_path / "reports" / "foreign.txt").resolve())
     code = main(study(tmp_path, "--cells", CELL, "--corners", CORNER))
     err = capsys.readouterr().err
     assert code == 1 and err.startswith("asqcrit: --reports ") and "foreign.txt" in err
     assert decks_run(stand_in) == []
 
 
-def test_publish_refuses_a_folder_that_cannot_be_listed(tmp_path, monkeypatch):
+def test_publish_refuses_a_folder_that_cannot_be_listed(tmp_path, denied):
     target, staged = tmp_path / "reports", tmp_path / ".reports.partial"
     (target / "closed").mkdir(parents=True)
     staged.mkdir()
-    real_access = os.access
-    monkeypatch.setattr(publish.os, "access", lambda path, mode: Path(path) != target / "closed"
-                        and real_access(path, mode))
+    denied.add(target / "closed")
     with pytest.raises(publish.PublishError, match="closed"):
         publish.publish([(staged, target, set())])
     assert (target / "closed").is_dir()

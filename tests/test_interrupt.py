@@ -218,17 +218,21 @@ def test_a_fault_inside_a_deferred_block_is_raised_and_not_the_signal():
                 raise OSError("disk full")
 
 
-def test_after_a_stop_both_signals_stay_ignored_through_the_exit():
+@pytest.fixture
+def kept_handlers():
+    """The test's SIGINT and SIGTERM handlers, put back after it."""
     before = {s: signal.getsignal(s) for s in (signal.SIGINT, signal.SIGTERM)}
-    try:
-        with pytest.raises(Interrupted):
-            with stopping_on_signals():
-                os.kill(os.getpid(), signal.SIGTERM)
-                time.sleep(1)
-        assert {signal.getsignal(s) for s in before} == {signal.SIG_IGN}
-    finally:
-        for s, handler in before.items():
-            signal.signal(s, handler)
+    yield before
+    for s, handler in before.items():
+        signal.signal(s, handler)
+
+
+def test_after_a_stop_both_signals_stay_ignored_through_the_exit(kept_handlers):
+    with pytest.raises(Interrupted):
+        with stopping_on_signals():
+            os.kill(os.getpid(), signal.SIGTERM)
+            time.sleep(1)
+    assert {signal.getsignal(s) for s in kept_handlers} == {signal.SIG_IGN}
 
 
 def test_after_a_deferred_signal_both_signals_are_ignored():
@@ -247,7 +251,7 @@ def test_after_a_deferred_signal_both_signals_are_ignored():
     ("rows",  False, "no rows file was written"),
     ("bench", False, "finished points are kept in the cache"),
 ])
-def test_each_command_says_what_a_stop_left(monkeypatch, capsys, command, published, says):
+def test_each_command_says_what_a_stop_left(monkeypatch, capsys, kept_handlers, command, published, says):
     from asqcrit import cli, commands
 
     def stopped(argv):
@@ -256,12 +260,7 @@ def test_each_command_says_what_a_stop_left(monkeypatch, capsys, command, publis
         raise stop
 
     monkeypatch.setattr(commands, "main", stopped)
-    before = {s: signal.getsignal(s) for s in (signal.SIGINT, signal.SIGTERM)}
-    try:
-        assert cli.main([command]) == 128 + signal.SIGTERM
-    finally:
-        for s, handler in before.items():
-            signal.signal(s, handler)
+    assert cli.main([command]) == 128 + signal.SIGTERM
     err = capsys.readouterr().err
     assert err.startswith("asqcrit: stopped by SIGTERM") and says in err and err.count("\n") == 1
 
@@ -288,16 +287,13 @@ def test_a_signal_while_the_commands_load_is_a_clean_stop(tmp_path):
     assert proc.stderr == "asqcrit: stopped by SIGINT\n"
 
 
-def test_the_process_entry_ignores_signals_once_its_command_has_ended(tmp_path, capsys):
+def test_the_process_entry_ignores_signals_once_its_command_has_ended(tmp_path, capsys, kept_handlers):
     from asqcrit import cli
 
-    before = {s: signal.getsignal(s) for s in (signal.SIGINT, signal.SIGTERM)}
-    try:
-        assert cli.main(["lookup", str(tmp_path / "none.json"), "--let", "1", "--load", "1"],
-                        ignore_after=True) == 1
-        assert {signal.getsignal(s) for s in before} == {signal.SIG_IGN}
-    finally:
-        for s, handler in before.items():
-            signal.signal(s, handler)
-    assert cli.main(["lookup", str(tmp_path / "none.json"), "--let", "1", "--load", "1"]) == 1
-    assert {s: signal.getsignal(s) for s in before} == before
+    lookup = ["lookup", str(tmp_path / "none.json"), "--let", "1", "--load", "1"]
+    assert cli.main(lookup, ignore_after=True) == 1
+    assert {signal.getsignal(s) for s in kept_handlers} == {signal.SIG_IGN}
+    for s, handler in kept_handlers.items():
+        signal.signal(s, handler)
+    assert cli.main(lookup) == 1
+    assert {s: signal.getsignal(s) for s in kept_handlers} == kept_handlers
