@@ -5,7 +5,7 @@ PYTHON ?= python3.11
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: study test setup clean
+.PHONY: study chain test setup clean
 
 # virtual environment
 $(BIN)/asqcrit: pyproject.toml
@@ -19,6 +19,10 @@ setup: $(BIN)/asqcrit
 # main study on the embedded default: local pool, the three tt corners
 study: setup
 	$(BIN)/asqcrit study
+
+# chain benches at the three tt corners, into reports/chain.md
+chain: setup
+	$(BIN)/asqcrit chain
 
 # unit and bench tests
 test: setup

@@ -3,6 +3,7 @@
 # =============================================================================
 from __future__ import annotations
 
+from asqcrit import chain as c
 from asqcrit import strike as s
 from asqcrit.deck import Circuit, Point, fmt, template
 from asqcrit.executor import Runner
@@ -107,6 +108,17 @@ def strike(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, fl
     return figures
 
 
+def chain(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
+    """Stage and inverter delay, propagation limit, captures and decode error of the chain."""
+    result = c.run_chain(runner, setup)
+    for line in c.capture_lines(result):
+        print(line)
+    figures = c.figures_of(result)
+    if not any(name == "decode_error" for name, _ in figures):
+        print("decode_error: not given, because a capture above the propagation limit was not decoded")
+    return figures
+
+
 def case_label(case) -> str:
     return f"{case.cell.state_name(case.state).lower()}_{case.junction.label}"
 
@@ -120,4 +132,5 @@ BENCHES = {
     "bias_model_charge": bias_model_charge,
     "junction_bias":     junction_bias,
     "strike":            strike,
+    "chain":             chain,
 }

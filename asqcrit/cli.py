@@ -12,6 +12,7 @@ AFTER_STOP = {
     "study": "; finished points are kept in the cache, and no report or lookup file was written",
     "rows":  "; finished points are kept in the cache, and no rows file was written",
     "bench": "; finished points are kept in the cache",
+    "chain": "; finished points are kept in the cache, and no report was written",
 }
 
 

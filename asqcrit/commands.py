@@ -12,7 +12,7 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from asqcrit import bench, publish, report, study, table
+from asqcrit import bench, chain, publish, report, study, table
 from asqcrit.deck import DeckError
 from asqcrit.executor import Runner, SchedulerError, SimulationError, dask_executor
 from asqcrit.kit import CELLS, KitError, corner, kit_setup, setup_from_env
@@ -190,6 +190,29 @@ def _bench(args) -> int:
     return 0
 
 
+def _chain(args) -> int:
+    """The chain benches at each corner, written to one report."""
+    out = Path(args.out).expanduser().resolve()
+    if out.is_dir() or not out.parent.is_dir():
+        raise PathError(f"--out {args.out} must name a file in a folder that exists")
+    setups = [kit_setup(name, []) for name in args.corners]
+    started = time.time()
+    with _running(Runner(Path(args.build), args.workers, progress=False)) as runner:
+        results = [chain.run_chain(runner, setup) for setup in setups]
+    command = "asqcrit " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    record = (f"{time.strftime('%Y-%m-%d')}, {runner.simulated} points simulated and "
+              f"{runner.cache.hits} from the cache in {time.time() - started:.0f} s")
+    partial = out.with_name(f".{out.name}.partial-{os.getpid()}")
+    partial.write_text(chain.report(results, command, record))
+    os.replace(partial, out)
+    for result in results:
+        pick = chain.worst(result.judgement.ratios)
+        print(f"{result.corner}: stage delay {result.stage_delay * 1e12:.1f} ps, worst decode ratio "
+              f"{pick[1]:.3f}" if pick else f"{result.corner}: no capture was judged")
+    print(f"wrote {out}")
+    return 0
+
+
 def _rows(args) -> int:
     """Spec rows of the strike benches, one for each case and model."""
     lines = [
@@ -258,6 +281,11 @@ def main(argv: list[str] | None = None) -> int:
     one.add_argument("--corner", default="tt_025C_1v80", help="corner outside signoff")
     one.set_defaults(handler=_bench)
 
+    capture = sub.add_parser("chain", parents=[running], help="chain benches at each corner, into one report")
+    capture.add_argument("--corners", nargs="+", default=TT_CORNERS, help="corners (default: the three tt)")
+    capture.add_argument("--out", default="reports/chain.md", help="report file")
+    capture.set_defaults(handler=_chain)
+
     rows = sub.add_parser("rows", parents=[running], help="write the strike benches' spec rows")
     rows.add_argument("--corner", default="tt_025C_1v80")
     rows.add_argument("--out", default="signoff/set.strike.toml")
@@ -266,13 +294,20 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     if args.command == "study":
         _check_names(parser, args)
+    if args.command == "chain":
+        for name in args.corners:
+            try:
+                corner(name)
+            except KitError as exc:
+                parser.error(f"--corners: {exc}")
     try:
         return args.handler(args)
     except Interrupted as stop:
         stop.command = args.command
         raise
     except (KitError, DeckError, StrikeError, SearchError, SimulationError, SchedulerError,
-            PathError, publish.PublishError, study.StudyError, table.TableError) as exc:
+            PathError, publish.PublishError, study.StudyError, table.TableError, chain.ChainError,
+            chain.DecodeError) as exc:
         print(f"asqcrit: {exc}", file=sys.stderr)
         return 1
     except OSError as exc:

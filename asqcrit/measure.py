@@ -81,6 +81,74 @@ def junction_bias(v_n: np.ndarray, v_p: np.ndarray) -> float:
 
 
 # -----------------------------------------------------------------------------
+# Edges of the capture chain
+# -----------------------------------------------------------------------------
+def edge_delays(time, wave_in, wave_out, vdd: float) -> dict[str, float]:
+    """Delay from each crossing of the input at VDD/2 to the next opposite
+    crossing of the output, by the sense of the output (rise, fall); the first
+    edge of each sense counts."""
+    outs = crossings(time, wave_out, vdd / 2)
+    delays: dict[str, float] = {}
+    for at, sense in crossings(time, wave_in, vdd / 2):
+        name = "fall" if sense > 0 else "rise"
+        if name in delays:
+            continue
+        after = [t for t, s in outs if t >= at and s == -sense]
+        if after:
+            delays[name] = after[0] - at
+    return delays
+
+
+def transitions(time, wave, vdd: float, low: float = 0.2, high: float = 0.8) -> dict[str, float]:
+    """First rising and falling transition time between the low and high shares of VDD."""
+    lows, highs = crossings(time, wave, low * vdd), crossings(time, wave, high * vdd)
+    found: dict[str, float] = {}
+    for at, sense in lows:
+        if sense > 0 and "rise" not in found:
+            ends = [t for t, s in highs if t > at and s > 0]
+            if ends:
+                found["rise"] = ends[0] - at
+    for at, sense in highs:
+        if sense < 0 and "fall" not in found:
+            ends = [t for t, s in lows if t > at and s < 0]
+            if ends:
+                found["fall"] = ends[0] - at
+    return found
+
+
+def pulse_width(time, wave, vdd: float) -> float | None:
+    """Width at VDD/2 of the first pulse away from the rest level, or None
+    when the wave never leaves it or has not come back by its end."""
+    high = rest_is_high(wave, vdd)
+    leave = -1 if high else 1
+    start = None
+    for at, sense in crossings(time, wave, vdd / 2):
+        if start is None and sense == leave:
+            start = at
+        elif start is not None and sense == -leave:
+            return at - start
+    return None
+
+
+def first_crossing(time, wave, vdd: float, sense: int, after: float = 0.0) -> float | None:
+    """First crossing of VDD/2 in the given sense at or after a time."""
+    for at, s in crossings(time, wave, vdd / 2):
+        if s == sense and at >= after:
+            return at
+    return None
+
+
+def logic_levels(values, vdd: float, where: str) -> list[int]:
+    """Each value as 0 or 1; a value within 10% of VDD/2 is no level."""
+    bits = []
+    for k, value in enumerate(values, start=1):
+        if abs(float(value) - vdd / 2) < 0.1 * vdd:
+            raise MeasureError(f"Q{k} is at {float(value):.3f} V {where}, within 10% of VDD/2")
+        bits.append(1 if value > vdd / 2 else 0)
+    return bits
+
+
+# -----------------------------------------------------------------------------
 # Picks
 # -----------------------------------------------------------------------------
 def least(values: dict[str, float]) -> tuple[str, float]:

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from asqcrit import measure as m
+from asqcrit.chain import SETTLE
 from asqcrit.deck import SPICEINIT, Point, batch_deck
 from asqcrit.raw import RawError, read_raw, trace_names
 
@@ -53,7 +54,51 @@ def _measure_op(traces: dict, args: dict) -> dict:
     return {"voltages": {name: float(wave[0]) for name, wave in traces.items()}}
 
 
-MEASURES = {"strike": _measure_strike, "charge": _measure_charge, "op": _measure_op}
+def _measure_chain_delay(traces: dict, args: dict) -> dict:
+    time, vdd = traces["time"], args["vdd"]
+    figures = {}
+    for part in ("stage", "inverter"):
+        out = traces[args[f"{part}_out"]]
+        delays = m.edge_delays(time, traces[args[f"{part}_in"]], out, vdd)
+        slews = m.transitions(time, out, vdd)
+        for edge in ("rise", "fall"):
+            if edge not in delays or edge not in slews:
+                raise m.MeasureError(f"the {part} output has no whole {edge} edge")
+            figures[f"{part}_{edge}"] = delays[edge]
+            figures[f"{part}_{edge}_slew"] = slews[edge]
+    return figures
+
+
+def _measure_chain_pass(traces: dict, args: dict) -> dict:
+    time, vdd = traces["time"], args["vdd"]
+    five = m.edge_delays(time, traces[args["five_in"]], traces[args["five_out"]], vdd) if "five_in" in args else {}
+    return {"width_in":  m.pulse_width(time, traces[args["first"]], vdd),
+            "width_out": m.pulse_width(time, traces[args["last"]], vdd),
+            "five_rise": five.get("rise"), "five_fall": five.get("fall")}
+
+
+def _measure_capture(traces: dict, args: dict) -> dict:
+    time, vdd, stages = traces["time"], args["vdd"], args["stages"]
+    waves = [traces[f"v(q{k})"] for k in range(1, stages + 1)]
+    rest = m.logic_levels([w[0] for w in waves], vdd, "at rest")
+    if rest != [k % 2 for k in range(1, stages + 1)]:
+        raise m.MeasureError("the chain does not rest with its odd stages high")
+    latched = m.logic_levels([w[-1] for w in waves], vdd, "at the end of the window")
+    struck = m.strike_response(time, traces[args["struck"]], vdd, args["t_strike"])
+    hold = m.first_crossing(time, traces[args["hold"]], vdd, -1, args["t_strike"])
+    if hold is None and latched != rest:
+        raise m.MeasureError("the latched pattern changed with no hold")
+    if hold is not None and float(time[-1]) - hold < SETTLE:
+        raise m.MeasureError(f"the hold at {hold:.4g} s comes less than {SETTLE:.3g} s before the end")
+    return {"rest": rest, "latched": latched, "upset": struck["upset"], "struck_start": struck["start"],
+            "struck_width": struck["width"],
+            "trigger": m.first_crossing(time, traces[args["trigger"]], vdd, -1, args["t_strike"]),
+            "hold": hold, "t_end": float(time[-1])}
+
+
+MEASURES = {"strike": _measure_strike, "charge": _measure_charge, "op": _measure_op,
+            "chain_delay": _measure_chain_delay, "chain_pass": _measure_chain_pass,
+            "capture": _measure_capture}
 
 
 def measure_point(point: Point, traces: dict) -> dict:
@@ -108,7 +153,32 @@ def _check_op(figures: dict, args: dict) -> str | None:
     return f"no voltage of {', '.join(missing)}" if missing else None
 
 
-CHECKS = {"strike": _check_strike, "charge": _check_charge, "op": _check_op}
+def _check_chain_delay(figures: dict, args: dict) -> str | None:
+    return _fields(figures, {f"{part}_{edge}{slew}": "number" for part in ("stage", "inverter")
+                             for edge in ("rise", "fall") for slew in ("", "_slew")})
+
+
+def _check_chain_pass(figures: dict, args: dict) -> str | None:
+    return _fields(figures, {name: "number or none" for name in ("width_in", "width_out", "five_rise", "five_fall")})
+
+
+def _check_capture(figures: dict, args: dict) -> str | None:
+    fault = _fields(figures, {"upset": "flag", "struck_start": "number or none", "struck_width": "number or none",
+                              "trigger": "number or none", "hold": "number or none", "t_end": "number"})
+    if fault:
+        return fault
+    for name in ("rest", "latched"):
+        bits = figures.get(name)
+        if not isinstance(bits, list) or len(bits) != args.get("stages") or \
+                not all(isinstance(b, int) and not isinstance(b, bool) and b in (0, 1) for b in bits):
+            return f"{name} is not a pattern of {args.get('stages')} stages"
+    if figures["upset"] != (figures["struck_start"] is not None):
+        return "upset and struck_start disagree"
+    return None
+
+
+CHECKS = {"strike": _check_strike, "charge": _check_charge, "op": _check_op,
+          "chain_delay": _check_chain_delay, "chain_pass": _check_chain_pass, "capture": _check_capture}
 
 
 def check_figures(point: Point, figures) -> str | None:

@@ -12,7 +12,8 @@ against the build with the shortest run that shows it. Cases F to J were found w
 strike method was built, and cases K to V while the tables, playback and the other four cells
 were built. Cases W to AC were found by running the study with bad inputs, ngspice faults,
 damaged cache entries and signals, and cases AD to AH, AI to AM and AN to AR by three
-further probes of the repair. A case whose part is not built yet carries its rule here and stands on
+further probes of the repair. Cases AS to AX were found while the pulse-capture chain was
+built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -139,10 +140,14 @@ further probes of the repair. A case whose part is not built yet carries its rul
      - A pulse longer than the strike-to-trigger distance is decoded as a shorter one with
        no warning.
      - medium
-     - The strike-to-trigger distance must be sized for the widest pulse of the study, the
-       decoder must report overflow when the struck stage is still changed at the hold,
-       and a capture must lie on each side of that limit. Not built yet.
-     - pending ``asqcrit:chain:overflow``
+     - The trigger delay is at least the widest capture, the chain holds the leading edge
+       with three stages to spare, the decoder reports overflow when the run reaches the
+       struck stage or the last stage, and two held-current captures lie on each side of
+       the overflow limit. Built.
+     - ``test_a_run_that_reaches_the_struck_or_last_stage_overflows``,
+       ``test_full_chain_is_overflow_with_a_lower_bound``; spec rows ``overflow_pair``,
+       ``trigger_over_widest``, ``spare_stages`` and ``decode_error`` in
+       ``signoff run signoff/set.toml``
    * - F
      - A garbled cache entry that is valid JSON but not a table of figures was returned
        as figures.
@@ -491,3 +496,51 @@ further probes of the repair. A case whose part is not built yet carries its rul
      - Output paths are expanded, and every study option has a help text.
      - ``test_output_paths_under_home_are_expanded``; the help texts were read from
        ``asqcrit study --help``
+   * - AS
+     - The decoded width exceeded the struck-node width by up to 1.65 stage delays. The
+       carried pulse is 0.2 to 0.9 stage delays wider than the struck node's pulse at VDD/2,
+       and the count adds the share of a stage that the leading edge has not crossed at the
+       hold.
+     - high
+     - The inverter PMOS is sized for equal transition times, the trigger delay is made of
+       chain stages, and a gate load sets the hold phase from a scan over the captures.
+       No phase meets 1.0 at all three tt corners, so tt_125C_1v80 (1.39) is left out of
+       the row and listed.
+     - spec row ``decode_error``; pending ``asqcrit:chain:tt_125C_1v80``; doc/chain.rst,
+       section 5
+   * - AT
+     - RESET_B reset only one side of the SR latch, so the operating point could rest in the
+       hold state. The bias-model captures at tt_n40C_1v80 started with the chain held.
+     - high
+     - The hold drivers follow ``sb``, which RESET_B low holds high, so reset forces the
+       pass state.
+     - the capture measurement fails a chain that does not rest with its odd stages high;
+       every capture of ``bench chain``
+   * - AU
+     - EN and EN_B taken from two delay taps one stage apart were 96 ps out of step, and
+       every capture decoded to an odd count.
+     - high
+     - Both come from the last tap, through two and three inversions.
+     - ``bench chain`` captures at the three tt corners
+   * - AV
+     - A trigger delay of inverters drifted against the stage delay by 0.15 stage delays
+       from tt_n40C_1v80 to tt_125C_1v80, which moved the hold phase.
+     - medium
+     - The trigger delay is two chain stages held in the pass state. The trigger delay
+       over the stage delay is 6.06, 6.07 and 6.11 at the three tt corners.
+     - ``trigger_delay`` and ``stage_delay`` rows of ``bench chain``
+   * - AW
+     - A propagation limit found with pulses at the chain input let in strike pulses that
+       die before the trigger (bias model at LET 4, 207.9 ps, at tt_125C_1v80 decoded to
+       nothing).
+     - medium
+     - The limit is found with strikes of each current model at the struck node, by
+       bisection of the LET, and each capture is judged against its model's limit.
+     - ``propagation_limit`` rows; ``test_below_limit_overflowed_and_unstruck_captures_are_listed_not_judged``
+   * - AX
+     - The architecture sized the chain for a bias-model pulse of 1.8 ns at LET 50. The
+       widest capture is 0.49 ns, and neither model reaches the overflow limit below LET 100.
+     - low
+     - The trigger delay is sized from the measured widest capture, and the captures beside
+       the overflow limit use a held current of 1 mA.
+     - ``widest_capture`` and ``overflow_pair`` rows

@@ -13,6 +13,11 @@ isobufsrc_4, clkinvkapwr_8 and inputisolatch_1 (struck only in its hold state) a
 tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80. The parts of the design that are not built yet,
 and every table that missed, are listed with their reasons in `signoff/pending`.
 
+A self-triggered pulse-capture chain after the lead document, Chapter III, is built from
+sky130_fd_pr devices in `cells/`. It captures a strike at stage 2, decodes the latched
+pattern into a width in stage delays, and is judged against the struck-node width. Its
+datasheet is `doc/chain.rst`.
+
 ## 1 Tools
 
 The tools below must be on the machine.
@@ -36,6 +41,7 @@ Each of the two commands below does its own set-up on a fresh machine.
 |---|---|
 | `make study` | runs the main study on the embedded default: all six cells at the three tt corners on a local process pool |
 | `make test` | passes the unit and simulation tests |
+| `make chain` | runs the chain benches at the three tt corners and writes `reports/chain.md` |
 
 The main study writes the outputs below. The reports are small and committed; the lookup
 files are results and are not.
@@ -91,8 +97,13 @@ once, inside its benches. Its spec rows are the playback gates `width_playback` 
 `charge_playback` of each cell (worst error over its bound at most 1.0), the hand checks
 `let_to_charge` and `bias_model_charge`, the junction bias `struck_junction_bias` of each
 cell, and one recorded row for the critical charge of every struck case
-(`signoff/set.strike.toml`, written by `python3 -m asqcrit rows`). Two planted faults in
-`tests/faults/` must each fail their row.
+(`signoff/set.strike.toml`, written by `python3 -m asqcrit rows`). The chain bench
+(`python3 -m asqcrit bench chain`) adds the accuracy row `decode_error` (at most 1.0 stage
+delay), the sizing rows `trigger_over_widest`, `spare_stages` and `overflow_pair`, and
+recorded rows for the stage delay, inverter delay, transition ratio, propagation limit,
+trigger delay and widest capture. `decode_error` is judged at tt_n40C_1v80 and tt_025C_1v80
+only, because it misses at tt_125C_1v80, which stands on the pending list with its measured
+error. Three planted faults in `tests/faults/` must each fail their row.
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run signoff/set.toml`, prints
 `signoff/pending`, and fails when sign-off fails or when an accuracy row stands on the pending
@@ -102,10 +113,11 @@ list.
 
 | path | content |
 |---|---|
-| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, cache, executor, signals, study, bench, report, publish, plots, commands, cli |
+| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, cache, executor, signals, study, chain, bench, report, publish, plots, commands, cli |
+| cells/ | the chain's own subcircuits: `asqcrit_stage.spice` (stage and bare inverter) and `asqcrit_trigger.spice` (SR latch, trigger delay, hold drivers) |
 | asqcrit/templates/ | SPICE deck templates and the bias-dependent subcircuit |
 | bench/ | `points_per_second.py`, a batch deck against one ngspice process per point |
 | signoff/ | the sign-off configuration, its generated strike rows, and the pending list |
 | tests/ | unit and simulation tests, `cases/` for own decks, `faults/` for planted faults |
-| doc/ | the design review table |
-| reports/ | the reports of the main study |
+| doc/ | the chain datasheet and the design review table |
+| reports/ | the reports of the main study and `chain.md` |
