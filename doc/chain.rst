@@ -199,11 +199,41 @@ and misses by 0.39. That corner is left out of the ``decode_error`` row and stan
 pending list with its measured error. Because the phase was chosen on the same captures that
 the row judges, the two passing corners are no check at unseen charges.
 
+A second run at 28 more LETs for each model (2 x 1.15^k for k from 0 to 27, 63 judged captures
+at each corner) was made on the chosen design. Its worst ratios are given below. Every miss is
+a bias-model pulse within 4 to 25 ps of that model's propagation limit. Such a pulse passes
+the 10 stages of the limit bench with its width within one stage delay but shrinks further,
+or dies, before the hold reaches it at stages 13 to 17. The double-exponential captures stay
+within the bound at every corner. The misses stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - greatest ratio over the decoded width
+     - greatest ratio under it
+     - captures past 1.0
+   * - tt_n40C_1v80
+     - 0.98
+     - 1.98 (bias LET 4.626)
+     - bias LET 4.626 and 5.32
+   * - tt_025C_1v80
+     - 0.91
+     - 2.06 (bias LET 4.626)
+     - bias LET 4.626 and 5.32
+   * - tt_125C_1v80
+     - 0.72
+     - 2.18 (bias LET 4.626)
+     - bias LET 4.626, 5.32, 6.0 and 6.118
+
 6 Runs
 ======
 
-Every figure above comes from ``asqcrit chain`` on the working tree of this change
-(2026-12-23, 150 points, 448 s on six cores), which wrote ``reports/chain.md``, and the same
-benches run as ``python3 -m asqcrit bench chain`` inside ``signoff run signoff/set.toml``.
+Every figure of sections 2 to 4 comes from ``asqcrit chain`` on the working tree of commit
+eb436ed before it was made (2026-12-23, 150 points, 448 s on six cores), which wrote
+``reports/chain.md``. The same benches run as ``python3 -m asqcrit bench chain`` inside
+``signoff run signoff/set.toml`` and gave the same figures at tt_025C_1v80 (``signoff sim``).
+The check at more LETs in section 5 is a script run outside the package on commit eb436ed,
+and it is not part of the sign-off.
 The planted fault ``tests/faults/decoder_inverter_delay.patch`` feeds the decoder the bare
 inverter delay and must fail ``decode_error``.

@@ -12,7 +12,7 @@ against the build with the shortest run that shows it. Cases F to J were found w
 strike method was built, and cases K to V while the tables, playback and the other four cells
 were built. Cases W to AC were found by running the study with bad inputs, ngspice faults,
 damaged cache entries and signals, and cases AD to AH, AI to AM and AN to AR by three
-further probes of the repair. Cases AS to AX were found while the pulse-capture chain was
+further probes of the repair. Cases AS to AY were found while the pulse-capture chain was
 built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
@@ -544,3 +544,11 @@ built. A case whose part is not built yet carries its rule here and stands on
      - The trigger delay is sized from the measured widest capture, and the captures beside
        the overflow limit use a held current of 1 mA.
      - ``widest_capture`` and ``overflow_pair`` rows
+   * - AY
+     - A bias-model pulse just above its propagation limit passes the 10 stages of the
+       limit bench but shrinks or dies before the hold reaches it at stages 13 to 17, and
+       decodes short by up to 2.18 stage delays at LETs outside the gate's set.
+     - medium
+     - None yet. A limit taken over the stages that a pulse travels before the hold would
+       change the architecture's definition, so the misses stand on the pending list.
+     - pending ``asqcrit:chain:near_limit``; doc/chain.rst, section 5

@@ -219,16 +219,21 @@ def test_stage_transition_matches_ngspice_meas(tmp_path):
     assert abs(ours["fall"] - found["fall_slew"]) < 0.5 * PS
 
 
-def test_struck_width_of_a_capture_matches_ngspice_meas(tmp_path):
+def test_struck_width_and_trigger_delay_of_a_capture_match_ngspice_meas(tmp_path):
     setup = kit_setup("tt_025C_1v80", [])
     circuit = c.capture_circuit(setup, "dexp")
-    node = f"v(xs{c.STRUCK_STAGE}.m)"
-    charge = 2e-13
-    text = circuit.text.replace(".param strike=0", f".param strike={fmt(charge)}")
+    node, trigger = f"v(xs{c.STRUCK_STAGE}.m)", f"v(y{c.TRIGGER_STAGE})"
+    half = fmt(VDD / 2)
+    text = circuit.text.replace(".param strike=0", f".param strike={fmt(2e-13)}")
     found, traces = _ngspice_measures(tmp_path, text, [
         f"tran {fmt(c.STEP)} {fmt(c.T_START + c.CAPTURE_WINDOW)} 0 {fmt(c.STEP)}",
-        f"meas tran width TRIG {node} VAL={fmt(VDD / 2)} RISE=1 TARG {node} VAL={fmt(VDD / 2)} FALL=1",
-    ], [node])
-    ours = m.pulse_width(traces["time"], traces[node], VDD)
-    assert ours > 200 * PS
+        f"meas tran width TRIG {node} VAL={half} RISE=1 TARG {node} VAL={half} FALL=1",
+        f"meas tran hold TRIG {trigger} VAL={half} FALL=1 TARG v(en) VAL={half} FALL=1",
+    ], [node, trigger, "v(en)"])
+    time = traces["time"]
+    ours = m.pulse_width(time, traces[node], VDD)
+    hold = (m.first_crossing(time, traces["v(en)"], VDD, -1, c.T_START)
+            - m.first_crossing(time, traces[trigger], VDD, -1, c.T_START))
+    assert ours > 200 * PS and hold > 400 * PS
     assert abs(ours - found["width"]) < 0.5 * PS
+    assert abs(hold - found["hold"]) < 0.5 * PS
