@@ -13,7 +13,7 @@ from asqcrit.kit import Setup
 
 CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
 
-# chain, after the lead document's 0.13 um design
+# chain, after On Chip Characterization of Single Event Transient Pulse Widths, Chapter VI (0.13 um design)
 STRUCK_STAGE  = 2
 TRIGGER_STAGE = 11
 STAGES        = 20

@@ -136,10 +136,11 @@ the struck node for the limit less one stage delay and the limit plus one. The f
 4 Figures
 =========
 
-The figures of each corner are given below. The transition ratio is the lead document's
-claim of about 2.5 (Chapter III), recomputed for this stage. The propagation limit is the
-least struck-node width, found by bisection of the LET, whose pulse passes 10 stages with its
-width within one stage delay, for each current model.
+The figures of each corner are given below. The transition ratio is the claim of about 2.5
+in On Chip Characterization of Single Event Transient Pulse Widths, Chapter III, recomputed
+for this stage. The propagation limit is the least struck-node width, found by bisection of
+the LET, whose pulse passes 10 stages with its width within one stage delay, for each
+current model.
 
 .. list-table::
    :header-rows: 1

@@ -13,10 +13,11 @@ isobufsrc_4, clkinvkapwr_8 and inputisolatch_1 (struck only in its hold state) a
 tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80. The parts of the design that are not built yet,
 and every table that missed, are listed with their reasons in `signoff/pending`.
 
-A self-triggered pulse-capture chain after the lead document, Chapter III, is built from
-sky130_fd_pr devices in `cells/`. It captures a strike at stage 2, decodes the latched
-pattern into a width in stage delays, and is judged against the struck-node width. Its
-datasheet is `doc/chain.rst`.
+A self-triggered pulse-capture chain after On Chip Characterization of Single Event
+Transient Pulse Widths, Chapter III (Pulse Capture Circuit), is built from sky130_fd_pr
+devices in `cells/`. It captures a strike at stage 2, decodes the latched pattern into a
+width in stage delays, and is judged against the struck-node width. Its datasheet is
+`doc/chain.rst`.
 
 ## 1 Tools
 
