@@ -9,8 +9,9 @@ from asqcrit.deck import Circuit, Point, fmt, template
 from asqcrit.executor import Runner
 from asqcrit.kit import Setup, cell_spec
 from asqcrit.measure import least
-from asqcrit.search import START_CHARGE
-from asqcrit.study import LOAD, STEP, WINDOW, build_circuits, find_cases, run_corner
+from asqcrit.search import NO_UPSET, START_CHARGE
+from asqcrit.corner import run_corner
+from asqcrit.study import LOAD, STEP, WINDOW, build_circuits, find_cases
 from asqcrit.tables import worst
 
 SEED      = 20261222
@@ -88,7 +89,7 @@ def strike(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, fl
             if result.search.failed:
                 print(f"{label}: {result.search.failed}")
             elif result.critical is None:
-                print(f"{label}: no upset below {result.search.ceiling * 1e12:.0f} pC")
+                print(f"{label}: {NO_UPSET}")
             else:
                 figures.append((label, result.critical * 1e15))
             jobs.append(result.tables)
@@ -97,6 +98,11 @@ def strike(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, fl
             print(f"pending {key}: {why}")
         for note in job.notes:
             print(f"{job.name}: {note}")
+        for what, let, load, ratio, table, direct in job.width_errors:
+            if what.startswith("edge score point"):
+                shown = [f"{w * 1e12:.2f} ps" if isinstance(w, float) else str(w) for w in (table, direct)]
+                print(f"{job.name}: {what}, {load * 1e15:g} fF: table {shown[0]}, direct {shown[1]}, "
+                      f"{ratio:.3f} of the bound")
     for row, errors in (("width_playback", [e for j in jobs for e in j.width_errors]),
                         ("charge_playback", [e for j in jobs for e in j.charge_errors])):
         pick = worst(errors)

@@ -24,8 +24,9 @@ class Cache:
     def _path(self, key: str) -> Path:
         return self.root / key[:2] / f"{key}.json"
 
-    def get(self, key: str, check=None) -> dict | None:
-        """Figures of a key, or None; check(figures) names a fault of an entry or gives None."""
+    def get(self, key: str, check=None, count: bool = True) -> dict | None:
+        """Figures of a key, or None; check(figures) names a fault of an entry or gives None.
+        A read with count false, of a point already given in this run, is no hit."""
         path = self._path(key)
         if not path.exists() and not path.is_symlink():
             self.misses += 1
@@ -46,7 +47,8 @@ class Cache:
             self.misses += 1
             self.garbled += 1
             return None
-        self.hits += 1
+        if count:
+            self.hits += 1
         return figures
 
     def put(self, key: str, figures: dict) -> None:

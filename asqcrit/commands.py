@@ -13,6 +13,7 @@ from collections import Counter
 from pathlib import Path
 
 from asqcrit import bench, chain, publish, report, study, table
+from asqcrit.corner import run_corner
 from asqcrit.deck import DeckError
 from asqcrit.executor import Runner, SchedulerError, SimulationError, dask_executor
 from asqcrit.kit import CELLS, KitError, corner, kit_setup, setup_from_env
@@ -133,6 +134,7 @@ def run_record(args, runner: Runner, cases: list, command: str, started: float) 
         "points":                runner.cache.hits + runner.simulated,
         "simulated":             runner.simulated,
         "cache_hits":            runner.cache.hits,
+        "repeated":              runner.repeated,
         "garbled_cache_entries": runner.cache.garbled,
         "workers":               runner.workers if not args.scheduler else f"Dask at {args.scheduler}",
         "cores":                 len(os.sched_getaffinity(0)),
@@ -154,13 +156,13 @@ def _study(args) -> int:
     cases = []
     with _running(Runner(build, args.workers, executor=executor)) as runner:
         for setup, circuits in plans:
-            cases += study.run_corner(runner, setup, args.cells, args.models, seed=SEED,
+            cases += run_corner(runner, setup, args.cells, args.models, seed=SEED,
                                       circuits=circuits)
     command = "asqcrit " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     record = run_record(args, runner, cases, command, started)
     written = report.write_reports(cases, reports, tables, command, record)
-    print(f"{len(cases)} cases; {runner.simulated} points simulated, {runner.cache.hits} from the cache; "
-          f"reports in {reports}/, {written} lookup files in {tables}/")
+    print(f"{len(cases)} cases; {runner.simulated} points simulated, {runner.cache.hits} from the cache, "
+          f"{runner.repeated} repeated within this run; reports in {reports}/, {written} lookup files in {tables}/")
     return 0
 
 

@@ -137,11 +137,12 @@ class Point:
     measure:  str
     args:     tuple[tuple[str, object], ...]
     early:    tuple[str, ...] = ()
+    steps:    int = 0      # time points after which an early-ending run fails; 0 for none
 
     @classmethod
     def make(cls, circuit: Circuit, values: dict[str, float], analysis: str,
              stop: float | None, saves: tuple[str, ...], measure: str,
-             early: tuple[str, ...] = (), **args) -> "Point":
+             early: tuple[str, ...] = (), steps: int = 0, **args) -> "Point":
         names = dict(circuit.defaults)
         unknown = set(values) - set(names)
         if unknown:
@@ -149,13 +150,17 @@ class Point:
         names.update(values)
         if early and (len(early) not in (1, 2) or stop is None):
             raise DeckError("an early end needs a transient and one or two stop conditions")
+        if steps and not early:
+            raise DeckError("a step count limit needs an early end")
+        if not (isinstance(steps, int) and steps >= 0):
+            raise DeckError(f"step count limit {steps!r} is not a whole number")
         return cls(circuit, tuple(sorted(names.items())), analysis, stop, tuple(saves),
-                   measure, tuple(sorted(args.items())), tuple(early))
+                   measure, tuple(sorted(args.items())), tuple(early), steps)
 
     @functools.cached_property
     def key(self) -> str:
         body = json.dumps([self.circuit.key, [(n, fmt(v)) for n, v in self.values],
-                           self.analysis, self.saves, self.measure, self.args, self.early],
+                           self.analysis, self.saves, self.measure, self.args, self.early, self.steps],
                           default=str)
         return hashlib.sha256(body.encode()).hexdigest()
 
@@ -176,11 +181,21 @@ class Point:
         # The transient pauses when the output leaves its rest level and, if it
         # did, resumes until the output is back, so that a returned pulse ends
         # its run at the return crossing and not at the end of the window.
-        lines = ["delete all", f"stop when {self.early[0]}", self.analysis]
+        # "stop after" counts time points from the start of the run, and a run
+        # that reaches it prints the line that fails its point.
+        limit = [f"stop after {self.steps}"] if self.steps else []
+        reached = (["let asq_steps = length(time)", f"if asq_steps >= {self.steps}",
+                    f"echo asqcrit step count limit of {self.steps} time points reached", "end"]
+                   if self.steps else [])
+        lines = ["delete all", *limit, f"stop when {self.early[0]}", self.analysis, *reached]
         if len(self.early) == 2:
             lines += ["let asq_end = time[length(time)-1]",
-                      f"if asq_end < {fmt(self.stop * (1 - 1e-9))}",
-                      "delete all", f"stop when {self.early[1]}", "resume", "end"]
+                      f"if asq_end < {fmt(self.stop * (1 - 1e-9))}"]
+            if self.steps:
+                lines += [f"if asq_steps < {self.steps}"]
+            lines += ["delete all", *limit, f"stop when {self.early[1]}", "resume", *reached, "end"]
+            if self.steps:
+                lines += ["end"]
         return lines + ["delete all"]
 
 

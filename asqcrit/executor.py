@@ -128,7 +128,9 @@ class Runner:
         self._local = executor is None
         self.progress = progress
         self.simulated = 0
+        self.repeated = 0                  # requests for a point that this runner had already given
         self.failed: dict[str, str] = {}   # key -> reason, so a failed point runs once a process
+        self._given: set[str] = set()
 
     def executor(self) -> Executor:
         if self._executor is None:
@@ -170,11 +172,15 @@ class Runner:
             if key in self.failed:
                 failures.append((point, self.failed[key]))
                 continue
-            hit = self.cache.get(key, lambda figures, point=point: check_figures(point, figures))
+            repeat = key in self._given
+            hit = self.cache.get(key, lambda figures, point=point: check_figures(point, figures), count=not repeat)
+            if repeat and hit is not None:
+                self.repeated += 1
             if hit is None:
                 todo.append(point)
             else:
                 figures[key] = hit
+                self._given.add(key)
         if todo:
             self.run_root.mkdir(parents=True, exist_ok=True)
             pool = self.executor()
@@ -192,6 +198,7 @@ class Runner:
                         else:
                             self.cache.put(outcome.key, outcome.figures)
                             figures[outcome.key] = outcome.figures
+                            self._given.add(outcome.key)
                     self._bar(done, len(todo))
             except BaseException:
                 # a signal or a batch that raised leaves no batch running

@@ -19,7 +19,8 @@ from asqcrit.raw import RawError, read_raw, trace_names
 
 # Log lines that fail the point whose segment holds them.
 _FAILURE = re.compile(r"^\s*error\b|error:|simulation\(s\) aborted|timestep too small|"
-                      r"fatal|singular matrix|no such (vector|file)|unknown (subckt|model)",
+                      r"fatal|singular matrix|no such (vector|file)|unknown (subckt|model)|"
+                      r"step count limit of \d+ time points reached",
                       re.IGNORECASE)
 _BEGIN = re.compile(r"^asqcrit-point-begin (\w+)")
 _END = re.compile(r"^asqcrit-point-end (\w+)")

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from asqcrit import plots, publish
 from asqcrit import strike as s
+from asqcrit.search import NO_UPSET
 
 # Files of the reports folder that a study writes; others there are kept
 STUDY_FILES = ("side_by_side.csv", "side_by_side.md", "study.md", "run_record.json",
@@ -29,7 +30,7 @@ def _charge(result, depth_um: float) -> tuple[str, str]:
     if result.search.failed:
         return "ngspice failed", ""
     if result.critical is None:
-        return f"no upset below {result.search.ceiling * 1e12:.0f} pC", ""
+        return NO_UPSET, ""
     return f"{result.critical * 1e15:.3f}", f"{s.let_from_charge(result.critical, depth_um):.3f}"
 
 
@@ -54,6 +55,8 @@ def rows(cases: list) -> list[dict]:
         diff = ""
         if dexp and bias and dexp.critical is not None and bias.critical is not None:
             diff = f"{(bias.critical - dexp.critical) / dexp.critical * 100:+.2f}"
+        elif any(r is not None and r.search.no_upset for r in (dexp, bias)):
+            diff = "no upset"
         table.append({
             "cell": case.cell.short, "state": case.cell.state_name(case.state),
             "node": case.junction.node, "polarity": case.junction.polarity,
@@ -112,7 +115,9 @@ def write_tables(cases: list, folder: Path) -> int:
             job = result.tables
             if job is None:
                 continue
-            charge = job.charge_table() if job.charge_fail is None else None
+            charge = job.charge_table() if job.has_charge else None
+            if job.quiet:
+                charge = table.QuietTable(job.depth_um)
             width = job.width_table() if job.has_width else None
             notes = list(job.notes) + [why for _, why in job.pending_rows()]
             tables[name] = (charge, width, notes)
@@ -195,8 +200,9 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
         "# Strike study: tables and playback",
         "",
         f"Made by `{command}` ({record['date']}, {record['workers']} workers on {record['cores']} cores, "
-        f"{record['seconds'] / 60:.1f} min wall time, {record['simulated']} points simulated and "
-        f"{record['cache_hits']} taken from the cache). Playback points are drawn with seed {record['seed']}.",
+        f"{record['seconds'] / 60:.1f} min wall time, {record['simulated']} points simulated, "
+        f"{record['cache_hits']} taken from the cache and {record['repeated']} repeated within the run). "
+        f"Playback points are drawn with seed {record['seed']}.",
         "",
         "The table below gives, for each corner, the cases (cell, state and struck junction), the tables "
         "(a case under one current model), how many critical-charge and width tables were written, the "

@@ -6,11 +6,22 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+from asqcrit.strike import charge_from_let
+
 START_CHARGE  = 5e-15     # first upper end of the bracket
-DOUBLINGS     = 14        # ceiling 5 fC x 2^14 = 82 pC
+CEILING_LET   = 200.0     # MeV cm2/mg, twice the study's highest LET
 REL_WIDTH     = 1e-4      # stop below 0.01% of the upper end
+WIDEN         = 4         # growth of the spread of a bracket around an estimate that missed
 ABS_WIDTH     = 1e-19     # or below 0.1 aC, whichever is larger
-CEILING       = START_CHARGE * 2 ** DOUBLINGS
+NO_UPSET      = f"no upset below LET {CEILING_LET:g}"
+
+
+def ceiling_charge(depth_um: float) -> float:
+    """Highest charge that a search tries: LET 200 at the collection depth."""
+    return charge_from_let(CEILING_LET, depth_um)
+
+
+CEILING = ceiling_charge(1.5)   # at the depth of both current models
 
 
 class SearchError(RuntimeError):
@@ -19,36 +30,46 @@ class SearchError(RuntimeError):
 
 @dataclass
 class Bisection:
-    """Least charge that upsets, bracketed by doubling and then halved."""
+    """Least charge that upsets, bracketed by doubling up to the ceiling and then halved."""
     start:     float = START_CHARGE
-    doublings: int = DOUBLINGS
+    ceiling:   float = CEILING
     rel:       float = REL_WIDTH
     absolute:  float = ABS_WIDTH
     low:       float = 0.0
     high:      float | None = None
     trial:     float | None = None
-    tried:     int = 0
     rounds:    int = 0
     no_upset:  bool = False
     failed:    str | None = None
+    estimate:  float | None = None
+    spread:    float = 0.0
     low_guess: float | None = None
+    widened:   int = 0
     history:   list = field(default_factory=list)
 
     def __post_init__(self):
-        self.trial = self.start
+        if not (math.isfinite(self.ceiling) and self.ceiling > 0 and math.isfinite(self.start)
+                and self.start > 0):
+            raise SearchError(f"no search from {self.start!r} up to {self.ceiling!r}")
+        self.trial = min(self.start, self.ceiling)
 
     @classmethod
-    def near(cls, estimate: float, spread: float = 0.1) -> "Bisection":
-        """A search whose bracket starts around an estimate; both ends are simulated."""
+    def at_depth(cls, depth_um: float) -> "Bisection":
+        """A cold search up to the charge of LET 200 at the collection depth."""
+        return cls(ceiling=ceiling_charge(depth_um))
+
+    @classmethod
+    def near(cls, estimate: float, ceiling: float, spread: float = 0.1) -> "Bisection":
+        """A search whose bracket starts around an estimate; both ends are simulated,
+        and an end that misses moves out by four times the last spread."""
         if not (math.isfinite(estimate) and estimate > 0 and 0 < spread < 1):
             raise SearchError(f"no bracket around {estimate!r} with spread {spread!r}")
-        high = estimate * (1 + spread)
-        doublings = max(0, math.ceil(math.log2(CEILING / high)))
-        return cls(start=high, doublings=doublings, low_guess=estimate * (1 - spread))
+        return cls(start=estimate * (1 + spread), ceiling=ceiling, estimate=estimate, spread=spread,
+                   low_guess=estimate * (1 - spread))
 
-    @property
-    def ceiling(self) -> float:
-        return self.start * 2 ** self.doublings
+    def _wider(self, sense: int) -> float:
+        self.widened += 1
+        return self.estimate * (1 + sense * self.spread * WIDEN ** self.widened)
 
     @property
     def done(self) -> bool:
@@ -65,17 +86,27 @@ class Bisection:
             if upset:
                 self.high = charge
                 if self.low_guess is not None and self.low < self.low_guess < charge:
-                    self.trial, self.low_guess = self.low_guess, None
+                    self.trial = self.low_guess
                     return
             else:
                 self.low = charge
-                if self.tried >= self.doublings:
+                if charge >= self.ceiling * (1 - 1e-12):
                     self.no_upset = True
                     self.trial = None
                     return
-                self.tried += 1
-                self.trial = charge * 2
+                self.trial = min(self._wider(+1) if self.estimate else charge * 2, self.ceiling)
                 return
+        elif charge == self.low_guess:
+            self.low_guess = None
+            if upset:
+                # the lower end upset too, so it moves down while it stays above zero
+                self.high = charge
+                lower = self._wider(-1)
+                if lower > self.low:
+                    self.trial = self.low_guess = lower
+                    return
+            else:
+                self.low = charge
         elif upset:
             self.high = charge
         else:
@@ -102,5 +133,5 @@ class Bisection:
         if self.failed:
             raise SearchError(self.failed)
         if self.no_upset:
-            raise SearchError(f"no upset below {self.ceiling * 1e12:.0f} pC")
+            raise SearchError(f"{NO_UPSET} ({self.ceiling * 1e15:.4g} fC)")
         return self.high

@@ -3,6 +3,7 @@
 # =============================================================================
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from asqcrit import strike as s
@@ -13,6 +14,7 @@ from asqcrit.search import Bisection
 WINDOW       = 2e-9    # simulated time after the strike
 WINDOW_REDOS = 3       # doublings of the window for an unreturned output
 STEP         = 1e-12   # maxstep of every transient
+STEP_LIMIT   = 10      # time points a strike may take, over the count of maxsteps to its stop
 LOAD         = 2e-15   # load of the side-by-side table
 WIDTH_LETS   = (10.0, 50.0)
 
@@ -115,8 +117,9 @@ class StrikeCircuit:
             leave, back = back, leave
         early = (leave,) if upset_only else (leave, back)
         saves = tuple(dict.fromkeys((out, f"v({n_net})", f"v({p_net})")))
+        steps = math.ceil(STEP_LIMIT * stop / STEP * (1 - 1e-12))
         return Point.make(self.circuit(junction), values, f"tran {fmt(STEP)} {fmt(stop)} 0 {fmt(STEP)}",
-                          stop, saves, "strike", early=early, out=out, n_side=f"v({n_net})",
+                          stop, saves, "strike", early=early, steps=steps, out=out, n_side=f"v({n_net})",
                           p_side=f"v({p_net})", vdd=self.vdd, t_strike=self.model.t_strike,
                           rest_high=rest_high)
 
@@ -273,7 +276,7 @@ def critical_charges(runner, circuits: dict, cases: list[Case], models: list[str
     searches = []
     for case in cases:
         for name in models:
-            case.results[name] = ModelResult(Bisection())
+            case.results[name] = ModelResult(Bisection.at_depth(circuits[(case.cell.name, name)].model.depth_um))
             searches.append(Search(case, name, LOAD, case.results[name].search))
     run_searches(runner, circuits, searches)
     for item in searches:
@@ -298,29 +301,3 @@ def _note_bias(result: ModelResult, bias: float | None) -> None:
     if bias is None:
         return
     result.bias = bias if result.bias is None else min(result.bias, bias)
-
-
-# -----------------------------------------------------------------------------
-# Whole study at one corner
-# -----------------------------------------------------------------------------
-def run_corner(runner, setup: Setup, cells: list[str], models: list[str],
-               widths: bool = True, tables: bool = True, seed: int = 0,
-               circuits: dict | None = None) -> list[Case]:
-    from asqcrit import tables as t
-
-    if circuits is None:
-        circuits = build_circuits(setup, cells, models)
-    op_circuits = {cell_spec(c).name: circuits[(cell_spec(c).name, models[0])] for c in cells}
-    cases = find_cases(runner, setup, op_circuits)
-    if not cases:
-        raise StudyError("no struck junction was found")
-    critical_charges(runner, circuits, cases, models)
-    if widths:
-        pulse_widths(runner, circuits, cases, models)
-    if tables:
-        jobs = [t.Job(case, name, circuits[(case.cell.name, name)].model.depth_um)
-                for case in cases for name in models]
-        t.build(runner, circuits, jobs, seed)
-        for job in jobs:
-            job.case.results[job.model].tables = job
-    return cases

@@ -17,7 +17,7 @@ LOADS   = (1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15)
 U_GRID  = (0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0)
 LET_TOP = 100.0    # MeV cm2/mg, the study's highest LET
 EDGE_U  = 0.005    # first node, the resolution of the critical-charge search
-LEVELS  = 4        # midpoint refinement levels
+LEVELS  = 5        # midpoint refinement levels
 
 WIDTH_REL,  WIDTH_ABS  = 0.05, 2e-12
 CHARGE_REL, CHARGE_ABS = 0.05, 0.2e-15
@@ -51,11 +51,17 @@ def _pchip(x: list[float], y: list[float], at: float) -> float:
 # -----------------------------------------------------------------------------
 # Critical charge against load
 # -----------------------------------------------------------------------------
+def _in_loads(load: float, low: float, high: float) -> bool:
+    return low * (1 - 1e-12) <= load <= high * (1 + 1e-12)
+
+
 @dataclass
 class ChargeTable:
-    loads:    list[float]
-    charges:  list[float]
-    depth_um: float
+    """Critical charge against load; above quiet_above no LET up to 100 upsets."""
+    loads:       list[float]
+    charges:     list[float]
+    depth_um:    float
+    quiet_above: float | None = None
 
     def __post_init__(self):
         _check_axis("load", self.loads)
@@ -64,16 +70,40 @@ class ChargeTable:
         for q in self.charges:
             if not (isinstance(q, (int, float)) and math.isfinite(q) and q > 0):
                 raise TableError(f"critical charge {q!r} is not a positive number")
+        if self.quiet_above is not None and not (
+                isinstance(self.quiet_above, (int, float)) and _in_loads(self.quiet_above, self.loads[0], self.loads[-1])):
+            raise TableError(f"the load {self.quiet_above!r} above which no upset is answered lies outside the "
+                             f"charge table's loads")
+
+    @property
+    def top(self) -> float:
+        """Highest load that the table answers."""
+        return LOADS[-1] if self.quiet_above is not None else self.loads[-1]
 
     def charge(self, load: float) -> float:
-        return _pchip(self.loads, self.charges, load)
+        """PCHIP of log Q against log load, which follows the steep rise at high load."""
+        if not _in_loads(load, self.loads[0], self.loads[-1]):
+            raise TableError(f"load {load * 1e15:g} fF lies outside the charge table's loads "
+                             f"{self.loads[0] * 1e15:g} to {self.loads[-1] * 1e15:g} fF")
+        return math.exp(_pchip(self.loads, [math.log(q) for q in self.charges], load))
 
     def let_crit(self, load: float) -> float:
+        if self.quiet_above is not None and self.quiet_above < load and _in_loads(load, self.loads[0], self.top):
+            return math.inf
         return s.let_from_charge(self.charge(load), self.depth_um)
 
-    def without(self, load: float) -> "ChargeTable":
-        keep = [k for k, l in enumerate(self.loads) if l != load]
-        return ChargeTable([self.loads[k] for k in keep], [self.charges[k] for k in keep], self.depth_um)
+
+@dataclass
+class QuietTable:
+    """A case with no upset below LET 200 at any load of the grid."""
+    depth_um: float
+    loads:    tuple[float, float] = (LOADS[0], LOADS[-1])
+
+    def let_crit(self, load: float) -> float:
+        if not _in_loads(load, *self.loads):
+            raise TableError(f"load {load * 1e15:g} fF lies outside the loads "
+                             f"{self.loads[0] * 1e15:g} to {self.loads[-1] * 1e15:g} fF")
+        return math.inf
 
 
 # -----------------------------------------------------------------------------
@@ -170,7 +200,8 @@ class WidthTable:
         return _pchip([c.load for c in run], [c.width_at(u) for c in run], load)
 
     def lookup(self, let: float, load: float) -> Answer:
-        """Width for a LET and load, or no upset below the critical LET."""
+        """Width for a LET and load, or no upset below the critical LET. Below the
+        first node the width falls as the square root of the overdrive."""
         if not (math.isfinite(let) and let > 0):
             raise TableError(f"LET {let!r} is not a positive number")
         if let > LET_TOP * (1 + 1e-9):
@@ -179,9 +210,9 @@ class WidthTable:
         if let < critical:
             return Answer(False)
         u = let / critical - 1
-        edge = u < EDGE_U
-        u = max(u, EDGE_U)
-        return Answer(True, self.width_at(u, load), u, edge)
+        if u < EDGE_U:
+            return Answer(True, self.width_at(EDGE_U, load) * math.sqrt(u / EDGE_U), u, True)
+        return Answer(True, self.width_at(u, load), u, False)
 
 
 def _check_axis(name: str, values: list[float]) -> None:
@@ -198,14 +229,19 @@ def _check_axis(name: str, values: list[float]) -> None:
 # JSON files
 # -----------------------------------------------------------------------------
 def to_json(case: dict, tables: dict) -> str:
-    """One case at one corner; tables maps a model to (ChargeTable, WidthTable or None, notes)."""
+    """One case at one corner; tables maps a model to (charge, width, notes), where
+    charge is a ChargeTable, a QuietTable or None and width a WidthTable or None."""
     models = {}
     for name, (charge, width, notes) in tables.items():
         entry = {"notes": notes}
-        if charge is not None:
+        if isinstance(charge, QuietTable):
+            entry["no_upset"] = {"depth_um": charge.depth_um, "load_fF": [l * 1e15 for l in charge.loads]}
+        elif charge is not None:
             entry["charge"] = {"depth_um": charge.depth_um,
                                "load_fF": [l * 1e15 for l in charge.loads],
                                "qcrit_fC": [q * 1e15 for q in charge.charges]}
+            if charge.quiet_above is not None:
+                entry["charge"]["no_upset_above_fF"] = charge.quiet_above * 1e15
         if width is not None:
             entry["width"] = [{"load_fF": c.load * 1e15, "let_crit": c.let_crit,
                                "u": c.u, "width_ps": [w * 1e12 for w in c.width]}
@@ -215,8 +251,10 @@ def to_json(case: dict, tables: dict) -> str:
 
 
 def load_json(path: Path) -> tuple[dict, dict]:
-    """Case fields and, by model, (ChargeTable or None, WidthTable or None)."""
+    """Case fields and, by model, (charge, width) as to_json takes them."""
     path = Path(path)
+    if path.is_dir():
+        raise TableError(f"table file {path} is a folder")
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
@@ -229,12 +267,22 @@ def load_json(path: Path) -> tuple[dict, dict]:
         tables = {}
         for name, entry in data["models"].items():
             charge = width = None
+            if "charge" in entry and "no_upset" in entry:
+                raise TableError(f"model {name} has both a charge table and no upset at any load")
             if "charge" in entry:
                 c = entry["charge"]
+                above = c.get("no_upset_above_fF")
                 charge = ChargeTable([l * 1e-15 for l in c["load_fF"]],
-                                     [q * 1e-15 for q in c["qcrit_fC"]], float(c["depth_um"]))
+                                     [q * 1e-15 for q in c["qcrit_fC"]], float(c["depth_um"]),
+                                     None if above is None else float(above) * 1e-15)
+            elif "no_upset" in entry:
+                q = entry["no_upset"]
+                low, high = (float(l) * 1e-15 for l in q["load_fF"])
+                if not (0 < low < high):
+                    raise TableError(f"model {name} has no-upset loads {q['load_fF']!r} that do not rise")
+                charge = QuietTable(float(q["depth_um"]), (low, high))
             if "width" in entry:
-                if charge is None:
+                if not isinstance(charge, ChargeTable):
                     raise TableError(f"model {name} has a width table and no charge table")
                 width = WidthTable(charge, [Column(col["load_fF"] * 1e-15, col["let_crit"], list(col["u"]),
                                                    [w * 1e-12 for w in col["width_ps"]])

@@ -9,12 +9,24 @@ from dataclasses import dataclass, field
 
 from asqcrit import strike as s
 from asqcrit import table as t
-from asqcrit.search import Bisection
+from asqcrit.search import NO_UPSET, Bisection, ceiling_charge
+from asqcrit.study import LOAD as FIRST_LOAD
 from asqcrit.study import Case, Search, Width, run_searches, run_widths
 
-EDGE_POINTS = (0.007, 0.03)   # playback overdrives just above the critical edge
-RANDOM_WIDTH  = 3             # random interior width points of a table
-RANDOM_CHARGE = 2             # random interior loads of a charge table
+EDGE_POINTS   = (0.007, 0.03)   # playback overdrives just above the critical edge
+BELOW_EDGE    = 0.002           # playback overdrive below the first node
+RANDOM_WIDTH  = 3               # random interior width points of a table
+RANDOM_CHARGE = 2               # random interior loads of a charge table
+TOP_RESOLUTION = 1.01           # load ratio of the search for the load where LET 100 stops upsetting
+GRID_SLOPE    = 0.2             # d log Q / d log load of the estimate at the other grid loads
+GRID_SPREAD   = 0.5             # spread of the bracket around that estimate
+NEAR_SPREAD   = 0.005           # spread of a bracket around a value of the table
+
+# Playback points kept from a score near the edge (seed 20261224), by table and
+# corner, as (LET, load): each missed there before the square-root rule.
+EDGE_SCORE = {
+    ("inputiso1p_1.A1_SLEEP1.x_n.dexp", "tt_025C_1v80"): ((2.3455, 20.0e-15),),
+}
 
 
 # -----------------------------------------------------------------------------
@@ -58,6 +70,8 @@ class Job:
     passed_u:    list = field(default_factory=list)    # judged again on the final table
     passed_load: list = field(default_factory=list)
     inserted:    bool = False                          # a node went in since the last full judgement
+    quiet:       bool = False                          # no upset below LET 200 at any load
+    quiet_above: float | None = None                   # no upset up to LET 100 above this load
     charge_fail: str | None = None
     width_fail:  str | None = None
     latched:     bool = False
@@ -67,19 +81,29 @@ class Job:
     charge_points: list = field(default_factory=list)  # (what, load, Search)
     width_errors:  list = field(default_factory=list)  # (what, ratio, table, direct)
     charge_errors: list = field(default_factory=list)
+    charge_nodes:  list = field(default_factory=list)  # loads that hold a charge and no column
 
     @property
     def name(self) -> str:
         return f"{self.case.name}.{self.model}"
 
     @property
+    def has_charge(self) -> bool:
+        return self.charge_fail is None and not self.quiet
+
+    @property
     def has_width(self) -> bool:
-        return self.charge_fail is None and self.width_fail is None and not self.latched and not self.beyond
+        return self.has_charge and self.width_fail is None and not self.latched and not self.beyond
 
     # tables as they stand
     def charge_table(self) -> t.ChargeTable:
         loads = sorted(self.charges)
-        return t.ChargeTable(loads, [self.charges[l] for l in loads], self.depth_um)
+        return t.ChargeTable(loads, [self.charges[l] for l in loads], self.depth_um, self.quiet_above)
+
+    def search(self, load: float, estimate: float | None = None, spread: float = NEAR_SPREAD) -> Search:
+        ceiling = ceiling_charge(self.depth_um)
+        bisection = Bisection(ceiling=ceiling) if estimate is None else Bisection.near(estimate, ceiling, spread)
+        return Search(self.case, self.model, load, bisection)
 
     def width_table(self) -> t.WidthTable:
         columns = [t.Column(load, let, sorted(nodes), [nodes[u].result for u in sorted(nodes)])
@@ -158,7 +182,7 @@ def _numbers(items, depth_um: float) -> str | None:
 
 def evaluate(job: Job) -> None:
     """Judge every check whose runs are in, then insert the midpoints that missed."""
-    if job.charge_fail:
+    if not job.has_charge:
         return
     inserts_u, inserts_load, keep_u, keep_load = [], [], [], []
 
@@ -193,14 +217,14 @@ def evaluate(job: Job) -> None:
             job.fail_charge(f"{check.search.search.failed} at {check.mid * 1e15:.3g} fF")
             return
         if check.search.search.no_upset:
-            job.fail_charge(f"no upset below 82 pC at {check.mid * 1e15:.3g} fF")
+            job.fail_charge(f"{NO_UPSET} at {check.mid * 1e15:.3g} fF, between two loads that upset")
             return
         if need_width and (check.column is None or any(i.result is None for i in check.column[1].values())):
             keep_load.append(check)
             continue
         direct_q = check.search.search.critical
         charge_error = _miss(job.charge_table().charge(check.mid), direct_q, t.charge_bound)
-        width_error, width_at = 0.0, ""
+        width_error, width_at, direct_error = 0.0, "", 0.0
         if need_width:
             bad = _numbers(check.column[1].values(), job.depth_um)
             if bad:
@@ -224,6 +248,12 @@ def evaluate(job: Job) -> None:
                         shown = f"{table_width * 1e12:.1f} ps" if table_width else "no upset"
                         width_error, width_at = ratio, (f" at LET {let:.4g} (u = {u:.4g}), table {shown}, "
                                                         f"direct {item.result * 1e12:.1f} ps")
+                    # the same node read at the directly searched overdrive
+                    try:
+                        direct_error = max(direct_error, _miss(table.width_at(u, check.mid), item.result,
+                                                               t.width_bound))
+                    except t.TableError:
+                        continue
         if charge_error > 0.5 or width_error > 0.5:
             if check.level >= t.LEVELS:
                 what = "critical charge" if charge_error > 0.5 else "width"
@@ -236,7 +266,10 @@ def evaluate(job: Job) -> None:
                 job.fail_width(why)
                 need_width = False
                 continue
-            inserts_load.append((check, direct_q))
+            # A width that misses by LET and holds at the direct overdrive misses
+            # through the critical charge alone, which one charge node mends.
+            charge_only = need_width and charge_error <= 0.5 and direct_error <= 0.5
+            inserts_load.append((check, direct_q, charge_only))
         else:
             job.passed_load.append(check)
 
@@ -250,9 +283,11 @@ def evaluate(job: Job) -> None:
             job.u_checks.append(UCheck(check.load, low, high, check.level + 1,
                                        job.width(check.load, let, math.sqrt(low * high))))
     next_load = []
-    for check, charge in inserts_load:
+    for check, charge, charge_only in inserts_load:
         job.charges[check.mid] = charge
-        if need_width:
+        if charge_only:
+            job.charge_nodes.append(check.mid)
+        elif need_width:
             job.add_column(check.mid, *check.column)
         for low, high in ((check.low, check.mid), (check.mid, check.high)):
             next_load.append(LoadCheck(low, high, check.level + 1))
@@ -264,26 +299,36 @@ def evaluate(job: Job) -> None:
 # -----------------------------------------------------------------------------
 def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
     """Critical-charge and width tables of every job, refined, then played back."""
-    grid = [(job, load, Search(job.case, job.model, load, Bisection())) for job in jobs for load in t.LOADS]
-    run_searches(runner, circuits, [g for _, _, g in grid])
-    for job, load, item in grid:
-        if item.search.failed:
-            job.fail_charge(f"{item.search.failed} at {load * 1e15:g} fF")
-        elif item.search.no_upset:
-            job.fail_charge(f"no upset below {item.search.ceiling * 1e12:.0f} pC at {load * 1e15:g} fF")
-        elif job.charge_fail is None:
-            job.charges[load] = item.search.critical
+    # The side-by-side load is searched cold, and its charge starts the brackets of the others.
+    first = {id(job): job.search(FIRST_LOAD) for job in jobs}
+    run_searches(runner, circuits, list(first.values()))
+    grid = []
     for job in jobs:
-        if job.charge_fail:
+        found = first[id(job)].search
+        for load in t.LOADS:
+            if load == FIRST_LOAD:
+                grid.append((job, load, first[id(job)]))
+            elif found.failed or found.no_upset:
+                grid.append((job, load, job.search(load)))
+            else:
+                estimate = found.critical * (load / FIRST_LOAD) ** GRID_SLOPE
+                grid.append((job, load, job.search(load, estimate, GRID_SPREAD)))
+    run_searches(runner, circuits, [g for _, _, g in grid])
+    for job in jobs:
+        _take_grid(job, [(load, item.search) for j, load, item in grid if j is job])
+    _find_tops(runner, circuits, [job for job in jobs if job.has_charge and job.quiet_above is not None])
+    for job in jobs:
+        if not job.has_charge:
             continue
-        for k, load in enumerate(t.LOADS):
-            below = s.let_from_charge(job.charges[t.LOADS[k - 1]], job.depth_um) if k else None
+        loads = sorted(job.charges)
+        for k, load in enumerate(loads):
+            below = s.let_from_charge(job.charges[loads[k - 1]], job.depth_um) if k else None
             job.add_column(load, *job.column_items(load, job.charges[load], below))
         if not job.columns:
             job.beyond = True
             job.u_checks.clear()
             job.notes.append(f"no width table: the critical LET is above {t.LET_TOP:g} at every load")
-        job.load_checks = [LoadCheck(a, b, 1) for a, b in zip(t.LOADS, t.LOADS[1:])]
+        job.load_checks = [LoadCheck(a, b, 1) for a, b in zip(loads, loads[1:])]
 
     _probe_latches(runner, circuits, jobs)
 
@@ -292,8 +337,7 @@ def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
         for job in jobs:
             for check in job.load_checks:
                 if check.search is None:
-                    estimate = job.charge_table().charge(check.mid)
-                    check.search = Search(job.case, job.model, check.mid, Bisection.near(estimate))
+                    check.search = job.search(check.mid, job.charge_table().charge(check.mid))
                 searches.append(check.search)
         run_searches(runner, circuits, searches)
         for job in jobs:
@@ -317,10 +361,97 @@ def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
     playback(runner, circuits, jobs, seed)
 
 
+def _take_grid(job: Job, results: list[tuple[float, Bisection]]) -> None:
+    """Charges of the grid loads that upset; the critical LET rises with load, so
+    loads with no upset below LET 200 lie above them and answer no upset."""
+    for load, bisection in results:
+        if bisection.failed:
+            job.fail_charge(f"{bisection.failed} at {load * 1e15:g} fF")
+            return
+    upsets = [load for load, b in results if not b.no_upset]
+    quiet = [load for load, b in results if b.no_upset]
+    if not upsets:
+        job.quiet = True
+        job.notes.append(f"{NO_UPSET} at any load from {t.LOADS[0] * 1e15:g} to {t.LOADS[-1] * 1e15:g} fF")
+        return
+    if quiet and min(quiet) < max(upsets):
+        job.fail_charge(f"{NO_UPSET} at {min(quiet) * 1e15:g} fF, below the upset at {max(upsets) * 1e15:g} fF")
+        return
+    job.charges = {load: b.critical for load, b in results if not b.no_upset}
+    if quiet:
+        job.quiet_above = max(upsets)
+        job.notes.append(f"{NO_UPSET} from {min(quiet) * 1e15:g} fF")
+
+
+@dataclass
+class TopSearch:
+    """Bisection on load for the load at which LET 100 stops upsetting."""
+    job:  Job
+    low:  float      # upsets at LET 100
+    high: float      # does not
+
+    @property
+    def trial(self) -> float | None:
+        return None if self.high / self.low <= TOP_RESOLUTION else math.sqrt(self.low * self.high)
+
+
+def _find_tops(runner, circuits: dict, jobs: list[Job]) -> None:
+    """For a case whose highest loads give no upset, the load at which the critical
+    LET reaches 100, to 1%, and its critical charge as the table's last node."""
+    tops = []
+    for job in jobs:
+        loads = sorted(job.charges)
+        under = [l for l in loads if s.let_from_charge(job.charges[l], job.depth_um) <= t.LET_TOP]
+        # a table load above LET 100 already bounds it, and no load under it leaves none
+        if under and under[-1] == loads[-1]:
+            tops.append(TopSearch(job, loads[-1], min(l for l in t.LOADS if l > loads[-1])))
+    while True:
+        open_tops = [top for top in tops if top.trial is not None and top.job.has_charge]
+        if not open_tops:
+            break
+        points = []
+        for top in open_tops:
+            job, sc = top.job, circuits[(top.job.case.cell.name, top.job.model)]
+            charge = s.charge_from_let(t.LET_TOP, job.depth_um)
+            points.append((top, sc.point(job.case.state, job.case.junction, charge, top.trial,
+                                         job.case.rest_high, upset_only=True)))
+        figures = runner.run([p for _, p in points], tolerate=True)
+        for top, point in points:
+            got = figures[point.key]
+            if "error" in got:
+                top.job.fail_charge(f"ngspice failed at LET {t.LET_TOP:g}, {top.trial * 1e15:.4g} fF "
+                                    f"({got['error']})")
+            elif got["upset"]:
+                top.low = top.trial
+            else:
+                top.high = top.trial
+
+    # the critical charge where LET 100 last upsets closes the charge table
+    searches = []
+    for top in tops:
+        if top.job.has_charge and top.low > max(top.job.charges):
+            estimate = s.charge_from_let(t.LET_TOP, top.job.depth_um) / 1.05
+            searches.append((top, top.job.search(top.low, estimate, 0.1)))
+    run_searches(runner, circuits, [item for _, item in searches])
+    for top, item in searches:
+        bisection = item.search
+        if bisection.failed:
+            top.job.fail_charge(f"{bisection.failed} at {top.low * 1e15:.4g} fF")
+        elif bisection.no_upset:
+            top.job.fail_charge(f"{NO_UPSET} at {top.low * 1e15:.4g} fF, where LET {t.LET_TOP:g} upset")
+        else:
+            top.job.charges[top.low] = bisection.critical
+            top.job.quiet_above = top.low
+    for top in tops:
+        if top.job.has_charge:
+            top.job.notes.append(f"no upset up to LET {t.LET_TOP:g} above {top.job.quiet_above * 1e15:.4g} fF "
+                                 f"(to {(TOP_RESOLUTION - 1) * 100:g}% in load)")
+
+
 def reopen(job: Job) -> None:
     """Once a job's checks are closed, judge every passed midpoint again on the final
     table, because a cubic's node slopes follow the nodes inserted beside them."""
-    if job.u_checks or job.load_checks or not job.inserted or job.charge_fail:
+    if job.u_checks or job.load_checks or not job.inserted or not job.has_charge:
         return
     job.inserted = False
     job.load_checks, job.passed_load = job.passed_load, []
@@ -331,7 +462,7 @@ def _probe_latches(runner, circuits: dict, jobs: list[Job]) -> None:
     """A storage cell whose first node never returns is a latched upset, with no width."""
     probes = []
     for job in jobs:
-        if job.case.cell.storage and job.charge_fail is None:
+        if job.case.cell.storage and job.has_charge:
             for let, nodes in job.columns.values():
                 probes.append((job, nodes[min(nodes)]))
     run_widths(runner, circuits, [w for _, w in probes])
@@ -362,7 +493,7 @@ def _u_axis(table: t.WidthTable, load: float) -> list[float]:
 
 
 def draw_width_points(job: Job, rng: random.Random) -> list[tuple[str, float, float]]:
-    """(what, u, load) of the width playback of one table."""
+    """(what, LET, load) of the width playback of one table."""
     table = job.width_table()
     loads = [c.load for c in table.columns]
     if len(loads) == 1:
@@ -385,6 +516,15 @@ def draw_width_points(job: Job, rng: random.Random) -> list[tuple[str, float, fl
         load = _log_uniform(rng, loads[0], loads[-1])
         axis = _u_axis(table, load)
         points.append(("random", _log_uniform(rng, axis[0], axis[-1]), load))
+    # at a column's load, so that the square-root rule is judged apart from the charge
+    points.append((f"u = {BELOW_EDGE}", BELOW_EDGE, rng.choice(loads)))
+    points = [(what, (1 + u) * table.charge.let_crit(load), load) for what, u, load in points]
+
+    for let, load in EDGE_SCORE.get((job.name, job.case.corner), ()):
+        points.append((f"edge score point at LET {let:g}", let, load))
+    if job.quiet_above is not None and job.quiet_above * TOP_RESOLUTION < t.LOADS[-1]:
+        points.append(("above the last load that upsets", t.LET_TOP,
+                       _log_uniform(rng, job.quiet_above * TOP_RESOLUTION, t.LOADS[-1])))
     return points
 
 
@@ -399,16 +539,14 @@ def playback(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
     searches, widths = [], []
     for job in jobs:
         rng = random.Random(f"{seed}:{job.case.corner}:{job.name}")
-        if job.charge_fail is None:
+        if job.has_charge:
             table = job.charge_table()
             for what, load in draw_charge_points(job, rng):
-                item = Search(job.case, job.model, load, Bisection.near(table.charge(load)))
+                item = job.search(load, table.charge(load))
                 job.charge_points.append((what, load, item))
                 searches.append(item)
         if job.has_width:
-            table = job.width_table()
-            for what, u, load in draw_width_points(job, rng):
-                let = (1 + u) * table.charge.let_crit(load)
+            for what, let, load in draw_width_points(job, rng):
                 item = Width(job.case, job.model, load, s.charge_from_let(let, job.depth_um))
                 job.width_points.append((what, let, load, item))
                 widths.append(item)
@@ -416,7 +554,7 @@ def playback(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
     run_widths(runner, circuits, widths)
 
     for job in jobs:
-        if job.charge_fail is None:
+        if job.has_charge:
             table = job.charge_table()
             for what, load, item in job.charge_points:
                 value = table.charge(load)

@@ -3,7 +3,7 @@
 # =============================================================================
 import pytest
 
-from asqcrit.search import Bisection, SearchError
+from asqcrit.search import CEILING, Bisection, SearchError, ceiling_charge
 
 FC = 1e-15
 
@@ -55,6 +55,12 @@ def test_upset_at_first_trial_brackets_zero_to_start():
     assert search.trial == 2.5e-15
 
 
+def test_ceiling_is_the_charge_of_let_200_at_the_depth():
+    # 1.035e-2 pC/um x 200 x 1.5 um = 3.105 pC
+    assert ceiling_charge(1.5) == pytest.approx(3.105e-12, rel=1e-12)
+    assert Bisection.at_depth(3.0).ceiling == pytest.approx(6.21e-12, rel=1e-12)
+
+
 def test_no_upset_up_to_ceiling():
     search = Bisection()
     trials = []
@@ -62,10 +68,29 @@ def test_no_upset_up_to_ceiling():
         trials.append(search.trial)
         search.record(search.trial, False)
     assert search.no_upset
-    assert trials[-1] == search.ceiling == pytest.approx(81.92e-12)
-    assert len(trials) == 15
-    with pytest.raises(SearchError, match="no upset below 82 pC"):
+    # 5 fC doubled ten times passes the ceiling, which is tried itself
+    assert trials[-2] == pytest.approx(2.56e-12)
+    assert trials[-1] == search.ceiling == CEILING
+    assert len(trials) == 11
+    with pytest.raises(SearchError, match="no upset below LET 200"):
         search.critical
+
+
+def test_upset_at_the_ceiling_is_a_charge():
+    search = Bisection()
+    while search.trial < CEILING:
+        search.record(search.trial, False)
+    search.record(search.trial, True)
+    assert (search.low, search.high) == (pytest.approx(2.56e-12), CEILING)
+    while not search.done:
+        search.record(search.trial, search.trial > 3.0e-12)
+    assert search.critical == pytest.approx(3.0e-12, rel=2e-4)
+
+
+@pytest.mark.parametrize("ceiling", [0.0, -1 * FC, float("nan")])
+def test_bad_ceiling_raises(ceiling):
+    with pytest.raises(SearchError):
+        Bisection(ceiling=ceiling)
 
 
 def test_result_for_another_charge_raises():
@@ -95,7 +120,7 @@ def test_critical_of_open_search_raises():
 # Bracket around an estimate
 # -----------------------------------------------------------------------------
 def test_bracket_near_an_estimate_simulates_both_ends():
-    search = Bisection.near(10 * FC)
+    search = Bisection.near(10 * FC, CEILING)
     assert search.trial == pytest.approx(11 * FC)
     search.record(search.trial, True)
     assert search.trial == pytest.approx(9 * FC)
@@ -105,24 +130,49 @@ def test_bracket_near_an_estimate_simulates_both_ends():
 
 
 def test_bracket_near_an_estimate_widens_upwards():
-    search = Bisection.near(10 * FC)
+    search = Bisection.near(10 * FC, CEILING)
     search.record(search.trial, False)
-    assert search.trial == pytest.approx(22 * FC)
-    assert search.ceiling >= 82e-12
+    # 10 x (1 + 0.1 x 4), then 10 x (1 + 0.1 x 16)
+    assert search.trial == pytest.approx(14 * FC)
+    search.record(search.trial, False)
+    assert search.trial == pytest.approx(26 * FC)
+    search.record(search.trial, True)
+    assert (search.low, search.high) == (pytest.approx(14 * FC), pytest.approx(26 * FC))
+    assert search.trial == pytest.approx(20 * FC)
+    assert search.ceiling == CEILING
 
 
-def test_lower_end_that_upsets_bisects_from_zero():
-    search = Bisection.near(10 * FC)
+def test_bracket_near_the_ceiling_starts_at_it():
+    search = Bisection.near(3.0e-12, CEILING)
+    assert search.trial == CEILING
+    search.record(search.trial, False)
+    assert search.done and search.no_upset
+
+
+def test_lower_end_that_upsets_moves_down_then_bisects_from_zero():
+    search = Bisection.near(10 * FC, CEILING)
     search.record(search.trial, True)
     search.record(search.trial, True)
-    assert search.high == pytest.approx(9 * FC) and search.low == 0
-    assert search.trial == pytest.approx(4.5 * FC)
+    # 10 x (1 - 0.1 x 4)
+    assert search.high == pytest.approx(9 * FC) and search.trial == pytest.approx(6 * FC)
+    search.record(search.trial, True)
+    # 10 x (1 - 0.1 x 16) lies below zero
+    assert search.high == pytest.approx(6 * FC) and search.low == 0
+    assert search.trial == pytest.approx(3 * FC)
+
+
+def test_lower_end_that_holds_after_moving_down_bisects_between():
+    search = Bisection.near(10 * FC, CEILING)
+    for upset in (True, True, False):
+        search.record(search.trial, upset)
+    assert (search.low, search.high) == (pytest.approx(6 * FC), pytest.approx(9 * FC))
+    assert search.trial == pytest.approx(7.5 * FC)
 
 
 @pytest.mark.parametrize("estimate", [0.0, -1 * FC, float("nan")])
 def test_bracket_near_a_bad_estimate_raises(estimate):
     with pytest.raises(SearchError):
-        Bisection.near(estimate)
+        Bisection.near(estimate, CEILING)
 
 
 def test_failed_trial_ends_the_search_with_no_charge():

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from asqcrit import bench, study
+from asqcrit import bench, corner, study
 from asqcrit.cli import main
 from asqcrit import strike as s
 from asqcrit.deck import Circuit, Point, SPICEINIT, batch_deck, fmt
@@ -212,7 +212,7 @@ def test_second_study_takes_every_point_from_cache(tmp_path):
     for _ in range(2):
         run = Runner(tmp_path / "build", workers=2, progress=False)
         try:
-            study.run_corner(run, setup, [INV], ["dexp"], tables=False)
+            corner.run_corner(run, setup, [INV], ["dexp"], tables=False)
         finally:
             run.close()
         counts.append((run.simulated, run.cache.hits))
@@ -300,3 +300,58 @@ def test_gear_and_trapezoidal_agree_on_a_bias_model_width(runner, monkeypatch):
         widths.append(runner.run([point])[point.key]["width"])
     assert widths[0] == pytest.approx(widths[1], rel=5e-3)
     assert 150e-12 < widths[0] < 250e-12
+
+
+# -----------------------------------------------------------------------------
+# Step count limit and repeated points
+# -----------------------------------------------------------------------------
+def inverter_point(charge=50e-15):
+    setup = kit_setup(CORNER, [INV])
+    sc = study.build_circuits(setup, [INV], ["dexp"])[(INV, "dexp")]
+    (junction,) = [j for j in sc.junctions if j.polarity == "n"]
+    return sc.point((0,), junction, charge, 2e-15, True)
+
+
+def test_strike_points_carry_ten_maxsteps_a_step_of_the_window():
+    point = inverter_point()
+    # 10 x 2.1 ns / 1 ps
+    assert point.steps == 21000
+    assert point.control().count("stop after 21000") == 2
+
+
+def test_a_point_that_reaches_its_step_count_limit_fails_and_is_never_cached(tmp_path, stand_in, monkeypatch):
+    monkeypatch.setenv("ASQ_STAND_IN", "steps")
+    point = inverter_point()
+    run = Runner(tmp_path / "build", workers=1, progress=False)
+    try:
+        figures = run.run([point], tolerate=True)
+    finally:
+        run.close()
+    assert "step count limit of 21000 time points reached" in figures[point.key]["error"]
+    assert run.cache.get(point.key) is None
+    assert not list((tmp_path / "build" / "cache").rglob("*.json"))
+
+
+@pytest.mark.parametrize("steps, fails", [(50, True), (21000, False)])
+def test_ngspice_ends_a_run_at_its_step_count_limit(tmp_path, steps, fails):
+    point = dataclasses.replace(inverter_point(300e-15), steps=steps)
+    (outcome,) = run_batch([point], tmp_path)
+    assert (outcome.figures is None) is fails
+    if fails:
+        assert "step count limit of 50 time points reached" in outcome.error
+    else:
+        assert outcome.figures["upset"] and outcome.figures["returned"]
+
+
+def test_a_point_asked_twice_counts_once_and_as_repeated(tmp_path):
+    point = inverter_point()
+    counts = []
+    for _ in range(2):
+        run = Runner(tmp_path / "build", workers=1, progress=False)
+        try:
+            run.run([point])
+            run.run([point])
+        finally:
+            run.close()
+        counts.append((run.simulated, run.cache.hits, run.repeated))
+    assert counts == [(1, 0, 1), (0, 1, 1)]

@@ -11,6 +11,7 @@ import pytest
 from asqcrit import report, study, table as t, tables as tb
 from asqcrit import strike as s
 from asqcrit.cli import main
+from asqcrit.search import Bisection
 
 from conftest import inverter_case
 
@@ -22,14 +23,14 @@ INV = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
 # -----------------------------------------------------------------------------
 # A table whose corners all differ
 # -----------------------------------------------------------------------------
-# Width is linear in log u and log load, and the critical charge in log load,
-# which PCHIP reproduces, so every answer has a hand value.
+# Width is linear in log u and log load, and log Q in log load, which PCHIP
+# reproduces, so every answer has a hand value.
 def hand_width(u, load):
     return (40 + 6 * math.log(u) + 9 * math.log(load / FF)) * PS
 
 
 def hand_charge(load):
-    return (5 + 2 * math.log(load / FF)) * FC
+    return 5 * (load / FF) ** 0.4 * FC
 
 
 def hand_table(loads=(1 * FF, 3 * FF, 10 * FF)):
@@ -97,9 +98,22 @@ def test_just_above_the_critical_let_answers_at_the_edge():
     critical = table.charge.let_crit(2 * FF)
     answer = table.lookup(critical * 1.001, 2 * FF)
     assert answer.upset and answer.edge
-    assert answer.width == pytest.approx(hand_width(t.EDGE_U, 2 * FF), rel=1e-9)
+    assert answer.width == pytest.approx(hand_width(t.EDGE_U, 2 * FF) * math.sqrt(0.001 / t.EDGE_U), rel=1e-6)
     beyond = table.lookup(critical * 1.006, 2 * FF)
     assert not beyond.edge and beyond.u == pytest.approx(0.006, rel=1e-6)
+
+
+def test_below_the_first_node_by_hand():
+    # 40 + 6 ln 0.005 + 9 ln 2 = 40 - 31.7900 + 6.2383 = 14.4483 ps at the first
+    # node, and 14.4483 x sqrt(0.002 / 0.005) = 9.1379 ps at u = 0.002
+    table = hand_table()
+    column = table.columns[1]
+    assert column.load == 3 * FF and column.width[0] != column.width[1]
+    answer = table.lookup(table.charge.let_crit(2 * FF) * 1.002, 2 * FF)
+    assert answer.edge and answer.u == pytest.approx(0.002, rel=1e-6)
+    assert answer.width / PS == pytest.approx(9.1379, abs=2e-4)
+    # the first node itself is no longer an edge answer
+    assert not table.lookup(table.charge.let_crit(2 * FF) * 1.0051, 2 * FF).edge
 
 
 @pytest.mark.parametrize("let, load", [(100.01, 2 * FF), (20, 0.9 * FF), (20, 10.1 * FF), (-1, 2 * FF)])
@@ -179,7 +193,8 @@ def inverter():
 
 
 def smooth(u, load):
-    return (30 + 12 * math.log(1 + 20 * u) + 5 * math.log(load / FF)) * PS
+    """Rises as the square root of u near the edge, as measured widths do."""
+    return (60 + 12 * math.log(1 + 20 * u) + 5 * math.log(load / FF)) * math.sqrt(u / (u + 0.1)) * PS
 
 
 def stepped(u, load):
@@ -191,19 +206,20 @@ def test_smooth_table_is_written_and_plays_back(inverter):
     job = tb.Job(case, "dexp", 1.5)
     tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
     assert job.has_width and not job.pending_rows()
-    assert len(job.width_errors) == 9 and len(job.charge_errors) == 4
+    assert len(job.width_errors) == 10 and len(job.charge_errors) == 4
     assert {e[0] for e in job.width_errors} >= {"off the grid", "last overdrive interval", "last load interval",
-                                                "u = 0.007", "u = 0.03", "last interval of the highest load"}
+                                                "u = 0.007", "u = 0.03", "last interval of the highest load",
+                                                "u = 0.002"}
     assert tb.worst(job.width_errors)[3] < 1.0
     assert tb.worst(job.charge_errors)[2] < 1.0
 
 
-def test_refinement_stops_at_the_fourth_level(inverter, tmp_path):
+def test_refinement_stops_at_the_fifth_level(inverter, tmp_path):
     circuits, case = inverter
     job = tb.Job(case, "dexp", 1.5)
     tb.build(FunctionRunner(stepped), circuits, [job], 20261222)
     assert not job.has_width
-    assert "after 4 levels" in job.width_fail
+    assert "after 5 levels" in job.width_fail
     ((key, _),) = job.pending_rows()
     assert key == f"asqcrit:width_table:{case.name}.dexp.{CORNER}"
     assert job.width_errors == []
@@ -396,3 +412,153 @@ def test_garbled_or_missing_file_fails(tmp_path, damage, capsys):
         t.load_json(path)
     assert main(["lookup", str(path), "--let", "30", "--load", "2"]) == 1
     assert "asqcrit:" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Critical charge as log Q
+# -----------------------------------------------------------------------------
+def steep_charge(load):
+    """Critical charge that rises with the load's own charge, steeply on a log-load axis."""
+    return (2 + 0.8 * load / FF) * FC
+
+
+def test_log_q_holds_a_steep_last_interval_where_pchip_of_q_misses():
+    from scipy.interpolate import PchipInterpolator
+
+    loads = [l * FF for l in (1, 2, 5, 10, 20, 50)]
+    table = t.ChargeTable(loads, [steep_charge(l) for l in loads], 1.5)
+    plain = PchipInterpolator([math.log(l) for l in loads], [steep_charge(l) for l in loads])
+    load = 36 * FF
+    log_q = abs(table.charge(load) / steep_charge(load) - 1)
+    q = abs(float(plain(math.log(load))) / steep_charge(load) - 1)
+    assert log_q < 0.003 and q > 5 * log_q
+
+
+def test_charge_outside_its_loads_names_them_in_femtofarads():
+    with pytest.raises(t.TableError, match=r"load 0\.5 fF lies outside the charge table's loads 1 to 10 fF"):
+        hand_table().charge.charge(0.5 * FF)
+
+
+# -----------------------------------------------------------------------------
+# Charge-only nodes
+# -----------------------------------------------------------------------------
+def edge_width(u, load):
+    """Linear in log load, so a width read at the direct overdrive interpolates exactly."""
+    return (200 + 50 * math.log(load / FF)) * math.sqrt(u / (u + 0.1)) * PS
+
+
+def one_load_check(case, mid_charge_error, mid_width_scale):
+    """A job with columns at 1 and 4 fF and one load check at 2 fF, all run."""
+    job = tb.Job(case, "dexp", 1.5)
+    for load in (1 * FF, 4 * FF):
+        job.charges[load] = hand_charge(load)
+        let, nodes = job.column_items(load, hand_charge(load), None)
+        for u, item in nodes.items():
+            item.result = edge_width(u, load)
+        job.columns[load] = (let, nodes)
+    check = tb.LoadCheck(1 * FF, 4 * FF, 1)
+    bisection = Bisection()
+    bisection.high, bisection.trial = job.charge_table().charge(2 * FF) * (1 + mid_charge_error), None
+    check.search = study.Search(case, "dexp", 2 * FF, bisection)
+    check.column = job.column_items(2 * FF, bisection.critical, None)
+    for u, item in check.column[1].items():
+        item.result = edge_width(u, 2 * FF) * mid_width_scale
+    job.load_checks = [check]
+    return job
+
+
+def test_miss_through_the_charge_alone_inserts_a_charge_node(inverter):
+    _, case = inverter
+    # 0.1% of charge moves the first node from u = 0.005 to about 0.006, a 9% width miss
+    job = one_load_check(case, 0.001, 1.0)
+    tb.evaluate(job)
+    assert 2 * FF in job.charges and 2 * FF not in job.columns
+    assert job.charge_nodes == [2 * FF]
+    assert [(c.low, c.high, c.level) for c in job.load_checks] == [(1 * FF, 2 * FF, 2), (2 * FF, 4 * FF, 2)]
+
+
+def test_miss_at_the_direct_overdrive_inserts_a_column(inverter):
+    _, case = inverter
+    job = one_load_check(case, 0.001, 1.2)
+    tb.evaluate(job)
+    assert 2 * FF in job.charges and 2 * FF in job.columns and job.charge_nodes == []
+
+
+def test_midpoint_that_holds_inserts_nothing(inverter):
+    _, case = inverter
+    job = one_load_check(case, 0.0, 1.0)
+    tb.evaluate(job)
+    assert 2 * FF not in job.charges and job.load_checks == [] and len(job.passed_load) == 1
+
+
+# -----------------------------------------------------------------------------
+# No upset below LET 200
+# -----------------------------------------------------------------------------
+def test_case_with_no_upset_at_any_load_answers_no_upset_from_its_file(inverter, monkeypatch, tmp_path, capsys):
+    circuits, case = inverter
+    monkeypatch.setattr(sys.modules[__name__], "hand_charge", lambda load: 4e-12)
+    job = tb.Job(case, "dexp", 1.5)
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    assert job.quiet and not job.has_charge and not job.pending_rows()
+    assert job.width_errors == [] and job.charge_errors == []
+    case.results = {"dexp": study.ModelResult(None, tables=job)}
+    report.write_tables([case], tmp_path)
+    path = tmp_path / CORNER / f"{case.name}.json"
+    assert "no_upset" in json.loads(path.read_text())["models"]["dexp"]
+    for let, load in (("100", "1"), ("0.5", "50")):
+        assert main(["lookup", str(path), "--let", let, "--load", load]) == 0
+        assert capsys.readouterr().out == "no upset\n"
+    assert main(["lookup", str(path), "--let", "10", "--load", "60"]) == 1
+    assert "60 fF lies outside the loads 1 to 50 fF" in capsys.readouterr().err
+
+
+def test_case_that_upsets_at_1_ff_only_ends_where_let_100_stops_upsetting(inverter, monkeypatch, tmp_path, capsys):
+    circuits, case = inverter
+    # 1 pC x (load / 1 fF)^2: LET 64.4 at 1 fF, 4 pC past the ceiling at 2 fF, and
+    # LET 100 (1.5525 pC) at sqrt(1.5525) fF = 1.2460 fF
+    monkeypatch.setattr(sys.modules[__name__], "hand_charge", lambda load: 1e-12 * (load / FF) ** 2)
+    job = tb.Job(case, "dexp", 1.5)
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    assert job.has_width and not job.pending_rows()
+    assert 1.2460 / 1.01 * FF < job.quiet_above <= 1.2460 * FF
+    assert max(job.charges) == job.quiet_above
+    assert job.charges[job.quiet_above] == pytest.approx(1e-12 * (job.quiet_above / FF) ** 2, rel=2e-4)
+    assert any(e[0] == "above the last load that upsets" and e[3] == 0 for e in job.width_errors)
+    case.results = {"dexp": study.ModelResult(None, tables=job)}
+    report.write_tables([case], tmp_path)
+    path = tmp_path / CORNER / f"{case.name}.json"
+    assert main(["lookup", str(path), "--let", "99", "--load", "1.1"]) == 0
+    assert capsys.readouterr().out.endswith(" ps at u = " + f"{99 * 0.015525 / 1.21 - 1:.4g}\n")
+    for load in ("1.3", "50"):
+        assert main(["lookup", str(path), "--let", "99", "--load", load]) == 0
+        assert capsys.readouterr().out == "no upset\n"
+
+
+def test_no_upset_below_an_upset_fails_the_case(inverter, monkeypatch):
+    circuits, case = inverter
+    monkeypatch.setattr(sys.modules[__name__], "hand_charge", lambda load: 4e-12 if load < 1.5 * FF else 1e-13)
+    job = tb.Job(case, "dexp", 1.5)
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    assert job.charge_fail == "no upset below LET 200 at 1 fF, below the upset at 50 fF"
+
+
+@pytest.mark.parametrize("ratio, done", [(1.0099, True), (1.0101, False)])
+def test_load_search_for_let_100_stops_at_one_percent(inverter, ratio, done):
+    _, case = inverter
+    top = tb.TopSearch(tb.Job(case, "dexp", 1.5), 10 * FF, 10 * FF * ratio)
+    assert (top.trial is None) is done
+
+
+def test_a_folder_given_as_the_table_file_is_named_a_folder(tmp_path, capsys):
+    assert main(["lookup", str(tmp_path), "--let", "30", "--load", "2"]) == 1
+    assert capsys.readouterr().err.strip().endswith(f"table file {tmp_path} is a folder")
+
+
+def test_a_file_with_both_a_charge_table_and_no_upset_is_garbled(tmp_path):
+    path = tmp_path / "case.json"
+    write_hand_file(path)
+    data = json.loads(path.read_text())
+    data["models"]["dexp"]["no_upset"] = {"depth_um": 1.5, "load_fF": [1, 50]}
+    path.write_text(json.dumps(data))
+    with pytest.raises(t.TableError, match="both"):
+        t.load_json(path)

@@ -52,7 +52,7 @@ files are results and are not.
 | `reports/study.md` | tables written, latched upsets, worst playback error per corner, and the tables that missed |
 | `reports/side_by_side.md`, `.csv` | critical charge and LET under both models at 2 fF, widths at LET 10 and 50, model difference |
 | `reports/width_playback.png`, `charge_playback.png`, `model_difference.png` | histograms of the playback error over its bound and of the difference between the models |
-| `reports/run_record.json` | command, date, seed, corners, cells, point count, cache hits, garbled cache entries, wall time and cores |
+| `reports/run_record.json` | command, date, seed, corners, cells, point count, cache hits, points repeated within the run, garbled cache entries, wall time and cores |
 | `tables/CORNER/CASE.json` | critical charge against load and width against overdrive and load, for both models |
 
 A lookup file answers a query by LET (MeV cm2/mg) and load (fF). Below the critical LET the
@@ -60,14 +60,27 @@ answer is "no upset":
 
     .venv/bin/asqcrit lookup tables/tt_025C_1v80/inputiso1p_1.A0_SLEEP0.a_68_297_n.json --model bias --let 20 --load 3
 
-A case whose critical LET lies above 100 at every load has a critical-charge table only, and
-its lookup answers "no upset" up to LET 100. A table that misses a midpoint after four
-levels or misses its playback, and a case with a point that ngspice could not finish, are
-left out of the lookup files and named in `reports/study.md` with the measured error or
-ngspice's reason.
+The critical charge is searched up to the charge of LET 200 (twice the study's highest LET),
+and a load with no upset there is a result. Such loads lie above the ones that upset, because
+the critical LET rises with load. The critical-charge table then ends at the load where LET
+100 stops upsetting (found to 1%), and the lookup answers "no upset" above it. A case with no
+upset below LET 200 at any load answers "no upset" everywhere, and a case whose critical LET
+lies above 100 at every load has a critical-charge table only, so its lookup answers "no
+upset" up to LET 100. Between the nodes the critical charge is interpolated as log Q against
+log load. Just above the critical LET the width grows as the square root of the overdrive
+u = LET / LET_crit - 1, so below the first node (u = 0.005) the lookup answers with that
+node's width times the square root of u / 0.005 and marks the answer as at the critical edge.
+
+Every strike point may take at most ten times as many time points as its window holds
+maximum steps (21000 for the 2.1 ns window), and a point that reaches that count fails with
+that reason. A table that misses a midpoint after five levels or misses its playback, and a
+case with a point that ngspice could not finish, are left out of the lookup files and named
+in `reports/study.md` with the measured error or ngspice's reason.
 
 The study keeps one run folder for each batch under `build/run/` and caches the figures of
-every point under `build/cache/`, so a second run takes every point from the cache. Other
+every point under `build/cache/`, so a second run takes every point from the cache. The
+summary line and the run record count a point asked for again within one run as repeated,
+not as taken from the cache. Other
 cells, corners or models are chosen on the command line, for example
 `.venv/bin/asqcrit study --cells inputiso1p_1 --corners tt_025C_1v80 --models dexp`.
 `--workers N` sets the number of ngspice processes (default: the core count), `--build DIR`
@@ -114,7 +127,7 @@ list.
 
 | path | content |
 |---|---|
-| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, cache, executor, signals, study, chain, bench, report, publish, plots, commands, cli |
+| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, corner, cache, executor, signals, study, chain, bench, report, publish, plots, commands, cli |
 | cells/ | the chain's own subcircuits: `asqcrit_stage.spice` (stage and bare inverter) and `asqcrit_trigger.spice` (SR latch, trigger delay, hold drivers) |
 | asqcrit/templates/ | SPICE deck templates and the bias-dependent subcircuit |
 | bench/ | `points_per_second.py`, a batch deck against one ngspice process per point |
