@@ -182,7 +182,8 @@ def corner_summary(cases: list) -> list[dict]:
             "corner": corner,
             "cases": len({j.case.name for j in jobs}),
             "tables": len(jobs),
-            "charge_tables": sum(j.charge_fail is None for j in jobs),
+            "quiet": sum(j.quiet for j in jobs),
+            "charge_tables": sum(j.has_charge for j in jobs),
             "width_tables": sum(j.has_width for j in jobs),
             "latched": sum(j.latched for j in jobs),
             "width_points": len(widths),
@@ -205,19 +206,20 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
         f"Playback points are drawn with seed {record['seed']}.",
         "",
         "The table below gives, for each corner, the cases (cell, state and struck junction), the tables "
-        "(a case under one current model), how many critical-charge and width tables were written, the "
-        "latched upsets that have no width, and the worst playback error over its bound.",
+        "(a case under one current model), the tables with no upset below LET 200 at any load, how many "
+        "critical-charge and width tables were written, the latched upsets that have no width, and the "
+        "worst playback error over its bound.",
         "",
-        "| corner | cases | tables | charge tables | width tables | latched | width points | worst width | "
-        "charge points | worst charge |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| corner | cases | tables | no upset | charge tables | width tables | latched | width points | "
+        "worst width | charge points | worst charge |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in summary:
         w = f"{row['worst_width'][0]:.3f} ({row['worst_width'][1]})" if row["worst_width"] else "none"
         q = f"{row['worst_charge'][0]:.3f} ({row['worst_charge'][1]})" if row["worst_charge"] else "none"
-        lines.append(f"| {row['corner']} | {row['cases']} | {row['tables']} | {row['charge_tables']} | "
-                     f"{row['width_tables']} | {row['latched']} | {row['width_points']} | {w} | "
-                     f"{row['charge_points']} | {q} |")
+        lines.append(f"| {row['corner']} | {row['cases']} | {row['tables']} | {row['quiet']} | "
+                     f"{row['charge_tables']} | {row['width_tables']} | {row['latched']} | {row['width_points']} | "
+                     f"{w} | {row['charge_points']} | {q} |")
     failed = [(key, why) for j in jobs for key, why in j.pending_rows()]
     lines += ["", "Tables that were not written stand on signoff/pending with the rows below."
               if failed else "Every table was written.", ""]
@@ -225,6 +227,15 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
     latched = sorted({j.case.name for j in jobs if j.latched})
     if latched:
         lines += ["", "Latched upsets (critical charge only): " + ", ".join(latched) + "."]
+    quiet = sorted(f"{j.name} at {j.case.corner}" for j in jobs if j.quiet)
+    if quiet:
+        lines += ["", "No upset below LET 200 at any load from 1 to 50 fF (the lookup answers no upset): "
+                  + ", ".join(quiet) + "."]
+    tops = sorted(f"{j.name} at {j.case.corner} above {j.quiet_above * 1e15:.4g} fF"
+                  for j in jobs if j.has_charge and j.quiet_above is not None)
+    if tops:
+        lines += ["", "No upset up to LET 100 above the load where the critical LET reaches 100 (the "
+                  "critical-charge table ends there): " + ", ".join(tops) + "."]
     beyond = sorted(f"{j.name} at {j.case.corner}" for j in jobs if j.beyond)
     if beyond:
         lines += ["", "No width table, because the critical LET lies above 100 at every load (the lookup "
