@@ -13,7 +13,7 @@ strike method was built, and cases K to V while the tables, playback and the oth
 were built. Cases W to AC were found by running the study with bad inputs, ngspice faults,
 damaged cache entries and signals, and cases AD to AH, AI to AM and AN to AR by three
 further probes of the repair. Cases AS to AY were found while the pulse-capture chain was
-built. A case whose part is not built yet carries its rule here and stands on
+built, and cases AZ to BF while the edge of the width tables was rebuilt. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -212,8 +212,9 @@ built. A case whose part is not built yet carries its rule here and stands on
        so the interpolated critical LET errs by about 0.1% and moves u at the edge.
      - high
      - A load midpoint is judged as the lookup answers it, by LET, against direct runs. A
-       table whose edge still misses after four levels is left out and listed.
-     - ``test_refinement_stops_at_the_fourth_level``; pending ``asqcrit:width_table:*``
+       table whose edge still misses after five levels (four before row BA) is left out and
+       listed.
+     - ``test_refinement_stops_at_the_fifth_level``; pending ``asqcrit:width_table:*``
    * - O
      - A transient took 0.15 to 0.45 s against the 0.1 s assumed, so the CI sample at
        three corners would not end within an hour on two cores.
@@ -290,9 +291,11 @@ built. A case whose part is not built yet carries its rule here and stands on
        ended with SIGTERM from outside the study so that it could finish, and the runner
        failed every point of those batches and left their cases out, as for row S.
      - high
-     - None yet. A limit by count of time steps or Newton iterations for each point is
-       needed, so that such a point fails on its own.
-     - pending ``asqcrit:limits:ngspice_steps``
+     - Every strike point carries ``stop after`` at ten times the maximum steps of its
+       window (21000 time points for 2.1 ns), and a run that reaches it prints a line that
+       fails its point with that reason. Such a point is never cached. Built with row BC.
+     - ``test_ngspice_ends_a_run_at_its_step_count_limit``,
+       ``test_a_point_that_reaches_its_step_count_limit_fails_and_is_never_cached``
    * - W
      - SIGINT while a batch ran left the study waiting for ever in the pool's shutdown on
        its running ngspice processes, and SIGTERM ended the study at once and left the pool
@@ -552,3 +555,89 @@ built. A case whose part is not built yet carries its rule here and stands on
      - None yet. A limit taken over the stages that a pulse travels before the hold would
        change the architecture's definition, so the misses stand on the pending list.
      - pending ``asqcrit:chain:near_limit``; doc/chain.rst, section 5
+   * - AZ
+     - The lookup took u from the critical charge interpolated by PCHIP of Q on log load,
+       which was 0.45% off at 47.2 fF on inputiso0n_1, A1_SLEEP_B0, n-hit on a_59_75#,
+       bias-dependent model. Near the edge the width grows as the square root of u, so
+       the lookup read u = 0.00546 for 0.01 and missed by 2.60 of the bound, and about
+       half of the width tables of the full study were left out.
+     - high
+     - The critical charge is interpolated as PCHIP of log Q on log load, in the lookup
+       and in the bracket estimate of every search. Fixed.
+     - ``test_log_q_holds_a_steep_last_interval_where_pchip_of_q_misses``,
+       ``test_charge_off_the_grid_and_in_last_interval``; the full study's count of
+       written width tables (``reports/study.md``)
+   * - BA
+     - A load midpoint that missed by LET only through the interpolated critical charge
+       got a whole column, and refinement stopped after four levels with such misses left.
+     - high
+     - A midpoint whose width misses by LET and holds at the directly searched u gets a
+       charge node and no column. One that misses at the direct u too gets a column as
+       before. Refinement runs to five levels.
+     - ``test_miss_through_the_charge_alone_inserts_a_charge_node``,
+       ``test_miss_at_the_direct_overdrive_inserts_a_column``,
+       ``test_midpoint_that_holds_inserts_nothing``
+   * - BB
+     - Below the first node (u = 0.005) the lookup answered with that node's width, 10%
+       high at u = 0.0041 on inputiso1p_1, A1_SLEEP1, n-hit on X, double exponential,
+       20.0 fF (24.80 ps against 22.36 ps direct, 1.22 of the bound), in a score of 104
+       points near the edge (seed 20261224).
+     - medium
+     - Below the first node the width is that node's width times the square root of
+       u / 0.005, still marked as at the critical edge. Every table is played back at
+       u = 0.002 on a column's load, and the point of the score is a fixed playback
+       point of its table.
+     - ``test_below_the_first_node_by_hand``,
+       ``test_just_above_the_critical_let_answers_at_the_edge``; the points
+       ``u = 0.002`` and ``edge score point at LET 2.3455`` of ``width_playback.*``
+   * - BC
+     - The search ceiling of 82 pC drove struck nodes hundreds of volts past the rail, and
+       a case with no upset below it at one load stood on the pending list as a miss,
+       although the critical LET rises with load and such loads lie above those that
+       upset.
+     - high
+     - The ceiling is the charge of LET 200 at the case's depth (3.105 pC). A load with no
+       upset there is a result. The charge table runs over the loads that upset, the load
+       where LET 100 stops upsetting is found by bisection on load to 1% and closes the
+       table with its own critical charge, and the lookup answers "no upset" above it. A
+       case with no upset at any load answers "no upset" everywhere, and a load with no
+       upset below one that upsets fails its case.
+     - ``test_case_that_upsets_at_1_ff_only_ends_where_let_100_stops_upsetting``,
+       ``test_case_with_no_upset_at_any_load_answers_no_upset_from_its_file``,
+       ``test_no_upset_below_an_upset_fails_the_case``,
+       ``test_load_search_for_let_100_stops_at_one_percent``,
+       ``test_no_upset_up_to_ceiling``
+   * - BD
+     - Every search around an estimate started from a spread of 10% and every grid load
+       from 5 fC, where log Q gives the estimate to a few hundredths of a percent and the
+       side-by-side search at 2 fF already brackets the others.
+     - medium
+     - A search at a load midpoint or playback load starts at 0.5% around the table's
+       value, a grid load at 50% around the 2 fF charge times (load / 2 fF) to the power
+       0.2, and an end that misses moves out by four times its last spread. A scratch run
+       of the strike bench's study of inputiso1p_1 at tt_025C_1v80 pinned to two cores
+       took 388 s with brackets of 10% and 318 s with these.
+     - ``test_bracket_near_an_estimate_widens_upwards``,
+       ``test_lower_end_that_upsets_moves_down_then_bisects_from_zero``,
+       ``test_lower_end_that_holds_after_moving_down_bisects_between``
+   * - BE
+     - ``asqcrit lookup`` gave the range of a charge table in farads while ``--load``
+       takes fF, called a folder given as the table file garbled, and the study's summary
+       line counted a point asked for again within a first run as taken from the cache.
+     - low
+     - The range is given in fF, a folder is named as one, and a point that the runner
+       already gave in this run counts as repeated and not as a cache hit. Fixed.
+     - ``test_charge_outside_its_loads_names_them_in_femtofarads``,
+       ``test_a_folder_given_as_the_table_file_is_named_a_folder``,
+       ``test_a_point_asked_twice_counts_once_and_as_repeated``
+   * - BF
+     - A query at a load between the last load that holds a column and the load where
+       the critical LET reaches 100 raises "lies outside the columns", because a node whose
+       column would end below u = 0.005 holds no column. Found by working the rule of row
+       BC through, on a table with critical LET 60, 90 and 99.8 at 1, 2 and 3 fF.
+     - medium
+     - None yet. Playback draws its loads between columns, so it never reaches this
+       interval, and the listed test stands as a known miss.
+     - ``test_a_load_between_the_last_column_and_let_100_answers`` (expected to fail);
+       pending ``asqcrit:lookup:last_column``
+

@@ -562,3 +562,19 @@ def test_a_file_with_both_a_charge_table_and_no_upset_is_garbled(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(t.TableError, match="both"):
         t.load_json(path)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: pending asqcrit:lookup:last_column")
+def test_a_load_between_the_last_column_and_let_100_answers():
+    # critical LET 60, 90 and 99.8 at 1, 2 and 3 fF: the 3 fF node has u_max = 0.002,
+    # below the first node, so it holds no column
+    loads = [1 * FF, 2 * FF, 3 * FF]
+    charge = t.ChargeTable(loads, [s.charge_from_let(let, 1.5) for let in (60, 90, 99.8)], 1.5)
+    columns = []
+    for k, load in enumerate(loads[:2]):
+        below = charge.let_crit(loads[k - 1]) if k else None
+        us = t.column_nodes(charge.let_crit(load), below)
+        columns.append(t.Column(load, charge.let_crit(load), us, [hand_width(u, load) for u in us]))
+    assert t.column_nodes(charge.let_crit(3 * FF), charge.let_crit(2 * FF)) == []
+    table = t.WidthTable(charge, columns)
+    assert table.lookup(99, 2.5 * FF).upset
