@@ -234,8 +234,9 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
     tops = sorted(f"{j.name} at {j.case.corner} above {j.quiet_above * 1e15:.4g} fF"
                   for j in jobs if j.has_charge and j.quiet_above is not None)
     if tops:
-        lines += ["", "No upset up to LET 100 above the load where the critical LET reaches 100 (the "
-                  "critical-charge table ends there): " + ", ".join(tops) + "."]
+        lines += ["", "No upset up to LET 100 above the last load of the critical-charge table, which is "
+                  "the load where LET 100 stops upsetting (to 1%) or a load whose critical LET lies above "
+                  "100: " + ", ".join(tops) + "."]
     beyond = sorted(f"{j.name} at {j.case.corner}" for j in jobs if j.beyond)
     if beyond:
         lines += ["", "No width table, because the critical LET lies above 100 at every load (the lookup "

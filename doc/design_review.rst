@@ -597,9 +597,10 @@ built, and cases AZ to BF while the edge of the width tables was rebuilt. A case
        upset.
      - high
      - The ceiling is the charge of LET 200 at the case's depth (3.105 pC). A load with no
-       upset there is a result. The charge table runs over the loads that upset, the load
-       where LET 100 stops upsetting is found by bisection on load to 1% and closes the
-       table with its own critical charge, and the lookup answers "no upset" above it. A
+       upset there is a result. The charge table runs over the loads that upset. Where the
+       last of them lies below LET 100, the load where LET 100 stops upsetting is found by
+       bisection on load to 1% and closes the table with its own critical charge. The
+       lookup answers "no upset" above the table's last load. A
        case with no upset at any load answers "no upset" everywhere, and a load with no
        upset below one that upsets fails its case.
      - ``test_case_that_upsets_at_1_ff_only_ends_where_let_100_stops_upsetting``,

@@ -62,8 +62,9 @@ answer is "no upset":
 
 The critical charge is searched up to the charge of LET 200 (twice the study's highest LET),
 and a load with no upset there is a result. Such loads lie above the ones that upset, because
-the critical LET rises with load. The critical-charge table then ends at the load where LET
-100 stops upsetting (found to 1%), and the lookup answers "no upset" above it. A case with no
+the critical LET rises with load. The critical-charge table then ends at the last load that
+upsets or, where that load's critical LET lies below 100, at the load where LET 100 stops
+upsetting (found to 1%), and the lookup answers "no upset" above it. A case with no
 upset below LET 200 at any load answers "no upset" everywhere, and a case whose critical LET
 lies above 100 at every load has a critical-charge table only, so its lookup answers "no
 upset" up to LET 100. Between the nodes the critical charge is interpolated as log Q against
