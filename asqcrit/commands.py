@@ -200,17 +200,19 @@ def _chain(args) -> int:
     setups = [kit_setup(name, []) for name in args.corners]
     started = time.time()
     with _running(Runner(Path(args.build), args.workers, progress=False)) as runner:
-        results = [chain.run_chain(runner, setup) for setup in setups]
+        studies = [chain.study_corner(runner, setup, robust=not args.no_phase) for setup in setups]
     command = "asqcrit " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     record = (f"{time.strftime('%Y-%m-%d')}, {runner.simulated} points simulated and "
               f"{runner.cache.hits} from the cache in {time.time() - started:.0f} s")
     partial = out.with_name(f".{out.name}.partial-{os.getpid()}")
-    partial.write_text(chain.report(results, command, record))
+    partial.write_text(chain.report(studies, command, record))
     os.replace(partial, out)
-    for result in results:
-        pick = chain.worst(result.judgement.ratios)
+    for study in studies:
+        result = study.result
         print(f"{result.corner}: stage delay {result.stage_delay * 1e12:.1f} ps, worst decode ratio "
-              f"{pick[1]:.3f}" if pick else f"{result.corner}: no capture was judged")
+              f"{chain.verdict_text(result)}")
+        for side, (_, moved) in study.moved.items():
+            print(f"{result.corner}: hold {chain.QUARTER:g} stage delay {side}: {chain.verdict_text(moved)}")
     print(f"wrote {out}")
     return 0
 
@@ -286,6 +288,8 @@ def main(argv: list[str] | None = None) -> int:
     capture = sub.add_parser("chain", parents=[running], help="chain benches at each corner, into one report")
     capture.add_argument("--corners", nargs="+", default=TT_CORNERS, help="corners (default: the three tt)")
     capture.add_argument("--out", default="reports/chain.md", help="report file")
+    capture.add_argument("--no-phase", action="store_true",
+                         help="leave out the hold phase and the runs with the hold moved")
     capture.set_defaults(handler=_chain)
 
     rows = sub.add_parser("rows", parents=[running], help="write the strike benches' spec rows")

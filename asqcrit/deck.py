@@ -38,15 +38,23 @@ def ngspice_version() -> str:
     return match.group(0)
 
 
+# Modules that turn a rendered deck into figures: the batch deck and its control
+# block, the ngspice run and its failure signals, the raw reader, the measurements
+# and the cache's own checks. The code that builds a deck (strike, study, chain)
+# needs no place here, because the deck text is in the key; nor does the code that
+# reads figures afterwards, such as the chain's decoder.
+MEASUREMENT_CODE = ("cache.py", "deck.py", "measure.py", "ngspice.py", "raw.py")
+
+
 @functools.lru_cache(maxsize=None)
 def code_version() -> str:
-    """Digest of the package sources and templates that make or measure a point."""
+    """Digest of the measurement code and of the deck templates."""
     digest = hashlib.sha256()
-    root = resources.files("asqcrit")
-    for path in sorted(Path(str(root)).rglob("*")):
-        if path.suffix in (".py", ".spice") and "__pycache__" not in path.parts:
-            digest.update(path.relative_to(Path(str(root))).as_posix().encode())
-            digest.update(path.read_bytes())
+    root = Path(str(resources.files("asqcrit")))
+    paths = [root / name for name in MEASUREMENT_CODE] + sorted((root / "templates").glob("*.spice"))
+    for path in paths:
+        digest.update(path.relative_to(root).as_posix().encode())
+        digest.update(path.read_bytes())
     return digest.hexdigest()[:16]
 
 
@@ -68,7 +76,9 @@ def _file_digest(path: str, stamp: tuple[int, ...]) -> tuple[str, tuple[str, ...
 
 
 def include_digest(text: str, base: Path) -> str:
-    """Digest of the contents of every file that text includes, followed down."""
+    """Digest of the contents of every file that text includes, followed down.
+    Paths are left out: the same files under another folder (a copy of the
+    project, another run's header) give the same digest."""
     digest = hashlib.sha256()
     seen: set[Path] = set()
 
@@ -86,7 +96,7 @@ def include_digest(text: str, base: Path) -> str:
         # ctime moves on every write, even where the mtime is restored
         stamp = (stat.st_ino, stat.st_size, stat.st_mtime_ns, stat.st_ctime_ns)
         sha, children = _file_digest(str(path), stamp)
-        digest.update(f"{path}\n{sha}\n".encode())
+        digest.update(f"{sha}\n".encode())
         for child in children:
             visit(child, path.parent)
 
@@ -95,6 +105,12 @@ def include_digest(text: str, base: Path) -> str:
         if match:
             visit(match.group(2).strip("'\""), base)
     return digest.hexdigest()
+
+
+def without_include_paths(text: str) -> str:
+    """The deck text with the path of every include left out, for the cache key,
+    which holds the included contents instead."""
+    return "\n".join(_INCLUDE.sub(lambda m: f".{m.group(1)} <included>", line) for line in text.splitlines())
 
 
 # -----------------------------------------------------------------------------
@@ -120,8 +136,8 @@ class Circuit:
         if re.search(r"^\s*\.lib\b", text, re.IGNORECASE | re.MULTILINE):
             raise DeckError("a deck must not use .lib; write the section's own lines")
         digest = hashlib.sha256()
-        for part in (text, SPICEINIT, include_digest(text, Path.cwd()), ngspice_version(),
-                     code_version()):
+        for part in (without_include_paths(text), SPICEINIT, include_digest(text, Path.cwd()),
+                     ngspice_version(), code_version()):
             digest.update(part.encode())
             digest.update(b"\0")
         return cls(text, tuple(sorted(defaults.items())), digest.hexdigest())

@@ -5,6 +5,8 @@ from __future__ import annotations
 
 import numpy as np
 
+SETTLE = 0.3e-9     # least time between the hold of the capture chain and the end of its window
+
 
 class MeasureError(RuntimeError):
     pass

@@ -13,7 +13,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from asqcrit import measure as m
-from asqcrit.chain import SETTLE
 from asqcrit.deck import SPICEINIT, Point, batch_deck
 from asqcrit.raw import RawError, read_raw, trace_names
 
@@ -89,8 +88,8 @@ def _measure_capture(traces: dict, args: dict) -> dict:
     hold = m.first_crossing(time, traces[args["hold"]], vdd, -1, args["t_strike"])
     if hold is None and latched != rest:
         raise m.MeasureError("the latched pattern changed with no hold")
-    if hold is not None and float(time[-1]) - hold < SETTLE:
-        raise m.MeasureError(f"the hold at {hold:.4g} s comes less than {SETTLE:.3g} s before the end")
+    if hold is not None and float(time[-1]) - hold < m.SETTLE:
+        raise m.MeasureError(f"the hold at {hold:.4g} s comes less than {m.SETTLE:.3g} s before the end")
     return {"rest": rest, "latched": latched, "upset": struck["upset"], "struck_start": struck["start"],
             "struck_width": struck["width"],
             "trigger": m.first_crossing(time, traces[args["trigger"]], vdd, -1, args["t_strike"]),

@@ -7,7 +7,7 @@
 * state, so that it follows the stage delay over temperature. Devices are
 * sky130_fd_pr at L = 0.15 um, with the diffusion of a single contacted finger
 * (0.29 um long) on every drain and source. It needs asqcrit_stage.spice.
-.subckt asqcrit_trigger TRIG_B RESET_B VGND VNB VPB VPWR EN EN_B
+.subckt asqcrit_trigger TRIG_B RESET_B VGND VNB VPB VPWR EN EN_B trim_w=3.01
 
 * SR latch of two NAND gates; RESET_B low holds sb high and so the pass state
 Xset_pa s TRIG_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -19,12 +19,18 @@ Xrst_pb sb RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 Xrst_na sb s rst_x VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrst_nb rst_x RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* gate load that sets the phase of the hold
-Xtrim1 VGND sb VGND VNB sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
-Xtrim2 VGND sb VGND VNB sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
-Xtrim3 VGND sb VGND VNB sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
-Xtrim4 VGND sb VGND VNB sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
-Xtrim5 VGND sb VGND VNB sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.8236 as=0.8236 pd=6.26 ps=6.26
+* gate load that sets the phase of the hold (doc/chain.rst, section 3): five
+* devices of width trim_w, one contacted finger of diffusion each
+Xtrim1 VGND sb VGND VNB sky130_fd_pr__nfet_01v8 w={trim_w} l=0.15 ad={0.29*trim_w} as={0.29*trim_w}
++ pd={2*trim_w+0.58} ps={2*trim_w+0.58}
+Xtrim2 VGND sb VGND VNB sky130_fd_pr__nfet_01v8 w={trim_w} l=0.15 ad={0.29*trim_w} as={0.29*trim_w}
++ pd={2*trim_w+0.58} ps={2*trim_w+0.58}
+Xtrim3 VGND sb VGND VNB sky130_fd_pr__nfet_01v8 w={trim_w} l=0.15 ad={0.29*trim_w} as={0.29*trim_w}
++ pd={2*trim_w+0.58} ps={2*trim_w+0.58}
+Xtrim4 VGND sb VGND VNB sky130_fd_pr__nfet_01v8 w={trim_w} l=0.15 ad={0.29*trim_w} as={0.29*trim_w}
++ pd={2*trim_w+0.58} ps={2*trim_w+0.58}
+Xtrim5 VGND sb VGND VNB sky130_fd_pr__nfet_01v8 w={trim_w} l=0.15 ad={0.29*trim_w} as={0.29*trim_w}
++ pd={2*trim_w+0.58} ps={2*trim_w+0.58}
 
 * trigger delay
 Xdelay1 sb VPWR VGND VGND VNB VPB VPWR dq1 d1 asqcrit_stage

@@ -118,6 +118,69 @@ def test_circuit_key_follows_text(no_ngspice, tmp_path, monkeypatch):
     assert one.key and one.key != two.key
 
 
+def test_circuit_key_leaves_out_include_paths(no_ngspice, tmp_path, monkeypatch):
+    # the same cell file in two copies of the project, as signoff's fault copies hold it
+    monkeypatch.chdir(tmp_path)
+    for copy in ("one", "two"):
+        (tmp_path / copy).mkdir()
+        (tmp_path / copy / "stage.spice").write_text("R1 a b 1k\n")
+    (tmp_path / "other").mkdir()
+    (tmp_path / "other" / "stage.spice").write_text("R1 a b 2k\n")
+    key = {copy: Circuit.build(f".include {tmp_path / copy / 'stage.spice'}\nR2 b 0 1k\n", {}).key
+           for copy in ("one", "two", "other")}
+    assert key["one"] == key["two"]
+    assert key["one"] != key["other"]
+
+
+def test_circuit_key_follows_an_include_dropped_or_added(no_ngspice, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "a.spice").write_text("R1 a b 1k\n")
+    one = Circuit.build(".include a.spice\nR2 b 0 1k\n", {})
+    two = Circuit.build(".include a.spice\n.include a.spice\nR2 b 0 1k\n", {})
+    three = Circuit.build("R2 b 0 1k\n", {})
+    assert len({one.key, two.key, three.key}) == 3
+
+
+def test_measurement_code_covers_every_measurement_and_the_run():
+    # a function that turns a deck into figures must sit in a digested module
+    from asqcrit import ngspice
+    modules = {f.__module__ for f in ngspice.MEASURES.values()}
+    modules |= {ngspice.run_batch.__module__, ngspice.measure_point.__module__}
+    modules |= {obj.__name__ for obj in vars(ngspice).values()
+                if isinstance(obj, type(ngspice)) and obj.__name__.startswith("asqcrit.")}
+    names = {f"{m.removeprefix('asqcrit.')}.py" for m in modules}
+    assert names <= set(deck.MEASUREMENT_CODE)
+    assert "chain.py" not in deck.MEASUREMENT_CODE
+
+
+def test_code_version_follows_a_measurement_module(tmp_path, monkeypatch):
+    root = tmp_path / "asqcrit"
+    (root / "templates").mkdir(parents=True)
+    for name in deck.MEASUREMENT_CODE + ("chain.py",):
+        (root / name).write_text("# one\n")
+    (root / "templates" / "a.spice").write_text("* a\n")
+    monkeypatch.setattr(deck.resources, "files", lambda package: root)
+
+    def version():
+        deck.code_version.cache_clear()
+        return deck.code_version()
+
+    try:
+        before = version()
+        (root / "chain.py").write_text("# the decoder, changed\n")
+        assert version() == before
+        (root / "measure.py").write_text("# a measurement, changed\n")
+        changed = version()
+        assert changed != before
+        (root / "templates" / "a.spice").write_text("* b\n")
+        assert version() != changed
+        (root / "raw.py").unlink()
+        with pytest.raises(FileNotFoundError):
+            version()
+    finally:
+        deck.code_version.cache_clear()
+
+
 # -----------------------------------------------------------------------------
 # Entries checked against their kind of point
 # -----------------------------------------------------------------------------

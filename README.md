@@ -15,9 +15,10 @@ and every table that missed, are listed with their reasons in `signoff/pending`.
 
 A self-triggered pulse-capture chain after On Chip Characterization of Single Event
 Transient Pulse Widths, Chapter III (Pulse Capture Circuit), is built from sky130_fd_pr
-devices in `cells/`. It captures a strike at stage 2, decodes the latched pattern into a
-width in stage delays, and is judged against the struck-node width. Its datasheet is
-`doc/chain.rst`.
+devices in `cells/`. It captures a strike at stage 2 and decodes the latched pattern into a
+width: the count of changed stages times the stage delay, and never less than the path limit
+of the strike's current model, since a latched pulse has crossed the whole path to the hold.
+The decoded width is judged against the struck-node width. Its datasheet is `doc/chain.rst`.
 
 ## 1 Tools
 
@@ -42,7 +43,7 @@ Each of the two commands below does its own set-up on a fresh machine.
 |---|---|
 | `make study` | runs the main study on the embedded default: all six cells at the three tt corners on a local process pool |
 | `make test` | passes the unit and simulation tests |
-| `make chain` | runs the chain benches at the three tt corners and writes `reports/chain.md` |
+| `make chain` | runs the chain benches at the three tt corners over the whole capture list (12 charges and 28 check LETs for each model), measures the hold phase against its sizing rule and the decode error with the hold moved a quarter of a stage delay either way, and writes `reports/chain.md` |
 
 The main study writes the outputs below. The reports are small and committed; the lookup
 files are results and are not.
@@ -114,11 +115,15 @@ once, inside its benches. Its spec rows are the playback gates `width_playback` 
 cell, and one recorded row for the critical charge of every struck case
 (`signoff/set.strike.toml`, written by `python3 -m asqcrit rows`). The chain bench
 (`python3 -m asqcrit bench chain`) adds the accuracy row `decode_error` (at most 1.0 stage
-delay), the sizing rows `trigger_over_widest`, `spare_stages` and `overflow_pair`, and
-recorded rows for the stage delay, inverter delay, transition ratio, propagation limit,
-trigger delay and widest capture. `decode_error` is judged at tt_n40C_1v80 and tt_025C_1v80
-only, because it misses at tt_125C_1v80, which stands on the pending list with its measured
-error. Three planted faults in `tests/faults/` must each fail their row.
+delay, at the three tt corners, over the 12 charges and the 14 check LETs 2 x 1.15^k with k
+even for each model; a capture of that list that overflows or is missed leaves the figure out,
+and the row fails), the sizing rows `trigger_over_widest`, `spare_stages` and `overflow_pair`,
+and recorded rows for the stage delay, inverter delay, transition ratio, the stage reached at
+the hold, the path limit, trigger delay and widest capture. Three planted faults in
+`tests/faults/` must each fail their row. The decoder fault reruns no simulation: the cache
+key holds the deck, the contents of its included files (not their paths, which differ in
+signoff's copy) and the code that measures a point, and the decoder reads the cached latched
+pattern.
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run signoff/set.toml`, prints
 `signoff/pending`, and fails when sign-off fails or when an accuracy row stands on the pending
