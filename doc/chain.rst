@@ -23,8 +23,8 @@ the inverter and the feedback inverter latch the stage input, and Q keeps the st
 The trigger ``cells/asqcrit_trigger.spice`` is an SR latch of two NAND gates. The readout Q of
 stage 11 sets it when it falls, and RESET_B low holds the latch output ``sb`` high, which
 holds the pass state. The trigger delay is two stages of the chain held in the pass state, so
-that it follows the stage delay over temperature, and a gate load of 14.2 um on ``sb`` sets
-the phase of the hold (section 5). EN is driven from the last delay tap through two
+that it follows the stage delay over temperature, and a gate load of five devices of
+3.01 um on ``sb`` sets the phase of the hold by the rule of section 3. EN is driven from the last delay tap through two
 inversions and EN_B through three, so that both change within one small inverter delay.
 
 2 Device sizes
@@ -63,8 +63,8 @@ transition times of the stage output at tt_025C_1v80 (80.1 ps and 79.3 ps, 20% t
    * - hold driver, output (two devices each)
      - 2 x 1.26
      - 2 x 2.52
-   * - gate load on ``sb`` (five devices)
-     - 5 x 2.84
+   * - gate load on ``sb`` (five devices, ``trim_w``)
+     - 5 x 3.01
      -
 
 The measured edges of stage 6 inside the chain and of a bare inverter of the same sizes
@@ -90,14 +90,14 @@ because the PMOS is sized for equal transition times, and the decoder uses their
      - 37.7
      - 29.8
 
-3 Sizing of the trigger delay and the stage count
-=================================================
+3 Sizing of the trigger delay, the stage count and the hold phase
+=================================================================
 
 The trigger delay D (from the trigger stage's output at VDD/2 to EN at VDD/2) must be at least
 the widest struck-node width of the captures, and the chain must hold the leading edge at the
 hold with two stages to spare. The widest capture is the double exponential at LET 100, and
 the leading edge lies at stage 17 at every tt corner, so 20 stages leave three. The figures
-are given below.
+are given below (D is the least over the captures).
 
 .. list-table::
    :header-rows: 1
@@ -109,38 +109,99 @@ are given below.
      - overflow limit (ps)
      - spare stages
    * - tt_n40C_1v80
-     - 569.2
+     - 575.2
      - 466.8
-     - 1.22
-     - 1377
+     - 1.23
+     - 1383
      - 3
    * - tt_025C_1v80
-     - 591.2
+     - 597.8
      - 477.9
-     - 1.24
-     - 1433
+     - 1.25
+     - 1440
      - 3
    * - tt_125C_1v80
-     - 615.8
+     - 622.8
      - 490.5
-     - 1.26
-     - 1498
+     - 1.27
+     - 1505
      - 3
 
 The overflow limit is the struck-node width at which the pulse still holds the struck stage
 at the hold. Neither current model comes near it below LET 100 (the pulse grows with the
 logarithm of the charge), so the two captures beside it are made by a held current of 1 mA at
 the struck node for the limit less one stage delay and the limit plus one. The first decodes
-(15 stages) and the second is reported as overflow at every corner.
+and the second is reported as overflow at every corner.
+
+Hold phase
+----------
+
+Within a stage delay, the hold's timing sets how a width is counted. Let the leading edge at
+the hold have gone a share p of a stage delay d past the latch threshold of the last stage
+that it reaches. A pulse that the chain carries with width W then latches ceil(W / d - p)
+stages, so the count times d lies between W - p d and W + (1 - p) d. The carried pulse is
+wider than the struck-node pulse by a broadening b, which is about zero near the path limit
+(smaller pulses are read by the limit, section 5) and greatest for the widest pulse. Over
+broadenings from 0 to b, the error of the count against the struck-node width lies between
+-p d and b + (1 - p) d, and it is centred when
+
+    p = 1/2 + b / (2 d)
+
+The rule is written in those terms, and each figure comes from a bench of its own, none of
+which decodes a judged capture:
+
+* p: a rising step at the chain input is held by the trigger. The trim width is raised by
+  bisection until the step reaches one more stage, which gives the trigger delay D1 of the
+  next threshold; p = 1 - (D1 - D) / d, with D the step's trigger delay at the cell's trim.
+* b: a strike of each current model at LET 100 on the chain in the pass state; the mean of
+  its widths at the outputs of stages 16 and 17 (which evens out the unequal rise and fall
+  delays) less its struck-node width; the greater of the two models (the double
+  exponential at every corner).
+* the rule's trim width at each corner: the trim, found by bisection, at which the step's
+  trigger delay is D1 - (1 - p) d for the rule's p.
+* the cell's trim width: midway between the least and the greatest of the three corners'
+  own, so that the phase lies as far from the rule's at the corner where it runs early as at
+  the one where it runs late. The phase at a fixed trim runs later with temperature while
+  the rule's runs earlier, because the broadening falls.
+
+The rule gave 3.248, 3.114 and 2.767 um at tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80 from
+the cell at 2.84 um, and so 3.007 um, which the cell holds as 3.01 um. The run of the cell at
+3.01 um (section 6) gives the figures below; its own midpoint is 3.011 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - p of the cell
+     - b (ps)
+     - p of the rule
+     - the corner's own trim (um)
+   * - tt_n40C_1v80
+     - 0.820
+     - 77.9
+     - 0.914
+     - 3.255
+   * - tt_025C_1v80
+     - 0.838
+     - 74.3
+     - 0.881
+     - 3.122
+   * - tt_125C_1v80
+     - 0.916
+     - 63.6
+     - 0.815
+     - 2.767
 
 4 Figures
 =========
 
 The figures of each corner are given below. The transition ratio is the claim of about 2.5
 in On Chip Characterization of Single Event Transient Pulse Widths, Chapter III, recomputed
-for this stage. The propagation limit is the least struck-node width, found by bisection of
-the LET, whose pulse passes 10 stages with its width within one stage delay, for each
-current model.
+for this stage. The path limit is the least struck-node width, found by bisection of the LET,
+whose pulse crosses the path from the struck stage to the stage that the leading edge reaches
+at the hold (stage 17 at every tt corner, found from the captures) with its width within one
+stage delay, for each current model. The worst decode ratio is given over the CI list and over
+the whole list (section 5).
 
 .. list-table::
    :header-rows: 1
@@ -149,26 +210,30 @@ current model.
      - stage delay (ps)
      - inverter delay (ps)
      - transition ratio
-     - propagation limit, dexp / bias (ps)
-     - worst decode ratio
+     - path limit, dexp / bias (ps)
+     - worst decode ratio, CI list
+     - worst decode ratio, whole list
    * - tt_n40C_1v80
      - 94.0
      - 31.1
      - 3.19
-     - 172.4 / 183.5
-     - 0.724 (dexp LET 40)
+     - 179.7 / 193.3
+     - 0.876 (dexp check 20, LET 32.73)
+     - 0.982 (dexp check 19, LET 28.46)
    * - tt_025C_1v80
      - 97.4
      - 32.6
-     - 3.14
-     - 185.7 / 196.3
+     - 3.15
+     - 195.9 / 208.1
      - 0.761 (dexp LET 40)
+     - 0.805 (dexp check 21, LET 37.64)
    * - tt_125C_1v80
      - 100.8
      - 34.6
      - 3.10
-     - 209.4 / 219.2
-     - 1.388 (bias LET 6)
+     - 220.0 / 235.7
+     - 0.813 (bias check 22, LET 43.29)
+     - 0.911 (bias check 23, LET 49.78)
 
 The delay through stages 6 to 10 over five agrees with the stage delay to 0.01 ps at every
 corner (``five_stage_delay`` rows). The capture table of each corner is ``reports/chain.md``.
@@ -176,65 +241,77 @@ corner (``five_stage_delay`` rows). The capture table of each corner is ``report
 5 Decode accuracy
 =================
 
-The decoder counts the changed stages against the rest pattern and returns the count times
-the stage delay. A pattern that is not one run is reported and not decoded. A run that reaches
-the struck stage or the last stage is reported as overflow, with the count times the stage
-delay as a lower bound. Captures below the propagation limit of their model and overflowed
-captures are listed and not judged.
+The decoder counts the changed stages against the rest pattern. A run of at least one stage
+decodes to the greater of the count times the stage delay and the path limit of the capture's
+current model (the greater of the two limits for the held current). A pulse that is latched
+in at least one stage has crossed the whole path from the struck stage to the hold, and
+pulses much narrower than the limit die on that path, so the limit is the least width that a
+latched run can stand for. Near the limit the count alone reads up to 2.2 stage delays short,
+because such a pulse shrinks on its way: at tt_025C_1v80 a bias-model pulse of 200 ps at
+LET 4.626 keeps its width within a stage delay for ten stages and is gone by stage 16. A pattern that is not one run is
+reported and not decoded. A run that reaches the struck stage or the last stage is reported
+as overflow, with the count times the stage delay as a lower bound. A pattern with no changed
+stage decodes to zero. Captures below their model's path limit are listed and not judged.
+A capture of a current model that overflows is a miss, which leaves ``decode_error`` out and
+fails the row, since it shows a chain sized too short; only the held-current captures beside
+the overflow limit may overflow.
 
-The decoded width does not measure the struck-node width exactly, for two reasons. The pulse
-that the chain carries is wider than the struck node's pulse at VDD/2 by 0.2 to 0.9 stage
-delays for full pulses, because the strike's leading edge is abrupt and its trailing edge is
-slow, and the next stage answers the first faster than a chain edge and the second slower.
-Near the propagation limit the carried pulse is narrower instead. Because the hold comes at a
-fixed time after the leading edge, the count then falls short of the carried width by up to
-the share of a stage that the leading edge has crossed, and exceeds it by up to the rest. The
-worst decode ratio therefore depends on the phase of the hold within a stage delay.
+The decoded width does not measure the struck-node width exactly. The carried pulse is wider
+than the struck node's pulse at VDD/2 by up to 0.83 stage delays for full pulses, because the
+strike's leading edge is abrupt and its trailing edge slow, and the count errs by up to the
+share of a stage that section 3 gives. The worst ratio therefore depends on the hold phase,
+which the rule of section 3 sets.
 
-The gate load on ``sb`` was chosen by a scan of the hold phase over the 24 model captures at
-the three tt corners (an ideal capacitor of 0 to 40 fF in steps of 2 fF, replaced by the gate
-load of equal delay). No phase met a ratio of 1.0 at all three corners. The chosen phase
-meets it at tt_n40C_1v80 and tt_025C_1v80 with a margin of about 0.25. At tt_125C_1v80 the
-bias-model capture at LET 6 (240.8 ps, 22 ps above its propagation limit) decodes to one stage
-and misses by 0.39. That corner is left out of the ``decode_error`` row and stands on the
-pending list with its measured error. Because the phase was chosen on the same captures that
-the row judges, the two passing corners are no check at unseen charges.
+The capture list of each model holds 12 charges (LET 1.5 to 100) and 28 check LETs at
+2 x 1.15^k for k = 0 to 27. CI judges the 12 charges and the 14 check LETs with k even (52
+captures a corner and the two held-current captures); ``asqcrit chain`` judges all 40 of each
+model. The check LET of k = 0 equals the charge of LET 2, and both stand in the list. At each
+corner 40 of the 54 captures of the CI list are judged; the other 14 are listed (below their
+limit, no upset at the struck node, or the held current above the overflow limit). Of the 82
+captures of the whole list 63, 63 and 62 are judged.
 
-A second run at 28 more LETs for each model (2 x 1.15^k for k from 0 to 27, 63 judged captures
-at each corner) was made on the chosen design. Its worst ratios are given below. Every miss is
-a bias-model pulse within 4 to 25 ps of that model's propagation limit. Such a pulse passes
-the 10 stages of the limit bench with its width within one stage delay but shrinks further,
-or dies, before the hold reaches it at stages 13 to 17. The double-exponential captures stay
-within the bound at every corner. The misses stand on the pending list.
+Phase robustness
+----------------
+
+The whole list was run again with the trim width moved so that the step's trigger delay
+changes by a quarter of a stage delay either way, with the stage reached and the path limits
+measured again at each. This figure is not a gate and is not run in CI.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - greatest ratio over the decoded width
-     - greatest ratio under it
-     - captures past 1.0
+     - hold a quarter stage earlier
+     - hold a quarter stage later
    * - tt_n40C_1v80
-     - 0.98
-     - 1.98 (bias LET 4.626)
-     - bias LET 4.626 and 5.32
+     - 1.194 (trim 2.373 um, dexp check 17, LET 21.52)
+     - 1.724 (trim 3.653 um, dexp LET 40)
    * - tt_025C_1v80
-     - 0.91
-     - 2.06 (bias LET 4.626)
-     - bias LET 4.626 and 5.32
+     - 1.112 (trim 2.393 um, dexp check 18, LET 24.75)
+     - 1.601 (trim 3.634 um, dexp check 23, LET 49.78)
    * - tt_125C_1v80
-     - 0.72
-     - 2.18 (bias LET 4.626)
-     - bias LET 4.626, 5.32, 6.0 and 6.118
+     - 0.921 (trim 2.413 um, dexp check 20, LET 32.73)
+     - 1.429 (trim 3.624 um, dexp check 25, LET 65.84)
+
+The bound holds within less than a quarter of a stage delay of the rule's phase. The error
+spans the quantisation of one stage plus the spread of the broadening (0 to 0.83 stage
+delays), about 1.8 stage delays, against a band of 2.0 that the bound allows, so the phase
+may move by about 0.1 stage delays either way. At a fixed trim the phase moves later by
+0.10 stage delays from tt_n40C_1v80 to tt_125C_1v80, which uses most of that band.
 
 6 Runs
 ======
 
-Every figure of sections 2 to 4 comes from ``asqcrit chain`` on the working tree of commit
-eb436ed before it was made (2026-12-23, 150 points, 448 s on six cores), which wrote
-``reports/chain.md``. The same benches run as ``python3 -m asqcrit bench chain`` inside
-``signoff run signoff/set.toml`` and gave the same figures at tt_025C_1v80 (``signoff sim``).
-The check at more LETs in section 5 is a script run outside the package on commit eb436ed,
-and it is not part of the sign-off.
+Every figure of sections 2 to 5 comes from ``asqcrit chain`` on the code of commit ef84e0e
+(run from its working tree before the commit was made), with the cell at 3.01 um (2026-12-23, 969 points, 3083 s on eight cores), which wrote ``reports/chain.md``.
+The corners' own trim widths from the cell at 2.84 um (section 3) come from a script outside
+the package that called the package's ``hold_phase`` at each corner on the same code. The
+CI figures come from ``python3 -m asqcrit bench chain`` inside ``signoff run
+signoff/set.toml`` in ``.ci/run`` on the same commit, and they equal the CI list's figures of
+that run. The edge delays and transitions of the stage in section 2 are that bench's figures
+at tt_025C_1v80. The bare inverter's rise and fall delays there come from the first build of
+the chain (commit eb436ed), whose delay deck is unchanged; this run prints only their mean,
+32.6 ps, the same.
 The planted fault ``tests/faults/decoder_inverter_delay.patch`` feeds the decoder the bare
-inverter delay and must fail ``decode_error``.
+inverter delay and must fail ``decode_error``. It reruns no simulation: the latched patterns
+come from the cache, whose key leaves out the decoder and the paths of included files.

@@ -13,7 +13,8 @@ strike method was built, and cases K to V while the tables, playback and the oth
 were built. Cases W to AC were found by running the study with bad inputs, ngspice faults,
 damaged cache entries and signals, and cases AD to AH, AI to AM and AN to AR by three
 further probes of the repair. Cases AS to AY were found while the pulse-capture chain was
-built, and cases AZ to BF while the edge of the width tables was rebuilt. A case whose part is not built yet carries its rule here and stands on
+built, cases AZ to BF while the edge of the width tables was rebuilt, and cases BG to BL
+while the chain's decoder, hold phase and capture list were rebuilt. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -506,11 +507,10 @@ built, and cases AZ to BF while the edge of the width tables was rebuilt. A case
        hold.
      - high
      - The inverter PMOS is sized for equal transition times, the trigger delay is made of
-       chain stages, and a gate load sets the hold phase from a scan over the captures.
-       No phase meets 1.0 at all three tt corners, so tt_125C_1v80 (1.39) is left out of
-       the row and listed.
-     - spec row ``decode_error``; pending ``asqcrit:chain:tt_125C_1v80``; doc/chain.rst,
-       section 5
+       chain stages, a latched run decodes to no less than the path limit (row BG), and the
+       gate load on ``sb`` is set by the sizing rule of row BH. The first build chose the
+       phase by a scan over the judged captures, and met 1.0 at two corners only.
+     - spec row ``decode_error`` at the three tt corners; doc/chain.rst, section 5
    * - AT
      - RESET_B reset only one side of the SR latch, so the operating point could rest in the
        hold state. The bias-model captures at tt_n40C_1v80 started with the chain held.
@@ -539,7 +539,7 @@ built, and cases AZ to BF while the edge of the width tables was rebuilt. A case
      - medium
      - The limit is found with strikes of each current model at the struck node, by
        bisection of the LET, and each capture is judged against its model's limit.
-     - ``propagation_limit`` rows; ``test_below_limit_overflowed_and_unstruck_captures_are_listed_not_judged``
+     - ``propagation_limit`` rows; ``test_below_limit_and_unstruck_captures_are_listed_not_judged``
    * - AX
      - The architecture sized the chain for a bias-model pulse of 1.8 ns at LET 50. The
        widest capture is 0.49 ns, and neither model reaches the overflow limit below LET 100.
@@ -552,9 +552,9 @@ built, and cases AZ to BF while the edge of the width tables was rebuilt. A case
        limit bench but shrinks or dies before the hold reaches it at stages 13 to 17, and
        decodes short by up to 2.18 stage delays at LETs outside the gate's set.
      - medium
-     - None yet. A limit taken over the stages that a pulse travels before the hold would
-       change the architecture's definition, so the misses stand on the pending list.
-     - pending ``asqcrit:chain:near_limit``; doc/chain.rst, section 5
+     - Fixed by row BG: the limit is taken over the path to the stage that the leading
+       edge reaches at the hold, and a latched run decodes to no less than it.
+     - spec row ``decode_error`` over the check LETs; doc/chain.rst, section 5
    * - AZ
      - The lookup took u from the critical charge interpolated by PCHIP of Q on log load,
        which was 0.45% off at 47.2 fF on inputiso0n_1, A1_SLEEP_B0, n-hit on a_59_75#,
@@ -641,4 +641,77 @@ built, and cases AZ to BF while the edge of the width tables was rebuilt. A case
        interval, and the listed test stands as a known miss.
      - ``test_a_load_between_the_last_column_and_let_100_answers`` (expected to fail);
        pending ``asqcrit:lookup:last_column``
-
+   * - BG
+     - The propagation limit was measured over 10 stages, but the hold reaches the leading
+       edge at stage 17. Bias-model pulses just above that limit shrink or die on the last
+       stages, and a count of one or two stages read them up to 2.18 stage delays short at
+       every tt corner (finding 16 of the architecture's review).
+     - high
+     - The path limit is measured by each model's strikes from the struck stage to the stage
+       that the leading edge reaches at the hold, found from the captures at each corner
+       (17 at every tt corner), and a latched run decodes to the greater of the count times
+       the stage delay and that limit. Path limits 179.7 / 193.3, 195.9 / 208.1 and
+       220.0 / 235.7 ps (dexp / bias).
+     - ``test_one_changed_stage_decodes_to_the_path_limit``,
+       ``test_a_count_below_the_limit_takes_the_limit_and_one_above_takes_the_count``,
+       ``test_each_model_takes_its_own_limit_in_either_order``,
+       ``test_a_pulse_that_crosses_ten_stages_but_dies_before_the_hold_stage_is_below_the_path_limit``;
+       spec row ``decode_error``
+   * - BH
+     - The gate load on ``sb`` was chosen by a scan over the same 24 captures that
+       ``decode_error`` judges, so its pass at two corners was no check at unseen charges
+       (finding 17).
+     - high
+     - The trim width is set by a written rule (doc/chain.rst, section 3): the phase that
+       centres the count error over broadenings from zero to that of the widest pulse,
+       p = 1/2 + b / 2d, from a step bench and a pass-state strike at LET 100, with the trim
+       midway between the three corners' own (3.01 um). The list holds 28 check LETs for
+       each model beside the 12 charges, and CI judges 14 of them. Worst ratio over the CI
+       list 0.876, 0.761 and 0.813, over the whole list 0.982, 0.805 and 0.911.
+     - spec row ``decode_error`` at the three tt corners; the hold phase rows of
+       ``reports/chain.md``; ``test_the_phase_and_the_rule_by_hand``,
+       ``test_the_rule_trim_lies_midway_between_the_corners_own_in_either_order``,
+       ``test_the_trim_bisection_finds_the_delay_within_its_tolerance``
+   * - BI
+     - With the hold moved a quarter of a stage delay earlier or later, the whole list
+       misses at five of the six runs (1.194 / 1.724, 1.112 / 1.601, 0.921 / 1.429 at
+       tt_n40C_1v80, tt_025C_1v80 and tt_125C_1v80). The count's quantisation and the
+       spread of the broadening (0 to 0.83 stage delays) leave about 0.2 stage delays of
+       phase, and at a fixed trim the phase moves by 0.10 from tt_n40C_1v80 to
+       tt_125C_1v80. At tt_n40C_1v80 the whole list passes by 0.018.
+     - medium
+     - None yet. The figure is reported and is no gate. A stage with equal rise and fall
+       delays, which would remove the alternation of the carried width between stages, is
+       the change that could widen the band; it was not tried.
+     - the phase-robustness rows of ``reports/chain.md``; doc/chain.rst, section 5
+   * - BJ
+     - A capture of a current model that overflowed inside the capture list was listed and
+       not judged, so CI could pass while pulses above the limit were never decoded
+       (finding 24).
+     - high
+     - Such an overflow is a miss, which leaves ``decode_error`` out, so the row fails;
+       only the held-current captures beside the overflow limit may overflow.
+     - ``test_an_overflow_inside_the_capture_list_is_a_miss_and_a_held_one_is_listed``,
+       ``test_an_overflow_inside_the_list_leaves_decode_error_out_and_a_held_overflow_does_not``
+   * - BK
+     - The decoder fault ran every chain point again in signoff's copy (246 s for two
+       corners). The cache key held a digest of every module of the package, the decoder's
+       too, and the deck's include paths, which differ in the copy (another project root,
+       and a header under another run folder).
+     - medium
+     - The key holds the deck with its include paths left out, the contents of every
+       included file, and a digest of the measurement code only (``MEASUREMENT_CODE`` in
+       deck.py: cache, deck, measure, ngspice, raw, and the templates). The three faults
+       took 24 s in CI on ef84e0e.
+     - ``test_circuit_key_leaves_out_include_paths``,
+       ``test_circuit_key_follows_an_include_dropped_or_added``,
+       ``test_measurement_code_covers_every_measurement_and_the_run``,
+       ``test_code_version_follows_a_measurement_module``; the faults step of ``.ci/run``
+   * - BL
+     - The chain bench's time-out of 20 minutes was set before its capture list doubled
+       (finding 21).
+     - medium
+     - One corner of the CI list took 234 s alone on two cores with a fresh build folder,
+       and 239 to 381 s inside ``.ci/run``, where two benches share the cores; 20 minutes
+       keeps more than twice both.
+     - ``.ci/run`` pinned to two cores
