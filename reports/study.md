@@ -1,6 +1,6 @@
 # Strike study: tables and playback
 
-Made by `asqcrit study` (2026-12-23, 6 workers on 6 cores, 44.4 min wall time, 179864 points simulated, 0 taken from the cache and 6047 repeated within the run). Playback points are drawn with seed 20261222.
+Made by `asqcrit study --workers 6` (2026-12-23, 6 workers on 6 cores, 65.5 min wall time, 179864 points simulated, 0 taken from the cache and 6047 repeated within the run). Playback points are drawn with seed 20261222.
 
 The table below gives, for each corner, the cases (cell, state and struck junction), the tables (a case under one current model), the tables with no upset below LET 200 at any load, how many critical-charge and width tables were written, the latched upsets that have no width, and the worst playback error over its bound.
 
@@ -37,20 +37,20 @@ Tables that were not written stand on signoff/pending with the rows below.
     asqcrit:width_table:inputiso0n_1.A1_SLEEP_B0.a_145_75_n.bias.tt_025C_1v80   width misses its midpoint at 40.9 fF after 5 levels by 1.89 of the bound at LET 19.48 (u = 0.005), table 17.3 ps, direct 13.5 ps
     asqcrit:width_table:inputiso0n_1.A1_SLEEP_B1.a_59_75_p.dexp.tt_025C_1v80   width misses its midpoint at 43.3 fF after 5 levels by 0.84 of the bound at LET 1.319 (u = 0.005), table 31.3 ps, direct 32.9 ps
     asqcrit:width_table:inputiso0n_1.A1_SLEEP_B1.a_59_75_p.bias.tt_025C_1v80   width misses its midpoint at 30.7 fF after 5 levels by 0.52 of the bound at LET 1.671 (u = 0.005), table 19.6 ps, direct 18.6 ps
-    asqcrit:width_table:isobufsrc_1.A0_SLEEP0.a_74_47_n.dexp.tt_025C_1v80   ngspice failed at 2.86e+04 fC, 50 fF (ngspice log: doAnalyses: TRAN:  Timestep too small; time = 1.42589e-10, timestep = 1.25e-24: cause unrecorded. | tran simulation(s) aborted (run folder /tmp/study/build/run/98bca91bd464-77637b37))
+    asqcrit:width_table:isobufsrc_1.A0_SLEEP0.a_74_47_n.dexp.tt_025C_1v80   ngspice failed at 2.86e+04 fC, 50 fF (ngspice log: doAnalyses: TRAN:  Timestep too small; time = 1.42589e-10, timestep = 1.25e-24: cause unrecorded. | tran simulation(s) aborted (run folder /tmp/study3/build/run/ed31020cf287-7c771358))
     asqcrit:width_table:isobufsrc_1.A0_SLEEP0.a_74_47_n.bias.tt_025C_1v80   width misses its midpoint at 14.5 fF after 5 levels by 0.81 of the bound at LET 4.03 (u = 0.005), table 10.9 ps, direct 9.3 ps
     asqcrit:width_table:inputiso1p_1.A0_SLEEP1.a_68_297_p.bias.tt_125C_1v80   width misses its midpoint at 25.9 fF after 5 levels by 0.50 of the bound at LET 2.433 (u = 0.05), table 43.2 ps, direct 42.1 ps
     asqcrit:width_table:inputiso0n_1.A0_SLEEP_B0.a_59_75_n.bias.tt_125C_1v80   width misses its midpoint at 45.9 fF after 5 levels by 0.76 of the bound at LET 20.9 (u = 0.005), table 11.0 ps, direct 9.5 ps
     asqcrit:width_table:inputiso0n_1.A0_SLEEP_B1.a_59_75_n.bias.tt_125C_1v80   width misses its midpoint at 30.7 fF after 5 levels by 0.56 of the bound at LET 2.854 (u = 0.005), table 12.9 ps, direct 11.7 ps
     asqcrit:width_table:inputiso0n_1.A1_SLEEP_B0.a_145_75_n.bias.tt_125C_1v80   width misses its midpoint at 23.1 fF after 5 levels by 0.65 of the bound at LET 3.357 (u = 0.005), table 12.8 ps, direct 11.5 ps
     asqcrit:width_table:inputiso0n_1.A1_SLEEP_B1.a_59_75_p.bias.tt_125C_1v80   width misses its midpoint at 30.7 fF after 5 levels by 0.51 of the bound at LET 1.678 (u = 0.005), table 16.3 ps, direct 15.3 ps
-    asqcrit:width_table:isobufsrc_1.A0_SLEEP0.a_74_47_n.dexp.tt_125C_1v80   ngspice failed at 3.634e+04 fC, 50 fF (ngspice log: asqcrit step count limit of 21000 time points reached (run folder /tmp/study/build/run/cbd06c6add38-7d9a4347))
+    asqcrit:width_table:isobufsrc_1.A0_SLEEP0.a_74_47_n.dexp.tt_125C_1v80   ngspice failed at 3.634e+04 fC, 50 fF (ngspice log: asqcrit step count limit of 21000 time points reached (run folder /tmp/study3/build/run/789779cf47f0-10a48c7a))
     asqcrit:width_table:isobufsrc_1.A0_SLEEP0.a_74_47_n.bias.tt_125C_1v80   width misses its midpoint at 10.2 fF after 5 levels by 0.57 of the bound at LET 1.564 (u = 0.005), table 10.0 ps, direct 8.9 ps
 
 Latched upsets (critical charge only): inputisolatch_1.D0_SLEEP_B0_Q0.a_476_47_n, inputisolatch_1.D0_SLEEP_B0_Q0.a_575_47_n, inputisolatch_1.D0_SLEEP_B0_Q0.a_629_21_p, inputisolatch_1.D0_SLEEP_B0_Q1.a_27_47_n, inputisolatch_1.D0_SLEEP_B0_Q1.a_476_47_p, inputisolatch_1.D0_SLEEP_B0_Q1.a_560_413_p, inputisolatch_1.D0_SLEEP_B0_Q1.a_629_21_n, inputisolatch_1.D1_SLEEP_B0_Q0.a_193_47_p, inputisolatch_1.D1_SLEEP_B0_Q0.a_27_47_n, inputisolatch_1.D1_SLEEP_B0_Q0.a_476_47_n, inputisolatch_1.D1_SLEEP_B0_Q0.a_575_47_n, inputisolatch_1.D1_SLEEP_B0_Q0.a_629_21_p, inputisolatch_1.D1_SLEEP_B0_Q1.a_476_47_p, inputisolatch_1.D1_SLEEP_B0_Q1.a_560_413_p, inputisolatch_1.D1_SLEEP_B0_Q1.a_629_21_n.
 
 No upset below LET 200 at any load from 1 to 50 fF (the lookup answers no upset): inputiso1p_1.A0_SLEEP1.a_150_297_p.bias at tt_025C_1v80, inputiso1p_1.A0_SLEEP1.a_150_297_p.bias at tt_125C_1v80, inputiso1p_1.A0_SLEEP1.a_150_297_p.bias at tt_n40C_1v80, inputiso1p_1.A0_SLEEP1.a_150_297_p.dexp at tt_n40C_1v80, inputisolatch_1.D0_SLEEP_B0_Q0.a_193_47_p.bias at tt_025C_1v80, inputisolatch_1.D0_SLEEP_B0_Q0.a_193_47_p.bias at tt_125C_1v80, inputisolatch_1.D0_SLEEP_B0_Q0.a_193_47_p.bias at tt_n40C_1v80, inputisolatch_1.D0_SLEEP_B0_Q0.a_27_47_n.bias at tt_025C_1v80, inputisolatch_1.D0_SLEEP_B0_Q0.a_27_47_n.bias at tt_125C_1v80, inputisolatch_1.D0_SLEEP_B0_Q0.a_27_47_n.bias at tt_n40C_1v80, inputisolatch_1.D0_SLEEP_B0_Q0.a_27_47_n.dexp at tt_025C_1v80, inputisolatch_1.D0_SLEEP_B0_Q0.a_27_47_n.dexp at tt_125C_1v80, inputisolatch_1.D0_SLEEP_B0_Q0.a_27_47_n.dexp at tt_n40C_1v80, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.bias at tt_025C_1v80, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.bias at tt_125C_1v80, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.bias at tt_n40C_1v80, inputisolatch_1.D0_SLEEP_B0_Q1.a_560_413_p.bias at tt_025C_1v80, inputisolatch_1.D0_SLEEP_B0_Q1.a_560_413_p.bias at tt_125C_1v80, inputisolatch_1.D0_SLEEP_B0_Q1.a_560_413_p.bias at tt_n40C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.bias at tt_025C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.bias at tt_125C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.bias at tt_n40C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_27_47_n.bias at tt_025C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_27_47_n.bias at tt_125C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_27_47_n.bias at tt_n40C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_27_47_n.dexp at tt_025C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_27_47_n.dexp at tt_125C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_27_47_n.dexp at tt_n40C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_560_413_p.bias at tt_025C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_560_413_p.bias at tt_125C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_560_413_p.bias at tt_n40C_1v80, isobufsrc_1.A0_SLEEP1.a_74_47_n.bias at tt_025C_1v80, isobufsrc_1.A0_SLEEP1.a_74_47_n.bias at tt_125C_1v80, isobufsrc_1.A0_SLEEP1.a_74_47_n.bias at tt_n40C_1v80, isobufsrc_1.A0_SLEEP1.a_74_47_n.dexp at tt_025C_1v80, isobufsrc_1.A0_SLEEP1.a_74_47_n.dexp at tt_125C_1v80, isobufsrc_1.A0_SLEEP1.a_74_47_n.dexp at tt_n40C_1v80, isobufsrc_1.A1_SLEEP1.a_265_297_p.bias at tt_025C_1v80, isobufsrc_1.A1_SLEEP1.a_265_297_p.bias at tt_125C_1v80, isobufsrc_1.A1_SLEEP1.a_265_297_p.bias at tt_n40C_1v80, isobufsrc_1.A1_SLEEP1.a_74_47_p.bias at tt_025C_1v80, isobufsrc_1.A1_SLEEP1.a_74_47_p.bias at tt_125C_1v80, isobufsrc_1.A1_SLEEP1.a_74_47_p.bias at tt_n40C_1v80, isobufsrc_4.A0_SLEEP1.a_419_21_n.bias at tt_025C_1v80, isobufsrc_4.A0_SLEEP1.a_419_21_n.bias at tt_125C_1v80, isobufsrc_4.A0_SLEEP1.a_419_21_n.bias at tt_n40C_1v80, isobufsrc_4.A0_SLEEP1.a_419_21_n.dexp at tt_025C_1v80, isobufsrc_4.A0_SLEEP1.a_419_21_n.dexp at tt_125C_1v80, isobufsrc_4.A0_SLEEP1.a_419_21_n.dexp at tt_n40C_1v80, isobufsrc_4.A1_SLEEP1.a_27_297_p.bias at tt_025C_1v80, isobufsrc_4.A1_SLEEP1.a_27_297_p.bias at tt_125C_1v80, isobufsrc_4.A1_SLEEP1.a_27_297_p.bias at tt_n40C_1v80, isobufsrc_4.A1_SLEEP1.a_27_297_p.dexp at tt_n40C_1v80, isobufsrc_4.A1_SLEEP1.a_419_21_p.bias at tt_025C_1v80, isobufsrc_4.A1_SLEEP1.a_419_21_p.bias at tt_125C_1v80, isobufsrc_4.A1_SLEEP1.a_419_21_p.bias at tt_n40C_1v80, isobufsrc_4.A1_SLEEP1.a_419_21_p.dexp at tt_n40C_1v80.
 
-No upset up to LET 100 above the load where the critical LET reaches 100 (the critical-charge table ends there): inputiso1p_1.A0_SLEEP1.a_150_297_p.dexp at tt_025C_1v80 above 10 fF, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.dexp at tt_025C_1v80 above 5 fF, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.dexp at tt_125C_1v80 above 5 fF, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.dexp at tt_n40C_1v80 above 10 fF, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.dexp at tt_025C_1v80 above 2 fF, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.dexp at tt_125C_1v80 above 2 fF, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.dexp at tt_n40C_1v80 above 2 fF, isobufsrc_1.A0_SLEEP0.a_74_47_n.bias at tt_025C_1v80 above 33.01 fF, isobufsrc_1.A0_SLEEP0.a_74_47_n.bias at tt_125C_1v80 above 36.75 fF, isobufsrc_1.A0_SLEEP0.a_74_47_n.bias at tt_n40C_1v80 above 30.08 fF, isobufsrc_1.A1_SLEEP1.a_265_297_p.dexp at tt_n40C_1v80 above 10 fF, isobufsrc_1.A1_SLEEP1.a_74_47_p.dexp at tt_025C_1v80 above 10 fF, isobufsrc_1.A1_SLEEP1.a_74_47_p.dexp at tt_125C_1v80 above 10 fF, isobufsrc_1.A1_SLEEP1.a_74_47_p.dexp at tt_n40C_1v80 above 10 fF, isobufsrc_4.A1_SLEEP1.a_419_21_p.dexp at tt_025C_1v80 above 2 fF, isobufsrc_4.A1_SLEEP1.a_419_21_p.dexp at tt_125C_1v80 above 10 fF.
+No upset up to LET 100 above the last load of the critical-charge table, which is the load where LET 100 stops upsetting (to 1%) or a load whose critical LET lies above 100: inputiso1p_1.A0_SLEEP1.a_150_297_p.dexp at tt_025C_1v80 above 10 fF, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.dexp at tt_025C_1v80 above 5 fF, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.dexp at tt_125C_1v80 above 5 fF, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.dexp at tt_n40C_1v80 above 10 fF, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.dexp at tt_025C_1v80 above 2 fF, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.dexp at tt_125C_1v80 above 2 fF, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.dexp at tt_n40C_1v80 above 2 fF, isobufsrc_1.A0_SLEEP0.a_74_47_n.bias at tt_025C_1v80 above 33.01 fF, isobufsrc_1.A0_SLEEP0.a_74_47_n.bias at tt_125C_1v80 above 36.75 fF, isobufsrc_1.A0_SLEEP0.a_74_47_n.bias at tt_n40C_1v80 above 30.08 fF, isobufsrc_1.A1_SLEEP1.a_265_297_p.dexp at tt_n40C_1v80 above 10 fF, isobufsrc_1.A1_SLEEP1.a_74_47_p.dexp at tt_025C_1v80 above 10 fF, isobufsrc_1.A1_SLEEP1.a_74_47_p.dexp at tt_125C_1v80 above 10 fF, isobufsrc_1.A1_SLEEP1.a_74_47_p.dexp at tt_n40C_1v80 above 10 fF, isobufsrc_4.A1_SLEEP1.a_419_21_p.dexp at tt_025C_1v80 above 2 fF, isobufsrc_4.A1_SLEEP1.a_419_21_p.dexp at tt_125C_1v80 above 10 fF.
 
 No width table, because the critical LET lies above 100 at every load (the lookup answers no upset below it): inputisolatch_1.D0_SLEEP_B0_Q0.a_193_47_p.dexp at tt_025C_1v80, inputisolatch_1.D0_SLEEP_B0_Q0.a_193_47_p.dexp at tt_125C_1v80, inputisolatch_1.D0_SLEEP_B0_Q0.a_193_47_p.dexp at tt_n40C_1v80, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.dexp at tt_025C_1v80, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.dexp at tt_125C_1v80, inputisolatch_1.D0_SLEEP_B0_Q1.a_193_47_p.dexp at tt_n40C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.dexp at tt_025C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.dexp at tt_125C_1v80, inputisolatch_1.D1_SLEEP_B0_Q1.a_193_47_p.dexp at tt_n40C_1v80, isobufsrc_4.A1_SLEEP1.a_419_21_p.dexp at tt_025C_1v80, isobufsrc_4.A1_SLEEP1.a_419_21_p.dexp at tt_125C_1v80.
