@@ -702,7 +702,7 @@ while the chain's decoder, hold phase and capture list were rebuilt. A case whos
      - The key holds the deck with its include paths left out, the contents of every
        included file, and a digest of the measurement code only (``MEASUREMENT_CODE`` in
        deck.py: cache, deck, measure, ngspice, raw, and the templates). The three faults
-       took 24 s in CI on ef84e0e.
+       took 24 s in ``.ci/run`` on ef84e0e and 35 s on 5545830.
      - ``test_circuit_key_leaves_out_include_paths``,
        ``test_circuit_key_follows_an_include_dropped_or_added``,
        ``test_measurement_code_covers_every_measurement_and_the_run``,
@@ -711,7 +711,7 @@ while the chain's decoder, hold phase and capture list were rebuilt. A case whos
      - The chain bench's time-out of 20 minutes was set before its capture list doubled
        (finding 21).
      - medium
-     - One corner of the CI list took 234 s alone on two cores with a fresh build folder,
-       and 239 to 381 s inside ``.ci/run``, where two benches share the cores; 20 minutes
-       keeps more than twice both.
+     - One corner of the CI list took 234 s alone on two cores with a fresh build folder
+       (tt_125C_1v80, on the code of ef84e0e), and 341 to 471 s inside ``.ci/run`` on
+       5545830, where two benches share the cores; 20 minutes keeps more than twice both.
      - ``.ci/run`` pinned to two cores
