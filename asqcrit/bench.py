@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 from asqcrit import chain as c
+from asqcrit import convergence as cv
 from asqcrit import strike as s
 from asqcrit.deck import Circuit, Point, fmt, template
 from asqcrit.executor import Runner
@@ -11,7 +12,7 @@ from asqcrit.kit import Setup, cell_spec
 from asqcrit.measure import least
 from asqcrit.search import NO_UPSET, START_CHARGE
 from asqcrit.corner import run_corner
-from asqcrit.study import LOAD, STEP, WINDOW, build_circuits, find_cases
+from asqcrit.study import LOAD, WINDOW, build_circuits, find_cases
 from asqcrit.tables import worst
 
 SEED      = 20261222
@@ -35,12 +36,13 @@ def charge_point(setup: Setup, model) -> Point:
         options=f".options {model.options}" if model.options else "",
         vdd=fmt(HAND_HOLD),
         cap=fmt(HAND_CAP),
-        strike=model.element("hand", "node", "0", param),
+        strike="\n".join(filter(None, (model.element("hand", "node", "0", param), s.fine_window(model)))),
     )
     circuit = Circuit.build(text, {param: 0.0})
     charge = s.charge_from_let(HAND_LET, model.depth_um)
     stop = model.t_strike + WINDOW
-    return Point.make(circuit, {param: model.value(charge)}, f"tran {fmt(STEP)} {fmt(stop)} 0 {fmt(STEP)}",
+    return Point.make(circuit, {param: model.value(charge)},
+                      f"tran {fmt(model.step)} {fmt(stop)} 0 {fmt(model.step)}",
                       stop, ("v(node)",), "charge", node="v(node)", cap=HAND_CAP)
 
 
@@ -125,6 +127,11 @@ def chain(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, flo
     return figures
 
 
+def step_convergence(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
+    """Critical charge and width at u = 0.01 at each model's step against a quarter of it."""
+    return cv.bench(runner, setup)
+
+
 def case_label(case) -> str:
     return f"{case.cell.state_name(case.state).lower()}_{case.junction.label}"
 
@@ -139,4 +146,5 @@ BENCHES = {
     "junction_bias":     junction_bias,
     "strike":            strike,
     "chain":             chain,
+    "step_convergence":  step_convergence,
 }

@@ -3,9 +3,12 @@
 # =============================================================================
 from __future__ import annotations
 
+import math
+
 import numpy as np
 
-SETTLE = 0.3e-9     # least time between the hold of the capture chain and the end of its window
+SETTLE  = 0.3e-9    # least time between the hold of the capture chain and the end of its window
+FORWARD = 0.7       # V past a rail at which the struck junction would be forward-biased
 
 
 class MeasureError(RuntimeError):
@@ -75,6 +78,34 @@ def strike_response(time, out, vdd: float, t_strike: float) -> dict:
         "width":     (end - start) if returned else None,
         "t_end":     float(t[-1]),
     }
+
+
+def struck_extremes(time, struck, until: float | None) -> tuple[float, float]:
+    """Highest and lowest voltage of the struck node up to a time (the output's
+    upset crossing), with the node's value at that time interpolated; the whole
+    wave when until is None."""
+    t = np.asarray(time, dtype=float)
+    v = np.asarray(struck, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasureError("the struck node needs matching time and value arrays of two samples or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the struck node's wave holds a value that is not finite")
+    if until is None:
+        return float(np.max(v)), float(np.min(v))
+    if not (t[0] <= until <= t[-1]):
+        raise MeasureError(f"the upset at {until:.4g} s lies outside the struck node's wave")
+    kept = v[t <= until]
+    at = float(np.interp(until, t, v))
+    return max(float(np.max(kept)), at), min(float(np.min(kept)), at)
+
+
+def past_forward_bias(peak: float, trough: float, vdd: float) -> bool:
+    """The struck node went past VDD + 0.7 V or below -0.7 V, where the junction
+    that the strike crosses would be forward-biased and would clamp it in silicon."""
+    for value in (peak, trough, vdd):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise MeasureError(f"struck-node voltage {value!r} is not a finite number")
+    return peak > vdd + FORWARD or trough < -FORWARD
 
 
 def junction_bias(v_n: np.ndarray, v_p: np.ndarray) -> float:

@@ -41,6 +41,10 @@ class Outcome:
 def _measure_strike(traces: dict, args: dict) -> dict:
     figures = m.strike_response(traces["time"], traces[args["out"]], args["vdd"], args["t_strike"])
     figures["bias"] = m.junction_bias(traces[args["n_side"]], traces[args["p_side"]])
+    if args["struck"] not in traces:
+        raise m.MeasureError(f"the struck node's trace {args['struck']} is missing")
+    figures["struck_peak"], figures["struck_trough"] = m.struck_extremes(
+        traces["time"], traces[args["struck"]], figures["start"])
     return figures
 
 
@@ -129,7 +133,8 @@ def _fields(figures: dict, kinds: dict) -> str | None:
 def _check_strike(figures: dict, args: dict) -> str | None:
     fault = _fields(figures, {"rest_high": "flag", "peak": "number", "upset": "flag",
                               "returned": "flag", "start": "number or none",
-                              "width": "number or none", "t_end": "number", "bias": "number"})
+                              "width": "number or none", "t_end": "number", "bias": "number",
+                              "struck_peak": "number", "struck_trough": "number"})
     if fault:
         return fault
     if figures["upset"] != (figures["start"] is not None):

@@ -12,6 +12,8 @@ from pathlib import Path
 
 from asqcrit import plots, publish
 from asqcrit import strike as s
+from asqcrit.kit import corner
+from asqcrit.measure import past_forward_bias
 from asqcrit.search import NO_UPSET
 
 # Files of the reports folder that a study writes; others there are kept
@@ -21,7 +23,8 @@ STUDY_FILES = ("side_by_side.csv", "side_by_side.md", "study.md", "run_record.js
 COLUMNS = ["cell", "state", "node", "polarity", "corner", "bias_V",
            "qcrit_dexp_fC", "let_dexp", "qcrit_bias_fC", "let_bias",
            "width10_dexp_ps", "width10_bias_ps", "width50_dexp_ps", "width50_bias_ps",
-           "qcrit_difference_pct"]
+           "qcrit_difference_pct", "struck_dexp_V", "struck_bias_V"]
+MARK = "past forward bias"
 
 
 def _charge(result, depth_um: float) -> tuple[str, str]:
@@ -32,6 +35,28 @@ def _charge(result, depth_um: float) -> tuple[str, str]:
     if result.critical is None:
         return NO_UPSET, ""
     return f"{result.critical * 1e15:.3f}", f"{s.let_from_charge(result.critical, depth_um):.3f}"
+
+
+def step_text() -> str:
+    """The time steps of each current model's strike transients."""
+    parts = []
+    for name, model in s.MODELS.items():
+        text = f"{name} at a maximum step of {model.step * 1e12:g} ps"
+        if model.fine_step is not None:
+            text += f" with a time point every {model.fine_step * 1e12:g} ps for {model.fine_span * 1e12:g} ps from the strike"
+        parts.append(text)
+    return ", ".join(parts)
+
+
+def struck_text(result, polarity: str, vdd: float) -> str:
+    """The struck node's extreme at the critical charge in the sense of the strike
+    (the trough of an n-hit, the peak of a p-hit), marked where the node went past
+    VDD + 0.7 V or below -0.7 V before the output crossed VDD/2."""
+    if result is None or result.critical is None:
+        return ""
+    peak, trough = result.extremes
+    shown = f"{(trough if polarity == 'n' else peak):.3f}"
+    return f"{shown} ({MARK})" if past_forward_bias(peak, trough, vdd) else shown
 
 
 def _least_bias(case) -> str:
@@ -66,6 +91,8 @@ def rows(cases: list) -> list[dict]:
             "width10_dexp_ps": _width(dexp, 10.0), "width10_bias_ps": _width(bias, 10.0),
             "width50_dexp_ps": _width(dexp, 50.0), "width50_bias_ps": _width(bias, 50.0),
             "qcrit_difference_pct": diff,
+            "struck_dexp_V": struck_text(dexp, case.junction.polarity, corner(case.corner).vdd),
+            "struck_bias_V": struck_text(bias, case.junction.polarity, corner(case.corner).vdd),
         })
     return table
 
@@ -82,8 +109,13 @@ def write_side_by_side(table: list[dict], folder: Path, command: str) -> None:
         "# Critical charge and generated pulse width under both current models",
         "",
         f"Made by `{command}`. Load 2 fF, strike at 100 ps, collection depth 1.5 um.",
+        f"Steps: {step_text()}.",
         "Critical charge is the least deposited charge that moves the output across VDD/2.",
         "The difference is that of the bias-dependent model from the double exponential.",
+        "The struck columns give the struck node's trough (n-hit) or peak (p-hit) in the run at the",
+        f"critical charge, up to the output's crossing of VDD/2, marked \"{MARK}\" where the node went",
+        "past VDD + 0.7 V or below -0.7 V, where the struck junction would be forward-biased and would",
+        "clamp the node in silicon. The mark does not change the figure.",
         "",
         "| " + " | ".join(COLUMNS) + " |",
         "|" + "---|" * len(COLUMNS),
@@ -115,7 +147,7 @@ def write_tables(cases: list, folder: Path) -> int:
             job = result.tables
             if job is None:
                 continue
-            charge = job.charge_table() if job.has_charge else None
+            charge = job.charge_table(corner(case.corner).vdd) if job.has_charge else None
             if job.quiet:
                 charge = table.QuietTable(job.depth_um)
             width = job.width_table() if job.has_width else None
@@ -194,6 +226,34 @@ def corner_summary(cases: list) -> list[dict]:
     return rows
 
 
+def forward_lines(cases: list) -> list[str]:
+    """The critical charges that drove the struck node past the junction's forward
+    bias, at the side-by-side load and at the loads of the critical-charge tables."""
+    found = []
+    for case in cases:
+        vdd = corner(case.corner).vdd
+        for name, result in sorted(case.results.items()):
+            loads = []
+            if result.critical is not None and past_forward_bias(*result.extremes, vdd):
+                peak, trough = result.extremes
+                loads.append(f"{trough if case.junction.polarity == 'n' else peak:.2f} V at 2 fF")
+            job = result.tables
+            if job is not None and job.has_charge:
+                table = job.charge_table(vdd)
+                for load, (peak, trough), mark in zip(table.loads, table.extremes, table.marks):
+                    if mark and load != 2e-15:
+                        loads.append(f"{trough if case.junction.polarity == 'n' else peak:.2f} V at "
+                                     f"{load * 1e15:.4g} fF")
+            if loads:
+                found.append(f"{case.name}.{name} at {case.corner} ({', '.join(loads)})")
+    if not found:
+        return ["No critical charge drove its struck node past VDD + 0.7 V or below -0.7 V."]
+    return ["Critical charges that drove the struck node past VDD + 0.7 V or below -0.7 V before the output "
+            "crossed VDD/2, where the junction would be forward-biased and would clamp the node in silicon "
+            f"(marked \"{MARK}\" in the side-by-side table and in the lookup files; the figures stand as "
+            "simulated): " + "; ".join(found) + "."]
+
+
 def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
     summary = corner_summary(cases)
     jobs = jobs_of(cases)
@@ -203,7 +263,7 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
         f"Made by `{command}` ({record['date']}, {record['workers']} workers on {record['cores']} cores, "
         f"{record['seconds'] / 60:.1f} min wall time, {record['simulated']} points simulated, "
         f"{record['cache_hits']} taken from the cache and {record['repeated']} repeated within the run). "
-        f"Playback points are drawn with seed {record['seed']}.",
+        f"Playback points are drawn with seed {record['seed']}. Steps: {step_text()}.",
         "",
         "The table below gives, for each corner, the cases (cell, state and struck junction), the tables "
         "(a case under one current model), the tables with no upset below LET 200 at any load, how many "
@@ -237,6 +297,7 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
         lines += ["", "No upset up to LET 100 above the last load of the critical-charge table, which is "
                   "the load where LET 100 stops upsetting (to 1%) or a load whose critical LET lies above "
                   "100: " + ", ".join(tops) + "."]
+    lines += ["", *forward_lines(cases)]
     beyond = sorted(f"{j.name} at {j.case.corner}" for j in jobs if j.beyond)
     if beyond:
         lines += ["", "No width table, because the critical LET lies above 100 at every load (the lookup "

@@ -46,6 +46,7 @@ class Bisection:
     low_guess: float | None = None
     widened:   int = 0
     history:   list = field(default_factory=list)
+    extremes:  dict = field(default_factory=dict)   # charge -> struck node's (peak, trough) in V
 
     def __post_init__(self):
         if not (math.isfinite(self.ceiling) and self.ceiling > 0 and math.isfinite(self.start)
@@ -135,3 +136,12 @@ class Bisection:
         if self.no_upset:
             raise SearchError(f"{NO_UPSET} ({self.ceiling * 1e15:.4g} fC)")
         return self.high
+
+    @property
+    def critical_extremes(self) -> tuple[float, float]:
+        """The struck node's (peak, trough) in the run at the critical charge."""
+        charge = self.critical
+        if charge not in self.extremes:
+            raise SearchError(f"the struck node's peak at the critical charge {charge * 1e15:.4g} fC "
+                              f"was not recorded")
+        return self.extremes[charge]

@@ -3,6 +3,7 @@
 # =============================================================================
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import dataclass
 from typing import ClassVar
 from importlib import resources
@@ -29,6 +30,27 @@ def let_from_charge(charge: float, depth_um: float) -> float:
 # -----------------------------------------------------------------------------
 # Current models
 # -----------------------------------------------------------------------------
+def fine_window(model) -> str:
+    """Deck lines that put a time point every fine step from the strike over the
+    model's fine span, as the corners of a source on a node of its own; ngspice
+    takes every PWL corner as a breakpoint, and its maximum step holds elsewhere."""
+    if model.fine_step is None:
+        return ""
+    if not (model.fine_step > 0 and model.fine_span > model.fine_step):
+        raise StrikeError(f"no fine window of {model.fine_span!r} s at steps of {model.fine_step!r} s")
+    count = round(model.fine_span / model.fine_step)
+    corners = [f"{model.t_strike + k * model.fine_step:.6g} {k % 2}" for k in range(count + 1)]
+    lines = ["* a time point every fine step after the strike",
+             "Vasq_fine asq_fine 0 PWL(0 0"]
+    lines += ["+ " + " ".join(corners[k:k + 8]) for k in range(0, len(corners), 8)]
+    lines += ["+ )", "Rasq_fine asq_fine 0 1k"]
+    return "\n".join(lines)
+
+
+def quarter_step(model):
+    """The model with its maximum step and fine step cut to a quarter."""
+    return dataclasses.replace(model, step=model.step / 4,
+                               fine_step=None if model.fine_step is None else model.fine_step / 4)
 @dataclass(frozen=True)
 class DoubleExponential:
     """I(t) = Q/(tau_f - tau_r) (exp(-t/tau_f) - exp(-t/tau_r)) from t_strike."""
@@ -36,6 +58,10 @@ class DoubleExponential:
     tau_f:    float = 70e-12
     depth_um: float = 1.5
     t_strike: float = 100e-12
+    # maximum step of its strike transients, chosen by the step_convergence row
+    step:      float = 1e-12
+    fine_step: float | None = None
+    fine_span: float = 0.0
 
     name:    ClassVar[str] = "dexp"
     options: ClassVar[str] = ""
@@ -61,6 +87,13 @@ class BiasDependent:
     """The published bias-dependent subcircuit, started at t_strike."""
     depth_um: float = 1.5
     t_strike: float = 100e-12
+    # Steps of its strike transients, chosen by the step_convergence row. The
+    # published rise and collection of 0.5 ps are not followed at 1 ps, where the
+    # critical charge came out up to 0.18% low, so the first 20 ps of the strike
+    # hold a time point every 0.1 ps.
+    step:      float = 1e-12
+    fine_step: float | None = 0.1e-12
+    fine_span: float = 20e-12
 
     name:    ClassVar[str] = "bias"
     # The hold capacitor carries about 10 uV, near ngspice's default vntol. The

@@ -13,7 +13,6 @@ from asqcrit.search import Bisection
 
 WINDOW       = 2e-9    # simulated time after the strike
 WINDOW_REDOS = 3       # doublings of the window for an unreturned output
-STEP         = 1e-12   # maxstep of every transient
 STEP_LIMIT   = 10      # time points a strike may take, over the count of maxsteps to its stop
 LOAD         = 2e-15   # load of the side-by-side table
 WIDTH_LETS   = (10.0, 50.0)
@@ -68,7 +67,8 @@ class StrikeCircuit:
                 raise StudyError(f"{spec.name} has no junction {junction.label}")
             params["strike"] = 0.0
             plus, minus = junction.sides(self.net(junction.node))
-            strikes = model.element("strike", plus, minus, "strike")
+            strikes = "\n".join(filter(None, (model.element("strike", plus, minus, "strike"),
+                                              s.fine_window(model))))
         text = template("strike.spice").substitute(
             cell=spec.name,
             model=model.name,
@@ -117,11 +117,12 @@ class StrikeCircuit:
             leave, back = back, leave
         early = (leave,) if upset_only else (leave, back)
         saves = tuple(dict.fromkeys((out, f"v({n_net})", f"v({p_net})")))
-        steps = math.ceil(STEP_LIMIT * stop / STEP * (1 - 1e-12))
-        return Point.make(self.circuit(junction), values, f"tran {fmt(STEP)} {fmt(stop)} 0 {fmt(STEP)}",
+        step = self.model.step
+        steps = math.ceil(STEP_LIMIT * stop / step * (1 - 1e-12))
+        return Point.make(self.circuit(junction), values, f"tran {fmt(step)} {fmt(stop)} 0 {fmt(step)}",
                           stop, saves, "strike", early=early, steps=steps, out=out, n_side=f"v({n_net})",
-                          p_side=f"v({p_net})", vdd=self.vdd, t_strike=self.model.t_strike,
-                          rest_high=rest_high)
+                          p_side=f"v({p_net})", struck=f"v({self.net(junction.node)})", vdd=self.vdd,
+                          t_strike=self.model.t_strike, rest_high=rest_high)
 
 
 def deck_net(nets: dict, node: str) -> str:
@@ -166,6 +167,11 @@ class ModelResult:
     @property
     def critical(self) -> float | None:
         return None if self.search.no_upset or self.search.failed else self.search.critical
+
+    @property
+    def extremes(self) -> tuple[float, float] | None:
+        """The struck node's (peak, trough) at the critical charge."""
+        return None if self.critical is None else self.search.critical_extremes
 
 
 def find_cases(runner, setup: Setup, circuits: dict) -> list[Case]:
@@ -237,6 +243,7 @@ def run_searches(runner, circuits: dict, searches: list[Search]) -> None:
                 item.search.fail(item.search.trial, got["error"])
                 continue
             item.bias = got["bias"] if item.bias is None else min(item.bias, got["bias"])
+            item.search.extremes[item.search.trial] = (got["struck_peak"], got["struck_trough"])
             item.search.record(item.search.trial, got["upset"])
 
 

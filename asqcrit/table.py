@@ -12,6 +12,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from asqcrit import strike as s
+from asqcrit.measure import MeasureError, past_forward_bias
 
 LOADS   = (1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15)
 U_GRID  = (0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0)
@@ -22,7 +23,7 @@ LEVELS  = 5        # midpoint refinement levels
 WIDTH_REL,  WIDTH_ABS  = 0.05, 2e-12
 CHARGE_REL, CHARGE_ABS = 0.05, 0.2e-15
 
-FORMAT = "asqcrit-lookup-1"
+FORMAT = "asqcrit-lookup-2"
 
 
 class TableError(RuntimeError):
@@ -57,11 +58,15 @@ def _in_loads(load: float, low: float, high: float) -> bool:
 
 @dataclass
 class ChargeTable:
-    """Critical charge against load; above quiet_above no LET up to 100 upsets."""
+    """Critical charge against load; above quiet_above no LET up to 100 upsets.
+    extremes holds the struck node's (peak, trough) in volts at each critical
+    charge, and vdd the corner's supply, for the overdrive mark."""
     loads:       list[float]
     charges:     list[float]
     depth_um:    float
     quiet_above: float | None = None
+    extremes:    list | None = None
+    vdd:         float | None = None
 
     def __post_init__(self):
         _check_axis("load", self.loads)
@@ -74,6 +79,23 @@ class ChargeTable:
                 isinstance(self.quiet_above, (int, float)) and _in_loads(self.quiet_above, self.loads[0], self.loads[-1])):
             raise TableError(f"the load {self.quiet_above!r} above which no upset is answered lies outside the "
                              f"charge table's loads")
+        if (self.extremes is None) != (self.vdd is None):
+            raise TableError("the struck node's peaks need the corner's VDD, and VDD needs the peaks")
+        if self.extremes is not None:
+            if len(self.extremes) != len(self.loads):
+                raise TableError("the charge table needs the struck node's peak and trough for each load")
+            try:
+                self.marks
+            except (MeasureError, TypeError, ValueError) as exc:
+                raise TableError(f"a struck-node peak or trough is garbled: {exc}") from None
+
+    @property
+    def marks(self) -> list[bool]:
+        """For each load, whether its critical charge drove the struck node past the
+        junction's forward bias (VDD + 0.7 V or -0.7 V)."""
+        if self.extremes is None:
+            raise TableError("the charge table holds no struck-node peaks")
+        return [past_forward_bias(peak, trough, self.vdd) for peak, trough in self.extremes]
 
     @property
     def top(self) -> float:
@@ -237,9 +259,15 @@ def to_json(case: dict, tables: dict) -> str:
         if isinstance(charge, QuietTable):
             entry["no_upset"] = {"depth_um": charge.depth_um, "load_fF": [l * 1e15 for l in charge.loads]}
         elif charge is not None:
+            if charge.extremes is None:
+                raise TableError(f"model {name}: a lookup file needs the struck node's peak at each critical charge")
             entry["charge"] = {"depth_um": charge.depth_um,
                                "load_fF": [l * 1e15 for l in charge.loads],
-                               "qcrit_fC": [q * 1e15 for q in charge.charges]}
+                               "qcrit_fC": [q * 1e15 for q in charge.charges],
+                               "vdd_V": charge.vdd,
+                               "struck_peak_V": [p for p, _ in charge.extremes],
+                               "struck_trough_V": [v for _, v in charge.extremes],
+                               "past_forward_bias": charge.marks}
             if charge.quiet_above is not None:
                 entry["charge"]["no_upset_above_fF"] = charge.quiet_above * 1e15
         if width is not None:
@@ -272,9 +300,15 @@ def load_json(path: Path) -> tuple[dict, dict]:
             if "charge" in entry:
                 c = entry["charge"]
                 above = c.get("no_upset_above_fF")
+                peaks, troughs = list(c["struck_peak_V"]), list(c["struck_trough_V"])
+                if len(peaks) != len(troughs):
+                    raise TableError(f"model {name} has {len(peaks)} struck-node peaks and {len(troughs)} troughs")
                 charge = ChargeTable([l * 1e-15 for l in c["load_fF"]],
                                      [q * 1e-15 for q in c["qcrit_fC"]], float(c["depth_um"]),
-                                     None if above is None else float(above) * 1e-15)
+                                     None if above is None else float(above) * 1e-15,
+                                     list(zip(peaks, troughs)), float(c["vdd_V"]))
+                if list(c["past_forward_bias"]) != charge.marks:
+                    raise TableError(f"model {name}: the overdrive marks disagree with the struck-node peaks")
             elif "no_upset" in entry:
                 q = entry["no_upset"]
                 low, high = (float(l) * 1e-15 for l in q["load_fF"])

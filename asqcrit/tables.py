@@ -64,6 +64,7 @@ class Job:
     model:       str
     depth_um:    float
     charges:     dict = field(default_factory=dict)    # load -> critical charge
+    struck:      dict = field(default_factory=dict)    # load -> struck node's (peak, trough) there
     columns:     dict = field(default_factory=dict)    # load -> (critical LET, {u: Width})
     u_checks:    list = field(default_factory=list)
     load_checks: list = field(default_factory=list)
@@ -96,9 +97,19 @@ class Job:
         return self.has_charge and self.width_fail is None and not self.latched and not self.beyond
 
     # tables as they stand
-    def charge_table(self) -> t.ChargeTable:
+    def charge_table(self, marks: float | None = None) -> t.ChargeTable:
+        """The table as it stands; given the corner's VDD, with the struck node's
+        peak and trough at each critical charge, which every load must hold."""
         loads = sorted(self.charges)
-        return t.ChargeTable(loads, [self.charges[l] for l in loads], self.depth_um, self.quiet_above)
+        extremes = None
+        if marks is not None:
+            missing = [l for l in loads if l not in self.struck]
+            if missing:
+                raise t.TableError(f"{self.name}: the struck node's peak at {missing[0] * 1e15:.4g} fF "
+                                   f"was not recorded")
+            extremes = [self.struck[l] for l in loads]
+        return t.ChargeTable(loads, [self.charges[l] for l in loads], self.depth_um, self.quiet_above,
+                             extremes, marks)
 
     def search(self, load: float, estimate: float | None = None, spread: float = NEAR_SPREAD) -> Search:
         ceiling = ceiling_charge(self.depth_um)
@@ -285,6 +296,7 @@ def evaluate(job: Job) -> None:
     next_load = []
     for check, charge, charge_only in inserts_load:
         job.charges[check.mid] = charge
+        job.struck[check.mid] = check.search.search.critical_extremes
         if charge_only:
             job.charge_nodes.append(check.mid)
         elif need_width:
@@ -378,6 +390,7 @@ def _take_grid(job: Job, results: list[tuple[float, Bisection]]) -> None:
         job.fail_charge(f"{NO_UPSET} at {min(quiet) * 1e15:g} fF, below the upset at {max(upsets) * 1e15:g} fF")
         return
     job.charges = {load: b.critical for load, b in results if not b.no_upset}
+    job.struck = {load: b.critical_extremes for load, b in results if not b.no_upset}
     if quiet:
         job.quiet_above = max(upsets)
         job.notes.append(f"{NO_UPSET} from {min(quiet) * 1e15:g} fF")
@@ -441,6 +454,7 @@ def _find_tops(runner, circuits: dict, jobs: list[Job]) -> None:
             top.job.fail_charge(f"{NO_UPSET} at {top.low * 1e15:.4g} fF, where LET {t.LET_TOP:g} upset")
         else:
             top.job.charges[top.low] = bisection.critical
+            top.job.struck[top.low] = bisection.critical_extremes
             top.job.quiet_above = top.low
     for top in tops:
         if top.job.has_charge:

@@ -185,7 +185,7 @@ def test_code_version_follows_a_measurement_module(tmp_path, monkeypatch):
 # Entries checked against their kind of point
 # -----------------------------------------------------------------------------
 STRIKE = {"rest_high": True, "peak": 0.2, "upset": True, "returned": True, "start": 1.01e-10,
-          "width": 8.5e-11, "t_end": 1.9e-10, "bias": 1.8}
+          "width": 8.5e-11, "t_end": 1.9e-10, "bias": 1.8, "struck_peak": 1.8, "struck_trough": -0.3}
 CHARGE = {"charge": 1.5e-14, "v_start": 1.8, "v_end": 0.3}
 OP     = {"voltages": {"v(a)": 0.9, "v(vnb)": 0.0}}
 

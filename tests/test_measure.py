@@ -120,3 +120,73 @@ def test_least_ignores_order(values):
 def test_least_of_nothing_raises():
     with pytest.raises(MeasureError):
         least({})
+
+
+# -----------------------------------------------------------------------------
+# Struck-node peak and the overdrive mark
+# -----------------------------------------------------------------------------
+from asqcrit.measure import past_forward_bias, struck_extremes  # noqa: E402
+
+
+def test_struck_extremes_stop_at_the_upset_with_the_value_there():
+    time = np.array([0, 1, 2, 3, 4]) * NS
+    wave = np.array([1.8, 0.4, -0.6, -1.4, 3.0])
+    # up to 2.5 ns: the samples to 2 ns and -1.0 V interpolated at 2.5 ns
+    assert struck_extremes(time, wave, 2.5 * NS) == (pytest.approx(1.8), pytest.approx(-1.0))
+    # no upset: the whole wave
+    assert struck_extremes(time, wave, None) == (pytest.approx(3.0), pytest.approx(-1.4))
+
+
+@pytest.mark.parametrize("first, second", [(2.3, 2.6), (2.6, 2.3)])
+def test_struck_peak_is_the_higher_of_two_in_either_order(first, second):
+    time = np.arange(5) * NS
+    wave = np.array([1.8, first, 1.8, second, 1.8])
+    peak, trough = struck_extremes(time, wave, None)
+    assert (peak, trough) == (2.6, 1.8)
+
+
+@pytest.mark.parametrize("first, second", [(-0.2, -0.9), (-0.9, -0.2)])
+def test_struck_trough_is_the_lower_of_two_in_either_order(first, second):
+    time = np.arange(5) * NS
+    wave = np.array([1.8, first, 1.0, second, 1.8])
+    assert struck_extremes(time, wave, None)[1] == -0.9
+
+
+@pytest.mark.parametrize("peak, trough, marked", [
+    (VDD + 0.7 + 1e-4, 0.0, True),      # just past VDD + 0.7 V
+    (VDD + 0.7 - 1e-4, 0.0, False),     # just inside
+    (VDD, -0.7 - 1e-4, True),           # just below -0.7 V
+    (VDD, -0.7 + 1e-4, False),
+])
+def test_overdrive_mark_at_its_limits(peak, trough, marked):
+    assert past_forward_bias(peak, trough, VDD) is marked
+
+
+@pytest.mark.parametrize("time, wave, until", [
+    (np.arange(3) * NS, np.array([1.8, 1.0]), None),
+    (np.arange(3) * NS, np.array([1.8, np.nan, 1.0]), None),
+    (np.arange(3) * NS, np.array([1.8, 1.0, 0.2]), 5 * NS),
+])
+def test_garbled_struck_node_raises(time, wave, until):
+    with pytest.raises(MeasureError):
+        struck_extremes(time, wave, until)
+
+
+def test_overdrive_mark_of_a_missing_peak_raises():
+    with pytest.raises(MeasureError, match="not a finite number"):
+        past_forward_bias(None, -1.0, VDD)
+
+
+def test_missing_struck_trace_fails_the_strike():
+    from asqcrit.ngspice import MEASURES
+
+    time = np.arange(6) * NS
+    traces = {"time": time, "v(y)": np.array([1.8, 1.8, 0.2, 0.2, 1.8, 1.8]),
+              "v(a)": np.full(6, 1.8), "v(vnb)": np.zeros(6)}
+    args = {"out": "v(y)", "vdd": VDD, "t_strike": T_STRIKE, "n_side": "v(a)", "p_side": "v(vnb)",
+            "struck": "v(xdut.a)"}
+    with pytest.raises(MeasureError, match=r"struck node's trace v\(xdut\.a\) is missing"):
+        MEASURES["strike"](traces, args)
+    args["struck"] = "v(a)"
+    figures = MEASURES["strike"](traces, args)
+    assert (figures["struck_peak"], figures["struck_trough"]) == (1.8, 1.8)

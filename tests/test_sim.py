@@ -203,6 +203,30 @@ def test_python_width_matches_ngspice_meas(tmp_path, inverter):
     assert ngspice_width > 10e-12
 
 
+def test_struck_node_peak_matches_ngspice_meas_max(tmp_path):
+    """The p-hit on inputiso1p_1's a_150_297# (A = 0, SLEEP = 1) under the double
+    exponential, below its critical charge, so that both read the whole window."""
+    setup = kit_setup(CORNER, [ISO])
+    sc = study.StrikeCircuit(setup, study.cell_spec(ISO), s.model("dexp"))
+    junction = s.Junction("a_150_297#", "p")
+    point = sc.point((0, 1), junction, 300e-15, study.LOAD, True, upset_only=True)
+    node = "v(xdut.a_150_297#)"
+    assert dict(point.args)["struck"] == node
+    control = point.control().replace(
+        "write", f"meas tran peak max {node}\nmeas tran trough min {node}\nwrite", 1)
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
+    (tmp_path / "meas.sp").write_text(f"{point.circuit.text}\n.control\n{control}quit\n.endc\n.end\n")
+    out = subprocess.run(["ngspice", "-b", "meas.sp"], cwd=tmp_path, capture_output=True, text=True)
+    peak = float(re.search(r"^peak\s*=\s*(\S+)", out.stdout, re.M).group(1))
+    trough = float(re.search(r"^trough\s*=\s*(\S+)", out.stdout, re.M).group(1))
+    (outcome,) = run_batch([point], tmp_path / "run")
+    assert outcome.figures["upset"] is False
+    assert outcome.figures["struck_peak"] == pytest.approx(peak, abs=1e-3)
+    assert outcome.figures["struck_trough"] == pytest.approx(trough, abs=1e-3)
+    # driven far past the n-well at VDD: the mark's case
+    assert peak > 1.8 + 0.7
+
+
 # -----------------------------------------------------------------------------
 # Cache
 # -----------------------------------------------------------------------------

@@ -25,7 +25,7 @@ class WindowRunner:
             self.stops.append(point.stop)
             back = point.stop - 100e-12 >= self.returns_at * (1 - 1e-9)
             figures[point.key] = {"upset": True, "returned": back, "width": 1e-9 if back else None,
-                                  "bias": 1.8}
+                                  "bias": 1.8, "struck_peak": 1.8, "struck_trough": -0.2}
         return figures
 
 
@@ -69,7 +69,8 @@ class FailingRunner:
             if charge >= self.fails_from:
                 figures[point.key] = {"error": "Timestep too small"}
             else:
-                figures[point.key] = {"upset": False, "returned": False, "width": None, "bias": 1.8}
+                figures[point.key] = {"upset": False, "returned": False, "width": None, "bias": 1.8,
+                                      "struck_peak": 1.8, "struck_trough": -0.2}
         return figures
 
 
@@ -100,3 +101,29 @@ def test_least_bias_is_kept_in_either_order(order):
     for bias in order:
         study._note_bias(result, bias)
     assert result.bias == 1.2
+
+
+# -----------------------------------------------------------------------------
+# Overdrive mark in the side-by-side table
+# -----------------------------------------------------------------------------
+class _Result:
+    def __init__(self, critical, extremes):
+        self.critical, self.extremes = critical, extremes
+
+
+@pytest.mark.parametrize("polarity, extremes, shown", [
+    ("n", (1.8, -0.7001), "-0.700 (past forward bias)"),
+    ("n", (1.8, -0.6999), "-0.700"),
+    ("p", (2.5001, 0.0), "2.500 (past forward bias)"),
+    ("p", (2.4999, 0.0), "2.500"),
+])
+def test_side_by_side_shows_the_extreme_in_the_strike_sense_with_its_mark(polarity, extremes, shown):
+    from asqcrit.report import struck_text
+
+    assert struck_text(_Result(30e-15, extremes), polarity, 1.8) == shown
+
+
+def test_side_by_side_leaves_the_column_empty_without_a_critical_charge():
+    from asqcrit.report import struck_text
+
+    assert struck_text(_Result(None, None), "n", 1.8) == ""

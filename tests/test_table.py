@@ -33,8 +33,14 @@ def hand_charge(load):
     return 5 * (load / FF) ** 0.4 * FC
 
 
+def hand_extremes(loads):
+    """The struck node's (peak, trough) at each critical charge: an n-hit that swings
+    by the charge over the load from 1.8 V, past -0.7 V at 1 and 3 fF and not at 10 fF."""
+    return [(1.8, 1.8 - hand_charge(l) / l) for l in loads]
+
+
 def hand_table(loads=(1 * FF, 3 * FF, 10 * FF)):
-    charge = t.ChargeTable(list(loads), [hand_charge(l) for l in loads], 1.5)
+    charge = t.ChargeTable(list(loads), [hand_charge(l) for l in loads], 1.5, None, hand_extremes(loads), 1.8)
     columns = []
     for k, load in enumerate(loads):
         below = charge.let_crit(loads[k - 1]) if k else None
@@ -180,8 +186,10 @@ class FunctionRunner:
             upset = charge >= critical
             width = self.width(charge / critical - 1, load) if upset else None
             only = len(point.early) == 1
+            # the struck node swings by the charge over the load, from 1.8 V
             figures[point.key] = {"upset": upset, "returned": upset and not only,
-                                  "width": None if only else width, "bias": 1.8}
+                                  "width": None if only else width, "bias": 1.8,
+                                  "struck_peak": 1.8, "struck_trough": 1.8 - charge / load}
             self.points += 1
         return figures
 
@@ -387,8 +395,18 @@ def test_file_round_trip_and_command(tmp_path, capsys):
     assert capsys.readouterr().out == "no upset\n"
 
 
+def test_file_holds_the_overdrive_mark_of_each_critical_charge(tmp_path):
+    write_hand_file(tmp_path / "case.json")
+    data = json.loads((tmp_path / "case.json").read_text())["models"]["dexp"]["charge"]
+    assert data["past_forward_bias"] == [True, True, False]
+    assert data["struck_trough_V"][2] == pytest.approx(1.8 - hand_charge(10 * FF) / (10 * FF))
+    charge, _ = t.load_json(tmp_path / "case.json")[1]["dexp"]
+    assert charge.marks == [True, True, False]
+
+
 @pytest.mark.parametrize("damage", ["missing", "not json", "format", "falling axis", "negative width",
-                                    "no widths"])
+                                    "no widths", "no peaks", "marks disagree", "peak not a number",
+                                    "peaks without vdd"])
 def test_garbled_or_missing_file_fails(tmp_path, damage, capsys):
     path = tmp_path / "case.json"
     write_hand_file(path)
@@ -407,8 +425,16 @@ def test_garbled_or_missing_file_fails(tmp_path, damage, capsys):
             column["width_ps"][3] = -1.0
         elif damage == "no widths":
             del column["width_ps"]
+        elif damage == "no peaks":
+            del data["models"]["dexp"]["charge"]["struck_peak_V"]
+        elif damage == "marks disagree":
+            data["models"]["dexp"]["charge"]["past_forward_bias"][2] = True
+        elif damage == "peak not a number":
+            data["models"]["dexp"]["charge"]["struck_trough_V"][0] = "low"
+        elif damage == "peaks without vdd":
+            del data["models"]["dexp"]["charge"]["vdd_V"]
         path.write_text(json.dumps(data))
-    with pytest.raises(t.TableError, match="missing|garbled|format|rise|positive"):
+    with pytest.raises(t.TableError, match="missing|garbled|format|rise|positive|disagree"):
         t.load_json(path)
     assert main(["lookup", str(path), "--let", "30", "--load", "2"]) == 1
     assert "asqcrit:" in capsys.readouterr().err
@@ -459,6 +485,7 @@ def one_load_check(case, mid_charge_error, mid_width_scale):
     check = tb.LoadCheck(1 * FF, 4 * FF, 1)
     bisection = Bisection()
     bisection.high, bisection.trial = job.charge_table().charge(2 * FF) * (1 + mid_charge_error), None
+    bisection.extremes[bisection.high] = (1.8, -0.2)
     check.search = study.Search(case, "dexp", 2 * FF, bisection)
     check.column = job.column_items(2 * FF, bisection.critical, None)
     for u, item in check.column[1].items():

@@ -1,0 +1,33 @@
+# =============================================================================
+# test_ci.py : the pending-list check of .ci/run
+# =============================================================================
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CI = Path(__file__).resolve().parents[1] / ".ci" / "run"
+
+
+def accuracy_pattern() -> str:
+    match = re.search(r"grep -E '([^']+)'", CI.read_text())
+    assert match, ".ci/run holds no grep -E of the accuracy rows"
+    return match.group(1)
+
+
+@pytest.mark.parametrize("row, accuracy", [
+    ("set:spec:step_convergence.charge.bias   tool: no figure", True),
+    ("set:spec:step_convergence.width.dexp   missed", True),
+    ("set:spec:width_playback.inputiso1p_1   missed", True),
+    ("set:spec:decode_error   missed", True),
+    ("asqcrit:heldout:inputiso1p_1.A0_SLEEP0.x_p.bias.tt_025C_1v80   1.30 of the bound", False),
+    ("asqcrit:step:inputiso1p_1.A0_SLEEP1.a_150_297_p.dexp.tt_025C_1v80   0.80%", False),
+    ("set:spec:stage_delay   stretch", False),
+])
+def test_an_accuracy_row_on_the_pending_list_is_found(tmp_path, row, accuracy):
+    pending = tmp_path / "pending"
+    pending.write_text(row + "\n")
+    found = subprocess.run(["grep", "-E", accuracy_pattern(), str(pending)], capture_output=True, text=True)
+    assert found.returncode in (0, 1), found.stderr
+    assert (found.returncode == 0) is accuracy
