@@ -140,6 +140,9 @@ def figure_name(case, model_name: str) -> str:
     return f"qcrit_{model_name}_{case_label(case)}"
 
 
+# cells that a bench reads beyond the one named on its command line
+BENCH_CELLS = {"step_convergence": sorted({cell for cell, _, _ in cv.CASES.values()})}
+
 BENCHES = {
     "let_to_charge":     let_to_charge,
     "bias_model_charge": bias_model_charge,

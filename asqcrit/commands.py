@@ -184,6 +184,7 @@ def _lookup(args) -> int:
 def _bench(args) -> int:
     cells = [args.cell] if args.cell else []
     names = [study.cell_spec(c).name for c in cells]
+    names += [c for c in bench.BENCH_CELLS.get(args.name, []) if c not in names]
     setup = setup_from_env(args.corner, names)
     with _running(Runner(Path(args.build), args.workers, progress=False)) as runner:
         figures = bench.BENCHES[args.name](runner, setup, args.cell)
