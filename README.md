@@ -51,10 +51,10 @@ files are results and are not.
 | output | content |
 |---|---|
 | `reports/study.md` | tables written, latched upsets, worst playback error per corner, and the tables that missed |
-| `reports/side_by_side.md`, `.csv` | critical charge and LET under both models at 2 fF, widths at LET 10 and 50, model difference |
+| `reports/side_by_side.md`, `.csv` | critical charge and LET under both models at 2 fF, widths at LET 10 and 50, model difference, and the struck node's trough (n-hit) or peak (p-hit) at each critical charge with its overdrive mark |
 | `reports/width_playback.png`, `charge_playback.png`, `model_difference.png` | histograms of the playback error over its bound and of the difference between the models |
 | `reports/run_record.json` | command, date, seed, corners, cells, point count, cache hits, points repeated within the run, garbled cache entries, wall time and cores |
-| `tables/CORNER/CASE.json` | critical charge against load and width against overdrive and load, for both models |
+| `tables/CORNER/CASE.json` | critical charge against load, with the struck node's peak, trough and overdrive mark at each, and width against overdrive and load, for both models |
 
 A lookup file answers a query by LET (MeV cm2/mg) and load (fF). Below the critical LET the
 answer is "no upset":
@@ -72,6 +72,21 @@ upset" up to LET 100. Between the nodes the critical charge is interpolated as l
 log load. Just above the critical LET the width grows as the square root of the overdrive
 u = LET / LET_crit - 1, so below the first node (u = 0.005) the lookup answers with that
 node's width times the square root of u / 0.005 and marks the answer as at the critical edge.
+
+Every strike records the highest and lowest voltage of the struck node up to the output's
+crossing of VDD/2 (the whole window when the output does not cross). A critical charge whose
+struck node went past VDD + 0.7 V or below -0.7 V is marked "past forward bias" in the
+side-by-side table, in the lookup file (`past_forward_bias` at each load of the charge
+table) and in `reports/study.md`. Such a node lies beyond the forward bias of the junction
+that the strike crosses, which would clamp it in silicon, so the critical charge rests on a
+node voltage that the cell would never reach. The figure itself is given as simulated. The double exponential does this on inputiso1p_1 with A = 0 and
+SLEEP = 1 through a_150_297#, where the bias-dependent model, which stops collecting as the
+junction loses its reverse bias, gives no upset.
+
+The double exponential runs at a maximum step of 1 ps. The bias-dependent model runs at
+1 ps with a time point every 0.25 ps for the first 5 ps of the strike, because its published
+rise and collection time of 0.5 ps are not followed at a plain 1 ps step. Both settings are
+held by the `step_convergence` row (doc/strike.rst, section 2).
 
 Every strike point may take at most ten times as many time points as its window holds
 maximum steps (21000 for the 2.1 ns window), and a point that reaches that count fails with
@@ -113,7 +128,12 @@ once, inside its benches. Its spec rows are the playback gates `width_playback` 
 `charge_playback` of each cell (worst error over its bound at most 1.0), the hand checks
 `let_to_charge` and `bias_model_charge`, the junction bias `struck_junction_bias` of each
 cell, and one recorded row for the critical charge of every struck case
-(`signoff/set.strike.toml`, written by `python3 -m asqcrit rows`). The chain bench
+(`signoff/set.strike.toml`, written by `python3 -m asqcrit rows`). The bench
+`python3 -m asqcrit bench step_convergence` adds the accuracy rows `step_convergence` of
+each current model at each tt corner: on inputiso1p_1 (A = 0, SLEEP = 1, X, n-hit) at
+50 fF, the critical charge, each searched to 0.001%, and the width at u = 0.01 at the
+model's steps against a quarter of them, within 0.025% and within a quarter of the width
+bound. The chain bench
 (`python3 -m asqcrit bench chain`) adds the accuracy row `decode_error` (at most 1.0 stage
 delay, at the three tt corners, over the 12 charges and the 14 check LETs 2 x 1.15^k with k
 even for each model; a capture of that list that overflows or is missed leaves the figure out,
@@ -126,8 +146,9 @@ signoff's copy) and the code that measures a point, and the decoder reads the ca
 pattern.
 
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run signoff/set.toml`, prints
-`signoff/pending`, and fails when sign-off fails or when an accuracy row stands on the pending
-list.
+`signoff/pending`, and fails when sign-off fails or when an accuracy row (`width_playback`,
+`charge_playback`, `step_convergence`, `decode_error`, an arcs or reference item) stands on
+the pending list.
 
 ## 4 Files
 
@@ -136,8 +157,8 @@ list.
 | asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, corner, cache, executor, signals, study, chain, bench, report, publish, plots, commands, cli |
 | cells/ | the chain's own subcircuits: `asqcrit_stage.spice` (stage and bare inverter) and `asqcrit_trigger.spice` (SR latch, trigger delay, hold drivers) |
 | asqcrit/templates/ | SPICE deck templates and the bias-dependent subcircuit |
-| bench/ | `points_per_second.py`, a batch deck against one ngspice process per point |
+| bench/ | `points_per_second.py` (a batch deck against one ngspice process per point), `edge_sensitivity.py` (critical charge and width near the edge of one case), `step_survey.py` (the `step_convergence` figures over every case of the CI sample) and `heldout_edge.py` (two points of a score near the edge against finer decks) |
 | signoff/ | the sign-off configuration, its generated strike rows, and the pending list |
 | tests/ | unit and simulation tests, `cases/` for own decks, `faults/` for planted faults |
-| doc/ | the chain datasheet and the design review table |
+| doc/ | the strike-study and chain datasheets and the design review table |
 | reports/ | the reports of the main study and `chain.md` |
