@@ -47,7 +47,7 @@ class Pair:
         for item in self.searches:
             if item.search.failed or item.search.no_upset:
                 raise ConvergenceError(f"{self.label}: {item.search.failed or 'no upset'} at "
-                                       f"{item.model.split('@')[1]} s")
+                                       f"the setting {item.model.split('@')[1]} (s)")
         return self.searches[0].search.critical, self.searches[1].search.critical
 
     def width_values(self) -> tuple[float, float]:
@@ -82,7 +82,7 @@ def circuits_for(setup, cell: str, model_name: str, models: list) -> dict:
 
 
 def key(model_name: str, model) -> str:
-    return f"{model_name}@{model.step!r}"
+    return f"{model_name}@{model.step!r}/{model.fine_step!r}/{model.fine_span!r}"
 
 
 def find_case(runner, setup, cell: str, name: str) -> study.Case:

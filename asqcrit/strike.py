@@ -89,11 +89,11 @@ class BiasDependent:
     t_strike: float = 100e-12
     # Steps of its strike transients, chosen by the step_convergence row. The
     # published rise and collection of 0.5 ps are not followed at 1 ps, where the
-    # critical charge came out up to 0.18% low, so the first 5 ps of the strike
-    # hold a time point every 0.25 ps.
+    # critical charge came out up to 0.18% low, so the first 20 ps of the strike
+    # hold a time point every 0.25 ps; spans of 5 and 10 ps missed at 2 fF.
     step:      float = 1e-12
     fine_step: float | None = 0.25e-12
-    fine_span: float = 5e-12
+    fine_span: float = 20e-12
 
     name:    ClassVar[str] = "bias"
     # The hold capacitor carries about 10 uV, near ngspice's default vntol. The

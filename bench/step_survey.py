@@ -26,16 +26,26 @@ def main() -> None:
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--loads", type=float, nargs="+", default=[2.0, 50.0], help="fF")
     parser.add_argument("--plain", nargs="*", default=[], help="MODEL=PS[,PS...] maximum steps with no fine window")
+    parser.add_argument("--window", nargs="*", default=[],
+                        help="MODEL=PS:PS[,PS:PS...] fine step and span of other fine windows")
+    parser.add_argument("--models", nargs="+", default=list(study.s.MODELS), help="models at their own setting")
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
-    settings = {name: [model] for name, model in study.s.MODELS.items()}
+    settings = {name: [study.s.model(name)] for name in args.models}
     for item in args.plain:
         name, _, values = item.partition("=")
-        settings[name] += [dataclasses.replace(study.s.model(name), step=float(v) * 1e-12, fine_step=None)
-                           for v in values.split(",")]
+        settings.setdefault(name, []).extend(
+            dataclasses.replace(study.s.model(name), step=float(v) * 1e-12, fine_step=None)
+            for v in values.split(","))
+    for item in args.window:
+        name, _, values = item.partition("=")
+        for pair in values.split(","):
+            fine, span = (float(v) * 1e-12 for v in pair.split(":"))
+            settings.setdefault(name, []).append(dataclasses.replace(study.s.model(name), fine_step=fine,
+                                                                     fine_span=span))
     setup = kit_setup(args.corner, SAMPLE)
     started = time.time()
     runner = Runner(Path(args.build), args.workers, progress=False)
@@ -57,7 +67,9 @@ def main() -> None:
 
     lines = [f"# step_convergence survey at {args.corner}", "",
              f"Made by `python bench/step_survey.py --corner {args.corner} --loads "
-             f"{' '.join(f'{l:g}' for l in args.loads)}{' --plain ' + ' '.join(args.plain) if args.plain else ''}` "
+             f"{' '.join(f'{l:g}' for l in args.loads)} --models {' '.join(args.models)}"
+             f"{' --plain ' + ' '.join(args.plain) if args.plain else ''}"
+             f"{' --window ' + ' '.join(args.window) if args.window else ''}` "
              f"({time.strftime('%Y-%m-%d')}, {runner.simulated} points simulated, "
              f"{runner.cache.hits} from the cache, {time.time() - started:.0f} s).", "",
              "| case | model | load fF | setting | qcrit fC | shift % | charge ratio | width ps | fine width ps "

@@ -42,7 +42,7 @@ def test_each_model_names_a_case_and_runs_at_its_own_step():
     for model, (cell, name, load) in cv.CASES.items():
         assert cell.startswith("sky130_fd_sc_hd__lpflow_") and load == 50e-15
     quarter = s.quarter_step(s.model("bias"))
-    assert (quarter.step, quarter.fine_step, quarter.fine_span) == (0.25e-12, 0.0625e-12, 5e-12)
+    assert (quarter.step, quarter.fine_step, quarter.fine_span) == (0.25e-12, 0.0625e-12, 20e-12)
     assert s.quarter_step(s.model("dexp")).fine_step is None
 
 
@@ -50,8 +50,8 @@ def test_fine_window_puts_a_corner_at_every_fine_step():
     model = s.model("bias")
     text = s.fine_window(model)
     times = [float(v) for v in " ".join(l[1:] for l in text.splitlines() if l.startswith("+ ")).replace(")", "").split()[::2]]
-    assert len(times) == 21
-    assert times[0] == pytest.approx(100e-12) and times[-1] == pytest.approx(105e-12)
+    assert len(times) == 81
+    assert times[0] == pytest.approx(100e-12) and times[-1] == pytest.approx(120e-12)
     assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(0.25e-12, rel=1e-3)
     assert s.fine_window(s.model("dexp")) == ""
 
@@ -62,3 +62,12 @@ def test_a_garbled_fine_window_raises(step, span):
 
     with pytest.raises(s.StrikeError):
         s.fine_window(dataclasses.replace(s.model("bias"), fine_step=step, fine_span=span))
+
+
+def test_settings_of_one_step_with_and_without_a_fine_window_are_kept_apart():
+    import dataclasses
+
+    bias = s.model("bias")
+    plain = dataclasses.replace(bias, fine_step=None)
+    other = dataclasses.replace(bias, fine_step=0.1e-12, fine_span=20e-12)
+    assert len({cv.key("bias", m) for m in (bias, plain, other)}) == 3

@@ -84,7 +84,7 @@ SLEEP = 1 through a_150_297#, where the bias-dependent model, which stops collec
 junction loses its reverse bias, gives no upset.
 
 The double exponential runs at a maximum step of 1 ps. The bias-dependent model runs at
-1 ps with a time point every 0.25 ps for the first 5 ps of the strike, because its published
+1 ps with a time point every 0.25 ps for the first 20 ps of the strike, because its published
 rise and collection time of 0.5 ps are not followed at a plain 1 ps step. Both settings are
 held by the `step_convergence` row (doc/strike.rst, section 2).
 
