@@ -3,8 +3,8 @@
 # heldout_edge.py : two points of the score near the edge against finer decks
 # =============================================================================
 """Builds the bias-model tables of inputiso1p_1 at tt_025C_1v80 at the model's
-step and reads the two points that missed the score near the edge (seed 20261224)
-against direct runs at 0.25 ps and at a quarter of the model's step.
+setting and reads the two points that missed the score near the edge (seed 20261224)
+against direct runs at a plain 0.25 ps step and at a quarter of the model's setting.
 
     python bench/heldout_edge.py --build build --out heldout_edge.md
 """
@@ -13,6 +13,7 @@ import dataclasses
 import time
 from pathlib import Path
 
+from asqcrit import convergence as cv
 from asqcrit import strike as s
 from asqcrit import study
 from asqcrit.bench import SEED
@@ -36,16 +37,15 @@ def main() -> None:
     args = parser.parse_args()
 
     model = s.model("bias")
-    steps = sorted({0.25e-12, model.step / 4}, reverse=True)
+    references = [dataclasses.replace(model, step=0.25e-12, fine_step=None), s.quarter_step(model)]
     setup = kit_setup(CORNER, [CELL])
     started = time.time()
     runner = Runner(Path(args.build), args.workers, progress=False)
     try:
         cases = run_corner(runner, setup, [CELL], ["bias"], widths=False, tables=True, seed=SEED)
         by_name = {c.name: c for c in cases}
-        circuits = {(CELL, f"bias@{step!r}"): study.StrikeCircuit(setup, study.cell_spec(CELL),
-                                                                   dataclasses.replace(model, step=step))
-                    for step in steps}
+        circuits = {(CELL, cv.key("bias", m)): study.StrikeCircuit(setup, study.cell_spec(CELL), m)
+                    for m in references}
         rows = []
         for name, load, u in POINTS:
             job = by_name[name].results["bias"].tables
@@ -55,8 +55,8 @@ def main() -> None:
             table = job.width_table()
             let = (1 + u) * table.charge.let_crit(load)
             answer = table.lookup(let, load)
-            items = [study.Width(by_name[name], f"bias@{step!r}", load, s.charge_from_let(let, model.depth_um))
-                     for step in steps]
+            items = [study.Width(by_name[name], cv.key("bias", m), load, s.charge_from_let(let, model.depth_um))
+                     for m in references]
             study.run_widths(runner, circuits, items)
             rows.append((name, load, u, let, answer, items))
     finally:
@@ -65,13 +65,14 @@ def main() -> None:
     lines = ["# Two points of the score near the edge against finer decks", "",
              f"Made by `python bench/heldout_edge.py` ({time.strftime('%Y-%m-%d')}, {runner.simulated} points "
              f"simulated, {runner.cache.hits} from the cache, {time.time() - started:.0f} s). Tables of the "
-             f"bias-dependent model at its step of {model.step * 1e12:g} ps, {CORNER}.", "",
-             "| case | load fF | u | LET | table ps | " + " | ".join(f"direct at {st * 1e12:g} ps | ratio"
-                                                                  for st in steps) + " |",
-             "|---|---|---|---|---|" + "---|---|" * len(steps)]
+             f"bias-dependent model at its setting ({cv.setting(model)}), {CORNER}. The ratio is "
+             f"the error over the width bound (5% or 2 ps).", "",
+             "| case | load fF | u | LET | table ps | " + " | ".join(f"direct at {cv.setting(m)} | ratio"
+                                                                  for m in references) + " |",
+             "|---|---|---|---|---|" + "---|---|" * len(references)]
     for name, load, u, let, answer, items in rows:
         if let is None:
-            lines.append(f"| {name} | {load * 1e15:g} | {u:g} | | {answer} |" + " | |" * len(steps))
+            lines.append(f"| {name} | {load * 1e15:g} | {u:g} | | {answer} |" + " | |" * len(references))
             continue
         cells = []
         for item in items:

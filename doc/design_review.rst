@@ -13,8 +13,9 @@ strike method was built, and cases K to V while the tables, playback and the oth
 were built. Cases W to AC were found by running the study with bad inputs, ngspice faults,
 damaged cache entries and signals, and cases AD to AH, AI to AM and AN to AR by three
 further probes of the repair. Cases AS to AY were found while the pulse-capture chain was
-built, cases AZ to BF while the edge of the width tables was rebuilt, and cases BG to BL
-while the chain's decoder, hold phase and capture list were rebuilt. A case whose part is not built yet carries its rule here and stands on
+built, cases AZ to BF while the edge of the width tables was rebuilt, cases BG to BL
+while the chain's decoder, hold phase and capture list were rebuilt, and cases BM to BR
+while the strike step and the overdrive mark were built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -715,3 +716,59 @@ while the chain's decoder, hold phase and capture list were rebuilt. A case whos
        (tt_125C_1v80, on the code of ef84e0e), and 341 to 471 s inside ``.ci/run`` on
        5545830, where two benches share the cores; 20 minutes keeps more than twice both.
      - ``.ci/run`` pinned to two cores
+   * - BM
+     - At a plain 1 ps step the bias-dependent model's critical charge came out up to 0.18%
+       low against a quarter of the step (inputiso1p_1, A = 0, SLEEP = 0, a_68_297#, n-hit,
+       50 fF, tt_025C_1v80), 7.3 of the 0.025% bound, and its width at u = 0.01 up to 9%
+       high, 4.5 of a quarter of the width bound. Table and playback share the step, so
+       playback could not see it (findings 20 and 25).
+     - high
+     - A time point every 0.25 ps for 20 ps from the strike, held by ``step_convergence``
+       at the three tt corners and by ``bench/step_survey.py`` over every case of the CI
+       sample (doc/strike.rst, section 2). A plain 0.5 ps step missed (1.37), and a plain
+       0.25 ps step held at a higher cost.
+     - ``step_convergence``; ``reports/step_survey_*.md``
+   * - BN
+     - Fine windows of 5 and 10 ps held the bound on the three cases at 50 fF on which they
+       were first tried and missed it elsewhere, most at 2 fF (up to 4.6 and 2.2 of the charge
+       bound at tt_125C_1v80). A choice judged on those cases alone would have passed the
+       bench case and failed elsewhere.
+     - high
+     - The window runs for 20 ps, and every setting is judged over every case of the CI
+       sample at 1, 2, 10 and 50 fF at the three tt corners before it is chosen.
+     - ``reports/step_survey_*.md``
+   * - BO
+     - The double exponential's critical charge through inputiso1p_1's a_150_297# (A = 0,
+       SLEEP = 1, p-hit) does not converge with the step: from 1 ps to 0.25 ps it moves by
+       0.23, 0.80 and 0.15% at 1, 2 and 10 fF at tt_025C_1v80 (and by 1.24% from 0.5 ps to
+       0.125 ps at 2 fF), and by 0.15% at 50 fF at tt_125C_1v80. The struck node is driven far
+       past the junction's forward bias.
+     - medium
+     - None. The figure is marked past forward bias and has no meaning for the cell, and a
+       finer step does not settle it. The case stands on the pending list with its shifts.
+     - ``reports/step_survey_tt_025C_1v80.md``, ``reports/step_survey_tt_125C_1v80.md``;
+       ``signoff/pending``
+   * - BP
+     - The convergence bench judges one case, the steepest edge of the design, which is not
+       the case where the bias-dependent model's setting moves the charge most (inputiso1p_1,
+       A = 1, SLEEP = 1, a_68_297#, p-hit, at 50 fF: 0.60 of the bound at tt_125C_1v80,
+       against 0.18 on the bench's case).
+     - medium
+     - The row keeps the case of the design, and the survey gives the worst case of every
+       corner at the chosen settings; it is run again whenever a setting changes.
+     - ``bench/step_survey.py``
+   * - BQ
+     - A cache key built from the step alone gave the same name to the bias-dependent model
+       at 1 ps with and without its fine window, so the survey read plain 1 ps figures as
+       those of the window.
+     - medium
+     - Settings are named by maximum step, fine step and span.
+     - ``test_settings_of_one_step_with_and_without_a_fine_window_are_kept_apart``
+   * - BR
+     - A strike whose raw file lacks the struck node's trace would have given no peak, and a
+       peak that is not a number would have read as no mark.
+     - medium
+     - The strike fails with the missing trace named, the cache check requires both
+       extremes, and the mark raises on a value that is not a finite number.
+     - ``test_missing_struck_trace_fails_the_strike``,
+       ``test_overdrive_mark_of_a_missing_peak_raises``
