@@ -55,8 +55,13 @@ def struck_text(result, polarity: str, vdd: float) -> str:
     if result is None or result.critical is None:
         return ""
     peak, trough = result.extremes
-    shown = f"{(trough if polarity == 'n' else peak):.3f}"
+    shown = f"{in_sense(polarity, peak, trough):.3f}"
     return f"{shown} ({MARK})" if past_forward_bias(peak, trough, vdd) else shown
+
+
+def in_sense(polarity: str, peak: float, trough: float) -> float:
+    """The struck node's extreme in the sense of the strike."""
+    return trough if polarity == "n" else peak
 
 
 def _least_bias(case) -> str:
@@ -235,14 +240,13 @@ def forward_lines(cases: list) -> list[str]:
         for name, result in sorted(case.results.items()):
             loads = []
             if result.critical is not None and past_forward_bias(*result.extremes, vdd):
-                peak, trough = result.extremes
-                loads.append(f"{trough if case.junction.polarity == 'n' else peak:.2f} V at 2 fF")
+                loads.append(f"{in_sense(case.junction.polarity, *result.extremes):.2f} V at 2 fF")
             job = result.tables
             if job is not None and job.has_charge:
                 table = job.charge_table(vdd)
-                for load, (peak, trough), mark in zip(table.loads, table.extremes, table.marks):
+                for load, extremes, mark in zip(table.loads, table.extremes, table.marks):
                     if mark and load != 2e-15:
-                        loads.append(f"{trough if case.junction.polarity == 'n' else peak:.2f} V at "
+                        loads.append(f"{in_sense(case.junction.polarity, *extremes):.2f} V at "
                                      f"{load * 1e15:.4g} fF")
             if loads:
                 found.append(f"{case.name}.{name} at {case.corner} ({', '.join(loads)})")

@@ -97,19 +97,19 @@ class Job:
         return self.has_charge and self.width_fail is None and not self.latched and not self.beyond
 
     # tables as they stand
-    def charge_table(self, marks: float | None = None) -> t.ChargeTable:
+    def charge_table(self, vdd: float | None = None) -> t.ChargeTable:
         """The table as it stands; given the corner's VDD, with the struck node's
         peak and trough at each critical charge, which every load must hold."""
         loads = sorted(self.charges)
         extremes = None
-        if marks is not None:
+        if vdd is not None:
             missing = [l for l in loads if l not in self.struck]
             if missing:
                 raise t.TableError(f"{self.name}: the struck node's peak at {missing[0] * 1e15:.4g} fF "
                                    f"was not recorded")
             extremes = [self.struck[l] for l in loads]
         return t.ChargeTable(loads, [self.charges[l] for l in loads], self.depth_um, self.quiet_above,
-                             extremes, marks)
+                             extremes, vdd)
 
     def search(self, load: float, estimate: float | None = None, spread: float = NEAR_SPREAD) -> Search:
         ceiling = ceiling_charge(self.depth_um)

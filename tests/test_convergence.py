@@ -71,3 +71,10 @@ def test_settings_of_one_step_with_and_without_a_fine_window_are_kept_apart():
     plain = dataclasses.replace(bias, fine_step=None)
     other = dataclasses.replace(bias, fine_step=0.1e-12, fine_span=20e-12)
     assert len({cv.key("bias", m) for m in (bias, plain, other)}) == 3
+
+
+def test_the_bench_loads_the_cell_of_each_case():
+    from asqcrit import bench
+
+    assert set(bench.BENCH_CELLS["step_convergence"]) == {cell for cell, _, _ in cv.CASES.values()}
+    assert "step_convergence" in bench.BENCHES

@@ -127,3 +127,18 @@ def test_side_by_side_leaves_the_column_empty_without_a_critical_charge():
     from asqcrit.report import struck_text
 
     assert struck_text(_Result(None, None), "n", 1.8) == ""
+
+
+def test_study_report_names_the_marked_critical_charges():
+    from types import SimpleNamespace
+
+    from asqcrit.report import forward_lines
+
+    def case(name, trough):
+        return SimpleNamespace(name=name, corner="tt_025C_1v80", junction=SimpleNamespace(polarity="n"),
+                               results={"dexp": SimpleNamespace(critical=30e-15, extremes=(1.8, trough),
+                                                                tables=None)})
+    (line,) = forward_lines([case("inv.A0.y_n", -0.9), case("inv.A1.y_n", -0.5)])
+    assert "inv.A0.y_n.dexp at tt_025C_1v80 (-0.90 V at 2 fF)" in line and "inv.A1" not in line
+    assert forward_lines([case("inv.A1.y_n", -0.5)]) == [
+        "No critical charge drove its struck node past VDD + 0.7 V or below -0.7 V."]

@@ -161,4 +161,4 @@ the pending list.
 | signoff/ | the sign-off configuration, its generated strike rows, and the pending list |
 | tests/ | unit and simulation tests, `cases/` for own decks, `faults/` for planted faults |
 | doc/ | the strike-study and chain datasheets and the design review table |
-| reports/ | the reports of the main study and `chain.md` |
+| reports/ | the reports of the main study, `chain.md`, and the reports of `bench/step_survey.py` (`step_survey_*.md`, `step_settings_*.md`) and `bench/heldout_edge.py` (`heldout_edge.md`) |
