@@ -5,7 +5,7 @@ PYTHON ?= python3.11
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: study chain test setup clean
+.PHONY: study chain liberty test setup clean
 
 # virtual environment
 $(BIN)/asqcrit: pyproject.toml
@@ -23,6 +23,10 @@ study: setup
 # chain benches at the three tt corners, into reports/chain.md
 chain: setup
 	$(BIN)/asqcrit chain
+
+# Liberty of the five lpflow cells and the stage at tt_025C_1v80, into build/lib
+liberty: setup
+	$(BIN)/asqcrit liberty --corners tt_025C_1v80 --out build/lib
 
 # unit and bench tests
 test: setup

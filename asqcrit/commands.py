@@ -21,6 +21,12 @@ from asqcrit.search import SearchError
 from asqcrit.signals import Interrupted
 from asqcrit.strike import StrikeError
 
+from asqcrit.liberty.characterise import CharacteriseError
+from asqcrit.liberty.header import HeaderError
+from asqcrit.liberty.measure import MeasureError
+from asqcrit.liberty.write import WriteError
+
+LibertyErrors = (CharacteriseError, HeaderError, MeasureError, WriteError)
 SEED = bench.SEED
 TT_CORNERS = ["tt_n40C_1v80", "tt_025C_1v80", "tt_125C_1v80"]
 SAMPLE = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "sky130_fd_sc_hd__lpflow_inputiso1p_1"]
@@ -218,6 +224,11 @@ def _chain(args) -> int:
     return 0
 
 
+def _liberty(args) -> int:
+    from asqcrit.liberty import command
+    return command.run(args, lambda: Runner(Path(args.build), args.workers, progress=False))
+
+
 def _rows(args) -> int:
     """Spec rows of the strike benches, one for each case and model."""
     lines = [
@@ -293,6 +304,13 @@ def main(argv: list[str] | None = None) -> int:
                          help="leave out the hold phase and the runs with the hold moved")
     capture.set_defaults(handler=_chain)
 
+    lib = sub.add_parser("liberty", parents=[running], help="Liberty of the lpflow cells and the stage")
+    lib.add_argument("--corners", nargs="+", default=["tt_025C_1v80"], help="corners (default: tt_025C_1v80)")
+    lib.add_argument("--cells", nargs="+", help="cells by full or short name (default: the five lpflow cells and the stage)")
+    lib.add_argument("--out", default="build/lib", help="folder of the written libraries, one folder a corner")
+    lib.add_argument("--sample", help="also write this one cell alone beside the library")
+    lib.set_defaults(handler=_liberty)
+
     rows = sub.add_parser("rows", parents=[running], help="write the strike benches' spec rows")
     rows.add_argument("--corner", default="tt_025C_1v80")
     rows.add_argument("--out", default="signoff/set.strike.toml")
@@ -301,7 +319,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     if args.command == "study":
         _check_names(parser, args)
-    if args.command == "chain":
+    if args.command in ("chain", "liberty"):
         for name in args.corners:
             try:
                 corner(name)
@@ -314,7 +332,7 @@ def main(argv: list[str] | None = None) -> int:
         raise
     except (KitError, DeckError, StrikeError, SearchError, SimulationError, SchedulerError,
             PathError, publish.PublishError, study.StudyError, table.TableError, chain.ChainError,
-            chain.DecodeError) as exc:
+            chain.DecodeError, *LibertyErrors) as exc:
         print(f"asqcrit: {exc}", file=sys.stderr)
         return 1
     except OSError as exc:

@@ -43,7 +43,7 @@ def ngspice_version() -> str:
 # and the cache's own checks. The code that builds a deck (strike, study, chain)
 # needs no place here, because the deck text is in the key; nor does the code that
 # reads figures afterwards, such as the chain's decoder.
-MEASUREMENT_CODE = ("cache.py", "deck.py", "measure.py", "ngspice.py", "raw.py")
+MEASUREMENT_CODE = ("cache.py", "deck.py", "measure.py", "ngspice.py", "raw.py", "liberty/measure.py")
 
 
 @functools.lru_cache(maxsize=None)

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from asqcrit import measure as m
 from asqcrit.deck import SPICEINIT, Point, batch_deck
+from asqcrit.liberty import measure as lm
 from asqcrit.raw import RawError, read_raw, trace_names
 
 # Log lines that fail the point whose segment holds them.
@@ -102,7 +103,8 @@ def _measure_capture(traces: dict, args: dict) -> dict:
 
 MEASURES = {"strike": _measure_strike, "charge": _measure_charge, "op": _measure_op,
             "chain_delay": _measure_chain_delay, "chain_pass": _measure_chain_pass,
-            "capture": _measure_capture}
+            "capture": _measure_capture, "liberty_arc": lm.arc_run, "liberty_leakage": lm.leakage_run,
+            "liberty_charge": lm.charge_run}
 
 
 def measure_point(point: Point, traces: dict) -> dict:
@@ -182,8 +184,35 @@ def _check_capture(figures: dict, args: dict) -> str | None:
     return None
 
 
+def _check_liberty_arc(figures: dict, args: dict) -> str | None:
+    for name in ("first", "second"):
+        window = figures.get(name)
+        if not isinstance(window, dict):
+            return f"no {name} window"
+        if window.get("input") not in ("rise", "fall") or window.get("output") not in ("rise", "fall"):
+            return f"the {name} window's edges are garbled"
+        fault = _fields(window, {k: "number" for k in ("delay", "transition", "energy", "charge")})
+        if fault:
+            return f"{name} window: {fault}"
+    return None
+
+
+def _check_liberty_leakage(figures: dict, args: dict) -> str | None:
+    return _fields(figures, {"power": "number"})
+
+
+def _check_liberty_charge(figures: dict, args: dict) -> str | None:
+    for name in args.get("sources", ()):
+        pair = figures.get(name)
+        if not (isinstance(pair, list) and len(pair) == 2 and all(_number(v) for v in pair)):
+            return f"no pair of charges for {name}"
+    return None
+
+
 CHECKS = {"strike": _check_strike, "charge": _check_charge, "op": _check_op,
-          "chain_delay": _check_chain_delay, "chain_pass": _check_chain_pass, "capture": _check_capture}
+          "chain_delay": _check_chain_delay, "chain_pass": _check_chain_pass, "capture": _check_capture,
+          "liberty_arc": _check_liberty_arc, "liberty_leakage": _check_liberty_leakage,
+          "liberty_charge": _check_liberty_charge}
 
 
 def check_figures(point: Point, figures) -> str | None:

@@ -148,7 +148,7 @@ def test_measurement_code_covers_every_measurement_and_the_run():
     modules |= {ngspice.run_batch.__module__, ngspice.measure_point.__module__}
     modules |= {obj.__name__ for obj in vars(ngspice).values()
                 if isinstance(obj, type(ngspice)) and obj.__name__.startswith("asqcrit.")}
-    names = {f"{m.removeprefix('asqcrit.')}.py" for m in modules}
+    names = {f"{m.removeprefix('asqcrit.').replace('.', '/')}.py" for m in modules}
     assert names <= set(deck.MEASUREMENT_CODE)
     assert "chain.py" not in deck.MEASUREMENT_CODE
 
@@ -157,6 +157,7 @@ def test_code_version_follows_a_measurement_module(tmp_path, monkeypatch):
     root = tmp_path / "asqcrit"
     (root / "templates").mkdir(parents=True)
     for name in deck.MEASUREMENT_CODE + ("chain.py",):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text("# one\n")
     (root / "templates" / "a.spice").write_text("* a\n")
     monkeypatch.setattr(deck.resources, "files", lambda package: root)

@@ -24,6 +24,9 @@ def accuracy_pattern() -> str:
     ("asqcrit:heldout:inputiso1p_1.A0_SLEEP0.x_p.bias.tt_025C_1v80   1.30 of the bound", False),
     ("asqcrit:step:inputiso1p_1.A0_SLEEP1.a_150_297_p.dexp.tt_025C_1v80   0.80%", False),
     ("set:spec:stage_delay   stretch", False),
+    ("lpflow:arcs:sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_1v80/delay/A-X/rise   missed", True),
+    ("lpflow:reference   median over 25%", True),
+    ("lpflow:liberty:asqcrit_stage/tt_025C_1v80/present   left out", False),
 ])
 def test_an_accuracy_row_on_the_pending_list_is_found(tmp_path, row, accuracy):
     pending = tmp_path / "pending"

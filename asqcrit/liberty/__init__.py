@@ -1,0 +1,1 @@
+"""Liberty characterisation: cells, header, decks, measurement and the writer."""

@@ -1,0 +1,457 @@
+# =============================================================================
+# liberty/characterise.py : decks, rounds of runs and the tables of each cell
+# =============================================================================
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from asqcrit.deck import Circuit, Point, fmt, template
+from asqcrit.kit import Corner, Setup
+from asqcrit.liberty import grid as g
+from asqcrit.liberty.cells import RAILS, LibCell, when
+from asqcrit.liberty.header import Grid, Header, unit_value
+from asqcrit.liberty.measure import MeasureError, slowest, timing_sense
+
+GMIN          = 1e-12     # stated gmin of every run (ngspice's default)
+LEAD          = 20e-12    # input held before its first edge
+PROBE_SETTLE  = 40e-9     # settling time after each edge in the probe run
+PROBE_STEP    = 10e-12    # time step of the probe runs, whose transitions are hundreds of ps
+SETTLE_FLOOR  = 0.5e-9    # least settling time after an edge
+SETTLE_SCALE  = 8.0       # settling time per probe transition, scaled by the load
+MAX_STEP      = 20e-12    # largest time step
+MIN_STEP      = 1e-12     # time step where the output edge is fast
+STEP_SHARE    = 1 / 50    # time step as a share of the output transition that the probe scales to the load
+# between-point check: 0.7 of the bound that the arcs are judged by (5% or 2 ps),
+# which leaves room for the step control of another simulator set-up
+CHECK_SHARE   = 0.035
+CHECK_FLOOR   = 1.4e-12
+LEVELS        = 3         # rounds of added points
+HELD_SETTLE   = 2e-9      # settling time after each edge of the held pins' run
+STAGE_LOAD_PROBE = 0.1    # pF: load of the stage's first run for its last load
+STAGE_TRIES   = 4
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def node(port: str) -> str:
+    return port.lower()
+
+
+def cell_netlist(setup: Setup, cell: LibCell) -> tuple[str, tuple[str, ...]]:
+    """Netlist lines of the cell and its ports."""
+    path = cell.netlist_path()
+    if path is None:
+        sub = setup.subckt(cell.name)
+        return sub.text, sub.ports
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell.name:
+            return f".include {path}\n", tuple(words[2:])
+    raise CharacteriseError(f"{path} has no subcircuit {cell.name}")
+
+
+def _ports(cell: LibCell, ports: tuple[str, ...]) -> str:
+    known = set(cell.inputs) | {cell.output} | set(cell.supplies) | set(cell.open_ports)
+    unknown = [p for p in ports if p not in known]
+    if unknown:
+        raise CharacteriseError(f"{cell.name}: ports {unknown} are neither pins, supplies nor open")
+    missing = [p for p in (*cell.inputs, cell.output, *cell.supplies) if p not in ports]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: the netlist has no port {', '.join(missing)}")
+    return " ".join(f"open_{node(p)}" if p in cell.open_ports else node(p) for p in ports)
+
+
+def supply_lines(cell: LibCell, vdd: float) -> tuple[str, list[tuple[str, float]]]:
+    lines, sources = [], []
+    for port in cell.supplies:
+        volts = vdd if RAILS[port] == "vdd" else 0.0
+        lines.append(f"V{node(port)} {node(port)} 0 {fmt(volts)}")
+        sources.append((f"i(v{node(port)})", volts))
+    return "\n".join(lines), sources
+
+
+def edge_params(header: Header, slew: float) -> dict[str, float]:
+    """Times of the driver waveform's points for an input slew, in seconds."""
+    scale = header.seconds()
+    return {f"w{k}": t * scale for k, (t, _) in enumerate(header.edge_times(slew))}
+
+
+def arc_circuit(setup: Setup, header: Header, cell: LibCell, pin: str, side: dict[str, int]) -> Circuit:
+    netlist, ports = cell_netlist(setup, cell)
+    vdd = setup.corner.vdd
+    shares = header.voltages
+    rise = " ".join(f"{{t1+w{k}}} {fmt(v * vdd)}" for k, v in enumerate(shares))
+    fall = " ".join(f"{{t2+w{k}}} {fmt((1 - v) * vdd)}" for k, v in enumerate(shares))
+    inputs = [f"V{node(pin)} {node(pin)} 0 PWL(0 0 {rise} {fall})"]
+    levels = dict(side)
+    levels.update(dict(cell.held))
+    for other in cell.inputs:
+        if other != pin:
+            inputs.append(f"V{node(other)} {node(other)} 0 {fmt(levels[other] * vdd)}")
+    supplies, _ = supply_lines(cell, vdd)
+    params = {"cload": 1e-15, "t1": LEAD, "t2": 1e-9}
+    params.update({f"w{k}": 1e-12 * (k + 1) for k in range(len(shares))})
+    text = template("liberty_arc.spice").substitute(
+        title=f"{cell.name} {pin} with {when(side) or 'no side input'}",
+        header=setup.header.rstrip(), netlist=netlist.rstrip(),
+        params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(GMIN),
+        supplies=supplies, inputs="\n".join(inputs), out=node(cell.output),
+        ports=_ports(cell, ports), cell=cell.name)
+    return Circuit.build(text, params)
+
+
+def time_step(transition: float) -> float:
+    """Largest time step for an output transition of about this many seconds."""
+    return min(MAX_STEP, max(MIN_STEP, transition * STEP_SHARE))
+
+
+def arc_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, pin: str,
+              slew: float, load: float, settle: float, step: float = MIN_STEP) -> Point:
+    edge = edge_params(header, slew)
+    ramp = max(edge.values())
+    t2 = LEAD + ramp + settle
+    stop = t2 + ramp + settle
+    values = {"cload": load * header.farads(), "t1": LEAD, "t2": t2, **edge}
+    _, sources = supply_lines(cell, corner.vdd)
+    pin_current = f"i(v{node(pin)})"
+    saves = (f"v({node(pin)})", f"v({node(cell.output)})", pin_current, *(s for s, _ in sources))
+    return Point.make(circuit, values, f"tran {fmt(step)} {fmt(stop)} 0 {fmt(step)}", stop, saves,
+                      "liberty_arc", vdd=corner.vdd, cload=values["cload"], t1=LEAD, t2=t2,
+                      pin=f"v({node(pin)})", out=f"v({node(cell.output)})", pin_current=pin_current,
+                      supplies=tuple(sources), thresholds=tuple((n, v / 100) for n, v in header.thresholds),
+                      derate=header.slew_derate)
+
+
+def held_circuit(setup: Setup, header: Header, cell: LibCell) -> Circuit:
+    """The held pins all leave their held level at t1 and come back at t2 (the
+    stage from hold to pass and back), the other inputs low, the output at the
+    grid's least load."""
+    netlist, ports = cell_netlist(setup, cell)
+    vdd = setup.corner.vdd
+    shares = header.voltages
+    inputs = []
+    for pin in cell.inputs:
+        held = dict(cell.held).get(pin)
+        if held is None:
+            inputs.append(f"V{node(pin)} {node(pin)} 0 0")
+            continue
+        # towards the held level at t1, away from it at t2
+        to = [(v if held else 1 - v) * vdd for v in shares]
+        back = [(1 - v if held else v) * vdd for v in shares]
+        rise = " ".join(f"{{t1+w{k}}} {fmt(x)}" for k, x in enumerate(to))
+        fall = " ".join(f"{{t2+w{k}}} {fmt(x)}" for k, x in enumerate(back))
+        inputs.append(f"V{node(pin)} {node(pin)} 0 PWL(0 {fmt(back[-1])} {rise} {fall})")
+    supplies, _ = supply_lines(cell, vdd)
+    params = {"cload": 1e-15, "t1": LEAD, "t2": 1e-9}
+    params.update({f"w{k}": 1e-12 * (k + 1) for k in range(len(shares))})
+    text = template("liberty_arc.spice").substitute(
+        title=f"{cell.name} held pins {', '.join(p for p, _ in cell.held)} switched",
+        header=setup.header.rstrip(), netlist=netlist.rstrip(),
+        params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(GMIN),
+        supplies=supplies, inputs="\n".join(inputs), out=node(cell.output),
+        ports=_ports(cell, ports), cell=cell.name)
+    return Circuit.build(text, params)
+
+
+def held_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, slew: float, load: float) -> Point:
+    edge = edge_params(header, slew)
+    ramp = max(edge.values())
+    t2 = LEAD + ramp + HELD_SETTLE
+    stop = t2 + ramp + HELD_SETTLE
+    values = {"cload": load * header.farads(), "t1": LEAD, "t2": t2, **edge}
+    sources = tuple(f"i(v{node(p)})" for p, _ in cell.held)
+    return Point.make(circuit, values, f"tran {fmt(MIN_STEP)} {fmt(stop)} 0 {fmt(MIN_STEP)}", stop, sources,
+                      "liberty_charge", t1=LEAD, t2=t2, sources=sources)
+
+
+def leakage_circuit(setup: Setup, cell: LibCell) -> Circuit:
+    netlist, ports = cell_netlist(setup, cell)
+    vdd = setup.corner.vdd
+    params = {f"lv_{node(p)}": 0.0 for p in cell.inputs}
+    inputs = [f"V{node(p)} {node(p)} 0 {{lv_{node(p)}}}" for p in cell.inputs]
+    supplies, _ = supply_lines(cell, vdd)
+    text = template("liberty_leakage.spice").substitute(
+        title=f"{cell.name} leakage", header=setup.header.rstrip(), netlist=netlist.rstrip(),
+        params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(GMIN),
+        supplies=supplies, inputs="\n".join(inputs), ports=_ports(cell, ports), cell=cell.name)
+    return Circuit.build(text, params)
+
+
+def leakage_point(circuit: Circuit, corner: Corner, cell: LibCell, state: dict[str, int]) -> Point:
+    _, sources = supply_lines(cell, corner.vdd)
+    sources += [(f"i(v{node(p)})", state[p] * corner.vdd) for p in cell.inputs]
+    values = {f"lv_{node(p)}": state[p] * corner.vdd for p in cell.inputs}
+    return Point.make(circuit, values, "op", None, tuple(s for s, _ in sources), "liberty_leakage",
+                      sources=tuple(sources))
+
+
+# -----------------------------------------------------------------------------
+# Results
+# -----------------------------------------------------------------------------
+QUANTITIES = ("delay", "transition")
+
+
+@dataclass
+class Arc:
+    """One related pin of a cell: its grid and the runs of each side state."""
+    cell:    LibCell
+    pin:     str
+    sides:   list[dict[str, int]]
+    slews:   tuple[float, ...]
+    loads:   tuple[float, ...]
+    circuits: list[Circuit] = field(default_factory=list)
+    settle_scale: float = 0.0            # seconds of settling per unit of load
+    transition_scale: float = 0.0        # seconds of output transition per unit of load, from the probe
+    runs:    dict = field(default_factory=dict)     # (side, slew, load) -> figures
+    added:   dict = field(default_factory=lambda: {"slews": [], "loads": []})
+    miss:    dict | None = None          # the worst between-point miss left after the last level
+    checked: int = 0
+
+    def settle(self, load: float) -> float:
+        return SETTLE_FLOOR + self.settle_scale * load
+
+    def step(self, load: float) -> float:
+        return time_step(self.transition_scale * load)
+
+    def windows(self, figures: dict) -> dict[str, dict]:
+        """Figures by output edge."""
+        return {w["output"]: w for w in (figures["first"], figures["second"])}
+
+    def pick(self, slew: float, load: float, edge: str, quantity: str) -> tuple[int, float, dict]:
+        """Slowest side state at one point: (side, value, its window)."""
+        values, windows = {}, {}
+        for k in range(len(self.sides)):
+            window = self.windows(self.runs[(k, slew, load)]).get(edge)
+            if window is None:
+                raise CharacteriseError(f"{self.cell.name} {self.pin}: no output {edge} in side state {k}")
+            values[str(k)], windows[str(k)] = window[quantity], window
+        name, value = slowest(values)
+        return int(name), value, windows[name]
+
+    def table(self, edge: str, quantity: str) -> list[list[float]]:
+        return [[self.pick(s, c, edge, quantity)[1] for c in self.loads] for s in self.slews]
+
+    def energy_table(self, edge: str) -> list[list[float]]:
+        return [[self.pick(s, c, edge, "delay")[2]["energy"] for c in self.loads] for s in self.slews]
+
+    def sense(self) -> str:
+        pairs = []
+        for k in range(len(self.sides)):
+            figures = self.runs[(k, self.slews[0], self.loads[0])]
+            pairs += [(figures[w]["input"], figures[w]["output"]) for w in ("first", "second")]
+        return timing_sense(pairs)
+
+
+def _run(runner, points: list[Point]) -> dict[str, dict]:
+    return runner.run(points)
+
+
+def settle_probes(runner, setup: Setup, header: Header, arcs: list[Arc]) -> None:
+    """One run of each side state at the grid's slowest slew and greatest load,
+    with a long settling time, to size the runs' windows."""
+    points = {}
+    for arc in arcs:
+        for k, circuit in enumerate(arc.circuits):
+            points[(id(arc), k)] = arc_point(circuit, header, setup.corner, arc.cell, arc.pin,
+                                             arc.slews[-1], arc.loads[-1], PROBE_SETTLE, PROBE_STEP)
+    figures = runner.run(list(points.values()))
+    for arc in arcs:
+        worst = 0.0
+        for k in range(len(arc.circuits)):
+            run = figures[points[(id(arc), k)].key]
+            worst = max(worst, run["first"]["transition"], run["second"]["transition"]) * header.slew_derate
+        arc.transition_scale = worst / arc.loads[-1]
+        arc.settle_scale = SETTLE_SCALE * arc.transition_scale
+
+
+def run_grid(runner, setup: Setup, header: Header, arcs: list[Arc], extra: dict | None = None) -> None:
+    """Every grid point of every arc that has no run yet, and the extra points
+    {id(arc): [(slew, load)]}."""
+    wanted, points = [], []
+    for arc in arcs:
+        pairs = [(s, c) for s in arc.slews for c in arc.loads]
+        pairs += (extra or {}).get(id(arc), [])
+        for k, circuit in enumerate(arc.circuits):
+            for slew, load in pairs:
+                if (k, slew, load) in arc.runs:
+                    continue
+                point = arc_point(circuit, header, setup.corner, arc.cell, arc.pin, slew, load, arc.settle(load),
+                                  arc.step(load))
+                wanted.append((arc, (k, slew, load), point.key))
+                points.append(point)
+    figures = runner.run(points)
+    for arc, where, key in wanted:
+        arc.runs[where] = figures[key]
+
+
+def between_misses(arc: Arc) -> tuple[set[int], set[int], dict | None]:
+    """Grid intervals to split, and the worst miss, from the runs at every
+    cell's middle against the bilinear lookup of the slowest side's tables."""
+    rows, cols = set(), set()
+    worst = None
+    tables = {(e, q): arc.table(e, q) for e in ("rise", "fall") for q in QUANTITIES}
+    for i, j, slew, load in g.centres(arc.slews, arc.loads):
+        for (e, q), table in tables.items():
+            simulated = arc.pick(slew, load, e, q)[1]
+            looked = g.bilinear(arc.slews, arc.loads, table, slew, load)
+            bound = max(0.05 * abs(simulated), 2e-12)
+            ratio = abs(looked - simulated) / bound
+            if worst is None or ratio > worst["ratio"]:
+                worst = {"ratio": ratio, "edge": e, "quantity": q, "slew": slew, "load": load,
+                         "table": looked, "simulated": simulated}
+            if not g.within(looked, simulated, CHECK_SHARE, CHECK_FLOOR):
+                axes = g.bent_axes(arc.slews, arc.loads, table, i, j)
+                if "slew" in axes:
+                    rows.add(i)
+                if "load" in axes:
+                    cols.add(j)
+    return rows, cols, worst
+
+
+def refine(runner, setup: Setup, header: Header, arcs: list[Arc]) -> None:
+    """Checks each arc between its grid points and adds points where a check
+    misses, for at most LEVELS rounds."""
+    open_arcs = list(arcs)
+    for level in range(LEVELS + 1):
+        extra = {id(a): [(s, c) for _, _, s, c in g.centres(a.slews, a.loads)] for a in open_arcs}
+        run_grid(runner, setup, header, open_arcs, extra)
+        still = []
+        for arc in open_arcs:
+            rows, cols, worst = between_misses(arc)
+            arc.checked = len(g.centres(arc.slews, arc.loads))
+            if not rows:
+                arc.miss = None
+                continue
+            arc.miss = worst
+            if level == LEVELS:
+                continue
+            new_slews, new_loads = g.split(arc.slews, rows), g.split(arc.loads, cols)
+            arc.added["slews"] += sorted(set(new_slews) - set(arc.slews))
+            arc.added["loads"] += sorted(set(new_loads) - set(arc.loads))
+            arc.slews, arc.loads = new_slews, new_loads
+            still.append(arc)
+        if not still:
+            return
+        open_arcs = still
+
+
+# -----------------------------------------------------------------------------
+# The stage's own load grid
+# -----------------------------------------------------------------------------
+def stage_last_load(runner, setup: Setup, header: Header, cell: LibCell, slews: tuple[float, ...]) -> float:
+    """The load at which the stage's slower output transition, at the grid's
+    fastest input slew, reaches the library's default_max_transition; found by
+    scaling the load by the ratio of transitions (the output transition grows
+    about linearly with load there) until a run lands within 2% under it.
+    Rounded down to three digits."""
+    pin = cell.switching[0]
+    side = cell.side_states(pin)[0]
+    circuit = arc_circuit(setup, header, cell, pin, side)
+    load = STAGE_LOAD_PROBE
+    target = header.max_transition
+    for _ in range(STAGE_TRIES):
+        figures = runner.run([arc_point(circuit, header, setup.corner, cell, pin, slews[0], load, PROBE_SETTLE,
+                                             PROBE_STEP)])
+        run = next(iter(figures.values()))
+        worst = max(run["first"]["transition"], run["second"]["transition"]) / header.seconds()
+        if 0.98 * target <= worst <= target:
+            digits = 10 ** (math.floor(math.log10(load)) - 2)
+            return math.floor(load / digits) * digits
+        load = load * 0.99 * target / worst
+    raise CharacteriseError(f"{cell.name}: no load within {STAGE_TRIES} runs gives an output transition "
+                            f"2% under {target} (last {worst:.4g} at {load:.4g})")
+
+
+# -----------------------------------------------------------------------------
+# One library
+# -----------------------------------------------------------------------------
+@dataclass
+class CellResult:
+    cell:        LibCell
+    arcs:        list[Arc]
+    capacitance: dict[str, tuple[float, float]]    # pin -> (rise, fall) in farads
+    leakage:     list[tuple[dict[str, int], float]]   # state, watts
+    max_capacitance: float                         # library units
+    grid_source: str
+
+
+def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], grids: dict[str, Grid],
+                 progress=print) -> list[CellResult]:
+    """Characterises every cell: probes, grid, checks between grid points with
+    added points, pin charge and leakage. grids holds the kit's grid of each
+    kit cell; a cell with no grid there (the stage) gets its own."""
+    corner = setup.corner
+    slews = next(iter(grids.values())).slews if grids else None
+    arcs, own = [], {}
+    for cell in cells:
+        if cell.name in grids:
+            grid = grids[cell.name]
+        else:
+            if slews is None:
+                raise CharacteriseError(f"{cell.name} needs the transition index of a kit cell")
+            progress(f"{cell.short}: last load of its own grid")
+            last = stage_last_load(runner, setup, header, cell, slews)
+            grid = Grid(slews, g.geometric(0.0005, last, 7), last)
+            own[cell.name] = grid
+            grids = dict(grids, **{cell.name: grid})
+        for pin in cell.switching:
+            sides = cell.side_states(pin)
+            if not sides:
+                raise CharacteriseError(f"{cell.name}: {pin} moves the output in no state")
+            arc = Arc(cell, pin, sides, grid.slews, grid.loads)
+            arc.circuits = [arc_circuit(setup, header, cell, pin, side) for side in sides]
+            arcs.append(arc)
+    progress(f"settling probes of {len(arcs)} related pins")
+    settle_probes(runner, setup, header, arcs)
+    progress("index grids and the checks between their points")
+    run_grid(runner, setup, header, arcs)
+    refine(runner, setup, header, arcs)
+
+    progress("leakage in every input state")
+    leak_points = {}
+    for cell in cells:
+        circuit = leakage_circuit(setup, cell)
+        for k, state in enumerate(cell.states()):
+            leak_points[(cell.name, k)] = leakage_point(circuit, corner, cell, state)
+    leak = runner.run(list(leak_points.values()))
+
+    # pins held by the cell's legal state: charge over swing of their own run
+    held_points = {}
+    for cell in cells:
+        if cell.held:
+            grid = grids[cell.name]
+            held_points[cell.name] = held_point(held_circuit(setup, header, cell), header, corner, cell,
+                                                grid.slews[0], grid.loads[0])
+    held = runner.run(list(held_points.values()))
+
+    results = []
+    for cell in cells:
+        own_arcs = [a for a in arcs if a.cell is cell]
+        caps = {}
+        for arc in own_arcs:
+            rises, falls = [], []
+            for k in range(len(arc.sides)):
+                run = arc.runs[(k, arc.slews[0], arc.loads[0])]
+                rises.append(run["first"]["charge"] / corner.vdd)
+                falls.append(-run["second"]["charge"] / corner.vdd)
+            caps[arc.pin] = (max(rises), max(falls))
+        if cell.name in held_points:
+            charges = held[held_points[cell.name].key]
+            for pin, level in cell.held:
+                first, second = charges[f"i(v{node(pin)})"]
+                # the first window moves the pin to its held level: up for a pin held high
+                up, down = (first, second) if level else (second, first)
+                caps[pin] = (up / corner.vdd, -down / corner.vdd)
+        states = [(state, leak[leak_points[(cell.name, k)].key]["power"]) for k, state in enumerate(cell.states())]
+        grid = grids[cell.name]
+        results.append(CellResult(cell, own_arcs, caps, states, grid.max_capacitance,
+                                  "own" if cell.name in own else "kit"))
+    return results

@@ -1,0 +1,114 @@
+# =============================================================================
+# liberty/command.py : asqcrit liberty, one library a corner
+# =============================================================================
+from __future__ import annotations
+
+import json
+import os
+import resource
+import shlex
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from asqcrit.kit import corner as corner_of, kit_setup
+from asqcrit.liberty import characterise as ch
+from asqcrit.liberty.cells import PLAIN, lib_cell
+from asqcrit.liberty.header import read_grid, read_header, shipped_liberty
+from asqcrit.liberty.write import library_name, library_text
+
+# Units, thresholds, slew derate and the driver waveform come from this shipped
+# file at every corner (architecture section 5.1), and so do the kit cells' index grids.
+HEADER_CORNER = "tt_025C_1v80"
+
+
+def _commit() -> str:
+    try:
+        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                             check=False, stdin=subprocess.DEVNULL)
+    except OSError:
+        return "no git"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True, check=False, stdin=subprocess.DEVNULL).stdout.strip()
+    return (out.stdout.strip() or "no commit") + (" with local changes" if dirty else "")
+
+
+def banner(corner_name: str, command: str, started: str) -> str:
+    return (f"Written by asqcrit/liberty (command: {command}) on {started} from commit {_commit()}. "
+            f"Every table is from asqcrit's own ngspice runs at {corner_name}; only units, thresholds, "
+            f"slew derate, the driver waveform and the kit cells' index grids were read from the shipped "
+            f"sky130_fd_sc_hd__{HEADER_CORNER} Liberty. doc/liberty.rst defines each figure.")
+
+
+def report(results, corner_name: str, cpu: float, wall: float, points: int, hits: int) -> dict:
+    cells = {}
+    for r in results:
+        arcs = {}
+        for a in r.arcs:
+            arcs[a.pin] = {
+                "sense": a.sense(), "slews": list(a.slews), "loads": list(a.loads),
+                "added_slews": a.added["slews"], "added_loads": a.added["loads"],
+                "centres_checked": a.checked, "miss": a.miss,
+            }
+        cells[r.cell.name] = {"grid": r.grid_source, "max_capacitance": r.max_capacitance,
+                              "capacitance_F": r.capacitance,
+                              "leakage_W": [[s, w] for s, w in r.leakage], "arcs": arcs}
+    return {"corner": corner_name, "gmin": ch.GMIN, "cpu_seconds": round(cpu, 1), "wall_seconds": round(wall, 1),
+            "points": points, "cache_hits": hits, "cells": cells}
+
+
+def run(args, runner_factory) -> int:
+    cells = [lib_cell(n) for n in (args.cells or PLAIN)]
+    out_root = Path(args.out)
+    command = "asqcrit " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    shipped = shipped_liberty(HEADER_CORNER)
+    header = read_header(shipped)
+    kit_cells = [c for c in cells if not c.netlist]
+    grids = {c.name: read_grid(shipped, c.name, c.output) for c in kit_cells}
+    if not grids:
+        grids = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_8": read_grid(shipped, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "Y")}
+    failed = 0
+    for name in args.corners:
+        started, stamp = time.time(), time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        setup = kit_setup(name, [c.name for c in kit_cells])
+        runner = runner_factory()
+        try:
+            results = ch.characterise(runner, setup, header, cells, grids,
+                                      progress=lambda text: print(f"{name}: {text}", flush=True))
+        finally:
+            runner.close()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        left_out = {(r.cell.name, a.pin) for r in results for a in r.arcs if a.miss}
+        folder = out_root / name
+        folder.mkdir(parents=True, exist_ok=True)
+        text = library_text(results, header, corner_of(name), banner(name, command, stamp), left_out)
+        path = folder / f"{library_name(corner_of(name))}.lib"
+        partial = path.with_name(f".{path.name}.partial-{os.getpid()}")
+        partial.write_text(text)
+        os.replace(partial, path)
+        record = report(results, name, cpu, time.time() - started, runner.cache.hits + runner.simulated,
+                        runner.cache.hits)
+        (folder / "characterisation.json").write_text(json.dumps(record, indent=1) + "\n")
+        if args.sample:
+            one = [r for r in results if args.sample in (r.cell.name, r.cell.short)]
+            if not one:
+                raise ch.CharacteriseError(f"--sample {args.sample} is not among the characterised cells")
+            sample = folder / f"{library_name(corner_of(name))}.{one[0].cell.short}.lib"
+            sample.write_text(library_text(one, header, corner_of(name), banner(name, command, stamp), left_out))
+            print(f"{name}: wrote the sample {sample}")
+        for r in results:
+            for a in r.arcs:
+                added = len(a.added["slews"]), len(a.added["loads"])
+                state = "left out" if a.miss else "written"
+                print(f"{name}: {r.cell.short} {a.pin}->{r.cell.output} {a.sense()}, grid "
+                      f"{len(a.slews)} x {len(a.loads)} ({added[0]} slews and {added[1]} loads added), {state}"
+                      + (f": worst between-point error {a.miss['ratio']:.2f} of the bound "
+                         f"({a.miss['edge']} {a.miss['quantity']} at {a.miss['slew']:.4g} ns, "
+                         f"{a.miss['load']:.4g} pF)" if a.miss else ""))
+        failed += len(left_out)
+        print(f"{name}: wrote {path} ({runner.simulated} runs, {runner.cache.hits} from the cache, "
+              f"{cpu / 60:.1f} core-minutes, {time.time() - started:.0f} s)")
+    return 0

@@ -1,0 +1,10 @@
+
+    cell ("${name}") {
+${attributes}
+        cell_leakage_power : ${cell_leakage};
+        driver_waveform_rise : "${driver}";
+        driver_waveform_fall : "${driver}";
+${leakage}
+${pg_pins}
+${pins}
+    }

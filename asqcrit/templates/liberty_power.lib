@@ -1,0 +1,4 @@
+            internal_power () {
+                related_pin : "${pin}";
+${tables}
+            }
