@@ -14,8 +14,9 @@ were built. Cases W to AC were found by running the study with bad inputs, ngspi
 damaged cache entries and signals, and cases AD to AH, AI to AM and AN to AR by three
 further probes of the repair. Cases AS to AY were found while the pulse-capture chain was
 built, cases AZ to BF while the edge of the width tables was rebuilt, cases BG to BL
-while the chain's decoder, hold phase and capture list were rebuilt, and cases BM to BR
-while the strike step and the overdrive mark were built. A case whose part is not built yet carries its rule here and stands on
+while the chain's decoder, hold phase and capture list were rebuilt, cases BM to BR
+while the strike step and the overdrive mark were built, and cases BS to BX while the
+Liberty of the five lpflow cells and the stage was built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -772,3 +773,50 @@ while the strike step and the overdrive mark were built. A case whose part is no
        extremes, and the mark raises on a value that is not a finite number.
      - ``test_missing_struck_trace_fails_the_strike``,
        ``test_overdrive_mark_of_a_missing_peak_raises``
+   * - BS
+     - The kit's 7 by 7 grids do not hold a bilinear lookup within the arcs bound between
+       their points, even with every entry exact: on clkinvkapwr_8 the middles of the cells
+       miss by up to 1.91 of the bound (fall delay, 1.075 ns, 0.0169 pF) and by more than 1
+       in 11 of the 36 cells of the fall delay table.
+     - high
+     - Every arc is run at the middle of every grid cell and a point is added on the axis
+       that bends more wherever one misses 0.7 of the bound, for at most three levels; an
+       arc that still misses is left out and listed.
+     - ``arcs`` of ``signoff/lpflow.toml`` in CI; ``test_the_axis_that_bends_is_split``,
+       ``test_within_just_inside_and_past_each_limit``
+   * - BT
+     - A time step taken from the input edge (1/40 of it, at most 20 ps) sampled fast output
+       edges at slow input slews too coarsely: a 37.4 ps fall read 40.7 ps (inputiso0n_1,
+       SLEEP_B, 0.58 ns, 3.1 fF), and the noise kept the between-point check from settling,
+       so 6 of the 10 arcs were left out after three levels.
+     - high
+     - The step follows the output transition that the first run scaled to the load (1/50 of
+       it, from 1 ps to 20 ps).
+     - ``test_time_step_follows_the_output_transition_within_its_limits``; ``arcs`` in CI
+   * - BU
+     - The stage's last-load search compared a transition in seconds with
+       default_max_transition in the library's nanoseconds, and asked for a load of
+       121 uF.
+     - medium
+     - The transition is taken in the library's time unit.
+     - ``test_stage_last_load_lands_just_under_the_max_transition``,
+       ``test_stage_last_load_that_is_never_reached_fails``
+   * - BV
+     - The thresholds went to the measurement as percentages, so the delay was sought at
+       90 V.
+     - medium
+     - They are passed as shares of VDD.
+     - ``test_delay_and_transition_against_ngspice_meas``
+   * - BW
+     - The capacitive load unit ("pf") was read with the prefix and the unit mixed up, and
+       failed on the shipped header.
+     - low
+     - The unit is read as a prefix of farads.
+     - ``test_shipped_header_reads``, ``test_header_values_of_the_case``
+   * - BX
+     - The test that every measurement sits in a digested module named modules by their
+       dotted path, so a measurement in the liberty subpackage could never be found in the
+       digest and the test failed.
+     - low
+     - Module paths are compared as file paths.
+     - ``test_measurement_code_covers_every_measurement_and_the_run``

@@ -381,3 +381,10 @@ def test_stage_last_load_that_is_never_reached_fails():
     setup, header, cell = _stage_inputs()
     with pytest.raises(ch.CharacteriseError, match="no load"):
         ch.stage_last_load(_LinearStage(1.2e-9 / 0.1e-12, ceiling=1.0e-9), setup, header, cell, (0.01, 1.5))
+
+
+def test_time_step_follows_the_output_transition_within_its_limits():
+    assert ch.time_step(40e-12) == ch.MIN_STEP            # a fast edge: the 1 ps floor
+    assert ch.time_step(50.5e-12) == pytest.approx(1.01e-12)
+    assert ch.time_step(500e-12) == pytest.approx(10e-12)
+    assert ch.time_step(1.01e-9) == ch.MAX_STEP           # just past 20 ps: held at 20 ps

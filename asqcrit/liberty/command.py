@@ -58,6 +58,39 @@ def report(results, corner_name: str, cpu: float, wall: float, points: int, hits
             "points": points, "cache_hits": hits, "cells": cells}
 
 
+def _n(values) -> str:
+    return ", ".join(f"{v:.6g}" for v in values) or "none"
+
+
+def report_text(record: dict, command: str, stamp: str, path: Path) -> str:
+    """A short report of one corner's characterisation, from its record."""
+    lines = [f"# Liberty characterisation at {record['corner']}", "",
+             f"Written by `{command}` on {stamp} from commit {_commit()} into `{path}`. "
+             f"{record['points']} points, {record['cache_hits']} of them from the cache, "
+             f"{record['cpu_seconds'] / 60:.1f} core-minutes of ngspice and measurement, "
+             f"{record['wall_seconds']:.0f} s. Every run uses gmin = {record['gmin']:g} S.", "",
+             "| cell | related pin | sense | grid | slews added (ns) | loads added (pF) | middles checked | written |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, cell in record["cells"].items():
+        short = name.removeprefix("sky130_fd_sc_hd__lpflow_")
+        for pin, arc in cell["arcs"].items():
+            miss = arc["miss"]
+            state = "yes" if not miss else (f"no: {miss['ratio']:.2f} of the bound, {miss['edge']} "
+                                            f"{miss['quantity']} at {miss['slew']:.4g} ns, {miss['load']:.4g} pF")
+            lines.append(f"| {short} | {pin} | {arc['sense']} | {len(arc['slews'])} x {len(arc['loads'])} | "
+                         f"{_n(sorted(arc['added_slews']))} | {_n(sorted(arc['added_loads']))} | "
+                         f"{arc['centres_checked']} | {state} |")
+    lines += ["", "| cell | grid | last load (pF) | pin capacitance, rise / fall (fF) | leakage by state (pW) |",
+              "|---|---|---|---|---|"]
+    for name, cell in record["cells"].items():
+        short = name.removeprefix("sky130_fd_sc_hd__lpflow_")
+        caps = "; ".join(f"{pin} {r * 1e15:.3f} / {f * 1e15:.3f}" for pin, (r, f) in cell["capacitance_F"].items())
+        leak = "; ".join(f"{'&'.join(p if v else '!' + p for p, v in state.items())} {w * 1e12:.3g}"
+                         for state, w in cell["leakage_W"])
+        lines.append(f"| {short} | {cell['grid']} | {cell['max_capacitance']:.6g} | {caps} | {leak} |")
+    return "\n".join(lines) + "\n"
+
+
 def run(args, runner_factory) -> int:
     cells = [lib_cell(n) for n in (args.cells or PLAIN)]
     out_root = Path(args.out)
@@ -92,6 +125,7 @@ def run(args, runner_factory) -> int:
         record = report(results, name, cpu, time.time() - started, runner.cache.hits + runner.simulated,
                         runner.cache.hits)
         (folder / "characterisation.json").write_text(json.dumps(record, indent=1) + "\n")
+        (folder / "characterisation.md").write_text(report_text(record, command, stamp, path))
         if args.sample:
             one = [r for r in results if args.sample in (r.cell.name, r.cell.short)]
             if not one:

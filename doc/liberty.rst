@@ -1,0 +1,195 @@
+==========================
+asqcrit Liberty datasheet
+==========================
+
+1 Design
+========
+
+``asqcrit liberty`` (``make liberty``) writes one Liberty file a corner to
+``build/lib/CORNER/asqcrit_lpflow__CORNER.lib`` from its own ngspice runs. The plain library
+holds the cells below, characterised from the kit's SPICE netlists
+(``libs.ref/sky130_fd_sc_hd/spice``) and the device models of ``libs.tech/combined``, and the
+stage from ``cells/asqcrit_stage.spice``. ``signoff/lpflow.toml`` judges the file of
+tt_025C_1v80 in CI, after it has been characterised afresh.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pins
+     - function
+     - arcs (related pin to output)
+     - grid
+   * - sky130_fd_sc_hd__lpflow_inputiso1p_1
+     - A (isolation data), SLEEP (isolation enable), X
+     - X = (A|SLEEP)
+     - A, SLEEP to X
+     - the kit's
+   * - sky130_fd_sc_hd__lpflow_inputiso0n_1
+     - A (isolation data), SLEEP_B (isolation enable), X
+     - X = (A&SLEEP_B)
+     - A, SLEEP_B to X
+     - the kit's
+   * - sky130_fd_sc_hd__lpflow_isobufsrc_1
+     - A (isolation data), SLEEP (isolation enable), X
+     - X = (A&!SLEEP)
+     - A, SLEEP to X
+     - the kit's
+   * - sky130_fd_sc_hd__lpflow_isobufsrc_4
+     - A (isolation data), SLEEP (isolation enable), X
+     - X = (A&!SLEEP)
+     - A, SLEEP to X
+     - the kit's
+   * - sky130_fd_sc_hd__lpflow_clkinvkapwr_8
+     - A, Y, pulled up from KAPWR
+     - Y = (!A)
+     - A to Y
+     - the kit's
+   * - asqcrit_stage
+     - A, EN, EN_B, Y (readout Q left open)
+     - Y = (!A) in the pass state, EN high and EN_B low
+     - A to Y
+     - its own
+
+Each cell carries its pg_pin groups with the kit's pg_type (VPWR primary_power with bias pin
+VPB, VGND primary_ground with bias pin VNB, VPB nwell, VNB pwell) and, on clkinvkapwr_8,
+KAPWR as backup_power, with its signal pins related to KAPWR and ``always_on``. Every pin
+names its related_power_pin and related_ground_pin, and every output its power_down_function.
+The isolation cells carry ``is_isolation_cell`` and the isolation data and enable pin
+attributes. The stage carries ``dont_use``. In its signoff entry it has ``legal = "EN &
+!EN_B"`` and ``bias = {Q = "open"}``, since its readout Q is no Liberty pin, and in every
+characterisation run Q is left open as well. Areas come from the kit's LEF (SIZE); the stage
+has no layout and no area.
+
+Only these values are read from the shipped ``sky130_fd_sc_hd__tt_025C_1v80`` Liberty, with
+the liberty-parser package, at every corner: the units, the input and output delay
+thresholds, the slew thresholds and ``slew_derate_from_library``, the normalized driver
+waveform (``ramp``), ``default_max_transition``, and the index grid and max_capacitance of
+each kit cell's output. No table value is read from it. The voltage_map, the operating
+conditions and the nom_* values are written from the corner (architecture section 2.1), so
+that a file for ss_100C_1v60 states 1.6 V and 100 C.
+
+2 Runs and tables
+=================
+
+One transient serves a related pin at one input slew and one load: the pin rises along the
+library's driver waveform, the output settles, the pin falls and the output settles again.
+The other inputs are held in a state in which the pin moves the output (a side state). The
+load is a capacitor to ground, each supply has a source of its own, and every run uses
+``method=gear`` and gmin = 1e-12 S, ngspice's default; signoff's leakage check at its
+configured gmin gave the same figures to four digits.
+
+- The settling time after an edge is 0.5 ns plus 8 times the output transition that a first
+  run at the greatest load and slowest slew gave, scaled by the load. A run whose output is
+  not within 2% of a rail at the end of either half fails, and no figure is put in its place.
+- The maximum time step is 1/50 of the same scaled transition, at least 1 ps and at most
+  20 ps. At a step of 20 ps, as a step taken from the input edge gave at slow slews, a 37.4 ps
+  output fall read 40.7 ps (inputiso0n_1, SLEEP_B, 0.58 ns, 3.1 fF); at 1 ps it reads within
+  0.02 ps of a 0.25 ps step.
+- Where an arc has more than one side state, each table entry holds the slowest side state
+  (the greatest delay, and separately the greatest transition), because the kit's arcs carry
+  no ``when``. Every arc of these cells has one side state; the pick is tested on two.
+- timing_sense follows the measured polarity of the output against the input over all side
+  states: positive_unate, negative_unate, or non_unate where they disagree.
+
+Each arc starts on its cell's grid: the kit's 7 by 7 grid (input transition 0.01 to 1.5 ns,
+load 0.0005 pF to the cell's max_capacitance) for the kit cells. The stage has a grid of its
+own, seven loads spaced evenly on a log scale from 0.0005 pF to the load at which its output
+transition at the fastest input slew reaches ``default_max_transition`` (1.5 ns), where Y
+still crosses both slew thresholds. That load is found by scaling a first run at 0.1 pF by
+the ratio of transitions until a run lands within 2% under 1.5 ns, and rounded down to three
+digits (0.121 pF at tt_025C_1v80).
+
+Points are added wherever a check between grid points needs them. Every arc is run at the
+middle of every cell of its grid, and each delay and transition there is compared with the
+table's bilinear lookup, as a timer reads it. Where one misses 0.7 of the bound that signoff
+judges the arcs by (3.5% or 1.4 ps), the middle of the interval is added on the axis that
+bends more there (both, where the other bends at least half as much), the new rows and
+columns are run, and the check is made again, at most three times. An arc that still misses
+is left out of the written file and printed with its worst error; none was left out at
+tt_025C_1v80. ``reports/liberty_tt_025C_1v80.md`` lists the points added to each grid.
+
+3 Definitions
+=============
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay (cell_rise, cell_fall)
+     - from the input's crossing of input_threshold_pct of its edge to the output's crossing
+       of output_threshold_pct of its edge (50% of VDD)
+   * - transition (rise_transition, fall_transition)
+     - time between the slew thresholds of the output's edge (20% and 80%), over
+       slew_derate_from_library (1.0)
+   * - pin capacitance (capacitance, rise_capacitance, fall_capacitance)
+     - charge that the input's source gives from the start of its edge to the start of the
+       next edge (or the end), less its settled current over that time, over VDD; rise and
+       fall from the two edges of the run at the least slew and load; capacitance is their
+       mean
+   * - EN and EN_B capacitance of the stage
+     - the same charge over swing, from a run of their own in which both leave the pass
+       state together at the least slew and come back, with A low
+   * - leakage_power, cell_leakage_power
+     - power that every source gives, supplies and inputs, at the operating point of one
+       input state, at gmin = 1e-12 S; one group for every state that the cell allows, and
+       the cell's figure is their mean
+   * - rise_power, fall_power
+     - energy that every supply gives from the start of the input edge that moves the output
+       in that sense to the start of the next edge (or the end), less the supplies' settled
+       power over that time, less C_load VDD^2 where the output rises; taken from the side
+       state whose delay the table holds. A negative fall_power is kept as measured: on
+       clkinvkapwr_8 the input's rise pushes charge back into KAPWR through the PMOS gates.
+
+The energy split between the two edges is the project's own; signoff compares their sum at
+one point within a factor of 1.35. Pin capacitance and leakage are compared by signoff
+within the same factor. signoff does not simulate the capacitance of EN and EN_B, and this
+datasheet does not claim it as checked by signoff; ``tests/test_liberty.py`` compares their
+charge with a run whose edges are ten times slower, integrated by ngspice's own ``meas``,
+within 3%.
+
+4 Figures
+=========
+
+The figures below come from the ``.ci/run`` of commit b4dffc6 on 2026-12-24, pinned to two
+cores on a clean clone (``make liberty``, then ``signoff run signoff/lpflow.toml``, which
+ended SIGNOFF PASS). The characterisation is deterministic: a later commit that changes no
+deck, measurement or grid rule gives the same tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - median error of delays and slews against the kit's tables at tt_025C_1v80
+     - 11.9% (bound 25%); the kit's own tables are 14.1% off fresh ngspice on the same
+       netlists (architecture section 5.2)
+   * - worst arc item over its bound (5% or 2 ps)
+     - 0.48: isobufsrc_4, A to X, fall transition between points (0.2024 ns, 2.703 fF):
+       table 23.91 ps, ngspice 22.95 ps
+   * - worst arc item at a grid point
+     - 1.39% (0.28 of the bound): isobufsrc_4, SLEEP to X, rise transition
+   * - arc items
+     - 115 of 115 passed (40 between grid points)
+   * - runs
+     - 1663 transient and operating-point runs, 4.0 core-minutes, 128 s on two cores
+   * - planted fault (isobufsrc_4 restoring PMOS at twice its length)
+     - caught by arcs (A to X rise at 0.65 ns, 31.9 fF: table 499.4 ps, ngspice 309.8 ps);
+       the copy characterised again in 42 s, 384 runs, 1255 from the cache
+
+The grids with the points added, the pin capacitances and the leakage of every state are in
+``reports/liberty_tt_025C_1v80.md``. signoff's notes of the run: the stage has no kit table
+to be compared with, the EN and EN_B capacitances are not simulated by signoff, and
+capacitance, leakage and energy are compared only roughly (a factor of 1.35).
+
+5 Kit tables and corners
+========================
+
+The kit ships sky130_fd_sc_hd tables at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 among
+the project's corners, and none at tt_n40C_1v80 or tt_125C_1v80, so the reference check
+judges those three corners only and has nothing to compare at the other two. The stage has
+no kit table at any corner. ``asqcrit liberty --corners CORNER`` writes any corner of
+architecture section 2.1 with the tt header and the kit's grids; only tt_025C_1v80 is judged
+in CI, and the other corners, the latch and the extracted library stand on
+``signoff/pending``.

@@ -32,8 +32,8 @@ The tools below must be on the machine.
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | make, patch, git | set-up and the planted faults |
 
-The Python packages (numpy, scipy, spicelib, matplotlib, distributed, pytest) are installed
-from PyPI by `make` into `.venv/`.
+The Python packages (numpy, scipy, spicelib, matplotlib, distributed, liberty-parser, pytest)
+are installed from PyPI by `make` into `.venv/`.
 
 ## 2 Set-up and use
 
@@ -43,6 +43,7 @@ Each of the two commands below does its own set-up on a fresh machine.
 |---|---|
 | `make study` | runs the main study on the embedded default: all six cells at the three tt corners on a local process pool |
 | `make test` | passes the unit and simulation tests |
+| `make liberty` | characterises the five lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst) |
 | `make chain` | runs the chain benches at the three tt corners over the whole capture list (12 charges and 28 check LETs for each model), measures the hold phase against its sizing rule and the decode error with the hold moved a quarter of a stage delay either way, and writes `reports/chain.md` |
 
 The main study writes the outputs below. The reports are small and committed; the lookup
@@ -145,8 +146,18 @@ key holds the deck, the contents of its included files (not their paths, which d
 signoff's copy) and the code that measures a point, and the decoder reads the cached latched
 pattern.
 
-`.ci/run` installs what it uses, runs `make test`, runs `signoff run signoff/set.toml`, prints
-`signoff/pending`, and fails when sign-off fails or when an accuracy row (`width_playback`,
+`signoff run signoff/lpflow.toml` is the sign-off of the Liberty at tt_025C_1v80, run after
+`make liberty`. signoff simulates the cells again and judges the logic, the Liberty's reading
+by OpenSTA and Yosys, every delay and transition table at a grid point and between points
+(5% or 2 ps), pin capacitance, leakage and energy (a factor of 1.35), and the median error
+against the kit's own tables (at most 25%). Its planted fault doubles the length of the
+restoring PMOS of isobufsrc_4 in the characteriser and characterises again in signoff's copy,
+where the other cells come from the cache; the arcs of isobufsrc_4 must fail. Other corners
+are written by `.venv/bin/asqcrit liberty --corners CORNER`, but only tt_025C_1v80 is judged.
+
+`.ci/run` installs what it uses, runs `make test`, runs `make liberty` and
+`signoff run signoff/lpflow.toml`, then `signoff run signoff/set.toml`, prints
+`signoff/pending`, and fails when either sign-off fails or when an accuracy row (`width_playback`,
 `charge_playback`, `step_convergence`, `decode_error`, an arcs or reference item) stands on
 the pending list.
 
@@ -154,11 +165,12 @@ the pending list.
 
 | path | content |
 |---|---|
-| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, corner, cache, executor, signals, study, chain, bench, report, publish, plots, commands, cli |
+| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, corner, cache, executor, signals, study, chain, bench, report, publish, plots, commands, cli, and `liberty/` (cells, header, characterise, measure, grid, write, command) |
 | cells/ | the chain's own subcircuits: `asqcrit_stage.spice` (stage and bare inverter) and `asqcrit_trigger.spice` (SR latch, trigger delay, hold drivers) |
-| asqcrit/templates/ | SPICE deck templates and the bias-dependent subcircuit |
+| asqcrit/templates/ | SPICE deck templates, the bias-dependent subcircuit and the Liberty templates (`liberty_*.lib`) |
 | bench/ | `points_per_second.py` (a batch deck against one ngspice process per point), `edge_sensitivity.py` (critical charge and width near the edge of one case), `step_survey.py` (the `step_convergence` figures over every case of the CI sample) and `heldout_edge.py` (two points of a score near the edge against finer decks) |
-| signoff/ | the sign-off configuration, its generated strike rows, and the pending list |
-| tests/ | unit and simulation tests, `cases/` for own decks, `faults/` for planted faults |
-| doc/ | the strike-study and chain datasheets and the design review table |
-| reports/ | the reports of the main study, `chain.md`, and the reports of `bench/step_survey.py` (`step_survey_*.md`, `step_settings_*.md`) and `bench/heldout_edge.py` (`heldout_edge.md`) |
+| signoff/ | the sign-off configurations (`set.toml`, `lpflow.toml`), the generated strike rows, and the pending list |
+| tests/ | unit and simulation tests, `cases/` for own decks and the made-up Liberty header, `faults/` for planted faults |
+| doc/ | the strike-study, chain and Liberty datasheets and the design review table |
+| lib/ | a committed sample of the written Liberty (one cell), whose first line names its command and commit |
+| reports/ | the reports of the main study, `chain.md`, `liberty_tt_025C_1v80.md` (copied from `characterisation.md` of the CI run that the file names), and the reports of `bench/step_survey.py` (`step_survey_*.md`, `step_settings_*.md`) and `bench/heldout_edge.py` (`heldout_edge.md`) |
