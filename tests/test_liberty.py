@@ -388,3 +388,87 @@ def test_time_step_follows_the_output_transition_within_its_limits():
     assert ch.time_step(50.5e-12) == pytest.approx(1.01e-12)
     assert ch.time_step(500e-12) == pytest.approx(10e-12)
     assert ch.time_step(1.01e-9) == ch.MAX_STEP           # just past 20 ps: held at 20 ps
+
+
+# -----------------------------------------------------------------------------
+# Energy, charge and leakage of one run, by hand
+# -----------------------------------------------------------------------------
+def test_window_energy_and_charge_by_hand():
+    from asqcrit.liberty.measure import window_charge, window_energy
+    time = np.linspace(0, 1e-9, 1001)
+    # a supply at 1.8 V gives 1 mA for 100 ps on top of a settled 1 uA: 1.8 V x 1 mA x 100 ps = 180 fJ
+    current = -(1e-6 + np.where((time >= 200e-12) & (time < 300e-12), 1e-3, 0.0))
+    energy = window_energy(time, {"i(vvpwr)": (1.8, current)}, 0.0, 1e-9)
+    assert energy == pytest.approx(180e-15, rel=2e-2)
+    # a source at 0 V gives no energy; the input source's charge is minus its integral, less the settled part
+    assert window_energy(time, {"i(vvgnd)": (0.0, current)}, 0.0, 1e-9) == 0.0
+    assert window_charge(time, current, 0.0, 1e-9) == pytest.approx(1e-3 * 100e-12, rel=2e-2)
+
+
+def test_leakage_of_every_source_and_a_missing_current():
+    from asqcrit.liberty.measure import leakage_run
+    traces = {"i(vvpwr)": np.array([-2e-12]), "i(va)": np.array([-1e-12]), "i(vvgnd)": np.array([3e-12])}
+    figures = leakage_run(traces, {"sources": (("i(vvpwr)", 1.8), ("i(va)", 1.8), ("i(vvgnd)", 0.0))})
+    assert figures["power"] == pytest.approx(1.8 * 3e-12)
+    with pytest.raises(BaseMeasureError, match="no current"):
+        leakage_run(traces, {"sources": (("i(vvpb)", 1.8),)})
+
+
+def test_a_run_whose_input_falls_first_fails():
+    from asqcrit.liberty.measure import arc_run
+    time, vin, vout = _ramps(0.0)
+    # first window: the input falls and the output rises; second window: the reverse
+    traces = {"time": np.concatenate([time, time[1:] + 1e-9]),
+              "v(a)": np.concatenate([1.8 - vin, vin[1:]]),
+              "v(y)": np.concatenate([1.8 - vout, vout[1:]]), "i(va)": np.zeros(2001)}
+    args = {"vdd": 1.8, "cload": 1e-15, "pin": "v(a)", "out": "v(y)", "pin_current": "i(va)", "supplies": (),
+            "t1": 0.0, "t2": 1e-9, "thresholds": tuple(THRESHOLDS.items()), "derate": 1.0}
+    with pytest.raises(BaseMeasureError, match="does not rise in the first window"):
+        arc_run(traces, args)
+
+
+def test_stage_transition_at_its_last_load_by_a_second_run(runner):
+    """The stage's last load of doc/liberty.rst (0.121 pF at tt_025C_1v80) run again at a
+    finer step than its search: the slower output transition lies just under 1.5 ns."""
+    setup, header, cell = _stage_inputs()
+    circuit = ch.arc_circuit(setup, header, cell, "A", cell.side_states("A")[0])
+    point = ch.arc_point(circuit, header, setup.corner, cell, "A", 0.01, 0.121, 12e-9, 2e-12)
+    run = runner.run([point])[point.key]
+    worst = max(run["first"]["transition"], run["second"]["transition"])
+    assert 0.97 * 1.5e-9 <= worst <= 1.5e-9
+
+
+# -----------------------------------------------------------------------------
+# Levels of added points
+# -----------------------------------------------------------------------------
+def _shaped_arc(delay) -> ch.Arc:
+    """An arc of one side state whose runs at the grid points and the cells'
+    middles follow delay(slew, load) in seconds."""
+    cell = LibCell("nokit_buf", ("A",), "X", "(A)")
+    arc = ch.Arc(cell, "A", [{}], (0.01, 0.1, 1.0), (0.001, 0.01, 0.1))
+    points = [(s, c) for s in arc.slews for c in arc.loads]
+    points += [(s, c) for _, _, s, c in g.centres(arc.slews, arc.loads)]
+    for s, c in points:
+        d = delay(s, c)
+        window = lambda i, o: {"input": i, "output": o, "delay": d, "transition": d, "energy": 0.0, "charge": 0.0}
+        arc.runs[(0, s, c)] = {"first": window("rise", "rise"), "second": window("fall", "fall")}
+    return arc
+
+
+def test_a_miss_that_bends_in_load_alone_adds_loads_and_goes_on():
+    arc = _shaped_arc(lambda s, c: 1e-10 + 1e-6 * c * c)
+    assert ch.next_level(arc, final=False) is True
+    assert arc.miss is not None and arc.miss["quantity"] in ("delay", "transition")
+    assert arc.added["slews"] == [] and arc.added["loads"]
+    assert len(arc.loads) > 3 and arc.slews == (0.01, 0.1, 1.0)
+
+
+def test_a_miss_at_the_last_level_leaves_the_arc_out():
+    arc = _shaped_arc(lambda s, c: 1e-10 + 1e-9 * s * s)
+    assert ch.next_level(arc, final=True) is False
+    assert arc.miss["ratio"] > 1 and arc.added == {"slews": [], "loads": []}
+
+
+def test_a_bilinear_arc_passes_between_its_points():
+    arc = _shaped_arc(lambda s, c: 1e-10 + 2e-10 * s + 1e-9 * c + 3e-9 * s * c)
+    assert ch.next_level(arc, final=False) is False and arc.miss is None

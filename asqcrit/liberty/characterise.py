@@ -84,28 +84,39 @@ def edge_params(header: Header, slew: float) -> dict[str, float]:
     return {f"w{k}": t * scale for k, (t, _) in enumerate(header.edge_times(slew))}
 
 
-def arc_circuit(setup: Setup, header: Header, cell: LibCell, pin: str, side: dict[str, int]) -> Circuit:
+def _pwl(pin: str, vdd: float, shares: tuple[float, ...], up: bool) -> str:
+    """A source that moves along the driver waveform at t1 and back at t2:
+    up first where up, else down first."""
+    to = [(v if up else 1 - v) * vdd for v in shares]
+    back = [(1 - v if up else v) * vdd for v in shares]
+    first = " ".join(f"{{t1+w{k}}} {fmt(x)}" for k, x in enumerate(to))
+    second = " ".join(f"{{t2+w{k}}} {fmt(x)}" for k, x in enumerate(back))
+    return f"V{node(pin)} {node(pin)} 0 PWL(0 {fmt(back[-1])} {first} {second})"
+
+
+def _edge_circuit(setup: Setup, header: Header, cell: LibCell, title: str, inputs: list[str]) -> Circuit:
     netlist, ports = cell_netlist(setup, cell)
+    supplies, _ = supply_lines(cell, setup.corner.vdd)
+    params = {"cload": 1e-15, "t1": LEAD, "t2": 1e-9}
+    params.update({f"w{k}": 1e-12 * (k + 1) for k in range(len(header.voltages))})
+    text = template("liberty_arc.spice").substitute(
+        title=title, header=setup.header.rstrip(), netlist=netlist.rstrip(),
+        params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(GMIN),
+        supplies=supplies, inputs="\n".join(inputs), out=node(cell.output),
+        ports=_ports(cell, ports), cell=cell.name)
+    return Circuit.build(text, params)
+
+
+def arc_circuit(setup: Setup, header: Header, cell: LibCell, pin: str, side: dict[str, int]) -> Circuit:
+    """pin rises at t1 and falls at t2; the other inputs are held at the side state."""
     vdd = setup.corner.vdd
-    shares = header.voltages
-    rise = " ".join(f"{{t1+w{k}}} {fmt(v * vdd)}" for k, v in enumerate(shares))
-    fall = " ".join(f"{{t2+w{k}}} {fmt((1 - v) * vdd)}" for k, v in enumerate(shares))
-    inputs = [f"V{node(pin)} {node(pin)} 0 PWL(0 0 {rise} {fall})"]
+    inputs = [_pwl(pin, vdd, header.voltages, True)]
     levels = dict(side)
     levels.update(dict(cell.held))
     for other in cell.inputs:
         if other != pin:
             inputs.append(f"V{node(other)} {node(other)} 0 {fmt(levels[other] * vdd)}")
-    supplies, _ = supply_lines(cell, vdd)
-    params = {"cload": 1e-15, "t1": LEAD, "t2": 1e-9}
-    params.update({f"w{k}": 1e-12 * (k + 1) for k in range(len(shares))})
-    text = template("liberty_arc.spice").substitute(
-        title=f"{cell.name} {pin} with {when(side) or 'no side input'}",
-        header=setup.header.rstrip(), netlist=netlist.rstrip(),
-        params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(GMIN),
-        supplies=supplies, inputs="\n".join(inputs), out=node(cell.output),
-        ports=_ports(cell, ports), cell=cell.name)
-    return Circuit.build(text, params)
+    return _edge_circuit(setup, header, cell, f"{cell.name} {pin} with {when(side) or 'no side input'}", inputs)
 
 
 def time_step(transition: float) -> float:
@@ -131,34 +142,14 @@ def arc_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, p
 
 
 def held_circuit(setup: Setup, header: Header, cell: LibCell) -> Circuit:
-    """The held pins all leave their held level at t1 and come back at t2 (the
+    """The held pins all come to their held level at t1 and leave it at t2 (the
     stage from hold to pass and back), the other inputs low, the output at the
     grid's least load."""
-    netlist, ports = cell_netlist(setup, cell)
     vdd = setup.corner.vdd
-    shares = header.voltages
-    inputs = []
-    for pin in cell.inputs:
-        held = dict(cell.held).get(pin)
-        if held is None:
-            inputs.append(f"V{node(pin)} {node(pin)} 0 0")
-            continue
-        # towards the held level at t1, away from it at t2
-        to = [(v if held else 1 - v) * vdd for v in shares]
-        back = [(1 - v if held else v) * vdd for v in shares]
-        rise = " ".join(f"{{t1+w{k}}} {fmt(x)}" for k, x in enumerate(to))
-        fall = " ".join(f"{{t2+w{k}}} {fmt(x)}" for k, x in enumerate(back))
-        inputs.append(f"V{node(pin)} {node(pin)} 0 PWL(0 {fmt(back[-1])} {rise} {fall})")
-    supplies, _ = supply_lines(cell, vdd)
-    params = {"cload": 1e-15, "t1": LEAD, "t2": 1e-9}
-    params.update({f"w{k}": 1e-12 * (k + 1) for k in range(len(shares))})
-    text = template("liberty_arc.spice").substitute(
-        title=f"{cell.name} held pins {', '.join(p for p, _ in cell.held)} switched",
-        header=setup.header.rstrip(), netlist=netlist.rstrip(),
-        params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(GMIN),
-        supplies=supplies, inputs="\n".join(inputs), out=node(cell.output),
-        ports=_ports(cell, ports), cell=cell.name)
-    return Circuit.build(text, params)
+    held = dict(cell.held)
+    inputs = [_pwl(p, vdd, header.voltages, bool(held[p])) if p in held else f"V{node(p)} {node(p)} 0 0"
+              for p in cell.inputs]
+    return _edge_circuit(setup, header, cell, f"{cell.name} held pins {', '.join(held)} switched", inputs)
 
 
 def held_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, slew: float, load: float) -> Point:
@@ -250,10 +241,6 @@ class Arc:
         return timing_sense(pairs)
 
 
-def _run(runner, points: list[Point]) -> dict[str, dict]:
-    return runner.run(points)
-
-
 def settle_probes(runner, setup: Setup, header: Header, arcs: list[Arc]) -> None:
     """One run of each side state at the grid's slowest slew and greatest load,
     with a long settling time, to size the runs' windows."""
@@ -316,6 +303,25 @@ def between_misses(arc: Arc) -> tuple[set[int], set[int], dict | None]:
     return rows, cols, worst
 
 
+def next_level(arc: Arc, final: bool) -> bool:
+    """Checks the arc between its grid points. A miss leaves the arc's worst
+    error in arc.miss and, unless this was the last level, adds the middles of
+    the intervals that missed and asks for another level."""
+    rows, cols, worst = between_misses(arc)
+    arc.checked = len(g.centres(arc.slews, arc.loads))
+    if not rows and not cols:
+        arc.miss = None
+        return False
+    arc.miss = worst
+    if final:
+        return False
+    new_slews, new_loads = g.split(arc.slews, rows), g.split(arc.loads, cols)
+    arc.added["slews"] += sorted(set(new_slews) - set(arc.slews))
+    arc.added["loads"] += sorted(set(new_loads) - set(arc.loads))
+    arc.slews, arc.loads = new_slews, new_loads
+    return True
+
+
 def refine(runner, setup: Setup, header: Header, arcs: list[Arc]) -> None:
     """Checks each arc between its grid points and adds points where a check
     misses, for at most LEVELS rounds."""
@@ -323,21 +329,7 @@ def refine(runner, setup: Setup, header: Header, arcs: list[Arc]) -> None:
     for level in range(LEVELS + 1):
         extra = {id(a): [(s, c) for _, _, s, c in g.centres(a.slews, a.loads)] for a in open_arcs}
         run_grid(runner, setup, header, open_arcs, extra)
-        still = []
-        for arc in open_arcs:
-            rows, cols, worst = between_misses(arc)
-            arc.checked = len(g.centres(arc.slews, arc.loads))
-            if not rows:
-                arc.miss = None
-                continue
-            arc.miss = worst
-            if level == LEVELS:
-                continue
-            new_slews, new_loads = g.split(arc.slews, rows), g.split(arc.loads, cols)
-            arc.added["slews"] += sorted(set(new_slews) - set(arc.slews))
-            arc.added["loads"] += sorted(set(new_loads) - set(arc.loads))
-            arc.slews, arc.loads = new_slews, new_loads
-            still.append(arc)
+        still = [arc for arc in open_arcs if next_level(arc, final=level == LEVELS)]
         if not still:
             return
         open_arcs = still

@@ -173,4 +173,4 @@ the pending list.
 | tests/ | unit and simulation tests, `cases/` for own decks and the made-up Liberty header, `faults/` for planted faults |
 | doc/ | the strike-study, chain and Liberty datasheets and the design review table |
 | lib/ | a committed sample of the written Liberty (one cell), whose first line names its command and commit |
-| reports/ | the reports of the main study, `chain.md`, `liberty_tt_025C_1v80.md` (copied from `characterisation.md` of the CI run that the file names), and the reports of `bench/step_survey.py` (`step_survey_*.md`, `step_settings_*.md`) and `bench/heldout_edge.py` (`heldout_edge.md`) |
+| reports/ | the reports of the main study, `chain.md`, `liberty_tt_025C_1v80.md` (copied from the `characterisation.md` of the run that its first lines name), and the reports of `bench/step_survey.py` (`step_survey_*.md`, `step_settings_*.md`) and `bench/heldout_edge.py` (`heldout_edge.md`) |
