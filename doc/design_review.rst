@@ -15,7 +15,7 @@ damaged cache entries and signals, and cases AD to AH, AI to AM and AN to AR by 
 further probes of the repair. Cases AS to AY were found while the pulse-capture chain was
 built, cases AZ to BF while the edge of the width tables was rebuilt, cases BG to BL
 while the chain's decoder, hold phase and capture list were rebuilt, cases BM to BR
-while the strike step and the overdrive mark were built, and cases BS to BX while the
+while the strike step and the overdrive mark were built, and cases BS to BY while the
 Liberty of the five lpflow cells and the stage was built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
@@ -820,3 +820,13 @@ Liberty of the five lpflow cells and the stage was built. A case whose part is n
      - low
      - Module paths are compared as file paths.
      - ``test_measurement_code_covers_every_measurement_and_the_run``
+   * - BY
+     - An arc whose middles missed only where the load axis bends was taken as passing,
+       because the level loop looked for intervals to split on the slew axis alone. It
+       would have been written with no load added and no miss reported. Found by reading;
+       the tables of tt_025C_1v80 came out the same with the repair.
+     - high
+     - A miss on either axis adds its points and goes on to the next level.
+     - ``test_a_miss_that_bends_in_load_alone_adds_loads_and_goes_on``,
+       ``test_a_miss_at_the_last_level_leaves_the_arc_out``,
+       ``test_a_bilinear_arc_passes_between_its_points``

@@ -177,7 +177,7 @@ def library_text(results: list[CellResult], header: Header, corner: Corner, bann
                           '        variable_2 : "total_output_net_capacitance";',
                           f'        index_1 ("{", ".join(str(k + 1) for k in range(n))}");',
                           f'        index_2 ("{", ".join(str(k + 1) for k in range(m))}");', "    }"]
-    values = [[t for t, _ in [(t, v) for t, v in zip(times, header.voltages)]] for _, times in header.waveform]
+    values = [list(times) for _, times in header.waveform]
     subst = dict(header.units)
     subst.update({name: num(value) for name, value in header.thresholds})
     subst.update(
