@@ -26,7 +26,7 @@ chain: setup
 
 # Liberty of the five lpflow cells and the stage at tt_025C_1v80, into build/lib
 liberty: setup
-	$(BIN)/asqcrit liberty --corners tt_025C_1v80 --out build/lib
+	$(BIN)/asqcrit liberty --corners tt_025C_1v80 --out build/lib --pending signoff/pending
 
 # unit and bench tests
 test: setup

@@ -309,6 +309,8 @@ def main(argv: list[str] | None = None) -> int:
     lib.add_argument("--cells", nargs="+", help="cells by full or short name (default: the five lpflow cells and the stage)")
     lib.add_argument("--out", default="build/lib", help="folder of the written libraries, one folder a corner")
     lib.add_argument("--sample", help="also write this one cell alone beside the library")
+    lib.add_argument("--pending", help="pending list that must name every arc left out, and no arc written "
+                                       "(rows asqcrit:liberty:arc:CELL/PIN/CORNER); exit 1 otherwise")
     lib.set_defaults(handler=_liberty)
 
     rows = sub.add_parser("rows", parents=[running], help="write the strike benches' spec rows")

@@ -15,7 +15,7 @@ damaged cache entries and signals, and cases AD to AH, AI to AM and AN to AR by 
 further probes of the repair. Cases AS to AY were found while the pulse-capture chain was
 built, cases AZ to BF while the edge of the width tables was rebuilt, cases BG to BL
 while the chain's decoder, hold phase and capture list were rebuilt, cases BM to BR
-while the strike step and the overdrive mark were built, and cases BS to BY while the
+while the strike step and the overdrive mark were built, and cases BS to BZ while the
 Liberty of the five lpflow cells and the stage was built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
@@ -830,3 +830,12 @@ Liberty of the five lpflow cells and the stage was built. A case whose part is n
      - ``test_a_miss_that_bends_in_load_alone_adds_loads_and_goes_on``,
        ``test_a_miss_at_the_last_level_leaves_the_arc_out``,
        ``test_a_bilinear_arc_passes_between_its_points``
+   * - BZ
+     - An arc left out of the written file for a between-point miss stood nowhere: signoff
+       only notes a missing arc in kind models, so CI would pass with the arc gone and no
+       row on the pending list. Found by reasoning.
+     - high
+     - ``make liberty`` checks the pending list for a row of every arc left out, with its
+       measured error, and for no row of an arc that was written.
+     - ``test_an_arc_left_out_needs_its_row_and_a_written_arc_none``,
+       ``test_a_garbled_or_missing_pending_list_fails``

@@ -106,8 +106,10 @@ table's bilinear lookup, as a timer reads it. Where one misses 0.7 of the bound 
 judges the arcs by (3.5% or 1.4 ps), the middle of the interval is added on the axis that
 bends more there (both, where the other bends at least half as much), the new rows and
 columns are run, and the check is made again, at most three times. An arc that still misses
-is left out of the written file and printed with its worst error; none was left out at
-tt_025C_1v80. ``reports/liberty_tt_025C_1v80.md`` lists the points added to each grid.
+is left out of the written file and printed with its worst error, and must stand on
+``signoff/pending`` as ``asqcrit:liberty:arc:CELL/PIN/CORNER`` with that error: ``make
+liberty`` (``--pending signoff/pending``) fails on an arc left out with no row and on a row
+whose arc was written. None was left out at tt_025C_1v80. ``reports/liberty_tt_025C_1v80.md`` lists the points added to each grid.
 
 3 Definitions
 =============

@@ -472,3 +472,35 @@ def test_a_miss_at_the_last_level_leaves_the_arc_out():
 def test_a_bilinear_arc_passes_between_its_points():
     arc = _shaped_arc(lambda s, c: 1e-10 + 2e-10 * s + 1e-9 * c + 3e-9 * s * c)
     assert ch.next_level(arc, final=False) is False and arc.miss is None
+
+
+# -----------------------------------------------------------------------------
+# Arcs left out and the pending list
+# -----------------------------------------------------------------------------
+def test_an_arc_left_out_needs_its_row_and_a_written_arc_none(tmp_path):
+    from asqcrit.liberty.command import pending_mismatch
+    pending = tmp_path / "pending"
+    out = {("sky130_fd_sc_hd__lpflow_isobufsrc_4", "SLEEP")}
+    pending.write_text("asqcrit:ring   not built\n")
+    (fault,) = pending_mismatch(pending, "tt_025C_1v80", out)
+    assert "isobufsrc_4 SLEEP at tt_025C_1v80 is left out" in fault
+    pending.write_text("asqcrit:liberty:arc:isobufsrc_4/SLEEP/tt_025C_1v80   1.3 of the bound, fall delay\n")
+    assert pending_mismatch(pending, "tt_025C_1v80", out) == []
+    (fault,) = pending_mismatch(pending, "tt_025C_1v80", set())
+    assert "but that arc was written" in fault
+    # a row of another corner is not this run's to judge
+    assert pending_mismatch(pending, "ss_100C_1v60", set()) == []
+
+
+@pytest.mark.parametrize("text, message", [
+    ("asqcrit:liberty:arc:isobufsrc_4/SLEEP   1.3\n", "is not"),
+    ("asqcrit:liberty:arc:isobufsrc_4/SLEEP/tt_025C_1v80\n", "no measured error"),
+])
+def test_a_garbled_or_missing_pending_list_fails(tmp_path, text, message):
+    from asqcrit.liberty.command import pending_mismatch
+    pending = tmp_path / "pending"
+    pending.write_text(text)
+    with pytest.raises(ch.CharacteriseError, match=message):
+        pending_mismatch(pending, "tt_025C_1v80", set())
+    with pytest.raises(ch.CharacteriseError, match="missing"):
+        pending_mismatch(tmp_path / "none", "tt_025C_1v80", set())

@@ -91,6 +91,34 @@ def report_text(record: dict, command: str, stamp: str, path: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
+PENDING_KEY = "asqcrit:liberty:arc:"
+
+
+def pending_mismatch(pending: Path, corner_name: str, left_out: set[tuple[str, str]]) -> list[str]:
+    """What the pending list gets wrong about the arcs left out at a corner:
+    an arc left out with no row (asqcrit:liberty:arc:CELL/PIN/CORNER), or a row
+    whose arc was written."""
+    if not Path(pending).is_file():
+        raise ch.CharacteriseError(f"pending list {pending} is missing")
+    rows = set()
+    for line in Path(pending).read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith(PENDING_KEY):
+            parts = words[0].removeprefix(PENDING_KEY).split("/")
+            if len(parts) != 3 or not all(parts):
+                raise ch.CharacteriseError(f"pending row {words[0]} is not {PENDING_KEY}CELL/PIN/CORNER")
+            if len(words) < 2:
+                raise ch.CharacteriseError(f"pending row {words[0]} gives no measured error")
+            rows.add(tuple(parts))
+    wanted = {(lib_cell(cell).short, pin, corner_name) for cell, pin in left_out}
+    faults = [f"{cell} {pin} at {corner} is left out of the library, and {pending} has no row "
+              f"{PENDING_KEY}{cell}/{pin}/{corner} with its measured error"
+              for cell, pin, corner in sorted(wanted - rows)]
+    faults += [f"{pending} lists {PENDING_KEY}{cell}/{pin}/{corner}, but that arc was written"
+               for cell, pin, corner in sorted(r for r in rows - wanted if r[2] == corner_name)]
+    return faults
+
+
 def run(args, runner_factory) -> int:
     cells = [lib_cell(n) for n in (args.cells or PLAIN)]
     out_root = Path(args.out)
@@ -142,7 +170,11 @@ def run(args, runner_factory) -> int:
                       + (f": worst between-point error {a.miss['ratio']:.2f} of the bound "
                          f"({a.miss['edge']} {a.miss['quantity']} at {a.miss['slew']:.4g} ns, "
                          f"{a.miss['load']:.4g} pF)" if a.miss else ""))
-        failed += len(left_out)
+        if args.pending:
+            faults = pending_mismatch(Path(args.pending), name, left_out)
+            for fault in faults:
+                print(f"{name}: {fault}", file=sys.stderr)
+            failed += len(faults)
         print(f"{name}: wrote {path} ({runner.simulated} runs, {runner.cache.hits} from the cache, "
               f"{cpu / 60:.1f} core-minutes, {time.time() - started:.0f} s)")
-    return 0
+    return 1 if failed else 0

@@ -43,7 +43,7 @@ Each of the two commands below does its own set-up on a fresh machine.
 |---|---|
 | `make study` | runs the main study on the embedded default: all six cells at the three tt corners on a local process pool |
 | `make test` | passes the unit and simulation tests |
-| `make liberty` | characterises the five lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst) |
+| `make liberty` | characterises the five lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst); it fails when an arc left out of the file has no row `asqcrit:liberty:arc:CELL/PIN/CORNER` in `signoff/pending`, or such a row names an arc that was written |
 | `make chain` | runs the chain benches at the three tt corners over the whole capture list (12 charges and 28 check LETs for each model), measures the hold phase against its sizing rule and the decode error with the hold moved a quarter of a stage delay either way, and writes `reports/chain.md` |
 
 The main study writes the outputs below. The reports are small and committed; the lookup
