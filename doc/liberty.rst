@@ -109,7 +109,43 @@ columns are run, and the check is made again, at most three times. An arc that s
 is left out of the written file and printed with its worst error, and must stand on
 ``signoff/pending`` as ``asqcrit:liberty:arc:CELL/PIN/CORNER`` with that error: ``make
 liberty`` (``--pending signoff/pending``) fails on an arc left out with no row and on a row
-whose arc was written. None was left out at tt_025C_1v80. ``reports/liberty_tt_025C_1v80.md`` lists the points added to each grid.
+whose arc was written. None was left out at tt_025C_1v80.
+
+The grids of tt_025C_1v80 are given below, from the run of section 4 (the kit's 7 by 7
+grid, or the stage's own, and the points added; slews in ns, loads in pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, related pin
+     - grid
+     - slews added
+     - loads added
+   * - inputiso1p_1 A and SLEEP, inputiso0n_1 A and SLEEP_B, isobufsrc_1 A
+     - 8 x 7
+     - 1.07537
+     - none
+   * - isobufsrc_1 SLEEP
+     - 10 x 10
+     - 0.202392, 0.466527, 1.07537
+     - 0.0107247, 0.0251121, 0.0588007
+   * - isobufsrc_4 A
+     - 7 x 7
+     - none
+     - none
+   * - isobufsrc_4 SLEEP
+     - 13 x 11
+     - 0.0878035, 0.202392, 0.466527, 0.863056, 1.07537, 1.28768
+     - 0.00763671, 0.0215791, 0.0609762, 0.172301
+   * - clkinvkapwr_8 A
+     - 12 x 14
+     - 0.0878035, 0.202392, 0.466527, 0.863056, 1.07537
+     - 0.00448544, 0.0119884, 0.0168885, 0.0451385, 0.0635884, 0.239421, 0.901462
+   * - asqcrit_stage A (own loads 0.0005, 0.00124817, 0.00311584, 0.00777817, 0.0194169,
+       0.0484711, 0.121)
+     - 8 x 8
+     - 1.07537
+     - 0.0135975 ``reports/liberty_tt_025C_1v80.md`` lists the points added to each grid.
 
 3 Definitions
 =============
