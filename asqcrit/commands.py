@@ -30,6 +30,12 @@ LibertyErrors = (CharacteriseError, HeaderError, MeasureError, WriteError)
 SEED = bench.SEED
 TT_CORNERS = ["tt_n40C_1v80", "tt_025C_1v80", "tt_125C_1v80"]
 SAMPLE = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "sky130_fd_sc_hd__lpflow_inputiso1p_1"]
+# The CI sample's first cut (architecture section 6): inputiso1p_1's strike rows hold at
+# tt_025C_1v80 alone. signoff/set.toml gives its playback rows the same corners and reason.
+CUT_CORNERS = {"sky130_fd_sc_hd__lpflow_inputiso1p_1": ["tt_025C_1v80"]}
+CUT_REASON = ("CI sample cut of architecture section 6: .ci/run took 57.2 minutes on two cores on an "
+              "idle machine (commit f1f4bdc), past 54, so CI judges inputiso1p_1's strike rows at "
+              "tt_025C_1v80 alone; signoff/release.toml is to judge every corner")
 
 
 class PathError(RuntimeError):
@@ -255,6 +261,9 @@ def _rows(args) -> int:
                         f'about = "critical charge, {model} model, {case.name}"',
                         "stretch = true",
                     ]
+                    if cell.name in CUT_CORNERS:
+                        corners = ", ".join(f'"{c}"' for c in CUT_CORNERS[cell.name])
+                        lines += [f"corners = [{corners}]", f'reason = "{CUT_REASON}"']
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"wrote {args.out}")
     return 0

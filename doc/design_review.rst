@@ -15,7 +15,7 @@ damaged cache entries and signals, and cases AD to AH, AI to AM and AN to AR by 
 further probes of the repair. Cases AS to AY were found while the pulse-capture chain was
 built, cases AZ to BF while the edge of the width tables was rebuilt, cases BG to BL
 while the chain's decoder, hold phase and capture list were rebuilt, cases BM to BR
-while the strike step and the overdrive mark were built, and cases BS to BZ while the
+while the strike step and the overdrive mark were built, and cases BS to CA while the
 Liberty of the five lpflow cells and the stage was built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
@@ -839,3 +839,15 @@ Liberty of the five lpflow cells and the stage was built. A case whose part is n
        measured error, and for no row of an arc that was written.
      - ``test_an_arc_left_out_needs_its_row_and_a_written_arc_none``,
        ``test_a_garbled_or_missing_pending_list_fails``
+   * - CA
+     - With the Liberty sign-off in CI (characterisation 150 s, its sign-off with the planted
+       fault about 90 s), ``.ci/run`` took 57.2 minutes on two cores on an idle machine
+       (commit f1f4bdc). The unchanged strike benches also ran longer than in the run of
+       bc19d1f (clkinvkapwr_8 256 to 266 s a corner against about 190 s, inputiso1p_1 1129
+       to 1222 s against 865 to 1034 s), and the unit tests 122 s against 72 s. Under the
+       load factor of 1.106 that is 63 minutes, past the 60 allowed.
+     - high
+     - The first cut of architecture section 6: the strike rows of inputiso1p_1 hold at
+       tt_025C_1v80 alone in CI, and its other two corners stand on the pending list. No
+       bound, gate or playback point changed.
+     - ``.ci/run`` pinned to two cores; the CI time in the issue's closing note

@@ -124,8 +124,15 @@ such entries.
 
 `signoff run signoff/set.toml` is the sign-off of the strike study, run with `.venv/bin` on
 `PATH` because its benches call `python3 -m asqcrit bench`. Only a last line of
-`SIGNOFF PASS` is signed off. It runs clkinvkapwr_8 and inputiso1p_1 at the three tt corners,
-once, inside its benches. Its spec rows are the playback gates `width_playback` and
+`SIGNOFF PASS` is signed off. It runs clkinvkapwr_8 at the three tt corners and
+inputiso1p_1 at tt_025C_1v80, once, inside its benches. inputiso1p_1 ran at all three tt
+corners until the Liberty sign-off joined CI; `.ci/run` then took 57.2 minutes on two cores on
+an idle machine (commit f1f4bdc), past the 54 minutes at which architecture section 6 cuts
+the CI sample, so its strike rows (playback and recorded critical charges) carry
+`corners = ["tt_025C_1v80"]` with that reason, and its other two corners stand on
+`signoff/pending` until `signoff/release.toml` judges them. Its junction-bias row and the
+`step_convergence` rows still run at every tt corner, and clkinvkapwr_8 keeps every accuracy
+row of the strike study at every tt corner for both current models. Its spec rows are the playback gates `width_playback` and
 `charge_playback` of each cell (worst error over its bound at most 1.0), the hand checks
 `let_to_charge` and `bias_model_charge`, the junction bias `struck_junction_bias` of each
 cell, and one recorded row for the critical charge of every struck case
