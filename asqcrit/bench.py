@@ -3,12 +3,19 @@
 # =============================================================================
 from __future__ import annotations
 
+import os
+from pathlib import Path
+
 from asqcrit import chain as c
 from asqcrit import convergence as cv
 from asqcrit import strike as s
 from asqcrit.deck import Circuit, Point, fmt, template
 from asqcrit.executor import Runner
 from asqcrit.kit import Setup, cell_spec
+from asqcrit.liberty import mapping as mp
+from asqcrit.liberty.cells import PLAIN, lib_cell
+from asqcrit.liberty.header import read_header
+from asqcrit.liberty.write import library_name
 from asqcrit.measure import least
 from asqcrit.search import NO_UPSET, START_CHARGE
 from asqcrit.corner import run_corner
@@ -20,6 +27,7 @@ MODELS    = ["dexp", "bias"]
 HAND_LET  = 10.0
 HAND_CAP  = 1e-12
 HAND_HOLD = 1.8
+LIBRARIES = Path("build/lib")     # written by asqcrit liberty, one folder a corner
 
 
 # -----------------------------------------------------------------------------
@@ -132,6 +140,24 @@ def step_convergence(runner: Runner, setup: Setup, cell: str | None) -> list[tup
     return cv.bench(runner, setup)
 
 
+def mapped_path(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
+    """OpenSTA's delay of the mapped design's worst path against its ngspice run."""
+    corner = setup.corner.name
+    liberty = LIBRARIES / corner / f"{library_name(setup.corner)}.lib"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or Path(runner.build) / "mapped" / corner)
+    result = mp.time_path(runner, setup, read_header(liberty), liberty, folder)
+    cells = ", ".join(f"{i.name} {i.cell}" for i in result.mapped.instances)
+    print(f"{result.mapped.top} mapped to {len(result.mapped.instances)} cells, depth {result.mapped.depth}: {cells}")
+    figures = []
+    for edge in mp.EDGES:
+        path = result.sta[edge]
+        print(f"{edge} at {path.start}: OpenSTA {path.delay * 1e12:.1f} ps to {path.end} through "
+              f"{' '.join(path.cells)}, ngspice {result.spice[edge] * 1e12:.1f} ps with {result.sides[edge]}")
+        figures += [(f"sta_{edge}_ps", path.delay * 1e12), (f"spice_{edge}_ps", result.spice[edge] * 1e12)]
+    print(f"greater error at the {result.edge} of {result.sta['worst'].start}")
+    return figures + [("error_pct", result.error)]
+
+
 def case_label(case) -> str:
     return f"{case.cell.state_name(case.state).lower()}_{case.junction.label}"
 
@@ -141,7 +167,8 @@ def figure_name(case, model_name: str) -> str:
 
 
 # cells that a bench reads beyond the one named on its command line
-BENCH_CELLS = {"step_convergence": sorted({cell for cell, _, _ in cv.CASES.values()})}
+BENCH_CELLS = {"step_convergence": sorted({cell for cell, _, _ in cv.CASES.values()}),
+               "mapped_path":      [c for c in PLAIN if not lib_cell(c).netlist]}
 
 BENCHES = {
     "let_to_charge":     let_to_charge,
@@ -150,4 +177,5 @@ BENCHES = {
     "strike":            strike,
     "chain":             chain,
     "step_convergence":  step_convergence,
+    "mapped_path":       mapped_path,
 }

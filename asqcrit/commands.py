@@ -23,10 +23,11 @@ from asqcrit.strike import StrikeError
 
 from asqcrit.liberty.characterise import CharacteriseError
 from asqcrit.liberty.header import HeaderError
+from asqcrit.liberty.mapping import MappingError
 from asqcrit.liberty.measure import MeasureError
 from asqcrit.liberty.write import WriteError
 
-LibertyErrors = (CharacteriseError, HeaderError, MeasureError, WriteError)
+LibertyErrors = (CharacteriseError, HeaderError, MappingError, MeasureError, WriteError)
 SEED = bench.SEED
 TT_CORNERS = ["tt_n40C_1v80", "tt_025C_1v80", "tt_125C_1v80"]
 SAMPLE = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "sky130_fd_sc_hd__lpflow_inputiso1p_1"]

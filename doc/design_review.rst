@@ -15,8 +15,9 @@ damaged cache entries and signals, and cases AD to AH, AI to AM and AN to AR by 
 further probes of the repair. Cases AS to AY were found while the pulse-capture chain was
 built, cases AZ to BF while the edge of the width tables was rebuilt, cases BG to BL
 while the chain's decoder, hold phase and capture list were rebuilt, cases BM to BR
-while the strike step and the overdrive mark were built, and cases BS to CA while the
-Liberty of the five lpflow cells and the stage was built. A case whose part is not built yet carries its rule here and stands on
+while the strike step and the overdrive mark were built, cases BS to CA while the
+Liberty of the five lpflow cells and the stage was built, and cases CB to CF while the
+mapping of a design to the written library and its timed path were built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -851,3 +852,43 @@ Liberty of the five lpflow cells and the stage was built. A case whose part is n
        tt_025C_1v80 alone in CI, and its other two corners stand on the pending list. No
        bound, gate or playback point changed.
      - ``.ci/run`` pinned to two cores; the CI time in the issue's closing note
+   * - CB
+     - A library whose tables hold two loads made ABC abort with status 6 (its assertion
+       ``Delay > 0`` fails), because ABC takes a gate's delay slope from the first and the
+       last but one load, which are then the same point. Found with the first made-up test
+       library.
+     - low
+     - The test library holds three loads in every table; the written library holds at
+       least seven.
+     - ``test_the_design_maps_to_the_case_library``
+   * - CC
+     - OpenSTA frees a path end at the next path search or report, so reading the worst
+       path after the searches from each edge crashed sta (status 139). Found by a probe.
+     - medium
+     - ``sta/mapped_path.tcl`` reads each path end as soon as it is found; a crash fails
+       the step as any non-zero status does.
+     - ``test_the_path_in_opensta_and_one_cell_past_the_depth``; ``make liberty``
+   * - CD
+     - Yosys's JSON kept ABC's long instance names while ``write_verilog`` gave short ones,
+       so the cells of OpenSTA's path were not found in the netlist that the ngspice run
+       and its side states are built from. Found by a probe.
+     - medium
+     - ``synth/map.ys`` renames the instances once (``rename -enumerate``) before both
+       netlists are written.
+     - ``test_the_design_maps_to_the_case_library``
+   * - CE
+     - A load handed to OpenSTA in fF, whose commands take pF, would time the path into a
+       load a thousand times too large, and no unit test of either side shows it. Found by
+       reasoning.
+     - high
+     - Planted fault ``mapped_path_load_unit.patch``; the row mapped_path fails with it
+       (3652% against 10%).
+     - the fault of ``signoff/lpflow.toml``
+   * - CF
+     - OpenSTA's arc of a cell holds its slowest side state, while one ngspice run of the
+       path holds one state of the other inputs, so a faster state would make OpenSTA look
+       pessimistic. Found by reasoning.
+     - medium
+     - The path is run from every state of the other inputs that moves each cell on it,
+       and the slowest is kept (one state for this design).
+     - ``test_the_only_sensitizing_state_of_a_chain``; the bench mapped_path

@@ -221,7 +221,87 @@ The grids with the points added, the pin capacitances and the leakage of every s
 to be compared with, the EN and EN_B capacitances are not simulated by signoff, and
 capacitance, leakage and energy are compared only roughly (a factor of 1.35).
 
-5 Kit tables and corners
+5 Mapped design and its path
+============================
+
+After writing each library, ``asqcrit liberty`` maps the design
+``tests/cases/asqcrit_path.v`` to it with ``synth/map.ys`` and reads the mapped netlist into
+OpenSTA with ``sta/mapped_path.tcl``, into ``mapped/`` beside the library. The design is
+y = !(((a | b) & c) & !d) | e, which holds OR, AND, AND-NOT and inverter logic four levels
+deep. Yosys maps it with ABC's classic mapper (``abc -liberty LIB -script "+strash;map"``),
+because the default ``&nf`` mapper aborts on a library with no buffer cell. The stage
+carries ``dont_use`` and is never mapped. The step fails on Yosys's exit status (ABC's
+among it), on a log that does not reach the script's end, on any warning by Yosys's own
+count (ABC's note that it finds no buffer is not one), on any cell left unmapped or marked
+``dont_use``, and on any OpenSTA warning. The mapped netlist is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - connections
+   * - _5_
+     - clkinvkapwr_8
+     - A = e, Y = _2_
+   * - _6_
+     - inputiso1p_1
+     - A = a, SLEEP = b, X = _3_
+   * - _7_
+     - isobufsrc_1
+     - A = c, SLEEP = d, X = _4_
+   * - _8_
+     - inputiso0n_1
+     - A = _3_, SLEEP_B = _4_, X = _0_
+   * - _9_
+     - inputiso0n_1
+     - A = _0_, SLEEP_B = _2_, X = _1_
+   * - _10_
+     - clkinvkapwr_8
+     - A = _1_, Y = y
+
+OpenSTA times the design from a virtual clock with zero input and output delay, an input
+slew of 0.15 ns on every input and a load of 0.02 pF on y, both off the index grids. The
+script reports the worst path and the worst path from each edge at its start, and fails
+when a path crosses fewer cells than the mapped design's longest path (four). The same
+path is run in ngspice on the kit's cell netlists (signoff's copy in sign-off), with every
+power and bias port on VDD and every ground port on 0. The start moves along the library's
+driver waveform for the same slew, first up and then down, with 2 ns of settling after each
+edge and a time step of at most 1 ps, and the load is the same capacitor. The other inputs
+are held at every level that moves the output of each cell on the path (here one state),
+and the slowest is kept. The delay runs from the input's 50% crossing to the output's 50%
+crossing. The spec row ``mapped_path`` of ``signoff/lpflow.toml`` bounds OpenSTA's error
+against ngspice at the worse of the two edges to 10%.
+
+The figures below come from ``signoff run signoff/lpflow.toml`` on 2026-12-24, after
+``make liberty`` wrote the library of tt_025C_1v80 (1663 runs), which ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge at b
+     - cells on the path
+     - OpenSTA (ps)
+     - ngspice (ps)
+     - error
+   * - rise
+     - _6_ (SLEEP to X), _8_, _9_, _10_
+     - 411.3
+     - 422.6
+     - 2.7%
+   * - fall
+     - _6_ (SLEEP to X), _8_, _9_, _10_
+     - 495.4
+     - 480.1
+     - 3.2%
+
+The side state of both runs is a = 0, c = 1, d = 0, e = 0. The row's figure is 3.17% at the
+fall of b (bound 10%). The mapping and the OpenSTA read take about 1 s a library, and the
+bench about 4 s. A planted fault hands OpenSTA the load in fF where its commands take pF;
+the row fails with it (3652%). The mapped path is judged at tt_025C_1v80 alone, because CI
+characterises no other corner.
+
+6 Kit tables and corners
 ========================
 
 The kit ships sky130_fd_sc_hd tables at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 among

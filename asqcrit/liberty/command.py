@@ -16,6 +16,7 @@ from asqcrit.kit import corner as corner_of, kit_setup
 from asqcrit.liberty import characterise as ch
 from asqcrit.liberty.cells import PLAIN, lib_cell
 from asqcrit.liberty.header import read_grid, read_header, shipped_liberty
+from asqcrit.liberty.mapping import MappingError, map_design, run_sta
 from asqcrit.liberty.write import library_name, library_text
 
 # Units, thresholds, slew derate and the driver waveform come from this shipped
@@ -119,6 +120,17 @@ def pending_mismatch(pending: Path, corner_name: str, left_out: set[tuple[str, s
     return faults
 
 
+def mapping_line(path: Path, folder: Path) -> str:
+    """Maps the design to a written library and reads it in OpenSTA."""
+    mapped = map_design(path, folder)
+    paths = run_sta(path, mapped, folder)
+    worst = paths["worst"]
+    return (f"mapped {mapped.top} to {len(mapped.instances)} cells ({', '.join(mapped.cell_names())}), "
+            f"depth {mapped.depth}; OpenSTA's worst path runs from {worst.start} to {worst.end} through "
+            f"{len(worst.cells)} cells, {paths['rise'].delay * 1e12:.1f} ps from its rise and "
+            f"{paths['fall'].delay * 1e12:.1f} ps from its fall, with no warning")
+
+
 def run(args, runner_factory) -> int:
     cells = [lib_cell(n) for n in (args.cells or PLAIN)]
     out_root = Path(args.out)
@@ -170,6 +182,14 @@ def run(args, runner_factory) -> int:
                       + (f": worst between-point error {a.miss['ratio']:.2f} of the bound "
                          f"({a.miss['edge']} {a.miss['quantity']} at {a.miss['slew']:.4g} ns, "
                          f"{a.miss['load']:.4g} pF)" if a.miss else ""))
+        if args.cells:
+            print(f"{name}: the design is not mapped, because --cells writes a part of the library")
+        else:
+            try:
+                print(f"{name}: {mapping_line(path, folder / 'mapped')}")
+            except MappingError as exc:
+                print(f"{name}: mapping failed: {exc}", file=sys.stderr)
+                failed += 1
         if args.pending:
             faults = pending_mismatch(Path(args.pending), name, left_out)
             for fault in faults:
