@@ -44,7 +44,7 @@ def charge_point(setup: Setup, model) -> Point:
         options=f".options {model.options}" if model.options else "",
         vdd=fmt(HAND_HOLD),
         cap=fmt(HAND_CAP),
-        strike="\n".join(filter(None, (model.element("hand", "node", "0", param), s.fine_window(model)))),
+        strike=s.strike_lines(model, "hand", "node", "0", param),
     )
     circuit = Circuit.build(text, {param: 0.0})
     charge = s.charge_from_let(HAND_LET, model.depth_um)
@@ -104,6 +104,12 @@ def strike(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, fl
                 figures.append((label, result.critical * 1e15))
             jobs.append(result.tables)
     for job in jobs:
+        if job.gap_loads:
+            print(f"{job.name}: loads inserted by the gap rule at "
+                  f"{', '.join(f'{load * 1e15:.4g}' for load in sorted(job.gap_loads))} fF")
+        for check in job.bias_checks:
+            print(f"{job.name}: forward-bias check at {check.load * 1e15:.4g} fF, window "
+                  f"{check.window * 100:.4f}%: {check.outcome() or 'held'}")
         for key, why in job.pending_rows():
             print(f"pending {key}: {why}")
         for note in job.notes:

@@ -152,6 +152,7 @@ def run_record(args, runner: Runner, cases: list, command: str, started: float) 
         "workers":               runner.workers if not args.scheduler else f"Dask at {args.scheduler}",
         "cores":                 len(os.sched_getaffinity(0)),
         "seconds":               round(time.time() - started, 1),
+        "highest_strike_let":    round(study.StrikeCircuit.highest_let, 4),
     }
 
 
@@ -166,6 +167,7 @@ def _study(args) -> int:
 
     executor = dask_executor(args.scheduler) if args.scheduler else None
     started = time.time()
+    study.StrikeCircuit.highest_let = 0.0
     cases = []
     with _running(Runner(build, args.workers, executor=executor)) as runner:
         for setup, circuits in plans:
@@ -180,17 +182,20 @@ def _study(args) -> int:
 
 
 def _lookup(args) -> int:
-    _, tables = table.load_json(Path(args.file))
+    case, tables = table.load_json(Path(args.file))
+    if not isinstance(case.get("corner"), str):
+        raise table.TableError(f"{args.file} names no corner")
     if args.model not in tables:
         raise table.TableError(f"{args.file} holds no model {args.model!r}; it holds {', '.join(tables)}")
     charge, width = tables[args.model]
+    where = f"{args.model} at {case['corner']}"
     if width is None:
         # a case with no width table still answers below its critical LET
         if charge is not None and 0 < args.let <= table.LET_TOP and args.let < charge.let_crit(args.load * 1e-15):
-            print("no upset")
+            print(f"{where}: no upset")
             return 0
         raise table.TableError(f"{args.file} holds no width table for {args.model}")
-    print(width.lookup(args.let, args.load * 1e-15).text())
+    print(f"{where}: {width.lookup(args.let, args.load * 1e-15).text()}")
     return 0
 
 
@@ -296,7 +301,8 @@ def main(argv: list[str] | None = None) -> int:
 
     look = sub.add_parser("lookup", help="generated width for a LET and load from a lookup file")
     look.add_argument("file")
-    look.add_argument("--model", default="dexp", choices=["dexp", "bias"])
+    look.add_argument("--model", default="dexp", choices=["dexp", "bias"],
+                      help="current model (default: dexp, the double exponential)")
     look.add_argument("--let", type=float, required=True, help="MeV cm2/mg")
     look.add_argument("--load", type=float, required=True, help="fF")
     look.set_defaults(handler=_lookup)

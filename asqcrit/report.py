@@ -227,6 +227,10 @@ def corner_summary(cases: list) -> list[dict]:
             "charge_points": len(charges),
             "worst_width": (w[-3], f"{w[0]}, {next(j.name for j in jobs if w in j.width_errors)}") if w else None,
             "worst_charge": (q[-3], f"{q[0]}, {next(j.name for j in jobs if q in j.charge_errors)}") if q else None,
+            "gap_loads": sum(len(j.gap_loads) for j in jobs),
+            "gap_tables": sum(bool(j.gap_loads) for j in jobs),
+            "bias_checks": sum(len(j.bias_checks) for j in jobs),
+            "bias_failed": sum(bool(c.outcome()) for j in jobs for c in j.bias_checks),
         })
     return rows
 
@@ -284,6 +288,16 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
         lines.append(f"| {row['corner']} | {row['cases']} | {row['tables']} | {row['quiet']} | "
                      f"{row['charge_tables']} | {row['width_tables']} | {row['latched']} | {row['width_points']} | "
                      f"{w} | {row['charge_points']} | {q} |")
+    lines += ["", "Where the critical LETs of neighbouring columns differ by more than two, loads are inserted "
+              "at their log midpoint (the gap rule), and every critical charge that drove its struck node past "
+              "forward bias is checked at a quarter of its model's step. The table below counts both for "
+              f"each corner. The highest LET of any strike in the run was {record['highest_strike_let']:.4g} "
+              "(the ceiling is 200).", "",
+              "| corner | loads inserted by the gap rule | tables with inserted loads | forward-bias checks | "
+              "checks failed |", "|---|---|---|---|---|"]
+    for row in summary:
+        lines.append(f"| {row['corner']} | {row['gap_loads']} | {row['gap_tables']} | {row['bias_checks']} | "
+                     f"{row['bias_failed']} |")
     failed = [(key, why) for j in jobs for key, why in j.pending_rows()]
     lines += ["", "Tables that were not written stand on signoff/pending with the rows below."
               if failed else "Every table was written.", ""]

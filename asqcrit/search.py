@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from asqcrit.strike import charge_from_let
 
 START_CHARGE  = 5e-15     # first upper end of the bracket
-CEILING_LET   = 200.0     # MeV cm2/mg, twice the study's highest LET
+CEILING_LET   = 200.0     # MeV cm2/mg, twice the study's highest LET, the highest of any strike
 REL_WIDTH     = 1e-4      # stop below 0.01% of the upper end
 WIDEN         = 4         # growth of the spread of a bracket around an estimate that missed
 ABS_WIDTH     = 1e-19     # or below 0.1 aC, whichever is larger
@@ -60,12 +60,12 @@ class Bisection:
         return cls(ceiling=ceiling_charge(depth_um))
 
     @classmethod
-    def near(cls, estimate: float, ceiling: float, spread: float = 0.1) -> "Bisection":
+    def near(cls, estimate: float, ceiling: float, spread: float = 0.1, rel: float = REL_WIDTH) -> "Bisection":
         """A search whose bracket starts around an estimate; both ends are simulated,
         and an end that misses moves out by four times the last spread."""
         if not (math.isfinite(estimate) and estimate > 0 and 0 < spread < 1):
             raise SearchError(f"no bracket around {estimate!r} with spread {spread!r}")
-        return cls(start=estimate * (1 + spread), ceiling=ceiling, estimate=estimate, spread=spread,
+        return cls(start=estimate * (1 + spread), ceiling=ceiling, rel=rel, estimate=estimate, spread=spread,
                    low_guess=estimate * (1 - spread))
 
     def _wider(self, sense: int) -> float:

@@ -47,6 +47,11 @@ def fine_window(model) -> str:
     return "\n".join(lines)
 
 
+def strike_lines(model, label: str, plus: str, minus: str, param: str) -> str:
+    """The strike source between two nets and, where the model asks for one, its fine window."""
+    return "\n".join(filter(None, (model.element(label, plus, minus, param), fine_window(model))))
+
+
 def quarter_step(model):
     """The model with its maximum step and fine step cut to a quarter."""
     return dataclasses.replace(model, step=model.step / 4,

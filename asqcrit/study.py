@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from asqcrit import strike as s
 from asqcrit.deck import Circuit, Point, fmt, template
 from asqcrit.kit import CellSpec, Setup, cell_spec
-from asqcrit.search import Bisection
+from asqcrit.search import CEILING_LET, Bisection
 
 WINDOW       = 2e-9    # simulated time after the strike
 WINDOW_REDOS = 3       # doublings of the window for an unreturned output
@@ -27,6 +27,8 @@ class StudyError(RuntimeError):
 # -----------------------------------------------------------------------------
 class StrikeCircuit:
     """The cell, its load and one strike source; one circuit for each junction."""
+
+    highest_let = 0.0    # highest LET of any strike asked of any circuit in this process
 
     def __init__(self, setup: Setup, spec: CellSpec, model):
         sub = setup.subckt(spec.name)
@@ -67,8 +69,7 @@ class StrikeCircuit:
                 raise StudyError(f"{spec.name} has no junction {junction.label}")
             params["strike"] = 0.0
             plus, minus = junction.sides(self.net(junction.node))
-            strikes = "\n".join(filter(None, (model.element("strike", plus, minus, "strike"),
-                                              s.fine_window(model))))
+            strikes = s.strike_lines(model, "strike", plus, minus, "strike")
         text = template("strike.spice").substitute(
             cell=spec.name,
             model=model.name,
@@ -105,7 +106,13 @@ class StrikeCircuit:
 
     def point(self, state: tuple[int, ...], junction: s.Junction, charge: float, load: float,
               rest_high: bool, window: float = WINDOW, upset_only: bool = False) -> Point:
-        """A strike; the run ends at the return crossing, or at the upset when only that is asked."""
+        """A strike; the run ends at the return crossing, or at the upset when only that is asked.
+        A strike above the charge of LET 200 is never run: asking for one is a fault of the caller."""
+        let = s.let_from_charge(charge, self.model.depth_um)
+        if not (charge > 0 and let <= CEILING_LET * (1 + 1e-9)):
+            raise StudyError(f"{self.spec.short}: a strike of {charge * 1e15:.4g} fC (LET {let:.4g}) at "
+                             f"{load * 1e15:.4g} fF was asked, outside the study's range up to LET {CEILING_LET:g}")
+        StrikeCircuit.highest_let = max(StrikeCircuit.highest_let, let)
         values = self._values(state, load)
         values["strike"] = self.model.value(charge)
         stop = self.model.t_strike + window

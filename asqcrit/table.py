@@ -13,12 +13,14 @@ from scipy.interpolate import PchipInterpolator
 
 from asqcrit import strike as s
 from asqcrit.measure import MeasureError, past_forward_bias
+from asqcrit.search import CEILING_LET
 
 LOADS   = (1e-15, 2e-15, 5e-15, 10e-15, 20e-15, 50e-15)
 U_GRID  = (0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0)
 LET_TOP = 100.0    # MeV cm2/mg, the study's highest LET
 EDGE_U  = 0.005    # first node, the resolution of the critical-charge search
 LEVELS  = 5        # midpoint refinement levels
+GAP_RATIO = 2.0    # greatest ratio of the critical LETs of neighbouring columns
 
 WIDTH_REL,  WIDTH_ABS  = 0.05, 2e-12
 CHARGE_REL, CHARGE_ABS = 0.05, 0.2e-15
@@ -160,16 +162,27 @@ class Column:
 
 
 def column_nodes(let_crit: float, let_below: float | None) -> list[float]:
-    """Overdrive nodes of one load's column: the grid below LET 100, the node at
-    LET 100, and a node at the overdrive where the next lower load's column ends."""
+    """Overdrive nodes of one load's column. Below LET 100: the grid below u_max,
+    the node at LET 100 (u_max), and, where the next lower column upsets below
+    LET 100, an extension node at that column's u_max. The first column at or
+    above LET 100 above such a column closes the table: it holds the grid from
+    0.005 up to its extension node. No other load holds a column. A node above
+    the charge of LET 200 is refused."""
     u_max = LET_TOP / let_crit - 1
-    if u_max < EDGE_U:
-        return []
-    nodes = [u for u in U_GRID if u < u_max * (1 - 1e-9)] + [u_max]
-    if let_below is not None:
-        u_ext = LET_TOP / let_below - 1
-        if u_ext > u_max * (1 + 1e-6):
+    u_ext = LET_TOP / let_below - 1 if let_below is not None and let_below < LET_TOP else None
+    if u_max >= EDGE_U:
+        nodes = [u for u in U_GRID if u < u_max * (1 - 1e-9)] + [u_max]
+        if u_ext is not None and u_ext > u_max * (1 + 1e-6):
             nodes.append(u_ext)
+    elif u_ext is not None:
+        top = max(u_ext, EDGE_U)
+        nodes = [u for u in U_GRID if u < top * (1 - 1e-9)] + [top]
+    else:
+        return []
+    if (1 + nodes[-1]) * let_crit > CEILING_LET * (1 + 1e-9):
+        raise TableError(f"the column at critical LET {let_crit:.4g} would strike at LET "
+                         f"{(1 + nodes[-1]) * let_crit:.4g}, above {CEILING_LET:g}: the critical LETs of it and "
+                         f"of its lower neighbour ({let_below:.4g}) differ by more than {GAP_RATIO:g}")
     return nodes
 
 

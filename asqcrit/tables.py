@@ -9,9 +9,9 @@ from dataclasses import dataclass, field
 
 from asqcrit import strike as s
 from asqcrit import table as t
-from asqcrit.search import NO_UPSET, Bisection, ceiling_charge
+from asqcrit.search import CEILING_LET, NO_UPSET, Bisection, ceiling_charge
 from asqcrit.study import LOAD as FIRST_LOAD
-from asqcrit.study import Case, Search, Width, run_searches, run_widths
+from asqcrit.study import Case, Search, StrikeCircuit, Width, run_searches, run_widths
 
 EDGE_POINTS   = (0.007, 0.03)   # playback overdrives just above the critical edge
 BELOW_EDGE    = 0.002           # playback overdrive below the first node
@@ -83,6 +83,10 @@ class Job:
     width_errors:  list = field(default_factory=list)  # (what, ratio, table, direct)
     charge_errors: list = field(default_factory=list)
     charge_nodes:  list = field(default_factory=list)  # loads that hold a charge and no column
+    quiet_loads:   list = field(default_factory=list)  # loads with no upset below LET 200
+    levels:        dict = field(default_factory=dict)  # load -> halvings of the gap rule that placed it
+    gap_loads:     list = field(default_factory=list)  # loads inserted by the gap rule
+    bias_checks:   list = field(default_factory=list)  # forward-bias checks at a quarter of the step
 
     @property
     def name(self) -> str:
@@ -128,11 +132,18 @@ class Job:
 
     def column_items(self, load: float, charge: float, let_below: float | None) -> tuple[float, dict]:
         let = s.let_from_charge(charge, self.depth_um)
-        return let, {u: self.width(load, let, u) for u in t.column_nodes(let, let_below)}
+        try:
+            us = t.column_nodes(let, let_below)
+        except t.TableError as exc:
+            self.fail_width(f"{exc}, at {load * 1e15:.4g} fF")
+            return let, {}
+        return let, {u: self.width(load, let, u) for u in us}
 
     def add_column(self, load: float, let: float, nodes: dict) -> None:
         if not nodes:
-            self.notes.append(f"no column at {load * 1e15:g} fF: critical LET {let:.1f} is above {t.LET_TOP:g}")
+            if self.width_fail is None:
+                self.notes.append(f"no column at {load * 1e15:.4g} fF: critical LET {let:.1f}, and the column "
+                                  f"below does not upset below LET {t.LET_TOP:g}")
             return
         self.columns[load] = (let, nodes)
         us = sorted(nodes)
@@ -329,11 +340,14 @@ def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
     for job in jobs:
         _take_grid(job, [(load, item.search) for j, load, item in grid if j is job])
     _find_tops(runner, circuits, [job for job in jobs if job.has_charge and job.quiet_above is not None])
+    close_gaps(runner, circuits, jobs)
     for job in jobs:
         if not job.has_charge:
             continue
         loads = sorted(job.charges)
         for k, load in enumerate(loads):
+            if job.width_fail is not None:
+                break
             below = s.let_from_charge(job.charges[loads[k - 1]], job.depth_um) if k else None
             job.add_column(load, *job.column_items(load, job.charges[load], below))
         if not job.columns:
@@ -370,6 +384,7 @@ def build(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
         if after == before and not widths and not searches:
             raise RuntimeError("table refinement made no progress")
 
+    check_forward_bias(runner, circuits, jobs)
     playback(runner, circuits, jobs, seed)
 
 
@@ -391,6 +406,8 @@ def _take_grid(job: Job, results: list[tuple[float, Bisection]]) -> None:
         return
     job.charges = {load: b.critical for load, b in results if not b.no_upset}
     job.struck = {load: b.critical_extremes for load, b in results if not b.no_upset}
+    job.quiet_loads = sorted(quiet)
+    job.levels = {load: 0 for load, _ in results}
     if quiet:
         job.quiet_above = max(upsets)
         job.notes.append(f"{NO_UPSET} from {min(quiet) * 1e15:g} fF")
@@ -439,27 +456,222 @@ def _find_tops(runner, circuits: dict, jobs: list[Job]) -> None:
             else:
                 top.high = top.trial
 
-    # the critical charge where LET 100 last upsets closes the charge table
+    # The critical charges at both ends of the bisection: the lower end upsets
+    # at LET 100, and the upper end, where it upsets below LET 200, closes the
+    # table with the first column above LET 100.
     searches = []
     for top in tops:
-        if top.job.has_charge and top.low > max(top.job.charges):
-            estimate = s.charge_from_let(t.LET_TOP, top.job.depth_um) / 1.05
-            searches.append((top, top.job.search(top.low, estimate, 0.1)))
-    run_searches(runner, circuits, [item for _, item in searches])
-    for top, item in searches:
+        if not top.job.has_charge:
+            continue
+        at_top = s.charge_from_let(t.LET_TOP, top.job.depth_um)
+        if top.low > max(top.job.charges):
+            searches.append((top, top.low, top.job.search(top.low, at_top / 1.05, 0.1)))
+        if top.high not in top.job.quiet_loads:
+            searches.append((top, top.high, top.job.search(top.high, at_top * 1.05, 0.1)))
+    run_searches(runner, circuits, [item for _, _, item in searches])
+    for top, load, item in searches:
         bisection = item.search
+        if not top.job.has_charge:
+            continue
         if bisection.failed:
-            top.job.fail_charge(f"{bisection.failed} at {top.low * 1e15:.4g} fF")
+            top.job.fail_charge(f"{bisection.failed} at {load * 1e15:.4g} fF")
+        elif bisection.no_upset and load == top.low:
+            top.job.fail_charge(f"{NO_UPSET} at {load * 1e15:.4g} fF, where LET {t.LET_TOP:g} upset")
         elif bisection.no_upset:
-            top.job.fail_charge(f"{NO_UPSET} at {top.low * 1e15:.4g} fF, where LET {t.LET_TOP:g} upset")
+            top.job.quiet_loads = sorted(top.job.quiet_loads + [load])
+            top.job.levels[load] = 0
         else:
-            top.job.charges[top.low] = bisection.critical
-            top.job.struck[top.low] = bisection.critical_extremes
-            top.job.quiet_above = top.low
+            top.job.charges[load] = bisection.critical
+            top.job.struck[load] = bisection.critical_extremes
+            top.job.levels[load] = 0
     for top in tops:
         if top.job.has_charge:
-            top.job.notes.append(f"no upset up to LET {t.LET_TOP:g} above {top.job.quiet_above * 1e15:.4g} fF "
-                                 f"(to {(TOP_RESOLUTION - 1) * 100:g}% in load)")
+            top.job.notes.append(f"LET {t.LET_TOP:g} stops upsetting between {top.low * 1e15:.4g} and "
+                                 f"{top.high * 1e15:.4g} fF (to {(TOP_RESOLUTION - 1) * 100:g}% in load)")
+
+
+# -----------------------------------------------------------------------------
+# Gaps between neighbouring columns
+# -----------------------------------------------------------------------------
+def gaps(job: Job) -> list[tuple[float, float]]:
+    """Neighbouring loads whose critical LETs differ by more than the gap ratio
+    where the lower one upsets below LET 100; a load with no upset below LET 200
+    counts as above 200."""
+    lets = {load: s.let_from_charge(q, job.depth_um) for load, q in job.charges.items()}
+    lets.update({load: math.inf for load in job.quiet_loads})
+    loads = sorted(lets)
+    return [(a, b) for a, b in zip(loads, loads[1:]) if lets[a] < t.LET_TOP and lets[b] > t.GAP_RATIO * lets[a]]
+
+
+def settle_quiet(job: Job) -> None:
+    """Loads with no upset must lie above every load that upsets; the charge
+    table answers no upset above the highest load that upsets."""
+    if not job.has_charge:
+        return
+    top = max(job.charges)
+    below = [load for load in job.quiet_loads if load < top]
+    if below:
+        job.fail_charge(f"{NO_UPSET} at {below[0] * 1e15:.4g} fF, below the upset at {top * 1e15:.4g} fF")
+        return
+    job.quiet_above = top if job.quiet_loads else None
+
+
+def close_gaps(runner, circuits: dict, jobs: list[Job]) -> None:
+    """Loads inserted at the log midpoint of every gap, at most LEVELS halvings
+    deep; a gap that stays open leaves the width table out."""
+    for _ in range(t.LEVELS):
+        searches = []
+        for job in jobs:
+            if not job.has_charge:
+                continue
+            for low, high in gaps(job):
+                level = max(job.levels.get(low, 0), job.levels.get(high, 0))
+                if level >= t.LEVELS:
+                    continue
+                mid = math.sqrt(low * high)
+                estimate = (math.sqrt(job.charges[low] * job.charges[high]) if high in job.charges
+                            else job.charges[low] * t.GAP_RATIO)
+                searches.append((job, mid, level + 1, job.search(mid, estimate, GRID_SPREAD)))
+        if not searches:
+            break
+        run_searches(runner, circuits, [item for _, _, _, item in searches])
+        for job, mid, level, item in searches:
+            bisection = item.search
+            if not job.has_charge:
+                continue
+            if bisection.failed:
+                job.fail_charge(f"{bisection.failed} at {mid * 1e15:.4g} fF")
+                continue
+            if bisection.no_upset:
+                job.quiet_loads = sorted(job.quiet_loads + [mid])
+            else:
+                job.charges[mid] = bisection.critical
+                job.struck[mid] = bisection.critical_extremes
+            job.levels[mid] = level
+            job.gap_loads.append(mid)
+        for job in jobs:
+            settle_quiet(job)
+    for job in jobs:
+        settle_quiet(job)
+        if not job.has_charge:
+            continue
+        for low, high in gaps(job):
+            lets = [s.let_from_charge(job.charges[x], job.depth_um) if x in job.charges else None for x in (low, high)]
+            upper = f"{lets[1]:.4g}" if lets[1] is not None else f"no upset below LET {CEILING_LET:g}"
+            job.fail_width(f"critical LET {lets[0]:.4g} at {low * 1e15:.4g} fF and {upper} at {high * 1e15:.4g} fF "
+                           f"differ by more than {t.GAP_RATIO:g} after {t.LEVELS} levels of inserted loads")
+            break
+
+
+# -----------------------------------------------------------------------------
+# Forward-bias check at a quarter of the step
+# -----------------------------------------------------------------------------
+QUARTER = "quarter"       # suffix of the model key of the strike circuits at a quarter of the step
+RESOLUTION = 1e-4         # the critical-charge search's resolution, taken off each side of the window
+RESEARCH   = 1e-5         # resolution of the search again after a failed check
+
+
+def forward_bias_window(width: float | None) -> float:
+    """Relative charge shift that moves the width at u = 0.005 by half its bound:
+    0.005 times the larger of 5% and 2 ps over that width. With no width, the
+    5% share, the narrowest window."""
+    if width is None:
+        return t.EDGE_U * t.WIDTH_REL
+    if not (isinstance(width, float) and math.isfinite(width) and width > 0):
+        raise t.TableError(f"width {width!r} at u = {t.EDGE_U:g} is not a positive number")
+    return t.EDGE_U * max(t.WIDTH_REL, t.WIDTH_ABS / width)
+
+
+@dataclass
+class BiasCheck:
+    job:     Job
+    load:    float
+    charge:  float
+    width:   float | None      # width at u = 0.005, where the table holds one
+    window:  float
+    lower:   object = None     # figures of the run below the charge
+    upper:   object = None
+    search:  Search | None = None
+
+    @property
+    def points(self) -> tuple[float, float]:
+        step = self.window - RESOLUTION
+        return self.charge * (1 - step), self.charge * (1 + step)
+
+    def outcome(self) -> str | None:
+        """What failed, or None where the lower point holds and the upper upsets."""
+        faults = []
+        for name, got, want in (("lower", self.lower, False), ("upper", self.upper, True)):
+            if not isinstance(got, dict) or "error" in got:
+                faults.append(f"the {name} point did not simulate ({(got or {}).get('error', 'no run')})")
+            elif got["upset"] != want:
+                faults.append(f"the {name} point {'upset' if got['upset'] else 'did not upset'}")
+        return "; ".join(faults) or None
+
+
+def quarter_key(model: str) -> str:
+    return f"{model}@{QUARTER}"
+
+
+def _edge_width(job: Job, load: float) -> float | None:
+    if not (job.has_width and job.columns):
+        return None
+    try:
+        width = job.width_table().width_at(t.EDGE_U, load)
+    except t.TableError:
+        return None
+    return width
+
+
+def check_forward_bias(runner, circuits: dict, jobs: list[Job]) -> None:
+    """Every critical charge that drove its struck node past forward bias is
+    checked at a quarter of its model's step: the point the window less the
+    resolution below must not upset and the one above must. A charge that fails
+    is searched again at the quarter step, and its table is left out."""
+    checks = []
+    for job in jobs:
+        if not job.has_charge:
+            continue
+        sc = circuits[(job.case.cell.name, job.model)]
+        table = job.charge_table(sc.vdd)
+        for load, marked in zip(table.loads, table.marks):
+            if marked:
+                width = _edge_width(job, load)
+                checks.append(BiasCheck(job, load, job.charges[load], width, forward_bias_window(width)))
+    if not checks:
+        return
+    for check in checks:
+        key = (check.job.case.cell.name, quarter_key(check.job.model))
+        if key not in circuits:
+            sc = circuits[(check.job.case.cell.name, check.job.model)]
+            circuits[key] = StrikeCircuit(sc.setup, sc.spec, s.quarter_step(sc.model))
+    points = []
+    for check in checks:
+        sc = circuits[(check.job.case.cell.name, quarter_key(check.job.model))]
+        case = check.job.case
+        points.append([sc.point(case.state, case.junction, q, check.load, case.rest_high, upset_only=True)
+                       for q in check.points])
+    figures = runner.run([p for pair in points for p in pair], tolerate=True)
+    failed = []
+    for check, (low, high) in zip(checks, points):
+        check.lower, check.upper = figures[low.key], figures[high.key]
+        check.job.bias_checks.append(check)
+        if check.outcome():
+            check.search = Search(check.job.case, quarter_key(check.job.model), check.load,
+                                  Bisection.near(check.charge, ceiling_charge(check.job.depth_um), 0.01,
+                                                 rel=RESEARCH))
+            failed.append(check)
+    run_searches(runner, circuits, [c.search for c in failed])
+    for check in failed:
+        found = check.search.search
+        if found.failed or found.no_upset:
+            shift = f"its search at a quarter of the step gave {found.failed or NO_UPSET}"
+        else:
+            moved = found.critical / check.charge - 1
+            shift = (f"it moves by {moved * 100:+.4f}% at a quarter of the step, {abs(moved) / check.window:.2f} "
+                     f"of its window of {check.window * 100:.4f}%")
+        check.job.fail_charge(f"forward-bias check at {check.load * 1e15:.4g} fF failed ({check.outcome()}): "
+                              f"{shift}")
 
 
 def reopen(job: Job) -> None:
@@ -506,10 +718,37 @@ def _u_axis(table: t.WidthTable, load: float) -> list[float]:
     return [u for u in t.U_GRID if u < u_max * (1 - 1e-9)] + [u_max]
 
 
+def _u_max(table: t.WidthTable, load: float) -> float:
+    return t.LET_TOP / table.charge.let_crit(load) - 1
+
+
+def reach(table: t.WidthTable) -> tuple[float, float] | None:
+    """The interval that holds the load where LET 100 stops upsetting, from the
+    last column below LET 100 up to the load where u = 0.007 reaches LET 100;
+    None where the table ends below LET 100 or no such load lies above the column."""
+    below = [c.load for c in table.columns if _u_max(table, c.load) > EDGE_POINTS[0]]
+    above = [c.load for c in table.columns if below and c.load > below[-1]]
+    if not above:
+        return None
+    low, high = below[-1], above[0]
+    for _ in range(60):
+        mid = math.sqrt(low * high)
+        low, high = (mid, high) if _u_max(table, mid) > EDGE_POINTS[0] else (low, mid)
+    return below[-1], low
+
+
 def draw_width_points(job: Job, rng: random.Random) -> list[tuple[str, float, float]]:
-    """(what, LET, load) of the width playback of one table."""
+    """(what, LET, load) of the width playback of one table. The loads run over
+    the columns whose overdrive axis reaches u = 0.007 and, beside the column
+    that closes the table above LET 100, up to the load where u = 0.007 reaches LET 100."""
     table = job.width_table()
-    loads = [c.load for c in table.columns]
+    closing = reach(table)
+    loads = [c.load for c in table.columns if _u_max(table, c.load) > EDGE_POINTS[0]]
+    if closing is not None and closing[1] > closing[0] * (1 + 1e-6):
+        loads.append(closing[1])
+    if not loads:
+        raise t.TableError(f"no column reaches u = {EDGE_POINTS[0]} below LET {t.LET_TOP:g}, so the width table "
+                           f"has no load to be played back at")
     if len(loads) == 1:
         grid = lambda: loads[0]
     else:
@@ -534,6 +773,10 @@ def draw_width_points(job: Job, rng: random.Random) -> list[tuple[str, float, fl
     points.append((f"u = {BELOW_EDGE}", BELOW_EDGE, rng.choice(loads)))
     points = [(what, (1 + u) * table.charge.let_crit(load), load) for what, u, load in points]
 
+    if closing is not None:
+        load = _log_uniform(rng, *closing) if closing[1] > closing[0] else closing[0]
+        points.append((f"u = {EDGE_POINTS[0]} where LET {t.LET_TOP:g} stops upsetting",
+                       (1 + EDGE_POINTS[0]) * table.charge.let_crit(load), load))
     for let, load in EDGE_SCORE.get((job.name, job.case.corner), ()):
         points.append((f"edge score point at LET {let:g}", let, load))
     if job.quiet_above is not None and job.quiet_above * TOP_RESOLUTION < t.LOADS[-1]:
@@ -560,7 +803,12 @@ def playback(runner, circuits: dict, jobs: list[Job], seed: int) -> None:
                 job.charge_points.append((what, load, item))
                 searches.append(item)
         if job.has_width:
-            for what, let, load in draw_width_points(job, rng):
+            try:
+                drawn = draw_width_points(job, rng)
+            except t.TableError as exc:
+                job.fail_width(str(exc))
+                drawn = []
+            for what, let, load in drawn:
                 item = Width(job.case, job.model, load, s.charge_from_let(let, job.depth_um))
                 job.width_points.append((what, let, load, item))
                 widths.append(item)

@@ -17,7 +17,9 @@ built, cases AZ to BF while the edge of the width tables was rebuilt, cases BG t
 while the chain's decoder, hold phase and capture list were rebuilt, cases BM to BR
 while the strike step and the overdrive mark were built, cases BS to CA while the
 Liberty of the five lpflow cells and the stage was built, and cases CB to CF while the
-mapping of a design to the written library and its timed path were built. A case whose part is not built yet carries its rule here and stands on
+mapping of a design to the written library and its timed path were built, and cases CG to
+CM, findings 33 to 39 of the second review, while the edges of the strike tables were
+repaired. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -640,10 +642,11 @@ mapping of a design to the written library and its timed path were built. A case
        column would end below u = 0.005 holds no column. Found by working the rule of row
        BC through, on a table with critical LET 60, 90 and 99.8 at 1, 2 and 3 fF.
      - medium
-     - None yet. Playback draws its loads between columns, so it never reaches this
-       interval, and the listed test stands as a known miss.
-     - ``test_a_load_between_the_last_column_and_let_100_answers`` (expected to fail);
-       pending ``asqcrit:lookup:last_column``
+     - The first column at or above LET 100 closes the table with the grid from u = 0.005
+       up to its extension node, and playback adds a point at u = 0.007 in that interval
+       (row CJ).
+     - ``test_a_load_between_the_last_column_and_let_100_answers``,
+       ``test_a_load_next_to_the_closing_column_answers_at_the_edge``
    * - BG
      - The propagation limit was measured over 10 stages, but the hold reaches the leading
        edge at stage 17. Bias-model pulses just above that limit shrink or die on the last
@@ -746,10 +749,11 @@ mapping of a design to the written library and its timed path were built. A case
        0.125 ps at 2 fF), and by 0.15% at 50 fF at tt_125C_1v80. The struck node is driven far
        past the junction's forward bias.
      - medium
-     - None. The figure is marked past forward bias and has no meaning for the cell, and a
-       finer step does not settle it. The case stands on the pending list with its shifts.
+     - The figure is marked past forward bias, and a finer step does not settle it. Every
+       marked critical charge is now checked at a quarter of its step, and a table whose
+       check fails is left out and stands pending with its shift (row CH).
      - ``reports/step_survey_tt_025C_1v80.md``, ``reports/step_survey_tt_125C_1v80.md``;
-       ``signoff/pending``
+       ``test_forward_bias_check_outcomes``; ``signoff/pending``
    * - BP
      - The convergence bench judges one case, the steepest edge of the design, which is not
        the case where the bias-dependent model's setting moves the charge most (inputiso1p_1,
@@ -892,3 +896,67 @@ mapping of a design to the written library and its timed path were built. A case
      - The path is run from every state of the other inputs that moves each cell on it,
        and the slowest is kept (one state for this design).
      - ``test_the_only_sensitizing_state_of_a_chain``; the bench mapped_path
+   * - CG
+     - A width column's extension node lies at LET 100 times the ratio of two neighbouring
+       critical LETs; 57 of 1367 written columns struck above LET 200, up to LET 1896, and
+       two tables of isobufsrc_1 were lost to ngspice failures at 29 and 36 pC (finding 33).
+     - high
+     - No strike goes above the charge of LET 200, and a strike asked above it fails before
+       any run. Where neighbouring critical LETs differ by more than two, a load is inserted
+       at the log midpoint.
+     - ``test_gap_just_under_and_just_over_two``,
+       ``test_a_strike_above_let_200_is_refused_and_never_run``,
+       ``test_a_column_whose_extension_lies_above_let_200_is_refused``; the highest LET of
+       the full study in ``reports/study.md``
+   * - CH
+     - The step was judged on one case, and tables whose struck node is driven past forward
+       bias were written while they missed decks at a quarter of the step by up to 2.91 of
+       the bound (finding 34).
+     - high
+     - Every marked critical charge is checked at a quarter of its model's step by two
+       runs, and a table whose check fails is not written.
+     - ``test_forward_bias_check_outcomes``; the checks of the full study in
+       ``reports/study.md``. The held-out score at seed 20261226 was not run again here.
+   * - CI
+     - The ratio rule had no answer beside a load with no upset below LET 200, and five
+       insertions could not close a wall whose critical LET climbs from 10 to 77 between
+       20 and 31.6 fF (finding 35).
+     - high
+     - The rule applies only where the lower column upsets below LET 100, a load with no
+       upset counts as above 200, and insertion stops after five levels of halving; a gap
+       that stays open leaves the width table out with its ratio.
+     - ``test_a_wall_is_closed_within_five_levels``,
+       ``test_a_wall_next_to_a_load_with_no_upset_stays_pending``
+   * - CJ
+     - A column above the load where LET 100 stops upsetting held only its extension node,
+       so a query at LET 100 between it and the last column read up to 1.8 of the bound
+       (finding 36).
+     - high
+     - Both ends of the load search for LET 100 get a critical charge, the first column at
+       or above LET 100 holds the grid from u = 0.005 up to its extension node, and
+       playback adds u = 0.007 in that interval.
+     - ``test_table_closed_by_its_second_column_is_played_back_below_let_100``,
+       ``test_case_that_upsets_at_1_ff_only_ends_where_let_100_stops_upsetting``
+   * - CK
+     - A run with other cores busy took 1.106 times as long as on an idle machine, so the
+       CI sample cut waiting for 55 minutes idle could pass 60 under load (finding 37).
+     - medium
+     - The sample is cut once an idle run passes 54 minutes, and the study edges are
+       measured in CI.
+     - ``.ci/run`` pinned to two cores on an idle machine; the CI time in the closing note
+   * - CL
+     - A failed forward-bias check would have been listed as a failure with no measured
+       error (finding 38).
+     - medium
+     - The failed charge is searched again at the quarter step to 0.001%, and the pending
+       row gives the shift in percent and over its window.
+     - ``test_forward_bias_check_outcomes``; the ``asqcrit:charge_table`` rows of
+       ``signoff/pending``
+   * - CM
+     - Check points 0.025% either side of a charge searched to 0.01% let a shift of 0.035%
+       pass, and a fixed 0.025% would drop narrow tables that the 2 ps floor keeps within
+       their bound (finding 39).
+     - medium
+     - The window is 0.005 times the larger of 5% and 2 ps over the width at u = 0.005, and
+       the points lie the window less the search resolution from the charge.
+     - ``test_forward_bias_window``

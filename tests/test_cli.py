@@ -209,7 +209,8 @@ def test_a_failed_study_leaves_the_previous_reports_whole(tmp_path, capsys, stan
 
 
 RECORD = {"command": "asqcrit study", "date": "2026-12-22", "seed": 1, "workers": 2, "cores": 2,
-          "seconds": 60.0, "simulated": 0, "cache_hits": 0, "repeated": 0}
+          "seconds": 60.0, "simulated": 0, "cache_hits": 0, "repeated": 0,
+          "highest_strike_let": 0.0}
 
 
 def test_reports_that_fail_halfway_leave_the_previous_ones_whole(tmp_path, monkeypatch):

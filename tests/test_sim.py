@@ -301,14 +301,17 @@ def test_latch_holds_either_stored_level_and_flips_for_good(runner):
     assert item.result == "latched"
 
 
-def test_bias_model_strike_of_41_pc_at_minus_40_c_completes(runner):
-    # trapezoidal steps failed on this point with "Timestep too small"
+def test_bias_model_strike_at_the_ceiling_at_minus_40_c_completes(runner):
+    # Trapezoidal steps failed at 41 pC (LET 2638) on this junction with "Timestep
+    # too small"; no strike now goes above LET 200, and one at LET 200 completes.
     setup = kit_setup("tt_n40C_1v80", [ISO])
     sc = study.StrikeCircuit(setup, study.cell_spec(ISO), s.model("bias"))
     junction = s.Junction("a_150_297#", "p")
-    point = sc.point((0, 1), junction, s.charge_from_let(2638.32528, 1.5), 2e-15, True, upset_only=True)
+    point = sc.point((0, 1), junction, s.charge_from_let(200.0, 1.5), 2e-15, True, upset_only=True)
     figures = runner.run([point])[point.key]
     assert figures["upset"] is False
+    with pytest.raises(study.StudyError, match="outside the study's range"):
+        sc.point((0, 1), junction, s.charge_from_let(2638.32528, 1.5), 2e-15, True, upset_only=True)
 
 
 def test_gear_and_trapezoidal_agree_on_a_bias_model_width(runner, monkeypatch):

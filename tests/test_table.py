@@ -170,8 +170,10 @@ class FunctionRunner:
     def __init__(self, width):
         self.width = width
         self.charge_scale = 1.0
+        self.quarter_scale = 1.0     # critical charge at a quarter of the step, over that at the step
         self.fails_from = math.inf
         self.points = 0
+        self.quarter_points = 0
 
     def run(self, points, tolerate=False):
         figures = {}
@@ -183,6 +185,9 @@ class FunctionRunner:
                 figures[point.key] = {"error": "Timestep too small"}
                 continue
             critical = hand_charge(load) * self.charge_scale
+            if point.analysis.startswith(f"tran {s.quarter_step(s.model('dexp')).step:.9g} "):
+                critical *= self.quarter_scale
+                self.quarter_points += 1
             upset = charge >= critical
             width = self.width(charge / critical - 1, load) if upset else None
             only = len(point.early) == 1
@@ -318,19 +323,27 @@ def test_case_above_let_100_at_every_load_has_charge_table_only(inverter, monkey
     path = tmp_path / CORNER / f"{case.name}.json"
     assert "width" not in json.loads(path.read_text())["models"]["dexp"]
     assert main(["lookup", str(path), "--let", "90", "--load", "2"]) == 0
-    assert capsys.readouterr().out == "no upset\n"
+    assert capsys.readouterr().out == f"dexp at {CORNER}: no upset\n"
     assert main(["lookup", str(path), "--let", "150", "--load", "2"]) == 1
 
 
-def test_table_with_one_column_is_played_back(inverter, monkeypatch):
+def test_table_closed_by_its_second_column_is_played_back_below_let_100(inverter, monkeypatch):
     circuits, case = inverter
-    # only the 1 fF column lies below LET 100
+    # LET 77.3 at 1 fF and 109.3 at 2 fF: only the 1 fF column lies below LET 100,
+    # and the 2 fF column closes the table; u = 0.007 reaches LET 100 at
+    # (100 / 1.007 / 77.29)^2 = 1.651 fF
     monkeypatch.setattr(sys.modules[__name__], "hand_charge", lambda load: 1.2e-12 * (load / FF) ** 0.5)
     job = tb.Job(case, "dexp", 1.5)
     tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
-    assert [c.load for c in job.width_table().columns] == [1 * FF]
-    assert job.has_width and len(job.width_errors) >= 6
-    assert all(e[2] == pytest.approx(1 * FF, rel=1e-12) for e in job.width_errors)
+    columns = job.width_table().columns
+    assert [c.load for c in columns] == [1 * FF, 2 * FF]
+    u_ext = 100 / columns[0].let_crit - 1
+    assert columns[1].u == [0.005, 0.01, 0.02, 0.05, 0.1, 0.2, pytest.approx(u_ext)]
+    assert job.has_width and not job.pending_rows() and len(job.width_errors) >= 7
+    upsets = [e for e in job.width_errors if e[0] != "above the last load that upsets"]
+    assert all(e[1] <= 100 * (1 + 1e-9) and e[2] <= 1.652 * FF for e in upsets)
+    (point,) = [e for e in job.width_errors if e[0] == "u = 0.007 where LET 100 stops upsetting"]
+    assert 1 * FF <= point[2] <= 1.652 * FF and point[3] < 1.0
 
 
 def test_failed_search_leaves_the_case_out_with_its_reason(inverter):
@@ -380,7 +393,7 @@ def test_histograms_plot_finite_errors_and_count_the_rest(inverter, monkeypatch,
 # -----------------------------------------------------------------------------
 def write_hand_file(path):
     table = hand_table()
-    path.write_text(t.to_json({"cell": INV}, {"dexp": (table.charge, table, [])}))
+    path.write_text(t.to_json({"cell": INV, "corner": CORNER}, {"dexp": (table.charge, table, [])}))
     return table
 
 
@@ -392,7 +405,21 @@ def test_file_round_trip_and_command(tmp_path, capsys):
     assert main(["lookup", str(tmp_path / "case.json"), "--let", "30", "--load", "2.2"]) == 0
     assert capsys.readouterr().out.endswith(" ps at u = " + f"{table.lookup(30, 2.2 * FF).u:.4g}\n")
     assert main(["lookup", str(tmp_path / "case.json"), "--let", "0.1", "--load", "2.2"]) == 0
-    assert capsys.readouterr().out == "no upset\n"
+    assert capsys.readouterr().out == f"dexp at {CORNER}: no upset\n"
+
+
+def test_the_answer_names_its_model_and_corner_and_the_help_its_default(tmp_path, capsys):
+    table = write_hand_file(tmp_path / "case.json")
+    assert main(["lookup", str(tmp_path / "case.json"), "--let", "30", "--load", "2.2"]) == 0
+    assert capsys.readouterr().out == f"dexp at {CORNER}: {table.lookup(30, 2.2 * FF).text()}\n"
+    with pytest.raises(SystemExit):
+        main(["lookup", "--help"])
+    assert "default: dexp, the double exponential" in " ".join(capsys.readouterr().out.split())
+    data = json.loads((tmp_path / "case.json").read_text())
+    del data["corner"]
+    (tmp_path / "case.json").write_text(json.dumps(data))
+    assert main(["lookup", str(tmp_path / "case.json"), "--let", "30", "--load", "2.2"]) == 1
+    assert "names no corner" in capsys.readouterr().err
 
 
 def test_file_holds_the_overdrive_mark_of_each_critical_charge(tmp_path):
@@ -534,7 +561,7 @@ def test_case_with_no_upset_at_any_load_answers_no_upset_from_its_file(inverter,
     assert "no_upset" in json.loads(path.read_text())["models"]["dexp"]
     for let, load in (("100", "1"), ("0.5", "50")):
         assert main(["lookup", str(path), "--let", let, "--load", load]) == 0
-        assert capsys.readouterr().out == "no upset\n"
+        assert capsys.readouterr().out == f"dexp at {CORNER}: no upset\n"
     assert main(["lookup", str(path), "--let", "10", "--load", "60"]) == 1
     assert "60 fF lies outside the loads 1 to 50 fF" in capsys.readouterr().err
 
@@ -547,18 +574,22 @@ def test_case_that_upsets_at_1_ff_only_ends_where_let_100_stops_upsetting(invert
     job = tb.Job(case, "dexp", 1.5)
     tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
     assert job.has_width and not job.pending_rows()
-    assert 1.2460 / 1.01 * FF < job.quiet_above <= 1.2460 * FF
+    # both ends of the load search hold a charge, and the upper one closes the table
+    assert 1.2460 * FF < job.quiet_above <= 1.2460 * 1.01 * FF
     assert max(job.charges) == job.quiet_above
     assert job.charges[job.quiet_above] == pytest.approx(1e-12 * (job.quiet_above / FF) ** 2, rel=2e-4)
+    assert max(c.load for c in job.width_table().columns) == job.quiet_above
     assert any(e[0] == "above the last load that upsets" and e[3] == 0 for e in job.width_errors)
     case.results = {"dexp": study.ModelResult(None, tables=job)}
     report.write_tables([case], tmp_path)
     path = tmp_path / CORNER / f"{case.name}.json"
     assert main(["lookup", str(path), "--let", "99", "--load", "1.1"]) == 0
-    assert capsys.readouterr().out.endswith(" ps at u = " + f"{99 * 0.015525 / 1.21 - 1:.4g}\n")
+    # the charge at 1.1 fF is interpolated between searched charges, each 0.01% high at most
+    answer = capsys.readouterr().out
+    assert float(answer.split(" at u = ")[1]) == pytest.approx(99 * 0.015525 / 1.21 - 1, abs=3e-4)
     for load in ("1.3", "50"):
         assert main(["lookup", str(path), "--let", "99", "--load", load]) == 0
-        assert capsys.readouterr().out == "no upset\n"
+        assert capsys.readouterr().out == f"dexp at {CORNER}: no upset\n"
 
 
 def test_no_upset_below_an_upset_fails_the_case(inverter, monkeypatch):
@@ -591,17 +622,171 @@ def test_a_file_with_both_a_charge_table_and_no_upset_is_garbled(tmp_path):
         t.load_json(path)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: pending asqcrit:lookup:last_column")
-def test_a_load_between_the_last_column_and_let_100_answers():
-    # critical LET 60, 90 and 99.8 at 1, 2 and 3 fF: the 3 fF node has u_max = 0.002,
-    # below the first node, so it holds no column
+def _closed_table():
+    """Critical LET 60, 90 and 99.8 at 1, 2 and 3 fF: the 3 fF load has u_max =
+    0.002, below the first node, and closes the table with the grid from 0.005
+    up to its extension node, u = 100 / 90 - 1."""
     loads = [1 * FF, 2 * FF, 3 * FF]
     charge = t.ChargeTable(loads, [s.charge_from_let(let, 1.5) for let in (60, 90, 99.8)], 1.5)
     columns = []
-    for k, load in enumerate(loads[:2]):
+    for k, load in enumerate(loads):
         below = charge.let_crit(loads[k - 1]) if k else None
         us = t.column_nodes(charge.let_crit(load), below)
         columns.append(t.Column(load, charge.let_crit(load), us, [hand_width(u, load) for u in us]))
-    assert t.column_nodes(charge.let_crit(3 * FF), charge.let_crit(2 * FF)) == []
-    table = t.WidthTable(charge, columns)
-    assert table.lookup(99, 2.5 * FF).upset
+    return t.WidthTable(charge, columns)
+
+
+def test_the_column_that_closes_the_table_holds_the_grid_up_to_its_extension_node():
+    table = _closed_table()
+    assert table.columns[2].u == [0.005, 0.01, 0.02, 0.05, 0.1, pytest.approx(1 / 9)]
+    corners = [table.width_at(u, load) for u in (0.005, 0.1) for load in (1 * FF, 3 * FF)]
+    assert len(set(round(c / PS, 6) for c in corners)) == 4
+
+
+@pytest.mark.parametrize("load, u", [
+    (2.6 * FF, 0.02),      # off the grid in both axes, in the last load interval
+    (2.01 * FF, 0.105),    # in the last overdrive interval of the closing column
+])
+def test_a_load_between_the_last_column_and_let_100_answers(load, u):
+    table = _closed_table()
+    let = (1 + u) * table.charge.let_crit(load)
+    assert let <= 100
+    answer = table.lookup(let, load)
+    assert answer.upset and answer.u == pytest.approx(u, rel=1e-9)
+    assert answer.width == pytest.approx(hand_width(u, load), rel=1e-9)
+
+
+def test_a_load_next_to_the_closing_column_answers_at_the_edge():
+    table = _closed_table()
+    load = 2.9 * FF
+    let = min(100.0, table.charge.let_crit(load) * 1.003)
+    answer = table.lookup(let, load)
+    assert answer.upset and answer.edge
+    assert answer.width == pytest.approx(hand_width(0.005, load) * math.sqrt(answer.u / 0.005), rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Gaps between neighbouring columns
+# -----------------------------------------------------------------------------
+def let_curve(let):
+    """Critical charge at depth 1.5 um from a critical LET against load in fF."""
+    return lambda load: s.charge_from_let(let(load / FF), 1.5)
+
+
+def built(inverter, monkeypatch, charge):
+    circuits, case = inverter
+    monkeypatch.setattr(sys.modules[__name__], "hand_charge", charge)
+    job = tb.Job(case, "dexp", 1.5)
+    study.StrikeCircuit.highest_let = 0.0
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    return job
+
+
+@pytest.mark.parametrize("k, inserted", [(1.99, []), (2.01, [math.sqrt(2) * FF])])
+def test_gap_just_under_and_just_over_two(inverter, monkeypatch, k, inserted):
+    # LET 90 l^2 / (l^2 + k): the 1 and 2 fF LETs differ by 4 (1 + k) / (4 + k),
+    # 1.9967 and 2.0033, and every other pair by less than 1.4
+    job = built(inverter, monkeypatch, let_curve(lambda load: 90 * load ** 2 / (load ** 2 + k)))
+    assert job.gap_loads == pytest.approx(inserted, rel=1e-12)
+    assert job.has_width and not job.pending_rows()
+    assert [c.load for c in job.width_table().columns][:2 + len(inserted)] == \
+        pytest.approx([1 * FF] + inserted + [2 * FF])
+    assert study.StrikeCircuit.highest_let <= 200 * (1 + 1e-9)
+
+
+def test_a_wall_is_closed_within_five_levels(inverter, monkeypatch):
+    # LET 5 + 185 (l / 50 fF)^8: 5.1 at 20 fF and 190 at 50 fF, so every grid
+    # load upsets, and the first column above LET 100 closes the table
+    job = built(inverter, monkeypatch, let_curve(lambda load: 5 + 185 * (load / 50) ** 8))
+    assert job.gap_loads and max(job.levels.values()) <= 5
+    assert job.has_width and not job.pending_rows() and tb.gaps(job) == []
+    columns = job.width_table().columns
+    lets = [c.let_crit for c in columns]
+    assert lets[-1] > 100 > lets[-2] and lets[-1] <= 2 * lets[-2]
+    assert max((1 + c.u[-1]) * c.let_crit for c in columns) <= 200 * (1 + 1e-9)
+    assert study.StrikeCircuit.highest_let <= 200 * (1 + 1e-9)
+
+
+def test_a_wall_next_to_a_load_with_no_upset_stays_pending(inverter, monkeypatch):
+    # LET 10 up to 30 fF and no upset below LET 200 above it
+    def wall(load):
+        return s.charge_from_let(10.0 if load <= 30 * FF else 400.0, 1.5)
+    job = built(inverter, monkeypatch, wall)
+    assert job.has_charge and not job.has_width
+    assert "no upset below LET 200" in job.width_fail and "after 5 levels" in job.width_fail
+    ((key, _),) = job.pending_rows()
+    assert key.startswith("asqcrit:width_table:")
+    assert max(job.levels.values()) == 5
+    assert study.StrikeCircuit.highest_let <= 200 * (1 + 1e-9)
+
+
+def test_a_strike_above_let_200_is_refused_and_never_run(inverter):
+    circuits, case = inverter
+    sc = circuits[(INV, "dexp")]
+    with pytest.raises(study.StudyError, match="outside the study's range up to LET 200"):
+        sc.point(case.state, case.junction, s.charge_from_let(200.01, 1.5), 2 * FF, case.rest_high)
+    runner = FunctionRunner(smooth)
+    items = [study.Width(case, "dexp", 2 * FF, s.charge_from_let(let, 1.5)) for let in (50.0, 200.01)]
+    with pytest.raises(study.StudyError):
+        study.run_widths(runner, circuits, items)
+    assert runner.points == 0
+    sc.point(case.state, case.junction, s.charge_from_let(200.0, 1.5), 2 * FF, case.rest_high)
+
+
+def test_a_column_whose_extension_lies_above_let_200_is_refused():
+    assert t.column_nodes(99.0, 49.6)[-1] == pytest.approx(100 / 49.6 - 1)
+    with pytest.raises(t.TableError, match="above 200"):
+        t.column_nodes(101.0, 50.0)
+
+
+# -----------------------------------------------------------------------------
+# Forward-bias check at a quarter of the step
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("width, window", [
+    (50e-12, 2.5e-4), (40e-12, 2.5e-4), (39e-12, 0.005 * 2 / 39), (10e-12, 1e-3), (None, 2.5e-4)])
+def test_forward_bias_window(width, window):
+    assert tb.forward_bias_window(width) == pytest.approx(window, rel=1e-12)
+
+
+@pytest.mark.parametrize("width", [-1e-12, math.nan, 0.0, "10 ps"])
+def test_a_garbled_width_fails_the_window(width):
+    with pytest.raises(t.TableError):
+        tb.forward_bias_window(width)
+
+
+@pytest.mark.parametrize("scale, fault", [
+    (1.0, None), (0.999, "the lower point upset"), (1.001, "the upper point did not upset")])
+def test_forward_bias_check_outcomes(inverter, scale, fault):
+    circuits, case = inverter
+    runner = FunctionRunner(smooth)
+    runner.quarter_scale = scale
+    job = tb.Job(case, "dexp", 1.5)
+    tb.build(runner, circuits, [job], 20261222)
+    # the default hand charge drives the struck node past -0.7 V up to about 5 fF
+    marked = [c for c in job.bias_checks]
+    assert marked and all(c.window == pytest.approx(tb.forward_bias_window(c.width)) for c in marked)
+    assert runner.quarter_points >= 2 * len(marked)
+    if fault is None:
+        assert job.has_width and not job.pending_rows()
+        assert all(c.outcome() is None for c in marked)
+        return
+    assert all(c.outcome() == fault for c in marked)
+    assert not job.has_charge and job.charge_errors == [] and job.width_errors == []
+    ((key, why),) = job.pending_rows()
+    assert key == f"asqcrit:charge_table:{case.name}.dexp.{CORNER}"
+    # the shift is the quarter step's 0.1%, less the first search's resolution of 0.01%
+    first = min(marked, key=lambda c: c.load)
+    assert why.startswith(f"forward-bias check at {first.load * 1e15:.4g} fF failed ({fault})")
+    moved = float(why.split("moves by ")[1].split("%")[0])
+    assert moved == pytest.approx((scale - 1) * 100, abs=0.011)
+    over = float(why.split("quarter of the step, ")[1].split(" of its window")[0])
+    assert over == pytest.approx(abs(moved) / 100 / first.window, abs=0.006)
+
+
+def test_a_marked_charge_with_no_peak_fails_the_check(inverter):
+    circuits, case = inverter
+    job = tb.Job(case, "dexp", 1.5)
+    tb.build(FunctionRunner(smooth), circuits, [job], 20261222)
+    del job.struck[min(job.charges)]
+    with pytest.raises(t.TableError, match="peak .* was not recorded"):
+        tb.check_forward_bias(FunctionRunner(smooth), circuits, [job])

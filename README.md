@@ -59,16 +59,24 @@ files are results and are not.
 | `reports/run_record.json` | command, date, seed, corners, cells, point count, cache hits, points repeated within the run, garbled cache entries, wall time and cores |
 | `tables/CORNER/CASE.json` | critical charge against load, with the struck node's peak, trough and overdrive mark at each, and width against overdrive and load, for both models |
 
-A lookup file answers a query by LET (MeV cm2/mg) and load (fF). Below the critical LET the
-answer is "no upset":
+A lookup file answers a query by LET (MeV cm2/mg) and load (fF) for one current model
+(`--model`, default `dexp`, the double exponential), and the answer names the model and the
+corner. Below the critical LET the answer is "no upset":
 
     .venv/bin/asqcrit lookup tables/tt_025C_1v80/inputiso1p_1.A0_SLEEP0.a_68_297_n.json --model bias --let 20 --load 3
 
 The critical charge is searched up to the charge of LET 200 (twice the study's highest LET),
-and a load with no upset there is a result. Such loads lie above the ones that upset, because
-the critical LET rises with load. The critical-charge table then ends at the last load that
-upsets or, where that load's critical LET lies below 100, at the load where LET 100 stops
-upsetting (found to 1%), and the lookup answers "no upset" above it. A case with no
+and a load with no upset there is a result. No strike of the study goes above that charge.
+Loads with no upset lie above the ones that upset, because the critical LET rises with load.
+Where the critical LET passes 100 between two loads of the grid and the upper one has no
+upset, the load where LET 100 stops upsetting is found to 1%, and both ends of that search get
+a critical charge. The critical-charge table ends at the last load that upsets, and the lookup
+answers "no upset" above it. The width columns hold the loads whose critical LET lies below
+100, and the first load above them, whose critical LET lies between 100 and 200, closes the
+table with a column from u = 0.005 up to the overdrive where the column below it ends. Where
+the critical LETs of two neighbouring columns differ by more than two, loads are inserted at
+their log midpoint, at most five levels deep, so that no column's nodes lie above LET 200; a
+table whose gap stays open is not written. A case with no
 upset below LET 200 at any load answers "no upset" everywhere, and a case whose critical LET
 lies above 100 at every load has a critical-charge table only, so its lookup answers "no
 upset" up to LET 100. Between the nodes the critical charge is interpolated as log Q against
@@ -82,7 +90,10 @@ struck node went past VDD + 0.7 V or below -0.7 V is marked "past forward bias" 
 side-by-side table, in the lookup file (`past_forward_bias` at each load of the charge
 table) and in `reports/study.md`. Such a node lies beyond the forward bias of the junction
 that the strike crosses, which would clamp it in silicon, so the critical charge rests on a
-node voltage that the cell would never reach. The figure itself is given as simulated. The double exponential does this on inputiso1p_1 with A = 0 and
+node voltage that the cell would never reach. The figure itself is given as simulated. Every
+marked critical charge is checked at a quarter of its model's step with two runs, just below
+and just above it by the charge shift that would move the width at u = 0.005 by half its
+bound, and a table whose check fails is not written (doc/strike.rst, section 4). The double exponential does this on inputiso1p_1 with A = 0 and
 SLEEP = 1 through a_150_297#, where the bias-dependent model, which stops collecting as the
 junction loses its reverse bias, gives no upset.
 
