@@ -231,6 +231,8 @@ def corner_summary(cases: list) -> list[dict]:
             "gap_tables": sum(bool(j.gap_loads) for j in jobs),
             "bias_checks": sum(len(j.bias_checks) for j in jobs),
             "bias_failed": sum(bool(c.outcome()) for j in jobs for c in j.bias_checks),
+            "bias_points": sum(2 + (len(c.search.search.history) if c.search else 0)
+                               for j in jobs for c in j.bias_checks),
         })
     return rows
 
@@ -294,10 +296,10 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
               f"each corner. The highest LET of any strike in the run was {record['highest_strike_let']:.4g} "
               "(the ceiling is 200).", "",
               "| corner | loads inserted by the gap rule | tables with inserted loads | forward-bias checks | "
-              "checks failed |", "|---|---|---|---|---|"]
+              "checks failed | runs at a quarter of the step |", "|---|---|---|---|---|---|"]
     for row in summary:
         lines.append(f"| {row['corner']} | {row['gap_loads']} | {row['gap_tables']} | {row['bias_checks']} | "
-                     f"{row['bias_failed']} |")
+                     f"{row['bias_failed']} | {row['bias_points']} |")
     failed = [(key, why) for j in jobs for key, why in j.pending_rows()]
     lines += ["", "Tables that were not written stand on signoff/pending with the rows below."
               if failed else "Every table was written.", ""]
@@ -312,9 +314,9 @@ def write_study(cases: list, folder: Path, command: str, record: dict) -> None:
     tops = sorted(f"{j.name} at {j.case.corner} above {j.quiet_above * 1e15:.4g} fF"
                   for j in jobs if j.has_charge and j.quiet_above is not None)
     if tops:
-        lines += ["", "No upset up to LET 100 above the last load of the critical-charge table, which is "
-                  "the load where LET 100 stops upsetting (to 1%) or a load whose critical LET lies above "
-                  "100: " + ", ".join(tops) + "."]
+        lines += ["", "No upset up to LET 100 above the last load of the critical-charge table, the last load "
+                  "that upsets below LET 200, above which the load grid or the load search for LET 100 found "
+                  "no upset below LET 200: " + ", ".join(tops) + "."]
     lines += ["", *forward_lines(cases)]
     beyond = sorted(f"{j.name} at {j.case.corner}" for j in jobs if j.beyond)
     if beyond:

@@ -202,21 +202,108 @@ The struck-node peak was compared with ngspice's own ``meas tran max`` and ``mea
 on the same deck (a_150_297# at 300 fC, below the critical charge, tt_025C_1v80) in
 ``test_struck_node_peak_matches_ngspice_meas_max``, which holds them within 1 mV.
 
-4 Limits
+4 Table edges
+=============
+
+No strike of the study goes above the charge of LET 200, and a strike asked above it fails
+before any run. The width table keeps three rules at its edges, where the critical LET
+climbs steeply with load.
+
+- Where the critical LETs of two neighbouring loads differ by more than two, and the lower
+  one upsets below LET 100, a load is inserted at their log midpoint and its critical
+  charge is searched. A load with no upset below LET 200 counts as above 200. Insertion
+  goes at most five levels of halving deep, and a gap that stays open leaves the width
+  table out, on the pending list with the two critical LETs.
+- Where LET 100 stops upsetting between two loads of the grid and the upper one has no
+  upset, that load is found to 1% by bisection on load, and both ends of the bisection get
+  a critical charge. The critical-charge table ends at the last load that upsets.
+- The columns hold the loads whose critical LET lies below 100. The first load above them,
+  whose critical LET lies between 100 and 200, closes the table with a column from u = 0.005
+  up to its extension node (the overdrive where the column below it ends), so every query
+  up to LET 100 between the two finds a column on both sides. The extension node lies at
+  LET 100 times the ratio of the two critical LETs, at most LET 200. Playback adds a point
+  at u = 0.007 between the last column below LET 100 and the load where u = 0.007 reaches
+  LET 100.
+
+Every critical charge that drove its struck node past forward bias (section 3) is checked at
+a quarter of its model's step. The window is the charge shift that moves the width at
+u = 0.005 by half its bound, 0.005 times the larger of 5% and 2 ps over that width (0.025%
+for widths of 40 ps and more), and 0.025% where the table holds no width at that load. Two
+runs lie the window less the search resolution (0.01%) below and above the charge, and the
+lower must not upset while the upper must. A table with a charge that fails is not written.
+That charge is searched again at the quarter step to 0.001%, and the table stands on the
+pending list with the shift in percent and over its window.
+
+The figures below come from the full study (``make study`` on commit 42dcde6, 2026-12-24,
+4 workers on 4 cores, 70.8 min, 189338 points simulated and none from the cache). The
+committed reports were written again from that run's cache by the next commit, whose report
+writer adds the count of runs at a quarter of the step; every table, row and figure came out
+the same. The width tables that could be written are those of the cases that upset, are not
+latched and do not lie above LET 100 at every load. The study of bc19d1f, before these
+rules, is given for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - width tables written, bc19d1f
+     - width tables written, now
+     - could be written
+     - loads inserted (tables)
+     - forward-bias checks
+     - checks failed (tables left out)
+   * - tt_n40C_1v80
+     - 61
+     - 65
+     - 72
+     - 60 (19)
+     - 61
+     - 36 (8)
+   * - tt_025C_1v80
+     - 66
+     - 68
+     - 74
+     - 60 (19)
+     - 130
+     - 33 (8)
+   * - tt_125C_1v80
+     - 70
+     - 71
+     - 74
+     - 55 (18)
+     - 148
+     - 24 (7)
+
+The highest LET of any strike was 200, reached by critical-charge searches that end at the
+ceiling with no upset; finding 33 of the second design review reports width nodes up to
+LET 1896 in the study of bc19d1f (57 of 1367 columns above LET 200). Every gap
+closed within five levels. Every table left out by the forward-bias check is a double
+exponential table, and ``reports/study.md`` and ``signoff/pending`` list each with its shift.
+The largest shifts lie on the latch (inputisolatch_1, a_193_47#, up to 1.16% at 1 fF, 46 of
+a window of 0.025%) and on isobufsrc_4 with A = 1 and SLEEP = 1 (a_419_21#, 1.89% at 1 fF).
+inputiso1p_1 with A = 0 and SLEEP = 1 through a_150_297# moves by 0.23% at 1 fF at
+tt_025C_1v80 (4.59 of its window) and is left out. isobufsrc_1 with A = 0 and SLEEP = 0
+through a_74_47#, whose table was lost to ngspice failures at 29 and 36 pC before, is now
+written at tt_125C_1v80 and left out at tt_n40C_1v80 and tt_025C_1v80 by the check (0.89
+and 1.00 of its window).
+
+The checks ran 1925 strikes at a quarter of the step (603, 708 and 614 at the three
+corners), 1.0% of the study's points, each with four times the time points of a strike at
+the model's step. The full study grew from 178327 points (bc19d1f) to 189338.
+
+5 Limits
 ========
 
-The double exponential's critical charge through a_150_297# does not converge with the step.
-From 1 ps to 0.25 ps it moves by 0.23, 0.80 and 0.15% at 1, 2 and 10 fF at tt_025C_1v80 (and
-by 1.24% from 0.5 ps to 0.125 ps at 2 fF), and by 0.15% at 50 fF at tt_125C_1v80, where it
-holds the bound at 1 to 10 fF. The node is then
-driven far past the rail (7.43 V at tt_025C_1v80 and 2 fF), and the figure is marked. The case stands on the
-pending list with these figures.
+A critical charge that fails the forward-bias check is not written, so only the marked
+charges that hold at a quarter of the step stand in the tables. The check judges two points
+of each charge, not the width columns above it, whose step error the step_convergence row
+and playback bound on the unmarked cases only.
 
 The chain's strikes keep a plain step of 1 ps under both models, so that its bench does not
 lengthen. Its captures lie far above the critical edge, and the step's effect on its decoded
 widths was not measured.
 
-5 Cost
+6 Cost
 ======
 
 The cost was measured on the CI strike sample, as ``python3 -m asqcrit bench strike --cell

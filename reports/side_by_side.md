@@ -1,6 +1,6 @@
 # Critical charge and generated pulse width under both current models
 
-Made by `asqcrit study --workers 6`. Load 2 fF, strike at 100 ps, collection depth 1.5 um.
+Made by `asqcrit study`. Load 2 fF, strike at 100 ps, collection depth 1.5 um.
 Steps: dexp at a maximum step of 1 ps, bias at a maximum step of 1 ps with a time point every 0.25 ps for 20 ps from the strike.
 Critical charge is the least deposited charge that moves the output across VDD/2.
 The difference is that of the bias-dependent model from the double exponential.
