@@ -174,7 +174,8 @@ def figure_name(case, model_name: str) -> str:
 
 # cells that a bench reads beyond the one named on its command line
 BENCH_CELLS = {"step_convergence": sorted({cell for cell, _, _ in cv.CASES.values()}),
-               "mapped_path":      [c for c in PLAIN if not lib_cell(c).netlist]}
+               # the combinational kit cells, which ABC maps to; it leaves the latch alone
+               "mapped_path":      [c for c in PLAIN if not lib_cell(c).netlist and not lib_cell(c).latch]}
 
 BENCHES = {
     "let_to_charge":     let_to_charge,

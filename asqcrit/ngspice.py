@@ -104,7 +104,9 @@ def _measure_capture(traces: dict, args: dict) -> dict:
 MEASURES = {"strike": _measure_strike, "charge": _measure_charge, "op": _measure_op,
             "chain_delay": _measure_chain_delay, "chain_pass": _measure_chain_pass,
             "capture": _measure_capture, "liberty_arc": lm.arc_run, "liberty_leakage": lm.leakage_run,
-            "liberty_charge": lm.charge_run}
+            "liberty_charge": lm.charge_run, "liberty_enable": lm.enable_run,
+            "liberty_constraint": lm.constraint_run, "liberty_latch_leakage": lm.latch_leakage_run,
+            "liberty_last": lm.last_run}
 
 
 def measure_point(point: Point, traces: dict) -> dict:
@@ -197,6 +199,17 @@ def _check_liberty_arc(figures: dict, args: dict) -> str | None:
     return None
 
 
+def _check_liberty_enable(figures: dict, args: dict) -> str | None:
+    fault = _check_liberty_arc(figures, args)
+    if fault:
+        return fault
+    return _fields(figures, {"close_charge": "number"})
+
+
+def _check_liberty_constraint(figures: dict, args: dict) -> str | None:
+    return _fields(figures, {"passed": "flag", "worst": "number", "at": "number"})
+
+
 def _check_liberty_leakage(figures: dict, args: dict) -> str | None:
     return _fields(figures, {"power": "number"})
 
@@ -212,7 +225,9 @@ def _check_liberty_charge(figures: dict, args: dict) -> str | None:
 CHECKS = {"strike": _check_strike, "charge": _check_charge, "op": _check_op,
           "chain_delay": _check_chain_delay, "chain_pass": _check_chain_pass, "capture": _check_capture,
           "liberty_arc": _check_liberty_arc, "liberty_leakage": _check_liberty_leakage,
-          "liberty_charge": _check_liberty_charge}
+          "liberty_charge": _check_liberty_charge, "liberty_enable": _check_liberty_enable,
+          "liberty_constraint": _check_liberty_constraint, "liberty_latch_leakage": _check_liberty_leakage,
+          "liberty_last": _check_op}
 
 
 def check_figures(point: Point, figures) -> str | None:

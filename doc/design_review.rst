@@ -19,7 +19,7 @@ while the strike step and the overdrive mark were built, cases BS to CA while th
 Liberty of the five lpflow cells and the stage was built, and cases CB to CF while the
 mapping of a design to the written library and its timed path were built, and cases CG to
 CM, findings 33 to 39 of the second review, while the edges of the strike tables were
-repaired. A case whose part is not built yet carries its rule here and stands on
+repaired, and cases CN to CT while the latch joined the Liberty. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -960,3 +960,63 @@ repaired. A case whose part is not built yet carries its rule here and stands on
      - The window is 0.005 times the larger of 5% and 2 ps over the width at u = 0.005, and
        the points lie the window less the search resolution from the charge.
      - ``test_forward_bias_window``
+   * - CN
+     - A DC sweep from the open latch, meant to carry its stored level into each closed
+       leakage state, lost it: ngspice's sweep points fell to either state (Q read 1.8 V and
+       0 V in turn along one sweep), so two of six states failed their stored-level check.
+     - high
+     - A transient writes each state, and the state's operating point starts from a
+       ``.nodeset`` of every node of the cell at the transient's last voltages. The point
+       fails unless Q stands at the stored level.
+     - ``test_a_leakage_point_holding_the_wrong_level_fails``; the leakage tests of
+       ``tests/test_latch_power.py``
+   * - CO
+     - A ``.nodeset`` of the open latch's voltages (D at the level to store) did not hold
+       either: released, the first Newton steps flipped the loop in both states that store 0.
+     - high
+     - As CN: the nodeset takes the voltages of a transient that reached the state itself.
+     - as CN
+   * - CP
+     - Constraint runs with edges whole picoseconds apart and a largest step of exactly 1 ps
+       failed with "Timestep too small" (1.25e-24 s) at the end of an edge, for the pulse
+       width at a 1.5 ns slew; the failure moved with the edge and went away when the ramp
+       was 0.1 fs longer, so ngspice's summed time fell a sliver short of the edge.
+     - medium
+     - The searches take steps of at most 0.997 ps and the check 0.249 ps, which divide no
+       gap between edges. A run that fails still fails its search, with no value.
+     - the 640 constraint runs of ``make liberty``; ``test_ten_percent_short_check_at_one_point``
+   * - CQ
+     - The pulse width's SLEEP_B must follow the lower of a rising and a falling edge where
+       they overlap (a 1.5 ns slew with a pulse under 2.5 ns), which one PWL source cannot
+       give with times set by parameters.
+     - medium
+     - Two PWL sources and a behavioural source that takes the lower of them, smoothed over
+       1 mV (at most 0.5 mV off where they meet).
+     - ``test_the_pulse_is_w_wide_between_its_crossings``; the pulse-width searches
+   * - CR
+     - The written hold is the least passing time within 0.244 ps, so the check's second
+       simulation passes at it by a hair: Q came 9.92% and 9.97% of VDD off its level at the
+       written holds of tt_025C_1v80, against the limit of 10%. Another corner may fall just
+       over and leave its table out.
+     - low
+     - None: the criterion is the datasheet's, and a guard added to the written value would
+       no longer be the value that the search found. A table that misses is left out and
+       listed, never widened.
+     - the constraint check of ``make liberty``
+   * - CS
+     - The project's leakage is taken at gmin = 1e-12 S, and for the latch that conductance
+       carries most of it: signoff's run gives 31.39 pW for D, SLEEP_B and Q high at that
+       gmin and 7.336 pW at 1e-15 S; the kit's table holds 4.08 pW there.
+     - medium
+     - None in this change: the definition holds for every cell, signoff compares it at its
+       configured gmin, and a change of gmin is a change of every cell's leakage, to be
+       made with its own review. Stated in the Liberty datasheet, section 4.
+     - signoff's leakage items of ``signoff/lpflow.toml``, which print both gmins
+   * - CT
+     - An input edge that moves no output spends energy in no table: the latch's closing
+       edge of SLEEP_B, and likewise the side inputs of the combinational cells. The kit
+       writes such energy as input-pin internal power.
+     - medium
+     - None in this change: internal power is written as for the combinational cells (one
+       table a related pin and output edge). Stated in the Liberty datasheet, section 3.
+     - none; a row for input-pin power is to come with that table

@@ -45,6 +45,12 @@ tt_025C_1v80 in CI, after it has been characterised afresh.
      - Y = (!A)
      - A to Y
      - the kit's
+   * - sky130_fd_sc_hd__lpflow_inputisolatch_1
+     - D (isolation data), SLEEP_B (isolation enable, ``clock``), Q
+     - ``latch ("IQ","IQ_N")``, data_in D, enable SLEEP_B; Q = IQ
+     - D to Q (combinational, with SLEEP_B high), SLEEP_B to Q (rising_edge); setup_falling
+       and hold_falling on D, min_pulse_width on SLEEP_B (section 4)
+     - the kit's; its 3 x 3 constraint grid
    * - asqcrit_stage
      - A, EN, EN_B, Y (readout Q left open)
      - Y = (!A) in the pass state, EN high and EN_B low
@@ -56,7 +62,8 @@ VPB, VGND primary_ground with bias pin VNB, VPB nwell, VNB pwell) and, on clkinv
 KAPWR as backup_power, with its signal pins related to KAPWR and ``always_on``. Every pin
 names its related_power_pin and related_ground_pin, and every output its power_down_function.
 The isolation cells carry ``is_isolation_cell`` and the isolation data and enable pin
-attributes. The stage carries ``dont_use``. In its signoff entry it has ``legal = "EN &
+attributes. The latch carries its ``latch`` group, ``clock : true`` on SLEEP_B and
+``related_output_pin : "Q"`` on its pulse width, as the kit's does. The stage carries ``dont_use``. In its signoff entry it has ``legal = "EN &
 !EN_B"`` and ``bias = {Q = "open"}``, since its readout Q is no Liberty pin, and in every
 characterisation run Q is left open as well. Areas come from the kit's LEF (SIZE); the stage
 has no layout and no area.
@@ -65,7 +72,8 @@ Only these values are read from the shipped ``sky130_fd_sc_hd__tt_025C_1v80`` Li
 the liberty-parser package, at every corner: the units, the input and output delay
 thresholds, the slew thresholds and ``slew_derate_from_library``, the normalized driver
 waveform (``ramp``), ``default_max_transition``, and the index grid and max_capacitance of
-each kit cell's output. No table value is read from it. The voltage_map, the operating
+each kit cell's output, and the index of the latch's setup, hold and pulse-width tables (the
+related and constrained pin transitions 0.01, 0.5 and 1.5 ns). No table value is read from it. The voltage_map, the operating
 conditions and the nom_* values are written from the corner (architecture section 2.1), so
 that a file for ss_100C_1v60 states 1.6 V and 100 C.
 
@@ -92,6 +100,16 @@ configured gmin gave the same figures to four digits.
 - timing_sense follows the measured polarity of the output against the input over all side
   states: positive_unate, negative_unate, or non_unate where they disagree.
 
+The latch's D arc is run in the same way with SLEEP_B held high, where the latch is open
+and Q follows D. Its SLEEP_B arc is an edge, and one transient serves both of its senses:
+SLEEP_B starts high with D low and falls (the latch stores 0), D rises, SLEEP_B rises (Q
+rises: the first window), falls (the latch stores 1), D falls, and SLEEP_B rises again (Q
+falls: the second window). Every edge follows the driver waveform at the point's slew, and
+each edge that moves no output is followed by 1 ns of quiet time. A run fails when Q has not
+held its stored 1 up to the second opening, when either window's output does not go from one
+rail to the other, or when the enable does not rise in both. The timing group of SLEEP_B is
+``rising_edge`` and non_unate, by the same measured polarity.
+
 Each arc starts on its cell's grid: the kit's 7 by 7 grid (input transition 0.01 to 1.5 ns,
 load 0.0005 pF to the cell's max_capacitance) for the kit cells. The stage has a grid of its
 own, seven loads spaced evenly on a log scale from 0.0005 pF to the load at which its output
@@ -111,7 +129,7 @@ is left out of the written file and printed with its worst error, and must stand
 liberty`` (``--pending signoff/pending``) fails on an arc left out with no row and on a row
 whose arc was written. None was left out at tt_025C_1v80.
 
-The grids of tt_025C_1v80 are given below, from the run of section 4 (the kit's 7 by 7
+The grids of tt_025C_1v80 are given below, from the run of section 5 (the kit's 7 by 7
 grid, or the stage's own, and the points added; slews in ns, loads in pF).
 
 .. list-table::
@@ -169,16 +187,65 @@ grid, or the stage's own, and the points added; slews in ns, loads in pF).
    * - EN and EN_B capacitance of the stage
      - the same charge over swing, from a run of their own in which both leave the pass
        state together at the least slew and come back, with A low
+   * - SLEEP_B capacitance of the latch
+     - rise: the charge over VDD of both opening edges of its run at the least slew and load
+       (the greater); fall: that of the closing edge between them, which moves no output
    * - leakage_power, cell_leakage_power
      - power that every source gives, supplies and inputs, at the operating point of one
        input state, at gmin = 1e-12 S; one group for every state that the cell allows, and
-       the cell's figure is their mean
+       the cell's figure is their mean. The latch has six states: D and SLEEP_B with Q = D
+       while it is open, and Q = 0 and Q = 1 for each D while it is closed. An operating point
+       alone cannot choose the stored level, so a transient writes it first (SLEEP_B falls
+       with D at the level to store, then D moves to its own level, with 2 ns of settling
+       after each 10 ps edge), and the operating point starts from a ``.nodeset`` of every
+       node of the cell at the transient's last voltages, which ngspice holds for a first
+       pass and then releases. The point fails unless Q stands within 2% of VDD of the stored
+       level there.
    * - rise_power, fall_power
      - energy that every supply gives from the start of the input edge that moves the output
        in that sense to the start of the next edge (or the end), less the supplies' settled
        power over that time, less C_load VDD^2 where the output rises; taken from the side
        state whose delay the table holds. A negative fall_power is kept as measured: on
        clkinvkapwr_8 the input's rise pushes charge back into KAPWR through the PMOS gates.
+       For the latch's SLEEP_B the windows are the two openings, each to the start of the
+       closing edge that follows it (or the end); the energy of a closing edge, which moves
+       no output, is in no table, and neither is that of any input edge that moves no output
+       in any cell.
+   * - setup_falling of D against SLEEP_B (rise_constraint: D rises; fall_constraint: D falls)
+     - the least time from D's 50% crossing to SLEEP_B's falling 50% crossing at which the
+       latch stores D's new level: Q lies within 10% of VDD of it at every sample from 2 ns
+       after the later of the two crossings to 0.5 ns after that. D starts at the other
+       level with the latch open. Negative where D may come after SLEEP_B's crossing.
+   * - hold_falling of D against SLEEP_B
+     - the least time from SLEEP_B's falling 50% crossing to D's 50% crossing at which the
+       latch keeps the level that D had: Q lies within 10% of VDD of it at every sample of
+       the run, to 2.5 ns after the later crossing. Negative where D may move before
+       SLEEP_B's crossing.
+   * - min_pulse_width of SLEEP_B high (rise_constraint)
+     - the least time from SLEEP_B's rising 50% crossing to its falling 50% crossing at which
+       the latch, storing the other level, takes D's level and keeps it: Q lies within 10% of
+       VDD of D's level at every sample from 2 ns after the falling crossing to 0.5 ns after
+       that; the greater of D = 0 and D = 1. Where the two edges overlap, SLEEP_B follows the
+       lower of them, smoothed over 1 mV (at most 0.5 mV off, where they meet), so that the
+       source adds no corner of its own to the step control.
+   * - constraint search
+     - bisection on that time from a bracket of -1 to +1 ns (pulse width: 0 to 2 ns). Both
+       ends are run first; the end with more time must pass and the other fail, or the
+       search fails and no library is written. Then 13 halvings, and the end that passed is
+       written: it lies at most 0.244 ps (the bracket over 2^13) above the least passing
+       time. Each run loads Q with 0.0005 pF (the delay grid's least load) and takes time
+       steps of at most 0.997 ps: at exactly 1 ps, edges placed whole picoseconds apart left
+       ngspice's summed time 1.25e-24 s short of an edge ("Timestep too small"). A search
+       takes 15 runs; there are 42 (setup and hold of both D edges at the 9 grid points,
+       and the pulse width of both levels at 3 slews), 630 runs, and 10 more for the check.
+   * - constraint check
+     - at the grid's middle point (SLEEP_B and D at 0.5 ns), for setup and hold of both D
+       edges and for the pulse width of the data level that sets the written value, a
+       second simulation at a quarter of the time step (0.249 ps) passes by the criterion
+       at the written value and fails 10% short of it (the value less 10% of its size: less
+       time, whatever its sign). A table whose check misses is left out of the file and must
+       stand on ``signoff/pending`` as ``asqcrit:liberty:arc:CELL/PIN.KIND_EDGE/CORNER`` with
+       its figures, as an arc does.
 
 The energy split between the two edges is the project's own; signoff compares their sum at
 one point within a factor of 1.35. Pin capacitance and leakage are compared by signoff
@@ -187,13 +254,127 @@ datasheet does not claim it as checked by signoff; ``tests/test_liberty.py`` com
 charge with a run whose edges are ten times slower, integrated by ngspice's own ``meas``,
 within 3%.
 
-4 Figures
+4 The latch
+===========
+
+sky130_fd_sc_hd__lpflow_inputisolatch_1 is open while SLEEP_B is high and stores D when
+SLEEP_B falls. Its tables are those of section 3, and its constraints are searched and
+checked as section 3 defines them. The figures below come from ``make liberty`` pinned to
+two cores on 2026-12-24, on the tree of the change that added the latch, whose library
+``signoff run signoff/lpflow.toml`` then judged with SIGNOFF PASS; the same run's
+``characterisation.md`` holds every table (``reports/liberty_tt_025C_1v80.md``).
+
+.. list-table:: tt_025C_1v80, SLEEP_B and D slews of 0.5 ns (the check's grid point), ps
+   :header-rows: 1
+
+   * - constraint
+     - written
+     - Q off its level there (second simulation)
+     - 10% short
+     - Q off its level there
+   * - setup_falling, D rises
+     - -63.5
+     - 0.00%
+     - -69.8
+     - 100.00%
+   * - setup_falling, D falls
+     - 229.2
+     - 0.00%
+     - 206.3
+     - 100.00%
+   * - hold_falling, D rises
+     - 79.8
+     - 9.92%
+     - 71.9
+     - 28.62%
+   * - hold_falling, D falls
+     - -192.1
+     - 9.97%
+     - -211.4
+     - 38.28%
+   * - min_pulse_width, SLEEP_B high (D = 0, the greater)
+     - 158.4
+     - 0.00%
+     - 142.6
+     - 100.00%
+
+Every check holds: the latch passes by the criterion (at most 10% of VDD off) at the written
+value and fails 10% short of it. The setups and the pulse width are a cliff: Q either takes
+the level or keeps the other one. A hold is a glitch on Q that grows as D moves earlier, so
+its written value passes by a hair (design review case CR). ``tests/test_latch_hand.py``
+runs a bisection written by hand in ngspice's own control language on its own deck
+(straight ramps, ``meas`` of the least Q over the window) for the setup of a rising D at
+this point: it finds -63.477 ps, the same grid step as the search's. signoff judges the
+constraints at SLEEP_B 0.5 ns and D 0.01 ns: the cell worked at 1.05 times each written
+value and was disturbed 30% short of it, for both setups (71.5 and -155.5 ps), both holds
+(163.1 and -42.0 ps) and the pulse width at 0.01 ns (167.0 ps). The constraints lie 23.6%
+from the kit's at the median, a figure that signoff reports and does not judge, since the
+definitions differ (the kit's tables carry ``violation_delay_degrade_pct : 10``).
+
+The whole grid, in ps (rows: SLEEP_B slew; columns: D slew 0.01, 0.5 and 1.5 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - table, SLEEP_B slew
+     - 0.01 ns
+     - 0.5 ns
+     - 1.5 ns
+   * - setup, D rises, 0.01 / 0.5 / 1.5 ns
+     - 4.6 / -155.5 / -333.0
+     - 110.1 / -63.5 / -252.4
+     - 171.9 / -2.2 / -196.0
+   * - setup, D falls
+     - 172.4 / 71.5 / -22.0
+     - 333.0 / 229.2 / 117.4
+     - 572.5 / 459.7 / 337.9
+   * - hold, D rises
+     - 4.4 / 163.1 / 338.9
+     - -91.3 / 79.8 / 267.8
+     - -139.4 / 32.7 / 224.9
+   * - hold, D falls
+     - -132.8 / -42.0 / 49.6
+     - -289.6 / -192.1 / -81.3
+     - -511.5 / -405.0 / -284.2
+
+The pulse width at SLEEP_B slews of 0.01, 0.5 and 1.5 ns is 56.4, 93.3 and 17.1 ps for
+D = 1 and 167.0, 158.4 and 127.0 ps for D = 0, and the greater is written. At 1.5 ns the
+edges overlap, and a pulse whose crossings lie 17 ps apart still spends about 0.5 ns above
+40% of VDD, which writes a 1.
+
+Both arcs of the latch kept the kit's 7 by 7 grid with no point added. signoff's worst
+latch item is the SLEEP_B to Q fall transition between grid points (0.2024 ns, 2.372 fF):
+table 51.19 ps, ngspice 52.37 ps, 0.45 of the bound of 5% or 2 ps. Its delays and slews
+lie 15.6% from the kit's at the median, the furthest of the seven cells (the kit is slower).
+
+Leakage by state is 31.4 pW where Q stores 1 and 32.7 pW where it stores 0, whatever D and
+SLEEP_B are, because at gmin = 1e-12 S the solver's conductances across the junctions carry
+most of it: signoff's own runs give 31.39 pW at that gmin and 7.336 pW at 1e-15 S for D,
+SLEEP_B and Q high (design review case CS). ``tests/test_latch_power.py`` holds the two
+states that an operating point alone cannot keep (the latch closed on D's other level) in a
+transient of its own for 1 ms and averages the power over its last 0.1 ms: 32.7398 and
+31.4004 pW, against 32.7396 and 31.4004 pW (within 1% is required). The average needs about
+100 us to settle, because D's edge pushes the node between two closed transistors past the
+rail, and it drains back through leakage alone; the operating point has no such history.
+At gmin = 1e-15 S the same hold gives 8.32 and 7.38 pW. The same file integrates the supply
+power of the enable run at 0.01 ns and 0.0005 pF with ngspice's own ``meas ... integ`` at a
+quarter of the time step, with 2 ns of settling: 16.9422 fJ where Q rises and 16.2616 fJ
+where it falls, against 16.9421 and 16.2602 fJ from the project's run of that point (within
+1% is required; C_load VDD^2 is 1.62 fJ of the first).
+Pin capacitance is 1.285 / 1.247 fF on D (rise / fall, with the latch open) and
+1.235 / 1.234 fF on SLEEP_B.
+
+The latch adds 824 runs to a library of tt_025C_1v80 (640 of them for the constraints),
+about 3.7 core-minutes; the library took 7.7 core-minutes and 250 s on two cores in all,
+against 4.0 core-minutes before.
+
+5 Figures
 =========
 
-The figures below come from the ``.ci/run`` of commit b4dffc6 on 2026-12-24, pinned to two
-cores on a clean clone (``make liberty``, then ``signoff run signoff/lpflow.toml``, which
-ended SIGNOFF PASS). The characterisation is deterministic: a later commit that changes no
-deck, measurement or grid rule gives the same tables.
+The figures below come from ``make liberty`` pinned to two cores on 2026-12-24, on the tree
+of the change that added the latch, and from ``signoff run signoff/lpflow.toml`` on the
+library it wrote, which ended SIGNOFF PASS. The characterisation is deterministic: a later
+commit that changes no deck, measurement or grid rule gives the same tables.
 
 .. list-table::
    :header-rows: 1
@@ -201,27 +382,30 @@ deck, measurement or grid rule gives the same tables.
    * - figure
      - value
    * - median error of delays and slews against the kit's tables at tt_025C_1v80
-     - 11.9% (bound 25%); the kit's own tables are 14.1% off fresh ngspice on the same
-       netlists (architecture section 5.2)
+     - 12.4% (bound 25%; 11.9% before the latch joined); the kit's own tables are 14.1% off
+       fresh ngspice on the same netlists (architecture section 5.2)
    * - worst arc item over its bound (5% or 2 ps)
      - 0.48: isobufsrc_4, A to X, fall transition between points (0.2024 ns, 2.703 fF):
-       table 23.91 ps, ngspice 22.95 ps
+       table 23.91 ps, ngspice 22.95 ps; the latch's worst is 0.45 (section 4)
    * - worst arc item at a grid point
      - 1.39% (0.28 of the bound): isobufsrc_4, SLEEP to X, rise transition
    * - arc items
-     - 115 of 115 passed (40 between grid points)
+     - 142 of 142 passed (48 between grid points), with the latch's setups, holds, pulse
+       width, capacitances, leakage and energy
    * - runs
-     - 1663 transient and operating-point runs, 4.0 core-minutes, 128 s on two cores
-   * - planted fault (isobufsrc_4 restoring PMOS at twice its length)
-     - caught by arcs (A to X rise at 0.65 ns, 31.9 fF: table 499.4 ps, ngspice 309.8 ps);
-       the copy characterised again in 42 s, 384 runs, 1255 from the cache
+     - 2487 transient and operating-point runs, 7.7 core-minutes, 250 s on two cores
+   * - planted faults
+     - isobufsrc_4's restoring PMOS at twice its length: caught by arcs (A to X rise at
+       0.65 ns, 31.9 fF: table 499.4 ps, ngspice 309.8 ps); the latch's hold tables under
+       each other's edge of D, written from the cache: caught by arcs (hold of a rising D at
+       0.5 and 0.01 ns: the table gives -41.99 ps, and the cell still fails at -35.74 ps)
 
 The grids with the points added, the pin capacitances and the leakage of every state are in
 ``reports/liberty_tt_025C_1v80.md``. signoff's notes of the run: the stage has no kit table
 to be compared with, the EN and EN_B capacitances are not simulated by signoff, and
 capacitance, leakage and energy are compared only roughly (a factor of 1.35).
 
-5 Mapped design and its path
+6 Mapped design and its path
 ============================
 
 After writing each library, ``asqcrit liberty`` maps the design
@@ -301,7 +485,7 @@ bench about 4 s. A planted fault hands OpenSTA the load in fF where its commands
 the row fails with it (3652%). The mapped path is judged at tt_025C_1v80 alone, because CI
 characterises no other corner.
 
-6 Kit tables and corners
+7 Kit tables and corners
 ========================
 
 The kit ships sky130_fd_sc_hd tables at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 among
@@ -309,5 +493,4 @@ the project's corners, and none at tt_n40C_1v80 or tt_125C_1v80, so the referenc
 judges those three corners only and has nothing to compare at the other two. The stage has
 no kit table at any corner. ``asqcrit liberty --corners CORNER`` writes any corner of
 architecture section 2.1 with the tt header and the kit's grids; only tt_025C_1v80 is judged
-in CI, and the other corners, the latch and the extracted library stand on
-``signoff/pending``.
+in CI, and the other corners and the extracted library stand on ``signoff/pending``.

@@ -39,6 +39,7 @@ class LibCell:
     always_on:  bool = False
     dont_use:   bool = False
     open_ports: tuple[str, ...] = ()       # netlist ports that are no Liberty pin, left open
+    latch:      tuple[str, str] | None = None   # (data_in, enable) of a latch that is open while enable is high
 
     @property
     def short(self) -> str:
@@ -51,10 +52,17 @@ class LibCell:
         return tuple(p for p in self.inputs if p not in fixed)
 
     def value(self, levels: dict[str, int]) -> int:
+        """The output's level; a latch's comes from data_in while it is open and
+        from the stored level (levels[output]) while it is closed."""
+        if self.latch:
+            data, enable = self.latch
+            return int(levels[data] if levels[enable] else levels[self.output])
         return evaluate(self.function, levels)
 
     def states(self) -> list[dict[str, int]]:
         """Every input state that the held pins allow."""
+        if self.latch:
+            raise CellError(f"{self.name} is a latch: its states hold the stored level (leakage_states)")
         fixed = dict(self.held)
         free = self.switching
         out = []
@@ -64,10 +72,31 @@ class LibCell:
             out.append({p: levels[p] for p in self.inputs})
         return out
 
+    def leakage_states(self) -> list[dict[str, int]]:
+        """The states of the leakage groups: every input state of a combinational
+        cell, and for a latch every input state with the output's level, one while
+        it is open and two while it is closed (storing 0 and 1)."""
+        if not self.latch:
+            return self.states()
+        data, enable = self.latch
+        out = []
+        for bits in itertools.product((0, 1), repeat=2):
+            levels = dict(zip((data, enable), bits))
+            for stored in ((levels[data],) if levels[enable] else (0, 1)):
+                out.append({p: levels[p] for p in self.inputs} | {self.output: stored})
+        return out
+
     def side_states(self, pin: str) -> list[dict[str, int]]:
-        """States of the other inputs under which pin moves the output."""
+        """States of the other inputs under which pin moves the output. A latch's
+        data pin moves it while the latch is open; its enable moves it on an edge,
+        which is no side state (an edge arc of its own)."""
         if pin not in self.switching:
             raise CellError(f"{self.name}: {pin} is not a switching input")
+        if self.latch:
+            data, enable = self.latch
+            if pin == enable:
+                raise CellError(f"{self.name}: {pin} is the latch's enable, whose arc is an edge")
+            return [{enable: 1}]
         sides = []
         for state in self.states():
             if state[pin] != 0:
@@ -109,6 +138,7 @@ def evaluate(function: str, levels: dict[str, int]) -> int:
 
 
 def when(levels: dict[str, int]) -> str:
+    """A Liberty when condition: the pins at 1 plain, the pins at 0 negated."""
     return "&".join(p if v else f"!{p}" for p, v in levels.items())
 
 
@@ -124,6 +154,8 @@ CELLS = {c.name: c for c in (
             supplies=("KAPWR", "VGND", "VNB", "VPB", "VPWR"), always_on=True),
     LibCell("asqcrit_stage", ("A", "EN", "EN_B"), "Y", "(!A)", held=(("EN", 1), ("EN_B", 0)),
             netlist="asqcrit_stage.spice", dont_use=True, open_ports=("Q",)),
+    LibCell("sky130_fd_sc_hd__lpflow_inputisolatch_1", ("D", "SLEEP_B"), "Q", "IQ", isolation=("D", "SLEEP_B"),
+            latch=("D", "SLEEP_B")),
 )}
 
 PLAIN = tuple(CELLS)

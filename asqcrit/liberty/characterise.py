@@ -10,7 +10,7 @@ from asqcrit.deck import Circuit, Point, fmt, template
 from asqcrit.kit import Corner, Setup
 from asqcrit.liberty import grid as g
 from asqcrit.liberty.cells import RAILS, LibCell, when
-from asqcrit.liberty.header import Grid, Header, unit_value
+from asqcrit.liberty.header import ConstraintGrid, Grid, Header, unit_value
 from asqcrit.liberty.measure import MeasureError, slowest, timing_sense
 
 GMIN          = 1e-12     # stated gmin of every run (ngspice's default)
@@ -30,6 +30,7 @@ LEVELS        = 3         # rounds of added points
 HELD_SETTLE   = 2e-9      # settling time after each edge of the held pins' run
 STAGE_LOAD_PROBE = 0.1    # pF: load of the stage's first run for its last load
 STAGE_TRIES   = 4
+GAP           = 1e-9      # quiet time after an edge of the latch's enable run that moves no output
 
 
 class CharacteriseError(RuntimeError):
@@ -94,10 +95,25 @@ def _pwl(pin: str, vdd: float, shares: tuple[float, ...], up: bool) -> str:
     return f"V{node(pin)} {node(pin)} 0 PWL(0 {fmt(back[-1])} {first} {second})"
 
 
-def _edge_circuit(setup: Setup, header: Header, cell: LibCell, title: str, inputs: list[str]) -> Circuit:
+def pwl_edges(pin: str, vdd: float, shares: tuple[float, ...], high_first: bool, starts: list[str],
+              prefix: str = "w", source: str | None = None) -> str:
+    """A source that starts high (or low) and moves along the driver waveform at
+    each named start time, down and up in turn. The waveform's times are the
+    parameters prefix0, prefix1, ..."""
+    level_high = high_first
+    points = [f"0 {fmt(vdd if high_first else 0.0)}"]
+    for name in starts:
+        to = [((1 - v) if level_high else v) * vdd for v in shares]
+        points += [f"{{{name}+{prefix}{k}}} {fmt(x)}" for k, x in enumerate(to)]
+        level_high = not level_high
+    return f"V{source or node(pin)} {source or node(pin)} 0 PWL({' '.join(points)})"
+
+
+def _edge_circuit(setup: Setup, header: Header, cell: LibCell, title: str, inputs: list[str],
+                  times: tuple[str, ...] = ("t1", "t2")) -> Circuit:
     netlist, ports = cell_netlist(setup, cell)
     supplies, _ = supply_lines(cell, setup.corner.vdd)
-    params = {"cload": 1e-15, "t1": LEAD, "t2": 1e-9}
+    params = {"cload": 1e-15, **{name: LEAD + 1e-9 * k for k, name in enumerate(times)}}
     params.update({f"w{k}": 1e-12 * (k + 1) for k in range(len(header.voltages))})
     text = template("liberty_arc.spice").substitute(
         title=title, header=setup.header.rstrip(), netlist=netlist.rstrip(),
@@ -141,6 +157,52 @@ def arc_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, p
                       derate=header.slew_derate)
 
 
+# The latch's enable arc. One run writes 0 and closes (the enable falls at ta),
+# moves the data to 1 (tb), opens (t1: the output rises), closes (tc), moves the
+# data to 0 (td) and opens (t2: the output falls). Every edge follows the driver
+# waveform at the point's slew. The windows measured are [t1, tc] and [t2, end];
+# the closing edge's pin charge is taken over [tc, td].
+ENABLE_TIMES = ("ta", "tb", "t1", "tc", "td", "t2")
+
+
+def enable_circuit(setup: Setup, header: Header, cell: LibCell) -> Circuit:
+    if not cell.latch:
+        raise CharacteriseError(f"{cell.name} is no latch")
+    data, enable = cell.latch
+    vdd = setup.corner.vdd
+    inputs = [pwl_edges(enable, vdd, header.voltages, True, ["ta", "t1", "tc", "t2"]),
+              pwl_edges(data, vdd, header.voltages, False, ["tb", "td"])]
+    return _edge_circuit(setup, header, cell, f"{cell.name} {enable} opens on {data} = 1 and on {data} = 0", inputs,
+                         ENABLE_TIMES)
+
+
+def enable_times(ramp: float, settle: float) -> tuple[dict[str, float], float]:
+    """Start times of the enable run's edges, and its stop time."""
+    times = {"ta": LEAD}
+    times["tb"] = times["ta"] + ramp + GAP
+    times["t1"] = times["tb"] + ramp + GAP
+    times["tc"] = times["t1"] + ramp + settle
+    times["td"] = times["tc"] + ramp + GAP
+    times["t2"] = times["td"] + ramp + GAP
+    return times, times["t2"] + ramp + settle
+
+
+def enable_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, slew: float, load: float,
+                 settle: float, step: float = MIN_STEP) -> Point:
+    edge = edge_params(header, slew)
+    times, stop = enable_times(max(edge.values()), settle)
+    values = {"cload": load * header.farads(), **times, **edge}
+    _, sources = supply_lines(cell, corner.vdd)
+    pin = cell.latch[1]
+    pin_current = f"i(v{node(pin)})"
+    saves = (f"v({node(pin)})", f"v({node(cell.output)})", pin_current, *(s for s, _ in sources))
+    return Point.make(circuit, values, f"tran {fmt(step)} {fmt(stop)} 0 {fmt(step)}", stop, saves,
+                      "liberty_enable", vdd=corner.vdd, cload=values["cload"], pin=f"v({node(pin)})",
+                      out=f"v({node(cell.output)})", pin_current=pin_current, supplies=tuple(sources),
+                      thresholds=tuple((n, v / 100) for n, v in header.thresholds), derate=header.slew_derate,
+                      **{name: times[name] for name in ("t1", "tc", "td", "t2")})
+
+
 def held_circuit(setup: Setup, header: Header, cell: LibCell) -> Circuit:
     """The held pins all come to their held level at t1 and leave it at t2 (the
     stage from hold to pass and back), the other inputs low, the output at the
@@ -163,7 +225,7 @@ def held_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, 
                       "liberty_charge", t1=LEAD, t2=t2, sources=sources)
 
 
-def leakage_circuit(setup: Setup, cell: LibCell) -> Circuit:
+def leakage_circuit(setup: Setup, cell: LibCell, nodeset: str = "") -> Circuit:
     netlist, ports = cell_netlist(setup, cell)
     vdd = setup.corner.vdd
     params = {f"lv_{node(p)}": 0.0 for p in cell.inputs}
@@ -172,8 +234,85 @@ def leakage_circuit(setup: Setup, cell: LibCell) -> Circuit:
     text = template("liberty_leakage.spice").substitute(
         title=f"{cell.name} leakage", header=setup.header.rstrip(), netlist=netlist.rstrip(),
         params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(GMIN),
-        supplies=supplies, inputs="\n".join(inputs), ports=_ports(cell, ports), cell=cell.name)
+        supplies=supplies, inputs="\n".join(inputs), ports=_ports(cell, ports), cell=cell.name,
+        nodeset=nodeset or "* none")
     return Circuit.build(text, params)
+
+
+# A latch's leakage state holds a stored level, which an operating point alone
+# cannot choose. A DC sweep from the open latch did not keep it (ngspice's sweep
+# points fell to either state), nor did a .nodeset of the open latch's voltages
+# (released, the first Newton steps flipped the loop). So a transient writes the
+# state first: the latch opens on the data at the level to store, closes, and
+# the data moves to its level; the state's operating point then starts from a
+# .nodeset of every node of the cell at the transient's last voltages, which
+# ngspice holds for a first pass and then releases. The output must stand at
+# the stored level there.
+WRITE_EDGE  = 10e-12      # edges of the writing transient
+WRITE_SETTLE = 2e-9       # settling after each of its edges
+
+
+def latch_write_circuit(setup: Setup, cell: LibCell) -> Circuit:
+    if not cell.latch:
+        raise CharacteriseError(f"{cell.name} is no latch")
+    netlist, ports = cell_netlist(setup, cell)
+    vdd = setup.corner.vdd
+    data, enable = cell.latch
+    d, e = node(data), node(enable)
+    t1, t2 = WRITE_SETTLE, 2 * WRITE_SETTLE + WRITE_EDGE
+    params = {f"lv_{d}0": 0.0, f"lv_{d}": 0.0, f"lv_{e}": vdd}
+    inputs = [f"V{e} {e} 0 PWL(0 {fmt(vdd)} {fmt(t1)} {fmt(vdd)} {fmt(t1 + WRITE_EDGE)} {{lv_{e}}})",
+              f"V{d} {d} 0 PWL(0 {{lv_{d}0}} {fmt(t2)} {{lv_{d}0}} {fmt(t2 + WRITE_EDGE)} {{lv_{d}}})"]
+    supplies, _ = supply_lines(cell, vdd)
+    text = template("liberty_leakage.spice").substitute(
+        title=f"{cell.name} writes a leakage state", header=setup.header.rstrip(), netlist=netlist.rstrip(),
+        params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(GMIN),
+        supplies=supplies, inputs="\n".join(inputs), ports=_ports(cell, ports), cell=cell.name, nodeset="* none")
+    return Circuit.build(text, params)
+
+
+def latch_write_point(circuit: Circuit, corner: Corner, cell: LibCell, state: dict[str, int]) -> Point:
+    """The transient that writes a state: every node's voltage at its end."""
+    data, enable = cell.latch
+    vdd = corner.vdd
+    stop = 3 * WRITE_SETTLE + 2 * WRITE_EDGE
+    values = {f"lv_{node(data)}0": state[cell.output] * vdd, f"lv_{node(data)}": state[data] * vdd,
+              f"lv_{node(enable)}": state[enable] * vdd}
+    return Point.make(circuit, values, f"tran {fmt(MIN_STEP)} {fmt(stop)}", stop, (), "liberty_last")
+
+
+def latch_leakage_circuit(setup: Setup, cell: LibCell, nodes: dict[str, float]) -> Circuit:
+    """The leakage circuit of a latch, whose operating point starts from the
+    node voltages in nodes."""
+    if not cell.latch:
+        raise CharacteriseError(f"{cell.name} is no latch")
+    inner = {n: v for n, v in nodes.items() if n.startswith("v(xdut.")}
+    if not inner:
+        raise CharacteriseError(f"{cell.name}: the writing run gave no node inside the cell")
+    return leakage_circuit(setup, cell, "\n".join(f".nodeset {n}={fmt(v)}" for n, v in sorted(inner.items())))
+
+
+def latch_leakage_point(circuit: Circuit, corner: Corner, cell: LibCell, state: dict[str, int]) -> Point:
+    vdd = corner.vdd
+    _, sources = supply_lines(cell, vdd)
+    sources += [(f"i(v{node(p)})", state[p] * vdd) for p in cell.inputs]
+    values = {f"lv_{node(p)}": state[p] * vdd for p in cell.inputs}
+    out = f"v({node(cell.output)})"
+    return Point.make(circuit, values, "op", None, (*(s for s, _ in sources), out), "liberty_latch_leakage",
+                      sources=tuple(sources), vdd=vdd, out=out, stored=state[cell.output])
+
+
+def latch_leakage(runner, setup: Setup, cell: LibCell) -> list[tuple[dict[str, int], float]]:
+    """Leakage power of every state of a latch."""
+    corner = setup.corner
+    states = cell.leakage_states()
+    writer = latch_write_circuit(setup, cell)
+    written = [latch_write_point(writer, corner, cell, s) for s in states]
+    voltages = runner.run(written)
+    points = [latch_leakage_point(latch_leakage_circuit(setup, cell, voltages[w.key]["voltages"]), corner, cell, s)
+              for s, w in zip(states, written)]
+    figures = runner.run(points)
+    return [(s, figures[p.key]["power"]) for s, p in zip(states, points)]
 
 
 def leakage_point(circuit: Circuit, corner: Corner, cell: LibCell, state: dict[str, int]) -> Point:
@@ -205,6 +344,14 @@ class Arc:
     added:   dict = field(default_factory=lambda: {"slews": [], "loads": []})
     miss:    dict | None = None          # the worst between-point miss left after the last level
     checked: int = 0
+    kind:    str = "combinational"       # timing_type: combinational, or rising_edge for a latch's enable
+
+    def point(self, k: int, header: Header, corner: Corner, slew: float, load: float, settle: float,
+              step: float) -> Point:
+        """The run of side state k at one slew and load."""
+        if self.kind == "rising_edge":
+            return enable_point(self.circuits[k], header, corner, self.cell, slew, load, settle, step)
+        return arc_point(self.circuits[k], header, corner, self.cell, self.pin, slew, load, settle, step)
 
     def settle(self, load: float) -> float:
         return SETTLE_FLOOR + self.settle_scale * load
@@ -247,8 +394,8 @@ def settle_probes(runner, setup: Setup, header: Header, arcs: list[Arc]) -> None
     points = {}
     for arc in arcs:
         for k, circuit in enumerate(arc.circuits):
-            points[(id(arc), k)] = arc_point(circuit, header, setup.corner, arc.cell, arc.pin,
-                                             arc.slews[-1], arc.loads[-1], PROBE_SETTLE, PROBE_STEP)
+            points[(id(arc), k)] = arc.point(k, header, setup.corner, arc.slews[-1], arc.loads[-1],
+                                             PROBE_SETTLE, PROBE_STEP)
     figures = runner.run(list(points.values()))
     for arc in arcs:
         worst = 0.0
@@ -270,8 +417,7 @@ def run_grid(runner, setup: Setup, header: Header, arcs: list[Arc], extra: dict 
             for slew, load in pairs:
                 if (k, slew, load) in arc.runs:
                     continue
-                point = arc_point(circuit, header, setup.corner, arc.cell, arc.pin, slew, load, arc.settle(load),
-                                  arc.step(load))
+                point = arc.point(k, header, setup.corner, slew, load, arc.settle(load), arc.step(load))
                 wanted.append((arc, (k, slew, load), point.key))
                 points.append(point)
     figures = runner.run(points)
@@ -373,10 +519,11 @@ class CellResult:
     leakage:     list[tuple[dict[str, int], float]]   # state, watts
     max_capacitance: float                         # library units
     grid_source: str
+    constraints: object = None       # a latch's setup, hold and pulse width (constraint.LatchConstraints)
 
 
 def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], grids: dict[str, Grid],
-                 progress=print) -> list[CellResult]:
+                 progress=print, constraint_grids: dict[str, ConstraintGrid] | None = None) -> list[CellResult]:
     """Characterises every cell: probes, grid, checks between grid points with
     added points, pin charge and leakage. grids holds the kit's grid of each
     kit cell; a cell with no grid there (the stage) gets its own."""
@@ -395,6 +542,11 @@ def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], gri
             own[cell.name] = grid
             grids = dict(grids, **{cell.name: grid})
         for pin in cell.switching:
+            if cell.latch and pin == cell.latch[1]:
+                arc = Arc(cell, pin, [{}], grid.slews, grid.loads, kind="rising_edge")
+                arc.circuits = [enable_circuit(setup, header, cell)]
+                arcs.append(arc)
+                continue
             sides = cell.side_states(pin)
             if not sides:
                 raise CharacteriseError(f"{cell.name}: {pin} moves the output in no state")
@@ -410,10 +562,23 @@ def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], gri
     progress("leakage in every input state")
     leak_points = {}
     for cell in cells:
+        if cell.latch:
+            continue
         circuit = leakage_circuit(setup, cell)
-        for k, state in enumerate(cell.states()):
+        for k, state in enumerate(cell.leakage_states()):
             leak_points[(cell.name, k)] = leakage_point(circuit, corner, cell, state)
     leak = runner.run(list(leak_points.values()))
+
+    from asqcrit.liberty import constraint as cs      # it builds on this module's decks
+    latches = [c for c in cells if c.latch]
+    found = {}
+    if latches:
+        if constraint_grids is None or any(c.name not in constraint_grids for c in latches):
+            raise CharacteriseError("a latch needs its constraint grid")
+        progress(f"setup, hold and pulse width of {', '.join(c.short for c in latches)}")
+        for cell in latches:
+            found[cell.name] = cs.characterise_constraints(runner, setup, header, cell, constraint_grids[cell.name],
+                                                           grids[cell.name].loads[0])
 
     # pins held by the cell's legal state: charge over swing of their own run
     held_points = {}
@@ -432,6 +597,11 @@ def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], gri
             rises, falls = [], []
             for k in range(len(arc.sides)):
                 run = arc.runs[(k, arc.slews[0], arc.loads[0])]
+                if arc.kind == "rising_edge":
+                    # both windows open the latch; the closing edge's charge is its own figure
+                    rises += [run["first"]["charge"] / corner.vdd, run["second"]["charge"] / corner.vdd]
+                    falls.append(-run["close_charge"] / corner.vdd)
+                    continue
                 rises.append(run["first"]["charge"] / corner.vdd)
                 falls.append(-run["second"]["charge"] / corner.vdd)
             caps[arc.pin] = (max(rises), max(falls))
@@ -442,8 +612,12 @@ def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], gri
                 # the first window moves the pin to its held level: up for a pin held high
                 up, down = (first, second) if level else (second, first)
                 caps[pin] = (up / corner.vdd, -down / corner.vdd)
-        states = [(state, leak[leak_points[(cell.name, k)].key]["power"]) for k, state in enumerate(cell.states())]
+        if cell.latch:
+            states = latch_leakage(runner, setup, cell)
+        else:
+            states = [(state, leak[leak_points[(cell.name, k)].key]["power"])
+                      for k, state in enumerate(cell.leakage_states())]
         grid = grids[cell.name]
         results.append(CellResult(cell, own_arcs, caps, states, grid.max_capacitance,
-                                  "own" if cell.name in own else "kit"))
+                                  "own" if cell.name in own else "kit", found.get(cell.name)))
     return results

@@ -15,9 +15,9 @@ from pathlib import Path
 from asqcrit.kit import corner as corner_of, kit_setup
 from asqcrit.liberty import characterise as ch
 from asqcrit.liberty.cells import PLAIN, lib_cell
-from asqcrit.liberty.header import read_grid, read_header, shipped_liberty
+from asqcrit.liberty.header import read_constraint_grid, read_grid, read_header, shipped_liberty
 from asqcrit.liberty.mapping import MappingError, map_design, run_sta
-from asqcrit.liberty.write import library_name, library_text
+from asqcrit.liberty.write import constraint_key, library_name, library_text
 
 # Units, thresholds, slew derate and the driver waveform come from this shipped
 # file at every corner (architecture section 5.1), and so do the kit cells' index grids.
@@ -55,8 +55,26 @@ def report(results, corner_name: str, cpu: float, wall: float, points: int, hits
         cells[r.cell.name] = {"grid": r.grid_source, "max_capacitance": r.max_capacitance,
                               "capacitance_F": r.capacitance,
                               "leakage_W": [[s, w] for s, w in r.leakage], "arcs": arcs}
+        if r.constraints is not None:
+            cells[r.cell.name]["constraints"] = constraint_record(r.constraints)
     return {"corner": corner_name, "gmin": ch.GMIN, "cpu_seconds": round(cpu, 1), "wall_seconds": round(wall, 1),
             "points": points, "cache_hits": hits, "cells": cells}
+
+
+def constraint_record(found) -> dict:
+    """A latch's constraints in seconds, and the checks of the written values."""
+    widths, levels = found.worst_pulse()
+    grid = found.grid
+    return {
+        "related_slews": list(grid.related), "constrained_slews": list(grid.constrained),
+        "pulse_slews": list(grid.pulse), "load": found.load, "runs": found.runs,
+        "tables_s": {f"{k}_{e}": rows for (k, e), rows in found.tables.items()},
+        "pulse_s": {e: found.pulses[e] for e in ("rise", "fall")}, "pulse_worst_s": widths,
+        "pulse_worst_level": levels,
+        "checks": [{"kind": c.kind, "edge": c.edge, "related": c.related, "constrained": c.constrained,
+                    "value_s": c.value, "short_s": c.short, "at_value": c.at_value, "at_short": c.at_short,
+                    "ok": c.ok} for c in found.checks],
+    }
 
 
 def _n(values) -> str:
@@ -89,7 +107,35 @@ def report_text(record: dict, command: str, stamp: str, path: Path) -> str:
         leak = "; ".join(f"{'&'.join(p if v else '!' + p for p, v in state.items())} {w * 1e12:.3g}"
                          for state, w in cell["leakage_W"])
         lines.append(f"| {short} | {cell['grid']} | {cell['max_capacitance']:.6g} | {caps} | {leak} |")
+    for name, cell in record["cells"].items():
+        if "constraints" in cell:
+            lines += constraint_lines(name, cell["constraints"])
     return "\n".join(lines) + "\n"
+
+
+def constraint_lines(name: str, found: dict) -> list[str]:
+    short = name.removeprefix("sky130_fd_sc_hd__lpflow_")
+    ps = lambda v: f"{v * 1e12:.1f}"
+    lines = ["", f"{short}: setup_falling and hold_falling on D against SLEEP_B (ps; rows: SLEEP_B slew "
+             f"{_n(found['related_slews'])} ns; columns: D slew {_n(found['constrained_slews'])} ns), from "
+             f"{found['runs']} runs at a load of {found['load']:g} pF", "",
+             "| table | " + " | ".join(f"{c:g} ns" for c in found["constrained_slews"]) + " |",
+             "|---|" + "---|" * len(found["constrained_slews"])]
+    for key, rows in found["tables_s"].items():
+        for r, row in zip(found["related_slews"], rows):
+            lines.append(f"| {key} at {r:g} ns | " + " | ".join(ps(v) for v in row) + " |")
+    lines += ["", "| min_pulse_width of SLEEP_B high | " + " | ".join(f"{s:g} ns" for s in found["pulse_slews"]) + " |",
+              "|---|" + "---|" * len(found["pulse_slews"])]
+    for edge in ("rise", "fall"):
+        lines.append(f"| D = {int(edge == 'rise')} | " + " | ".join(ps(v) for v in found["pulse_s"][edge]) + " |")
+    lines.append("| written (the greater) | " + " | ".join(ps(v) for v in found["pulse_worst_s"]) + " |")
+    lines += ["", "| check | slews (ns) | written (ps) | Q off its level there | 10% short (ps) | Q off there | held |",
+              "|---|---|---|---|---|---|---|"]
+    for c in found["checks"]:
+        lines.append(f"| {c['kind']} {c['edge']} | {c['related']:g}, {c['constrained']:g} | {ps(c['value_s'])} | "
+                     f"{c['at_value']['worst']:.2%} | {ps(c['short_s'])} | {c['at_short']['worst']:.2%} | "
+                     f"{'yes' if c['ok'] else 'no'} |")
+    return lines
 
 
 PENDING_KEY = "asqcrit:liberty:arc:"
@@ -139,6 +185,7 @@ def run(args, runner_factory) -> int:
     header = read_header(shipped)
     kit_cells = [c for c in cells if not c.netlist]
     grids = {c.name: read_grid(shipped, c.name, c.output) for c in kit_cells}
+    constraint_grids = {c.name: read_constraint_grid(shipped, c.name, *c.latch) for c in cells if c.latch}
     if not grids:
         grids = {"sky130_fd_sc_hd__lpflow_clkinvkapwr_8": read_grid(shipped, "sky130_fd_sc_hd__lpflow_clkinvkapwr_8", "Y")}
     failed = 0
@@ -149,12 +196,18 @@ def run(args, runner_factory) -> int:
         runner = runner_factory()
         try:
             results = ch.characterise(runner, setup, header, cells, grids,
-                                      progress=lambda text: print(f"{name}: {text}", flush=True))
+                                      progress=lambda text: print(f"{name}: {text}", flush=True),
+                                      constraint_grids=constraint_grids)
         finally:
             runner.close()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         left_out = {(r.cell.name, a.pin) for r in results for a in r.arcs if a.miss}
+        for r in results:
+            if r.constraints is not None:
+                data, enable = r.cell.latch
+                left_out |= {(r.cell.name, constraint_key(enable if k == "pulse" else data, k, e))
+                             for k, e in r.constraints.left_out()}
         folder = out_root / name
         folder.mkdir(parents=True, exist_ok=True)
         text = library_text(results, header, corner_of(name), banner(name, command, stamp), left_out)
@@ -182,6 +235,15 @@ def run(args, runner_factory) -> int:
                       + (f": worst between-point error {a.miss['ratio']:.2f} of the bound "
                          f"({a.miss['edge']} {a.miss['quantity']} at {a.miss['slew']:.4g} ns, "
                          f"{a.miss['load']:.4g} pF)" if a.miss else ""))
+        for r in results:
+            if r.constraints is None:
+                continue
+            for c in r.constraints.checks:
+                pin = r.cell.latch[1] if c.kind == "pulse" else r.cell.latch[0]
+                print(f"{name}: {r.cell.short} {constraint_key(pin, c.kind, c.edge)} at slews {c.related:g} and "
+                      f"{c.constrained:g} ns: {c.value * 1e12:.1f} ps, Q {c.at_value['worst']:.2%} of VDD off its "
+                      f"level there, {c.at_short['worst']:.2%} at {c.short * 1e12:.1f} ps (10% short): "
+                      + ("written" if c.ok else "left out"))
         if args.cells:
             print(f"{name}: the design is not mapped, because --cells writes a part of the library")
         else:

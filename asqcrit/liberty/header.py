@@ -211,8 +211,7 @@ class Grid:
     max_capacitance: float
 
 
-def read_grid(path: Path, cell: str, pin: str) -> Grid:
-    """The index of the delay tables of one output pin, and its max_capacitance."""
+def _pin_group(path: Path, cell: str, pin: str):
     text = Path(path).read_text(errors="replace")
     start = _cell_at(text, cell)
     body = text[start:_group_end(text, start)]
@@ -221,9 +220,15 @@ def read_grid(path: Path, cell: str, pin: str) -> Grid:
     pins = [p for p in cells[0].get_groups("pin") if _unquote(p.args[0]) == pin] if cells else []
     if len(pins) != 1:
         raise HeaderError(f"cell {cell} has no single pin {pin}")
+    return pins[0]
+
+
+def read_grid(path: Path, cell: str, pin: str) -> Grid:
+    """The index of the delay tables of one output pin, and its max_capacitance."""
+    group = _pin_group(path, cell, pin)
     what = f"{cell}/{pin}"
     grids = set()
-    for timing in pins[0].get_groups("timing"):
+    for timing in group.get_groups("timing"):
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             for table in timing.get_groups(name):
                 grids.add((_numbers(table["index_1"], f"{what} {name} index_1"),
@@ -238,11 +243,50 @@ def read_grid(path: Path, cell: str, pin: str) -> Grid:
         ref = slew if other in slews else load
         if len(other) != len(ref) or any(not math.isclose(a, b, rel_tol=1e-5) for a, b in zip(other, ref)):
             raise HeaderError(f"{what}: the delay tables have different index grids")
-    cap = _number(pins[0], "max_capacitance", what)
+    cap = _number(group, "max_capacitance", what)
     for axis in (slew, load):
         if any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
             raise HeaderError(f"{what}: an index does not rise")
     return Grid(slew, load, cap)
+
+
+@dataclass(frozen=True)
+class ConstraintGrid:
+    related:     tuple[float, ...]   # index_1, related_pin_transition (the latch's enable)
+    constrained: tuple[float, ...]   # index_2, constrained_pin_transition (its data)
+    pulse:       tuple[float, ...]   # index_1 of the enable's min_pulse_width
+
+
+def _one_index(found: set, what: str) -> tuple[float, ...]:
+    if not found:
+        raise HeaderError(f"{what} is missing")
+    first = min(found)
+    for other in found:
+        if len(other) != len(first) or any(not math.isclose(a, b, rel_tol=1e-5) for a, b in zip(other, first)):
+            raise HeaderError(f"{what} differs between tables")
+    if any(b <= a for a, b in zip(first, first[1:])) or first[0] <= 0:
+        raise HeaderError(f"{what} does not rise")
+    return first
+
+
+def read_constraint_grid(path: Path, cell: str, data: str, enable: str) -> ConstraintGrid:
+    """The index of a latch's setup and hold tables on its data pin and of the
+    min_pulse_width table on its enable, from the shipped Liberty."""
+    related, constrained, pulse = set(), set(), set()
+    what = f"{cell}/{data}"
+    for timing in _pin_group(path, cell, data).get_groups("timing"):
+        if _unquote(timing["timing_type"]) in ("setup_falling", "hold_falling"):
+            for name in ("rise_constraint", "fall_constraint"):
+                for table in timing.get_groups(name):
+                    related.add(_numbers(table["index_1"], f"{what} {name} index_1"))
+                    constrained.add(_numbers(table["index_2"], f"{what} {name} index_2"))
+    for timing in _pin_group(path, cell, enable).get_groups("timing"):
+        if _unquote(timing["timing_type"]) == "min_pulse_width":
+            for table in timing.get_groups("rise_constraint"):
+                pulse.add(_numbers(table["index_1"], f"{cell}/{enable} min_pulse_width index_1"))
+    return ConstraintGrid(_one_index(related, f"{what}: the setup and hold index_1"),
+                          _one_index(constrained, f"{what}: the setup and hold index_2"),
+                          _one_index(pulse, f"{cell}/{enable}: the min_pulse_width index_1"))
 
 
 def shipped_liberty(corner_name: str, pdk_root: str | None = None) -> Path:

@@ -14,7 +14,11 @@
 #   the start of the next (or the end), less the settled supply power over that
 #   time, less C_load VDD^2 where the output rises;
 # - leakage: power that every source gives, supplies and inputs, at the
-#   operating point of one input state.
+#   operating point of one input state (of a latch: one input state and the
+#   stored level, reached by a DC sweep from the open latch).
+# - the latch's enable arc: delay, transition and energy of each edge that opens
+#   the latch as above; the enable's falling capacitance is the charge of the
+#   closing edge, which moves no output, over VDD.
 from __future__ import annotations
 
 import math
@@ -98,14 +102,13 @@ def window_charge(time, current, start: float, end: float) -> float:
     return -(_integral(time, current, start, end) - float(current[k]) * (end - start))
 
 
-def arc_run(traces: dict, args: dict) -> dict:
-    """Both windows of an arc run: the pin rises at t1 and falls at t2."""
+def _windows(traces: dict, args: dict, windows) -> dict:
+    """Edge, energy and pin charge of each window [start, end] of a run, as
+    {"first": ..., "second": ...}."""
     time = traces["time"]
     vdd, cload = args["vdd"], args["cload"]
     vin, vout, iin = traces[args["pin"]], traces[args["out"]], traces[args["pin_current"]]
     supplies = {name: (volts, traces[name]) for name, volts in args["supplies"]}
-    stop = float(time[-1])
-    windows = ((args["t1"], args["t2"]), (args["t2"], stop))
     figures = {}
     for name, (start, end) in zip(("first", "second"), windows):
         found = edge(time, vin, vout, vdd, dict(args["thresholds"]), args["derate"], start, end)
@@ -115,9 +118,69 @@ def arc_run(traces: dict, args: dict) -> dict:
         found["energy"] = energy
         found["charge"] = window_charge(time, iin, start, end)
         figures[name] = found
+    return figures
+
+
+def arc_run(traces: dict, args: dict) -> dict:
+    """Both windows of an arc run: the pin rises at t1 and falls at t2."""
+    stop = float(traces["time"][-1])
+    figures = _windows(traces, args, ((args["t1"], args["t2"]), (args["t2"], stop)))
     if figures["first"]["input"] != "rise" or figures["second"]["input"] != "fall":
         raise MeasureError("the input does not rise in the first window and fall in the second")
     return figures
+
+
+def enable_run(traces: dict, args: dict) -> dict:
+    """Both windows of a latch's enable run: the enable opens the latch at t1
+    (the output rises) and at t2 (it falls); the closing edge between them gives
+    the enable's falling charge over [tc, td]."""
+    time, vout, vdd = traces["time"], traces[args["out"]], args["vdd"]
+    figures = _windows(traces, args, ((args["t1"], args["tc"]), (args["t2"], float(time[-1]))))
+    if figures["first"]["input"] != "rise" or figures["second"]["input"] != "rise":
+        raise MeasureError("the enable does not rise in both windows")
+    if figures["first"]["output"] != "rise" or figures["second"]["output"] != "fall":
+        raise MeasureError("the output does not rise in the first window and fall in the second")
+    k = _last_index(time, args["t2"])
+    stored = float(vout[k])
+    if abs(stored - vdd) > SETTLED * vdd:
+        raise MeasureError(f"the closed latch holds {stored:.4g} V before it opens again, not its stored 1")
+    figures["close_charge"] = window_charge(time, traces[args["pin_current"]], args["tc"], args["td"])
+    return figures
+
+
+def constraint_run(traces: dict, args: dict) -> dict:
+    """Whether the output lies within share of VDD of its level at every sample
+    from the check time to the end, and how far off it came."""
+    time, out = traces["time"], traces[args["out"]]
+    vdd = args["vdd"]
+    if args["level"] not in (0, 1):
+        raise MeasureError(f"level {args['level']!r} is neither 0 nor 1")
+    keep = time >= args["check"]
+    if int(np.count_nonzero(keep)) < 2:
+        raise MeasureError(f"fewer than two samples after the check time {args['check']:.4g} s")
+    off = np.abs(out[keep] - args["level"] * vdd) / vdd
+    k = int(np.argmax(off))
+    return {"passed": bool(off[k] <= args["share"]), "worst": float(off[k]), "at": float(time[keep][k])}
+
+
+def last_run(traces: dict, args: dict) -> dict:
+    """Every voltage at a transient's last sample."""
+    voltages = {name: float(wave[-1]) for name, wave in traces.items() if name.startswith("v(")}
+    if not voltages:
+        raise MeasureError("the run has no voltage")
+    return {"voltages": voltages}
+
+
+def latch_leakage_run(traces: dict, args: dict) -> dict:
+    """Power that every source gives at the operating point, where the latch
+    must hold its stored level."""
+    vdd = args["vdd"]
+    if args["out"] not in traces:
+        raise MeasureError(f"the operating point has no voltage {args['out']}")
+    level = float(traces[args["out"]][0])
+    if args["stored"] not in (0, 1) or abs(level - args["stored"] * vdd) > SETTLED * vdd:
+        raise MeasureError(f"the latch holds {level:.4g} V at the operating point, not its stored {args['stored']}")
+    return leakage_run(traces, args)
 
 
 def charge_run(traces: dict, args: dict) -> dict:

@@ -82,6 +82,50 @@ def _size(arc: Arc) -> str:
     return f"{len(arc.slews)}x{len(arc.loads)}"
 
 
+def _constraint_table(kind: str, name: str, index_1, index_2, rows) -> str:
+    lines = [f"                {kind} (\"{name}\") {{", f"                    index_1 (\"{_list(index_1)}\");"]
+    if index_2 is not None:
+        lines.append(f"                    index_2 (\"{_list(index_2)}\");")
+    lines += [f"                    values ({_values(rows, ' ' * 28)});", "                }"]
+    return "\n".join(lines)
+
+
+def constraint_groups(result: CellResult, units: Units, left_out: set[tuple[str, str]]) -> dict[str, str]:
+    """The timing groups of a latch's constraints, by the pin that carries them:
+    setup_falling and hold_falling on the data pin, min_pulse_width on the enable."""
+    found = result.constraints
+    data, enable = result.cell.latch
+    grid = found.grid
+    groups = {data: [], enable: []}
+    size = f"{len(grid.related)}x{len(grid.constrained)}"
+    for kind in ("setup", "hold"):
+        tables = []
+        for edge in ("rise", "fall"):
+            if (result.cell.name, constraint_key(data, kind, edge)) in left_out:
+                continue
+            rows = [[v / units.time for v in row] for row in found.tables[(kind, edge)]]
+            tables.append(_constraint_table(f"{edge}_constraint", f"asq_constraint_{size}", grid.related,
+                                            grid.constrained, rows))
+        if tables:
+            groups[data].append("\n".join([
+                "            timing () {", f'                related_pin : "{enable}";',
+                f'                timing_type : "{kind}_falling";', *tables, "            }"]))
+    if (result.cell.name, constraint_key(enable, "pulse", "rise")) not in left_out:
+        widths, _ = found.worst_pulse()
+        table = _constraint_table("rise_constraint", f"asq_pulse_{len(grid.pulse)}", grid.pulse, None,
+                                  [[w / units.time for w in widths]])
+        groups[enable].append("\n".join([
+            "            timing () {", f'                related_pin : "{enable}";',
+            f'                related_output_pin : "{result.cell.output}";',
+            '                timing_type : "min_pulse_width";', table, "            }"]))
+    return {pin: "\n".join(g) for pin, g in groups.items()}
+
+
+def constraint_key(pin: str, kind: str, edge: str) -> str:
+    """The name of a constraint table in the list of parts left out: PIN.KIND_EDGE."""
+    return f"{pin}.{kind}_{edge}"
+
+
 def timing_group(arc: Arc, units: Units) -> str:
     tables = []
     for kind, edge, quantity in (("cell_fall", "fall", "delay"), ("cell_rise", "rise", "delay"),
@@ -89,7 +133,7 @@ def timing_group(arc: Arc, units: Units) -> str:
                                  ("rise_transition", "rise", "transition")):
         rows = [[v / units.time for v in row] for row in arc.table(edge, quantity)]
         tables.append(_table(kind, f"asq_delay_{_size(arc)}", arc, rows))
-    return _template("liberty_timing.lib").substitute(pin=arc.pin, sense=arc.sense(),
+    return _template("liberty_timing.lib").substitute(pin=arc.pin, sense=arc.sense(), type=arc.kind,
                                                       tables="\n".join(tables)).rstrip("\n")
 
 
@@ -133,6 +177,7 @@ def cell_group(result: CellResult, header: Header, units: Units, areas: dict[str
         if PG_TYPES[port] in ("nwell", "pwell"):
             pg.append(_attr(12, "physical_connection", "device_layer"))
         pg.append("        }")
+    constraints = constraint_groups(result, units, left_out) if cell.latch else {}
     pins = []
     for pin in cell.inputs:
         lines = ""
@@ -146,6 +191,10 @@ def cell_group(result: CellResult, header: Header, units: Units, areas: dict[str
             extra.append(_attr(12, "isolation_cell_data_pin", True))
         if cell.isolation and pin == cell.isolation[1]:
             extra.append(_attr(12, "isolation_cell_enable_pin", True))
+        if cell.latch and pin == cell.latch[1]:
+            extra.append(_attr(12, "clock", True))
+        if constraints.get(pin):
+            extra.append(constraints[pin])
         pins.append(_template("liberty_input.lib").substitute(
             name=pin, power=cell.power, capacitance=lines, attributes="\n".join(extra)).rstrip("\n"))
     kept = [a for a in result.arcs if (cell.name, a.pin) not in left_out]
@@ -154,10 +203,14 @@ def cell_group(result: CellResult, header: Header, units: Units, areas: dict[str
         power_down=f"(!{cell.power}+VGND)", power=cell.power,
         internal_power="\n".join(power_group(a, units) for a in kept),
         timing="\n".join(timing_group(a, units) for a in kept)).rstrip("\n"))
+    groups = ""
+    if cell.latch:
+        groups = "\n".join([f'        latch ("I{cell.output}","I{cell.output}_N") {{',
+                            _attr(12, "data_in", cell.latch[0]), _attr(12, "enable", cell.latch[1]), "        }"])
     text = _template("liberty_cell.lib").substitute(
         name=cell.name, attributes="\n".join(attrs), cell_leakage=num(mean / units.power), driver=header.driver,
-        leakage="\n".join(leakage), pg_pins="\n".join(pg), pins="\n".join(pins))
-    return re.sub(r"\n\s*\n(?=\s*(pin|timing|internal_power|\}))", "\n", text)
+        leakage="\n".join(leakage), groups=groups, pg_pins="\n".join(pg), pins="\n".join(pins))
+    return re.sub(r"\n\s*\n(?=\s*(pin|pg_pin|timing|internal_power|\}))", "\n", text)
 
 
 def library_text(results: list[CellResult], header: Header, corner: Corner, banner: str,
@@ -169,6 +222,19 @@ def library_text(results: list[CellResult], header: Header, corner: Corner, bann
     maps = "\n".join(f'    voltage_map ("{p}", {num(rails[p])});' for p in supplies)
     sizes = sorted({_size(a) for r in results for a in r.arcs})
     templates = []
+    for r in results:
+        if r.constraints is None:
+            continue
+        grid = r.constraints.grid
+        n, m, p = len(grid.related), len(grid.constrained), len(grid.pulse)
+        ones = lambda count: ", ".join(str(k + 1) for k in range(count))
+        for line in ([f'    lu_table_template ("asq_constraint_{n}x{m}") {{', '        variable_1 : "related_pin_transition";',
+                      '        variable_2 : "constrained_pin_transition";', f'        index_1 ("{ones(n)}");',
+                      f'        index_2 ("{ones(m)}");', "    }"],
+                     [f'    lu_table_template ("asq_pulse_{p}") {{', '        variable_1 : "related_pin_transition";',
+                      f'        index_1 ("{ones(p)}");', "    }"]):
+            if "\n".join(line) not in "\n".join(templates):
+                templates += line
     for size in sizes:
         n, m = (int(x) for x in size.split("x"))
         for name, v1 in (("lu_table_template", "input_net_transition"), ("power_lut_template", "input_transition_time")):

@@ -5,6 +5,7 @@ ${attributes}
         driver_waveform_rise : "${driver}";
         driver_waveform_fall : "${driver}";
 ${leakage}
+${groups}
 ${pg_pins}
 ${pins}
     }

@@ -10,5 +10,8 @@ ${supplies}
 * inputs at the levels of one state
 ${inputs}
 
+* where the state is a stored level: the voltages that the operating point starts from
+${nodeset}
+
 * cell, output unloaded
 Xdut ${ports} ${cell}

@@ -1,6 +1,6 @@
             timing () {
                 related_pin : "${pin}";
                 timing_sense : "${sense}";
-                timing_type : "combinational";
+                timing_type : "${type}";
 ${tables}
             }

@@ -45,7 +45,7 @@ Each of the two commands below does its own set-up on a fresh machine.
 |---|---|
 | `make study` | runs the main study on the embedded default: all six cells at the three tt corners on a local process pool |
 | `make test` | passes the unit and simulation tests |
-| `make liberty` | characterises the five lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst), then maps `tests/cases/asqcrit_path.v` to the library with Yosys and times it in OpenSTA (into `mapped/` beside the library); it fails when the mapping or OpenSTA fails or warns, when an arc left out of the file has no row `asqcrit:liberty:arc:CELL/PIN/CORNER` in `signoff/pending`, or such a row names an arc that was written |
+| `make liberty` | characterises the six lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8, and the latch inputisolatch_1 with its setup, hold and pulse-width constraints) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst), then maps `tests/cases/asqcrit_path.v` to the library with Yosys and times it in OpenSTA (into `mapped/` beside the library); it fails when the mapping or OpenSTA fails or warns, when an arc left out of the file has no row `asqcrit:liberty:arc:CELL/PIN/CORNER` in `signoff/pending`, or such a row names an arc that was written (a latch constraint left out by its own check counts as an arc: `asqcrit:liberty:arc:inputisolatch_1/D.hold_rise/CORNER`) |
 | `make chain` | runs the chain benches at the three tt corners over the whole capture list (12 charges and 28 check LETs for each model), measures the hold phase against its sizing rule and the decode error with the hold moved a quarter of a stage delay either way, and writes `reports/chain.md` |
 
 The main study writes the outputs below. The reports are small and committed; the lookup
@@ -169,14 +169,18 @@ pattern.
 `signoff run signoff/lpflow.toml` is the sign-off of the Liberty at tt_025C_1v80, run after
 `make liberty`. signoff simulates the cells again and judges the logic, the Liberty's reading
 by OpenSTA and Yosys, every delay and transition table at a grid point and between points
-(5% or 2 ps), pin capacitance, leakage and energy (a factor of 1.35), and the median error
-against the kit's own tables (at most 25%). Its planted fault doubles the length of the
+(5% or 2 ps), the latch's setup, hold and pulse width at one grid point (the cell works at
+each and is disturbed 30% short of it), pin capacitance, leakage and energy (a factor of
+1.35), and the median error against the kit's own tables (at most 25%). The project's own
+bounds on the latch's constraints, leakage and energy are tested as the Liberty datasheet, section 4,
+gives them. Its first planted fault doubles the length of the
 restoring PMOS of isobufsrc_4 in the characteriser and characterises again in signoff's copy,
 where the other cells come from the cache; the arcs of isobufsrc_4 must fail. Its bench
 `mapped_path` maps `tests/cases/asqcrit_path.v` afresh, times the worst path in OpenSTA from
 both edges at its start and runs the same path in ngspice on signoff's netlists; OpenSTA's
 delay must lie within 10% of ngspice's at the worse edge, and a second planted fault, which
-hands OpenSTA the load in fF, must fail that row. Other corners
+hands OpenSTA the load in fF, must fail that row. A third writes the latch's hold tables
+under each other's edge of D, from the cache, and the latch's hold must fail. Other corners
 are written by `.venv/bin/asqcrit liberty --corners CORNER`, but only tt_025C_1v80 is judged.
 
 `.ci/run` installs what it uses, runs `make test`, runs `make liberty` and
@@ -189,7 +193,7 @@ the pending list.
 
 | path | content |
 |---|---|
-| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, corner, cache, executor, signals, study, chain, bench, report, publish, plots, commands, cli, and `liberty/` (cells, header, characterise, measure, grid, write, mapping, command) |
+| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, corner, cache, executor, signals, study, chain, bench, report, publish, plots, commands, cli, and `liberty/` (cells, header, characterise, constraint, measure, grid, write, mapping, command) |
 | synth/, sta/ | `map.ys`, the Yosys script that maps a design to a written library, and `mapped_path.tcl`, which times the mapped design's worst path in OpenSTA |
 | cells/ | the chain's own subcircuits: `asqcrit_stage.spice` (stage and bare inverter) and `asqcrit_trigger.spice` (SR latch, trigger delay, hold drivers) |
 | asqcrit/templates/ | SPICE deck templates, the bias-dependent subcircuit and the Liberty templates (`liberty_*.lib`) |
@@ -197,5 +201,5 @@ the pending list.
 | signoff/ | the sign-off configurations (`set.toml`, `lpflow.toml`), the generated strike rows, and the pending list |
 | tests/ | unit and simulation tests, `cases/` for own decks, the made-up Liberty header, the mapped design `asqcrit_path.v` and the mapping cases (a made-up library `map_cells.lib` and small designs), `faults/` for planted faults |
 | doc/ | the strike-study, chain and Liberty datasheets and the design review table |
-| lib/ | a committed sample of the written Liberty (one cell), whose first line names its command and commit |
+| lib/ | committed samples of the written Liberty (clkinvkapwr_8 and the latch, one cell each), whose first line names its command and commit |
 | reports/ | the reports of the main study, `chain.md`, `liberty_tt_025C_1v80.md` (copied from the `characterisation.md` of the run that its first lines name), and the reports of `bench/step_survey.py` (`step_survey_*.md`, `step_settings_*.md`) and `bench/heldout_edge.py` (`heldout_edge.md`) |
