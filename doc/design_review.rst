@@ -19,7 +19,7 @@ while the strike step and the overdrive mark were built, cases BS to CA while th
 Liberty of the five lpflow cells and the stage was built, and cases CB to CF while the
 mapping of a design to the written library and its timed path were built, and cases CG to
 CM, findings 33 to 39 of the second review, while the edges of the strike tables were
-repaired, and cases CN to CT while the latch joined the Liberty. A case whose part is not built yet carries its rule here and stands on
+repaired, and cases CN to CU while the latch joined the Liberty. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -1020,3 +1020,12 @@ repaired, and cases CN to CT while the latch joined the Liberty. A case whose pa
      - None in this change: internal power is written as for the combinational cells (one
        table a related pin and output edge). Stated in the Liberty datasheet, section 3.
      - none; a row for input-pin power is to come with that table
+   * - CU
+     - ``pytest.approx`` keeps its default absolute tolerance of 1e-12 beside any ``rel``, so
+       78 comparisons of times, charges, energies and powers in the tests (a held pin's
+       charge of 2 fC among them) passed whatever the value; a doubled energy passed a
+       first draft of the latch's energy test. Found by that test's own fault trials.
+     - high
+     - Every such comparison names ``abs=0`` (or a tiny absolute tolerance) beside its
+       ``rel``, which is left as it was; none failed once tightened.
+     - the tests themselves: a factor of 2 in a charge of 2e-15 C now fails

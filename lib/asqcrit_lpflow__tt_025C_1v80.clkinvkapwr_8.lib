@@ -1,4 +1,4 @@
-/* Written by asqcrit/liberty (command: asqcrit liberty --corners tt_025C_1v80 --out /tmp/libsample --build /tmp/b16 --workers 6 --sample clkinvkapwr_8) on 2026-12-24 03:19 UTC from commit c3b0c55. Every table is from asqcrit's own ngspice runs at tt_025C_1v80; only units, thresholds, slew derate, the driver waveform and the kit cells' index grids were read from the shipped sky130_fd_sc_hd__tt_025C_1v80 Liberty. doc/liberty.rst defines each figure. */
+/* Written by asqcrit/liberty (command: asqcrit liberty --corners tt_025C_1v80 --out /tmp/libsample2 --build /tmp/genbuild --workers 4 --sample clkinvkapwr_8) on 2026-12-24 11:49 UTC from commit 8fdacc2. Every table is from asqcrit's own ngspice runs at tt_025C_1v80; only units, thresholds, slew derate, the driver waveform and the kit cells' index grids were read from the shipped sky130_fd_sc_hd__tt_025C_1v80 Liberty. doc/liberty.rst defines each figure. */
 library ("asqcrit_lpflow__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";

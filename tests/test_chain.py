@@ -44,28 +44,28 @@ def test_no_changed_stage_decodes_to_none():
 def test_one_changed_stage_decodes_to_the_path_limit():
     out = c.decode(REST, latched(14), D, LIMIT)
     assert (out.status, out.count, out.changed) == ("width", 1, (14,))
-    assert out.clamped and out.width == pytest.approx(LIMIT)
+    assert out.clamped and out.width == pytest.approx(LIMIT, rel=1e-6, abs=0)
     assert "(the path limit)" in out.text()
 
 
 def test_a_count_below_the_limit_takes_the_limit_and_one_above_takes_the_count():
     below = c.decode(REST, latched(14), D, 101 * PS)
     above = c.decode(REST, latched(13, 14), D, 199 * PS)
-    assert below.width == pytest.approx(101 * PS) and below.clamped
-    assert above.width == pytest.approx(2 * D) and not above.clamped
-    assert c.decode(REST, latched(13, 14), D, 201 * PS).width == pytest.approx(201 * PS)
+    assert below.width == pytest.approx(101 * PS, rel=1e-6, abs=0) and below.clamped
+    assert above.width == pytest.approx(2 * D, rel=1e-6, abs=0) and not above.clamped
+    assert c.decode(REST, latched(13, 14), D, 201 * PS).width == pytest.approx(201 * PS, rel=1e-6, abs=0)
 
 
 def test_a_run_is_count_times_stage_delay():
     out = c.decode(REST, latched(12, 13, 14, 15), 97e-12, LIMIT)
-    assert out.width == pytest.approx(4 * 97e-12)
+    assert out.width == pytest.approx(4 * 97e-12, rel=1e-6, abs=0)
     assert out.lower_bound is None and not out.clamped
 
 
 def test_full_chain_is_overflow_with_a_lower_bound():
     out = c.decode(REST, latched(*range(1, N + 1)), D, LIMIT)
     assert (out.status, out.count, out.width) == ("overflow", N, None)
-    assert out.lower_bound == pytest.approx(N * D)
+    assert out.lower_bound == pytest.approx(N * D, rel=1e-6, abs=0)
 
 
 def test_a_split_pattern_is_not_decoded():
@@ -78,7 +78,7 @@ def test_a_split_pattern_is_not_decoded():
 def test_a_run_that_reaches_the_struck_or_last_stage_overflows(stages):
     out = c.decode(REST, latched(*stages), D, LIMIT)
     assert out.status == "overflow"
-    assert out.lower_bound == pytest.approx(3 * D)
+    assert out.lower_bound == pytest.approx(3 * D, rel=1e-6, abs=0)
 
 
 def test_a_run_next_to_the_struck_stage_decodes():
@@ -251,7 +251,7 @@ def test_the_phase_and_the_rule_by_hand():
     phase = c.Phase(2.84, 591.8 * PS, 614.8 * PS, 97.4 * PS, 74.3 * PS, "dexp")
     assert phase.phase == pytest.approx(1 - 23.0 / 97.4)
     assert phase.target == pytest.approx(0.5 + 74.3 / 194.8)
-    assert phase.rule_delay == pytest.approx((614.8 - (0.5 - 74.3 / 194.8) * 97.4) * PS)
+    assert phase.rule_delay == pytest.approx((614.8 - (0.5 - 74.3 / 194.8) * 97.4) * PS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["low-first", "high-first"])
@@ -315,20 +315,20 @@ def test_edge_delays_pair_each_input_edge_with_the_opposite_output_edge():
     wave_in = np.array([0, 0, 1.8, 1.8, 1.8, 1.8, 0, 0, 0, 0, 0])
     wave_out = np.array([1.8, 1.8, 1.8, 0, 0, 0, 0, 0, 1.8, 1.8, 1.8])
     delays = m.edge_delays(T, wave_in, wave_out, VDD)
-    assert delays["fall"] == pytest.approx(10 * PS)
-    assert delays["rise"] == pytest.approx(20 * PS)
+    assert delays["fall"] == pytest.approx(10 * PS, rel=1e-6, abs=0)
+    assert delays["rise"] == pytest.approx(20 * PS, rel=1e-6, abs=0)
 
 
 def test_transitions_take_twenty_to_eighty_percent():
     wave = np.array([0, 0, 1.8, 1.8, 1.8, 1.8, 1.8, 0.0, 0, 0, 0])
     found = m.transitions(T, wave, VDD)
-    assert found["rise"] == pytest.approx(6 * PS)
-    assert found["fall"] == pytest.approx(6 * PS)
+    assert found["rise"] == pytest.approx(6 * PS, rel=1e-6, abs=0)
+    assert found["fall"] == pytest.approx(6 * PS, rel=1e-6, abs=0)
 
 
 def test_pulse_width_of_a_returned_and_an_unreturned_pulse():
     wave = np.array([0, 0, 1.8, 1.8, 1.8, 0, 0, 0, 0, 0, 0.0])
-    assert m.pulse_width(T, wave, VDD) == pytest.approx(30 * PS)
+    assert m.pulse_width(T, wave, VDD) == pytest.approx(30 * PS, rel=1e-6, abs=0)
     assert m.pulse_width(T, np.where(T > 15 * PS, 1.8, 0.0), VDD) is None
 
 
@@ -364,7 +364,7 @@ def test_stage_delay_matches_five_stages_over_five(runner):
     stage = c.stage_delay_of(figures[delay.key])
     five = figures[wide.key]
     over_five = (five["five_rise"] + five["five_fall"]) / 2 / 5
-    assert over_five == pytest.approx(stage, rel=0.02)
+    assert over_five == pytest.approx(stage, rel=0.02, abs=0)
 
 
 def test_a_pulse_that_crosses_ten_stages_but_dies_before_the_hold_stage_is_below_the_path_limit(runner):

@@ -51,8 +51,8 @@ def test_fine_window_puts_a_corner_at_every_fine_step():
     text = s.fine_window(model)
     times = [float(v) for v in " ".join(l[1:] for l in text.splitlines() if l.startswith("+ ")).replace(")", "").split()[::2]]
     assert len(times) == 81
-    assert times[0] == pytest.approx(100e-12) and times[-1] == pytest.approx(120e-12)
-    assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(0.25e-12, rel=1e-3)
+    assert times[0] == pytest.approx(100e-12, rel=1e-6, abs=0) and times[-1] == pytest.approx(120e-12, rel=1e-6, abs=0)
+    assert max(b - a for a, b in zip(times, times[1:])) == pytest.approx(0.25e-12, rel=1e-3, abs=0)
     assert s.fine_window(s.model("dexp")) == ""
 
 

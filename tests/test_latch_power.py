@@ -130,7 +130,7 @@ def test_leakage_is_refused_where_the_latch_holds_another_level(level, stored, h
     traces = {"v(q)": np.array([level]), "i(vvpwr)": np.array([-2e-11])}
     args = {"out": "v(q)", "vdd": 1.8, "stored": stored, "sources": (("i(vvpwr)", 1.8),)}
     if holds:
-        assert latch_leakage_run(traces, args)["power"] == pytest.approx(3.6e-11, abs=0)
+        assert latch_leakage_run(traces, args)["power"] == pytest.approx(3.6e-11, rel=1e-9, abs=0)
     else:
         with pytest.raises(MeasureError, match=f"not its stored {stored}"):
             latch_leakage_run(traces, args)

@@ -29,8 +29,8 @@ HEADER = CASES / "liberty_header.lib"
 # -----------------------------------------------------------------------------
 def test_header_values_of_the_case():
     h = read_header(HEADER)
-    assert h.unit("time_unit") == "1ps" and h.seconds() == pytest.approx(1e-12)
-    assert h.farads() == pytest.approx(1e-15)
+    assert h.unit("time_unit") == "1ps" and h.seconds() == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert h.farads() == pytest.approx(1e-15, rel=1e-6, abs=0)
     assert h.threshold("input_threshold_pct_rise") == pytest.approx(0.45)
     assert h.threshold("slew_upper_threshold_pct_fall") == pytest.approx(0.85)
     assert h.slew_derate == 0.8 and h.driver == "bent" and h.max_transition == 900
@@ -88,7 +88,7 @@ def test_grids_that_differ_fail(tmp_path):
 
 def test_shipped_header_reads():
     h = read_header(shipped_liberty("tt_025C_1v80"))
-    assert h.seconds() == pytest.approx(1e-9) and h.farads() == pytest.approx(1e-12)
+    assert h.seconds() == pytest.approx(1e-9, rel=1e-6, abs=0) and h.farads() == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert h.driver == "ramp"
 
 
@@ -181,7 +181,7 @@ def test_tables_hold_the_slowest_side_state(delays, side):
     assert arc.table("rise", "delay")[1][1] == max(delays)
     assert arc.table("fall", "transition")[0][0] == max(delays)
     # energy goes with the side whose delay was taken
-    assert arc.energy_table("rise")[0][1] == pytest.approx(10 * max(delays) + side)
+    assert arc.energy_table("rise")[0][1] == pytest.approx(10 * max(delays) + side, rel=1e-6, abs=0)
     assert arc.sense() == "positive_unate"
 
 
@@ -310,8 +310,8 @@ def test_held_pin_charge_against_a_slower_second_run(tmp_path, runner):
     ])
     # the source gives minus its branch current; EN rises and EN_B falls in the first window
     assert charges["i(ven)"][0] > 0 > charges["i(ven_b)"][0]
-    assert charges["i(ven)"][0] == pytest.approx(-meas["qen"], rel=0.03)
-    assert charges["i(ven_b)"][0] == pytest.approx(-meas["qenb"], rel=0.03)
+    assert charges["i(ven)"][0] == pytest.approx(-meas["qen"], rel=0.03, abs=0)
+    assert charges["i(ven_b)"][0] == pytest.approx(-meas["qenb"], rel=0.03, abs=0)
 
 
 # -----------------------------------------------------------------------------
@@ -385,8 +385,8 @@ def test_stage_last_load_that_is_never_reached_fails():
 
 def test_time_step_follows_the_output_transition_within_its_limits():
     assert ch.time_step(40e-12) == ch.MIN_STEP            # a fast edge: the 1 ps floor
-    assert ch.time_step(50.5e-12) == pytest.approx(1.01e-12)
-    assert ch.time_step(500e-12) == pytest.approx(10e-12)
+    assert ch.time_step(50.5e-12) == pytest.approx(1.01e-12, rel=1e-6, abs=0)
+    assert ch.time_step(500e-12) == pytest.approx(10e-12, rel=1e-6, abs=0)
     assert ch.time_step(1.01e-9) == ch.MAX_STEP           # just past 20 ps: held at 20 ps
 
 
@@ -399,17 +399,17 @@ def test_window_energy_and_charge_by_hand():
     # a supply at 1.8 V gives 1 mA for 100 ps on top of a settled 1 uA: 1.8 V x 1 mA x 100 ps = 180 fJ
     current = -(1e-6 + np.where((time >= 200e-12) & (time < 300e-12), 1e-3, 0.0))
     energy = window_energy(time, {"i(vvpwr)": (1.8, current)}, 0.0, 1e-9)
-    assert energy == pytest.approx(180e-15, rel=2e-2)
+    assert energy == pytest.approx(180e-15, rel=2e-2, abs=0)
     # a source at 0 V gives no energy; the input source's charge is minus its integral, less the settled part
     assert window_energy(time, {"i(vvgnd)": (0.0, current)}, 0.0, 1e-9) == 0.0
-    assert window_charge(time, current, 0.0, 1e-9) == pytest.approx(1e-3 * 100e-12, rel=2e-2)
+    assert window_charge(time, current, 0.0, 1e-9) == pytest.approx(1e-3 * 100e-12, rel=2e-2, abs=0)
 
 
 def test_leakage_of_every_source_and_a_missing_current():
     from asqcrit.liberty.measure import leakage_run
     traces = {"i(vvpwr)": np.array([-2e-12]), "i(va)": np.array([-1e-12]), "i(vvgnd)": np.array([3e-12])}
     figures = leakage_run(traces, {"sources": (("i(vvpwr)", 1.8), ("i(va)", 1.8), ("i(vvgnd)", 0.0))})
-    assert figures["power"] == pytest.approx(1.8 * 3e-12)
+    assert figures["power"] == pytest.approx(1.8 * 3e-12, rel=1e-6, abs=0)
     with pytest.raises(BaseMeasureError, match="no current"):
         leakage_run(traces, {"sources": (("i(vvpb)", 1.8),)})
 

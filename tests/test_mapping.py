@@ -209,7 +209,7 @@ GOOD = ("asqcrit-sta worst b y 0.495363 2 _6_ _8_\n"
 
 def test_sta_lines_in_ns_become_seconds():
     paths = mp.parse_sta("Startpoint: b\n" + GOOD)
-    assert paths["rise"].delay == pytest.approx(411.275e-12)
+    assert paths["rise"].delay == pytest.approx(411.275e-12, rel=1e-6, abs=0)
     assert paths["fall"].cells == ("_6_", "_8_") and paths["worst"].end == "y"
 
 

@@ -22,8 +22,8 @@ def test_rising_and_falling_crossings():
     wave = np.array([0.0, 1.8, 1.8, 0.2])
     (rise, up), (fall, down) = crossings(time, wave, 0.9)
     # 0.9 of 1.8 up; 0.9 of 1.6 down
-    assert rise == pytest.approx(0.5 * NS, rel=1e-12)
-    assert fall == pytest.approx(2.5625 * NS, rel=1e-12)
+    assert rise == pytest.approx(0.5 * NS, rel=1e-12, abs=0)
+    assert fall == pytest.approx(2.5625 * NS, rel=1e-12, abs=0)
     assert (up, down) == (1, -1)
 
 
@@ -49,8 +49,8 @@ def test_dip_that_returns_gives_width():
     got = response([1.8, 1.8, 0.3, 0.0, 1.2, 1.8])
     # down at 1 + 0.9/1.5 ns, back at 3 + 0.9/1.2 ns
     assert got["rest_high"] and got["upset"] and got["returned"]
-    assert got["start"] == pytest.approx(1.6 * NS, rel=1e-12)
-    assert got["width"] == pytest.approx(2.15 * NS, rel=1e-12)
+    assert got["start"] == pytest.approx(1.6 * NS, rel=1e-12, abs=0)
+    assert got["width"] == pytest.approx(2.15 * NS, rel=1e-12, abs=0)
     assert got["peak"] == 0.0
 
 
@@ -72,8 +72,8 @@ def test_rise_from_rest_low_gives_width():
     got = response([0.0, 0.0, 1.5, 1.8, 0.6, 0.0])
     assert not got["rest_high"]
     assert got["upset"] and got["returned"]
-    assert got["start"] == pytest.approx(1.6 * NS, rel=1e-12)
-    assert got["width"] == pytest.approx(2.15 * NS, rel=1e-12)
+    assert got["start"] == pytest.approx(1.6 * NS, rel=1e-12, abs=0)
+    assert got["width"] == pytest.approx(2.15 * NS, rel=1e-12, abs=0)
     assert got["peak"] == 1.0
 
 
@@ -87,8 +87,8 @@ def test_crossing_before_strike_is_ignored():
     time = np.arange(8) * NS
     wave = np.array([1.8, 0.0, 1.8, 1.8, 1.8, 0.0, 1.8, 1.8])
     got = strike_response(time, wave, VDD, 3 * NS)
-    assert got["start"] == pytest.approx(4.5 * NS, rel=1e-12)
-    assert got["width"] == pytest.approx(1.0 * NS, rel=1e-12)
+    assert got["start"] == pytest.approx(4.5 * NS, rel=1e-12, abs=0)
+    assert got["width"] == pytest.approx(1.0 * NS, rel=1e-12, abs=0)
 
 
 def test_crossing_in_the_step_that_holds_the_strike_counts():
@@ -97,8 +97,8 @@ def test_crossing_in_the_step_that_holds_the_strike_counts():
     wave = np.array([0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
     got = strike_response(time, wave, VDD, 3.9 * NS)
     assert got["upset"] and got["returned"]
-    assert got["start"] == pytest.approx(3.5 * NS, rel=1e-12)
-    assert got["width"] == pytest.approx(2.0 * NS, rel=1e-12)
+    assert got["start"] == pytest.approx(3.5 * NS, rel=1e-12, abs=0)
+    assert got["width"] == pytest.approx(2.0 * NS, rel=1e-12, abs=0)
 
 
 def test_window_ending_before_strike_raises():

@@ -39,7 +39,7 @@ def test_bracket_just_wider_takes_one_more_round(regime):
     high, _, outside = REGIMES[regime]
     search = narrowed(outside, high)
     assert not search.done
-    assert search.trial == pytest.approx(high - outside / 2)
+    assert search.trial == pytest.approx(high - outside / 2, rel=1e-6, abs=0)
     search.record(search.trial, True)
     assert search.done
     assert search.rounds == 2
@@ -57,8 +57,8 @@ def test_upset_at_first_trial_brackets_zero_to_start():
 
 def test_ceiling_is_the_charge_of_let_200_at_the_depth():
     # 1.035e-2 pC/um x 200 x 1.5 um = 3.105 pC
-    assert ceiling_charge(1.5) == pytest.approx(3.105e-12, rel=1e-12)
-    assert Bisection.at_depth(3.0).ceiling == pytest.approx(6.21e-12, rel=1e-12)
+    assert ceiling_charge(1.5) == pytest.approx(3.105e-12, rel=1e-12, abs=0)
+    assert Bisection.at_depth(3.0).ceiling == pytest.approx(6.21e-12, rel=1e-12, abs=0)
 
 
 def test_no_upset_up_to_ceiling():
@@ -69,7 +69,7 @@ def test_no_upset_up_to_ceiling():
         search.record(search.trial, False)
     assert search.no_upset
     # 5 fC doubled ten times passes the ceiling, which is tried itself
-    assert trials[-2] == pytest.approx(2.56e-12)
+    assert trials[-2] == pytest.approx(2.56e-12, rel=1e-6, abs=0)
     assert trials[-1] == search.ceiling == CEILING
     assert len(trials) == 11
     with pytest.raises(SearchError, match="no upset below LET 200"):
@@ -81,10 +81,10 @@ def test_upset_at_the_ceiling_is_a_charge():
     while search.trial < CEILING:
         search.record(search.trial, False)
     search.record(search.trial, True)
-    assert (search.low, search.high) == (pytest.approx(2.56e-12), CEILING)
+    assert (search.low, search.high) == (pytest.approx(2.56e-12, rel=1e-6, abs=0), CEILING)
     while not search.done:
         search.record(search.trial, search.trial > 3.0e-12)
-    assert search.critical == pytest.approx(3.0e-12, rel=2e-4)
+    assert search.critical == pytest.approx(3.0e-12, rel=2e-4, abs=0)
 
 
 @pytest.mark.parametrize("ceiling", [0.0, -1 * FC, float("nan")])
@@ -121,24 +121,24 @@ def test_critical_of_open_search_raises():
 # -----------------------------------------------------------------------------
 def test_bracket_near_an_estimate_simulates_both_ends():
     search = Bisection.near(10 * FC, CEILING)
-    assert search.trial == pytest.approx(11 * FC)
+    assert search.trial == pytest.approx(11 * FC, rel=1e-6, abs=0)
     search.record(search.trial, True)
-    assert search.trial == pytest.approx(9 * FC)
+    assert search.trial == pytest.approx(9 * FC, rel=1e-6, abs=0)
     search.record(search.trial, False)
-    assert (search.low, search.high) == (pytest.approx(9 * FC), pytest.approx(11 * FC))
-    assert search.trial == pytest.approx(10 * FC)
+    assert (search.low, search.high) == (pytest.approx(9 * FC, rel=1e-6, abs=0), pytest.approx(11 * FC, rel=1e-6, abs=0))
+    assert search.trial == pytest.approx(10 * FC, rel=1e-6, abs=0)
 
 
 def test_bracket_near_an_estimate_widens_upwards():
     search = Bisection.near(10 * FC, CEILING)
     search.record(search.trial, False)
     # 10 x (1 + 0.1 x 4), then 10 x (1 + 0.1 x 16)
-    assert search.trial == pytest.approx(14 * FC)
+    assert search.trial == pytest.approx(14 * FC, rel=1e-6, abs=0)
     search.record(search.trial, False)
-    assert search.trial == pytest.approx(26 * FC)
+    assert search.trial == pytest.approx(26 * FC, rel=1e-6, abs=0)
     search.record(search.trial, True)
-    assert (search.low, search.high) == (pytest.approx(14 * FC), pytest.approx(26 * FC))
-    assert search.trial == pytest.approx(20 * FC)
+    assert (search.low, search.high) == (pytest.approx(14 * FC, rel=1e-6, abs=0), pytest.approx(26 * FC, rel=1e-6, abs=0))
+    assert search.trial == pytest.approx(20 * FC, rel=1e-6, abs=0)
     assert search.ceiling == CEILING
 
 
@@ -154,19 +154,19 @@ def test_lower_end_that_upsets_moves_down_then_bisects_from_zero():
     search.record(search.trial, True)
     search.record(search.trial, True)
     # 10 x (1 - 0.1 x 4)
-    assert search.high == pytest.approx(9 * FC) and search.trial == pytest.approx(6 * FC)
+    assert search.high == pytest.approx(9 * FC, rel=1e-6, abs=0) and search.trial == pytest.approx(6 * FC, rel=1e-6, abs=0)
     search.record(search.trial, True)
     # 10 x (1 - 0.1 x 16) lies below zero
-    assert search.high == pytest.approx(6 * FC) and search.low == 0
-    assert search.trial == pytest.approx(3 * FC)
+    assert search.high == pytest.approx(6 * FC, rel=1e-6, abs=0) and search.low == 0
+    assert search.trial == pytest.approx(3 * FC, rel=1e-6, abs=0)
 
 
 def test_lower_end_that_holds_after_moving_down_bisects_between():
     search = Bisection.near(10 * FC, CEILING)
     for upset in (True, True, False):
         search.record(search.trial, upset)
-    assert (search.low, search.high) == (pytest.approx(6 * FC), pytest.approx(9 * FC))
-    assert search.trial == pytest.approx(7.5 * FC)
+    assert (search.low, search.high) == (pytest.approx(6 * FC, rel=1e-6, abs=0), pytest.approx(9 * FC, rel=1e-6, abs=0))
+    assert search.trial == pytest.approx(7.5 * FC, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("estimate", [0.0, -1 * FC, float("nan")])

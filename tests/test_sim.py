@@ -100,7 +100,7 @@ def test_exchanged_time_constants_give_one_waveform(tmp_path):
     subprocess.run(["ngspice", "-b", "swap.sp"], cwd=tmp_path, capture_output=True, check=True)
     traces = read_raw(tmp_path / "swap.raw", ["time", "v(one)", "v(two)"])
     assert np.max(np.abs(traces["v(one)"] - traces["v(two)"])) < 1e-9
-    assert traces["v(one)"][-1] * 1e-12 == pytest.approx(charge, rel=0.002)
+    assert traces["v(one)"][-1] * 1e-12 == pytest.approx(charge, rel=0.002, abs=0)
 
 
 def test_hand_value_of_bias_model():
@@ -267,7 +267,7 @@ def test_early_end_gives_the_width_of_the_full_window(tmp_path, inverter):
     assert all(o.figures is not None for o in outcomes.values()), [o.error for o in outcomes.values()]
     short, whole = outcomes[early.key].figures, outcomes[full.key].figures
     assert short["width"] == pytest.approx(whole["width"], abs=0.01e-12)
-    assert short["t_end"] < whole["t_end"] == pytest.approx(early.stop)
+    assert short["t_end"] < whole["t_end"] == pytest.approx(early.stop, rel=1e-6, abs=0)
     assert outcomes[upset.key].figures["upset"]
     assert outcomes[upset.key].figures["t_end"] < short["t_end"]
 
@@ -325,7 +325,7 @@ def test_gear_and_trapezoidal_agree_on_a_bias_model_width(runner, monkeypatch):
         sc = study.StrikeCircuit(setup, study.cell_spec(ISO), s.model("bias"))
         point = sc.point((1, 1), junction, charge, 2e-15, True)
         widths.append(runner.run([point])[point.key]["width"])
-    assert widths[0] == pytest.approx(widths[1], rel=5e-3)
+    assert widths[0] == pytest.approx(widths[1], rel=5e-3, abs=0)
     assert 150e-12 < widths[0] < 250e-12
 
 

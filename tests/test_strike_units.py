@@ -24,7 +24,7 @@ X2 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
 # Charge and LET
 # -----------------------------------------------------------------------------
 def test_charge_of_unit_let_and_depth():
-    assert charge_from_let(1, 1) == pytest.approx(10.35e-15, rel=1e-9)
+    assert charge_from_let(1, 1) == pytest.approx(10.35e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("let, depth", [(1, 1), (37.5, 1.5), (0.2, 3)])

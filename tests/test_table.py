@@ -60,14 +60,14 @@ def test_corners_of_the_hand_table_all_differ():
     (0.37, 7.0 * FF),     # last load interval
 ])
 def test_width_off_the_grid(u, load):
-    assert hand_table().width_at(u, load) == pytest.approx(hand_width(u, load), rel=1e-9)
+    assert hand_table().width_at(u, load) == pytest.approx(hand_width(u, load), rel=1e-9, abs=0)
 
 
 def test_width_in_last_overdrive_interval():
     table = hand_table()
     column = table.columns[0]
     u = math.sqrt(column.u[-2] * column.u[-1])
-    assert table.width_at(u, 1 * FF) == pytest.approx(hand_width(u, 1 * FF), rel=1e-9)
+    assert table.width_at(u, 1 * FF) == pytest.approx(hand_width(u, 1 * FF), rel=1e-9, abs=0)
 
 
 def test_width_at_one_point_by_hand():
@@ -78,7 +78,7 @@ def test_width_at_one_point_by_hand():
 def test_charge_off_the_grid_and_in_last_interval():
     charge = hand_table().charge
     for load in (2.2 * FF, 7.0 * FF):
-        assert charge.charge(load) == pytest.approx(hand_charge(load), rel=1e-12)
+        assert charge.charge(load) == pytest.approx(hand_charge(load), rel=1e-12, abs=0)
 
 
 def test_lookup_near_the_top_uses_the_extension_node():
@@ -87,7 +87,7 @@ def test_lookup_near_the_top_uses_the_extension_node():
     u = t.LET_TOP / table.charge.let_crit(load) - 1
     answer = table.lookup(t.LET_TOP, load)
     assert answer.upset and answer.u == pytest.approx(u)
-    assert answer.width == pytest.approx(hand_width(u, load), rel=1e-9)
+    assert answer.width == pytest.approx(hand_width(u, load), rel=1e-9, abs=0)
 
 
 # -----------------------------------------------------------------------------
@@ -104,7 +104,7 @@ def test_just_above_the_critical_let_answers_at_the_edge():
     critical = table.charge.let_crit(2 * FF)
     answer = table.lookup(critical * 1.001, 2 * FF)
     assert answer.upset and answer.edge
-    assert answer.width == pytest.approx(hand_width(t.EDGE_U, 2 * FF) * math.sqrt(0.001 / t.EDGE_U), rel=1e-6)
+    assert answer.width == pytest.approx(hand_width(t.EDGE_U, 2 * FF) * math.sqrt(0.001 / t.EDGE_U), rel=1e-6, abs=0)
     beyond = table.lookup(critical * 1.006, 2 * FF)
     assert not beyond.edge and beyond.u == pytest.approx(0.006, rel=1e-6)
 
@@ -401,7 +401,7 @@ def test_file_round_trip_and_command(tmp_path, capsys):
     table = write_hand_file(tmp_path / "case.json")
     _, tables = t.load_json(tmp_path / "case.json")
     charge, width = tables["dexp"]
-    assert width.lookup(30, 2.2 * FF).width == pytest.approx(table.lookup(30, 2.2 * FF).width, rel=1e-12)
+    assert width.lookup(30, 2.2 * FF).width == pytest.approx(table.lookup(30, 2.2 * FF).width, rel=1e-12, abs=0)
     assert main(["lookup", str(tmp_path / "case.json"), "--let", "30", "--load", "2.2"]) == 0
     assert capsys.readouterr().out.endswith(" ps at u = " + f"{table.lookup(30, 2.2 * FF).u:.4g}\n")
     assert main(["lookup", str(tmp_path / "case.json"), "--let", "0.1", "--load", "2.2"]) == 0
@@ -577,7 +577,7 @@ def test_case_that_upsets_at_1_ff_only_ends_where_let_100_stops_upsetting(invert
     # both ends of the load search hold a charge, and the upper one closes the table
     assert 1.2460 * FF < job.quiet_above <= 1.2460 * 1.01 * FF
     assert max(job.charges) == job.quiet_above
-    assert job.charges[job.quiet_above] == pytest.approx(1e-12 * (job.quiet_above / FF) ** 2, rel=2e-4)
+    assert job.charges[job.quiet_above] == pytest.approx(1e-12 * (job.quiet_above / FF) ** 2, rel=2e-4, abs=0)
     assert max(c.load for c in job.width_table().columns) == job.quiet_above
     assert any(e[0] == "above the last load that upsets" and e[3] == 0 for e in job.width_errors)
     case.results = {"dexp": study.ModelResult(None, tables=job)}
@@ -653,7 +653,7 @@ def test_a_load_between_the_last_column_and_let_100_answers(load, u):
     assert let <= 100
     answer = table.lookup(let, load)
     assert answer.upset and answer.u == pytest.approx(u, rel=1e-9)
-    assert answer.width == pytest.approx(hand_width(u, load), rel=1e-9)
+    assert answer.width == pytest.approx(hand_width(u, load), rel=1e-9, abs=0)
 
 
 def test_a_load_next_to_the_closing_column_answers_at_the_edge():
@@ -662,7 +662,7 @@ def test_a_load_next_to_the_closing_column_answers_at_the_edge():
     let = min(100.0, table.charge.let_crit(load) * 1.003)
     answer = table.lookup(let, load)
     assert answer.upset and answer.edge
-    assert answer.width == pytest.approx(hand_width(0.005, load) * math.sqrt(answer.u / 0.005), rel=1e-9)
+    assert answer.width == pytest.approx(hand_width(0.005, load) * math.sqrt(answer.u / 0.005), rel=1e-9, abs=0)
 
 
 # -----------------------------------------------------------------------------
@@ -687,10 +687,10 @@ def test_gap_just_under_and_just_over_two(inverter, monkeypatch, k, inserted):
     # LET 90 l^2 / (l^2 + k): the 1 and 2 fF LETs differ by 4 (1 + k) / (4 + k),
     # 1.9967 and 2.0033, and every other pair by less than 1.4
     job = built(inverter, monkeypatch, let_curve(lambda load: 90 * load ** 2 / (load ** 2 + k)))
-    assert job.gap_loads == pytest.approx(inserted, rel=1e-12)
+    assert job.gap_loads == pytest.approx(inserted, rel=1e-12, abs=0)
     assert job.has_width and not job.pending_rows()
     assert [c.load for c in job.width_table().columns][:2 + len(inserted)] == \
-        pytest.approx([1 * FF] + inserted + [2 * FF])
+        pytest.approx([1 * FF] + inserted + [2 * FF], rel=1e-6, abs=0)
     assert study.StrikeCircuit.highest_let <= 200 * (1 + 1e-9)
 
 
