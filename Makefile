@@ -5,7 +5,7 @@ PYTHON ?= python3.11
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: study chain liberty test setup clean
+.PHONY: study chain liberty extracted liberty-extracted test setup clean
 
 # virtual environment
 $(BIN)/asqcrit: pyproject.toml
@@ -24,9 +24,18 @@ study: setup
 chain: setup
 	$(BIN)/asqcrit chain
 
-# Liberty of the five lpflow cells and the stage at tt_025C_1v80, into build/lib
+# Liberty of the six lpflow cells and the stage at tt_025C_1v80, into build/lib
 liberty: setup
 	$(BIN)/asqcrit liberty --corners tt_025C_1v80 --out build/lib --pending signoff/pending
+
+# Magic extraction of the six lpflow cells' layouts, into build/extracted
+extracted:
+	signoff extract signoff/lpflow_extracted.toml --out build/extract --to build/extracted
+
+# Liberty of the six lpflow cells from their extracted netlists, into build/lib_extracted
+liberty-extracted: setup extracted
+	$(BIN)/asqcrit liberty --corners tt_025C_1v80 --extracted build/extracted --out build/lib_extracted \
+	    --pending signoff/pending
 
 # unit and bench tests
 test: setup

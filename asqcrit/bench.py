@@ -11,7 +11,7 @@ from asqcrit import convergence as cv
 from asqcrit import strike as s
 from asqcrit.deck import Circuit, Point, fmt, template
 from asqcrit.executor import Runner
-from asqcrit.kit import Setup, cell_spec
+from asqcrit.kit import KitError, Setup, cell_spec
 from asqcrit.liberty import mapping as mp
 from asqcrit.liberty.cells import PLAIN, lib_cell
 from asqcrit.liberty.header import read_header
@@ -22,12 +22,14 @@ from asqcrit.corner import run_corner
 from asqcrit.study import LOAD, WINDOW, build_circuits, find_cases
 from asqcrit.tables import worst
 
-SEED      = 20261222
-MODELS    = ["dexp", "bias"]
-HAND_LET  = 10.0
-HAND_CAP  = 1e-12
-HAND_HOLD = 1.8
-LIBRARIES = Path("build/lib")     # written by asqcrit liberty, one folder a corner
+SEED                = 20261222
+MODELS              = ["dexp", "bias"]
+HAND_LET            = 10.0
+HAND_CAP            = 1e-12
+HAND_HOLD           = 1.8
+LIBRARIES           = Path("build/lib")             # written by asqcrit liberty, one folder a corner
+LIBRARIES_EXTRACTED = Path("build/lib_extracted")   # the same from the extracted netlists
+EXTRACTED_NETLISTS  = Path("build/extracted")       # written by signoff extract
 
 
 # -----------------------------------------------------------------------------
@@ -148,8 +150,21 @@ def step_convergence(runner: Runner, setup: Setup, cell: str | None) -> list[tup
 
 def mapped_path(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
     """OpenSTA's delay of the mapped design's worst path against its ngspice run."""
+    return _mapped_path(runner, setup, LIBRARIES / setup.corner.name / f"{library_name(setup.corner)}.lib")
+
+
+def mapped_path_extracted(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
+    """The same on the library and the netlists from the kit's layouts."""
+    plain = [name for name, sub in setup.cell_texts.items() if not sub.capacitors]
+    if plain:
+        raise KitError(f"the netlist of {', '.join(plain)} holds no coupling capacitor, so it is no "
+                       f"extraction; the bench needs the extracted netlists")
+    name = library_name(setup.corner, "extracted")
+    return _mapped_path(runner, setup, LIBRARIES_EXTRACTED / setup.corner.name / f"{name}.lib")
+
+
+def _mapped_path(runner: Runner, setup: Setup, liberty: Path) -> list[tuple[str, float]]:
     corner = setup.corner.name
-    liberty = LIBRARIES / corner / f"{library_name(setup.corner)}.lib"
     folder = Path(os.environ.get("SIGNOFF_DIR") or Path(runner.build) / "mapped" / corner)
     result = mp.time_path(runner, setup, read_header(liberty), liberty, folder)
     cells = ", ".join(f"{i.name} {i.cell}" for i in result.mapped.instances)
@@ -176,6 +191,9 @@ def figure_name(case, model_name: str) -> str:
 BENCH_CELLS = {"step_convergence": sorted({cell for cell, _, _ in cv.CASES.values()}),
                # the combinational kit cells, which ABC maps to; it leaves the latch alone
                "mapped_path":      [c for c in PLAIN if not lib_cell(c).netlist and not lib_cell(c).latch]}
+BENCH_CELLS["mapped_path_extracted"] = BENCH_CELLS["mapped_path"]
+# benches whose netlists outside signoff are the extracted ones
+BENCH_NETLISTS = {"mapped_path_extracted": EXTRACTED_NETLISTS}
 
 BENCHES = {
     "let_to_charge":     let_to_charge,
@@ -185,4 +203,5 @@ BENCHES = {
     "chain":             chain,
     "step_convergence":  step_convergence,
     "mapped_path":       mapped_path,
+    "mapped_path_extracted": mapped_path_extracted,
 }

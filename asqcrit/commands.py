@@ -203,7 +203,7 @@ def _bench(args) -> int:
     cells = [args.cell] if args.cell else []
     names = [study.cell_spec(c).name for c in cells]
     names += [c for c in bench.BENCH_CELLS.get(args.name, []) if c not in names]
-    setup = setup_from_env(args.corner, names)
+    setup = setup_from_env(args.corner, names, bench.BENCH_NETLISTS.get(args.name))
     with _running(Runner(Path(args.build), args.workers, progress=False)) as runner:
         figures = bench.BENCHES[args.name](runner, setup, args.cell)
     for name, value in figures:
@@ -322,11 +322,16 @@ def main(argv: list[str] | None = None) -> int:
 
     lib = sub.add_parser("liberty", parents=[running], help="Liberty of the lpflow cells and the stage")
     lib.add_argument("--corners", nargs="+", default=["tt_025C_1v80"], help="corners (default: tt_025C_1v80)")
-    lib.add_argument("--cells", nargs="+", help="cells by full or short name (default: the five lpflow cells and the stage)")
+    lib.add_argument("--cells", nargs="+", help="cells by full or short name (default: the six lpflow cells and the stage)")
     lib.add_argument("--out", default="build/lib", help="folder of the written libraries, one folder a corner")
+    lib.add_argument("--extracted", metavar="FOLDER",
+                     help="characterise from the netlists CELL.spice that signoff extract wrote into FOLDER "
+                          "(default: the kit's SPICE netlists); the library is named asqcrit_lpflow_extracted "
+                          "and holds the six lpflow cells")
     lib.add_argument("--sample", help="also write this one cell alone beside the library")
     lib.add_argument("--pending", help="pending list that must name every arc left out, and no arc written "
-                                       "(rows asqcrit:liberty:arc:CELL/PIN/CORNER); exit 1 otherwise")
+                                       "(rows asqcrit:liberty:arc:CELL/PIN/CORNER, or asqcrit:liberty_extracted:arc: "
+                                       "with --extracted); exit 1 otherwise")
     lib.set_defaults(handler=_liberty)
 
     rows = sub.add_parser("rows", parents=[running], help="write the strike benches' spec rows")

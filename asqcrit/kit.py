@@ -126,6 +126,7 @@ class Subckt:
     ports:   tuple[str, ...]
     devices: tuple[Device, ...]
     text:    str
+    capacitors: int = 0                    # coupling capacitors of an extraction
 
     def diffusion_nodes(self, kind: str) -> list[str]:
         nodes: list[str] = []
@@ -155,6 +156,15 @@ def _logical_lines(text: str) -> list[str]:
     return lines
 
 
+def _farads(word: str) -> float | None:
+    """A coupling capacitor's value as Magic writes it (plain or exponent form)."""
+    try:
+        value = float(word)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) and value >= 0 else None
+
+
 def parse_subckt(text: str, name: str, origin: str) -> Subckt:
     body: list[str] = []
     ports: tuple[str, ...] | None = None
@@ -176,17 +186,20 @@ def parse_subckt(text: str, name: str, origin: str) -> Subckt:
             raise KitError(f"cell {name} is not in {origin}")
         raise KitError(f"cell {name} in {origin} has no .ends")
 
-    devices = []
+    devices, capacitors = [], 0
     for line in body[1:-1]:
         words = line.split()
         if not words or words[0][0] in "*$":
+            continue
+        if words[0][0].upper() == "C" and len(words) == 4 and _farads(words[3]) is not None:
+            capacitors += 1
             continue
         if words[0][0].upper() != "X" or len(words) < 6:
             raise KitError(f"{origin}: unparsed line in {name}: {line!r}")
         devices.append(Device(words[0], words[1], words[2], words[3], words[4], words[5]))
     if not devices:
         raise KitError(f"cell {name} in {origin} holds no devices")
-    return Subckt(name, ports, tuple(devices), "\n".join(body) + "\n")
+    return Subckt(name, ports, tuple(devices), "\n".join(body) + "\n", capacitors)
 
 
 # -----------------------------------------------------------------------------
@@ -267,6 +280,26 @@ def kit_setup(corner_name: str, cells: list[str], pdk_root: str | None = None,
     return Setup(c, header, None, parsed, "kit")
 
 
+def extracted_setup(corner_name: str, cells: list[str], folder: Path | str, pdk_root: str | None = None,
+                    pdk: str | None = None) -> Setup:
+    """Set-up whose cell netlists are the files CELL.spice that `signoff extract`
+    wrote into folder; each must hold its cell with exactly the kit's ports."""
+    kit = kit_setup(corner_name, cells, pdk_root, pdk)
+    parsed = {}
+    for name in cells:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise KitError(f"{path} is missing: {name} has no extracted netlist in {folder} "
+                           f"(signoff extract writes it)")
+        sub = parse_subckt(path.read_text(), name, str(path))
+        ports = kit.subckt(name).ports
+        if len(set(sub.ports)) != len(sub.ports) or set(sub.ports) != set(ports):
+            raise KitError(f"{path}: subcircuit {name} has the ports {' '.join(sub.ports)}, "
+                           f"where the kit's netlist has {' '.join(ports)}")
+        parsed[name] = sub
+    return Setup(kit.corner, kit.header, None, parsed, "extracted")
+
+
 def signoff_setup(cells: list[str], environ: dict | None = None) -> Setup:
     """Set-up from signoff's header and netlist for a command bench."""
     env = os.environ if environ is None else environ
@@ -289,7 +322,11 @@ def signoff_setup(cells: list[str], environ: dict | None = None) -> Setup:
     return Setup(c, f".include {header}\n", netlist, parsed, "signoff")
 
 
-def setup_from_env(corner_name: str, cells: list[str]) -> Setup:
+def setup_from_env(corner_name: str, cells: list[str], extracted: Path | str | None = None) -> Setup:
+    """signoff's set-up inside signoff; outside, the kit's netlists, or the
+    extracted ones in the folder extracted."""
     if "SIGNOFF_HEADER" in os.environ:
         return signoff_setup(cells)
+    if extracted is not None:
+        return extracted_setup(corner_name, cells, extracted)
     return kit_setup(corner_name, cells)

@@ -19,7 +19,8 @@ while the strike step and the overdrive mark were built, cases BS to CA while th
 Liberty of the five lpflow cells and the stage was built, and cases CB to CF while the
 mapping of a design to the written library and its timed path were built, and cases CG to
 CM, findings 33 to 39 of the second review, while the edges of the strike tables were
-repaired, and cases CN to CU while the latch joined the Liberty. A case whose part is not built yet carries its rule here and stands on
+repaired, cases CN to CU while the latch joined the Liberty, and cases CV to CX while the
+library from extracted netlists was built. A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -1029,3 +1030,34 @@ repaired, and cases CN to CU while the latch joined the Liberty. A case whose pa
      - Every such comparison names ``abs=0`` (or a tiny absolute tolerance) beside its
        ``rel``, which is left as it was; none failed once tightened.
      - the tests themselves: a factor of 2 in a charge of 2e-15 C now fails
+   * - CV
+     - Each arc run lets the output settle for 0.5 ns plus 8 transitions between its two
+       edges, and a stacked internal node is then still leaking towards its quiescent level.
+       isobufsrc_4's X rises 1.5% sooner than from an operating point (391.3 against
+       397.3 ps on the extracted netlist at 1.075 ns and 11.28 fF), and this is the worst
+       grid-point item of both libraries (0.28 and 0.48 of the bound) and most of the worst
+       between-point item of the extracted one (0.77).
+     - medium
+     - None in this change: starting each edge from its own operating point changes every
+       table of both libraries and the runs behind them, and is to be made with its own
+       review. Stated in the Liberty datasheet, section 8.
+     - ``bench/settled_start.py``; signoff's arcs items of isobufsrc_4, SLEEP to X
+   * - CW
+     - A file in ``build/extracted`` that is not the extraction of the cell (left from an
+       earlier kit, edited, or with its ports renamed) would be characterised as if it were.
+     - medium
+     - ``make liberty-extracted`` extracts afresh every time, and the characteriser checks
+       every file before the first run: the subcircuit's name, ``.ends``, exactly the kit's
+       ports, and only instances and capacitors. signoff simulates its own extraction, so a
+       table from another netlist misses there.
+     - ``tests/test_extracted.py`` (a cell absent, nine garbled files)
+   * - CX
+     - The kit's plain netlists could stand in for the extracted ones unseen: in the
+       characteriser after its checks, or in the path bench, which takes whatever netlist
+       signoff hands it.
+     - high
+     - The path bench fails when a cell's netlist holds no coupling capacitor. A planted fault
+       hands the characteriser the plain netlists, and the reference check fails (12.4%
+       against 10%).
+     - ``test_the_extracted_path_bench_refuses_plain_netlists``; fault
+       ``extracted_plain_netlists`` of ``signoff/lpflow_extracted.toml``

@@ -10,7 +10,10 @@ asqcrit Liberty datasheet
 holds the cells below, characterised from the kit's SPICE netlists
 (``libs.ref/sky130_fd_sc_hd/spice``) and the device models of ``libs.tech/combined``, and the
 stage from ``cells/asqcrit_stage.spice``. ``signoff/lpflow.toml`` judges the file of
-tt_025C_1v80 in CI, after it has been characterised afresh.
+tt_025C_1v80 in CI, after it has been characterised afresh. A second library,
+``asqcrit_lpflow_extracted``, holds the six lpflow cells characterised from the netlists that
+Magic extracts from the kit's layouts (section 8), and ``signoff/lpflow_extracted.toml``
+judges it.
 
 .. list-table::
    :header-rows: 1
@@ -493,4 +496,101 @@ the project's corners, and none at tt_n40C_1v80 or tt_125C_1v80, so the referenc
 judges those three corners only and has nothing to compare at the other two. The stage has
 no kit table at any corner. ``asqcrit liberty --corners CORNER`` writes any corner of
 architecture section 2.1 with the tt header and the kit's grids; only tt_025C_1v80 is judged
-in CI, and the other corners and the extracted library stand on ``signoff/pending``.
+in CI, for both libraries, and the other corners stand on ``signoff/pending``.
+
+8 Extracted netlists
+====================
+
+``make liberty-extracted`` runs ``signoff extract signoff/lpflow_extracted.toml``, which
+extracts each of the six lpflow cells from the kit's layout with Magic (coupling
+capacitance only, no resistance, the configuration's ``parasitics = "c"``), compares it with
+the kit's netlist in netgen, and writes ``build/extracted/CELL.spice``. It then runs
+``asqcrit liberty --extracted build/extracted`` and writes
+``build/lib_extracted/CORNER/asqcrit_lpflow_extracted__CORNER.lib``. The characteriser
+simulates exactly those files, the same ones that signoff simulates in its own run. The
+method, the grids and their refinement, and every definition are those of sections 2 to 4.
+The stage has no layout and is not in this library. An extracted netlist holds the kit's
+devices with Magic's internal net names (``a_74_47`` for the kit's ``a_74_47#``) and one
+capacitor for each pair of nets that couple, 32 in isobufsrc_1 and 57 in the latch.
+
+Before any simulation the characteriser checks each cell's file. The run fails, and names the
+file, when a cell has no file, when the file holds no subcircuit of the cell's name or no
+``.ends``, when the subcircuit's ports are not exactly the kit's (a port missing, renamed,
+added or repeated), and when a line is neither a device instance nor a capacitor with a plain
+non-negative value. An arc left out of this library stands on ``signoff/pending`` as
+``asqcrit:liberty_extracted:arc:CELL/PIN/CORNER`` with its error, apart from the rows of the
+plain library. None was left out at tt_025C_1v80.
+
+The mapped design of section 6 is mapped to this library as well, and the bench
+``python3 -m asqcrit bench mapped_path_extracted`` runs its worst path in ngspice on
+signoff's extracted netlists. The bench fails when a cell's netlist holds no coupling
+capacitor, so that a plain netlist cannot stand in for an extraction. The spec row
+``mapped_path`` of ``signoff/lpflow_extracted.toml`` bounds the error at the worse edge to
+10%. A planted fault hands the characteriser the kit's plain netlists after the extracted
+files have passed their checks, and the reference check of the extracted library must fail
+with it.
+
+The figures below come from ``make liberty`` and ``make liberty-extracted`` on six cores on
+2026-12-24 (the extracted library from a cold cache), on the tree of the change that added
+this library, and from ``signoff run signoff/lpflow.toml`` and ``signoff run
+signoff/lpflow_extracted.toml`` on the two libraries, which both ended SIGNOFF PASS. The
+kit's own floor is the error of the kit's tables against fresh ngspice on the same netlists
+(architecture section 5.2). An arc item's error is the difference of table and ngspice over
+the bound of 5% or 2 ps, whichever is greater.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - plain netlists
+     - extracted netlists
+   * - median error of delays and slews against the kit's tables at tt_025C_1v80
+     - 12.4% over 3352 entries (bound 25%)
+     - 5.98% over 2908 entries (bound 10%)
+   * - the kit's own floor on the same netlists
+     - 14.1%
+     - 7.0%
+   * - cell furthest from the kit's tables
+     - inputisolatch_1, 15.6%
+     - isobufsrc_1, 7.9%
+   * - worst arc item over its bound
+     - 0.48: isobufsrc_4, A to X, fall transition between points (0.2024 ns, 2.703 fF):
+       table 23.91 ps, ngspice 22.95 ps
+     - 0.77: isobufsrc_4, SLEEP to X, rise delay between points (0.3744 ns, 7.637 fF):
+       table 206.5 ps, ngspice 214.8 ps
+   * - worst arc item at a grid point
+     - 1.39% (0.28): isobufsrc_4, SLEEP to X, rise transition
+     - 2.40% (0.48): isobufsrc_4, SLEEP to X, rise transition
+   * - arc items passed
+     - 142 of 142 (48 between grid points)
+     - 129 of 129 (44 between grid points)
+   * - mapped path, OpenSTA against ngspice at the rise and the fall of b
+     - 411.3 / 422.6 ps and 495.4 / 480.1 ps, 3.17%
+     - 558.2 / 565.7 ps and 681.1 / 659.9 ps, 3.22%
+   * - runs
+     - 2487, 7.9 core-minutes, 116 s
+     - 2063, 7.5 core-minutes, 114 s
+   * - planted fault
+     - (section 5)
+     - the kit's netlists in place of the extracted ones: caught by reference (12.4%
+       against 10%)
+
+The extraction itself took 1.3 s and 3.9 core-seconds for the six cells. The grids of the
+extracted library kept the kit's 7 by 7 grid except for inputiso1p_1 A and SLEEP (8 x 7),
+isobufsrc_1 SLEEP and isobufsrc_4 SLEEP (10 x 10) and clkinvkapwr_8 (11 x 11), and
+``reports/liberty_extracted_tt_025C_1v80.md`` lists the points added. Over the 2786
+entries of both libraries' common grid points whose plain value lies above 20 ps, the
+extracted delays and transitions are 12% greater at the median, and up to 2.2 times at the
+lightest loads, where the coupling capacitance of the cell's own nets counts most. The latch's constraints at SLEEP_B and D slews of 0.5 ns move from -63.5 to -113.3 ps
+(setup of a rising D), 229.2 to 255.1 ps (setup of a falling D), 79.8 to 135.7 ps and -192.1
+to -200.4 ps (holds), and 158.4 to 251.0 ps (pulse width), and lie 38.4% from the kit's at
+the median, a figure that signoff reports and does not judge (section 4).
+
+Both libraries' worst grid-point item is the rising X of isobufsrc_4 after SLEEP falls. The
+arc run lets the output settle for 0.5 ns plus 8 transitions between its two edges, and the
+node between the two pull-up devices of isobufsrc_4 is still leaking towards its quiescent
+level when SLEEP falls, while signoff starts each edge from its operating point.
+``bench/settled_start.py`` runs that point with longer settling: on the extracted netlist
+the rise delay grows from 391.3 ps (2 ns) to 394.4 ps (80 ns) against signoff's 397.3 ps,
+and on the kit's from 361.0 to 362.0 ps (design review case CV).
+

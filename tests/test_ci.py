@@ -30,6 +30,10 @@ def accuracy_pattern() -> str:
     ("lpflow:arcs:sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_1v80/delay/A-X/rise   missed", True),
     ("lpflow:reference   median over 25%", True),
     ("lpflow:liberty:asqcrit_stage/tt_025C_1v80/present   left out", False),
+    ("lpflow_extracted:reference   median 10.4% over 10%", True),
+    ("lpflow_extracted:arcs:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt_025C_1v80/delay/A-X/fall   missed", True),
+    ("lpflow_extracted:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt_025C_1v80/present   left out", False),
+    ("asqcrit:liberty_extracted:arc:isobufsrc_1/SLEEP/tt_025C_1v80   1.3 of the bound", False),
 ])
 def test_an_accuracy_row_on_the_pending_list_is_found(tmp_path, row, accuracy):
     pending = tmp_path / "pending"

@@ -159,6 +159,8 @@ CELLS = {c.name: c for c in (
 )}
 
 PLAIN = tuple(CELLS)
+# the cells with a layout in the kit, for the library from extracted netlists
+EXTRACTED = tuple(name for name, cell in CELLS.items() if not cell.netlist)
 
 
 def lib_cell(name: str) -> LibCell:

@@ -12,9 +12,9 @@ import sys
 import time
 from pathlib import Path
 
-from asqcrit.kit import corner as corner_of, kit_setup
+from asqcrit.kit import corner as corner_of, extracted_setup, kit_setup
 from asqcrit.liberty import characterise as ch
-from asqcrit.liberty.cells import PLAIN, lib_cell
+from asqcrit.liberty.cells import EXTRACTED, PLAIN, lib_cell
 from asqcrit.liberty.header import read_constraint_grid, read_grid, read_header, shipped_liberty
 from asqcrit.liberty.mapping import MappingError, map_design, run_sta
 from asqcrit.liberty.write import constraint_key, library_name, library_text
@@ -35,14 +35,22 @@ def _commit() -> str:
     return (out.stdout.strip() or "no commit") + (" with local changes" if dirty else "")
 
 
-def banner(corner_name: str, command: str, started: str) -> str:
+def netlist_words(extracted: str | None) -> str:
+    if extracted is None:
+        return "the kit's SPICE netlists"
+    return f"the netlists that signoff extract wrote from the kit's layouts with Magic into {extracted}"
+
+
+def banner(corner_name: str, command: str, started: str, extracted: str | None = None) -> str:
     return (f"Written by asqcrit/liberty (command: {command}) on {started} from commit {_commit()}. "
-            f"Every table is from asqcrit's own ngspice runs at {corner_name}; only units, thresholds, "
+            f"Every table is from asqcrit's own ngspice runs at {corner_name} on {netlist_words(extracted)}; "
+            f"only units, thresholds, "
             f"slew derate, the driver waveform and the kit cells' index grids were read from the shipped "
             f"sky130_fd_sc_hd__{HEADER_CORNER} Liberty. doc/liberty.rst defines each figure.")
 
 
-def report(results, corner_name: str, cpu: float, wall: float, points: int, hits: int) -> dict:
+def report(results, corner_name: str, cpu: float, wall: float, points: int, hits: int,
+           extracted: str | None = None) -> dict:
     cells = {}
     for r in results:
         arcs = {}
@@ -57,7 +65,7 @@ def report(results, corner_name: str, cpu: float, wall: float, points: int, hits
                               "leakage_W": [[s, w] for s, w in r.leakage], "arcs": arcs}
         if r.constraints is not None:
             cells[r.cell.name]["constraints"] = constraint_record(r.constraints)
-    return {"corner": corner_name, "gmin": ch.GMIN, "cpu_seconds": round(cpu, 1), "wall_seconds": round(wall, 1),
+    return {"corner": corner_name, "netlists": netlist_words(extracted), "gmin": ch.GMIN, "cpu_seconds": round(cpu, 1), "wall_seconds": round(wall, 1),
             "points": points, "cache_hits": hits, "cells": cells}
 
 
@@ -84,7 +92,8 @@ def _n(values) -> str:
 def report_text(record: dict, command: str, stamp: str, path: Path) -> str:
     """A short report of one corner's characterisation, from its record."""
     lines = [f"# Liberty characterisation at {record['corner']}", "",
-             f"Written by `{command}` on {stamp} from commit {_commit()} into `{path}`. "
+             f"Written by `{command}` on {stamp} from commit {_commit()} into `{path}`, "
+             f"from {record['netlists']}. "
              f"{record['points']} points, {record['cache_hits']} of them from the cache, "
              f"{record['cpu_seconds'] / 60:.1f} core-minutes of ngspice and measurement, "
              f"{record['wall_seconds']:.0f} s. Every run uses gmin = {record['gmin']:g} S.", "",
@@ -139,29 +148,30 @@ def constraint_lines(name: str, found: dict) -> list[str]:
 
 
 PENDING_KEY = "asqcrit:liberty:arc:"
+PENDING_KEY_EXTRACTED = "asqcrit:liberty_extracted:arc:"
 
 
-def pending_mismatch(pending: Path, corner_name: str, left_out: set[tuple[str, str]]) -> list[str]:
+def pending_mismatch(pending: Path, corner_name: str, left_out: set[tuple[str, str]],
+                     key: str = PENDING_KEY) -> list[str]:
     """What the pending list gets wrong about the arcs left out at a corner:
-    an arc left out with no row (asqcrit:liberty:arc:CELL/PIN/CORNER), or a row
-    whose arc was written."""
+    an arc left out with no row (KEY CELL/PIN/CORNER), or a row whose arc was written."""
     if not Path(pending).is_file():
         raise ch.CharacteriseError(f"pending list {pending} is missing")
     rows = set()
     for line in Path(pending).read_text().splitlines():
         words = line.split()
-        if words and words[0].startswith(PENDING_KEY):
-            parts = words[0].removeprefix(PENDING_KEY).split("/")
+        if words and words[0].startswith(key):
+            parts = words[0].removeprefix(key).split("/")
             if len(parts) != 3 or not all(parts):
-                raise ch.CharacteriseError(f"pending row {words[0]} is not {PENDING_KEY}CELL/PIN/CORNER")
+                raise ch.CharacteriseError(f"pending row {words[0]} is not {key}CELL/PIN/CORNER")
             if len(words) < 2:
                 raise ch.CharacteriseError(f"pending row {words[0]} gives no measured error")
             rows.add(tuple(parts))
     wanted = {(lib_cell(cell).short, pin, corner_name) for cell, pin in left_out}
     faults = [f"{cell} {pin} at {corner} is left out of the library, and {pending} has no row "
-              f"{PENDING_KEY}{cell}/{pin}/{corner} with its measured error"
+              f"{key}{cell}/{pin}/{corner} with its measured error"
               for cell, pin, corner in sorted(wanted - rows)]
-    faults += [f"{pending} lists {PENDING_KEY}{cell}/{pin}/{corner}, but that arc was written"
+    faults += [f"{pending} lists {key}{cell}/{pin}/{corner}, but that arc was written"
                for cell, pin, corner in sorted(r for r in rows - wanted if r[2] == corner_name)]
     return faults
 
@@ -178,7 +188,13 @@ def mapping_line(path: Path, folder: Path) -> str:
 
 
 def run(args, runner_factory) -> int:
-    cells = [lib_cell(n) for n in (args.cells or PLAIN)]
+    extracted = getattr(args, "extracted", None)
+    cells = [lib_cell(n) for n in (args.cells or (EXTRACTED if extracted else PLAIN))]
+    own = [c.name for c in cells if c.netlist]
+    if extracted and own:
+        raise ch.CharacteriseError(f"{', '.join(own)} has no layout, so no extracted netlist; "
+                                   f"--extracted takes the kit's cells only")
+    netlists = "extracted" if extracted else "plain"
     out_root = Path(args.out)
     command = "asqcrit " + " ".join(shlex.quote(a) for a in sys.argv[1:])
     shipped = shipped_liberty(HEADER_CORNER)
@@ -192,7 +208,10 @@ def run(args, runner_factory) -> int:
     for name in args.corners:
         started, stamp = time.time(), time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        setup = kit_setup(name, [c.name for c in kit_cells])
+        if extracted:
+            setup = extracted_setup(name, [c.name for c in kit_cells], extracted)
+        else:
+            setup = kit_setup(name, [c.name for c in kit_cells])
         runner = runner_factory()
         try:
             results = ch.characterise(runner, setup, header, cells, grids,
@@ -210,21 +229,23 @@ def run(args, runner_factory) -> int:
                              for k, e in r.constraints.left_out()}
         folder = out_root / name
         folder.mkdir(parents=True, exist_ok=True)
-        text = library_text(results, header, corner_of(name), banner(name, command, stamp), left_out)
-        path = folder / f"{library_name(corner_of(name))}.lib"
+        text = library_text(results, header, corner_of(name), banner(name, command, stamp, extracted), left_out,
+                            netlists=netlists)
+        path = folder / f"{library_name(corner_of(name), netlists)}.lib"
         partial = path.with_name(f".{path.name}.partial-{os.getpid()}")
         partial.write_text(text)
         os.replace(partial, path)
         record = report(results, name, cpu, time.time() - started, runner.cache.hits + runner.simulated,
-                        runner.cache.hits)
+                        runner.cache.hits, extracted)
         (folder / "characterisation.json").write_text(json.dumps(record, indent=1) + "\n")
         (folder / "characterisation.md").write_text(report_text(record, command, stamp, path))
         if args.sample:
             one = [r for r in results if args.sample in (r.cell.name, r.cell.short)]
             if not one:
                 raise ch.CharacteriseError(f"--sample {args.sample} is not among the characterised cells")
-            sample = folder / f"{library_name(corner_of(name))}.{one[0].cell.short}.lib"
-            sample.write_text(library_text(one, header, corner_of(name), banner(name, command, stamp), left_out))
+            sample = folder / f"{library_name(corner_of(name), netlists)}.{one[0].cell.short}.lib"
+            sample.write_text(library_text(one, header, corner_of(name), banner(name, command, stamp, extracted),
+                                               left_out, netlists=netlists))
             print(f"{name}: wrote the sample {sample}")
         for r in results:
             for a in r.arcs:
@@ -253,7 +274,8 @@ def run(args, runner_factory) -> int:
                 print(f"{name}: mapping failed: {exc}", file=sys.stderr)
                 failed += 1
         if args.pending:
-            faults = pending_mismatch(Path(args.pending), name, left_out)
+            faults = pending_mismatch(Path(args.pending), name, left_out,
+                                      PENDING_KEY_EXTRACTED if extracted else PENDING_KEY)
             for fault in faults:
                 print(f"{name}: {fault}", file=sys.stderr)
             failed += len(faults)

@@ -39,8 +39,12 @@ def _values(rows, indent: str) -> str:
     return (", \\\n" + indent).join(lines)
 
 
-def library_name(corner: Corner) -> str:
-    return f"{LIBRARY}__{corner.name}"
+def library_name(corner: Corner, netlists: str = "plain") -> str:
+    """asqcrit_lpflow__CORNER from the kit's netlists, asqcrit_lpflow_extracted__CORNER
+    from the extracted ones."""
+    if netlists not in ("plain", "extracted"):
+        raise WriteError(f"netlists {netlists!r} are neither plain nor extracted")
+    return f"{LIBRARY}{'_extracted' if netlists == 'extracted' else ''}__{corner.name}"
 
 
 def lef_areas(pdk_root: str | None = None) -> dict[str, float]:
@@ -214,7 +218,8 @@ def cell_group(result: CellResult, header: Header, units: Units, areas: dict[str
 
 
 def library_text(results: list[CellResult], header: Header, corner: Corner, banner: str,
-                 left_out: set[tuple[str, str]] = frozenset(), areas: dict[str, float] | None = None) -> str:
+                 left_out: set[tuple[str, str]] = frozenset(), areas: dict[str, float] | None = None,
+                 netlists: str = "plain") -> str:
     units = Units(header)
     areas = lef_areas() if areas is None else areas
     supplies = sorted({p for r in results for p in r.cell.supplies})
@@ -247,7 +252,7 @@ def library_text(results: list[CellResult], header: Header, corner: Corner, bann
     subst = dict(header.units)
     subst.update({name: num(value) for name, value in header.thresholds})
     subst.update(
-        banner=banner, name=library_name(corner), cap_value=num(header.capacitive[0]),
+        banner=banner, name=library_name(corner, netlists), cap_value=num(header.capacitive[0]),
         cap_unit=f"{header.capacitive[1]}f", max_transition=num(header.max_transition),
         slew_derate=num(header.slew_derate), vdd=num(corner.vdd), temp=num(corner.temp), corner=corner.name,
         voltage_maps=maps, driver=header.driver, driver_slews=_list(s for s, _ in header.waveform),

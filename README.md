@@ -32,6 +32,7 @@ The tools below must be on the machine.
 | Yosys 0.69 (`yosys`, with `yosys-abc`) | maps a small design to every written library (`synth/map.ys`) |
 | OpenSTA 3.1.0 (`sta`) | times the mapped design's worst path (`sta/mapped_path.tcl`) |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| Magic 8.3 (`magic`) and netgen 1.5 (`netgen`) | called by `signoff extract`, which extracts the lpflow cells from the kit's layouts |
 | make, patch, git | set-up and the planted faults |
 
 The Python packages (numpy, scipy, spicelib, matplotlib, distributed, liberty-parser, pytest)
@@ -46,6 +47,7 @@ Each of the two commands below does its own set-up on a fresh machine.
 | `make study` | runs the main study on the embedded default: all six cells at the three tt corners on a local process pool |
 | `make test` | passes the unit and simulation tests |
 | `make liberty` | characterises the six lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8, and the latch inputisolatch_1 with its setup, hold and pulse-width constraints) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst), then maps `tests/cases/asqcrit_path.v` to the library with Yosys and times it in OpenSTA (into `mapped/` beside the library); it fails when the mapping or OpenSTA fails or warns, when an arc left out of the file has no row `asqcrit:liberty:arc:CELL/PIN/CORNER` in `signoff/pending`, or such a row names an arc that was written (a latch constraint left out by its own check counts as an arc: `asqcrit:liberty:arc:inputisolatch_1/D.hold_rise/CORNER`) |
+| `make liberty-extracted` | runs `signoff extract signoff/lpflow_extracted.toml`, which writes the Magic extraction of each of the six lpflow cells to `build/extracted/CELL.spice`, and characterises exactly those files into `build/lib_extracted/tt_025C_1v80/asqcrit_lpflow_extracted__tt_025C_1v80.lib` (no stage, since it has no layout), with the same reports and mapping; it fails before the first simulation when a cell's file is missing or garbled, and on the pending list it reads the rows `asqcrit:liberty_extracted:arc:CELL/PIN/CORNER` |
 | `make chain` | runs the chain benches at the three tt corners over the whole capture list (12 charges and 28 check LETs for each model), measures the hold phase against its sizing rule and the decode error with the hold moved a quarter of a stage delay either way, and writes `reports/chain.md` |
 
 The main study writes the outputs below. The reports are small and committed; the lookup
@@ -183,9 +185,19 @@ hands OpenSTA the load in fF, must fail that row. A third writes the latch's hol
 under each other's edge of D, from the cache, and the latch's hold must fail. Other corners
 are written by `.venv/bin/asqcrit liberty --corners CORNER`, but only tt_025C_1v80 is judged.
 
+`signoff run signoff/lpflow_extracted.toml` is the sign-off of the library from extracted
+netlists, run after `make liberty-extracted`. signoff extracts the cells again in its own
+folder and judges the same checks on those netlists, with the kit's median bound of 10%. Its
+bench `mapped_path_extracted` times the mapped design's worst path on this library and runs
+it in ngspice on the extracted netlists, within 10% at the worse edge, and fails on a netlist
+with no coupling capacitor. Its planted fault hands the characteriser the kit's plain
+netlists after the extracted files have passed their checks, and the reference check must
+fail. The figures of both libraries side by side are in the Liberty datasheet, section 8.
+
 `.ci/run` installs what it uses, runs `make test`, runs `make liberty` and
-`signoff run signoff/lpflow.toml`, then `signoff run signoff/set.toml`, prints
-`signoff/pending`, and fails when either sign-off fails or when an accuracy row (`width_playback`,
+`signoff run signoff/lpflow.toml`, `make liberty-extracted` and
+`signoff run signoff/lpflow_extracted.toml`, then `signoff run signoff/set.toml`, prints
+`signoff/pending`, and fails when any of the three sign-offs fails or when an accuracy row (`width_playback`,
 `charge_playback`, `step_convergence`, `decode_error`, `mapped_path`, an arcs or reference item) stands on
 the pending list.
 
@@ -197,9 +209,9 @@ the pending list.
 | synth/, sta/ | `map.ys`, the Yosys script that maps a design to a written library, and `mapped_path.tcl`, which times the mapped design's worst path in OpenSTA |
 | cells/ | the chain's own subcircuits: `asqcrit_stage.spice` (stage and bare inverter) and `asqcrit_trigger.spice` (SR latch, trigger delay, hold drivers) |
 | asqcrit/templates/ | SPICE deck templates, the bias-dependent subcircuit and the Liberty templates (`liberty_*.lib`) |
-| bench/ | `points_per_second.py` (a batch deck against one ngspice process per point), `edge_sensitivity.py` (critical charge and width near the edge of one case), `step_survey.py` (the `step_convergence` figures over every case of the CI sample) and `heldout_edge.py` (two points of a score near the edge against finer decks) |
-| signoff/ | the sign-off configurations (`set.toml`, `lpflow.toml`), the generated strike rows, and the pending list |
-| tests/ | unit and simulation tests, `cases/` for own decks, the made-up Liberty header, the mapped design `asqcrit_path.v` and the mapping cases (a made-up library `map_cells.lib` and small designs), `faults/` for planted faults |
+| bench/ | `points_per_second.py` (a batch deck against one ngspice process per point), `edge_sensitivity.py` (critical charge and width near the edge of one case), `step_survey.py` (the `step_convergence` figures over every case of the CI sample), `heldout_edge.py` (two points of a score near the edge against finer decks) and `settled_start.py` (an arc's second edge against longer settling) |
+| signoff/ | the sign-off configurations (`set.toml`, `lpflow.toml`, `lpflow_extracted.toml`), the generated strike rows, and the pending list |
+| tests/ | unit and simulation tests, `cases/` for own decks, the made-up Liberty header, the mapped design `asqcrit_path.v` and the mapping cases (a made-up library `map_cells.lib` and small designs), `faults/` for planted faults, and `fixtures/extracted/` for isobufsrc_1 as `signoff extract` writes it |
 | doc/ | the strike-study, chain and Liberty datasheets and the design review table |
-| lib/ | committed samples of the written Liberty (clkinvkapwr_8 and the latch, one cell each), whose first line names its command and commit |
-| reports/ | the reports of the main study, `chain.md`, `liberty_tt_025C_1v80.md` (copied from the `characterisation.md` of the run that its first lines name), and the reports of `bench/step_survey.py` (`step_survey_*.md`, `step_settings_*.md`) and `bench/heldout_edge.py` (`heldout_edge.md`) |
+| lib/ | committed samples of the written Liberty (clkinvkapwr_8 and the latch from the plain netlists, clkinvkapwr_8 from the extracted ones, one cell each), whose first line names its command and commit |
+| reports/ | the reports of the main study, `chain.md`, `liberty_tt_025C_1v80.md` and `liberty_extracted_tt_025C_1v80.md` (copied from the `characterisation.md` of the run that their first lines name), and the reports of `bench/step_survey.py` (`step_survey_*.md`, `step_settings_*.md`) and `bench/heldout_edge.py` (`heldout_edge.md`) |
