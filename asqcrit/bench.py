@@ -196,12 +196,12 @@ BENCH_CELLS["mapped_path_extracted"] = BENCH_CELLS["mapped_path"]
 BENCH_NETLISTS = {"mapped_path_extracted": EXTRACTED_NETLISTS}
 
 BENCHES = {
-    "let_to_charge":     let_to_charge,
-    "bias_model_charge": bias_model_charge,
-    "junction_bias":     junction_bias,
-    "strike":            strike,
-    "chain":             chain,
-    "step_convergence":  step_convergence,
-    "mapped_path":       mapped_path,
+    "let_to_charge":         let_to_charge,
+    "bias_model_charge":     bias_model_charge,
+    "junction_bias":         junction_bias,
+    "strike":                strike,
+    "chain":                 chain,
+    "step_convergence":      step_convergence,
+    "mapped_path":           mapped_path,
     "mapped_path_extracted": mapped_path_extracted,
 }

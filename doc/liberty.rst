@@ -504,7 +504,8 @@ in CI, for both libraries, and the other corners stand on ``signoff/pending``.
 ``make liberty-extracted`` runs ``signoff extract signoff/lpflow_extracted.toml``, which
 extracts each of the six lpflow cells from the kit's layout with Magic (coupling
 capacitance only, no resistance, the configuration's ``parasitics = "c"``), compares it with
-the kit's netlist in netgen, and writes ``build/extracted/CELL.spice``. It then runs
+the kit's netlist in netgen, and writes ``build/extracted/CELL.spice``. netgen found the
+circuits to match uniquely for all six cells, and two extractions wrote the same files. It then runs
 ``asqcrit liberty --extracted build/extracted`` and writes
 ``build/lib_extracted/CORNER/asqcrit_lpflow_extracted__CORNER.lib``. The characteriser
 simulates exactly those files, the same ones that signoff simulates in its own run. The
@@ -575,7 +576,10 @@ the bound of 5% or 2 ps, whichever is greater.
      - the kit's netlists in place of the extracted ones: caught by reference (12.4%
        against 10%)
 
-The extraction itself took 1.3 s and 3.9 core-seconds for the six cells. The grids of the
+The extraction itself took 1.3 s and 3.9 core-seconds for the six cells on six cores, and
+1.9 s and 2.8 core-seconds on two. In ``.ci/run`` pinned to two cores, on the tree of this
+change, the extracted library took 2063 runs, 7.0 core-minutes and 230 s, the plain one 2487
+runs, 7.9 core-minutes and 256 s, and the whole run 1915 s. The grids of the
 extracted library kept the kit's 7 by 7 grid except for inputiso1p_1 A and SLEEP (8 x 7),
 isobufsrc_1 SLEEP and isobufsrc_4 SLEEP (10 x 10) and clkinvkapwr_8 (11 x 11), and
 ``reports/liberty_extracted_tt_025C_1v80.md`` lists the points added. Over the 2786

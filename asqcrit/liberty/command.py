@@ -44,9 +44,8 @@ def netlist_words(extracted: str | None) -> str:
 def banner(corner_name: str, command: str, started: str, extracted: str | None = None) -> str:
     return (f"Written by asqcrit/liberty (command: {command}) on {started} from commit {_commit()}. "
             f"Every table is from asqcrit's own ngspice runs at {corner_name} on {netlist_words(extracted)}; "
-            f"only units, thresholds, "
-            f"slew derate, the driver waveform and the kit cells' index grids were read from the shipped "
-            f"sky130_fd_sc_hd__{HEADER_CORNER} Liberty. doc/liberty.rst defines each figure.")
+            f"only units, thresholds, slew derate, the driver waveform and the kit cells' index grids were read "
+            f"from the shipped sky130_fd_sc_hd__{HEADER_CORNER} Liberty. doc/liberty.rst defines each figure.")
 
 
 def report(results, corner_name: str, cpu: float, wall: float, points: int, hits: int,
@@ -65,8 +64,9 @@ def report(results, corner_name: str, cpu: float, wall: float, points: int, hits
                               "leakage_W": [[s, w] for s, w in r.leakage], "arcs": arcs}
         if r.constraints is not None:
             cells[r.cell.name]["constraints"] = constraint_record(r.constraints)
-    return {"corner": corner_name, "netlists": netlist_words(extracted), "gmin": ch.GMIN, "cpu_seconds": round(cpu, 1), "wall_seconds": round(wall, 1),
-            "points": points, "cache_hits": hits, "cells": cells}
+    return {"corner": corner_name, "netlists": netlist_words(extracted), "gmin": ch.GMIN,
+            "cpu_seconds": round(cpu, 1), "wall_seconds": round(wall, 1), "points": points, "cache_hits": hits,
+            "cells": cells}
 
 
 def constraint_record(found) -> dict:
@@ -245,7 +245,7 @@ def run(args, runner_factory) -> int:
                 raise ch.CharacteriseError(f"--sample {args.sample} is not among the characterised cells")
             sample = folder / f"{library_name(corner_of(name), netlists)}.{one[0].cell.short}.lib"
             sample.write_text(library_text(one, header, corner_of(name), banner(name, command, stamp, extracted),
-                                               left_out, netlists=netlists))
+                                           left_out, netlists=netlists))
             print(f"{name}: wrote the sample {sample}")
         for r in results:
             for a in r.arcs:
