@@ -577,8 +577,8 @@ the bound of 5% or 2 ps, whichever is greater.
        against 10%)
 
 The extraction itself took 1.3 s and 3.9 core-seconds for the six cells on six cores, and
-1.9 s and 2.8 core-seconds on two. In ``.ci/run`` pinned to two cores, on the tree of this
-change, the extracted library took 2063 runs, 7.0 core-minutes and 230 s, the plain one 2487
+1.9 s and 2.8 core-seconds on two. In ``.ci/run`` pinned to two cores, on commit 8f22b7b
+of this change, the extracted library took 2063 runs, 7.0 core-minutes and 230 s, the plain one 2487
 runs, 7.9 core-minutes and 256 s, and the whole run 1915 s. The grids of the
 extracted library kept the kit's 7 by 7 grid except for inputiso1p_1 A and SLEEP (8 x 7),
 isobufsrc_1 SLEEP and isobufsrc_4 SLEEP (10 x 10) and clkinvkapwr_8 (11 x 11), and
