@@ -164,8 +164,7 @@ def mapped_path_extracted(runner: Runner, setup: Setup, cell: str | None) -> lis
 
 
 def _mapped_path(runner: Runner, setup: Setup, liberty: Path) -> list[tuple[str, float]]:
-    corner = setup.corner.name
-    folder = Path(os.environ.get("SIGNOFF_DIR") or Path(runner.build) / "mapped" / corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or Path(runner.build) / "mapped" / liberty.stem)
     result = mp.time_path(runner, setup, read_header(liberty), liberty, folder)
     cells = ", ".join(f"{i.name} {i.cell}" for i in result.mapped.instances)
     print(f"{result.mapped.top} mapped to {len(result.mapped.instances)} cells, depth {result.mapped.depth}: {cells}")
