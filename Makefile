@@ -1,11 +1,12 @@
 # =============================================================================
 # Makefile : set-up, main study and tests
 # =============================================================================
-PYTHON ?= python3.11
-VENV   := .venv
-BIN    := $(VENV)/bin
+PYTHON     ?= python3.11
+VENV       := .venv
+BIN        := $(VENV)/bin
+TT_CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
 
-.PHONY: study chain liberty extracted liberty-extracted test setup clean
+.PHONY: study chain ring liberty extracted liberty-extracted test setup clean
 
 # virtual environment
 $(BIN)/asqcrit: pyproject.toml
@@ -23,6 +24,11 @@ study: setup
 # chain benches at the three tt corners, into reports/chain.md
 chain: setup
 	$(BIN)/asqcrit chain
+
+# Liberty at the three tt corners, then the ring by OpenSTA and ngspice at each, into reports/ring.md
+ring: setup
+	$(BIN)/asqcrit liberty --corners $(TT_CORNERS) --out build/lib --pending signoff/pending
+	$(BIN)/asqcrit ring --corners $(TT_CORNERS) --libraries build/lib --out reports/ring.md
 
 # Liberty of the six lpflow cells and the stage at tt_025C_1v80, into build/lib
 liberty: setup

@@ -13,6 +13,7 @@ from asqcrit.deck import Circuit, Point, fmt, template
 from asqcrit.executor import Runner
 from asqcrit.kit import KitError, Setup, cell_spec
 from asqcrit.liberty import mapping as mp
+from asqcrit.liberty import ring as rg
 from asqcrit.liberty.cells import PLAIN, lib_cell
 from asqcrit.liberty.header import read_header
 from asqcrit.liberty.write import library_name
@@ -178,6 +179,23 @@ def _mapped_path(runner: Runner, setup: Setup, liberty: Path) -> list[tuple[str,
     return figures + [("error_pct", result.error)]
 
 
+def ring_period(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
+    """OpenSTA's period of the ring from the written library against the transistor ring."""
+    liberty = LIBRARIES / setup.corner.name / f"{library_name(setup.corner)}.lib"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or Path(runner.build) / "ring" / liberty.stem)
+    result = rg.ring(runner, setup, read_header(liberty), liberty, folder)
+    for edge, trip in result.sta.trips.items():
+        delays = sorted(arc.delay for arc in trip.arcs)
+        print(f"OpenSTA {edge} trip: {trip.arrival * 1e12:.1f} ps over {len(trip.arcs)} stage arcs of "
+              f"{delays[0] * 1e12:.2f} to {delays[-1] * 1e12:.2f} ps")
+    rise, fall = result.sta.slew
+    print(f"input slew at the break settled at {rise * 1e12:.2f} ps rising and {fall * 1e12:.2f} ps falling "
+          f"in {len(result.sta.slews)} iterations")
+    print(f"ngspice: cycles {rg.FIRST_CYCLE} to {rg.CYCLES} at {rg.STEP * 1e12:g} ps, cycles "
+          f"{' and '.join(map(str, rg.CHECK_CYCLES))} also at {rg.STEP * rg.QUARTER * 1e12:g} ps")
+    return result.figures()
+
+
 def case_label(case) -> str:
     return f"{case.cell.state_name(case.state).lower()}_{case.junction.label}"
 
@@ -203,4 +221,5 @@ BENCHES = {
     "step_convergence":      step_convergence,
     "mapped_path":           mapped_path,
     "mapped_path_extracted": mapped_path_extracted,
+    "ring_period":           ring_period,
 }

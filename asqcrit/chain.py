@@ -131,13 +131,18 @@ def decode(rest, latched, stage_delay: float, limit: float, stages: int = STAGES
     changed = changed_stages(rest, latched, stages)
     _positive_time(stage_delay, "stage delay")
     _positive_time(limit, "path limit")
+    return Decoded(run_status(changed, stages, struck), changed, stage_delay, limit)
+
+
+def run_status(changed: tuple[int, ...], stages: int = STAGES, struck: int = STRUCK_STAGE) -> str:
+    """none, split, overflow (the run reaches the struck or the last stage) or width."""
     if not changed:
-        return Decoded("none", changed, stage_delay, limit)
+        return "none"
     if changed[-1] - changed[0] + 1 != len(changed):
-        return Decoded("split", changed, stage_delay, limit)
+        return "split"
     if changed[0] <= struck or changed[-1] >= stages:
-        return Decoded("overflow", changed, stage_delay, limit)
-    return Decoded("width", changed, stage_delay, limit)
+        return "overflow"
+    return "width"
 
 
 # -----------------------------------------------------------------------------

@@ -13,6 +13,7 @@ AFTER_STOP = {
     "rows":  "; finished points are kept in the cache, and no rows file was written",
     "bench": "; finished points are kept in the cache",
     "chain": "; finished points are kept in the cache, and no report was written",
+    "ring":  "; finished points are kept in the cache, and no report was written",
 }
 
 

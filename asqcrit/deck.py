@@ -166,8 +166,8 @@ class Point:
         names.update(values)
         if early and (len(early) not in (1, 2) or stop is None):
             raise DeckError("an early end needs a transient and one or two stop conditions")
-        if steps and not early:
-            raise DeckError("a step count limit needs an early end")
+        if steps and stop is None:
+            raise DeckError("a step count limit needs a transient")
         if not (isinstance(steps, int) and steps >= 0):
             raise DeckError(f"step count limit {steps!r} is not a whole number")
         return cls(circuit, tuple(sorted(names.items())), analysis, stop, tuple(saves),
@@ -186,6 +186,8 @@ class Point:
         lines.append("reset")
         if self.early:
             lines += self._early_run()
+        elif self.steps:
+            lines += ["delete all", f"stop after {self.steps}", self.analysis, *self._reached(), "delete all"]
         else:
             lines.append(self.analysis)
         lines.append(f"write {self.key}.raw {' '.join(self.saves)}".rstrip())
@@ -200,9 +202,7 @@ class Point:
         # "stop after" counts time points from the start of the run, and a run
         # that reaches it prints the line that fails its point.
         limit = [f"stop after {self.steps}"] if self.steps else []
-        reached = (["let asq_steps = length(time)", f"if asq_steps >= {self.steps}",
-                    f"echo asqcrit step count limit of {self.steps} time points reached", "end"]
-                   if self.steps else [])
+        reached = self._reached()
         lines = ["delete all", *limit, f"stop when {self.early[0]}", self.analysis, *reached]
         if len(self.early) == 2:
             lines += ["let asq_end = time[length(time)-1]",
@@ -213,6 +213,13 @@ class Point:
             if self.steps:
                 lines += ["end"]
         return lines + ["delete all"]
+
+    def _reached(self) -> list[str]:
+        """Lines that print the failure of a run that reached its step count limit."""
+        if not self.steps:
+            return []
+        return ["let asq_steps = length(time)", f"if asq_steps >= {self.steps}",
+                f"echo asqcrit step count limit of {self.steps} time points reached", "end"]
 
 
 def batch_deck(points: list[Point]) -> str:

@@ -182,6 +182,44 @@ def logic_levels(values, vdd: float, where: str) -> list[int]:
 
 
 # -----------------------------------------------------------------------------
+# Ring oscillator
+# -----------------------------------------------------------------------------
+def ring_cycles(time, wave, vdd: float, low: float, high: float, cycles: int) -> list[float]:
+    """Rising crossings of VDD/2 that bound cycles 1 to cycles of a ring's
+    stage output, each cycle swinging below the low and above the high share
+    of VDD."""
+    if not (isinstance(cycles, int) and cycles >= 1):
+        raise MeasureError(f"{cycles!r} cycles is no whole count")
+    if not 0 < low < 0.5 < high < 1:
+        raise MeasureError(f"swing thresholds {low!r} and {high!r} are not shares of VDD about one half")
+    t = np.asarray(time, dtype=float)
+    v = np.asarray(wave, dtype=float)
+    rising = [at for at, sense in crossings(t, v, vdd / 2) if sense > 0]
+    if len(rising) < 2:
+        raise MeasureError(f"the ring does not oscillate: its output rises through VDD/2 {len(rising)} times")
+    if len(rising) < cycles + 1:
+        raise MeasureError(f"the ring holds {len(rising) - 1} whole cycles by {float(t[-1]):.4g} s, "
+                           f"fewer than {cycles}")
+    rising = rising[:cycles + 1]
+    for k, (start, end) in enumerate(zip(rising, rising[1:]), start=1):
+        inside = v[(t >= start) & (t <= end)]
+        if inside.size == 0 or inside.min() > low * vdd or inside.max() < high * vdd:
+            lowest, highest = (float(inside.min()), float(inside.max())) if inside.size else (vdd / 2, vdd / 2)
+            raise MeasureError(f"cycle {k} of the ring swings from {lowest:.3f} to {highest:.3f} V, not past "
+                               f"both slew thresholds ({low * vdd:.3f} and {high * vdd:.3f} V)")
+    return rising
+
+
+def mean_cycle(rising: list[float], first: int, last: int) -> float:
+    """Mean period of cycles first to last (counted from 1) between rising crossings."""
+    if not (isinstance(first, int) and isinstance(last, int) and 1 <= first <= last):
+        raise MeasureError(f"cycles {first!r} to {last!r} are no range")
+    if len(rising) < last + 1:
+        raise MeasureError(f"{len(rising)} rising crossings bound {len(rising) - 1} cycles, fewer than {last}")
+    return (rising[last] - rising[first - 1]) / (last - first + 1)
+
+
+# -----------------------------------------------------------------------------
 # Picks
 # -----------------------------------------------------------------------------
 def least(values: dict[str, float]) -> tuple[str, float]:

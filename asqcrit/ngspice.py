@@ -101,12 +101,17 @@ def _measure_capture(traces: dict, args: dict) -> dict:
             "hold": hold, "t_end": float(time[-1])}
 
 
+def _measure_ring(traces: dict, args: dict) -> dict:
+    return {"rising": m.ring_cycles(traces["time"], traces[args["out"]], args["vdd"], args["low"], args["high"],
+                                    args["cycles"])}
+
+
 MEASURES = {"strike": _measure_strike, "charge": _measure_charge, "op": _measure_op,
             "chain_delay": _measure_chain_delay, "chain_pass": _measure_chain_pass,
             "capture": _measure_capture, "liberty_arc": lm.arc_run, "liberty_leakage": lm.leakage_run,
             "liberty_charge": lm.charge_run, "liberty_enable": lm.enable_run,
             "liberty_constraint": lm.constraint_run, "liberty_latch_leakage": lm.latch_leakage_run,
-            "liberty_last": lm.last_run}
+            "liberty_last": lm.last_run, "ring": _measure_ring}
 
 
 def measure_point(point: Point, traces: dict) -> dict:
@@ -222,12 +227,21 @@ def _check_liberty_charge(figures: dict, args: dict) -> str | None:
     return None
 
 
+def _check_ring(figures: dict, args: dict) -> str | None:
+    rising = figures.get("rising")
+    if not (isinstance(rising, list) and len(rising) == args.get("cycles", 0) + 1 and all(map(_number, rising))):
+        return f"rising is not {args.get('cycles', 0) + 1} crossings"
+    if any(b <= a for a, b in zip(rising, rising[1:])):
+        return "the rising crossings do not follow each other in time"
+    return None
+
+
 CHECKS = {"strike": _check_strike, "charge": _check_charge, "op": _check_op,
           "chain_delay": _check_chain_delay, "chain_pass": _check_chain_pass, "capture": _check_capture,
           "liberty_arc": _check_liberty_arc, "liberty_leakage": _check_liberty_leakage,
           "liberty_charge": _check_liberty_charge, "liberty_enable": _check_liberty_enable,
           "liberty_constraint": _check_liberty_constraint, "liberty_latch_leakage": _check_liberty_leakage,
-          "liberty_last": _check_op}
+          "liberty_last": _check_op, "ring": _check_ring}
 
 
 def check_figures(point: Point, figures) -> str | None:

@@ -315,3 +315,44 @@ the chain (commit eb436ed), whose delay deck is unchanged; this run prints only 
 The planted fault ``tests/faults/decoder_inverter_delay.patch`` feeds the decoder the bare
 inverter delay and must fail ``decode_error``. It reruns no simulation: the latched patterns
 come from the cache, whose key leaves out the decoder and the paths of included files.
+
+7 Width axis from a ring frequency
+==================================
+
+A chain on silicon is read out against a ring oscillator of the same stages (Liberty
+datasheet, section 9). ``asqcrit.rescale.rescale_widths(captures, ring_frequency_hz, corner,
+model)`` takes the decoder's records, or runs given as their changed stage numbers, and
+returns each width by the decoder's rule of section 5 with every time of that corner scaled
+by the ring's simulated frequency over the given one. The chain's measured stage delay and
+the named model's path limit are both multiplied by that ratio, and a run decodes to the
+greater of its count times the scaled stage delay and the scaled limit. A ring that runs 5%
+slow on silicon therefore moves every width by exactly 5%, and at the simulated frequency
+the widths are exactly the decoder's.
+
+The simulated frequency, the stage delay and both path limits of each corner are read from
+``reports/ring.json``, which ``make ring`` writes. The two current models have their own
+path limits, and a capture on silicon matches neither model's pulse shape, so ``model`` is
+required: ``dexp`` or ``bias`` takes that model's limit, and ``both`` returns the pair of
+widths under the two limits. The records that the decoder does not decode stay so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - returned
+   * - no changed stage
+     - no capture
+   * - more than one run
+     - not decoded
+   * - reaches the struck stage or the last stage
+     - overflow, with the count times the scaled stage delay as its lower bound
+   * - otherwise
+     - the greater of the count times the scaled stage delay and the scaled limit
+
+At tt_n40C_1v80 (``reports/ring.json``) a run of one stage gives 179.7 ps under ``dexp`` and
+193.3 ps under ``bias``, and a run of two gives 188.0 ps and 193.3 ps, since two stage delays
+of 94.0 ps lie between the two limits. A frequency that is zero, negative or not finite, an
+unknown model, a corner that the ring report does not hold, a missing or garbled report,
+and a record that is not rising stage numbers of 1 to 20 each fail with a clear error. The
+tests use made-up frequencies only: at half and twice the simulated frequency every width,
+the floor among them, comes back times 2 and 0.5.

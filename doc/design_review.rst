@@ -20,7 +20,9 @@ Liberty of the five lpflow cells and the stage was built, and cases CB to CF whi
 mapping of a design to the written library and its timed path were built, and cases CG to
 CM, findings 33 to 39 of the second review, while the edges of the strike tables were
 repaired, cases CN to CU while the latch joined the Liberty, and cases CV to CX while the
-library from extracted netlists was built. A case whose part is not built yet carries its rule here and stands on
+library from extracted netlists was built, and cases CY to DF while the ring and the rescale
+of the chain's width axis were built (CY to DB are findings 42 to 45 of the fifth review of
+the architecture). A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -82,8 +84,9 @@ library from extracted netlists was built. A case whose part is not built yet ca
      - A latch model of the stage gave OpenSTA no path through the ring.
      - high
      - The stage is written as a combinational Y = !A with EN and EN_B under case
-       analysis. Not built yet.
-     - pending ``asqcrit:ring``
+       analysis, and OpenSTA's ring period is refused unless each trip holds 31 stage arcs,
+       each with a delay above zero. Built.
+     - spec row ``ring_period`` of ``signoff/lpflow.toml``; ``test_thirty_stage_arcs_fail``
    * - 7
      - Yosys ``abc -liberty`` aborted in ``&nf`` on a library with no buffer cell.
      - high
@@ -1061,3 +1064,74 @@ library from extracted netlists was built. A case whose part is not built yet ca
        against 10%).
      - ``test_the_extracted_path_bench_refuses_plain_netlists``; fault
        ``extracted_plain_netlists`` of ``signoff/lpflow_extracted.toml``
+   * - CY
+     - The rescale took the chain's stage delay as the ring's period over 62, while the ring's
+       stage drives one A pin at its own slew and the chain's stage delay is measured on a
+       stage inside the chain, so any difference would pass into every rescaled width
+       (architecture review, finding 42).
+     - medium
+     - ``rescale_widths`` multiplies the chain's measured stage delay and the model's path
+       limit by the ring's simulated frequency over the given one, so at the simulated
+       frequency it returns the decoder's widths exactly. ``reports/ring.md`` gives period
+       over 62 beside the chain's stage delay at each tt corner.
+     - ``test_at_the_simulated_frequency_the_widths_are_the_decoders``,
+       ``test_half_and_twice_the_frequency_scale_every_width``; ``make ring``
+   * - CZ
+     - A rescale with no current model cannot give the decoder's widths for both models at
+       counts 1 and 2 (179.7 and 193.3 ps are the two path limits at tt_n40C_1v80), and a
+       silicon capture, which has no model, would have no floor (finding 43).
+     - medium
+     - ``model`` is required: ``dexp`` or ``bias`` takes that model's limit, and ``both``
+       returns the pair of widths.
+     - ``test_counts_1_and_2_under_each_model_at_tt_n40c``, ``test_an_unknown_model_fails``
+   * - DA
+     - A rescale of counts turned an empty run into the path limit and a run of 16 stages,
+       which reaches the struck stage, into a definite width (finding 44).
+     - high
+     - The rescale takes the decoder's records and applies the decoder's own rule
+       (``run_status`` of the chain): an empty run is no capture, a split run is not decoded,
+       and a run that reaches the struck or the last stage is an overflow with its lower bound.
+     - ``test_runs_of_0_1_15_and_16_stages``, ``test_a_split_run_is_not_decoded``
+   * - DB
+     - A release needed an empty pending list, while the next release's rows stay on it until
+       that release is built (finding 45).
+     - medium
+     - ``asqcrit:propagated_width`` and ``asqcrit:sg13g2`` stand in a group of their own at
+       the end of ``signoff/pending``. ``make release-check`` and the release configurations
+       are not built in this change, so the rule that it fails on any other row is not yet
+       tested; ``asqcrit:release`` stays on the list.
+     - none yet; the group in ``signoff/pending``
+   * - DC
+     - Broken at stage 1's A, the loop net drives no pin in OpenSTA, and a ``set_load`` of the
+       A pin's ``capacitance`` in its place (0.003591 pF) differs from the rise and fall
+       capacitances that every other stage's load carries (0.00359109 and 0.00358562 pF).
+     - low
+     - ``sta/ring_period.tcl`` keeps a stage instance of its own on the loop net in place of
+       stage 1's A, so the last stage drives exactly one A pin; the net leaves by a port with
+       no load of its own.
+     - ``test_opensta_period_matches_the_tables_summed_by_hand`` (OpenSTA against the sum of
+       the tables, within 1.5e-7 on the committed sample)
+   * - DD
+     - The ring's two runs share one circuit, and the executor splits a circuit's points into
+       batches only above 36, so both would run in one batch one after the other: about 360 s
+       on one core where the quarter step alone takes 250 s.
+     - medium
+     - The deck's title names its maximum step, so each step is a circuit and a batch of its
+       own, and both run side by side; ``asqcrit ring`` runs every corner's runs together.
+     - ``test_each_run_has_ten_times_its_maximum_steps_as_its_time_point_limit`` (the two
+       circuit keys differ)
+   * - DE
+     - A time-point limit existed only for runs that end early on the output's crossing, so a
+       plain transient such as the ring's had no count to end it.
+     - medium
+     - A point with a step count and no early end runs its transient under ``stop after``, and
+       a run that reaches the count fails with that reason.
+     - ``test_a_plain_transient_that_reaches_its_time_point_limit_fails``,
+       ``test_a_time_point_limit_needs_a_transient``
+   * - DF
+     - The ring's window is fixed (56 ns for cycles 1 to 8, 30 ns for cycles 1 to 4 at the
+       quarter step). A corner whose period passes about 6.8 ns holds fewer than eight cycles.
+     - low
+     - None: the ring runs at the tt corners, whose periods are 5.8 to 6.3 ns, and a run with
+       fewer cycles fails with their count, never with a period.
+     - ``test_seven_cycles_fail``

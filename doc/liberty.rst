@@ -598,3 +598,108 @@ level when SLEEP falls, while signoff starts each edge from its operating point.
 the rise delay grows from 391.3 ps (2 ns) to 394.4 ps (80 ns) against signoff's 397.3 ps,
 and on the kit's from 361.0 to 362.0 ps (design review case CV).
 
+
+9 Ring oscillator
+=================
+
+A ring of 31 stages of ``cells/asqcrit_stage.spice`` correlates the stage's tables with the
+transistors. Every stage holds EN high and EN_B low, its readout Q is left open, and its
+output drives exactly the next stage's A, so each stage sees the load that the Liberty's A
+capacitance gives it in OpenSTA. The ring is built twice, once in ngspice and once in
+OpenSTA, and the two periods are compared.
+
+The transistor ring starts from an initial condition that sets the odd stage outputs high
+and the even ones low, because an odd ring also has a DC solution with every node at
+mid-supply, where a transient from the operating point would sit. It runs under gear with
+the characteriser's gmin and a maximum step of 1 ps for 56 ns, and its period is the mean
+of cycles 3 to 8 between rising VDD/2 crossings at stage 16's output. The step is checked by
+a second run at a quarter of it (0.25 ps, for 30 ns): the mean of cycles 3 and 4 must agree
+within 0.1%. Each run may take at most ten times as many time points as its window holds
+maximum steps (560000 and 1200000), and a run that reaches the count fails with it. A run
+whose output does not oscillate, holds fewer than the cycles that it needs, or has a cycle
+that does not swing below the library's lower slew threshold and above its upper one fails
+with that reason and never yields a period. The two runs are two circuits (the title names
+the step), so they run side by side.
+
+``sta/ring_period.tcl`` reads the written library and a Verilog netlist of the closed ring,
+which ``asqcrit/liberty/ring.py`` generates at run time and marks as generated. EN and EN_B
+are top-level ports held by ``set_case_analysis``. The script breaks the loop at stage 1's A,
+which moves to a new input port, because OpenSTA would otherwise break the closed ring at an
+arc of its own choosing and time 30 stages. A stage instance of its own stays on the loop
+net in place of stage 1's A, so that the last stage drives exactly one A pin, and the net
+leaves by a new output port with no load. The input slew at the break, rising and falling,
+is iterated to the ring's own output slews at stage 31 until neither moves by 0.1 ps or more,
+at most five times. Slews are read only after a first ``report_checks``, because
+``get_property`` of a slew or arrival as the first timing query ends OpenSTA 3.1.0 with a
+segmentation fault. The period is the sum of the rising and the falling trip from the break
+to the loop net. The script's lines are refused, and the period with them, unless each trip
+holds exactly one A to Y arc of each of the 31 stages, each with a delay above zero, and the
+slew has settled within five iterations.
+
+The bench ``python3 -m asqcrit bench ring_period`` of ``signoff/lpflow.toml`` runs both at
+tt_025C_1v80 on signoff's netlist of the stage and the library in ``build/lib``. Its
+accuracy rows are ``ring_period`` (OpenSTA's period against ngspice's, at most 10%) and
+``ring_step`` (the step check, at most 0.1%). The planted fault
+``tests/faults/ring_one_trip.patch`` sums the rising trip alone, and ``ring_period`` must fail
+with it. ``make ring`` writes the library at the three tt corners, runs the ring at each,
+and writes ``reports/ring.md`` and its record ``reports/ring.json``, with the chain's stage
+delay and path limits at the same corner from the chain benches over the CI capture list.
+
+The figures below come from ``asqcrit ring`` on 2026-12-24 on eight cores, on the tree of
+the change that added the ring, after ``asqcrit liberty`` had written the three libraries
+(``reports/ring.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_n40C_1v80
+     - tt_025C_1v80
+     - tt_125C_1v80
+   * - period by OpenSTA (ns)
+     - 5.7489
+     - 5.9494
+     - 6.1448
+   * - period by ngspice, cycles 3 to 8 (ns)
+     - 5.8280
+     - 6.0398
+     - 6.2521
+   * - error of OpenSTA (bound 10%)
+     - 1.36%
+     - 1.50%
+     - 1.72%
+   * - cycles 3 and 4 at 1 ps and at 0.25 ps (ns)
+     - 5.82803 / 5.82767
+     - 6.03983 / 6.03938
+     - 6.25213 / 6.25184
+   * - step check (bound 0.1%)
+     - 0.0061%
+     - 0.0075%
+     - 0.0046%
+   * - settled input slew at the break, rise and fall (ps)
+     - 77.81 / 62.22
+     - 79.24 / 74.97
+     - 83.24 / 93.45
+   * - period over 62 (ps)
+     - 94.00
+     - 97.42
+     - 100.84
+   * - the chain's stage delay (ps)
+     - 94.00
+     - 97.41
+     - 100.84
+
+OpenSTA's period lies 1.4 to 1.7% below ngspice's at every tt corner. The slew settled in two
+iterations at each corner, because a stage's output slew hardly depends on its input slew
+after a few stages. The stage delay that the ring implies (period over 62) lies within
+0.01% of the chain's stage delay, which is measured on a stage inside the chain (chain
+datasheet, section 4). Only tt_025C_1v80 is judged by a configuration; the ring at the other
+two corners stands on ``signoff/pending`` until the release configuration judges it.
+
+OpenSTA's period was compared by hand with the tables of the committed sample of the stage
+(``lib/asqcrit_lpflow__tt_025C_1v80.asqcrit_stage.lib``): the ring's own slews were found by
+iterating the rise and fall transitions at the A pin's rise and fall capacitance, and 31
+times the sum of cell_rise and cell_fall there, each read bilinearly, gives 5.94936 ns,
+against OpenSTA's 5.94936 ns (a test holds the two within 1%). At tt_025C_1v80 the run at
+1 ps takes about 115 s of one core and the run at 0.25 ps about 250 s, so the bench takes
+about 260 s on two cores, and the fault takes its runs from the cache.

@@ -184,6 +184,27 @@ def test_rows_output_that_cannot_be_written_is_refused_before_simulating(tmp_pat
     assert decks_run(stand_in) == []
 
 
+def test_a_ring_corner_with_no_written_library_fails_before_simulating(tmp_path, capsys, stand_in):
+    libraries = tmp_path / "lib"
+    (libraries / CORNER).mkdir(parents=True)
+    (libraries / CORNER / f"asqcrit_lpflow__{CORNER}.lib").write_text("library (x) { }\n")
+    code = main(["--build", str(tmp_path / "build"), "ring", "--corners", CORNER, "tt_125C_1v80",
+                 "--libraries", str(libraries), "--out", str(tmp_path / "ring.md")])
+    err = capsys.readouterr().err
+    assert code == 1 and err.count("\n") == 1
+    assert "asqcrit_lpflow__tt_125C_1v80.lib is missing" in err and "asqcrit liberty --corners tt_125C_1v80" in err
+    assert decks_run(stand_in) == [] and not (tmp_path / "ring.md").exists()
+
+
+@pytest.mark.parametrize("out", ["no_folder/ring.md", ".", "ring.txt"])
+def test_ring_output_that_is_no_report_file_is_refused_before_simulating(tmp_path, capsys, stand_in,
+                                                                       monkeypatch, out):
+    monkeypatch.chdir(tmp_path)
+    code = main(["--build", str(tmp_path / "build"), "ring", "--out", out])
+    assert code == 1 and capsys.readouterr().err.startswith("asqcrit: --out ")
+    assert decks_run(stand_in) == []
+
+
 def test_ngspice_vanishing_after_its_version_fails_in_one_line(tmp_path, capsys, stand_in, monkeypatch):
     monkeypatch.setenv("ASQ_STAND_IN", "vanish")
     # the stand-in alone on PATH, so no other ngspice is found once it is gone

@@ -48,6 +48,7 @@ Each of the two commands below does its own set-up on a fresh machine.
 | `make test` | passes the unit and simulation tests |
 | `make liberty` | characterises the six lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8, and the latch inputisolatch_1 with its setup, hold and pulse-width constraints) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst), then maps `tests/cases/asqcrit_path.v` to the library with Yosys and times it in OpenSTA (into `mapped/` beside the library); it fails when the mapping or OpenSTA fails or warns, when an arc left out of the file has no row `asqcrit:liberty:arc:CELL/PIN/CORNER` in `signoff/pending`, or such a row names an arc that was written (a latch constraint left out by its own check counts as an arc: `asqcrit:liberty:arc:inputisolatch_1/D.hold_rise/CORNER`) |
 | `make liberty-extracted` | runs `signoff extract signoff/lpflow_extracted.toml`, which writes the Magic extraction of each of the six lpflow cells to `build/extracted/CELL.spice`, and characterises exactly those files into `build/lib_extracted/tt_025C_1v80/asqcrit_lpflow_extracted__tt_025C_1v80.lib` (no stage, since it has no layout), with the same reports and mapping; it fails before the first simulation when a cell's file is missing or garbled, and on the pending list it reads the rows `asqcrit:liberty_extracted:arc:CELL/PIN/CORNER` |
+| `make ring` | writes the Liberty at the three tt corners, then at each runs the 31-stage ring of chain stages in ngspice (the mean of cycles 3 to 8, with the step checked against a quarter of it) and times it in OpenSTA from the written library (`sta/ring_period.tcl`), runs the chain benches over the CI capture list for the chain's stage delay and path limits, and writes `reports/ring.md` and its record `reports/ring.json` |
 | `make chain` | runs the chain benches at the three tt corners over the whole capture list (12 charges and 28 check LETs for each model), measures the hold phase against its sizing rule and the decode error with the hold moved a quarter of a stage delay either way, and writes `reports/chain.md` |
 
 The main study writes the outputs below. The reports are small and committed; the lookup
@@ -135,6 +136,18 @@ exits with 128 plus the signal number. Points that finished stay in the cache. A
 that lacks a figure of its kind of point is removed and run again, and the run record counts
 such entries.
 
+The chain's width axis can be read against a ring frequency measured on silicon.
+`asqcrit.rescale.rescale_widths(captures, ring_frequency_hz, corner, model)` takes the
+decoder's records (or runs given as stage numbers) and returns their widths with the chain's
+stage delay and the named model's path limit both scaled by the ring's simulated frequency
+over the given one, read from `reports/ring.json`. `model` is `dexp`, `bias`, or `both` for
+the pair of widths under the two limits. An empty run comes back as no capture and a run that
+reaches the struck or the last stage as an overflow with its lower bound; at the simulated
+frequency the widths are exactly the decoder's.
+
+    from asqcrit.rescale import rescale_widths
+    rescale_widths([(16, 17)], 1.62e8, "tt_025C_1v80", "both")
+
 ## 3 Sign-off
 
 `signoff run signoff/set.toml` is the sign-off of the strike study, run with `.venv/bin` on
@@ -182,8 +195,16 @@ where the other cells come from the cache; the arcs of isobufsrc_4 must fail. It
 both edges at its start and runs the same path in ngspice on signoff's netlists; OpenSTA's
 delay must lie within 10% of ngspice's at the worse edge, and a second planted fault, which
 hands OpenSTA the load in fF, must fail that row. A third writes the latch's hold tables
-under each other's edge of D, from the cache, and the latch's hold must fail. Other corners
-are written by `.venv/bin/asqcrit liberty --corners CORNER`, but only tt_025C_1v80 is judged.
+under each other's edge of D, from the cache, and the latch's hold must fail. Its bench
+`ring_period` times the 31-stage ring in OpenSTA from the library (the rising and the falling
+trip around the ring, each of exactly 31 stage arcs, with the input slew at the break iterated
+to the ring's own) and runs the transistor ring in ngspice on signoff's netlist of the stage.
+The accuracy row `ring_period` bounds OpenSTA's period against ngspice's to 10%, and
+`ring_step` bounds the ring's period of cycles 3 and 4 at its 1 ps step against a quarter of
+it to 0.1%. A fourth planted fault sums the rising trip alone, and `ring_period` must fail.
+The ring is judged at tt_025C_1v80 alone; `make ring` measures it at the other two tt corners.
+Other corners are written by `.venv/bin/asqcrit liberty --corners CORNER`, but only
+tt_025C_1v80 is judged.
 
 `signoff run signoff/lpflow_extracted.toml` is the sign-off of the library from extracted
 netlists, run after `make liberty-extracted`. signoff extracts the cells again in its own
@@ -198,20 +219,20 @@ fail. The figures of both libraries side by side are in the Liberty datasheet, s
 `signoff run signoff/lpflow.toml`, `make liberty-extracted` and
 `signoff run signoff/lpflow_extracted.toml`, then `signoff run signoff/set.toml`, prints
 `signoff/pending`, and fails when any of the three sign-offs fails or when an accuracy row (`width_playback`,
-`charge_playback`, `step_convergence`, `decode_error`, `mapped_path`, an arcs or reference item) stands on
+`charge_playback`, `step_convergence`, `decode_error`, `mapped_path`, `ring_period`, `ring_step`, an arcs or reference item) stands on
 the pending list.
 
 ## 4 Files
 
 | path | content |
 |---|---|
-| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, corner, cache, executor, signals, study, chain, bench, report, publish, plots, commands, cli, and `liberty/` (cells, header, characterise, constraint, measure, grid, write, mapping, command) |
-| synth/, sta/ | `map.ys`, the Yosys script that maps a design to a written library, and `mapped_path.tcl`, which times the mapped design's worst path in OpenSTA |
+| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, corner, cache, executor, signals, study, chain, rescale, bench, report, ring_report, publish, plots, commands, cli, and `liberty/` (cells, header, characterise, constraint, measure, grid, write, mapping, ring, command) |
+| synth/, sta/ | `map.ys`, the Yosys script that maps a design to a written library, `mapped_path.tcl`, which times the mapped design's worst path in OpenSTA, and `ring_period.tcl`, which times the ring of stages (its Verilog is generated by `asqcrit/liberty/ring.py` at run time) |
 | cells/ | the chain's own subcircuits: `asqcrit_stage.spice` (stage and bare inverter) and `asqcrit_trigger.spice` (SR latch, trigger delay, hold drivers) |
 | asqcrit/templates/ | SPICE deck templates, the bias-dependent subcircuit and the Liberty templates (`liberty_*.lib`) |
 | bench/ | `points_per_second.py` (a batch deck against one ngspice process per point), `edge_sensitivity.py` (critical charge and width near the edge of one case), `step_survey.py` (the `step_convergence` figures over every case of the CI sample), `heldout_edge.py` (two points of a score near the edge against finer decks) and `settled_start.py` (an arc's second edge against longer settling) |
 | signoff/ | the sign-off configurations (`set.toml`, `lpflow.toml`, `lpflow_extracted.toml`), the generated strike rows, and the pending list |
 | tests/ | unit and simulation tests, `cases/` for own decks, the made-up Liberty header, the mapped design `asqcrit_path.v` and the mapping cases (a made-up library `map_cells.lib` and small designs), `faults/` for planted faults, and `fixtures/extracted/` for isobufsrc_1 as `signoff extract` writes it |
 | doc/ | the strike-study, chain and Liberty datasheets and the design review table |
-| lib/ | committed samples of the written Liberty (clkinvkapwr_8 and the latch from the plain netlists, clkinvkapwr_8 from the extracted ones, one cell each), whose first line names its command and commit |
-| reports/ | the reports of the main study, `chain.md`, `liberty_tt_025C_1v80.md` and `liberty_extracted_tt_025C_1v80.md` (copied from the `characterisation.md` of the run that their first lines name), and the reports of `bench/step_survey.py` (`step_survey_*.md`, `step_settings_*.md`) and `bench/heldout_edge.py` (`heldout_edge.md`) |
+| lib/ | committed samples of the written Liberty (clkinvkapwr_8, the latch and the stage from the plain netlists, clkinvkapwr_8 from the extracted ones, one cell each), whose first line names its command and commit; the ring's tests time the stage's sample in OpenSTA |
+| reports/ | the reports of the main study, `chain.md`, `ring.md` and `ring.json` (written by `make ring`; `rescale_widths` reads the second), `liberty_tt_025C_1v80.md` and `liberty_extracted_tt_025C_1v80.md` (copied from the `characterisation.md` of the run that their first lines name), and the reports of `bench/step_survey.py` (`step_survey_*.md`, `step_settings_*.md`) and `bench/heldout_edge.py` (`heldout_edge.md`) |
