@@ -645,9 +645,9 @@ with it. ``make ring`` writes the library at the three tt corners, runs the ring
 and writes ``reports/ring.md`` and its record ``reports/ring.json``, with the chain's stage
 delay and path limits at the same corner from the chain benches over the CI capture list.
 
-The figures below come from ``asqcrit ring`` on 2026-12-24 on eight cores, on the tree of
-the change that added the ring, after ``asqcrit liberty`` had written the three libraries
-(``reports/ring.md``).
+The figures below come from ``make ring`` on commit a8b7a9a on 2026-12-24, which wrote
+``reports/ring.md``. Its 234 runs came from the cache of a first run of the same
+measurement code and decks on eight cores (231 runs in 687 s, three of them cached before).
 
 .. list-table::
    :header-rows: 1
