@@ -224,6 +224,16 @@ def test_each_run_has_ten_times_its_maximum_steps_as_its_time_point_limit(points
     assert (dict(full.args)["low"], dict(full.args)["high"]) == (0.2, 0.8)
 
 
+@pytest.mark.parametrize("rise, fall", [((20.0, 80.0), (30.0, 70.0)), ((30.0, 70.0), (20.0, 80.0))])
+def test_the_swing_takes_the_lowest_lower_and_the_highest_upper_threshold(rise, fall):
+    header = read_header(STAGE_LIB)
+    levels = dict(header.thresholds)
+    levels.update({"slew_lower_threshold_pct_rise": rise[0], "slew_upper_threshold_pct_rise": rise[1],
+                   "slew_lower_threshold_pct_fall": fall[0], "slew_upper_threshold_pct_fall": fall[1]})
+    header = dataclasses.replace(header, thresholds=tuple(levels.items()))
+    assert ring.swing(header) == pytest.approx((0.2, 0.8), rel=1e-12, abs=0)
+
+
 def test_the_step_check_is_the_difference_over_the_quarter_step_period():
     found = ring.SpiceRing(6.0e-9, (6.0066e-9, 6.0e-9), 1e-12)
     assert found.check_pct == pytest.approx(0.11, rel=1e-9, abs=0)
@@ -298,19 +308,21 @@ def test_an_unparsed_or_missing_opensta_report_fails(text, why):
         ring.parse_ring_sta(text)
 
 
-def slews(last_move_ps: float, count: int = 5):
+def slews(rise_move_ps: float, fall_move_ps: float = 0.0, count: int = 5):
     out = [(k, 0.1, 0.1, 0.08, 0.08) for k in range(1, count)]
-    return out + [(count, 0.08, 0.075, 0.08 + last_move_ps * 1e-3, 0.075)]
+    return out + [(count, 0.08, 0.075, 0.08 + rise_move_ps * 1e-3, 0.075 + fall_move_ps * 1e-3)]
 
 
-def test_a_slew_settled_at_the_fifth_iteration_passes():
-    found = ring.parse_ring_sta(sta_lines(slews=slews(0.099)))
+@pytest.mark.parametrize("rise, fall", [(0.099, 0.05), (0.05, -0.099)])
+def test_a_slew_settled_at_the_fifth_iteration_passes(rise, fall):
+    found = ring.parse_ring_sta(sta_lines(slews=slews(rise, fall)))
     assert len(found.slews) == 5
 
 
-def test_a_slew_still_moving_at_the_fifth_iteration_fails():
+@pytest.mark.parametrize("rise, fall", [(-0.101, 0.05), (0.05, 0.101)])
+def test_a_slew_still_moving_at_the_fifth_iteration_fails(rise, fall):
     with pytest.raises(ring.RingError, match="still moves by 0.101 ps after 5 iterations"):
-        ring.parse_ring_sta(sta_lines(slews=slews(-0.101)))
+        ring.parse_ring_sta(sta_lines(slews=slews(rise, fall)))
 
 
 def test_more_slew_iterations_than_five_or_none_fail():
