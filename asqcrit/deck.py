@@ -66,19 +66,21 @@ _INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)", re.IGNORECASE)
 
 @functools.lru_cache(maxsize=None)
 def _file_digest(path: str, stamp: tuple[int, ...]) -> tuple[str, tuple[str, ...]]:
-    data = Path(path).read_bytes()
+    text = Path(path).read_bytes().decode(errors="replace")
     children = []
-    for line in data.decode(errors="replace").splitlines():
+    for line in text.splitlines():
         match = _INCLUDE.match(line)
         if match:
             children.append(match.group(2).strip("'\""))
-    return hashlib.sha256(data).hexdigest(), tuple(children)
+    return hashlib.sha256(without_include_paths(text).encode()).hexdigest(), tuple(children)
 
 
 def include_digest(text: str, base: Path) -> str:
     """Digest of the contents of every file that text includes, followed down.
-    Paths are left out: the same files under another folder (a copy of the
-    project, another run's header) give the same digest."""
+    Paths are left out, of the deck and of every included file alike: the same
+    files under another folder (a copy of the project, another run's header, a
+    netlist file of signoff's that includes the project's cell) give the same
+    digest."""
     digest = hashlib.sha256()
     seen: set[Path] = set()
 

@@ -20,7 +20,7 @@ Liberty of the five lpflow cells and the stage was built, and cases CB to CF whi
 mapping of a design to the written library and its timed path were built, and cases CG to
 CM, findings 33 to 39 of the second review, while the edges of the strike tables were
 repaired, cases CN to CU while the latch joined the Liberty, and cases CV to CX while the
-library from extracted netlists was built, and cases CY to DF while the ring and the rescale
+library from extracted netlists was built, and cases CY to DG while the ring and the rescale
 of the chain's width axis were built (CY to DB are findings 42 to 45 of the fifth review of
 the architecture). A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
@@ -1135,3 +1135,14 @@ the architecture). A case whose part is not built yet carries its rule here and 
      - None: the ring runs at the tt corners, whose periods are 5.8 to 6.3 ns, and a run with
        fewer cycles fails with their count, never with a period.
      - ``test_seven_cycles_fail``
+   * - DG
+     - The cache key left out the include paths of the deck but hashed each included file
+       whole, paths inside it among them. signoff's netlist file for the ring bench includes
+       the project's stage by its path, which differs in a fault's copy of the project, so the
+       planted fault ``ring_one_trip`` ran both ring runs again: 226 s of the 253 s of the
+       faults of ``signoff/lpflow.toml`` in ``.ci/run`` on 3c67cb2.
+     - medium
+     - Each included file is hashed with its own include paths left out, as the deck is; the
+       files that it includes are followed by their contents as before.
+     - ``test_circuit_key_leaves_out_include_paths_inside_included_files``; the fault's time
+       in ``.ci/run``

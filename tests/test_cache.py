@@ -132,6 +132,20 @@ def test_circuit_key_leaves_out_include_paths(no_ngspice, tmp_path, monkeypatch)
     assert key["one"] != key["other"]
 
 
+def test_circuit_key_leaves_out_include_paths_inside_included_files(no_ngspice, tmp_path, monkeypatch):
+    # signoff's netlist file includes the project's cell by its path, which differs
+    # in a fault's copy of the project
+    monkeypatch.chdir(tmp_path)
+    for copy, value in (("one", "1k"), ("two", "1k"), ("other", "2k")):
+        (tmp_path / copy).mkdir()
+        (tmp_path / copy / "stage.spice").write_text(f"R1 a b {value}\n")
+        (tmp_path / copy / "cells.spice").write_text(f'* cells\n.include "{tmp_path / copy / "stage.spice"}"')
+    key = {copy: Circuit.build(f".include {tmp_path / copy / 'cells.spice'}\nR2 b 0 1k\n", {}).key
+           for copy in ("one", "two", "other")}
+    assert key["one"] == key["two"]
+    assert key["one"] != key["other"]
+
+
 def test_circuit_key_follows_an_include_dropped_or_added(no_ngspice, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "a.spice").write_text("R1 a b 1k\n")
