@@ -109,7 +109,8 @@ def _measure_ring(traces: dict, args: dict) -> dict:
 MEASURES = {"strike": _measure_strike, "charge": _measure_charge, "op": _measure_op,
             "chain_delay": _measure_chain_delay, "chain_pass": _measure_chain_pass,
             "capture": _measure_capture, "liberty_arc": lm.arc_run, "liberty_leakage": lm.leakage_run,
-            "liberty_charge": lm.charge_run, "liberty_enable": lm.enable_run,
+            "liberty_charge": lm.charge_run, "liberty_enable": lm.enable_run, "liberty_edge": lm.edge_run,
+            "liberty_quiet": lm.quiet_run, "liberty_latch_quiet": lm.latch_quiet_run,
             "liberty_constraint": lm.constraint_run, "liberty_latch_leakage": lm.latch_leakage_run,
             "liberty_last": lm.last_run, "ring": _measure_ring}
 
@@ -191,6 +192,21 @@ def _check_capture(figures: dict, args: dict) -> str | None:
     return None
 
 
+def _check_window(window, name: str, output: bool = True) -> str | None:
+    if not isinstance(window, dict):
+        return f"no {name} window"
+    if window.get("input") not in ("rise", "fall"):
+        return f"the {name} window's input edge is garbled"
+    if output and window.get("output") not in ("rise", "fall"):
+        return f"the {name} window's output edge is garbled"
+    if not output and window.get("level") not in (0, 1):
+        return f"the {name} window's output level is garbled"
+    names = ("delay", "transition", "energy", "charge", "supply_charge") if output else \
+        ("energy", "charge", "supply_charge", "glitch")
+    fault = _fields(window, {k: "number" for k in names})
+    return f"{name} window: {fault}" if fault else None
+
+
 def _check_liberty_arc(figures: dict, args: dict) -> str | None:
     for name in ("first", "second"):
         window = figures.get(name)
@@ -204,11 +220,21 @@ def _check_liberty_arc(figures: dict, args: dict) -> str | None:
     return None
 
 
+def _check_liberty_edge(figures: dict, args: dict) -> str | None:
+    return _check_window(figures, "edge")
+
+
+def _check_liberty_quiet(figures: dict, args: dict) -> str | None:
+    return _check_window(figures, "quiet", output=False)
+
+
 def _check_liberty_enable(figures: dict, args: dict) -> str | None:
-    fault = _check_liberty_arc(figures, args)
-    if fault:
-        return fault
-    return _fields(figures, {"close_charge": "number"})
+    return _check_window(figures, "opening") or _fields(figures, {"close_charge": "number", "close_energy": "number"})
+
+
+def _check_liberty_latch_quiet(figures: dict, args: dict) -> str | None:
+    return _check_window(figures.get("close"), "closing", output=False) or \
+        _check_window(figures.get("data"), "data", output=False)
 
 
 def _check_liberty_constraint(figures: dict, args: dict) -> str | None:
@@ -240,6 +266,8 @@ CHECKS = {"strike": _check_strike, "charge": _check_charge, "op": _check_op,
           "chain_delay": _check_chain_delay, "chain_pass": _check_chain_pass, "capture": _check_capture,
           "liberty_arc": _check_liberty_arc, "liberty_leakage": _check_liberty_leakage,
           "liberty_charge": _check_liberty_charge, "liberty_enable": _check_liberty_enable,
+          "liberty_edge": _check_liberty_edge, "liberty_quiet": _check_liberty_quiet,
+          "liberty_latch_quiet": _check_liberty_latch_quiet,
           "liberty_constraint": _check_liberty_constraint, "liberty_latch_leakage": _check_liberty_leakage,
           "liberty_last": _check_op, "ring": _check_ring}
 

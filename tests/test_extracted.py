@@ -62,9 +62,9 @@ def test_the_extracted_cell_is_slower_in_ngspice(runner):
     delays = {}
     for name, setup in (("kit", kit_setup(CORNER, [CELL])), ("extracted", extracted_setup(CORNER, [CELL], FIXTURES))):
         circuit = ch.arc_circuit(setup, header, cell, "A", cell.side_states("A")[0])
-        point = ch.arc_point(circuit, header, setup.corner, cell, "A", 0.1224745, 0.0017, 1.5e-9)
-        figures = runner.run([point])[point.key]
-        delays[name] = (figures["first"]["delay"], figures["second"]["delay"])
+        pair = ch.arc_points(circuit, header, setup.corner, cell, "A", 0.1224745, 0.0017, 1.5e-9)
+        figures = runner.run(list(pair))
+        delays[name] = tuple(figures[p.key]["delay"] for p in pair)
     for kit, extracted in zip(delays["kit"], delays["extracted"]):
         assert 1.0 < extracted / kit < 1.5
 

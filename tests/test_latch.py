@@ -229,8 +229,8 @@ def _latch_result() -> ch.CellResult:
         # every entry differs: kind and edge in the hundreds, row in tens, column in ones (ps)
         found.tables[(kind, edge)] = [[(100 * (n + 1) + 10 * r + c) * 1e-12 for c in range(3)] for r in range(3)]
     found.pulses = {"rise": [150e-12, 90e-12, 80e-12], "fall": [100e-12, 120e-12, 70e-12]}
-    data = ch.Arc(cell, "D", [{"SLEEP_B": 1}], (0.01, 0.1), (0.001, 0.01))
-    enable = ch.Arc(cell, "SLEEP_B", [{}], (0.01, 0.1), (0.001, 0.01), kind="rising_edge")
+    data = ch.Arc(cell, "D", [{"SLEEP_B": 1}], (0.01, 0.1), (0.001, 0.16))
+    enable = ch.Arc(cell, "SLEEP_B", [{}], (0.01, 0.1), (0.001, 0.16), kind="rising_edge")
     for arc in (data, enable):
         for s in arc.slews:
             for c in arc.loads:

@@ -73,7 +73,7 @@ def _hold_deck(setup, cell, state: dict[str, int]) -> tuple[str, str]:
     lines = [f"* {cell.name} holds Q = {state['Q']} with D = {state['D']}",
              setup.header.rstrip(),
              sub.text.rstrip(),
-             ".option gmin=1e-12 abstol=1e-15 method=gear",
+             f".option gmin={fmt(ch.GMIN)} abstol=1e-15 method=gear",
              *(f"V{port.lower()} {port.lower()} 0 {fmt(level * vdd)}" for port, level in RAIL_LEVELS.items()),
              f"Vsleep_b sleep_b 0 PWL(0 {fmt(vdd)} {fmt(closes)} {fmt(vdd)} {fmt(closes + HOLD_EDGE)} 0)",
              f"Vd d 0 PWL(0 {stored} {fmt(moves)} {stored} {fmt(moves + HOLD_EDGE)} {data})",
@@ -144,30 +144,29 @@ def test_enable_energy_against_ngspice_integ_at_a_quarter_step(tmp_path, runner)
     header = read_header(shipped_liberty(CORNER))
     vdd = setup.corner.vdd
     circuit = ch.enable_circuit(setup, header, cell)
-    point = ch.enable_point(circuit, header, setup.corner, cell, 0.01, 0.0005, 2e-9)
-    figures = runner.run([point])[point.key]
-    values = dict(point.values)
-    t1, tc, t2, stop = values["t1"], values["tc"], values["t2"], point.stop
-
-    # second run at a quarter of the project's time step
-    step = ch.MIN_STEP / 4
+    points = [ch.enable_point(circuit, header, setup.corner, cell, 0.01, 0.0005, 2e-9, rising=r) for r in (True, False)]
+    figures = runner.run(points)
     supplies = " ".join(f"-{fmt(vdd)}*i(v{p.lower()})" for p, level in RAIL_LEVELS.items() if level)
-    control = [f"alterparam {n}={fmt(v)}" for n, v in point.values] + [
-        "reset",
-        f"tran {fmt(step)} {fmt(stop)} 0 {fmt(step)}",
-        f"let supply = {supplies}",
-        f"meas tran e1 integ supply from={fmt(t1)} to={fmt(tc)}",
-        f"meas tran p1 find supply at={fmt(tc)}",
-        f"meas tran e2 integ supply from={fmt(t2)} to={fmt(stop)}",
-        f"meas tran p2 find supply at={fmt(stop)}",
-    ]
-    second = _ngspice(tmp_path, circuit.text, control)
+    second = {}
+    for point in points:
+        values = dict(point.values)
+        t1, stop = values["t1"], point.stop
 
-    # less the settled power, and C V^2 where Q rises
-    rise_energy = second["e1"] - second["p1"] * (tc - t1) - values["cload"] * vdd ** 2
-    fall_energy = second["e2"] - second["p2"] * (stop - t2)
+        # second run at a quarter of the project's time step
+        step = ch.MIN_STEP / 4
+        control = [f"alterparam {n}={fmt(v)}" for n, v in point.values] + [
+            "reset",
+            f"tran {fmt(step)} {fmt(stop)} 0 {fmt(step)}",
+            f"let supply = {supplies}",
+            f"meas tran e1 integ supply from={fmt(t1)} to={fmt(stop)}",
+            f"meas tran p1 find supply at={fmt(stop - 1e-15)}",
+        ]
+        found = _ngspice(tmp_path, circuit.text, control)
+        # less the settled power, and C V^2 where Q rises
+        second[point.key] = found["e1"] - found["p1"] * (stop - t1) - (values["cload"] * vdd ** 2 if values["le_d"] else 0)
 
-    first_window, second_window = figures["first"], figures["second"]
+    first_window, second_window = (figures[p.key] for p in points)
+    rise_energy, fall_energy = (second[p.key] for p in points)
     assert (first_window["output"], second_window["output"]) == ("rise", "fall")
     assert first_window["energy"] > 0
     assert first_window["energy"] == pytest.approx(rise_energy, rel=BOUND, abs=0)

@@ -273,23 +273,26 @@ def test_delay_and_transition_against_ngspice_meas(tmp_path, runner, short, pin,
     header = read_header(shipped_liberty("tt_025C_1v80"))
     setup = kit_setup("tt_025C_1v80", [cell.name])
     circuit = ch.arc_circuit(setup, header, cell, pin, cell.side_states(pin)[0])
-    point = ch.arc_point(circuit, header, setup.corner, cell, pin, 0.1224745, 0.01, 1.5e-9)
-    figures = runner.run([point])[point.key]
+    rise, fall = ch.arc_points(circuit, header, setup.corner, cell, pin, 0.1224745, 0.01, 1.5e-9)
+    figures = runner.run([rise, fall])
     out = cell.output.lower()
     first_out = "fall" if sense == "negative_unate" else "rise"
     second_out = "rise" if first_out == "fall" else "fall"
-    meas = _meas(point, tmp_path, [
+    meas_rise = _meas(rise, tmp_path, [
         f"meas tran d1 trig v({pin.lower()}) val=0.9 rise=1 targ v({out}) val=0.9 {first_out}=1",
-        f"meas tran d2 trig v({pin.lower()}) val=0.9 fall=1 targ v({out}) val=0.9 {second_out}=1",
         f"meas tran s1 trig v({out}) val={0.36 if first_out == 'rise' else 1.44} {first_out}=1 "
         f"targ v({out}) val={1.44 if first_out == 'rise' else 0.36} {first_out}=1",
     ])
-    assert figures["first"]["output"] == first_out and figures["second"]["output"] == second_out
-    assert abs(figures["first"]["delay"] - meas["d1"]) < 0.5e-12
-    assert abs(figures["second"]["delay"] - meas["d2"]) < 0.5e-12
-    assert abs(figures["first"]["transition"] - meas["s1"]) < 0.5e-12
+    meas_fall = _meas(fall, tmp_path, [
+        f"meas tran d2 trig v({pin.lower()}) val=0.9 fall=1 targ v({out}) val=0.9 {second_out}=1",
+    ])
+    first, second = figures[rise.key], figures[fall.key]
+    assert first["output"] == first_out and second["output"] == second_out
+    assert abs(first["delay"] - meas_rise["d1"]) < 0.5e-12
+    assert abs(second["delay"] - meas_fall["d2"]) < 0.5e-12
+    assert abs(first["transition"] - meas_rise["s1"]) < 0.5e-12
     arc = ch.Arc(cell, pin, cell.side_states(pin), (0.1224745,), (0.01,))
-    arc.runs[(0, 0.1224745, 0.01)] = figures
+    arc.runs[(0, 0.1224745, 0.01)] = ch.both_edges(first, second)
     assert arc.sense() == sense
 
 
@@ -358,7 +361,8 @@ class _LinearStage:
             load = dict(point.values)["cload"]
             self.loads.append(load)
             t = min(self.per_farad * load, self.ceiling)
-            out[point.key] = {"first": {"transition": t}, "second": {"transition": 0.9 * t}}
+            rising = dict(point.args)["input"] == "rise"
+            out[point.key] = {"transition": t if rising else 0.9 * t}
         return out
 
 
@@ -374,7 +378,7 @@ def test_stage_last_load_lands_just_under_the_max_transition():
     last = ch.stage_last_load(runner, setup, header, cell, (0.01, 1.5))
     # 0.1 pF x 0.99 x 1.5 / 1.2 = 0.12375 pF gives 1.485 ns; rounded down to three digits
     assert last == pytest.approx(0.123)
-    assert len(runner.loads) == 2
+    assert len(runner.loads) == 4                 # two tries, each edge a run
 
 
 def test_stage_last_load_that_is_never_reached_fails():
@@ -432,9 +436,9 @@ def test_stage_transition_at_its_last_load_by_a_second_run(runner):
     finer step than its search: the slower output transition lies just under 1.5 ns."""
     setup, header, cell = _stage_inputs()
     circuit = ch.arc_circuit(setup, header, cell, "A", cell.side_states("A")[0])
-    point = ch.arc_point(circuit, header, setup.corner, cell, "A", 0.01, 0.121, 12e-9, 2e-12)
-    run = runner.run([point])[point.key]
-    worst = max(run["first"]["transition"], run["second"]["transition"])
+    pair = ch.arc_points(circuit, header, setup.corner, cell, "A", 0.01, 0.121, 12e-9, 2e-12)
+    runs = runner.run(list(pair))
+    worst = max(runs[p.key]["transition"] for p in pair)
     assert 0.97 * 1.5e-9 <= worst <= 1.5e-9
 
 

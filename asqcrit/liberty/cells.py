@@ -106,6 +106,25 @@ class LibCell:
                 sides.append({p: v for p, v in state.items() if p != pin})
         return sides
 
+    def quiet_states(self, pin: str) -> list[dict[str, int]]:
+        """States of the other inputs under which pin's edges move no output.
+        A latch's data pin moves none while the latch holds; its enable's
+        closing edge is the latch's own run, no side state."""
+        if pin not in self.switching:
+            raise CellError(f"{self.name}: {pin} is not a switching input")
+        if self.latch:
+            data, enable = self.latch
+            if pin == enable:
+                raise CellError(f"{self.name}: {pin} is the latch's enable, whose closing edge is a run of its own")
+            return [{enable: 0}]
+        moving = self.side_states(pin)
+        quiet = []
+        for state in self.states():
+            side = {p: v for p, v in state.items() if p != pin}
+            if state[pin] == 0 and side not in moving:
+                quiet.append(side)
+        return quiet
+
     def netlist_path(self) -> Path | None:
         return CELLS_DIR / self.netlist if self.netlist else None
 

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
 
 from asqcrit.deck import Circuit, Point, fmt, template
@@ -13,7 +14,7 @@ from asqcrit.liberty.cells import RAILS, LibCell, when
 from asqcrit.liberty.header import ConstraintGrid, Grid, Header, unit_value
 from asqcrit.liberty.measure import MeasureError, slowest, timing_sense
 
-GMIN          = 1e-12     # stated gmin of every run (ngspice's default)
+GMIN          = 1e-15     # gmin of every run; ngspice's default of 1e-12 S carries most of the leakage
 LEAD          = 20e-12    # input held before its first edge
 PROBE_SETTLE  = 40e-9     # settling time after each edge in the probe run
 PROBE_STEP    = 10e-12    # time step of the probe runs, whose transitions are hundreds of ps
@@ -31,6 +32,7 @@ HELD_SETTLE   = 2e-9      # settling time after each edge of the held pins' run
 STAGE_LOAD_PROBE = 0.1    # pF: load of the stage's first run for its last load
 STAGE_TRIES   = 4
 GAP           = 1e-9      # quiet time after an edge of the latch's enable run that moves no output
+QUIET_SETTLE  = 2e-9      # settling time after an input edge that moves no output
 
 
 class CharacteriseError(RuntimeError):
@@ -85,6 +87,19 @@ def edge_params(header: Header, slew: float) -> dict[str, float]:
     return {f"w{k}": t * scale for k, (t, _) in enumerate(header.edge_times(slew))}
 
 
+def edge_source(pin: str, shares: tuple[float, ...], time: str = "t1") -> str:
+    """A source that stands at lv_<pin> from the operating point on and moves
+    to le_<pin> along the driver waveform from time."""
+    n = node(pin)
+    points = " ".join(f"{{{time}+w{k}}} {{lv_{n}+(le_{n}-lv_{n})*{fmt(v)}}}" for k, v in enumerate(shares))
+    return f"V{n} {n} 0 PWL(0 {{lv_{n}}} {points})"
+
+
+def edge_levels(pin: str, vdd: float, rising: bool) -> dict[str, float]:
+    low, high = 0.0, vdd
+    return {f"lv_{node(pin)}": low if rising else high, f"le_{node(pin)}": high if rising else low}
+
+
 def _pwl(pin: str, vdd: float, shares: tuple[float, ...], up: bool) -> str:
     """A source that moves along the driver waveform at t1 and back at t2:
     up first where up, else down first."""
@@ -109,30 +124,51 @@ def pwl_edges(pin: str, vdd: float, shares: tuple[float, ...], high_first: bool,
     return f"V{source or node(pin)} {source or node(pin)} 0 PWL({' '.join(points)})"
 
 
+GMIN_OPTION = re.compile(r"^\.options?\b.*\bgmin=(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def liberty_circuit(text: str, params: dict[str, float]) -> Circuit:
+    """A characterisation deck, refused unless its options set gmin to GMIN."""
+    found = GMIN_OPTION.findall(text)
+    if len(found) != 1:
+        raise CharacteriseError(f"a characterisation deck sets gmin {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise CharacteriseError(f"a characterisation deck sets gmin to {found[0]!r}") from None
+    if value != GMIN:
+        raise CharacteriseError(f"a characterisation deck sets gmin = {value:g} S, not {GMIN:g} S")
+    return Circuit.build(text, params)
+
+
 def _edge_circuit(setup: Setup, header: Header, cell: LibCell, title: str, inputs: list[str],
-                  times: tuple[str, ...] = ("t1", "t2")) -> Circuit:
+                  times: tuple[str, ...] = ("t1",), levels: dict[str, float] | None = None) -> Circuit:
     netlist, ports = cell_netlist(setup, cell)
     supplies, _ = supply_lines(cell, setup.corner.vdd)
     params = {"cload": 1e-15, **{name: LEAD + 1e-9 * k for k, name in enumerate(times)}}
     params.update({f"w{k}": 1e-12 * (k + 1) for k in range(len(header.voltages))})
+    params.update(levels or {})
     text = template("liberty_arc.spice").substitute(
         title=title, header=setup.header.rstrip(), netlist=netlist.rstrip(),
         params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(GMIN),
         supplies=supplies, inputs="\n".join(inputs), out=node(cell.output),
         ports=_ports(cell, ports), cell=cell.name)
-    return Circuit.build(text, params)
+    return liberty_circuit(text, params)
 
 
 def arc_circuit(setup: Setup, header: Header, cell: LibCell, pin: str, side: dict[str, int]) -> Circuit:
-    """pin rises at t1 and falls at t2; the other inputs are held at the side state."""
+    """pin moves once at t1, from lv_<pin> to le_<pin>; the other inputs are
+    held at the side state. A run starts from the operating point with pin at
+    its starting level, so each edge is a run of its own."""
     vdd = setup.corner.vdd
-    inputs = [_pwl(pin, vdd, header.voltages, True)]
+    inputs = [edge_source(pin, header.voltages)]
     levels = dict(side)
     levels.update(dict(cell.held))
     for other in cell.inputs:
         if other != pin:
             inputs.append(f"V{node(other)} {node(other)} 0 {fmt(levels[other] * vdd)}")
-    return _edge_circuit(setup, header, cell, f"{cell.name} {pin} with {when(side) or 'no side input'}", inputs)
+    return _edge_circuit(setup, header, cell, f"{cell.name} {pin} with {when(side) or 'no side input'}", inputs,
+                         levels=edge_levels(pin, vdd, True))
 
 
 def time_step(transition: float) -> float:
@@ -140,29 +176,52 @@ def time_step(transition: float) -> float:
     return min(MAX_STEP, max(MIN_STEP, transition * STEP_SHARE))
 
 
+def _edge_args(header: Header, corner: Corner, cell: LibCell, pin: str, cload: float) -> dict:
+    _, sources = supply_lines(cell, corner.vdd)
+    return {"vdd": corner.vdd, "cload": cload, "pin": f"v({node(pin)})", "out": f"v({node(cell.output)})",
+            "pin_current": f"i(v{node(pin)})", "supplies": tuple(sources),
+            "thresholds": tuple((n, v / 100) for n, v in header.thresholds), "derate": header.slew_derate}
+
+
 def arc_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, pin: str,
-              slew: float, load: float, settle: float, step: float = MIN_STEP) -> Point:
+              slew: float, load: float, settle: float, step: float = MIN_STEP, rising: bool = True,
+              quiet_level: int | None = None) -> Point:
+    """One edge of pin at t1 (rising or falling) from its own operating point,
+    and the window after it. Given quiet_level, the edge moves no output, which
+    stays at that level."""
     edge = edge_params(header, slew)
     ramp = max(edge.values())
-    t2 = LEAD + ramp + settle
-    stop = t2 + ramp + settle
-    values = {"cload": load * header.farads(), "t1": LEAD, "t2": t2, **edge}
-    _, sources = supply_lines(cell, corner.vdd)
-    pin_current = f"i(v{node(pin)})"
-    saves = (f"v({node(pin)})", f"v({node(cell.output)})", pin_current, *(s for s, _ in sources))
+    stop = LEAD + ramp + settle
+    values = {"cload": load * header.farads(), "t1": LEAD, **edge_levels(pin, corner.vdd, rising), **edge}
+    args = _edge_args(header, corner, cell, pin, values["cload"])
+    saves = (args["pin"], args["out"], args["pin_current"], *(s for s, _ in args["supplies"]))
     return Point.make(circuit, values, f"tran {fmt(step)} {fmt(stop)} 0 {fmt(step)}", stop, saves,
-                      "liberty_arc", vdd=corner.vdd, cload=values["cload"], t1=LEAD, t2=t2,
-                      pin=f"v({node(pin)})", out=f"v({node(cell.output)})", pin_current=pin_current,
-                      supplies=tuple(sources), thresholds=tuple((n, v / 100) for n, v in header.thresholds),
-                      derate=header.slew_derate)
+                      "liberty_edge" if quiet_level is None else "liberty_quiet", t1=LEAD,
+                      input="rise" if rising else "fall", **args,
+                      **({} if quiet_level is None else {"level": quiet_level}))
 
 
-# The latch's enable arc. One run writes 0 and closes (the enable falls at ta),
-# moves the data to 1 (tb), opens (t1: the output rises), closes (tc), moves the
-# data to 0 (td) and opens (t2: the output falls). Every edge follows the driver
-# waveform at the point's slew. The windows measured are [t1, tc] and [t2, end];
-# the closing edge's pin charge is taken over [tc, td].
-ENABLE_TIMES = ("ta", "tb", "t1", "tc", "td", "t2")
+def arc_points(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, pin: str,
+               slew: float, load: float, settle: float, step: float = MIN_STEP) -> tuple[Point, Point]:
+    """The rising and the falling edge of pin, each a run of its own."""
+    return tuple(arc_point(circuit, header, corner, cell, pin, slew, load, settle, step, rising)
+                 for rising in (True, False))
+
+
+def both_edges(first: dict, second: dict) -> dict:
+    """The figures of an arc at one point: the run whose input rises as the first
+    window, the run whose input falls (the latch: whose output falls) as the second."""
+    return {"first": first, "second": second}
+
+
+# The latch's enable runs. The latch starts open, with D at the level it is
+# about to leave, from its operating point; the enable falls at ta (the latch
+# closes), D moves to its new level at tb, and the enable rises at t1, opening
+# the latch onto it. One run takes D up (the output rises at t1), the other
+# down. Every edge follows the driver waveform at the point's slew. Set t1 past
+# the stop time and the run holds only edges that move no output: the closing
+# edge over [ta, tb] and D's edge while the latch holds over [tb, stop].
+ENABLE_TIMES = ("ta", "tb", "t1")
 
 
 def enable_circuit(setup: Setup, header: Header, cell: LibCell) -> Circuit:
@@ -170,37 +229,40 @@ def enable_circuit(setup: Setup, header: Header, cell: LibCell) -> Circuit:
         raise CharacteriseError(f"{cell.name} is no latch")
     data, enable = cell.latch
     vdd = setup.corner.vdd
-    inputs = [pwl_edges(enable, vdd, header.voltages, True, ["ta", "t1", "tc", "t2"]),
-              pwl_edges(data, vdd, header.voltages, False, ["tb", "td"])]
-    return _edge_circuit(setup, header, cell, f"{cell.name} {enable} opens on {data} = 1 and on {data} = 0", inputs,
-                         ENABLE_TIMES)
+    inputs = [pwl_edges(enable, vdd, header.voltages, True, ["ta", "t1"]),
+              edge_source(data, header.voltages, "tb")]
+    return _edge_circuit(setup, header, cell, f"{cell.name} {enable} closes, {data} moves, {enable} opens", inputs,
+                         ENABLE_TIMES, edge_levels(data, vdd, True))
 
 
-def enable_times(ramp: float, settle: float) -> tuple[dict[str, float], float]:
-    """Start times of the enable run's edges, and its stop time."""
+def enable_times(ramp: float, settle: float, opens: bool = True) -> tuple[dict[str, float], float]:
+    """Start times of the enable run's edges, and its stop time. A run that
+    does not open the latch again stops settle after D's edge."""
     times = {"ta": LEAD}
     times["tb"] = times["ta"] + ramp + GAP
     times["t1"] = times["tb"] + ramp + GAP
-    times["tc"] = times["t1"] + ramp + settle
-    times["td"] = times["tc"] + ramp + GAP
-    times["t2"] = times["td"] + ramp + GAP
-    return times, times["t2"] + ramp + settle
+    if opens:
+        return times, times["t1"] + ramp + settle
+    stop = times["tb"] + ramp + settle
+    times["t1"] = stop + GAP
+    return times, stop
 
 
 def enable_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, slew: float, load: float,
-                 settle: float, step: float = MIN_STEP) -> Point:
+                 settle: float, step: float = MIN_STEP, rising: bool = True, opens: bool = True) -> Point:
+    """The run in which D moves up (rising) or down while the latch is closed,
+    and the latch then opens (opens) or stays closed."""
+    data, enable = cell.latch
     edge = edge_params(header, slew)
-    times, stop = enable_times(max(edge.values()), settle)
-    values = {"cload": load * header.farads(), **times, **edge}
-    _, sources = supply_lines(cell, corner.vdd)
-    pin = cell.latch[1]
-    pin_current = f"i(v{node(pin)})"
-    saves = (f"v({node(pin)})", f"v({node(cell.output)})", pin_current, *(s for s, _ in sources))
+    times, stop = enable_times(max(edge.values()), settle, opens)
+    values = {"cload": load * header.farads(), **times, **edge_levels(data, corner.vdd, rising), **edge}
+    args = _edge_args(header, corner, cell, enable, values["cload"])
+    args["data"], args["data_current"] = f"v({node(data)})", f"i(v{node(data)})"
+    saves = (args["pin"], args["data"], args["out"], args["pin_current"], args["data_current"],
+             *(s for s, _ in args["supplies"]))
     return Point.make(circuit, values, f"tran {fmt(step)} {fmt(stop)} 0 {fmt(step)}", stop, saves,
-                      "liberty_enable", vdd=corner.vdd, cload=values["cload"], pin=f"v({node(pin)})",
-                      out=f"v({node(cell.output)})", pin_current=pin_current, supplies=tuple(sources),
-                      thresholds=tuple((n, v / 100) for n, v in header.thresholds), derate=header.slew_derate,
-                      **{name: times[name] for name in ("t1", "tc", "td", "t2")})
+                      "liberty_enable" if opens else "liberty_latch_quiet", stored=0 if rising else 1,
+                      **{name: times[name] for name in ENABLE_TIMES}, **args)
 
 
 def held_circuit(setup: Setup, header: Header, cell: LibCell) -> Circuit:
@@ -211,7 +273,8 @@ def held_circuit(setup: Setup, header: Header, cell: LibCell) -> Circuit:
     held = dict(cell.held)
     inputs = [_pwl(p, vdd, header.voltages, bool(held[p])) if p in held else f"V{node(p)} {node(p)} 0 0"
               for p in cell.inputs]
-    return _edge_circuit(setup, header, cell, f"{cell.name} held pins {', '.join(held)} switched", inputs)
+    return _edge_circuit(setup, header, cell, f"{cell.name} held pins {', '.join(held)} switched", inputs,
+                         ("t1", "t2"))
 
 
 def held_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, slew: float, load: float) -> Point:
@@ -236,7 +299,7 @@ def leakage_circuit(setup: Setup, cell: LibCell, nodeset: str = "") -> Circuit:
         params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(GMIN),
         supplies=supplies, inputs="\n".join(inputs), ports=_ports(cell, ports), cell=cell.name,
         nodeset=nodeset or "* none")
-    return Circuit.build(text, params)
+    return liberty_circuit(text, params)
 
 
 # A latch's leakage state holds a stored level, which an operating point alone
@@ -268,7 +331,7 @@ def latch_write_circuit(setup: Setup, cell: LibCell) -> Circuit:
         title=f"{cell.name} writes a leakage state", header=setup.header.rstrip(), netlist=netlist.rstrip(),
         params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(GMIN),
         supplies=supplies, inputs="\n".join(inputs), ports=_ports(cell, ports), cell=cell.name, nodeset="* none")
-    return Circuit.build(text, params)
+    return liberty_circuit(text, params)
 
 
 def latch_write_point(circuit: Circuit, corner: Corner, cell: LibCell, state: dict[str, int]) -> Point:
@@ -346,12 +409,14 @@ class Arc:
     checked: int = 0
     kind:    str = "combinational"       # timing_type: combinational, or rising_edge for a latch's enable
 
-    def point(self, k: int, header: Header, corner: Corner, slew: float, load: float, settle: float,
-              step: float) -> Point:
-        """The run of side state k at one slew and load."""
+    def points(self, k: int, header: Header, corner: Corner, slew: float, load: float, settle: float,
+               step: float) -> tuple[Point, Point]:
+        """The two runs of side state k at one slew and load: the first window's
+        and the second's."""
         if self.kind == "rising_edge":
-            return enable_point(self.circuits[k], header, corner, self.cell, slew, load, settle, step)
-        return arc_point(self.circuits[k], header, corner, self.cell, self.pin, slew, load, settle, step)
+            return tuple(enable_point(self.circuits[k], header, corner, self.cell, slew, load, settle, step, rising)
+                         for rising in (True, False))
+        return arc_points(self.circuits[k], header, corner, self.cell, self.pin, slew, load, settle, step)
 
     def settle(self, load: float) -> float:
         return SETTLE_FLOOR + self.settle_scale * load
@@ -377,8 +442,12 @@ class Arc:
     def table(self, edge: str, quantity: str) -> list[list[float]]:
         return [[self.pick(s, c, edge, quantity)[1] for c in self.loads] for s in self.slews]
 
+    def energy_windows(self, edge: str) -> list[list[dict]]:
+        """The window of every grid point whose energy is written: the slowest side state's."""
+        return [[self.pick(s, c, edge, "delay")[2] for c in self.loads] for s in self.slews]
+
     def energy_table(self, edge: str) -> list[list[float]]:
-        return [[self.pick(s, c, edge, "delay")[2]["energy"] for c in self.loads] for s in self.slews]
+        return [[w["energy"] for w in row] for row in self.energy_windows(edge)]
 
     def sense(self) -> str:
         pairs = []
@@ -394,14 +463,14 @@ def settle_probes(runner, setup: Setup, header: Header, arcs: list[Arc]) -> None
     points = {}
     for arc in arcs:
         for k, circuit in enumerate(arc.circuits):
-            points[(id(arc), k)] = arc.point(k, header, setup.corner, arc.slews[-1], arc.loads[-1],
-                                             PROBE_SETTLE, PROBE_STEP)
-    figures = runner.run(list(points.values()))
+            points[(id(arc), k)] = arc.points(k, header, setup.corner, arc.slews[-1], arc.loads[-1],
+                                              PROBE_SETTLE, PROBE_STEP)
+    figures = runner.run([p for pair in points.values() for p in pair])
     for arc in arcs:
         worst = 0.0
         for k in range(len(arc.circuits)):
-            run = figures[points[(id(arc), k)].key]
-            worst = max(worst, run["first"]["transition"], run["second"]["transition"]) * header.slew_derate
+            first, second = (figures[p.key] for p in points[(id(arc), k)])
+            worst = max(worst, first["transition"], second["transition"]) * header.slew_derate
         arc.transition_scale = worst / arc.loads[-1]
         arc.settle_scale = SETTLE_SCALE * arc.transition_scale
 
@@ -417,12 +486,12 @@ def run_grid(runner, setup: Setup, header: Header, arcs: list[Arc], extra: dict 
             for slew, load in pairs:
                 if (k, slew, load) in arc.runs:
                     continue
-                point = arc.point(k, header, setup.corner, slew, load, arc.settle(load), arc.step(load))
-                wanted.append((arc, (k, slew, load), point.key))
-                points.append(point)
+                pair = arc.points(k, header, setup.corner, slew, load, arc.settle(load), arc.step(load))
+                wanted.append((arc, (k, slew, load), pair))
+                points += pair
     figures = runner.run(points)
-    for arc, where, key in wanted:
-        arc.runs[where] = figures[key]
+    for arc, where, (first, second) in wanted:
+        arc.runs[where] = both_edges(figures[first.key], figures[second.key])
 
 
 def between_misses(arc: Arc) -> tuple[set[int], set[int], dict | None]:
@@ -482,6 +551,77 @@ def refine(runner, setup: Setup, header: Header, arcs: list[Arc]) -> None:
 
 
 # -----------------------------------------------------------------------------
+# Input edges that move no output
+# -----------------------------------------------------------------------------
+@dataclass
+class PinPower:
+    """The energy of a pin's edges that move no output, by input slew: one
+    window's figures a slew for each edge written."""
+    cell:   LibCell
+    pin:    str
+    when:   str                              # the state of the other inputs; "" where none is needed
+    slews:  tuple[float, ...]
+    edges:  dict = field(default_factory=dict)   # "rise" / "fall" -> [figures of each slew]
+
+    def table(self, edge: str) -> list[float]:
+        return [w["energy"] for w in self.edges[edge]]
+
+
+def greater_energy(windows: list[dict]) -> dict:
+    """The window of the greatest energy among runs of one edge."""
+    if not windows:
+        raise CharacteriseError("no run to take the greater energy of")
+    for w in windows:
+        if not (isinstance(w.get("energy"), (int, float)) and math.isfinite(w["energy"])):
+            raise CharacteriseError(f"energy {w.get('energy')!r} is not a finite number")
+    return max(windows, key=lambda w: w["energy"])
+
+
+def pin_power(runner, setup: Setup, header: Header, cell: LibCell, slews: tuple[float, ...],
+              load: float) -> list[PinPower]:
+    """Every input edge of the cell that moves no output, each from its own
+    operating point, at every slew of the grid and the grid's least load: a
+    side input's edges in the state that blocks it, and a latch's data edges
+    while it holds with its enable's closing edge."""
+    corner, vdd = setup.corner, setup.corner.vdd
+    groups, wanted = [], []
+    if cell.latch:
+        data, enable = cell.latch
+        circuit = enable_circuit(setup, header, cell)
+        runs = {(s, rising): enable_point(circuit, header, corner, cell, s, load, QUIET_SETTLE, MIN_STEP, rising,
+                                          opens=False) for s in slews for rising in (True, False)}
+        figures = runner.run(list(runs.values()))
+        on_data = PinPower(cell, data, when({enable: 0}), slews)
+        on_data.edges = {"rise": [figures[runs[(s, True)].key]["data"] for s in slews],
+                         "fall": [figures[runs[(s, False)].key]["data"] for s in slews]}
+        closing = PinPower(cell, enable, "", slews)
+        closing.edges = {"fall": [greater_energy([figures[runs[(s, r)].key]["close"] for r in (True, False)])
+                                  for s in slews]}
+        return [on_data, closing]
+    for pin in cell.switching:
+        for side in cell.quiet_states(pin):
+            circuit = arc_circuit(setup, header, cell, pin, side)
+            group = PinPower(cell, pin, when(side), slews)
+            for rising in (True, False):
+                level = cell.value({**side, pin: 0 if rising else 1})
+                points = [arc_point(circuit, header, corner, cell, pin, s, load, QUIET_SETTLE, MIN_STEP, rising,
+                                    quiet_level=level) for s in slews]
+                wanted.append((group, "rise" if rising else "fall", points))
+            groups.append(group)
+    figures = runner.run([p for _, _, points in wanted for p in points])
+    for group, edge, points in wanted:
+        group.edges[edge] = [figures[p.key] for p in points]
+    return groups
+
+
+def returned_charge_faults(name: str, windows: list[dict]) -> list[str]:
+    """Negative energies that the run does not show as charge returned to the
+    supplies: each is a fault, never written."""
+    return [f"{name}: energy {w['energy'] * 1e15:.4g} fJ is negative, while the supplies gave "
+            f"{w['supply_charge'] * 1e15:.4g} fC" for w in windows if w["energy"] < 0 <= w["supply_charge"]]
+
+
+# -----------------------------------------------------------------------------
 # The stage's own load grid
 # -----------------------------------------------------------------------------
 def stage_last_load(runner, setup: Setup, header: Header, cell: LibCell, slews: tuple[float, ...]) -> float:
@@ -496,10 +636,9 @@ def stage_last_load(runner, setup: Setup, header: Header, cell: LibCell, slews: 
     load = STAGE_LOAD_PROBE
     target = header.max_transition
     for _ in range(STAGE_TRIES):
-        figures = runner.run([arc_point(circuit, header, setup.corner, cell, pin, slews[0], load, PROBE_SETTLE,
-                                             PROBE_STEP)])
-        run = next(iter(figures.values()))
-        worst = max(run["first"]["transition"], run["second"]["transition"]) / header.seconds()
+        pair = arc_points(circuit, header, setup.corner, cell, pin, slews[0], load, PROBE_SETTLE, PROBE_STEP)
+        figures = runner.run(list(pair))
+        worst = max(figures[p.key]["transition"] for p in pair) / header.seconds()
         if 0.98 * target <= worst <= target:
             digits = 10 ** (math.floor(math.log10(load)) - 2)
             return math.floor(load / digits) * digits
@@ -520,6 +659,7 @@ class CellResult:
     max_capacitance: float                         # library units
     grid_source: str
     constraints: object = None       # a latch's setup, hold and pulse width (constraint.LatchConstraints)
+    pin_power:   list = field(default_factory=list)     # PinPower of the edges that move no output
 
 
 def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], grids: dict[str, Grid],
@@ -580,6 +720,10 @@ def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], gri
             found[cell.name] = cs.characterise_constraints(runner, setup, header, cell, constraint_grids[cell.name],
                                                            grids[cell.name].loads[0])
 
+    progress("input edges that move no output")
+    quiet = {cell.name: pin_power(runner, setup, header, cell, grids[cell.name].slews, grids[cell.name].loads[0])
+             for cell in cells}
+
     # pins held by the cell's legal state: charge over swing of their own run
     held_points = {}
     for cell in cells:
@@ -598,9 +742,9 @@ def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], gri
             for k in range(len(arc.sides)):
                 run = arc.runs[(k, arc.slews[0], arc.loads[0])]
                 if arc.kind == "rising_edge":
-                    # both windows open the latch; the closing edge's charge is its own figure
+                    # both runs open the latch; the closing edges' charges are their own figures
                     rises += [run["first"]["charge"] / corner.vdd, run["second"]["charge"] / corner.vdd]
-                    falls.append(-run["close_charge"] / corner.vdd)
+                    falls += [-run[w]["close_charge"] / corner.vdd for w in ("first", "second")]
                     continue
                 rises.append(run["first"]["charge"] / corner.vdd)
                 falls.append(-run["second"]["charge"] / corner.vdd)
@@ -619,5 +763,16 @@ def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], gri
                       for k, state in enumerate(cell.leakage_states())]
         grid = grids[cell.name]
         results.append(CellResult(cell, own_arcs, caps, states, grid.max_capacitance,
-                                  "own" if cell.name in own else "kit", found.get(cell.name)))
+                                  "own" if cell.name in own else "kit", found.get(cell.name), quiet[cell.name]))
+    faults = []
+    for r in results:
+        for arc in r.arcs:
+            for edge in ("rise", "fall"):
+                faults += returned_charge_faults(f"{r.cell.short} {arc.pin} {edge}_power",
+                                                 [w for row in arc.energy_windows(edge) for w in row])
+        for group in r.pin_power:
+            for edge, windows in group.edges.items():
+                faults += returned_charge_faults(f"{r.cell.short} pin {group.pin} {edge}_power", windows)
+    if faults:
+        raise CharacteriseError("; ".join(faults))
     return results

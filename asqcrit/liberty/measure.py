@@ -130,22 +130,102 @@ def arc_run(traces: dict, args: dict) -> dict:
     return figures
 
 
+def supply_charge(time, supplies: dict[str, tuple[float, np.ndarray]], start: float, end: float) -> float:
+    """Charge that the supplies above ground give over [start, end], less their
+    settled current; below zero where the cell returns charge to them."""
+    return sum(window_charge(time, current, start, end) for volts, current in supplies.values() if volts > 0)
+
+
+def _supplies(traces: dict, args: dict) -> dict:
+    return {name: (volts, traces[name]) for name, volts in args["supplies"]}
+
+
+def _edge_window(traces: dict, args: dict, start: float, end: float, input_edge: str) -> dict:
+    """Edge, energy, pin charge and supply charge of a window in which the
+    input moves and the output follows."""
+    time = traces["time"]
+    vdd, cload = args["vdd"], args["cload"]
+    found = edge(time, traces[args["pin"]], traces[args["out"]], vdd, dict(args["thresholds"]), args["derate"],
+                 start, end)
+    if found["input"] != input_edge:
+        raise MeasureError(f"the input does not {input_edge} between {start:.4g} s and {end:.4g} s")
+    supplies = _supplies(traces, args)
+    found["energy"] = window_energy(time, supplies, start, end)
+    found["supply_charge"] = supply_charge(time, supplies, start, end)
+    if found["output"] == "rise":
+        found["energy"] -= cload * vdd * vdd
+    found["charge"] = window_charge(time, traces[args["pin_current"]], start, end)
+    return found
+
+
+def _quiet_window(traces: dict, args: dict, pin: str, pin_current: str, start: float, end: float,
+                  input_edge: str, level: int) -> dict:
+    """Energy, pin charge and supply charge of a window in which the input moves
+    and the output stays at level: within SETTLED of its rail at both ends,
+    and on its side of VDD/2 at every sample."""
+    time, vin, vout, vdd = traces["time"], traces[pin], traces[args["out"]], args["vdd"]
+    k0 = min(int(np.searchsorted(time, start, side="left")), len(time) - 1)
+    k1 = _last_index(time, end)
+    if (vin[k1] > vin[k0]) != (input_edge == "rise") or abs(vin[k1] - vin[k0]) < vdd / 2:
+        raise MeasureError(f"the input does not {input_edge} between {start:.4g} s and {end:.4g} s")
+    rail = level * vdd
+    for k, where in ((k0, "start"), (k1, "end")):
+        if abs(vout[k] - rail) > SETTLED * vdd:
+            raise MeasureError(f"the output is at {vout[k]:.4g} V at the window's {where} ({start:.4g} s to "
+                               f"{end:.4g} s), not within {SETTLED:.0%} of its level {level}")
+    span = np.abs(vout[k0:k1 + 1] - rail)
+    if float(span.max()) >= vdd / 2:
+        raise MeasureError(f"the output leaves its level {level} between {start:.4g} s and {end:.4g} s")
+    supplies = _supplies(traces, args)
+    return {"input": input_edge, "level": level, "glitch": float(span.max()) / vdd,
+            "energy": window_energy(time, supplies, start, end),
+            "supply_charge": supply_charge(time, supplies, start, end),
+            "charge": window_charge(time, traces[pin_current], start, end)}
+
+
+def edge_run(traces: dict, args: dict) -> dict:
+    """One edge of an arc: the input moves at t1 from its operating point, and
+    the window runs to the end."""
+    return _edge_window(traces, args, args["t1"], float(traces["time"][-1]), args["input"])
+
+
+def quiet_run(traces: dict, args: dict) -> dict:
+    """One edge of a side input that moves no output, from its operating point."""
+    if args.get("level") not in (0, 1):
+        raise MeasureError(f"level {args.get('level')!r} is neither 0 nor 1")
+    return _quiet_window(traces, args, args["pin"], args["pin_current"], args["t1"], float(traces["time"][-1]),
+                         args["input"], args["level"])
+
+
+def _closing(traces: dict, args: dict) -> dict:
+    """The latch closes over [ta, tb] and D moves over [tb, t1], while the
+    output holds the level that D had."""
+    stored = args["stored"]
+    close = _quiet_window(traces, args, args["pin"], args["pin_current"], args["ta"], args["tb"], "fall", stored)
+    end = min(args["t1"], float(traces["time"][-1]))
+    data = _quiet_window(traces, args, args["data"], args["data_current"], args["tb"], end,
+                         "fall" if stored else "rise", stored)
+    return {"close": close, "data": data}
+
+
 def enable_run(traces: dict, args: dict) -> dict:
-    """Both windows of a latch's enable run: the enable opens the latch at t1
-    (the output rises) and at t2 (it falls); the closing edge between them gives
-    the enable's falling charge over [tc, td]."""
-    time, vout, vdd = traces["time"], traces[args["out"]], args["vdd"]
-    figures = _windows(traces, args, ((args["t1"], args["tc"]), (args["t2"], float(time[-1]))))
-    if figures["first"]["input"] != "rise" or figures["second"]["input"] != "rise":
-        raise MeasureError("the enable does not rise in both windows")
-    if figures["first"]["output"] != "rise" or figures["second"]["output"] != "fall":
-        raise MeasureError("the output does not rise in the first window and fall in the second")
-    k = _last_index(time, args["t2"])
-    stored = float(vout[k])
-    if abs(stored - vdd) > SETTLED * vdd:
-        raise MeasureError(f"the closed latch holds {stored:.4g} V before it opens again, not its stored 1")
-    figures["close_charge"] = window_charge(time, traces[args["pin_current"]], args["tc"], args["td"])
-    return figures
+    """The latch's enable arc: the window from t1, where the enable opens the
+    latch onto D's new level, with the closing edge's figures before it."""
+    closing = _closing(traces, args)
+    found = _edge_window(traces, args, args["t1"], float(traces["time"][-1]), "rise")
+    wanted = "fall" if args["stored"] else "rise"
+    if found["output"] != wanted:
+        raise MeasureError(f"the output does not {wanted} when the latch opens")
+    found["close_charge"] = closing["close"]["charge"]
+    found["close_energy"] = closing["close"]["energy"]
+    return found
+
+
+def latch_quiet_run(traces: dict, args: dict) -> dict:
+    """The latch closes and D moves while it holds: two edges that move no output."""
+    if args["t1"] <= float(traces["time"][-1]):
+        raise MeasureError("the latch opens again within the run")
+    return _closing(traces, args)
 
 
 def constraint_run(traces: dict, args: dict) -> dict:

@@ -3,6 +3,7 @@
 # =============================================================================
 from __future__ import annotations
 
+import math
 import os
 import re
 from importlib import resources
@@ -149,6 +150,41 @@ def power_group(arc: Arc, units: Units) -> str:
     return _template("liberty_power.lib").substitute(pin=arc.pin, tables="\n".join(tables)).rstrip("\n")
 
 
+def pin_power_group(group, units: Units) -> str:
+    """The internal_power of an input pin's edges that move no output, by input slew."""
+    lines = ["            internal_power () {"]
+    if group.when:
+        lines.append(_attr(16, "when", group.when))
+    for kind, edge in (("fall_power", "fall"), ("rise_power", "rise")):
+        if edge not in group.edges:
+            continue
+        lines += [f'                {kind} ("asq_pin_power_{len(group.slews)}") {{',
+                  f'                    index_1 ("{_list(group.slews)}");',
+                  f'                    values ("{_list(e / units.energy for e in group.table(edge))}");',
+                  "                }"]
+    return "\n".join(lines + ["            }"])
+
+
+def output_max_transition(result: CellResult) -> float:
+    """The greatest output transition at max_capacitance, over every arc, edge
+    and input slew, in seconds."""
+    worst = None
+    for arc in result.arcs:
+        matches = [j for j, c in enumerate(arc.loads) if math.isclose(c, result.max_capacitance, rel_tol=1e-9)]
+        if len(matches) != 1:
+            raise WriteError(f"{result.cell.name} {arc.pin}: max_capacitance {result.max_capacitance:g} is not "
+                             f"one load of its grid")
+        for edge in ("rise", "fall"):
+            for row in arc.table(edge, "transition"):
+                value = row[matches[0]]
+                if not math.isfinite(value) or value <= 0:
+                    raise WriteError(f"{result.cell.name} {arc.pin}: transition {value!r} is not a positive number")
+                worst = value if worst is None else max(worst, value)
+    if worst is None:
+        raise WriteError(f"{result.cell.name} has no arc to take its output's max_transition from")
+    return worst
+
+
 def _attr(indent: int, name: str, value) -> str:
     text = f'"{value}"' if isinstance(value, str) else ("true" if value is True else num(value))
     return f"{' ' * indent}{name} : {text};"
@@ -199,11 +235,14 @@ def cell_group(result: CellResult, header: Header, units: Units, areas: dict[str
             extra.append(_attr(12, "clock", True))
         if constraints.get(pin):
             extra.append(constraints[pin])
+        power = "".join(pin_power_group(group, units) + "\n" for group in result.pin_power if group.pin == pin)
         pins.append(_template("liberty_input.lib").substitute(
-            name=pin, power=cell.power, capacitance=lines, attributes="\n".join(extra)).rstrip("\n"))
+            name=pin, power=cell.power, capacitance=lines, internal_power=power,
+            max_transition=num(header.max_transition), attributes="\n".join(extra)).rstrip("\n"))
     kept = [a for a in result.arcs if (cell.name, a.pin) not in left_out]
     pins.append(_template("liberty_output.lib").substitute(
         name=cell.output, function=cell.function, max_capacitance=num(result.max_capacitance),
+        max_transition=num(output_max_transition(result) / units.time),
         power_down=f"(!{cell.power}+VGND)", power=cell.power,
         internal_power="\n".join(power_group(a, units) for a in kept),
         timing="\n".join(timing_group(a, units) for a in kept)).rstrip("\n"))
@@ -240,6 +279,9 @@ def library_text(results: list[CellResult], header: Header, corner: Corner, bann
                       f'        index_1 ("{ones(p)}");', "    }"]):
             if "\n".join(line) not in "\n".join(templates):
                 templates += line
+    for count in sorted({len(g.slews) for r in results for g in r.pin_power}):
+        templates += [f'    power_lut_template ("asq_pin_power_{count}") {{', '        variable_1 : "input_transition_time";',
+                      f'        index_1 ("{", ".join(str(k + 1) for k in range(count))}");', "    }"]
     for size in sizes:
         n, m = (int(x) for x in size.split("x"))
         for name, v1 in (("lu_table_template", "input_net_transition"), ("power_lut_template", "input_transition_time")):

@@ -1,6 +1,7 @@
         pin ("${name}") {
             direction : "input";
+            max_transition : ${max_transition};
             related_power_pin : "${power}";
             related_ground_pin : "VGND";
-${capacitance}${attributes}
+${capacitance}${internal_power}${attributes}
         }
