@@ -300,8 +300,7 @@ def _rows(args) -> int:
     return 0
 
 
-def main(argv: list[str] | None = None) -> int:
-    """Parses the arguments and runs one command; stop signals are handled by the caller."""
+def argument_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="asqcrit", description="SET characterisation of sky130 cells")
     parser.add_argument("--build", default="build", help="folder for run folders and the cache")
     parser.add_argument("--workers", type=_at_least_one, default=None,
@@ -369,7 +368,12 @@ def main(argv: list[str] | None = None) -> int:
     rows.add_argument("--corner", default="tt_025C_1v80")
     rows.add_argument("--out", default="signoff/set.strike.toml")
     rows.set_defaults(handler=_rows)
+    return parser
 
+
+def main(argv: list[str] | None = None) -> int:
+    """Parses the arguments and runs one command; stop signals are handled by the caller."""
+    parser = argument_parser()
     args = parser.parse_args(argv)
     if args.command == "study":
         _check_names(parser, args)

@@ -12,8 +12,11 @@ holds the cells below, characterised from the kit's SPICE netlists
 stage from ``cells/asqcrit_stage.spice``. ``signoff/lpflow.toml`` judges the file of
 tt_025C_1v80 in CI, after it has been characterised afresh. A second library,
 ``asqcrit_lpflow_extracted``, holds the six lpflow cells characterised from the netlists that
-Magic extracts from the kit's layouts (section 8), and ``signoff/lpflow_extracted.toml``
-judges it.
+Magic extracts from the kit's layouts (section 8), and ``signoff/lpflow_extracted.toml`` judges
+it. The header comment of each file names the command that writes the same tables when run from
+the project's root. It leaves out the options that only place files or choose workers
+(``--out``, ``--build``, ``--workers``) and writes every other path relative to that root, and
+a path outside the root is refused.
 
 .. list-table::
    :header-rows: 1
@@ -232,23 +235,28 @@ grid, or the stage's own, and the points added; slews in ns, loads in pF).
        lower of them, smoothed over 1 mV (at most 0.5 mV off, where they meet), so that the
        source adds no corner of its own to the step control.
    * - constraint search
-     - bisection on that time from a bracket of -1 to +1 ns (pulse width: 0 to 2 ns). Both
-       ends are run first; the end with more time must pass and the other fail, or the
-       search fails and no library is written. Then 13 halvings, and the end that passed is
-       written: it lies at most 0.244 ps (the bracket over 2^13) above the least passing
-       time. Each run loads Q with 0.0005 pF (the delay grid's least load) and takes time
-       steps of at most 0.997 ps: at exactly 1 ps, edges placed whole picoseconds apart left
-       ngspice's summed time 1.25e-24 s short of an edge ("Timestep too small"). A search
-       takes 15 runs; there are 42 (setup and hold of both D edges at the 9 grid points,
-       and the pulse width of both levels at 3 slews), 630 runs, and 10 more for the check.
+     - bisection on that time from a bracket of -1 to +1 ns (pulse width: 0 to 2 ns). Both ends
+       are run first; the end with more time must pass and the other fail, or the search fails
+       and no library is written. A pulse-width search whose zero-width pulse already passes
+       writes zero, the least width that two 50% crossings can bound, because that run shows
+       every wider pulse to pass. It is not bisected, and ``characterisation.md`` names the
+       slews and data levels where zero is written. Every other search takes 13 halvings, and
+       the end that passed is written: it lies at most 0.244 ps (the bracket over 2^13) above
+       the least passing time. Each run loads Q with 0.0005 pF (the delay grid's least load)
+       and takes time steps of at most 0.997 ps: at exactly 1 ps, edges placed whole
+       picoseconds apart left ngspice's summed time 1.25e-24 s short of an edge ("Timestep too
+       small"). A bisected search takes 15 runs; there are 42 (setup and hold of both D edges
+       at the 9 grid points, and the pulse width of both levels at 3 slews), 630 runs, and 10
+       more for the check.
    * - constraint check
-     - at the grid's middle point (SLEEP_B and D at 0.5 ns), for setup and hold of both D
-       edges and for the pulse width of the data level that sets the written value, a
-       second simulation at a quarter of the time step (0.249 ps) passes by the criterion
-       at the written value and fails 10% short of it (the value less 10% of its size: less
-       time, whatever its sign). A table whose check misses is left out of the file and must
-       stand on ``signoff/pending`` as ``asqcrit:liberty:arc:CELL/PIN.KIND_EDGE/CORNER`` with
-       its figures, as an arc does.
+     - at the grid's middle point (SLEEP_B and D at 0.5 ns), for setup and hold of both D edges
+       and for the pulse width of the data level that sets the written value, a second simulation
+       at a quarter of the time step (0.249 ps) passes by the criterion at the written value and
+       fails 10% short of it (the value less 10% of its size: less time, whatever its sign). A
+       pulse width written as zero has no shorter width, so its check is the run at zero alone,
+       which must pass. A table whose check misses is left out of the file and must stand on
+       ``signoff/pending`` as ``asqcrit:liberty:arc:CELL/PIN.KIND_EDGE/CORNER`` with its figures,
+       as an arc does.
 
 The energy split between the two edges is the project's own; signoff compares their sum at
 one point within a factor of 1.35. Pin capacitance and leakage are compared by signoff

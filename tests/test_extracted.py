@@ -93,8 +93,11 @@ def test_a_garbled_extracted_netlist_fails(tmp_path, old, new, message):
         extracted_setup(CORNER, [CELL], _folder(tmp_path, old, new))
 
 
-def test_the_command_fails_before_any_simulation(tmp_path):
+def test_the_command_fails_before_any_simulation(tmp_path, monkeypatch):
     from asqcrit.liberty import command
+    # the header names --extracted from the project's root, so the folder lies inside one
+    (tmp_path / "pyproject.toml").touch()
+    monkeypatch.setattr(command, "ROOT", tmp_path)
     made = []
     args = SimpleNamespace(cells=[CELL, "clkinvkapwr_8"], corners=[CORNER], out=str(tmp_path / "lib"),
                            extracted=str(_folder(tmp_path)), sample=None, pending=None)

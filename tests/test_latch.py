@@ -129,6 +129,116 @@ def test_a_bracket_whose_failing_end_passes_fails():
         cs.bisect(stand_in, stand_in.make, [s])
 
 
+class _Edges(_Threshold):
+    """A stand-in whose edge is given for each search by its name; a search
+    named in garbled passes at zero and fails at every other time."""
+    def __init__(self, edges: dict, garbled: tuple = ()):
+        super().__init__(0.0)
+        self.edges, self.garbled, self.calls = edges, garbled, 0
+
+    def make(self, s, x, step=cs.STEP):
+        point = _Point(f"{s.name}@{x!r}@{step!r}", x)
+        point.edge, point.garbled, point.step = self.edges[s.name], s.name in self.garbled, step
+        return point
+
+    def run(self, points):
+        self.runs += len(points)
+        self.calls += 1
+        figures = {}
+        for p in points:
+            passed = p.x == 0 if p.garbled else p.x >= p.edge
+            figures[p.key] = {"passed": passed, "worst": 0.0 if passed else 1.0, "at": 0.0}
+        return figures
+
+
+def test_a_pulse_whose_zero_width_passes_writes_zero_unbisected():
+    s = cs.Search("pulse", "rise", 1.5, 1.5)
+    stand_in = _Edges({s.name: -3e-12})
+    cs.bisect(stand_in, stand_in.make, [s])
+    assert s.good == 0.0 and s.zero and s.steps == 0
+    assert stand_in.runs == 2 and stand_in.calls == 1
+
+
+def test_a_setup_whose_failing_end_passes_still_fails():
+    s = cs.Search("setup", "fall", 1.5, 1.5)
+    stand_in = _Edges({s.name: -5e-9})
+    with pytest.raises(cs.ConstraintError, match=r"setup fall .* end at -1000\.0 ps already passes"):
+        cs.bisect(stand_in, stand_in.make, [s])
+    assert not s.zero
+
+
+@pytest.mark.parametrize("garbled", [False, True])
+def test_a_pulse_whose_widest_end_fails_fails(garbled):
+    s = cs.Search("pulse", "fall", 1.5, 1.5)
+    stand_in = _Edges({s.name: 5e-9}, (s.name,) if garbled else ())
+    with pytest.raises(cs.ConstraintError, match=r"no constraint is written: pulse fall at slews 1\.5 and 1\.5: "
+                                                 r"the bracket's end at \+2000\.0 ps never passes"):
+        cs.bisect(stand_in, stand_in.make, [s])
+    assert not s.zero
+
+
+@pytest.mark.parametrize("zero_first", [True, False])
+def test_a_zero_pulse_beside_a_bisected_one(zero_first):
+    zero, other = cs.Search("pulse", "rise", 1.5, 1.5), cs.Search("pulse", "fall", 1.5, 1.5)
+    stand_in = _Edges({zero.name: 0.0, other.name: 17.1e-12})
+    cs.bisect(stand_in, stand_in.make, [zero, other] if zero_first else [other, zero])
+    assert zero.good == 0.0 and zero.zero and zero.steps == 0
+    assert 0 <= other.good - 17.1e-12 <= cs.resolution("pulse") and not other.zero and other.steps == cs.STEPS
+    assert stand_in.runs == 4 + cs.STEPS
+
+
+@pytest.mark.parametrize("edge, ok", [(0.0, True), (1e-15, False)])
+def test_a_zero_pulse_width_is_checked_at_zero_alone(edge, ok):
+    check = cs.Check("pulse", "rise", 1.5, 1.5, 0.0, 0.0)
+    stand_in = _Edges({cs.Search("pulse", "rise", 1.5, 1.5).name: edge})
+    made = []
+    cs.run_checks(stand_in, lambda s, x, step: made.append((x, step)) or stand_in.make(s, x, step), [check])
+    assert made == [(0.0, cs.STEP * cs.CHECK_STEP_SHARE)]
+    assert check.short is None and check.at_short == {} and check.ok is ok
+
+
+def test_a_setup_written_at_zero_still_needs_a_failing_run_short_of_it():
+    check = cs.Check("setup", "rise", 0.5, 0.5, 0.0, 0.0)
+    stand_in = _Edges({cs.Search("setup", "rise", 0.5, 0.5).name: 0.0})
+    cs.run_checks(stand_in, stand_in.make, [check])
+    assert check.short == 0.0 and check.at_value["passed"] and check.at_short["passed"] and not check.ok
+
+
+def test_the_zero_widths_are_recorded_and_reported(monkeypatch):
+    from types import SimpleNamespace
+
+    from asqcrit.liberty.command import constraint_lines, constraint_record
+    grid = ConstraintGrid((0.01, 0.5, 1.5), (0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
+    edges = {cs.Search(k, e, r, c).name: 1e-10 for k in ("setup", "hold") for e in cs.EDGES
+             for r in grid.related for c in grid.constrained}
+    edges.update({cs.Search("pulse", e, r, r).name: 1.7e-11 for e in cs.EDGES for r in grid.pulse})
+    # zero at both levels at the middle slew, where the pulse width is checked
+    for e, r in (("rise", 0.5), ("fall", 0.5), ("rise", 1.5)):
+        edges[cs.Search("pulse", e, r, r).name] = -1e-12
+    stand_in = _Edges(edges)
+    stand_in.simulated, stand_in.cache = 0, SimpleNamespace(hits=0)
+    monkeypatch.setattr(cs, "point_maker", lambda *args: stand_in.make)
+    found = cs.characterise_constraints(stand_in, None, None, None, grid, 0.0005)
+    assert found.zero == [("rise", 0.5), ("rise", 1.5), ("fall", 0.5)]
+    near = pytest.approx(1.7e-11, rel=0.02, abs=0)
+    assert found.pulses == {"rise": [near, 0.0, 0.0], "fall": [near, 0.0, near]}
+    pulse = found.checks[-1]
+    assert (pulse.kind, pulse.value, pulse.short, pulse.ok) == ("pulse", 0.0, None, True)
+    assert all(c.ok for c in found.checks)
+    record = constraint_record(found)
+    assert record["pulse_zero"] == [["rise", 0.5], ["rise", 1.5], ["fall", 0.5]]
+    text = "\n".join(constraint_lines(LATCH, record))
+    assert ("The pulse width of D = 1 at SLEEP_B slews of 0.5 and 1.5 ns and of D = 0 at a SLEEP_B slew of "
+            "0.5 ns is written as zero") in text
+    assert "| pulse rise | 0.5, 0.5 | 0.0 | 0.00% | no shorter width | none | yes |" in text
+
+
+def test_the_zero_sentence_fails_on_a_garbled_list():
+    from asqcrit.liberty.command import zero_sentence
+    with pytest.raises(ch.CharacteriseError, match="garbled"):
+        zero_sentence([["up", 1.5]])
+
+
 @pytest.mark.parametrize("rise, fall, worst, level", [
     ([1e-10, 3e-10, 2e-10], [2e-10, 1e-10, 2.5e-10], [2e-10, 3e-10, 2.5e-10], ["fall", "rise", "fall"]),
     ([2e-10, 1e-10, 2.5e-10], [1e-10, 3e-10, 2e-10], [2e-10, 3e-10, 2.5e-10], ["rise", "fall", "rise"]),

@@ -504,3 +504,64 @@ def test_a_garbled_or_missing_pending_list_fails(tmp_path, text, message):
         pending_mismatch(pending, "tt_025C_1v80", set())
     with pytest.raises(ch.CharacteriseError, match="missing"):
         pending_mismatch(tmp_path / "none", "tt_025C_1v80", set())
+
+
+# -----------------------------------------------------------------------------
+# The command in the library's header
+# -----------------------------------------------------------------------------
+def _header_command(argv: list[str]) -> str:
+    from asqcrit.commands import argument_parser
+    from asqcrit.liberty import command
+    args = argument_parser().parse_args(argv)
+    line = command.command_line(args)
+    extracted = command.project_path(args.extracted, "--extracted") if args.extracted else None
+    text = command.banner("tt_025C_1v80", line, "2026-12-25 10:00 UTC", extracted)
+    assert not re.search(r"(^|[\s(`'\"=])/", text), text
+    return line
+
+
+@pytest.mark.parametrize("place", ["inside", "outside"])
+def test_options_that_place_files_are_left_out_of_the_header(tmp_path, place):
+    from asqcrit.liberty.command import ROOT
+    where = ROOT / "build" if place == "inside" else tmp_path
+    line = _header_command(["--build", str(where / "a"), "--workers", "3", "liberty", "--corners", "tt_025C_1v80",
+                            "ff_n40C_1v95", "--out", str(where / "lib"), "--build", str(where / "b"),
+                            "--workers", "4", "--sample", "clkinvkapwr_8"])
+    assert line == "asqcrit liberty --corners tt_025C_1v80 ff_n40C_1v95 --sample clkinvkapwr_8"
+
+
+def test_a_path_inside_the_root_is_written_relative_to_it(tmp_path, monkeypatch):
+    from asqcrit.liberty.command import ROOT
+    monkeypatch.chdir(tmp_path)
+    line = _header_command(["liberty", "--extracted", str(ROOT / "build" / "extracted"), "--out", str(tmp_path),
+                            "--pending", str(ROOT / "signoff" / "pending"), "--cells", "isobufsrc_1"])
+    assert line == ("asqcrit liberty --corners tt_025C_1v80 --cells isobufsrc_1 --extracted build/extracted "
+                    "--pending signoff/pending")
+    monkeypatch.chdir(ROOT / "signoff")
+    assert _header_command(["liberty", "--pending", "pending"]) == \
+        "asqcrit liberty --corners tt_025C_1v80 --pending signoff/pending"
+
+
+@pytest.mark.parametrize("option", ["--extracted", "--pending"])
+def test_a_path_outside_the_root_is_refused(tmp_path, option):
+    with pytest.raises(ch.CharacteriseError, match=f"{option} {tmp_path} lies outside the project's root"):
+        _header_command(["liberty", option, str(tmp_path)])
+
+
+def test_a_liberty_run_refuses_an_extracted_folder_outside_the_root(tmp_path):
+    from types import SimpleNamespace
+
+    from asqcrit.liberty import command
+    args = SimpleNamespace(cells=None, corners=["tt_025C_1v80"], out=str(tmp_path / "lib"),
+                           extracted=str(tmp_path), sample=None, pending=None)
+    with pytest.raises(ch.CharacteriseError, match="outside the project's root"):
+        command.run(args, lambda: pytest.fail("a runner was made"))
+    assert not (tmp_path / "lib").exists()
+
+
+def test_an_option_the_header_cannot_name_fails():
+    from types import SimpleNamespace
+
+    from asqcrit.liberty.command import command_line
+    with pytest.raises(ch.CharacteriseError, match="cannot name the option seed"):
+        command_line(SimpleNamespace(corners=["tt_025C_1v80"], seed=3))

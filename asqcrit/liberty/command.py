@@ -22,6 +22,12 @@ from asqcrit.liberty.write import constraint_key, library_name, library_text
 # Units, thresholds, slew derate and the driver waveform come from this shipped
 # file at every corner (architecture section 5.1), and so do the kit cells' index grids.
 HEADER_CORNER = "tt_025C_1v80"
+ROOT          = Path(__file__).resolve().parents[2]
+
+# options of asqcrit liberty in the header's command
+PLACING       = ("out", "build", "workers", "scheduler")                # left out
+SHOWN         = ("corners", "cells", "extracted", "sample", "pending")  # named, in this order
+PATHS         = ("extracted", "pending")                                # relative to ROOT
 
 
 def _commit() -> str:
@@ -35,6 +41,48 @@ def _commit() -> str:
     return (out.stdout.strip() or "no commit") + (" with local changes" if dirty else "")
 
 
+# -----------------------------------------------------------------------------
+# The command as run from the project's root
+# -----------------------------------------------------------------------------
+def project_root() -> Path:
+    if not (ROOT / "pyproject.toml").is_file():
+        raise ch.CharacteriseError(f"{ROOT} holds no pyproject.toml, so the project's root is not known")
+    return ROOT
+
+
+def project_path(value: str, option: str) -> str:
+    """A path argument written relative to the project's root."""
+    root = project_root()
+    given = Path(value).expanduser()
+    # The unresolved path is tried first, so that a linked folder inside the
+    # root keeps its name there
+    for path in (Path(os.path.abspath(given)), given.resolve()):
+        if path.is_relative_to(root):
+            return path.relative_to(root).as_posix()
+    raise ch.CharacteriseError(f"{option} {value} lies outside the project's root {root}; the library's "
+                               f"header names the command as run from that root, so give a path inside it")
+
+
+def command_line(args) -> str:
+    """The command that writes the same tables when run from the project's
+    root, without the options that only place files or choose workers."""
+    unknown = sorted(set(vars(args)) - {"command", "handler", *PLACING, *SHOWN})
+    if unknown:
+        raise ch.CharacteriseError(f"the library's header cannot name the option {', '.join(unknown)}")
+    words = ["asqcrit", "liberty"]
+    for option in SHOWN:
+        value = getattr(args, option, None)
+        if value is None:
+            continue
+        if option in PATHS:
+            value = project_path(value, f"--{option}")
+        words += [f"--{option}", *(value if isinstance(value, list) else [value])]
+    return " ".join(shlex.quote(str(w)) for w in words)
+
+
+# -----------------------------------------------------------------------------
+# Banner and report
+# -----------------------------------------------------------------------------
 def netlist_words(extracted: str | None) -> str:
     if extracted is None:
         return "the kit's SPICE netlists"
@@ -78,7 +126,7 @@ def constraint_record(found) -> dict:
         "pulse_slews": list(grid.pulse), "load": found.load, "runs": found.runs,
         "tables_s": {f"{k}_{e}": rows for (k, e), rows in found.tables.items()},
         "pulse_s": {e: found.pulses[e] for e in ("rise", "fall")}, "pulse_worst_s": widths,
-        "pulse_worst_level": levels,
+        "pulse_worst_level": levels, "pulse_zero": [[e, s] for e, s in found.zero],
         "checks": [{"kind": c.kind, "edge": c.edge, "related": c.related, "constrained": c.constrained,
                     "value_s": c.value, "short_s": c.short, "at_value": c.at_value, "at_short": c.at_short,
                     "ok": c.ok} for c in found.checks],
@@ -138,13 +186,33 @@ def constraint_lines(name: str, found: dict) -> list[str]:
     for edge in ("rise", "fall"):
         lines.append(f"| D = {int(edge == 'rise')} | " + " | ".join(ps(v) for v in found["pulse_s"][edge]) + " |")
     lines.append("| written (the greater) | " + " | ".join(ps(v) for v in found["pulse_worst_s"]) + " |")
+    if found["pulse_zero"]:
+        lines += ["", zero_sentence(found["pulse_zero"])]
     lines += ["", "| check | slews (ns) | written (ps) | Q off its level there | 10% short (ps) | Q off there | held |",
               "|---|---|---|---|---|---|---|"]
     for c in found["checks"]:
+        if c["short_s"] is None:
+            short = "no shorter width | none"
+        else:
+            short = f"{ps(c['short_s'])} | {c['at_short']['worst']:.2%}"
         lines.append(f"| {c['kind']} {c['edge']} | {c['related']:g}, {c['constrained']:g} | {ps(c['value_s'])} | "
-                     f"{c['at_value']['worst']:.2%} | {ps(c['short_s'])} | {c['at_short']['worst']:.2%} | "
-                     f"{'yes' if c['ok'] else 'no'} |")
+                     f"{c['at_value']['worst']:.2%} | {short} | {'yes' if c['ok'] else 'no'} |")
     return lines
+
+
+def zero_sentence(zero: list) -> str:
+    """Where the pulse-width search wrote zero, as (edge, slew) pairs."""
+    parts = []
+    for edge in ("rise", "fall"):
+        slews = sorted(s for e, s in zero if e == edge)
+        if slews:
+            listed = ", ".join(f"{s:g}" for s in slews[:-1]) + (" and " if len(slews) > 1 else "") + f"{slews[-1]:g}"
+            at = "SLEEP_B slews" if len(slews) > 1 else "a SLEEP_B slew"
+            parts.append(f"D = {int(edge == 'rise')} at {at} of {listed} ns")
+    if len(parts) != len({e for e, _ in zero}) or not parts:
+        raise ch.CharacteriseError(f"garbled list of zero pulse widths: {zero}")
+    return (f"The pulse width of {' and of '.join(parts)} is written as zero, because a pulse of zero "
+            f"width between its 50% crossings already takes D's level there, and so does every wider pulse.")
 
 
 PENDING_KEY = "asqcrit:liberty:arc:"
@@ -196,7 +264,8 @@ def run(args, runner_factory) -> int:
                                    f"--extracted takes the kit's cells only")
     netlists = "extracted" if extracted else "plain"
     out_root = Path(args.out)
-    command = "asqcrit " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+    command = command_line(args)
+    shown = project_path(extracted, "--extracted") if extracted else None
     shipped = shipped_liberty(HEADER_CORNER)
     header = read_header(shipped)
     kit_cells = [c for c in cells if not c.netlist]
@@ -229,14 +298,14 @@ def run(args, runner_factory) -> int:
                              for k, e in r.constraints.left_out()}
         folder = out_root / name
         folder.mkdir(parents=True, exist_ok=True)
-        text = library_text(results, header, corner_of(name), banner(name, command, stamp, extracted), left_out,
+        text = library_text(results, header, corner_of(name), banner(name, command, stamp, shown), left_out,
                             netlists=netlists)
         path = folder / f"{library_name(corner_of(name), netlists)}.lib"
         partial = path.with_name(f".{path.name}.partial-{os.getpid()}")
         partial.write_text(text)
         os.replace(partial, path)
         record = report(results, name, cpu, time.time() - started, runner.cache.hits + runner.simulated,
-                        runner.cache.hits, extracted)
+                        runner.cache.hits, shown)
         (folder / "characterisation.json").write_text(json.dumps(record, indent=1) + "\n")
         (folder / "characterisation.md").write_text(report_text(record, command, stamp, path))
         if args.sample:
@@ -244,7 +313,7 @@ def run(args, runner_factory) -> int:
             if not one:
                 raise ch.CharacteriseError(f"--sample {args.sample} is not among the characterised cells")
             sample = folder / f"{library_name(corner_of(name), netlists)}.{one[0].cell.short}.lib"
-            sample.write_text(library_text(one, header, corner_of(name), banner(name, command, stamp, extracted),
+            sample.write_text(library_text(one, header, corner_of(name), banner(name, command, stamp, shown),
                                            left_out, netlists=netlists))
             print(f"{name}: wrote the sample {sample}")
         for r in results:
@@ -261,10 +330,14 @@ def run(args, runner_factory) -> int:
                 continue
             for c in r.constraints.checks:
                 pin = r.cell.latch[1] if c.kind == "pulse" else r.cell.latch[0]
+                short = ("no shorter width" if c.short is None else
+                         f"{c.at_short['worst']:.2%} at {c.short * 1e12:.1f} ps (10% short)")
                 print(f"{name}: {r.cell.short} {constraint_key(pin, c.kind, c.edge)} at slews {c.related:g} and "
                       f"{c.constrained:g} ns: {c.value * 1e12:.1f} ps, Q {c.at_value['worst']:.2%} of VDD off its "
-                      f"level there, {c.at_short['worst']:.2%} at {c.short * 1e12:.1f} ps (10% short): "
-                      + ("written" if c.ok else "left out"))
+                      f"level there, {short}: " + ("written" if c.ok else "left out"))
+            for edge, slew in r.constraints.zero:
+                print(f"{name}: {r.cell.short} pulse width of D = {int(edge == 'rise')} at {slew:g} ns written as "
+                      f"zero, because its zero-width pulse passed")
         if args.cells:
             print(f"{name}: the design is not mapped, because --cells writes a part of the library")
         else:

@@ -26,6 +26,8 @@
 # pass and the other fail, or the search fails and no value is written. It then
 # halves the bracket STEPS times and writes the end that passed, which lies at
 # most the resolution (the bracket over 2^STEPS) above the least passing time.
+# A pulse-width search whose zero-width end passes writes zero, the least width
+# that two 50% crossings can bound, and is not bisected.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -183,6 +185,7 @@ class Search:
     fail:        float = 0.0            # seconds
     good:        float = 0.0
     steps:       int = 0
+    zero:        bool = False           # pulse width written as zero, not bisected
 
     @property
     def name(self) -> str:
@@ -192,9 +195,10 @@ class Search:
 def bisect(runner, make_point, searches: list[Search]) -> None:
     """Bisects every search at once, a round of runs a step. make_point(search,
     x) gives the run at time x. Fails, writing nothing, when a bracket's
-    passing end fails or its failing end passes."""
+    passing end fails or, except for a pulse width, its failing end passes."""
     for s in searches:
         s.fail, s.good = bracket(s.kind)
+        s.steps, s.zero = 0, False
     ends = {}
     for s in searches:
         ends[id(s)] = (make_point(s, s.fail), make_point(s, s.good))
@@ -205,14 +209,19 @@ def bisect(runner, make_point, searches: list[Search]) -> None:
         if not high["passed"]:
             faults.append(f"{s.name}: the bracket's end at {s.good * 1e12:+.1f} ps never passes "
                           f"(Q {high['worst']:.0%} of VDD off its level at {high['at']:.4g} s)")
-        if low["passed"]:
+        if low["passed"] and s.kind == "pulse" and high["passed"]:
+            # Zero is written and the search stops, because a pulse of zero
+            # width that passes shows every wider pulse to pass
+            s.good, s.zero = s.fail, True
+        elif low["passed"]:
             faults.append(f"{s.name}: the bracket's end at {s.fail * 1e12:+.1f} ps already passes")
     if faults:
         raise ConstraintError("no constraint is written: " + "; ".join(faults))
-    for _ in range(STEPS):
-        middles = {id(s): make_point(s, (s.fail + s.good) / 2) for s in searches}
+    active = [s for s in searches if not s.zero]
+    for _ in range(STEPS if active else 0):
+        middles = {id(s): make_point(s, (s.fail + s.good) / 2) for s in active}
         figures = runner.run(list(middles.values()))
-        for s in searches:
+        for s in active:
             x = (s.fail + s.good) / 2
             if figures[middles[id(s)].key]["passed"]:
                 s.good = x
@@ -231,12 +240,20 @@ class Check:
     related:     float
     constrained: float
     value:       float                  # written, seconds
-    short:       float                  # the run short of it
+    short:       float | None           # the run short of it; None for a zero pulse width
     at_value:    dict = field(default_factory=dict)
     at_short:    dict = field(default_factory=dict)
 
     @property
+    def zero(self) -> bool:
+        return self.kind == "pulse" and self.value == 0.0
+
+    @property
     def ok(self) -> bool:
+        # A zero pulse width is checked by its run at zero alone, because no
+        # shorter width exists
+        if self.zero:
+            return bool(self.at_value.get("passed"))
         return bool(self.at_value.get("passed")) and not self.at_short.get("passed", True)
 
 
@@ -246,6 +263,7 @@ class LatchConstraints:
     load:    float                                          # library units
     tables:  dict = field(default_factory=dict)             # (kind, edge) -> rows of seconds
     pulses:  dict = field(default_factory=dict)             # edge -> the pulse width of each related slew
+    zero:    list = field(default_factory=list)             # (edge, slew) of each pulse width written as zero
     checks:  list = field(default_factory=list)
     runs:    int = 0
 
@@ -294,16 +312,20 @@ def point_maker(setup: Setup, header: Header, cell: LibCell, load: float):
 
 def run_checks(runner, make_point, checks: list[Check]) -> None:
     """The second simulation of each check, at a quarter of the search's time
-    step: at the written value and 10% short of it."""
+    step: at the written value and 10% short of it (a zero pulse width: at
+    zero alone)."""
     step = STEP * CHECK_STEP_SHARE
     points = {}
     for check in checks:
-        check.short = short_of(check.value)
         s = Search(check.kind, check.edge, check.related, check.constrained)
-        points[id(check)] = (make_point(s, check.value, step), make_point(s, check.short, step))
-    figures = runner.run([pt for pair in points.values() for pt in pair])
+        check.short = None if check.zero else short_of(check.value)
+        points[id(check)] = [make_point(s, check.value, step)]
+        if check.short is not None:
+            points[id(check)].append(make_point(s, check.short, step))
+    figures = runner.run([pt for runs in points.values() for pt in runs])
     for check in checks:
-        check.at_value, check.at_short = (figures[pt.key] for pt in points[id(check)])
+        runs = [figures[pt.key] for pt in points[id(check)]]
+        check.at_value, check.at_short = runs[0], (runs[1] if len(runs) > 1 else {})
 
 
 def characterise_constraints(runner, setup: Setup, header: Header, cell: LibCell, grid: ConstraintGrid,
@@ -321,6 +343,7 @@ def characterise_constraints(runner, setup: Setup, header: Header, cell: LibCell
             result.tables[(k, e)] = [[found[(k, e, r, c)] for c in grid.constrained] for r in grid.related]
     for e in EDGES:
         result.pulses[e] = [found[("pulse", e, r, r)] for r in grid.pulse]
+    result.zero = [(s.edge, s.related) for s in searches if s.zero]
 
     # the checks at the grid's middle point: setup and hold of both edges, and the
     # pulse width of the data level that sets the written value
