@@ -6,7 +6,7 @@ VENV       := .venv
 BIN        := $(VENV)/bin
 TT_CORNERS := tt_n40C_1v80 tt_025C_1v80 tt_125C_1v80
 
-.PHONY: study chain ring liberty extracted liberty-extracted test setup clean
+.PHONY: study chain ring liberty liberty-corners extracted liberty-extracted test setup clean
 
 # virtual environment
 $(BIN)/asqcrit: pyproject.toml
@@ -33,6 +33,11 @@ ring: setup
 # Liberty of the six lpflow cells and the stage at tt_025C_1v80, into build/lib
 liberty: setup
 	$(BIN)/asqcrit liberty --corners tt_025C_1v80 --out build/lib --pending signoff/pending
+
+# Liberty of clkinvkapwr_8 and isobufsrc_4 at the kit's two other corners, into build/lib_corners
+liberty-corners: setup
+	$(BIN)/asqcrit liberty --corners ss_100C_1v60 ff_n40C_1v95 --cells clkinvkapwr_8 isobufsrc_4 \
+	    --out build/lib_corners --pending signoff/pending
 
 # Magic extraction of the six lpflow cells' layouts, into build/extracted
 extracted:

@@ -351,7 +351,8 @@ def argument_parser() -> argparse.ArgumentParser:
     loop.set_defaults(handler=_ring)
 
     lib = sub.add_parser("liberty", parents=[running], help="Liberty of the lpflow cells and the stage")
-    lib.add_argument("--corners", nargs="+", default=["tt_025C_1v80"], help="corners (default: tt_025C_1v80)")
+    lib.add_argument("--corners", nargs="*", default=["tt_025C_1v80"],
+                     help="corners (default: tt_025C_1v80; given with no corner: all five)")
     lib.add_argument("--cells", nargs="+", help="cells by full or short name (default: the six lpflow cells and the stage)")
     lib.add_argument("--out", default="build/lib", help="folder of the written libraries, one folder a corner")
     lib.add_argument("--extracted", metavar="FOLDER",

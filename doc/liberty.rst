@@ -86,16 +86,28 @@ that a file for ss_100C_1v60 states 1.6 V and 100 C.
 2 Runs and tables
 =================
 
-One transient serves a related pin at one input slew and one load: the pin rises along the
-library's driver waveform, the output settles, the pin falls and the output settles again.
-The other inputs are held in a state in which the pin moves the output (a side state). The
-load is a capacitor to ground, each supply has a source of its own, and every run uses
-``method=gear`` and gmin = 1e-12 S, ngspice's default; signoff's leakage check at its
-configured gmin gave the same figures to four digits.
+Each edge of a related pin at one input slew and one load is a transient of its own. The
+run starts from the operating point with the pin at its starting level and the other inputs
+held in a state in which the pin moves the output (a side state), and the pin then moves
+once along the library's driver waveform while the output follows and settles. The rising
+and the falling edge therefore start from the same kind of DC solution as signoff's own
+runs. A second edge run after the first within one transient started from a state that was
+still settling: on isobufsrc_4 a stacked internal node moved it by up to 1.5% (design
+review, finding 41). The load is a capacitor to ground, each supply has a source of its
+own, and every run uses ``method=gear`` and gmin = 1e-15 S. At ngspice's default of
+1e-12 S the conductance from every node to ground carries most of a cell's leakage (finding
+40). A deck whose options do not set gmin to 1e-15 S exactly once is refused before it
+runs, and an operating point that does not converge at that gmin fails its run with no
+other gmin in its place. ``signoff/lpflow.toml``, ``lpflow_corners.toml`` and
+``lpflow_extracted.toml`` set the same gmin in their ``[spice] options``, so that signoff's
+own runs use it too.
 
 - The settling time after an edge is 0.5 ns plus 8 times the output transition that a first
-  run at the greatest load and slowest slew gave, scaled by the load. A run whose output is
-  not within 2% of a rail at the end of either half fails, and no figure is put in its place.
+  run at the greatest load and slowest slew gave, scaled by the load, and the stop time is
+  rounded up to a whole picosecond. At 2.99564168 ns, 0.8295 ns after the last edge of a
+  1.07537 ns slew, ngspice's last step came to 1.25e-24 s ("Timestep too small"), and at
+  2.996 ns the same run ends. A run whose output is not within 2% of a rail at its start and
+  end fails, and no figure is put in its place.
 - The maximum time step is 1/50 of the same scaled transition, at least 1 ps and at most
   20 ps. At a step of 20 ps, as a step taken from the input edge gave at slow slews, a 37.4 ps
   output fall read 40.7 ps (inputiso0n_1, SLEEP_B, 0.58 ns, 3.1 fF); at 1 ps it reads within
@@ -107,14 +119,23 @@ configured gmin gave the same figures to four digits.
   states: positive_unate, negative_unate, or non_unate where they disagree.
 
 The latch's D arc is run in the same way with SLEEP_B held high, where the latch is open
-and Q follows D. Its SLEEP_B arc is an edge, and one transient serves both of its senses:
-SLEEP_B starts high with D low and falls (the latch stores 0), D rises, SLEEP_B rises (Q
-rises: the first window), falls (the latch stores 1), D falls, and SLEEP_B rises again (Q
-falls: the second window). Every edge follows the driver waveform at the point's slew, and
-each edge that moves no output is followed by 1 ns of quiet time. A run fails when Q has not
-held its stored 1 up to the second opening, when either window's output does not go from one
-rail to the other, or when the enable does not rise in both. The timing group of SLEEP_B is
-``rising_edge`` and non_unate, by the same measured polarity.
+and Q follows D. Its SLEEP_B arc is an edge, and each of its two senses is a run of its own.
+The latch starts open from its operating point with D at the level that it is about to
+leave, SLEEP_B falls (the latch stores that level), D moves to its new level, and SLEEP_B
+rises again, so that Q moves to D's new level (rising in one run, falling in the other).
+Every edge follows the driver waveform at the point's slew, and each edge that moves no
+output is followed by 1 ns of quiet time. A run fails when Q leaves its stored level before
+the latch opens, when the output does not go from one rail to the other after it opens, or
+when an input does not move as planned. The timing group of SLEEP_B is ``rising_edge`` and
+non_unate, by the same measured polarity.
+
+Every input edge that moves no output is run as well, from its own operating point, at
+every slew of the grid and the grid's least load, with 2 ns of settling: a side input's
+edges in the state that blocks it (A of isobufsrc_4 with SLEEP high, SLEEP with A low), and
+the latch's D edges while it holds and its closing edge of SLEEP_B, from the same runs as
+the enable arc with the second opening left out. A run fails when the output is not within
+2% of its level at the start and the end of the window or crosses VDD/2 in between. Their
+energies are written as the input pin's internal_power (section 3).
 
 Each arc starts on its cell's grid: the kit's 7 by 7 grid (input transition 0.01 to 1.5 ns,
 load 0.0005 pF to the cell's max_capacitance) for the kit cells. The stage has a grid of its
@@ -126,7 +147,11 @@ digits (0.121 pF at tt_025C_1v80).
 
 Points are added wherever a check between grid points needs them. Every arc is run at the
 middle of every cell of its grid, and each delay and transition there is compared with the
-table's bilinear lookup, as a timer reads it. Where one misses 0.7 of the bound that signoff
+table's bilinear lookup, as a timer reads it. isobufsrc_4's SLEEP arc is also checked at a
+fixed point, slew 0.03451 ns and load 0.0007612 pF. There a score of the extracted library of
+an earlier commit at 240 off-grid points found its rise delay 67.54 ps against 71.12 ps from
+ngspice, 1.007 of the bound, with the table low at three more points near the grid's low
+corner. Where one misses 0.7 of the bound that signoff
 judges the arcs by (3.5% or 1.4 ps), the middle of the interval is added on the axis that
 bends more there (both, where the other bends at least half as much), the new rows and
 columns are run, and the check is made again, at most three times. An arc that still misses
@@ -186,19 +211,19 @@ grid, or the stage's own, and the points added; slews in ns, loads in pF).
      - time between the slew thresholds of the output's edge (20% and 80%), over
        slew_derate_from_library (1.0)
    * - pin capacitance (capacitance, rise_capacitance, fall_capacitance)
-     - charge that the input's source gives from the start of its edge to the start of the
-       next edge (or the end), less its settled current over that time, over VDD; rise and
-       fall from the two edges of the run at the least slew and load; capacitance is their
-       mean
+     - charge that the input's source gives from the start of its edge to the end of the
+       run, less its settled current over that time, over VDD; rise and fall from the two
+       edge runs at the least slew and load; capacitance is their mean
    * - EN and EN_B capacitance of the stage
      - the same charge over swing, from a run of their own in which both leave the pass
        state together at the least slew and come back, with A low
    * - SLEEP_B capacitance of the latch
-     - rise: the charge over VDD of both opening edges of its run at the least slew and load
-       (the greater); fall: that of the closing edge between them, which moves no output
+     - rise: the charge over VDD of the opening edge of its two runs at the least slew and
+       load (the greater); fall: that of the closing edge before it, which moves no output
+       (the greater of the two runs)
    * - leakage_power, cell_leakage_power
      - power that every source gives, supplies and inputs, at the operating point of one
-       input state, at gmin = 1e-12 S; one group for every state that the cell allows, and
+       input state, at gmin = 1e-15 S; one group for every state that the cell allows, and
        the cell's figure is their mean. The latch has six states: D and SLEEP_B with Q = D
        while it is open, and Q = 0 and Q = 1 for each D while it is closed. An operating point
        alone cannot choose the stored level, so a transient writes it first (SLEEP_B falls
@@ -207,16 +232,28 @@ grid, or the stage's own, and the points added; slews in ns, loads in pF).
        node of the cell at the transient's last voltages, which ngspice holds for a first
        pass and then releases. The point fails unless Q stands within 2% of VDD of the stored
        level there.
-   * - rise_power, fall_power
+   * - rise_power, fall_power of an output
      - energy that every supply gives from the start of the input edge that moves the output
-       in that sense to the start of the next edge (or the end), less the supplies' settled
-       power over that time, less C_load VDD^2 where the output rises; taken from the side
-       state whose delay the table holds. A negative fall_power is kept as measured: on
-       clkinvkapwr_8 the input's rise pushes charge back into KAPWR through the PMOS gates.
-       For the latch's SLEEP_B the windows are the two openings, each to the start of the
-       closing edge that follows it (or the end); the energy of a closing edge, which moves
-       no output, is in no table, and neither is that of any input edge that moves no output
-       in any cell.
+       in that sense to the end of its run, less the supplies' settled power over that time,
+       less C_load VDD^2 where the output rises; taken from the side state whose delay the
+       table holds. For the latch's SLEEP_B the window is the opening edge of each run.
+   * - rise_power, fall_power of an input pin
+     - the same energy, with no C_load term, of an input edge that moves no output, by input
+       transition at the grid's least load; one group for each state of the other inputs in
+       which the pin moves nothing, with that state as its ``when`` (A of isobufsrc_4:
+       ``SLEEP``). The latch's D carries ``when : "!SLEEP_B"``, its rise from the run in which
+       the latch holds 0 and its fall from the run in which it holds 1. SLEEP_B carries the
+       closing edge alone (fall_power, the greater of the two stored levels), since its
+       opening edge moves Q.
+   * - energies below zero
+     - written only where the supplies took back more charge than they gave over the window,
+       that is where the cell returned charge to them. A negative energy whose supplies gave
+       charge fails the library. Every such table is listed in ``characterisation.md``, and
+       section 5 gives them at tt_025C_1v80.
+   * - max_transition
+     - 1.5 ns on every input (``default_max_transition`` of the shipped header, as the kit
+       writes it), and on every output the greatest transition at max_capacitance, as a timer
+       reads the tables there, over every arc, edge and input slew of the grid
    * - setup_falling of D against SLEEP_B (rise_constraint: D rises; fall_constraint: D falls)
      - the least time from D's 50% crossing to SLEEP_B's falling 50% crossing at which the
        latch stores D's new level: Q lies within 10% of VDD of it at every sample from 2 ns

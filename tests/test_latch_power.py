@@ -172,3 +172,39 @@ def test_enable_energy_against_ngspice_integ_at_a_quarter_step(tmp_path, runner)
     assert first_window["energy"] == pytest.approx(rise_energy, rel=BOUND, abs=0)
     assert second_window["energy"] == pytest.approx(fall_energy, rel=BOUND, abs=0)
     assert abs(rise_energy - fall_energy) > 2 * BOUND * max(rise_energy, fall_energy)
+
+
+# -----------------------------------------------------------------------------
+# Energy of the edges that move no output
+# -----------------------------------------------------------------------------
+def test_closing_and_data_edge_energy_against_ngspice_integ_at_a_quarter_step(tmp_path, runner):
+    """The latch holds 0: SLEEP_B's closing edge and D's rise move no output. signoff
+    does not simulate SLEEP_B's energy, so this second run stands in for it."""
+    cell, setup = _latch()
+    header = read_header(shipped_liberty(CORNER))
+    vdd = setup.corner.vdd
+    circuit = ch.enable_circuit(setup, header, cell)
+    point = ch.enable_point(circuit, header, setup.corner, cell, 0.1224745, 0.0005, ch.QUIET_SETTLE,
+                            rising=True, opens=False)
+    figures = runner.run([point])[point.key]
+    values = dict(point.values)
+    ta, tb, stop = values["ta"], values["tb"], point.stop
+    step = ch.MIN_STEP / 4
+    supplies = " ".join(f"-{fmt(vdd)}*i(v{p.lower()})" for p, level in RAIL_LEVELS.items() if level)
+    control = [f"alterparam {n}={fmt(v)}" for n, v in point.values] + [
+        "reset",
+        f"tran {fmt(step)} {fmt(stop)} 0 {fmt(step)}",
+        f"let supply = {supplies}",
+        f"meas tran e1 integ supply from={fmt(ta)} to={fmt(tb)}",
+        f"meas tran p1 find supply at={fmt(tb)}",
+        f"meas tran e2 integ supply from={fmt(tb)} to={fmt(stop)}",
+        f"meas tran p2 find supply at={fmt(stop - 1e-15)}",
+    ]
+    second = _ngspice(tmp_path, circuit.text, control)
+    close = second["e1"] - second["p1"] * (tb - ta)
+    data = second["e2"] - second["p2"] * (stop - tb)
+    assert figures["close"]["level"] == 0 and figures["data"]["input"] == "rise"
+    assert figures["close"]["energy"] == pytest.approx(close, rel=BOUND, abs=0)
+    assert figures["data"]["energy"] == pytest.approx(data, rel=BOUND, abs=0)
+    # the two edges differ by far more than the bound, so a swap of windows fails
+    assert abs(close - data) > 2 * BOUND * max(abs(close), abs(data))

@@ -261,10 +261,16 @@ def test_output_max_transition_is_the_greatest_at_max_capacitance_in_both_orders
     assert output_max_transition(_iso_result(transitions)) == expected
 
 
-def test_output_max_transition_needs_max_capacitance_on_the_grid():
+def test_output_max_transition_needs_max_capacitance_within_the_grid():
     transitions = {(i, j): 1e-10 for i in range(2) for j in range(2)}
-    with pytest.raises(WriteError, match="not one load"):
+    with pytest.raises(WriteError, match="outside its grid"):
         output_max_transition(_iso_result(transitions, max_capacitance=0.06))
+    with pytest.raises(WriteError, match="outside its grid"):
+        output_max_transition(_iso_result(transitions, max_capacitance=0.0005))
+    # just under the last load: the lookup there
+    found = output_max_transition(_iso_result({(0, 0): 1e-10, (1, 0): 1e-10, (0, 1): 3e-10, (1, 1): 3e-10},
+                                              max_capacitance=0.0255))
+    assert found == pytest.approx(1e-10 + 2e-10 * (0.0255 - 0.001) / 0.049, rel=1e-9, abs=0)
 
 
 def test_the_written_pins_carry_max_transition_and_quiet_power(header):
@@ -292,3 +298,46 @@ def test_each_corner_file_states_its_own_supply_and_temperature(header, name, vo
     assert float(conditions["voltage"]) == volts and float(conditions["temperature"]) == temp
     text = library_text([_iso_result(transitions)], header, CORNERS[name], "test", areas={})
     assert f'voltage_map ("VPWR", {volts:g});' in text and 'voltage_map ("VGND", 0);' in text
+
+
+# -----------------------------------------------------------------------------
+# A fixed point among the checks between grid points
+# -----------------------------------------------------------------------------
+def _sleep_arc(fixed_delay):
+    """isobufsrc_4's SLEEP arc on a 3 by 3 grid, bilinear in both axes, except
+    at the fixed point, whose run gives fixed_delay."""
+    cell = lib_cell("isobufsrc_4")
+    arc = ch.Arc(cell, "SLEEP", [{"A": 1}], (0.01, 0.05, 0.1), (0.0005, 0.001, 0.01))
+    (fixed,) = ch.FIXED_CHECKS[(cell.name, "SLEEP")]
+    for i, j, s, c in [(0, 0, s, c) for s in arc.slews for c in arc.loads] + arc.check_points():
+        d = fixed_delay if (s, c) == fixed else 1e-10 + 1e-9 * s + 1e-8 * c
+        window = lambda a, b: {"input": a, "output": b, "delay": d, "transition": d, "energy": 0.0, "charge": 0.0}
+        arc.runs[(0, s, c)] = {"first": window("rise", "fall"), "second": window("fall", "rise")}
+    return arc, fixed
+
+
+def test_the_fixed_point_is_checked_and_splits_its_cell_of_the_grid():
+    arc, (slew, load) = _sleep_arc(None)
+    looked = 1e-10 + 1e-9 * slew + 1e-8 * load
+    assert (0, 0, slew, load) in arc.check_points()
+    arc, _ = _sleep_arc(looked * 1.03)           # within 0.7 of the bound: no split
+    assert ch.next_level(arc, final=False) is False
+    arc, _ = _sleep_arc(looked * 1.05)           # past it: the cell that holds the point is split
+    assert ch.next_level(arc, final=False) is True
+    assert arc.added["slews"] == [0.03] and arc.added["loads"] == [0.00075]
+    assert arc.miss["slew"] == slew and arc.miss["load"] == load
+
+
+def test_a_fixed_point_outside_the_grid_fails():
+    from asqcrit.liberty.grid import GridError, inside
+    with pytest.raises(GridError, match="outside"):
+        inside((0.01, 0.1), (0.001, 0.01), [(0.2, 0.005)])
+    with pytest.raises(GridError, match="outside"):
+        inside((0.01, 0.1), (0.001, 0.01), [(0.05, 0.0005)])
+    assert inside((0.01, 0.05, 0.1), (0.001, 0.01), [(0.09, 0.002)]) == [(1, 0, 0.09, 0.002)]
+
+
+@pytest.mark.parametrize("stop, expected", [(2.99564168e-9, 2.996e-9), (2e-9, 2e-9), (2.000001e-9, 2.001e-9),
+                                            (2.0009999e-9, 2.001e-9)])
+def test_stop_times_on_a_whole_picosecond(stop, expected):
+    assert ch.whole_ps(stop) == pytest.approx(expected, rel=1e-12, abs=0)

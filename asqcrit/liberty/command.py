@@ -12,7 +12,7 @@ import sys
 import time
 from pathlib import Path
 
-from asqcrit.kit import corner as corner_of, extracted_setup, kit_setup
+from asqcrit.kit import CORNERS, corner as corner_of, extracted_setup, kit_setup
 from asqcrit.liberty import characterise as ch
 from asqcrit.liberty.cells import EXTRACTED, PLAIN, lib_cell
 from asqcrit.liberty.header import read_constraint_grid, read_grid, read_header, shipped_liberty
@@ -109,12 +109,39 @@ def report(results, corner_name: str, cpu: float, wall: float, points: int, hits
             }
         cells[r.cell.name] = {"grid": r.grid_source, "max_capacitance": r.max_capacitance,
                               "capacitance_F": r.capacitance,
-                              "leakage_W": [[s, w] for s, w in r.leakage], "arcs": arcs}
+                              "leakage_W": [[s, w] for s, w in r.leakage], "arcs": arcs,
+                              "pin_power": [{"pin": g.pin, "when": g.when, "slews": list(g.slews),
+                                             **{f"{e}_J": g.table(e) for e in g.edges}} for g in r.pin_power],
+                              "negative_energy": negative_energies(r)}
         if r.constraints is not None:
             cells[r.cell.name]["constraints"] = constraint_record(r.constraints)
     return {"corner": corner_name, "netlists": netlist_words(extracted), "gmin": ch.GMIN,
             "cpu_seconds": round(cpu, 1), "wall_seconds": round(wall, 1), "points": points, "cache_hits": hits,
             "cells": cells}
+
+
+def negative_energies(result) -> list[dict]:
+    """Every written energy table that holds a value below zero: where, how
+    many entries, and the least of them with its point."""
+    out = []
+    for arc in result.arcs:
+        for edge in ("rise", "fall"):
+            table = arc.energy_table(edge)
+            found = [(v, s, c) for s, row in zip(arc.slews, table) for c, v in zip(arc.loads, row) if v < 0]
+            if found:
+                least = min(found)
+                out.append({"group": f"{result.cell.output} related to {arc.pin}", "table": f"{edge}_power",
+                            "entries": len(found), "of": len(arc.slews) * len(arc.loads), "least_J": least[0],
+                            "slew": least[1], "load": least[2]})
+    for group in result.pin_power:
+        for edge in group.edges:
+            found = [(v, s) for s, v in zip(group.slews, group.table(edge)) if v < 0]
+            if found:
+                least = min(found)
+                out.append({"group": f"{group.pin}" + (f" when {group.when}" if group.when else ""),
+                            "table": f"{edge}_power", "entries": len(found), "of": len(group.slews),
+                            "least_J": least[0], "slew": least[1], "load": None})
+    return out
 
 
 def constraint_record(found) -> dict:
@@ -164,6 +191,16 @@ def report_text(record: dict, command: str, stamp: str, path: Path) -> str:
         leak = "; ".join(f"{'&'.join(p if v else '!' + p for p, v in state.items())} {w * 1e12:.3g}"
                          for state, w in cell["leakage_W"])
         lines.append(f"| {short} | {cell['grid']} | {cell['max_capacitance']:.6g} | {caps} | {leak} |")
+    negative = [(name, n) for name, cell in record["cells"].items() for n in cell["negative_energy"]]
+    if negative:
+        lines += ["", "Energies below zero are written only where the supplies took back more charge than "
+                  "they gave over the window (the cell returned charge). They are listed below.", "",
+                  "| cell | group | table | entries below zero | least (fJ) | at slew (ns), load (pF) |",
+                  "|---|---|---|---|---|---|"]
+        for name, n in negative:
+            where = f"{n['slew']:.6g}" + ("" if n["load"] is None else f", {n['load']:.6g}")
+            lines.append(f"| {name.removeprefix('sky130_fd_sc_hd__lpflow_')} | {n['group']} | {n['table']} | "
+                         f"{n['entries']} of {n['of']} | {n['least_J'] * 1e15:.3f} | {where} |")
     for name, cell in record["cells"].items():
         if "constraints" in cell:
             lines += constraint_lines(name, cell["constraints"])
@@ -256,6 +293,10 @@ def mapping_line(path: Path, folder: Path) -> str:
 
 
 def run(args, runner_factory) -> int:
+    args.corners = args.corners or list(CORNERS)
+    unknown = [name for name in args.corners if name not in CORNERS]
+    if unknown:
+        raise ch.CharacteriseError(f"unknown corner {', '.join(unknown)}; known: {', '.join(CORNERS)}")
     extracted = getattr(args, "extracted", None)
     cells = [lib_cell(n) for n in (args.cells or (EXTRACTED if extracted else PLAIN))]
     own = [c.name for c in cells if c.netlist]

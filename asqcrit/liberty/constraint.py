@@ -124,7 +124,7 @@ def constraint_circuit(setup: Setup, header: Header, cell: LibCell, kind: str, e
         params=" ".join(f"{k}={fmt(v)}" for k, v in params.items()), gmin=fmt(ch.GMIN),
         supplies=supplies, inputs="\n".join(inputs), out=ch.node(cell.output),
         ports=ch._ports(cell, ports), cell=cell.name)
-    return Circuit.build(text, params)
+    return ch.liberty_circuit(text, params)
 
 
 def constraint_times(header: Header, kind: str, edge: str, related: float, constrained: float,

@@ -41,6 +41,17 @@ def centres(slews: tuple[float, ...], loads: tuple[float, ...]) -> list[tuple[in
             for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
 
 
+def inside(slews: tuple[float, ...], loads: tuple[float, ...], points) -> list[tuple[int, int, float, float]]:
+    """Each point (slew, load) with the cell of the grid that holds it: (row,
+    column, slew, load). A point outside the grid fails."""
+    out = []
+    for slew, load in points:
+        if not (slews[0] < slew < slews[-1] and loads[0] < load < loads[-1]):
+            raise GridError(f"point {slew:g}, {load:g} lies outside the grid")
+        out.append((_interval(slews, slew), _interval(loads, load), slew, load))
+    return out
+
+
 def split(axis: tuple[float, ...], intervals: set[int]) -> tuple[float, ...]:
     """axis with the middle of each named interval added."""
     added = [float(f"{(axis[k] + axis[k + 1]) / 2:.6g}") for k in sorted(intervals)]

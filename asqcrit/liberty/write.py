@@ -12,6 +12,7 @@ from string import Template
 
 from asqcrit.kit import Corner
 from asqcrit.liberty.cells import BIAS_PINS, PG_TYPES, when
+from asqcrit.liberty import grid as g
 from asqcrit.liberty.characterise import Arc, CellResult
 from asqcrit.liberty.header import Header, unit_value
 
@@ -166,17 +167,17 @@ def pin_power_group(group, units: Units) -> str:
 
 
 def output_max_transition(result: CellResult) -> float:
-    """The greatest output transition at max_capacitance, over every arc, edge
-    and input slew, in seconds."""
+    """The greatest output transition at max_capacitance, as a timer reads the
+    tables there, over every arc, edge and input slew of the grid, in seconds."""
     worst = None
     for arc in result.arcs:
-        matches = [j for j, c in enumerate(arc.loads) if math.isclose(c, result.max_capacitance, rel_tol=1e-9)]
-        if len(matches) != 1:
-            raise WriteError(f"{result.cell.name} {arc.pin}: max_capacitance {result.max_capacitance:g} is not "
-                             f"one load of its grid")
+        if not arc.loads[0] < result.max_capacitance <= arc.loads[-1] * (1 + 1e-4):
+            raise WriteError(f"{result.cell.name} {arc.pin}: max_capacitance {result.max_capacitance:g} lies "
+                             f"outside its grid's loads")
         for edge in ("rise", "fall"):
-            for row in arc.table(edge, "transition"):
-                value = row[matches[0]]
+            table = arc.table(edge, "transition")
+            for slew in arc.slews:
+                value = g.bilinear(arc.slews, arc.loads, table, slew, result.max_capacitance)
                 if not math.isfinite(value) or value <= 0:
                     raise WriteError(f"{result.cell.name} {arc.pin}: transition {value!r} is not a positive number")
                 worst = value if worst is None else max(worst, value)

@@ -11,7 +11,7 @@
 .param x     = {-1n + k*2n/8192}
 .param ramp  = 0.83333333n
 .param tref  = 1.5n
-.option gmin=1e-12 method=gear
+.option gmin=1e-15 method=gear
 
 * supplies
 Vvgnd vgnd 0 0
