@@ -20,9 +20,10 @@ Liberty of the five lpflow cells and the stage was built, and cases CB to CF whi
 mapping of a design to the written library and its timed path were built, and cases CG to
 CM, findings 33 to 39 of the second review, while the edges of the strike tables were
 repaired, cases CN to CU while the latch joined the Liberty, and cases CV to CX while the
-library from extracted netlists was built, and cases CY to DG while the ring and the rescale
+library from extracted netlists was built, cases CY to DG while the ring and the rescale
 of the chain's width axis were built (CY to DB are findings 42 to 45 of the fifth review of
-the architecture). A case whose part is not built yet carries its rule here and stands on
+the architecture), and cases DH to DQ while the library was built at the kit's three corners
+with leakage at gmin = 1e-15 S (DH to DJ are findings 40, 41 and 53 of the fifth review). A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
 2 Findings
@@ -1146,3 +1147,96 @@ the architecture). A case whose part is not built yet carries its rule here and 
        files that it includes are followed by their contents as before.
      - ``test_circuit_key_leaves_out_include_paths_inside_included_files``; the fault's time
        in ``.ci/run``
+   * - DH
+     - Every cell's cell_leakage_power was 4.4 to 7.1 times the kit's at tt_025C_1v80
+       (clkinvkapwr_8 49 pW against 6.9 pW), because ngspice's default gmin of 1e-12 S from
+       every node to ground carried most of it. signoff's own runs of the latch read 31.39 and
+       32.74 pW for two states at that gmin and 7.336 and 8.318 pW at 1e-15 S.
+     - high
+     - gmin = 1e-15 S in every characterisation deck, and a deck that does not set it exactly
+       once is refused. The three Liberty configurations set it in ``[spice] options``, so
+       signoff's runs use it too. An operating point that fails at that gmin fails its run.
+     - ``test_every_characterisation_deck_sets_gmin``,
+       ``test_a_deck_without_gmin_of_1e_15_is_refused``; leakage against the kit in the
+       Liberty datasheet, section 7
+   * - DI
+     - The falling edge of an arc ran after the rising one in the same transient, from a state
+       that was still settling, and moved isobufsrc_4's second edge by up to 1.5%.
+     - medium
+     - Each edge is a transient of its own from the operating point with the pin at its
+       starting level, as signoff's runs start.
+     - ``test_the_two_edges_are_runs_of_their_own_from_different_levels``; arcs of
+       ``signoff/lpflow.toml``
+   * - DJ
+     - The CI budget mixed hosts, and a corner sample with the latch would add about
+       7 core-minutes a corner.
+     - medium
+     - The corner sample in CI is clkinvkapwr_8 and isobufsrc_4 at ss_100C_1v60 and
+       ff_n40C_1v95 (``signoff/lpflow_corners.toml``). The latch and the other cells at those
+       corners stand on ``signoff/pending`` for the release configuration, and the cut rule is
+       judged on the host that runs CI.
+     - ``.ci/run`` pinned to two cores, with each step's time in the closing note
+   * - DK
+     - With each edge from its own operating point, ``asqcrit liberty`` at tt_n40C_1v80 failed:
+       the latch's enable run at 1.5 ns and 0.162 pF stopped 768.5 steps of 20 ps after its
+       last edge, and ngspice's last step came to 2.5e-23 s ("Timestep too small"). Five stops
+       an odd multiple of 10 ps after the edge failed, and every other stop tried ran.
+     - high
+     - Every edge, quiet and enable run stops a whole number of maximum steps after its last
+       input edge, at least the settling time after it.
+     - ``test_stop_times_a_whole_number_of_steps_after_the_last_edge``,
+       ``test_the_latch_run_that_ended_half_a_step_short_runs_to_its_stop``; ``asqcrit
+       liberty --corners`` over all five corners
+   * - DL
+     - A score of the extracted library at 240 off-grid points found isobufsrc_4's SLEEP to X
+       rise delay at slew 0.03451 ns and load 0.0007612 pF 1.007 of the bound (table 67.54 ps,
+       ngspice 71.12 ps), with the table low at three more points near the grid's low corner.
+     - medium
+     - That point is a fixed check of the arc in both libraries, beside the middles of the
+       grid's cells, and refines the grid like any other check.
+     - ``test_the_fixed_point_is_checked_and_splits_its_cell_of_the_grid``,
+       ``test_a_fixed_point_outside_the_grid_fails``; ``make liberty-extracted``
+   * - DM
+     - At ff_n40C_1v95 a zero-width pulse of SLEEP_B on 1.5 ns edges already opens the latch,
+       so the pulse-width search found no failing end and ``asqcrit liberty --corners
+       ff_n40C_1v95`` failed.
+     - high
+     - Such a search writes zero, since that run shows every wider pulse to pass, and the
+       datasheet names where. A search whose widest pulse still fails fails as before.
+     - ``test_a_pulse_whose_zero_width_passes_writes_zero_unbisected``,
+       ``test_a_pulse_whose_widest_end_fails_fails``; ``asqcrit liberty --corners``
+   * - DN
+     - The header of every written Liberty named the command with its scratch folders
+       (``--out /tmp/libsample --build /tmp/genbuild``), and the study, chain and ring reports
+       record their command in the same way (``reports/chain.md`` names ``/tmp/chainbuild``).
+     - low
+     - The Liberty header names the command from the project's root with paths relative to
+       it and without the options that only place files or choose workers, and refuses a path
+       outside the root. The other reports leave out ``--build``, ``--workers``,
+       ``--scheduler`` and ``--out``. ``reports/chain.md`` keeps its line until the chain is
+       run again (3083 s on eight workers).
+     - ``test_options_that_place_files_are_left_out_of_the_header``,
+       ``test_a_path_outside_the_root_is_refused``,
+       ``test_a_recorded_command_leaves_out_the_placing_options``
+   * - DO
+     - A negative internal_power reads as an error to a power engineer unless the cell really
+       returned charge. clkinvkapwr_8's fall_power and every quiet input's rise_power are
+       below zero.
+     - medium
+     - A negative energy is written only where the supplies took back more charge than they
+       gave over the window, and the library fails otherwise. ``characterisation.md`` lists
+       each table below zero with its least entry.
+     - ``test_a_negative_energy_stands_only_with_charge_returned``
+   * - DP
+     - signoff does not simulate the latch's SLEEP_B energy ("no allowed input sequence shows
+       them"), so the closing edge's internal_power is not judged by signoff.
+     - low
+     - None in signoff. The project's own test compares the closing edge's and D's quiet
+       energies with ngspice's integral at a quarter of the step.
+     - ``test_closing_and_data_edge_energy_against_ngspice_integ_at_a_quarter_step``
+   * - DQ
+     - The commit of a written library's header is read by git in the current folder, so a
+       command run from outside the project names another tree or none.
+     - low
+     - git runs in the project's root.
+     - ``test_the_commit_is_read_in_the_project_root``

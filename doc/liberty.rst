@@ -103,11 +103,14 @@ other gmin in its place. ``signoff/lpflow.toml``, ``lpflow_corners.toml`` and
 own runs use it too.
 
 - The settling time after an edge is 0.5 ns plus 8 times the output transition that a first
-  run at the greatest load and slowest slew gave, scaled by the load, and the stop time is
-  rounded up to a whole picosecond. At 2.99564168 ns, 0.8295 ns after the last edge of a
-  1.07537 ns slew, ngspice's last step came to 1.25e-24 s ("Timestep too small"), and at
-  2.996 ns the same run ends. A run whose output is not within 2% of a rail at its start and
-  end fails, and no figure is put in its place.
+  run at the greatest load and slowest slew gave, scaled by the load. The run stops a whole
+  number of maximum time steps after its last input edge. Where the time left after that edge
+  came to a whole number and a half of steps, ngspice's last step came to about 1e-23 s and
+  the run failed ("Timestep too small"): the latch's enable run at tt_n40C_1v80 (1.5 ns,
+  0.162 pF) stopped 768.5 steps of 20 ps after its last edge. Moved by 10 ps either way,
+  to a whole number of steps, it ends, while each stop an odd multiple of 10 ps after the edge
+  failed (five tried) and six other fractions of a step ran. A run whose output is not within
+  2% of a rail at its start and end fails, and no figure is put in its place.
 - The maximum time step is 1/50 of the same scaled transition, at least 1 ps and at most
   20 ps. At a step of 20 ps, as a step taken from the input edge gave at slow slews, a 37.4 ps
   output fall read 40.7 ps (inputiso0n_1, SLEEP_B, 0.58 ns, 3.1 fF); at 1 ps it reads within
@@ -151,8 +154,8 @@ table's bilinear lookup, as a timer reads it. isobufsrc_4's SLEEP arc is also ch
 fixed point, slew 0.03451 ns and load 0.0007612 pF. There a score of the extracted library of
 an earlier commit at 240 off-grid points found its rise delay 67.54 ps against 71.12 ps from
 ngspice, 1.007 of the bound, with the table low at three more points near the grid's low
-corner. Where one misses 0.7 of the bound that signoff
-judges the arcs by (3.5% or 1.4 ps), the middle of the interval is added on the axis that
+corner. Where one misses 0.7 of the bound that signoff judges the arcs by (3.5% or 1.4 ps),
+the middle of the interval is added on the axis that
 bends more there (both, where the other bends at least half as much), the new rows and
 columns are run, and the check is made again, at most three times. An arc that still misses
 is left out of the written file and printed with its worst error, and must stand on
@@ -194,7 +197,9 @@ grid, or the stage's own, and the points added; slews in ns, loads in pF).
        0.0484711, 0.121)
      - 8 x 8
      - 1.07537
-     - 0.0135975 ``reports/liberty_tt_025C_1v80.md`` lists the points added to each grid.
+     - 0.0135975
+
+``reports/liberty_tt_025C_1v80.md`` lists the points added to each grid.
 
 3 Definitions
 =============

@@ -491,3 +491,20 @@ def test_output_paths_under_home_are_expanded(tmp_path, monkeypatch):
     args = SimpleNamespace(build="~/build", reports="~/rep", tables="~/tables")
     build, reports, tables = commands.output_folders(args)
     assert reports == tmp_path.resolve() / "rep" and not (tmp_path / "~").exists()
+
+
+# -----------------------------------------------------------------------------
+# Recorded command
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("argv, expected", [
+    (["chain", "--build", "/tmp/x", "--workers", "8", "--out", "/tmp/c.md"], "asqcrit chain"),
+    (["chain", "--build=/tmp/x", "--corners", "tt_025C_1v80", "--out=/tmp/c.md"],
+     "asqcrit chain --corners tt_025C_1v80"),
+    (["--workers", "2", "study", "--cells", "inputiso1p_1", "--scheduler", "tcp://h:1"],
+     "asqcrit study --cells inputiso1p_1"),
+    (["ring", "--libraries", "build/lib", "--workers"], "asqcrit ring --libraries build/lib"),
+    (["study", "--cells", "a b"], "asqcrit study --cells 'a b'"),
+])
+def test_a_recorded_command_leaves_out_the_placing_options(argv, expected):
+    from asqcrit.commands import recorded_command
+    assert recorded_command(argv) == expected

@@ -569,3 +569,14 @@ def test_an_option_the_header_cannot_name_fails():
     from asqcrit.liberty.command import command_line
     with pytest.raises(ch.CharacteriseError, match="cannot name the option seed"):
         command_line(SimpleNamespace(corners=["tt_025C_1v80"], seed=3))
+
+
+def test_the_commit_is_read_in_the_project_root(tmp_path, monkeypatch):
+    import subprocess
+    from asqcrit.liberty.command import ROOT, _commit
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT,
+                          check=True).stdout.strip()
+    monkeypatch.chdir(tmp_path)
+    assert _commit().split()[0] == head
+    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
+    assert _commit(tmp_path).split()[0] == "no"

@@ -337,7 +337,53 @@ def test_a_fixed_point_outside_the_grid_fails():
     assert inside((0.01, 0.05, 0.1), (0.001, 0.01), [(0.09, 0.002)]) == [(1, 0, 0.09, 0.002)]
 
 
-@pytest.mark.parametrize("stop, expected", [(2.99564168e-9, 2.996e-9), (2e-9, 2e-9), (2.000001e-9, 2.001e-9),
-                                            (2.0009999e-9, 2.001e-9)])
-def test_stop_times_on_a_whole_picosecond(stop, expected):
-    assert ch.whole_ps(stop) == pytest.approx(expected, rel=1e-12, abs=0)
+@pytest.mark.parametrize("last, settle, step, expected", [
+    (9.52e-9, 15.37e-9, 20e-12, 24.9e-9),               # 768.5 steps: one more
+    (9.52e-9, 15.36e-9, 20e-12, 24.88e-9),              # a whole number stays
+    (9.52e-9, 15.3600001e-9, 20e-12, 24.9e-9),          # just past it
+    (2.16614168e-9, 0.8295e-9, 1e-12, 2.99614168e-9),
+    (1e-9, 1e-9, 2.0648e-12, 1e-9 + 485 * 2.0648e-12),
+])
+def test_stop_times_a_whole_number_of_steps_after_the_last_edge(last, settle, step, expected):
+    stop = ch.stop_time(last, settle, step)
+    assert stop == pytest.approx(expected, rel=1e-12, abs=0)
+    assert stop >= last + settle * (1 - 1e-9)
+    steps = (stop - last) / step
+    assert steps == pytest.approx(round(steps), abs=1e-6)
+
+
+def _steps_after(point, last_edge: float) -> float:
+    tran = point.analysis.split()
+    step, stop = float(tran[1]), float(tran[2])
+    assert stop == pytest.approx(point.stop, rel=1e-9)
+    return (stop - last_edge) / step
+
+
+def test_edge_and_enable_runs_stop_a_whole_number_of_steps_after_their_last_edge(header):
+    iso, latch = lib_cell("isobufsrc_4"), lib_cell("inputisolatch_1")
+    setup = kit_setup("tt_n40C_1v80", [iso.name, latch.name])
+    circuit = ch.arc_circuit(setup, header, iso, "A", {"SLEEP": 0})
+    edge = ch.edge_params(header, 1.5)
+    for rising in (True, False):
+        point = ch.arc_point(circuit, header, setup.corner, iso, "A", 1.5, 0.1, 15.37e-9, 20e-12, rising)
+        steps = _steps_after(point, ch.LEAD + max(edge.values()))
+        assert steps == pytest.approx(round(steps), abs=1e-6) and steps >= 768.5
+
+    # the run that stopped 768.5 steps after its last edge, and now runs
+    enable = ch.enable_circuit(setup, header, latch)
+    for opens in (True, False):
+        point = ch.enable_point(enable, header, setup.corner, latch, 1.5, 0.162058, 15.37e-9, 20e-12, True, opens)
+        values = dict(point.values)
+        last = (values["t1"] if opens else values["tb"]) + max(edge.values())
+        steps = _steps_after(point, last)
+        assert steps == pytest.approx(round(steps), abs=1e-6) and steps >= 768.5
+
+
+def test_the_latch_run_that_ended_half_a_step_short_runs_to_its_stop(runner, header):
+    latch = lib_cell("inputisolatch_1")
+    setup = kit_setup("tt_n40C_1v80", [latch.name])
+    enable = ch.enable_circuit(setup, header, latch)
+    point = ch.enable_point(enable, header, setup.corner, latch, 1.5, 0.162058, 15.37e-9, 20e-12, True)
+    assert point.stop == pytest.approx(24.9e-9, rel=1e-9)
+    figures = runner.run([point])[point.key]
+    assert figures["output"] == "rise"

@@ -171,11 +171,13 @@ def arc_circuit(setup: Setup, header: Header, cell: LibCell, pin: str, side: dic
                          levels=edge_levels(pin, vdd, True))
 
 
-def whole_ps(stop: float) -> float:
-    """A stop time rounded up to a whole picosecond. At 2.99564168 ns, 0.8295 ns
-    after the last edge of a 1.07537 ns slew, ngspice's last step came to
-    1.25e-24 s ("Timestep too small"); at 2.996 ns the same run ends."""
-    return math.ceil(round(stop / 1e-12, 6)) * 1e-12
+def stop_time(last_edge: float, settle: float, step: float) -> float:
+    """The stop time a whole number of maximum steps after the last edge, at
+    least settle after it. Where the time left after the last edge came to a
+    whole number and a half of steps (24.89 ns, 768.5 steps of 20 ps after
+    it), ngspice's last step came to about 1e-23 s ("Timestep too small"); a
+    whole number of steps ends."""
+    return last_edge + math.ceil(round(settle / step, 6)) * step
 
 
 def time_step(transition: float) -> float:
@@ -198,7 +200,7 @@ def arc_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell, p
     stays at that level."""
     edge = edge_params(header, slew)
     ramp = max(edge.values())
-    stop = whole_ps(LEAD + ramp + settle)
+    stop = stop_time(LEAD + ramp, settle, step)
     values = {"cload": load * header.farads(), "t1": LEAD, **edge_levels(pin, corner.vdd, rising), **edge}
     args = _edge_args(header, corner, cell, pin, values["cload"])
     saves = (args["pin"], args["out"], args["pin_current"], *(s for s, _ in args["supplies"]))
@@ -242,15 +244,15 @@ def enable_circuit(setup: Setup, header: Header, cell: LibCell) -> Circuit:
                          ENABLE_TIMES, edge_levels(data, vdd, True))
 
 
-def enable_times(ramp: float, settle: float, opens: bool = True) -> tuple[dict[str, float], float]:
+def enable_times(ramp: float, settle: float, step: float, opens: bool = True) -> tuple[dict[str, float], float]:
     """Start times of the enable run's edges, and its stop time. A run that
     does not open the latch again stops settle after D's edge."""
     times = {"ta": LEAD}
     times["tb"] = times["ta"] + ramp + GAP
     times["t1"] = times["tb"] + ramp + GAP
     if opens:
-        return times, whole_ps(times["t1"] + ramp + settle)
-    stop = whole_ps(times["tb"] + ramp + settle)
+        return times, stop_time(times["t1"] + ramp, settle, step)
+    stop = stop_time(times["tb"] + ramp, settle, step)
     times["t1"] = stop + GAP
     return times, stop
 
@@ -261,7 +263,7 @@ def enable_point(circuit: Circuit, header: Header, corner: Corner, cell: LibCell
     and the latch then opens (opens) or stays closed."""
     data, enable = cell.latch
     edge = edge_params(header, slew)
-    times, stop = enable_times(max(edge.values()), settle, opens)
+    times, stop = enable_times(max(edge.values()), settle, step, opens)
     values = {"cload": load * header.farads(), **times, **edge_levels(data, corner.vdd, rising), **edge}
     args = _edge_args(header, corner, cell, enable, values["cload"])
     args["data"], args["data_current"] = f"v({node(data)})", f"i(v{node(data)})"

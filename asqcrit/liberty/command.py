@@ -30,14 +30,15 @@ SHOWN         = ("corners", "cells", "extracted", "sample", "pending")  # named,
 PATHS         = ("extracted", "pending")                                # relative to ROOT
 
 
-def _commit() -> str:
+def _commit(root: Path = ROOT) -> str:
+    """The project's commit, read in its root whatever the current folder."""
     try:
         out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                             check=False, stdin=subprocess.DEVNULL)
+                             check=False, stdin=subprocess.DEVNULL, cwd=root)
     except OSError:
         return "no git"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True, check=False, stdin=subprocess.DEVNULL).stdout.strip()
+                           text=True, check=False, stdin=subprocess.DEVNULL, cwd=root).stdout.strip()
     return (out.stdout.strip() or "no commit") + (" with local changes" if dirty else "")
 
 
