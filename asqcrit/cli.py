@@ -9,11 +9,12 @@ from asqcrit.signals import Interrupted, deferred_signals, stopping_on_signals
 
 # What a stopped command leaves, by command
 AFTER_STOP = {
-    "study": "; finished points are kept in the cache, and no report or lookup file was written",
-    "rows":  "; finished points are kept in the cache, and no rows file was written",
-    "bench": "; finished points are kept in the cache",
-    "chain": "; finished points are kept in the cache, and no report was written",
-    "ring":  "; finished points are kept in the cache, and no report was written",
+    "study":       "; finished points are kept in the cache, and no report or lookup file was written",
+    "rows":        "; finished points are kept in the cache, and no rows file was written",
+    "bench":       "; finished points are kept in the cache",
+    "chain":       "; finished points are kept in the cache, and no report was written",
+    "ring":        "; finished points are kept in the cache, and no report was written",
+    "kit-compare": "; finished points are kept in the cache, and no report was written",
 }
 
 

@@ -207,6 +207,12 @@ def parse_subckt(text: str, name: str, origin: str) -> Subckt:
 # -----------------------------------------------------------------------------
 KIT_NAME = "sky130A"
 
+# Model sets of the kit, each a file of .lib sections by process
+MODEL_SETS = {
+    "combined": "libs.tech/combined/sky130.lib.spice",
+    "ngspice":  "libs.tech/ngspice/sky130.lib.spice",
+}
+
 
 def _model_section(lib: Path, process: str) -> list[str]:
     """The .param and .include lines of one section, paths made absolute."""
@@ -246,6 +252,7 @@ class Setup:
     netlist_file: Path | None
     cell_texts:   dict = field(default_factory=dict, compare=False, hash=False)
     mode:         str = "kit"
+    models:       str = "combined"
 
     def subckt(self, name: str) -> Subckt:
         if name not in self.cell_texts:
@@ -260,7 +267,11 @@ class Setup:
 
 
 def kit_setup(corner_name: str, cells: list[str], pdk_root: str | None = None,
-              pdk: str | None = None) -> Setup:
+              pdk: str | None = None, models: str = "combined") -> Setup:
+    """Set-up from the kit's netlists and one of its model sets. Both sets'
+    sections hold only .param and .include lines, so one reader serves both."""
+    if models not in MODEL_SETS:
+        raise KitError(f"unknown model set {models!r}; known: {', '.join(MODEL_SETS)}")
     root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set; it must name the folder that holds sky130A")
@@ -268,7 +279,7 @@ def kit_setup(corner_name: str, cells: list[str], pdk_root: str | None = None,
     if kit != KIT_NAME:
         raise KitError(f"kit {kit!r} is not supported; asqcrit reads {KIT_NAME} only")
     base = Path(root) / kit
-    lib = base / "libs.tech/combined/sky130.lib.spice"
+    lib = base / MODEL_SETS[models]
     netlist = base / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     for path in (lib, netlist):
         if not path.is_file():
@@ -277,7 +288,7 @@ def kit_setup(corner_name: str, cells: list[str], pdk_root: str | None = None,
     header = "\n".join(_model_section(lib, c.process) + [f".temp {c.temp:g}"]) + "\n"
     text = netlist.read_text()
     parsed = {name: parse_subckt(text, name, str(netlist)) for name in cells}
-    return Setup(c, header, None, parsed, "kit")
+    return Setup(c, header, None, parsed, "kit", models)
 
 
 def extracted_setup(corner_name: str, cells: list[str], folder: Path | str, pdk_root: str | None = None,

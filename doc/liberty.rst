@@ -748,3 +748,65 @@ times the sum of cell_rise and cell_fall there, each read bilinearly, gives 5.94
 against OpenSTA's 5.94936 ns (a test holds the two within 1%). At tt_025C_1v80 the run at
 1 ps takes about 115 s of one core and the run at 0.25 ps about 250 s, so the bench takes
 about 260 s on two cores, and the fault takes its runs from the cache.
+
+
+10 Comparison with the kit
+==========================
+
+``asqcrit kit-compare`` sets both written libraries beside the kit's Liberty of the same
+corner and writes ``reports/kit_compare.md``. The kit's file is
+``libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib``, never the ``_ccsnoise`` file of
+the same library. At a corner where the kit ships none (section 7), the report says so.
+For each of the six lpflow cells the report gives cell_leakage_power and the capacitance,
+rise_capacitance and fall_capacitance of every input pin, ours and the kit's, and their
+ratio. Each value is converted by its own library's leakage_power_unit and
+capacitive_load_unit. The stage has no kit cell and is not compared. The kit's file is read
+at run time for this comparison only. No value from it goes into a written library, and
+``reports/kit_compare.md``, which holds the kit's values, is kept out of the repository.
+
+The comparison fails, and names the file, when a cell or an input pin is missing from either
+library, when one of the four attributes is missing or is not a number, when a unit cannot
+be read, when a library's nom_voltage and nom_temperature are not those of the corner, and
+when the kit's file is missing at a corner where the kit ships one.
+
+The same report gives, from signoff's ``report.json`` on each library, the reference median
+with its bound and entry count, and the arcs item furthest over its bound (the table's
+distance from ngspice's furthest value, over 5% of that value or 2 ps, whichever is
+greater). The median is the reference check's figure ``kit_median_error_CORNER_KIND_pct``,
+the bound and entry count come from its item ``CORNER/KIND``, and an arcs item is
+``CELL/CORNER/delay`` or ``slew`` with its ``table_ps`` and ``ngspice_ps``. A report that lacks
+one of these at a compared corner fails the command. ``signoff/lpflow.toml`` and
+``signoff/lpflow_extracted.toml`` judge tt_025C_1v80 alone, so a comparison at another
+corner needs a configuration that judges it.
+
+The characteriser reads the device models of ``libs.tech/combined``. ``kit_setup`` with
+``models="ngspice"`` reads the same process section of ``libs.tech/ngspice/sky130.lib.spice``
+instead. In both files the sections of tt, ss and ff hold only ``.param`` and ``.include``
+lines, and no file that they include holds a ``.lib`` line, so one reader writes either
+set's lines into the deck, and no deck names a whole library file with ``.lib``. The report
+runs clkinvkapwr_8 A to Y under both sets at an input slew of 0.0531329 ns (a point of the
+kit's slew index) and a load of 0.0039923 pF (which lies between the cell's kit loads
+0.0018826 and 0.0070883 pF), once at each corner and set, with the characteriser's arc
+deck. The figures below come from that run at tt_025C_1v80.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model set
+     - rise delay (ps)
+     - fall delay (ps)
+     - difference
+   * - tt_025C_1v80
+     - combined
+     - 29.63
+     - 25.09
+     - (reference)
+   * - tt_025C_1v80
+     - ngspice
+     - 29.06
+     - 24.61
+     - rise -0.57 ps (-1.93%), fall -0.48 ps (-1.92%)
+
+Under the ngspice set both edges are 1.9% faster. signoff simulates with
+``libs.tech/combined``, as the characteriser does, so the written tables stay on that set.
