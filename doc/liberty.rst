@@ -753,31 +753,74 @@ about 260 s on two cores, and the fault takes its runs from the cache.
 10 Comparison with the kit
 ==========================
 
-``asqcrit kit-compare`` sets both written libraries beside the kit's Liberty of the same
+``asqcrit kit-compare`` sets each written library beside the kit's Liberty of the same
 corner and writes ``reports/kit_compare.md``. The kit's file is
 ``libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__CORNER.lib``, never the ``_ccsnoise`` file of
-the same library. At a corner where the kit ships none (section 7), the report says so.
-For each of the six lpflow cells the report gives cell_leakage_power and the capacitance,
-rise_capacitance and fall_capacitance of every input pin, ours and the kit's, and their
-ratio. Each value is converted by its own library's leakage_power_unit and
-capacitive_load_unit. The stage has no kit cell and is not compared. The kit's file is read
-at run time for this comparison only. No value from it goes into a written library, and
+the same library. For every lpflow cell that a written library holds, the report gives
+cell_leakage_power and the capacitance, rise_capacitance and fall_capacitance of every input
+pin, ours and the kit's, and their ratio. Each value is converted by its own library's
+leakage_power_unit and capacitive_load_unit. The kit's file is read at run time for this
+comparison only. No value from it goes into a written library, and
 ``reports/kit_compare.md``, which holds the kit's values, is kept out of the repository.
 
-The comparison fails, and names the file, when a cell or an input pin is missing from either
-library, when one of the four attributes is missing or is not a number, when a unit cannot
-be read, when a library's nom_voltage and nom_temperature are not those of the corner, and
-when the kit's file is missing at a corner where the kit ships one.
+The command takes the options below. ``--library`` and ``--report`` can be repeated, and the
+values given replace that option's defaults.
 
-The same report gives, from signoff's ``report.json`` on each library, the reference median
-with its bound and entry count, and the arcs item furthest over its bound (the table's
-distance from ngspice's furthest value, over 5% of that value or 2 ps, whichever is
-greater). The median is the reference check's figure ``kit_median_error_CORNER_KIND_pct``,
-the bound and entry count come from its item ``CORNER/KIND``, and an arcs item is
-``CELL/CORNER/delay`` or ``slew`` with its ``table_ps`` and ``ngspice_ps``. A report that lacks
-one of these at a compared corner fails the command. ``signoff/lpflow.toml`` and
-``signoff/lpflow_extracted.toml`` judge tt_025C_1v80 alone, so a comparison at another
-corner needs a configuration that judges it.
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - value
+     - default
+   * - ``--library FOLDER``
+     - the corner folder of one written library
+     - ``build/lib/tt_025C_1v80``, ``build/lib_corners/ss_100C_1v60``,
+       ``build/lib_corners/ff_n40C_1v95`` and ``build/lib_extracted/tt_025C_1v80``
+   * - ``--report FILE``
+     - one ``report.json`` of signoff
+     - ``build/signoff/lpflow/report.json``, ``build/signoff/lpflow_corners/report.json`` and
+       ``build/signoff/lpflow_extracted/report.json``
+   * - ``--arc-corners``
+     - corners of the model-set arc
+     - tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95
+   * - ``--out``
+     - the report
+     - ``reports/kit_compare.md``
+
+The name of a corner folder gives the corner, and the file in it gives the kind of library
+(``asqcrit_lpflow__CORNER.lib`` is plain and ``asqcrit_lpflow_extracted__CORNER.lib`` is
+extracted). A library need not hold all six lpflow cells. ``make liberty-corners`` writes
+clkinvkapwr_8 and isobufsrc_4 alone, and the report names the four cells that such a library
+does not hold. The stage has no kit cell and is not compared. At a corner where the kit
+ships no Liberty (section 7), the library is still read, and the report says that nothing is
+compared there. The report's header names the command as the written library's header does
+(section 1).
+
+For each library compared, the report gives signoff's reference median with its bound and
+entry count, and the arcs item furthest over its bound (the table's distance from ngspice's
+furthest value, over 5% of that value or 2 ps, whichever is greater). These come from the
+one report whose reference check has the figure ``kit_median_error_CORNER_KIND_pct`` for the
+library's corner and kind (KIND is plain or extracted). The bound and entry count come from
+the reference item ``CORNER/KIND``, and an arcs item is ``CELL/CORNER/delay`` or ``slew`` with
+its ``table_ps`` and ``ngspice_ps``. With the defaults, ``lpflow`` judges the plain library at
+tt_025C_1v80, ``lpflow_corners`` the plain libraries at ss_100C_1v60 and ff_n40C_1v95, and
+``lpflow_extracted`` the extracted library at tt_025C_1v80. A report that judges no library
+given is read and not used.
+
+Every input is read before the first simulation, and the command fails, naming the file,
+when any of the following holds:
+
+- a corner folder is missing, its name is not a corner, or it holds both libraries or neither
+- two libraries of one corner and kind are given, or a path is given twice
+- a library holds none of the six lpflow cells, or holds a cell that asqcrit does not know
+- a compared cell or input pin is missing from either library, or one of the four attributes
+  is missing or is not a number
+- a unit cannot be read, or a library's nom_voltage and nom_temperature are not those of the
+  corner within 5 mV and 0.5 C
+- the kit's file is missing at a corner where the kit ships one
+- a report is missing or is not JSON, or lacks a figure, item or section named above
+- no report, or more than one, judges the corner and kind of a library compared
+- a path lies outside the project's root
 
 The characteriser reads the device models of ``libs.tech/combined``. ``kit_setup`` with
 ``models="ngspice"`` reads the same process section of ``libs.tech/ngspice/sky130.lib.spice``
@@ -786,8 +829,13 @@ lines, and no file that they include holds a ``.lib`` line, so one reader writes
 set's lines into the deck, and no deck names a whole library file with ``.lib``. The report
 runs clkinvkapwr_8 A to Y under both sets at an input slew of 0.0531329 ns (a point of the
 kit's slew index) and a load of 0.0039923 pF (which lies between the cell's kit loads
-0.0018826 and 0.0070883 pF), once at each corner and set, with the characteriser's arc
-deck. The figures below come from that run at tt_025C_1v80.
+0.0018826 and 0.0070883 pF), at each corner and set, with the characteriser's arc deck. As
+in section 2, each input edge is a run of its own from its own operating point, so each
+corner and set takes two runs. cell_rise comes from the run whose input falls and cell_fall
+from the run whose input rises, and the command fails when a run lacks its delay or edges,
+or when the two runs do not give one output rise and one output fall. The figures below
+come from a run of the command at tt_025C_1v80 alone (``--arc-corners tt_025C_1v80``), whose
+four runs took 2 s.
 
 .. list-table::
    :header-rows: 1

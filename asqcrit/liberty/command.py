@@ -59,24 +59,31 @@ def project_path(value: str, option: str) -> str:
     for path in (Path(os.path.abspath(given)), given.resolve()):
         if path.is_relative_to(root):
             return path.relative_to(root).as_posix()
-    raise ch.CharacteriseError(f"{option} {value} lies outside the project's root {root}; the library's "
-                               f"header names the command as run from that root, so give a path inside it")
+    raise ch.CharacteriseError(f"{option} {value} lies outside the project's root {root}; the header "
+                               f"of what it writes names the command as run from that root, so give a path inside it")
 
 
-def command_line(args) -> str:
-    """The command that writes the same tables when run from the project's
-    root, without the options that only place files or choose workers."""
-    unknown = sorted(set(vars(args)) - {"command", "handler", *PLACING, *SHOWN})
+def command_line(args, name: str = "liberty", shown: tuple[str, ...] = SHOWN, paths: tuple[str, ...] = PATHS,
+                 repeated: tuple[str, ...] = ()) -> str:
+    """The command that writes the same figures when run from the project's
+    root, without the options that only place files or choose workers. The
+    options in repeated are named once for each value."""
+    unknown = sorted(set(vars(args)) - {"command", "handler", *PLACING, *shown})
     if unknown:
-        raise ch.CharacteriseError(f"the library's header cannot name the option {', '.join(unknown)}")
-    words = ["asqcrit", "liberty"]
-    for option in SHOWN:
+        raise ch.CharacteriseError(f"the header's command cannot name the option {', '.join(unknown)}")
+    words = ["asqcrit", name]
+    for option in shown:
         value = getattr(args, option, None)
         if value is None:
             continue
-        if option in PATHS:
-            value = project_path(value, f"--{option}")
-        words += [f"--{option}", *(value if isinstance(value, list) else [value])]
+        values = value if isinstance(value, list) else [value]
+        flag = f"--{option.replace('_', '-')}"
+        if option in paths:
+            values = [project_path(v, flag) for v in values]
+        if option in repeated:
+            words += [w for v in values for w in (flag, v)]
+        else:
+            words += [flag, *values]
     return " ".join(shlex.quote(str(w)) for w in words)
 
 

@@ -14,9 +14,10 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from asqcrit.kit import corner as corner_of
+from asqcrit.deck import Point
+from asqcrit.kit import CORNERS, corner as corner_of
 from asqcrit.liberty import characterise as ch
-from asqcrit.liberty.cells import EXTRACTED, CellError, LibCell, lib_cell
+from asqcrit.liberty.cells import CELLS, EXTRACTED, LibCell, lib_cell
 from asqcrit.liberty.header import Header, HeaderError, _group_end, shipped_liberty, unit_value
 from asqcrit.liberty.write import library_name
 
@@ -29,6 +30,17 @@ class KitCompareError(RuntimeError):
 KIT_CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 PIN_FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance")
 NETLISTS    = ("plain", "extracted")
+KIT_CELLS   = EXTRACTED              # the six lpflow cells, which the kit has as well
+
+# A library states its corner within these
+VOLTS_MATCH   = 0.005
+DEGREES_MATCH = 0.5
+
+# What asqcrit kit-compare reads when given no --library or no --report
+LIBRARIES = ("build/lib/tt_025C_1v80", "build/lib_corners/ss_100C_1v60", "build/lib_corners/ff_n40C_1v95",
+             "build/lib_extracted/tt_025C_1v80")
+REPORTS   = ("build/signoff/lpflow/report.json", "build/signoff/lpflow_corners/report.json",
+             "build/signoff/lpflow_extracted/report.json")
 
 # signoff's bound of an arcs item: 5% of ngspice's value or 2 ps, the greater
 ARC_ERROR_SHARE = 0.05
@@ -93,7 +105,7 @@ def _check_corner(library, corner_name: str, what: str) -> None:
     c = corner_of(corner_name)
     volts = _number(library, "nom_voltage", what)
     temp = _number(library, "nom_temperature", what)
-    if abs(volts - c.vdd) > 0.005 or abs(temp - c.temp) > 0.5:
+    if abs(volts - c.vdd) > VOLTS_MATCH or abs(temp - c.temp) > DEGREES_MATCH:
         raise KitCompareError(f"{what} states {volts:g} V and {temp:g} C, not {corner_name}")
 
 
@@ -131,13 +143,21 @@ def cell_figures(group, cell: LibCell, watts: float, farads: float, what: str) -
     return CellFigures(leakage, pins)
 
 
-def written_figures(path: Path, corner_name: str, cells: list[LibCell]) -> tuple[dict[str, CellFigures], tuple[str, ...]]:
-    """The figures of the cells, and the names of the library's other cells."""
+@dataclass(frozen=True)
+class WrittenFigures:
+    cells:   dict[str, CellFigures]      # the kit's cells that the library holds
+    lacking: tuple[str, ...]             # the kit's cells that it does not hold
+    own:     tuple[str, ...]             # asqcrit's own cells, which the kit has not
+
+
+def written_figures(path: Path, corner_name: str) -> WrittenFigures:
+    """The figures of every kit cell that a written library holds. A library
+    that holds none of them, or a cell that asqcrit does not know, fails."""
     path = Path(path)
-    if not path.is_file():
-        raise KitCompareError(f"written library {path} is missing")
-    library = _parse(path.read_text(), f"written library {path}")
     what = f"written library {path}"
+    if not path.is_file():
+        raise KitCompareError(f"{what} is missing")
+    library = _parse(path.read_text(), what)
     _check_corner(library, corner_name, what)
     watts, farads = _scales(library, what)
     groups = {}
@@ -145,13 +165,15 @@ def written_figures(path: Path, corner_name: str, cells: list[LibCell]) -> tuple
         name = _text(group.args[0])
         if name in groups:
             raise KitCompareError(f"{what} holds cell {name} twice")
+        if name not in CELLS:
+            raise KitCompareError(f"{what} holds cell {name}, which asqcrit does not know")
         groups[name] = group
-    found = {}
-    for cell in cells:
-        if cell.name not in groups:
-            raise KitCompareError(f"{what} holds no cell {cell.name}")
-        found[cell.name] = cell_figures(groups[cell.name], cell, watts, farads, what)
-    return found, tuple(sorted(set(groups) - set(found)))
+    held = [name for name in KIT_CELLS if name in groups]
+    if not held:
+        raise KitCompareError(f"{what} holds none of the kit's cells {', '.join(map(short_name, KIT_CELLS))}")
+    return WrittenFigures({name: cell_figures(groups[name], lib_cell(name), watts, farads, what) for name in held},
+                          tuple(name for name in KIT_CELLS if name not in groups),
+                          tuple(name for name in groups if name not in KIT_CELLS))
 
 
 def kit_figures(path: Path, corner_name: str, cells: list[LibCell]) -> dict[str, CellFigures]:
@@ -184,6 +206,39 @@ def kit_figures(path: Path, corner_name: str, cells: list[LibCell]) -> dict[str,
 
 
 # -----------------------------------------------------------------------------
+# Written libraries
+# -----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class WrittenLibrary:
+    corner:   str
+    netlists: str
+    path:     Path
+
+
+def written_path(libraries: Path, corner_name: str, netlists: str) -> Path:
+    return Path(libraries) / corner_name / f"{library_name(corner_of(corner_name), netlists)}.lib"
+
+
+def find_library(folder: Path) -> WrittenLibrary:
+    """The library in a corner folder, as build/lib/tt_025C_1v80. The folder's
+    name gives the corner and the library's file name whether it was written
+    from plain or from extracted netlists."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise KitCompareError(f"corner folder {folder} of a written library is missing")
+    if folder.name not in CORNERS:
+        raise KitCompareError(f"{folder} is not a corner folder: {folder.name} is no corner of "
+                              f"{', '.join(CORNERS)}")
+    found = [WrittenLibrary(folder.name, netlists, written_path(folder.parent, folder.name, netlists))
+             for netlists in NETLISTS]
+    held = [library for library in found if library.path.is_file()]
+    if len(held) != 1:
+        names = " and ".join(library.path.name for library in found)
+        raise KitCompareError(f"{folder} holds {'both' if held else 'neither'} of {names}, and must hold one")
+    return held[0]
+
+
+# -----------------------------------------------------------------------------
 # Comparison
 # -----------------------------------------------------------------------------
 @dataclass(frozen=True)
@@ -210,9 +265,10 @@ class CellComparison:
 class LibraryComparison:
     netlists: str
     corner:   str
-    ours:     Path | None
-    kit:      Path | None                  # None where the kit ships no Liberty
+    ours:     str                          # the written library as the report names it
+    kit:      str | None                   # the kit's Liberty below PDK_ROOT; None where it ships none
     cells:    tuple[CellComparison, ...]
+    lacking:  tuple[str, ...]              # the kit's cells that ours does not hold
     own:      tuple[str, ...]              # cells of ours that the kit has not
 
 
@@ -231,35 +287,35 @@ def compare_cells(ours: dict[str, CellFigures], kit: dict[str, CellFigures]) -> 
     return tuple(found)
 
 
-def written_path(libraries: Path, corner_name: str, netlists: str) -> Path:
-    return Path(libraries) / corner_name / f"{library_name(corner_of(corner_name), netlists)}.lib"
-
-
-def compare_library(libraries: Path, corner_name: str, netlists: str,
-                    pdk_root: str | None = None) -> LibraryComparison:
-    """The written library of one corner against the kit's, for every kit cell
-    that asqcrit characterises."""
-    if netlists not in NETLISTS:
-        raise KitCompareError(f"netlists {netlists!r} are neither plain nor extracted")
-    corner_of(corner_name)
-    if corner_name not in KIT_CORNERS:
-        return LibraryComparison(netlists, corner_name, None, None, (), ())
-    ours_path = written_path(libraries, corner_name, netlists)
+def compare_library(folder: Path, shown: str | None = None, pdk_root: str | None = None) -> LibraryComparison:
+    """The written library in one corner folder against the kit's Liberty of
+    that corner, for every kit cell that it holds. shown names the folder in
+    the report (default: its path)."""
+    library = find_library(folder)
+    shown = f"{shown or folder}/{library.path.name}"
+    ours = written_figures(library.path, library.corner)
+    if library.corner not in KIT_CORNERS:
+        return LibraryComparison(library.netlists, library.corner, shown, None, (), ours.lacking, ours.own)
     try:
-        kit_path = shipped_liberty(corner_name, pdk_root)
+        kit_path = shipped_liberty(library.corner, pdk_root)
     except HeaderError as exc:
         raise KitCompareError(str(exc)) from None
     if not kit_path.is_file():
-        raise KitCompareError(f"the kit's Liberty {kit_path} is missing, and the kit ships one at {corner_name}")
-    cells = [lib_cell(name) for name in EXTRACTED]
-    ours, own = written_figures(ours_path, corner_name, cells)
-    for name in own:
-        try:
-            lib_cell(name)
-        except CellError:
-            raise KitCompareError(f"{ours_path} holds cell {name}, which asqcrit does not know") from None
-    kit = kit_figures(kit_path, corner_name, cells)
-    return LibraryComparison(netlists, corner_name, ours_path, kit_path, compare_cells(ours, kit), own)
+        raise KitCompareError(f"the kit's Liberty {kit_path} is missing, and the kit ships one at {library.corner}")
+    kit = kit_figures(kit_path, library.corner, [lib_cell(name) for name in ours.cells])
+    return LibraryComparison(library.netlists, library.corner, shown, Path(*kit_path.parts[-5:]).as_posix(),
+                             compare_cells(ours.cells, kit), ours.lacking, ours.own)
+
+
+def check_distinct(libraries: list[LibraryComparison]) -> None:
+    """Each corner and kind once, since one signoff report judges each."""
+    seen = {}
+    for found in libraries:
+        key = (found.corner, found.netlists)
+        if key in seen:
+            raise KitCompareError(f"{seen[key]} and {found.ours} are both {found.netlists} libraries at "
+                                  f"{found.corner}; give one")
+        seen[key] = found.ours
 
 
 # -----------------------------------------------------------------------------
@@ -272,6 +328,9 @@ def compare_library(libraries: Path, corner_name: str, netlists: str,
 # tables, and its item CORNER/KIND gives the bound as "(at most N)". An arcs
 # item CELL/CORNER/delay|slew/ARC/EDGE[/between] holds "table_ps" and
 # "ngspice_ps", ngspice's least and greatest value.
+MEDIAN_FIGURE = re.compile(r"kit_median_error_(?P<corner>\w+?)_(?P<kind>plain|extracted)_pct")
+
+
 @dataclass(frozen=True)
 class ArcItem:
     name:       str
@@ -287,7 +346,7 @@ class ArcItem:
 
 @dataclass(frozen=True)
 class SignoffCorner:
-    report:     Path
+    report:     str
     corner:     str
     kind:       str
     verdict:    str
@@ -328,6 +387,28 @@ def _finite(value, what: str) -> float:
     return float(value)
 
 
+def judged(report: dict, where: str) -> set[tuple[str, str]]:
+    """The corners and kinds of library that a report's reference check judges."""
+    figures = _section(report, ("checks", "reference", "figures"), dict, where)
+    return {(m["corner"], m["kind"]) for name in figures if (m := MEDIAN_FIGURE.fullmatch(name))}
+
+
+def judging_report(reports: list[tuple[str, dict]], corner_name: str, kind: str) -> tuple[str, dict]:
+    """The one report of (name, report) that judges the kind of library at the
+    corner. None, or more than one, fails."""
+    found = [(name, report) for name, report in reports
+             if (corner_name, kind) in judged(report, f"signoff report {name}")]
+    if not found:
+        given = ", ".join(name for name, _ in reports) or "none"
+        raise KitCompareError(f"no signoff report given judges the {kind} library at {corner_name}, and exactly "
+                              f"one must (given: {given})")
+    if len(found) > 1:
+        names = " and ".join(name for name, _ in found)
+        raise KitCompareError(f"signoff reports {names} all judge the {kind} library at {corner_name}, and exactly "
+                              f"one must")
+    return found[0]
+
+
 def arc_items(report: dict, corner_name: str, where: str) -> list[ArcItem]:
     """The arcs items of one corner that hold a table value and ngspice's."""
     found = []
@@ -352,9 +433,10 @@ def worst_item(items: list[ArcItem]) -> ArcItem:
     return max(items, key=lambda item: item.ratio)
 
 
-def signoff_corner(report: dict, corner_name: str, kind: str, path: Path) -> SignoffCorner:
-    """The reference median and the worst arcs item of one corner."""
-    where = f"signoff report {path}"
+def signoff_corner(report: dict, corner_name: str, kind: str, name: str) -> SignoffCorner:
+    """The reference median and the worst arcs item of one corner; name is the
+    report's as the comparison names it."""
+    where = f"signoff report {name}"
     verdict = _section(report, ("verdict",), str, where)
     figure = f"kit_median_error_{corner_name}_{kind}_pct"
     figures = _section(report, ("checks", "reference", "figures"), dict, where)
@@ -371,11 +453,28 @@ def signoff_corner(report: dict, corner_name: str, kind: str, path: Path) -> Sig
     entries = re.search(r"the median of (\d+) entries", text)
     if not bound or not entries:
         raise KitCompareError(f"{where}: reference item {corner_name}/{kind} gives no bound or entry count: {text!r}")
+    try:
+        bound_pct = float(bound.group(1))
+    except ValueError:
+        raise KitCompareError(f"{where}: reference item {corner_name}/{kind} gives the bound "
+                              f"{bound.group(1)!r}") from None
     items = arc_items(report, corner_name, where)
     if not items:
         raise KitCompareError(f"{where} holds no arcs item with table_ps at {corner_name}")
-    return SignoffCorner(Path(path), corner_name, kind, verdict, median, float(bound.group(1)),
-                         int(entries.group(1)), len(items), worst_item(items))
+    return SignoffCorner(name, corner_name, kind, verdict, median, bound_pct, int(entries.group(1)), len(items),
+                         worst_item(items))
+
+
+def signoff_corners(libraries: list[LibraryComparison], reports: list[tuple[str, dict]]) -> list[SignoffCorner]:
+    """signoff's figures for every library compared with the kit's, each from
+    the one report that judges its corner and kind."""
+    found = []
+    for library in libraries:
+        if library.kit is None:
+            continue
+        name, report = judging_report(reports, library.corner, library.netlists)
+        found.append(signoff_corner(report, library.corner, library.netlists, name))
+    return found
 
 
 # -----------------------------------------------------------------------------
@@ -389,58 +488,81 @@ class ArcDelays:
     fall:   float       # s, cell_fall
 
 
-def model_set_point(setup, header: Header):
-    """The one call of the characteriser's arc run."""
+def model_set_points(setup, header: Header) -> tuple[Point, Point]:
+    """The characteriser's two runs of the arc: the input rising, then falling,
+    each from its own operating point."""
     cell = lib_cell(ARC_CELL)
     (side,) = cell.side_states(ARC_PIN)
     circuit = ch.arc_circuit(setup, header, cell, ARC_PIN, side)
-    return ch.arc_point(circuit, header, setup.corner, cell, ARC_PIN, ARC_SLEW, ARC_LOAD, ARC_SETTLE, ch.MIN_STEP)
+    return ch.arc_points(circuit, header, setup.corner, cell, ARC_PIN, ARC_SLEW, ARC_LOAD, ARC_SETTLE, ch.MIN_STEP)
 
 
-def arc_delays(figures: dict, corner_name: str, models: str) -> ArcDelays:
-    edges = {}
-    for window in ("first", "second"):
-        if window not in figures:
-            raise KitCompareError(f"{ARC_CELL} at {corner_name} ({models}): the run has no {window} window")
-        edges[figures[window]["output"]] = figures[window]["delay"]
-    if set(edges) != {"rise", "fall"}:
-        raise KitCompareError(f"{ARC_CELL} at {corner_name} ({models}): the output edges are {sorted(edges)}")
-    return ArcDelays(corner_name, models, edges["rise"], edges["fall"])
+def arc_delays(rising: dict, falling: dict, corner_name: str, models: str) -> ArcDelays:
+    """cell_rise and cell_fall from the run whose input rises and the run whose
+    input falls. The two runs must give one output rise and one output fall."""
+    delays = {}
+    for edge, figures in (("rise", rising), ("fall", falling)):
+        where = f"{ARC_CELL} at {corner_name} ({models}), the run whose input should {edge}"
+        if not isinstance(figures, dict):
+            raise KitCompareError(f"{where} gave no figures")
+        for name in ("input", "output", "delay"):
+            if name not in figures:
+                raise KitCompareError(f"{where} has no {name}")
+        if figures["input"] != edge:
+            raise KitCompareError(f"{where} has the input edge {figures['input']!r}")
+        if figures["output"] not in ("rise", "fall"):
+            raise KitCompareError(f"{where} has the output edge {figures['output']!r}")
+        if figures["output"] in delays:
+            raise KitCompareError(f"{ARC_CELL} at {corner_name} ({models}): both runs give an output "
+                                  f"{figures['output']}, not one rise and one fall")
+        delays[figures["output"]] = _finite(figures["delay"], f"{where}: its delay")
+    return ArcDelays(corner_name, models, delays["rise"], delays["fall"])
 
 
 def measure_model_sets(runner, corners: list[str], header: Header, setup_of) -> list[ArcDelays]:
     """The arc at each corner under each model set; setup_of(corner, models)
     gives the set-up."""
-    points = {(name, models): model_set_point(setup_of(name, models), header) for name in corners for models in MODEL_SETS}
-    figures = runner.run(list(points.values()))
-    return [arc_delays(figures[point.key], name, models) for (name, models), point in points.items()]
+    points = {(name, models): model_set_points(setup_of(name, models), header)
+              for name in corners for models in MODEL_SETS}
+    figures = runner.run([point for pair in points.values() for point in pair])
+    return [arc_delays(figures[rising.key], figures[falling.key], name, models)
+            for (name, models), (rising, falling) in points.items()]
 
 
 # -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------
-def _short(name: str) -> str:
+def short_name(name: str) -> str:
     return name.removeprefix("sky130_fd_sc_hd__lpflow_")
 
 
+def _listed(names) -> str:
+    names = [short_name(n) for n in names]
+    return ", ".join(names[:-1]) + (" and " if len(names) > 1 else "") + names[-1]
+
+
 def library_lines(found: LibraryComparison) -> list[str]:
-    title = f"The {found.netlists} library at {found.corner}"
+    title = f"The {found.netlists} library at {found.corner} (`{found.ours}`)"
     if found.kit is None:
         return [f"{title}. The kit ships no Liberty at {found.corner}, so nothing is compared there.", ""]
-    lines = [f"{title} (`{found.ours}`) against `{found.kit}`. Leakage is given in pW and capacitance "
-             f"in fF, each converted by its own library's units, and the ratio is ours over the kit's.", "",
+    lines = [f"{title} against the kit's `{found.kit}`. Leakage is given in pW and capacitance in fF, each "
+             f"converted by its own library's units, and the ratio is ours over the kit's.", "",
              "| cell | figure | ours | kit | ratio |", "|---|---|---|---|---|"]
     for cell in found.cells:
         p = cell.leakage
-        lines.append(f"| {_short(cell.cell)} | cell_leakage_power | {p.ours * 1e12:.4g} | {p.kit * 1e12:.4g} | "
-                     f"{p.ratio:.3f} |")
+        lines.append(f"| {short_name(cell.cell)} | cell_leakage_power | {p.ours * 1e12:.4g} | "
+                     f"{p.kit * 1e12:.4g} | {p.ratio:.3f} |")
         for pin, pairs in cell.pins:
             for figure, p in zip(PIN_FIGURES, pairs):
-                lines.append(f"| {_short(cell.cell)} | {pin} {figure} | {p.ours * 1e15:.4g} | {p.kit * 1e15:.4g} | "
-                             f"{p.ratio:.3f} |")
+                lines.append(f"| {short_name(cell.cell)} | {pin} {figure} | {p.ours * 1e15:.4g} | "
+                             f"{p.kit * 1e15:.4g} | {p.ratio:.3f} |")
     lines.append("")
+    if found.lacking:
+        lines += [f"The library does not hold {_listed(found.lacking)}, so "
+                  f"{'they are' if len(found.lacking) > 1 else 'it is'} not compared.", ""]
     if found.own:
-        lines += [f"{', '.join(found.own)} has no cell in the kit and is not compared.", ""]
+        lines += [f"{_listed(found.own)} {'have' if len(found.own) > 1 else 'has'} no cell in the kit and "
+                  f"{'are' if len(found.own) > 1 else 'is'} not compared.", ""]
     return lines
 
 
@@ -448,20 +570,21 @@ def signoff_lines(found: list[SignoffCorner]) -> list[str]:
     lines = ["The reference median is signoff's median error of delays and slews against the kit's tables. "
              f"An arcs item's ratio is the table's distance from ngspice over the bound of "
              f"{ARC_ERROR_SHARE:.0%} or {ARC_ERROR_PS:g} ps, whichever is greater.", "",
-             "| report | verdict | corner | reference median (bound) | arcs items | worst arcs item | ratio | "
+             "| report | verdict | library | reference median (bound) | arcs items | worst arcs item | ratio | "
              "table (ps) | ngspice (ps) |", "|---|---|---|---|---|---|---|---|---|"]
     for s in found:
         w = s.worst
-        lines.append(f"| `{s.report}` | {s.verdict} | {s.corner} | {s.median_pct:.3g}% over {s.entries} entries "
-                     f"({s.bound_pct:g}%) | {s.items} | {w.name} ({w.status}) | {w.ratio:.2f} | "
+        lines.append(f"| `{s.report}` | {s.verdict} | {s.kind} at {s.corner} | {s.median_pct:.3g}% over "
+                     f"{s.entries} entries ({s.bound_pct:g}%) | {s.items} | {w.name} ({w.status}) | {w.ratio:.2f} | "
                      f"{w.table_ps:.4g} | {' to '.join(dict.fromkeys(f'{v:.4g}' for v in w.ngspice_ps))} |")
     return lines + [""]
 
 
 def model_set_lines(delays: list[ArcDelays]) -> list[str]:
-    lines = [f"{_short(ARC_CELL)} {ARC_PIN} to Y was run once at each corner and model set, at an input slew "
-             f"of {ARC_SLEW} ns and a load of {ARC_LOAD} pF, with the kit's netlist and the deck of the "
-             f"characteriser. The difference is that of the ngspice set from the combined set.", "",
+    lines = [f"{short_name(ARC_CELL)} {ARC_PIN} to Y was run at each corner and model set at an input slew of "
+             f"{ARC_SLEW} ns and a load of {ARC_LOAD} pF, with the kit's netlist and the characteriser's deck. "
+             f"Each input edge is a run of its own from its own operating point. The difference is that of the "
+             f"ngspice set from the combined set.", "",
              "| corner | model set | rise delay (ps) | fall delay (ps) | difference |", "|---|---|---|---|---|"]
     base = {d.corner: d for d in delays if d.models == "combined"}
     for d in delays:
@@ -484,7 +607,7 @@ def report_lines(libraries: list[LibraryComparison], signoff: list[SignoffCorner
     for found in libraries:
         lines += library_lines(found)
     lines += ["## 2 signoff", ""]
-    lines += signoff_lines(signoff) if signoff else ["No signoff report was read, since no corner compared "
-                                                     "has a kit Liberty.", ""]
+    lines += signoff_lines(signoff) if signoff else ["No library compared lies at a corner where the kit ships "
+                                                     "Liberty, so no signoff figure is given.", ""]
     lines += ["## 3 Model sets", ""] + model_set_lines(delays)
     return lines

@@ -49,7 +49,7 @@ Each of the two commands below does its own set-up on a fresh machine.
 | `make liberty` | characterises the six lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8, and the latch inputisolatch_1 with its setup, hold and pulse-width constraints) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst), then maps `tests/cases/asqcrit_path.v` to the library with Yosys and times it in OpenSTA (into `mapped/` beside the library); it fails when the mapping or OpenSTA fails or warns, when an arc left out of the file has no row `asqcrit:liberty:arc:CELL/PIN/CORNER` in `signoff/pending`, or such a row names an arc that was written (a latch constraint left out by its own check counts as an arc: `asqcrit:liberty:arc:inputisolatch_1/D.hold_rise/CORNER`) |
 | `make liberty-extracted` | runs `signoff extract signoff/lpflow_extracted.toml`, which writes the Magic extraction of each of the six lpflow cells to `build/extracted/CELL.spice`, and characterises exactly those files into `build/lib_extracted/tt_025C_1v80/asqcrit_lpflow_extracted__tt_025C_1v80.lib` (no stage, since it has no layout), with the same reports and mapping; it fails before the first simulation when a cell's file is missing or garbled, and on the pending list it reads the rows `asqcrit:liberty_extracted:arc:CELL/PIN/CORNER` |
 | `make ring` | writes the Liberty at the three tt corners, then at each runs the 31-stage ring of chain stages in ngspice (the mean of cycles 3 to 8, with the step checked against a quarter of it) and times it in OpenSTA from the written library (`sta/ring_period.tcl`), runs the chain benches over the CI capture list for the chain's stage delay and path limits, and writes `reports/ring.md` and its record `reports/ring.json` |
-| `.venv/bin/asqcrit kit-compare` | after `make liberty`, `make liberty-extracted` and both signoff runs, compares cell_leakage_power and each input pin's capacitances of both written libraries with the kit's Liberty of the same corner, reads each signoff report's reference median and worst arcs item, runs clkinvkapwr_8 A to Y under both of the kit's model sets (`libs.tech/combined` and `libs.tech/ngspice`), and writes `reports/kit_compare.md`, which holds the kit's values and is never committed (doc/liberty.rst, section 10) |
+| `.venv/bin/asqcrit kit-compare` | after `make liberty`, `make liberty-corners`, `make liberty-extracted` and the three signoff runs, compares cell_leakage_power and each input pin's capacitances of every lpflow cell that a written library holds with the kit's Liberty of the same corner, naming the lpflow cells that the library does not hold, takes each library's reference median and worst arcs item from the one signoff report that judges its corner and kind, runs clkinvkapwr_8 A to Y under both of the kit's model sets (`libs.tech/combined` and `libs.tech/ngspice`), one run for each input edge, and writes `reports/kit_compare.md`, which holds the kit's values and is never committed. `--library FOLDER` names a library's corner folder and `--report FILE` a signoff report, and each can be repeated (default: the corner folders `build/lib/tt_025C_1v80`, `build/lib_corners/ss_100C_1v60`, `build/lib_corners/ff_n40C_1v95` and `build/lib_extracted/tt_025C_1v80`, and `report.json` of `build/signoff/lpflow`, `lpflow_corners` and `lpflow_extracted`), and `--arc-corners` the corners of the model-set arc (doc/liberty.rst, section 10) |
 | `make chain` | runs the chain benches at the three tt corners over the whole capture list (12 charges and 28 check LETs for each model), measures the hold phase against its sizing rule and the decode error with the hold moved a quarter of a stage delay either way, and writes `reports/chain.md` |
 
 The main study writes the outputs below. The reports are small and committed; the lookup
