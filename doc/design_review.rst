@@ -22,7 +22,7 @@ CM, findings 33 to 39 of the second review, while the edges of the strike tables
 repaired, cases CN to CU while the latch joined the Liberty, and cases CV to CX while the
 library from extracted netlists was built, cases CY to DG while the ring and the rescale
 of the chain's width axis were built (CY to DB are findings 42 to 45 of the fifth review of
-the architecture), and cases DH to DQ while the library was built at the kit's three corners
+the architecture), and cases DH to DR while the library was built at the kit's three corners
 with leakage at gmin = 1e-15 S (DH to DJ are findings 40, 41 and 53 of the fifth review). A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
@@ -1240,3 +1240,13 @@ with leakage at gmin = 1e-15 S (DH to DJ are findings 40, 41 and 53 of the fifth
      - low
      - git runs in the project's root.
      - ``test_the_commit_is_read_in_the_project_root``
+   * - DR
+     - The check of a hold table at a quarter of the time step is decided where Q's excursion
+       crosses the 10% of VDD that the search judges by, and that excursion grows smoothly with
+       the time, so a change of hundredths of a percent decides it. At ff_n40C_1v95 the falling
+       hold of D (-142.1 ps at 0.5 and 0.5 ns) reads 10.01% at a quarter of the step.
+     - medium
+     - None yet: the table is left out of that corner's library and stands on
+       ``signoff/pending`` with its figures. The latch's constraints at ff_n40C_1v95 are left
+       to the release configuration, and CI does not characterise them.
+     - ``asqcrit liberty --corners`` at ff_n40C_1v95

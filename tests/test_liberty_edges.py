@@ -328,6 +328,22 @@ def test_the_fixed_point_is_checked_and_splits_its_cell_of_the_grid():
     assert arc.miss["slew"] == slew and arc.miss["load"] == load
 
 
+@pytest.mark.parametrize("rise_share, fall_share, worst", [(1.03, 1.06, "fall"), (1.06, 1.03, "rise")])
+def test_the_fixed_point_error_is_its_worst_entry_in_both_orders(rise_share, fall_share, worst):
+    arc, (slew, load) = _sleep_arc(None)
+    looked = 1e-10 + 1e-9 * slew + 1e-8 * load
+    first, second = arc.runs[(0, slew, load)]["first"], arc.runs[(0, slew, load)]["second"]
+    # the input rises in the first run, so the inverting arc's output falls there
+    first["delay"] = first["transition"] = looked * fall_share
+    second["delay"] = second["transition"] = looked * rise_share
+    (error,) = ch.fixed_errors(arc)
+    share = max(rise_share, fall_share)
+    assert error["edge"] == worst and (error["slew"], error["load"]) == (slew, load)
+    assert error["simulated"] == pytest.approx(looked * share, rel=1e-12)
+    assert error["table"] == pytest.approx(looked, rel=1e-9)
+    assert error["ratio"] == pytest.approx(abs(1 - share) / 0.05 / share, rel=1e-6)
+
+
 def test_a_fixed_point_outside_the_grid_fails():
     from asqcrit.liberty.grid import GridError, inside
     with pytest.raises(GridError, match="outside"):

@@ -518,6 +518,26 @@ def run_grid(runner, setup: Setup, header: Header, arcs: list[Arc], extra: dict 
         arc.runs[where] = both_edges(figures[first.key], figures[second.key])
 
 
+def point_error(arc: Arc, tables: dict, slew: float, load: float, e: str, q: str) -> dict:
+    """The table's bilinear lookup against the run at one point, as a share of
+    signoff's bound there (5% or 2 ps, the greater)."""
+    simulated = arc.pick(slew, load, e, q)[1]
+    looked = g.bilinear(arc.slews, arc.loads, tables[(e, q)], slew, load)
+    ratio = abs(looked - simulated) / max(0.05 * abs(simulated), 2e-12)
+    return {"ratio": ratio, "edge": e, "quantity": q, "slew": slew, "load": load,
+            "table": looked, "simulated": simulated}
+
+
+def fixed_errors(arc: Arc) -> list[dict]:
+    """The worst error of each fixed check point of the arc, on its last grid."""
+    tables = {(e, q): arc.table(e, q) for e in ("rise", "fall") for q in QUANTITIES}
+    found = []
+    for slew, load in FIXED_CHECKS.get((arc.cell.name, arc.pin), ()):
+        errors = [point_error(arc, tables, slew, load, e, q) for (e, q) in tables]
+        found.append(max(errors, key=lambda error: error["ratio"]))
+    return found
+
+
 def between_misses(arc: Arc) -> tuple[set[int], set[int], dict | None]:
     """Grid intervals to split, and the worst miss, from the runs at every
     cell's middle against the bilinear lookup of the slowest side's tables."""
@@ -526,13 +546,10 @@ def between_misses(arc: Arc) -> tuple[set[int], set[int], dict | None]:
     tables = {(e, q): arc.table(e, q) for e in ("rise", "fall") for q in QUANTITIES}
     for i, j, slew, load in arc.check_points():
         for (e, q), table in tables.items():
-            simulated = arc.pick(slew, load, e, q)[1]
-            looked = g.bilinear(arc.slews, arc.loads, table, slew, load)
-            bound = max(0.05 * abs(simulated), 2e-12)
-            ratio = abs(looked - simulated) / bound
-            if worst is None or ratio > worst["ratio"]:
-                worst = {"ratio": ratio, "edge": e, "quantity": q, "slew": slew, "load": load,
-                         "table": looked, "simulated": simulated}
+            error = point_error(arc, tables, slew, load, e, q)
+            looked, simulated = error["table"], error["simulated"]
+            if worst is None or error["ratio"] > worst["ratio"]:
+                worst = error
             if not g.within(looked, simulated, CHECK_SHARE, CHECK_FLOOR):
                 axes = g.bent_axes(arc.slews, arc.loads, table, i, j)
                 if "slew" in axes:

@@ -113,7 +113,7 @@ def report(results, corner_name: str, cpu: float, wall: float, points: int, hits
             arcs[a.pin] = {
                 "sense": a.sense(), "slews": list(a.slews), "loads": list(a.loads),
                 "added_slews": a.added["slews"], "added_loads": a.added["loads"],
-                "centres_checked": a.checked, "miss": a.miss,
+                "centres_checked": a.checked, "miss": a.miss, "fixed_checks": ch.fixed_errors(a),
             }
         cells[r.cell.name] = {"grid": r.grid_source, "max_capacitance": r.max_capacitance,
                               "capacitance_F": r.capacitance,
@@ -191,6 +191,13 @@ def report_text(record: dict, command: str, stamp: str, path: Path) -> str:
             lines.append(f"| {short} | {pin} | {arc['sense']} | {len(arc['slews'])} x {len(arc['loads'])} | "
                          f"{_n(sorted(arc['added_slews']))} | {_n(sorted(arc['added_loads']))} | "
                          f"{arc['centres_checked']} | {state} |")
+    for name, cell in record["cells"].items():
+        for pin, arc in cell["arcs"].items():
+            for f in arc["fixed_checks"]:
+                lines += ["", f"{name.removeprefix('sky130_fd_sc_hd__lpflow_')} {pin}: at the fixed check point "
+                          f"(slew {f['slew']:.6g} ns, load {f['load']:.6g} pF) the worst table entry is the "
+                          f"{f['edge']} {f['quantity']}, {f['table'] * 1e12:.2f} ps against {f['simulated'] * 1e12:.2f} "
+                          f"ps from ngspice, {f['ratio']:.2f} of signoff's bound."]
     lines += ["", "| cell | grid | last load (pF) | pin capacitance, rise / fall (fF) | leakage by state (pW) |",
               "|---|---|---|---|---|"]
     for name, cell in record["cells"].items():

@@ -47,6 +47,7 @@ Each of the two commands below does its own set-up on a fresh machine.
 | `make study` | runs the main study on the embedded default: all six cells at the three tt corners on a local process pool |
 | `make test` | passes the unit and simulation tests |
 | `make liberty` | characterises the six lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8, and the latch inputisolatch_1 with its setup, hold and pulse-width constraints) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst), then maps `tests/cases/asqcrit_path.v` to the library with Yosys and times it in OpenSTA (into `mapped/` beside the library); it fails when the mapping or OpenSTA fails or warns, when an arc left out of the file has no row `asqcrit:liberty:arc:CELL/PIN/CORNER` in `signoff/pending`, or such a row names an arc that was written (a latch constraint left out by its own check counts as an arc: `asqcrit:liberty:arc:inputisolatch_1/D.hold_rise/CORNER`) |
+| `make liberty-corners` | characterises clkinvkapwr_8 and isobufsrc_4 at ss_100C_1v60 and ff_n40C_1v95 into `build/lib_corners/CORNER/asqcrit_lpflow__CORNER.lib`, the corner sample that CI judges (architecture section 5.6); `.venv/bin/asqcrit liberty --corners` with no corner writes every cell at all five corners of architecture section 2.1 |
 | `make liberty-extracted` | runs `signoff extract signoff/lpflow_extracted.toml`, which writes the Magic extraction of each of the six lpflow cells to `build/extracted/CELL.spice`, and characterises exactly those files into `build/lib_extracted/tt_025C_1v80/asqcrit_lpflow_extracted__tt_025C_1v80.lib` (no stage, since it has no layout), with the same reports and mapping; it fails before the first simulation when a cell's file is missing or garbled, and on the pending list it reads the rows `asqcrit:liberty_extracted:arc:CELL/PIN/CORNER` |
 | `make ring` | writes the Liberty at the three tt corners, then at each runs the 31-stage ring of chain stages in ngspice (the mean of cycles 3 to 8, with the step checked against a quarter of it) and times it in OpenSTA from the written library (`sta/ring_period.tcl`), runs the chain benches over the CI capture list for the chain's stage delay and path limits, and writes `reports/ring.md` and its record `reports/ring.json` |
 | `.venv/bin/asqcrit kit-compare` | after `make liberty`, `make liberty-corners`, `make liberty-extracted` and the three signoff runs, compares cell_leakage_power and each input pin's capacitances of every lpflow cell that a written library holds with the kit's Liberty of the same corner, naming the lpflow cells that the library does not hold, takes each library's reference median and worst arcs item from the one signoff report that judges its corner and kind, runs clkinvkapwr_8 A to Y under both of the kit's model sets (`libs.tech/combined` and `libs.tech/ngspice`), one run for each input edge, and writes `reports/kit_compare.md`, which holds the kit's values and is never committed. `--library FOLDER` names a library's corner folder and `--report FILE` a signoff report, and each can be repeated (default: the corner folders `build/lib/tt_025C_1v80`, `build/lib_corners/ss_100C_1v60`, `build/lib_corners/ff_n40C_1v95` and `build/lib_extracted/tt_025C_1v80`, and `report.json` of `build/signoff/lpflow`, `lpflow_corners` and `lpflow_extracted`), and `--arc-corners` the corners of the model-set arc (doc/liberty.rst, section 10) |
@@ -204,8 +205,16 @@ The accuracy row `ring_period` bounds OpenSTA's period against ngspice's to 10%,
 `ring_step` bounds the ring's period of cycles 3 and 4 at its 1 ps step against a quarter of
 it to 0.1%. A fourth planted fault sums the rising trip alone, and `ring_period` must fail.
 The ring is judged at tt_025C_1v80 alone; `make ring` measures it at the other two tt corners.
-Other corners are written by `.venv/bin/asqcrit liberty --corners CORNER`, but only
-tt_025C_1v80 is judged.
+Every characterisation run and every signoff run of the Liberty uses gmin = 1e-15 S (the
+configurations' `[spice] options`), at which the devices and not the solver's conductance to
+ground carry the leakage.
+
+`signoff run signoff/lpflow_corners.toml` is the sign-off of clkinvkapwr_8 and isobufsrc_4 at
+ss_100C_1v60 and ff_n40C_1v95, run after `make liberty-corners`, with the same checks and the
+kit's median bound of 25% at each corner. The other four cells at those corners, the latch's
+constraints there, and the two tt corners at -40 C and 125 C are written by
+`.venv/bin/asqcrit liberty --corners` and stand on `signoff/pending` until the release
+configuration judges them.
 
 `signoff run signoff/lpflow_extracted.toml` is the sign-off of the library from extracted
 netlists, run after `make liberty-extracted`. signoff extracts the cells again in its own
@@ -217,9 +226,10 @@ netlists after the extracted files have passed their checks, and the reference c
 fail. The figures of both libraries side by side are in the Liberty datasheet, section 8.
 
 `.ci/run` installs what it uses, runs `make test`, runs `make liberty` and
-`signoff run signoff/lpflow.toml`, `make liberty-extracted` and
+`signoff run signoff/lpflow.toml`, `make liberty-corners` and
+`signoff run signoff/lpflow_corners.toml`, `make liberty-extracted` and
 `signoff run signoff/lpflow_extracted.toml`, then `signoff run signoff/set.toml`, prints
-`signoff/pending`, and fails when any of the three sign-offs fails or when an accuracy row (`width_playback`,
+`signoff/pending`, and fails when any of the four sign-offs fails or when an accuracy row (`width_playback`,
 `charge_playback`, `step_convergence`, `decode_error`, `mapped_path`, `ring_period`, `ring_step`, an arcs or reference item) stands on
 the pending list.
 
