@@ -424,10 +424,10 @@ against 4.0 core-minutes before.
 5 Figures
 =========
 
-The figures below come from ``make liberty`` pinned to two cores on 2026-12-24, on the tree
-of the change that added the latch, and from ``signoff run signoff/lpflow.toml`` on the
-library it wrote, which ended SIGNOFF PASS. The characterisation is deterministic: a later
-commit that changes no deck, measurement or grid rule gives the same tables.
+The figures below come from ``asqcrit liberty --corners tt_025C_1v80`` on commit 6b8e7c4,
+from a cold cache on four cores, and from ``signoff run signoff/lpflow.toml`` on the library
+that the same tree writes, which ended SIGNOFF PASS. The characterisation is deterministic:
+a later commit that changes no deck, measurement or grid rule gives the same tables.
 
 .. list-table::
    :header-rows: 1
@@ -435,28 +435,73 @@ commit that changes no deck, measurement or grid rule gives the same tables.
    * - figure
      - value
    * - median error of delays and slews against the kit's tables at tt_025C_1v80
-     - 12.4% (bound 25%; 11.9% before the latch joined); the kit's own tables are 14.1% off
-       fresh ngspice on the same netlists (architecture section 5.2)
+     - 12.4% over 3352 entries (bound 25%); inputisolatch_1 is furthest, at 15.4%. The kit's
+       own tables are 14.1% off fresh ngspice on the same netlists (architecture section 5.2)
    * - worst arc item over its bound (5% or 2 ps)
      - 0.48: isobufsrc_4, A to X, fall transition between points (0.2024 ns, 2.703 fF):
-       table 23.91 ps, ngspice 22.95 ps; the latch's worst is 0.45 (section 4)
+       table 23.91 ps, ngspice 22.95 ps
    * - worst arc item at a grid point
-     - 1.39% (0.28 of the bound): isobufsrc_4, SLEEP to X, rise transition
+     - 0.58% (0.12 of the bound): clkinvkapwr_8, A to Y, fall transition (0.2823 ns,
+       45.14 fF). Before each edge ran from its own operating point it was 1.39% (0.28), on
+       isobufsrc_4's rising X after SLEEP falls (design review, case DI)
+   * - fixed check point of isobufsrc_4 SLEEP (0.03451 ns, 0.0007612 pF)
+     - 0.27 of the bound at its worst entry, the fall delay (table 20.29 ps, ngspice
+       20.82 ps)
    * - arc items
-     - 142 of 142 passed (48 between grid points), with the latch's setups, holds, pulse
+     - 151 of 151 passed (48 between grid points), with the latch's setups, holds, pulse
        width, capacitances, leakage and energy
    * - runs
-     - 2487 transient and operating-point runs, 7.7 core-minutes, 250 s on two cores
+     - 4429 transient and operating-point runs (two for each point of an arc, one for each
+       edge), 9.0 core-minutes
    * - planted faults
      - isobufsrc_4's restoring PMOS at twice its length: caught by arcs (A to X rise at
-       0.65 ns, 31.9 fF: table 499.4 ps, ngspice 309.8 ps); the latch's hold tables under
+       0.65 ns, 31.88 fF: table 499.4 ps, ngspice 309.8 ps); the latch's hold tables under
        each other's edge of D, written from the cache: caught by arcs (hold of a rising D at
-       0.5 and 0.01 ns: the table gives -41.99 ps, and the cell still fails at -35.74 ps)
+       0.5 and 0.01 ns: the table gives -42.24 ps, and the cell still fails at -35.93 ps)
 
-The grids with the points added, the pin capacitances and the leakage of every state are in
-``reports/liberty_tt_025C_1v80.md``. signoff's notes of the run: the stage has no kit table
-to be compared with, the EN and EN_B capacitances are not simulated by signoff, and
-capacitance, leakage and energy are compared only roughly (a factor of 1.35).
+Energies below zero stand in the tables below, each written because the supplies took back
+more charge than they gave over its window (section 3). Every quiet input edge that rises
+returns charge, since the input's own edge couples into the cell's nodes and no output moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - table
+     - entries below zero
+     - least (fJ)
+   * - inputiso1p_1
+     - rise_power of A when SLEEP, and of SLEEP when A
+     - 7 of 7 each
+     - -0.517 and -1.355
+   * - inputiso0n_1
+     - rise_power of A when !SLEEP_B, and of SLEEP_B when !A
+     - 7 of 7 each
+     - -1.416 and -1.389
+   * - isobufsrc_1
+     - fall_power of X related to SLEEP; rise_power of SLEEP when !A
+     - 94 of 100; 7 of 7
+     - -0.927; -3.216
+   * - isobufsrc_4
+     - fall_power of X related to SLEEP; rise_power of SLEEP when !A
+     - 128 of 143; 7 of 7
+     - -3.765; -12.865
+   * - clkinvkapwr_8
+     - fall_power of Y related to A
+     - 168 of 168
+     - -26.977 (at 0.0878 ns and 0.0005 pF)
+   * - inputisolatch_1
+     - rise_power of D when !SLEEP_B
+     - 7 of 7
+     - -2.078
+
+The grids with the points added, the pin capacitances, the leakage of every state and every
+table below zero are in ``reports/liberty_tt_025C_1v80.md``. signoff's notes of the run:
+the stage has no kit table to be compared with, the EN and EN_B capacitances and the
+latch's SLEEP_B energy are not simulated by signoff ("no allowed input sequence shows
+them"), and capacitance, leakage and energy are compared only roughly (a factor of 1.35).
+``tests/test_latch_power.py`` compares the latch's closing edge and D's quiet edges with
+ngspice's own integral at a quarter of the time step, within 5%.
 
 6 Mapped design and its path
 ============================
@@ -510,8 +555,8 @@ and the slowest is kept. The delay runs from the input's 50% crossing to the out
 crossing. The spec row ``mapped_path`` of ``signoff/lpflow.toml`` bounds OpenSTA's error
 against ngspice at the worse of the two edges to 10%.
 
-The figures below come from ``signoff run signoff/lpflow.toml`` on 2026-12-24, after
-``make liberty`` wrote the library of tt_025C_1v80 (1663 runs), which ended SIGNOFF PASS.
+The figures below come from ``signoff run signoff/lpflow.toml`` on the library of section 5,
+which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -528,15 +573,18 @@ The figures below come from ``signoff run signoff/lpflow.toml`` on 2026-12-24, a
      - 2.7%
    * - fall
      - _6_ (SLEEP to X), _8_, _9_, _10_
-     - 495.4
+     - 498.3
      - 480.1
-     - 3.2%
+     - 3.8%
 
-The side state of both runs is a = 0, c = 1, d = 0, e = 0. The row's figure is 3.17% at the
-fall of b (bound 10%). The mapping and the OpenSTA read take about 1 s a library, and the
+The side state of both runs is a = 0, c = 1, d = 0, e = 0. The row's figure is 3.80% at the
+fall of b (bound 10%), against 3.17% before each edge of the library's arcs ran from its own
+operating point. The mapping and the OpenSTA read take about 1 s a library, and the
 bench about 4 s. A planted fault hands OpenSTA the load in fF where its commands take pF;
-the row fails with it (3652%). The mapped path is judged at tt_025C_1v80 alone, because CI
-characterises no other corner.
+the row fails with it (3652%). The mapped path is judged at tt_025C_1v80 alone, because the
+corner sample of CI holds clkinvkapwr_8 and isobufsrc_4, which the mapped design does not
+use alone. At ff_n40C_1v95, ``asqcrit liberty --corners`` times the same path at 305.2 ps
+from the rise of b and 358.4 ps from its fall, with no run in ngspice.
 
 7 Kit tables and corners
 ========================
@@ -544,9 +592,165 @@ characterises no other corner.
 The kit ships sky130_fd_sc_hd tables at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 among
 the project's corners, and none at tt_n40C_1v80 or tt_125C_1v80, so the reference check
 judges those three corners only and has nothing to compare at the other two. The stage has
-no kit table at any corner. ``asqcrit liberty --corners CORNER`` writes any corner of
-architecture section 2.1 with the tt header and the kit's grids; only tt_025C_1v80 is judged
-in CI, for both libraries, and the other corners stand on ``signoff/pending``.
+no kit table at any corner. ``asqcrit liberty --corners`` with no corner writes every cell
+at all five corners of architecture section 2.1, with the tt header and the kit's grids, and
+``make liberty-corners`` writes the corner sample that CI judges: clkinvkapwr_8 and
+isobufsrc_4 at ss_100C_1v60 and ff_n40C_1v95 (``signoff/lpflow_corners.toml``). The other
+cells at those corners, the latch's constraints there and the two tt corners without kit
+tables stand on ``signoff/pending`` until the release configuration judges them.
+
+At ff_n40C_1v95 a pulse of SLEEP_B of zero width between its 50% crossings, on 1.5 ns
+edges, already lets the latch take D, for both data levels, so the pulse width at that slew
+is written as zero (section 3). The falling hold of D at ff_n40C_1v95 is left out of that
+corner's library by its own check (design review, case DR).
+
+The runs of every corner are given below, from ``asqcrit liberty --corners`` on commit
+6b8e7c4 on four cores (tt_025C_1v80 partly from the cache of an earlier run, whose count it
+does not include), and the kit's figures from ``signoff run signoff/lpflow.toml`` and
+``signoff run signoff/lpflow_corners.toml`` on the libraries that the same tree writes,
+which both ended SIGNOFF PASS. An arc item's ratio is the table's distance from ngspice over
+the bound of 5% or 2 ps, whichever is greater.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - runs, all cells
+     - cells judged by signoff
+     - median against the kit (bound 25%)
+     - worst arc item over its bound
+   * - tt_025C_1v80
+     - 4429, 9.0 core-minutes
+     - all six and the stage
+     - 12.4% over 3352 entries
+     - 0.48, isobufsrc_4 A to X fall transition between points
+   * - ss_100C_1v60
+     - 3819, 7.5 core-minutes
+     - clkinvkapwr_8, isobufsrc_4 (1186 runs)
+     - 21.6% over 1120 entries; isobufsrc_4 is furthest, at 22.3%
+     - 0.41, isobufsrc_4 A to X fall delay between points (table 689.6 ps, ngspice
+       704.1 ps)
+   * - ff_n40C_1v95
+     - 5941, 9.6 core-minutes
+     - clkinvkapwr_8, isobufsrc_4 (1910 runs)
+     - 8.03% over 1680 entries; clkinvkapwr_8 is furthest, at 8.91%
+     - 0.42, isobufsrc_4 A to X fall transition between points (table 161.0 ps, ngspice
+       157.8 ps)
+   * - tt_n40C_1v80
+     - 4189, 7.6 core-minutes
+     - none
+     - no kit table
+     - not judged
+   * - tt_125C_1v80
+     - 4117, 7.4 core-minutes
+     - none
+     - no kit table
+     - not judged
+
+``asqcrit kit-compare`` (section 10) sets cell_leakage_power and each input pin's
+capacitances beside the kit's Liberty of the same corner. The ratios below, ours over the
+kit's, come from its run on commit 6b8e7c4 on the libraries of this section and of
+section 8. The kit's values stay in the uncommitted report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - leakage, plain, tt_025C_1v80
+     - leakage, extracted, tt_025C_1v80
+     - leakage, ss_100C_1v60
+     - leakage, ff_n40C_1v95
+     - pin capacitances, tt_025C_1v80
+   * - inputiso1p_1
+     - 1.609
+     - 1.584
+     - not in the sample
+     - not in the sample
+     - 0.697 to 0.793
+   * - inputiso0n_1
+     - 1.574
+     - 1.554
+     - not in the sample
+     - not in the sample
+     - 0.687 to 0.761
+   * - isobufsrc_1
+     - 1.649
+     - 1.628
+     - not in the sample
+     - not in the sample
+     - 0.706 to 0.896
+   * - isobufsrc_4
+     - 1.042
+     - 1.022
+     - 0.002
+     - 1.502
+     - 0.831 to 0.987
+   * - clkinvkapwr_8
+     - 2.419
+     - 2.393
+     - 0.001
+     - 1.506
+     - 0.833 to 0.943
+   * - inputisolatch_1
+     - 1.126
+     - 1.105
+     - not in the sample
+     - not in the sample
+     - 0.713 to 0.806
+
+At ngspice's default gmin of 1e-12 S the same cells read 4.4 to 7.1 times the kit's
+leakage (design review, case DH). At ss_100C_1v60 the kit's leakage is about a thousand
+times ours (7.94 nW for isobufsrc_4 against 14.24 pW), while signoff's own runs at that
+corner, at the same gmin, read isobufsrc_4's states at 3.77 to 37.31 pW and pass ours. The
+kit's figure at that corner does not follow from these models at this gmin, and nothing here
+explains it. The pin capacitances of the corner sample lie at 0.81 to 0.95 of the kit's at
+ss_100C_1v60 and 0.84 to 1.00 at ff_n40C_1v95.
+
+signoff's leakage items on the latch, the one cell whose two states differ by the level that
+it stores, are given below from ``signoff run`` on the library of section 5 with
+``gmin=1e-15`` (``signoff/lpflow.toml``) and from the same configuration without its
+``[spice] options``, so at ngspice's default of 1e-12 S. The written figures are 7.336 and
+8.318 pW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - ngspice at 1e-12 S (pW)
+     - ngspice at 1e-15 S (pW)
+   * - D, SLEEP_B, Q (open, Q = 1)
+     - 31.39
+     - 7.336
+   * - D, !SLEEP_B, !Q (closed, holding 0 with D = 1)
+     - 32.74
+     - 8.318
+
+One arc was run by ``asqcrit kit-compare`` under both of the kit's model sets: clkinvkapwr_8
+A to Y at 0.0531329 ns and 0.0039923 pF, each edge a run of its own. The characteriser and
+signoff load ``libs.tech/combined``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - combined, rise / fall (ps)
+     - ngspice, rise / fall (ps)
+     - difference
+   * - tt_025C_1v80
+     - 29.63 / 25.09
+     - 29.06 / 24.61
+     - -1.9% / -1.9%
+   * - ss_100C_1v60
+     - 37.86 / 38.56
+     - 40.17 / 41.98
+     - +6.1% / +8.9%
+   * - ff_n40C_1v95
+     - 23.80 / 15.63
+     - 22.22 / 13.19
+     - -6.6% / -15.6%
+
+The two model sets agree within 2% at tt_025C_1v80 and differ by up to 15.6% at the fast
+corner, more than the arcs bound of 5%, so a library is only as good as its model set there.
 
 8 Extracted netlists
 ====================
