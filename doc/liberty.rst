@@ -424,7 +424,7 @@ against 4.0 core-minutes before.
 5 Figures
 =========
 
-The figures below come from ``asqcrit liberty --corners tt_025C_1v80`` on commit 6b8e7c4,
+The figures below come from ``asqcrit liberty --corners tt_025C_1v80`` on commit 6c45fb0,
 from a cold cache on four cores, and from ``signoff run signoff/lpflow.toml`` on the library
 that the same tree writes, which ended SIGNOFF PASS. The characterisation is deterministic:
 a later commit that changes no deck, measurement or grid rule gives the same tables.
@@ -452,7 +452,7 @@ a later commit that changes no deck, measurement or grid rule gives the same tab
        width, capacitances, leakage and energy
    * - runs
      - 4429 transient and operating-point runs (two for each point of an arc, one for each
-       edge), 9.0 core-minutes
+       edge), 9.2 core-minutes, 183 s on four cores
    * - planted faults
      - isobufsrc_4's restoring PMOS at twice its length: caught by arcs (A to X rise at
        0.65 ns, 31.88 fF: table 499.4 ps, ngspice 309.8 ps); the latch's hold tables under
@@ -604,9 +604,10 @@ edges, already lets the latch take D, for both data levels, so the pulse width a
 is written as zero (section 3). The falling hold of D at ff_n40C_1v95 is left out of that
 corner's library by its own check (design review, case DR).
 
-The runs of every corner are given below, from ``asqcrit liberty --corners`` on commit
-6b8e7c4 on four cores (tt_025C_1v80 partly from the cache of an earlier run, whose count it
-does not include), and the kit's figures from ``signoff run signoff/lpflow.toml`` and
+The runs of every corner are given below, from ``asqcrit liberty --corners`` on four cores on
+the tree of commit 124366d, whose decks, grids and measurement 6c45fb0 keeps (tt_025C_1v80
+from the cold-cache run of section 5), and the kit's
+figures from ``signoff run signoff/lpflow.toml`` and
 ``signoff run signoff/lpflow_corners.toml`` on the libraries that the same tree writes,
 which both ended SIGNOFF PASS. An arc item's ratio is the table's distance from ngspice over
 the bound of 5% or 2 ps, whichever is greater.
@@ -620,7 +621,7 @@ the bound of 5% or 2 ps, whichever is greater.
      - median against the kit (bound 25%)
      - worst arc item over its bound
    * - tt_025C_1v80
-     - 4429, 9.0 core-minutes
+     - 4429, 9.2 core-minutes
      - all six and the stage
      - 12.4% over 3352 entries
      - 0.48, isobufsrc_4 A to X fall transition between points
@@ -785,11 +786,11 @@ capacitor, so that a plain netlist cannot stand in for an extraction. The spec r
 files have passed their checks, and the reference check of the extracted library must fail
 with it.
 
-The figures below come from ``make liberty`` and ``make liberty-extracted`` on six cores on
-2026-12-24 (the extracted library from a cold cache), on the tree of the change that added
-this library, and from ``signoff run signoff/lpflow.toml`` and ``signoff run
-signoff/lpflow_extracted.toml`` on the two libraries, which both ended SIGNOFF PASS. The
-kit's own floor is the error of the kit's tables against fresh ngspice on the same netlists
+The figures below come from ``asqcrit liberty --corners tt_025C_1v80`` with and without
+``--extracted build/extracted`` on commit 6c45fb0, each from a cold cache on four cores, and
+from ``signoff run signoff/lpflow.toml`` and ``signoff run signoff/lpflow_extracted.toml`` on
+the two libraries that the same tree writes, which both ended SIGNOFF PASS. The kit's own
+floor is the error of the kit's tables against fresh ngspice on the same netlists
 (architecture section 5.2). An arc item's error is the difference of table and ngspice over
 the bound of 5% or 2 ps, whichever is greater.
 
@@ -801,56 +802,58 @@ the bound of 5% or 2 ps, whichever is greater.
      - extracted netlists
    * - median error of delays and slews against the kit's tables at tt_025C_1v80
      - 12.4% over 3352 entries (bound 25%)
-     - 5.98% over 2908 entries (bound 10%)
+     - 6.03% over 2908 entries (bound 10%)
    * - the kit's own floor on the same netlists
      - 14.1%
      - 7.0%
    * - cell furthest from the kit's tables
-     - inputisolatch_1, 15.6%
-     - isobufsrc_1, 7.9%
+     - inputisolatch_1, 15.4%
+     - inputiso1p_1, 7.85%
    * - worst arc item over its bound
      - 0.48: isobufsrc_4, A to X, fall transition between points (0.2024 ns, 2.703 fF):
        table 23.91 ps, ngspice 22.95 ps
-     - 0.77: isobufsrc_4, SLEEP to X, rise delay between points (0.3744 ns, 7.637 fF):
-       table 206.5 ps, ngspice 214.8 ps
+     - 0.58: clkinvkapwr_8, A to Y, fall delay between points (1.288 ns, 170 fF): table
+       424.2 ps, ngspice 436.9 ps
    * - worst arc item at a grid point
-     - 1.39% (0.28): isobufsrc_4, SLEEP to X, rise transition
-     - 2.40% (0.48): isobufsrc_4, SLEEP to X, rise transition
+     - 0.58% (0.12): clkinvkapwr_8, A to Y, fall transition
+     - 0.59% (0.12): inputiso0n_1, SLEEP_B to X, fall transition
+   * - fixed check point of isobufsrc_4 SLEEP (0.03451 ns, 0.0007612 pF)
+     - 0.27: fall delay, table 20.29 ps, ngspice 20.82 ps
+     - 0.32: fall delay, table 24.07 ps, ngspice 24.72 ps
    * - arc items passed
-     - 142 of 142 (48 between grid points)
-     - 129 of 129 (44 between grid points)
+     - 151 of 151 (48 between grid points)
+     - 138 of 138 (44 between grid points)
    * - mapped path, OpenSTA against ngspice at the rise and the fall of b
-     - 411.3 / 422.6 ps and 495.4 / 480.1 ps, 3.17%
-     - 558.2 / 565.7 ps and 681.1 / 659.9 ps, 3.22%
+     - 411.3 / 422.6 ps and 498.3 / 480.1 ps, 3.80%
+     - 558.2 / 565.7 ps and 685.2 / 659.9 ps, 3.84%
    * - runs
-     - 2487, 7.9 core-minutes, 116 s
-     - 2063, 7.5 core-minutes, 114 s
+     - 4429, 9.2 core-minutes, 183 s
+     - 3584, 8.6 core-minutes, 189 s
    * - planted fault
      - (section 5)
      - the kit's netlists in place of the extracted ones: caught by reference (12.4%
        against 10%)
 
-The extraction itself took 1.3 s and 3.9 core-seconds for the six cells on six cores, and
-1.9 s and 2.8 core-seconds on two. In ``.ci/run`` pinned to two cores, on commit 8f22b7b
-of this change, the extracted library took 2063 runs, 7.0 core-minutes and 230 s, the plain one 2487
-runs, 7.9 core-minutes and 256 s, and the whole run 1915 s. The grids of the
-extracted library kept the kit's 7 by 7 grid except for inputiso1p_1 A and SLEEP (8 x 7),
-isobufsrc_1 SLEEP and isobufsrc_4 SLEEP (10 x 10) and clkinvkapwr_8 (11 x 11), and
-``reports/liberty_extracted_tt_025C_1v80.md`` lists the points added. Over the 2786
-entries of both libraries' common grid points whose plain value lies above 20 ps, the
-extracted delays and transitions are 12% greater at the median, and up to 2.2 times at the
-lightest loads, where the coupling capacitance of the cell's own nets counts most. The latch's constraints at SLEEP_B and D slews of 0.5 ns move from -63.5 to -113.3 ps
-(setup of a rising D), 229.2 to 255.1 ps (setup of a falling D), 79.8 to 135.7 ps and -192.1
-to -200.4 ps (holds), and 158.4 to 251.0 ps (pulse width), and lie 38.4% from the kit's at
-the median, a figure that signoff reports and does not judge (section 4).
+A score of the extracted library of an earlier commit at 240 off-grid points found
+isobufsrc_4's SLEEP to X rise delay at the fixed check point 1.007 of the bound (table
+67.54 ps, ngspice 71.12 ps). With each edge run from its own operating point, the point now
+holds, and no row stands for it on ``signoff/pending``. The grids of the extracted library
+kept the kit's 7 by 7 grid except for inputiso1p_1 A and SLEEP (8 x 7), isobufsrc_1 SLEEP and
+isobufsrc_4 SLEEP (10 x 10) and clkinvkapwr_8 (11 x 11), and
+``reports/liberty_extracted_tt_025C_1v80.md`` lists the points added. On the libraries of
+commit 8f22b7b, over the 2786 entries of both libraries' common grid points whose plain value
+lies above 20 ps, the extracted delays and transitions were 12% greater at the median, and up
+to 2.2 times at the lightest loads, where the coupling capacitance of the cell's own nets
+counts most. The latch's constraints at SLEEP_B and D slews of 0.5 ns move from -63.0 to
+-112.3 ps (setup of a rising D), 229.7 to 256.1 ps (setup of a falling D), 79.6 to 134.8 ps
+and -192.6 to -201.4 ps (holds), and 158.4 to 251.0 ps (pulse width), and lie 37.7% from the
+kit's at the median, a figure that signoff reports and does not judge (section 4).
 
-Both libraries' worst grid-point item is the rising X of isobufsrc_4 after SLEEP falls. The
-arc run lets the output settle for 0.5 ns plus 8 transitions between its two edges, and the
-node between the two pull-up devices of isobufsrc_4 is still leaking towards its quiescent
-level when SLEEP falls, while signoff starts each edge from its operating point.
-``bench/settled_start.py`` runs that point with longer settling: on the extracted netlist
-the rise delay grows from 391.3 ps (2 ns) to 394.4 ps (80 ns) against signoff's 397.3 ps,
-and on the kit's from 361.0 to 362.0 ps (design review case CV).
+Before each edge ran from its own operating point, both libraries' worst grid-point item
+was the rising X of isobufsrc_4 after SLEEP falls (1.39% on the kit's netlist and 2.40% on
+the extracted one), because the second edge of one transient started while the node between
+the two pull-up devices was still leaking towards its quiescent level (design review, cases
+CV and DI). ``bench/settled_start.py`` ran that point with longer settling.
 
 
 9 Ring oscillator
@@ -899,9 +902,10 @@ with it. ``make ring`` writes the library at the three tt corners, runs the ring
 and writes ``reports/ring.md`` and its record ``reports/ring.json``, with the chain's stage
 delay and path limits at the same corner from the chain benches over the CI capture list.
 
-The figures below come from ``make ring`` on commit a8b7a9a on 2026-12-24, which wrote
-``reports/ring.md``. Its 234 runs came from the cache of a first run of the same
-measurement code and decks on eight cores (231 runs in 687 s, three of them cached before).
+The figures below come from ``asqcrit ring --libraries build/lib_all`` on commit 6c45fb0,
+with the libraries that ``asqcrit liberty --corners`` wrote on the same tree (section 7), which
+wrote ``reports/ring.md``: 234 runs from a cold cache in 1022 s on two cores. Against the
+libraries of commit a8b7a9a, only OpenSTA's period at tt_n40C_1v80 moved (5.7489 to 5.7508 ns).
 
 .. list-table::
    :header-rows: 1
@@ -911,7 +915,7 @@ measurement code and decks on eight cores (231 runs in 687 s, three of them cach
      - tt_025C_1v80
      - tt_125C_1v80
    * - period by OpenSTA (ns)
-     - 5.7489
+     - 5.7508
      - 5.9494
      - 6.1448
    * - period by ngspice, cycles 3 to 8 (ns)
@@ -919,7 +923,7 @@ measurement code and decks on eight cores (231 runs in 687 s, three of them cach
      - 6.0398
      - 6.2521
    * - error of OpenSTA (bound 10%)
-     - 1.36%
+     - 1.33%
      - 1.50%
      - 1.72%
    * - cycles 3 and 4 at 1 ps and at 0.25 ps (ns)
@@ -931,7 +935,7 @@ measurement code and decks on eight cores (231 runs in 687 s, three of them cach
      - 0.0075%
      - 0.0046%
    * - settled input slew at the break, rise and fall (ps)
-     - 77.81 / 62.22
+     - 77.82 / 62.26
      - 79.24 / 74.97
      - 83.24 / 93.45
    * - period over 62 (ps)
@@ -943,16 +947,16 @@ measurement code and decks on eight cores (231 runs in 687 s, three of them cach
      - 97.41
      - 100.84
 
-OpenSTA's period lies 1.4 to 1.7% below ngspice's at every tt corner. The slew settled in two
+OpenSTA's period lies 1.3 to 1.7% below ngspice's at every tt corner. The slew settled in two
 iterations at each corner, because a stage's output slew hardly depends on its input slew
 after a few stages. The stage delay that the ring implies (period over 62) lies within
 0.01% of the chain's stage delay, which is measured on a stage inside the chain (chain
 datasheet, section 4). Only tt_025C_1v80 is judged by a configuration; the ring at the other
 two corners stands on ``signoff/pending`` until the release configuration judges it.
 
-OpenSTA's period was compared by hand with the tables of the committed sample of the stage
-(``lib/asqcrit_lpflow__tt_025C_1v80.asqcrit_stage.lib``): the ring's own slews were found by
-iterating the rise and fall transitions at the A pin's rise and fall capacitance, and 31
+A hand calculation on the tables of the stage's sample of commit a8b7a9a
+(``lib/asqcrit_lpflow__tt_025C_1v80.asqcrit_stage.lib``) stands beside OpenSTA's period: the
+ring's own slews were found by iterating the rise and fall transitions at the A pin's rise and fall capacitance, and 31
 times the sum of cell_rise and cell_fall there, each read bilinearly, gives 5.94936 ns,
 against OpenSTA's 5.94936 ns (a test holds the two within 1%). At tt_025C_1v80 the run at
 1 ps takes about 115 s of one core and the run at 0.25 ps about 250 s, so the bench takes
