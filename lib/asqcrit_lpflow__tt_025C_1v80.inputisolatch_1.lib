@@ -1,4 +1,4 @@
-/* Written by asqcrit/liberty (command: asqcrit liberty --corners tt_025C_1v80 --out /tmp/libsample --build /tmp/genbuild --workers 4 --sample inputisolatch_1) on 2026-12-24 11:46 UTC from commit 8fdacc2. Every table is from asqcrit's own ngspice runs at tt_025C_1v80; only units, thresholds, slew derate, the driver waveform and the kit cells' index grids were read from the shipped sky130_fd_sc_hd__tt_025C_1v80 Liberty. doc/liberty.rst defines each figure. */
+/* Written by asqcrit/liberty (command: asqcrit liberty --corners tt_025C_1v80 --sample inputisolatch_1 --pending signoff/pending) on 2026-12-25 01:46 UTC from commit 2afb829. Every table is from asqcrit's own ngspice runs at tt_025C_1v80 on the kit's SPICE netlists; only units, thresholds, slew derate, the driver waveform and the kit cells' index grids were read from the shipped sky130_fd_sc_hd__tt_025C_1v80 Liberty. doc/liberty.rst defines each figure. */
 library ("asqcrit_lpflow__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -67,6 +67,10 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
         variable_1 : "related_pin_transition";
         index_1 ("1, 2, 3");
     }
+    power_lut_template ("asq_pin_power_7") {
+        variable_1 : "input_transition_time";
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+    }
     lu_table_template ("asq_delay_7x7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -83,32 +87,32 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
     cell ("sky130_fd_sc_hd__lpflow_inputisolatch_1") {
         area : 13.7632;
         is_isolation_cell : true;
-        cell_leakage_power : 0.0320575;
+        cell_leakage_power : 0.00782137;
         driver_waveform_rise : "ramp";
         driver_waveform_fall : "ramp";
         leakage_power () {
             when : "!D&!SLEEP_B&!Q";
-            value : 0.0327159;
+            value : 0.00826877;
         }
         leakage_power () {
             when : "!D&!SLEEP_B&Q";
-            value : 0.0314004;
+            value : 0.00737561;
         }
         leakage_power () {
             when : "!D&SLEEP_B&!Q";
-            value : 0.0327038;
+            value : 0.0082555;
         }
         leakage_power () {
             when : "D&!SLEEP_B&!Q";
-            value : 0.0327396;
+            value : 0.0083176;
         }
         leakage_power () {
             when : "D&!SLEEP_B&Q";
-            value : 0.0313995;
+            value : 0.00737493;
         }
         leakage_power () {
             when : "D&SLEEP_B&Q";
-            value : 0.0313856;
+            value : 0.00733579;
         }
         latch ("IQ","IQ_N") {
             data_in : "D";
@@ -136,11 +140,23 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
         }
         pin ("D") {
             direction : "input";
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00126587;
-            rise_capacitance : 0.00128482;
-            fall_capacitance : 0.00124692;
+            capacitance : 0.00127599;
+            rise_capacitance : 0.00129142;
+            fall_capacitance : 0.00126056;
+            internal_power () {
+                when : "!SLEEP_B";
+                fall_power ("asq_pin_power_7") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    values ("0.00221494, 0.00222045, 0.00222279, 0.00222435, 0.00222485, 0.00222528, 0.00222517");
+                }
+                rise_power ("asq_pin_power_7") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    values ("-0.002043, -0.00204176, -0.00204279, -0.00205164, -0.00206218, -0.00207098, -0.00207794");
+                }
+            }
             isolation_cell_data_pin : true;
             timing () {
                 related_pin : "SLEEP_B";
@@ -148,16 +164,16 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
                 rise_constraint ("asq_constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.00463867, 0.110107, 0.171875", \
-                            "-0.155518, -0.0634766, -0.00219727", \
-                            "-0.333008, -0.252441, -0.196045");
+                    values ("0.00512695, 0.110596, 0.172363", \
+                            "-0.155029, -0.0629883, -0.00170898", \
+                            "-0.332275, -0.251953, -0.195557");
                 }
                 fall_constraint ("asq_constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.172363, 0.333008, 0.57251", \
-                            "0.0715332, 0.229248, 0.459717", \
-                            "-0.0219727, 0.117432, 0.337891");
+                    values ("0.172607, 0.333496, 0.572754", \
+                            "0.0717773, 0.229736, 0.459961", \
+                            "-0.0214844, 0.118164, 0.338379");
                 }
             }
             timing () {
@@ -166,26 +182,33 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
                 rise_constraint ("asq_constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("0.00439453, -0.0913086, -0.139404", \
-                            "0.163086, 0.079834, 0.0327148", \
-                            "0.338867, 0.267822, 0.224854");
+                    values ("0.00415039, -0.0917969, -0.139893", \
+                            "0.162598, 0.0795898, 0.0322266", \
+                            "0.338379, 0.267334, 0.224365");
                 }
                 fall_constraint ("asq_constraint_3x3") {
                     index_1 ("0.01, 0.5, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.132812, -0.289551, -0.511475", \
-                            "-0.0419922, -0.192139, -0.405029", \
-                            "0.0495605, -0.0812988, -0.28418");
+                    values ("-0.133057, -0.290039, -0.511963", \
+                            "-0.0422363, -0.192627, -0.405518", \
+                            "0.0490723, -0.0820312, -0.284668");
                 }
             }
         }
         pin ("SLEEP_B") {
             direction : "input";
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             capacitance : 0.00123422;
             rise_capacitance : 0.0012345;
-            fall_capacitance : 0.00123393;
+            fall_capacitance : 0.00123394;
+            internal_power () {
+                fall_power ("asq_pin_power_7") {
+                    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
+                    values ("0.00828937, 0.00814988, 0.0080217, 0.00791272, 0.00792477, 0.00820341, 0.00911697");
+                }
+            }
             isolation_cell_enable_pin : true;
             clock : true;
             timing () {
@@ -202,6 +225,7 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
             direction : "output";
             function : "IQ";
             max_capacitance : 0.162058;
+            max_transition : 1.7083;
             power_down_function : "(!VPWR+VGND)";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -210,24 +234,24 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
                 fall_power ("asq_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.0145707, 0.0149591, 0.0153106, 0.0155685, 0.0158772, 0.0159866, 0.0160624", \
-                            "0.0145542, 0.0149238, 0.0152667, 0.0155265, 0.0157966, 0.0159701, 0.0160565", \
-                            "0.0145642, 0.014892, 0.0152046, 0.0154644, 0.015749, 0.015932, 0.0160229", \
-                            "0.0146561, 0.0148938, 0.0151392, 0.0153827, 0.015667, 0.0158765, 0.0160085", \
-                            "0.0148469, 0.014944, 0.0150816, 0.0152899, 0.0155694, 0.0157985, 0.0159478", \
-                            "0.015178, 0.0151412, 0.0151609, 0.0153007, 0.0155504, 0.0157997, 0.0159677", \
-                            "0.0159573, 0.0158367, 0.015751, 0.0157898, 0.0159666, 0.0162046, 0.0163846");
+                    values ("0.0147144, 0.0150977, 0.0154531, 0.0157023, 0.0159821, 0.01612, 0.0161765", \
+                            "0.0146917, 0.0150604, 0.0154041, 0.0156536, 0.0159024, 0.016058, 0.0161498", \
+                            "0.0146916, 0.015022, 0.0153354, 0.0155841, 0.0158535, 0.0160127, 0.0161128", \
+                            "0.0147759, 0.0150172, 0.0152633, 0.0154986, 0.0157698, 0.0159666, 0.0160817", \
+                            "0.0149629, 0.0150613, 0.0151987, 0.0154019, 0.0156704, 0.0158828, 0.0160144", \
+                            "0.0152652, 0.0152288, 0.0152491, 0.0153883, 0.015634, 0.0158731, 0.0160325", \
+                            "0.0159647, 0.0158452, 0.0157617, 0.015804, 0.0159853, 0.0162263, 0.0164061");
                 }
                 rise_power ("asq_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.0114105, 0.0114919, 0.0116574, 0.0119108, 0.0121789, 0.0123684, 0.0125184", \
-                            "0.0113562, 0.0114375, 0.0116029, 0.0118665, 0.0121372, 0.0123221, 0.0124806", \
-                            "0.0113009, 0.0113821, 0.0115458, 0.011804, 0.0120803, 0.0123323, 0.0125968", \
-                            "0.0112248, 0.011299, 0.0114469, 0.0116825, 0.0119569, 0.0122132, 0.0124363", \
-                            "0.0111522, 0.0112058, 0.0113215, 0.0115199, 0.0117837, 0.0120435, 0.0122224", \
-                            "0.0112335, 0.0112575, 0.0113283, 0.011477, 0.0117097, 0.0119845, 0.012198", \
-                            "0.0118456, 0.0118316, 0.0118461, 0.0119276, 0.0121021, 0.0123555, 0.0125978");
+                    values ("0.0114325, 0.0115138, 0.0116793, 0.0119323, 0.0122017, 0.0123924, 0.0125406", \
+                            "0.0113783, 0.0114595, 0.0116249, 0.0118885, 0.0121576, 0.0123403, 0.0124774", \
+                            "0.0113229, 0.0114041, 0.0115678, 0.0118264, 0.0121019, 0.0123542, 0.0126136", \
+                            "0.0112467, 0.0113208, 0.0114689, 0.0117048, 0.0119795, 0.0122401, 0.0124665", \
+                            "0.0111726, 0.0112262, 0.0113422, 0.0115409, 0.0118052, 0.0120645, 0.0122454", \
+                            "0.0112495, 0.0112736, 0.0113446, 0.0114936, 0.0117267, 0.0120019, 0.0122157", \
+                            "0.0118512, 0.0118372, 0.0118519, 0.0119337, 0.0121083, 0.0123624, 0.0126048");
                 }
             }
             internal_power () {
@@ -235,24 +259,24 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
                 fall_power ("asq_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.0155419, 0.0158956, 0.0162397, 0.0164999, 0.0167651, 0.0169239, 0.0168664", \
-                            "0.0154532, 0.0157889, 0.0161155, 0.0163778, 0.0166394, 0.0167539, 0.0166493", \
-                            "0.0152706, 0.0155618, 0.015853, 0.016113, 0.0163764, 0.0164279, 0.0163833", \
-                            "0.015186, 0.0153754, 0.015591, 0.0158422, 0.0161261, 0.0163873, 0.0166876", \
-                            "0.0153088, 0.0153531, 0.015466, 0.0157, 0.0159777, 0.0161935, 0.0163434", \
-                            "0.0155979, 0.0155815, 0.0156493, 0.0158674, 0.016143, 0.0163502, 0.0164788", \
-                            "0.0165301, 0.0165078, 0.0165621, 0.0167572, 0.0170258, 0.0172412, 0.017366");
+                    values ("0.0155487, 0.0159012, 0.01624, 0.0165074, 0.0167877, 0.0169239, 0.0168664", \
+                            "0.0154597, 0.0157923, 0.0161158, 0.0163811, 0.0166492, 0.0167539, 0.0166923", \
+                            "0.0152763, 0.0155641, 0.0158532, 0.0161144, 0.0163807, 0.0164402, 0.0164029", \
+                            "0.0151901, 0.0153768, 0.0155911, 0.0158428, 0.016128, 0.0163873, 0.0166961", \
+                            "0.0153098, 0.0153534, 0.015466, 0.0156998, 0.0159777, 0.0161935, 0.0163397", \
+                            "0.0155979, 0.0155815, 0.0156493, 0.0158674, 0.0161427, 0.0163493, 0.0164789", \
+                            "0.0165302, 0.0165078, 0.0165621, 0.0167572, 0.017026, 0.0172417, 0.0173668");
                 }
                 rise_power ("asq_power_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.0168805, 0.016962, 0.0171252, 0.0173773, 0.0176347, 0.0176516, 0.0175985", \
-                            "0.0167657, 0.0168469, 0.0170104, 0.0172605, 0.0175084, 0.0176081, 0.0176324", \
-                            "0.0165745, 0.0166559, 0.0168195, 0.017074, 0.0173366, 0.017557, 0.0176062", \
-                            "0.0164163, 0.0164977, 0.0166611, 0.0169151, 0.0171775, 0.0173768, 0.017646", \
-                            "0.0164003, 0.0164811, 0.0166434, 0.0168971, 0.0171615, 0.017393, 0.0174697", \
-                            "0.0166908, 0.0167697, 0.0169289, 0.0171804, 0.0174456, 0.0176422, 0.0177358", \
-                            "0.0177049, 0.0177815, 0.0179359, 0.0181812, 0.0184454, 0.0186475, 0.0187877");
+                    values ("0.0168808, 0.016962, 0.0171252, 0.0173773, 0.0176347, 0.0176517, 0.0175986", \
+                            "0.0167658, 0.0168472, 0.0170104, 0.0172606, 0.0175084, 0.0176081, 0.0176325", \
+                            "0.0165747, 0.0166561, 0.0168196, 0.0170741, 0.0173366, 0.0175571, 0.0176063", \
+                            "0.0164165, 0.0164978, 0.0166611, 0.0169152, 0.0171775, 0.017377, 0.0176461", \
+                            "0.0164005, 0.0164811, 0.0166434, 0.0168972, 0.0171615, 0.0173931, 0.0174698", \
+                            "0.016691, 0.0167698, 0.0169289, 0.0171805, 0.0174457, 0.0176424, 0.0177359", \
+                            "0.017705, 0.0177815, 0.0179359, 0.0181813, 0.0184454, 0.0186476, 0.0187878");
                 }
             }
             timing () {
@@ -262,46 +286,46 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
                 cell_fall ("asq_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.208277, 0.222226, 0.247841, 0.28797, 0.355042, 0.490002, 0.81449", \
-                            "0.213553, 0.227502, 0.253117, 0.29328, 0.360268, 0.495314, 0.819777", \
-                            "0.224435, 0.238384, 0.264004, 0.304208, 0.371342, 0.506366, 0.83084", \
-                            "0.247539, 0.261485, 0.287096, 0.327292, 0.394447, 0.529673, 0.854533", \
-                            "0.300158, 0.314076, 0.339628, 0.37977, 0.446926, 0.582131, 0.906987", \
-                            "0.408765, 0.423896, 0.45135, 0.493529, 0.56234, 0.698289, 1.02305", \
-                            "0.604596, 0.622487, 0.654838, 0.70325, 0.778327, 0.919447, 1.24631");
+                    values ("0.210248, 0.224148, 0.249599, 0.289535, 0.356307, 0.491024, 0.815309", \
+                            "0.215584, 0.229483, 0.254935, 0.294925, 0.361722, 0.496543, 0.820916", \
+                            "0.226898, 0.240792, 0.266236, 0.306241, 0.373095, 0.507732, 0.832146", \
+                            "0.250338, 0.26423, 0.289668, 0.329654, 0.396513, 0.531427, 0.855929", \
+                            "0.303015, 0.316891, 0.342292, 0.382249, 0.449105, 0.583978, 0.908522", \
+                            "0.411636, 0.426698, 0.453976, 0.495966, 0.564487, 0.700101, 1.02455", \
+                            "0.606191, 0.62403, 0.656256, 0.704598, 0.779543, 0.920508, 1.24721");
                 }
                 cell_rise ("asq_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.0891072, 0.0991597, 0.120257, 0.165861, 0.274914, 0.557373, 1.29557", \
-                            "0.0927878, 0.10284, 0.123938, 0.169595, 0.278847, 0.561096, 1.29964", \
-                            "0.100968, 0.11102, 0.132109, 0.177721, 0.286924, 0.56981, 1.30861", \
-                            "0.120181, 0.13023, 0.15128, 0.196814, 0.305964, 0.588456, 1.32677", \
-                            "0.155832, 0.166668, 0.188649, 0.234805, 0.344075, 0.626775, 1.36524", \
-                            "0.204523, 0.217417, 0.241899, 0.289947, 0.399696, 0.682602, 1.42112", \
-                            "0.248499, 0.2659, 0.297095, 0.350584, 0.461681, 0.744289, 1.48313");
+                    values ("0.0893306, 0.0993832, 0.120479, 0.166086, 0.275149, 0.557594, 1.2958", \
+                            "0.0930288, 0.103082, 0.124178, 0.169837, 0.27908, 0.56132, 1.29989", \
+                            "0.101182, 0.111234, 0.132322, 0.177936, 0.28714, 0.570034, 1.30883", \
+                            "0.12038, 0.130429, 0.151478, 0.197014, 0.306164, 0.588653, 1.32698", \
+                            "0.156071, 0.166903, 0.188878, 0.235033, 0.344306, 0.627012, 1.36548", \
+                            "0.20484, 0.217725, 0.242194, 0.290238, 0.399986, 0.682896, 1.42141", \
+                            "0.248847, 0.266237, 0.297411, 0.350886, 0.461979, 0.74459, 1.48344");
                 }
                 fall_transition ("asq_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.0350452, 0.0439523, 0.0583792, 0.0810972, 0.135165, 0.282672, 0.694768", \
-                            "0.0350423, 0.043951, 0.0583807, 0.0810974, 0.135154, 0.282705, 0.694807", \
-                            "0.0350477, 0.0439541, 0.0583813, 0.0811065, 0.135173, 0.282678, 0.694803", \
-                            "0.0350533, 0.043954, 0.0583861, 0.0811194, 0.135203, 0.28274, 0.694805", \
-                            "0.0350809, 0.0439936, 0.0584586, 0.0812308, 0.135212, 0.282728, 0.694804", \
-                            "0.0398312, 0.0491379, 0.0637447, 0.0857125, 0.138156, 0.283959, 0.694952", \
-                            "0.0506315, 0.0613809, 0.0776355, 0.099497, 0.150104, 0.292193, 0.698245");
+                    values ("0.0351897, 0.0440032, 0.0583722, 0.0811358, 0.135204, 0.282656, 0.694776", \
+                            "0.0351867, 0.0440025, 0.0583728, 0.0811325, 0.135197, 0.28273, 0.694788", \
+                            "0.0351881, 0.044, 0.0583731, 0.0811388, 0.135205, 0.282716, 0.694808", \
+                            "0.0351872, 0.0440033, 0.058376, 0.0811542, 0.135209, 0.282717, 0.694796", \
+                            "0.0351982, 0.0440266, 0.0584406, 0.0812451, 0.135257, 0.282743, 0.694796", \
+                            "0.0398221, 0.04903, 0.0635863, 0.0856285, 0.138085, 0.283876, 0.694983", \
+                            "0.0506324, 0.0612696, 0.0774824, 0.0994289, 0.150041, 0.292157, 0.698222");
                 }
                 rise_transition ("asq_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.0207347, 0.0297406, 0.0516628, 0.106414, 0.255896, 0.656496, 1.70766", \
-                            "0.0207408, 0.0297414, 0.0516641, 0.106417, 0.255908, 0.656511, 1.70765", \
-                            "0.0207389, 0.0297424, 0.0516669, 0.106424, 0.255906, 0.65649, 1.70766", \
-                            "0.0209, 0.0298702, 0.0517669, 0.106479, 0.25592, 0.656492, 1.70765", \
-                            "0.0234366, 0.0324257, 0.0539588, 0.107707, 0.256182, 0.656498, 1.70766", \
-                            "0.0298974, 0.0389626, 0.0596982, 0.111206, 0.257428, 0.656945, 1.70772", \
-                            "0.0424315, 0.0535334, 0.0743954, 0.120661, 0.260143, 0.657557, 1.7083");
+                    values ("0.0207297, 0.0297354, 0.0516606, 0.106417, 0.255899, 0.656498, 1.70766", \
+                            "0.0207344, 0.0297386, 0.0516621, 0.106418, 0.255907, 0.656511, 1.70764", \
+                            "0.0207335, 0.0297377, 0.0516652, 0.106425, 0.255908, 0.656493, 1.70766", \
+                            "0.0209049, 0.0298702, 0.051767, 0.106481, 0.25592, 0.656494, 1.70765", \
+                            "0.023416, 0.0324127, 0.0539498, 0.107705, 0.256181, 0.656495, 1.70766", \
+                            "0.0298795, 0.0389285, 0.0596737, 0.111192, 0.257427, 0.656943, 1.70772", \
+                            "0.0423962, 0.053489, 0.0743509, 0.120633, 0.260138, 0.65756, 1.7083");
                 }
             }
             timing () {
@@ -311,12 +335,12 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
                 cell_fall ("asq_delay_7x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values ("0.203806, 0.217736, 0.243223, 0.283289, 0.35032, 0.486022, 0.811181", \
-                            "0.207887, 0.221812, 0.247294, 0.287349, 0.354103, 0.489085, 0.814086", \
-                            "0.216875, 0.230785, 0.256253, 0.296316, 0.363063, 0.497238, 0.821127", \
-                            "0.232333, 0.246234, 0.271687, 0.311758, 0.378683, 0.513683, 0.838868", \
-                            "0.253039, 0.266949, 0.292399, 0.332457, 0.399365, 0.534491, 0.85934", \
-                            "0.274196, 0.288115, 0.313584, 0.353651, 0.420576, 0.555601, 0.880257", \
+                    values ("0.203806, 0.217737, 0.243224, 0.283288, 0.350321, 0.486022, 0.81118", \
+                            "0.207888, 0.221812, 0.247295, 0.287349, 0.354103, 0.489085, 0.814086", \
+                            "0.216875, 0.230786, 0.256253, 0.296317, 0.363063, 0.497238, 0.821126", \
+                            "0.232333, 0.246234, 0.271687, 0.311759, 0.378683, 0.513683, 0.838867", \
+                            "0.25304, 0.266949, 0.292399, 0.332457, 0.399366, 0.534491, 0.85934", \
+                            "0.274196, 0.288116, 0.313584, 0.353651, 0.420576, 0.555601, 0.880257", \
                             "0.28111, 0.295037, 0.320494, 0.360532, 0.427472, 0.562464, 0.887049");
                 }
                 cell_rise ("asq_delay_7x7") {
@@ -336,7 +360,7 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
                     values ("0.0351898, 0.0439943, 0.0583335, 0.0810934, 0.135172, 0.282723, 0.694751", \
                             "0.0351925, 0.0439943, 0.0583318, 0.0810849, 0.135167, 0.282679, 0.694802", \
                             "0.0351916, 0.0439925, 0.0583302, 0.0810876, 0.135186, 0.282737, 0.694776", \
-                            "0.035191, 0.0439953, 0.0583287, 0.0810808, 0.135151, 0.282721, 0.694776", \
+                            "0.035191, 0.0439953, 0.0583287, 0.0810808, 0.13515, 0.282721, 0.694776", \
                             "0.0352794, 0.0440613, 0.0583679, 0.0811114, 0.135196, 0.282694, 0.694768", \
                             "0.0352836, 0.0440984, 0.0584426, 0.0812017, 0.135241, 0.282784, 0.694803", \
                             "0.0353434, 0.0441658, 0.0585313, 0.0813231, 0.135357, 0.282768, 0.694741");

@@ -1,4 +1,4 @@
-/* Written by asqcrit/liberty (command: asqcrit liberty --corners tt_025C_1v80 --extracted build/extracted --out /tmp/libx --build /tmp/genbuildx --workers 6 --sample clkinvkapwr_8) on 2026-12-24 15:10 UTC from commit be80736. Every table is from asqcrit's own ngspice runs at tt_025C_1v80 on the netlists that signoff extract wrote from the kit's layouts with Magic into build/extracted; only units, thresholds, slew derate, the driver waveform and the kit cells' index grids were read from the shipped sky130_fd_sc_hd__tt_025C_1v80 Liberty. doc/liberty.rst defines each figure. */
+/* Written by asqcrit/liberty (command: asqcrit liberty --corners tt_025C_1v80 --extracted build/extracted --sample clkinvkapwr_8 --pending signoff/pending) on 2026-12-25 01:46 UTC from commit 2afb829. Every table is from asqcrit's own ngspice runs at tt_025C_1v80 on the netlists that signoff extract wrote from the kit's layouts with Magic into build/extracted; only units, thresholds, slew derate, the driver waveform and the kit cells' index grids were read from the shipped sky130_fd_sc_hd__tt_025C_1v80 Liberty. doc/liberty.rst defines each figure. */
 library ("asqcrit_lpflow_extracted__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -74,16 +74,16 @@ library ("asqcrit_lpflow_extracted__tt_025C_1v80") {
     cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_8") {
         area : 16.2656;
         always_on : true;
-        cell_leakage_power : 0.0488596;
+        cell_leakage_power : 0.0164922;
         driver_waveform_rise : "ramp";
         driver_waveform_fall : "ramp";
         leakage_power () {
             when : "!A";
-            value : 0.0263579;
+            value : 0.000463731;
         }
         leakage_power () {
             when : "A";
-            value : 0.0713614;
+            value : 0.0325207;
         }
         pg_pin ("KAPWR") {
             pg_type : "backup_power";
@@ -111,16 +111,18 @@ library ("asqcrit_lpflow_extracted__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
+            max_transition : 1.5;
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0220722;
+            capacitance : 0.0220899;
             rise_capacitance : 0.0221219;
-            fall_capacitance : 0.0220225;
+            fall_capacitance : 0.0220579;
         }
         pin ("Y") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 1.42457;
+            max_transition : 1.28261;
             power_down_function : "(!KAPWR+VGND)";
             related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
@@ -129,32 +131,32 @@ library ("asqcrit_lpflow_extracted__tt_025C_1v80") {
                 fall_power ("asq_power_11x11") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
                     index_2 ("0.0005, 0.00188259, 0.00708829, 0.0168885, 0.0266887, 0.0635884, 0.100488, 0.239421, 0.378354, 0.901462, 1.42457");
-                    values ("-0.0166316, -0.0161055, -0.0145992, -0.0130013, -0.0121666, -0.0109745, -0.0105183, -0.00996976, -0.00956857, -0.00946283, -0.0094364", \
-                            "-0.0193993, -0.0189447, -0.017487, -0.0155843, -0.0143779, -0.0123182, -0.0115256, -0.0105151, -0.0101663, -0.00993562, -0.00993579", \
-                            "-0.02152, -0.0212281, -0.0202095, -0.0186002, -0.0173488, -0.0145994, -0.0132877, -0.0115096, -0.0109102, -0.0102575, -0.0100734", \
+                    values ("-0.0166316, -0.0161055, -0.0145992, -0.0130013, -0.0121666, -0.0109744, -0.0105183, -0.00996976, -0.00956856, -0.00946281, -0.00943636", \
+                            "-0.0193993, -0.0189447, -0.017487, -0.0155843, -0.0143779, -0.0123182, -0.0115256, -0.0105151, -0.0101663, -0.0099356, -0.00993575", \
+                            "-0.02152, -0.0212281, -0.0202095, -0.0186002, -0.0173488, -0.0145993, -0.0132877, -0.0115096, -0.0109101, -0.0102574, -0.0100733", \
                             "-0.0222073, -0.0220147, -0.021313, -0.0201115, -0.0190737, -0.0163597, -0.0148122, -0.0124303, -0.0115795, -0.010485, -0.0103032", \
-                            "-0.0223753, -0.0222411, -0.0217368, -0.0208253, -0.0199886, -0.0175449, -0.015958, -0.0132215, -0.0121645, -0.0109045, -0.010523", \
-                            "-0.0221281, -0.0220764, -0.0218465, -0.0213526, -0.0208393, -0.0190704, -0.0176673, -0.0146721, -0.0133037, -0.0115208, -0.0109548", \
-                            "-0.0215169, -0.0215223, -0.0214772, -0.0212533, -0.020957, -0.0197275, -0.0185921, -0.0157253, -0.0142125, -0.0120538, -0.0113293", \
-                            "-0.0194996, -0.0196112, -0.0198971, -0.0201337, -0.0201895, -0.0198589, -0.0192783, -0.0171472, -0.0156548, -0.0130553, -0.0120609", \
-                            "-0.0170184, -0.0172239, -0.0177984, -0.0184222, -0.0187619, -0.0191273, -0.0189922, -0.0176857, -0.016439, -0.0138027, -0.0126506", \
-                            "-0.010379, -0.0107733, -0.0119405, -0.0133672, -0.0142886, -0.0160366, -0.0167526, -0.017181, -0.0167207, -0.0147414, -0.0135364", \
-                            "-0.00305086, -0.00360169, -0.00527718, -0.00742508, -0.00888219, -0.0119025, -0.0133904, -0.015387, -0.0157407, -0.0148687, -0.0138874");
+                            "-0.0223752, -0.0222411, -0.0217368, -0.0208253, -0.0199886, -0.0175449, -0.015958, -0.0132215, -0.0121645, -0.0109045, -0.010523", \
+                            "-0.0221281, -0.0220764, -0.0218465, -0.0213526, -0.0208393, -0.0190704, -0.0176673, -0.0146721, -0.0133036, -0.0115208, -0.0109547", \
+                            "-0.0215169, -0.0215223, -0.0214772, -0.0212533, -0.0209569, -0.0197275, -0.0185921, -0.0157253, -0.0142125, -0.0120537, -0.0113293", \
+                            "-0.0194996, -0.0196112, -0.0198971, -0.0201337, -0.0201895, -0.0198589, -0.0192783, -0.0171472, -0.0156548, -0.0130552, -0.0120608", \
+                            "-0.0170184, -0.0172239, -0.0177984, -0.0184222, -0.0187619, -0.0191272, -0.0189922, -0.0176857, -0.016439, -0.0138026, -0.0126506", \
+                            "-0.0103789, -0.0107733, -0.0119405, -0.0133672, -0.0142886, -0.0160366, -0.0167526, -0.0171809, -0.0167207, -0.0147413, -0.0135363", \
+                            "-0.00305084, -0.00360167, -0.00527716, -0.00742506, -0.00888217, -0.0119025, -0.0133904, -0.015387, -0.0157407, -0.0148686, -0.0138874");
                 }
                 rise_power ("asq_power_11x11") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
                     index_2 ("0.0005, 0.00188259, 0.00708829, 0.0168885, 0.0266887, 0.0635884, 0.100488, 0.239421, 0.378354, 0.901462, 1.42457");
-                    values ("0.060532, 0.0611121, 0.0624245, 0.0638517, 0.064529, 0.0653766, 0.0656316, 0.0657222, 0.0651994, 0.0649941, 0.0655795", \
-                            "0.0593113, 0.0596848, 0.0607286, 0.0621362, 0.0630108, 0.0645281, 0.0650585, 0.0652789, 0.0652296, 0.0647088, 0.0645639", \
-                            "0.0586428, 0.0588385, 0.0594471, 0.060428, 0.0611894, 0.0629444, 0.0638175, 0.0648757, 0.0650446, 0.0648453, 0.0648235", \
-                            "0.0585947, 0.0586923, 0.0590875, 0.0597433, 0.0603014, 0.0618662, 0.0628222, 0.0643172, 0.064748, 0.064498, 0.0645007", \
-                            "0.0587429, 0.0588089, 0.059044, 0.0595004, 0.0599307, 0.06123, 0.0621445, 0.0638356, 0.0643796, 0.0641891, 0.0640891", \
-                            "0.0594069, 0.0594032, 0.059424, 0.0595749, 0.0597778, 0.06057, 0.0612648, 0.0629383, 0.0637078, 0.064166, 0.0642105", \
-                            "0.0602784, 0.0602195, 0.0600895, 0.0600252, 0.0600614, 0.0604628, 0.0609367, 0.0623554, 0.0632036, 0.0640682, 0.0642132", \
-                            "0.0626748, 0.0625237, 0.0621055, 0.0616481, 0.0613935, 0.0610839, 0.06113, 0.0618387, 0.0625142, 0.0636555, 0.0641188", \
-                            "0.0653906, 0.0651541, 0.0644793, 0.0636911, 0.0631947, 0.0622943, 0.0619728, 0.0619669, 0.0623533, 0.0634009, 0.0639225", \
-                            "0.0723231, 0.0719104, 0.0706981, 0.0692071, 0.0682135, 0.0661278, 0.0650619, 0.0635444, 0.0631731, 0.0633347, 0.0637727", \
-                            "0.0797872, 0.0792253, 0.0775351, 0.0753945, 0.0739362, 0.070767, 0.0690285, 0.0660887, 0.0649759, 0.0639644, 0.0640259");
+                    values ("0.0606059, 0.0611121, 0.0624936, 0.0638517, 0.064529, 0.0654516, 0.0656316, 0.0657222, 0.0656597, 0.0655548, 0.0655796", \
+                            "0.0593434, 0.0596848, 0.0607586, 0.0621362, 0.0630108, 0.0645281, 0.0650585, 0.0654061, 0.0654309, 0.0653554, 0.0656003", \
+                            "0.0586567, 0.0588385, 0.0594601, 0.060428, 0.0611894, 0.0629585, 0.0638403, 0.064931, 0.0650446, 0.0648431, 0.0650137", \
+                            "0.0585947, 0.0587005, 0.0590875, 0.0597433, 0.060309, 0.0618747, 0.062836, 0.0643507, 0.064748, 0.0644409, 0.0645239", \
+                            "0.0587489, 0.0588089, 0.0590497, 0.0595059, 0.0599307, 0.06123, 0.0621445, 0.0638356, 0.0644177, 0.0643337, 0.0642417", \
+                            "0.0594106, 0.0594032, 0.0594274, 0.0595782, 0.0597778, 0.06057, 0.0612648, 0.0629383, 0.0637309, 0.0642556, 0.0642615", \
+                            "0.0602784, 0.0602221, 0.0600919, 0.0600252, 0.0600614, 0.0604628, 0.0609367, 0.0623659, 0.0632036, 0.0640941, 0.0642703", \
+                            "0.0626748, 0.0625237, 0.0621055, 0.0616495, 0.0613949, 0.0610855, 0.0611326, 0.0618387, 0.0625142, 0.0636827, 0.0641376", \
+                            "0.0653918, 0.0651552, 0.0644804, 0.0636911, 0.0631947, 0.0622943, 0.0619728, 0.0619715, 0.0623533, 0.0634094, 0.06395", \
+                            "0.0723231, 0.071911, 0.070698, 0.0692071, 0.0682135, 0.0661278, 0.0650619, 0.0635444, 0.0631775, 0.0633491, 0.0637764", \
+                            "0.0797872, 0.0792253, 0.0775356, 0.0753949, 0.0739366, 0.0707675, 0.0690293, 0.0660888, 0.0649759, 0.0639667, 0.0640304");
                 }
             }
             timing () {
@@ -180,16 +182,16 @@ library ("asqcrit_lpflow_extracted__tt_025C_1v80") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
                     index_2 ("0.0005, 0.00188259, 0.00708829, 0.0168885, 0.0266887, 0.0635884, 0.100488, 0.239421, 0.378354, 0.901462, 1.42457");
                     values ("0.0154027, 0.0164329, 0.0201324, 0.0266585, 0.0329346, 0.055942, 0.0786653, 0.16393, 0.249158, 0.56999, 0.89078", \
-                            "0.0212681, 0.02222, 0.0257573, 0.0322426, 0.0385601, 0.0617374, 0.0845615, 0.169886, 0.255084, 0.575872, 0.896679", \
-                            "0.0321179, 0.0336616, 0.0386604, 0.0459555, 0.0521672, 0.0753395, 0.0982566, 0.183806, 0.269016, 0.589696, 0.910438", \
-                            "0.0413314, 0.0433929, 0.0500397, 0.0598156, 0.0676973, 0.0913053, 0.114207, 0.199862, 0.285166, 0.605743, 0.92651", \
-                            "0.0489729, 0.0514868, 0.0595773, 0.0714222, 0.0809102, 0.107454, 0.13029, 0.21595, 0.301306, 0.621916, 0.942625", \
-                            "0.0634145, 0.0667972, 0.0777087, 0.093658, 0.106367, 0.141527, 0.167637, 0.253174, 0.338559, 0.659355, 0.980043", \
-                            "0.0754132, 0.0795076, 0.0927577, 0.11219, 0.127674, 0.170297, 0.201637, 0.290562, 0.375893, 0.69676, 1.01753", \
-                            "0.0985605, 0.10393, 0.121455, 0.147437, 0.168262, 0.225575, 0.26738, 0.376746, 0.462258, 0.783031, 1.10382", \
-                            "0.118426, 0.124782, 0.145646, 0.176867, 0.202074, 0.271796, 0.322633, 0.454495, 0.548912, 0.869399, 1.19013", \
+                            "0.0212681, 0.02222, 0.0257573, 0.0322426, 0.0385601, 0.0617375, 0.0845615, 0.169886, 0.255084, 0.57589, 0.89673", \
+                            "0.0321179, 0.0336616, 0.0386604, 0.0459555, 0.0521672, 0.0753395, 0.0982566, 0.183806, 0.269016, 0.589656, 0.910498", \
+                            "0.0413314, 0.0433929, 0.0500397, 0.0598156, 0.0676973, 0.0913053, 0.114207, 0.199862, 0.285166, 0.605733, 0.926513", \
+                            "0.0489729, 0.0514868, 0.0595773, 0.0714222, 0.0809102, 0.107454, 0.13029, 0.21595, 0.301306, 0.621927, 0.942606", \
+                            "0.0634145, 0.0667972, 0.0777087, 0.093658, 0.106367, 0.141527, 0.167637, 0.253174, 0.338559, 0.659365, 0.980064", \
+                            "0.0754132, 0.0795076, 0.0927577, 0.11219, 0.127674, 0.170297, 0.201637, 0.290562, 0.375893, 0.696768, 1.01753", \
+                            "0.0985605, 0.10393, 0.121455, 0.147437, 0.168262, 0.225575, 0.26738, 0.376746, 0.462258, 0.783027, 1.10382", \
+                            "0.118426, 0.124782, 0.145646, 0.176867, 0.202074, 0.271796, 0.322633, 0.454495, 0.548912, 0.8694, 1.19012", \
                             "0.158275, 0.166362, 0.193112, 0.233684, 0.266857, 0.35991, 0.428261, 0.604741, 0.729258, 1.06891, 1.38933", \
-                            "0.193777, 0.203191, 0.234474, 0.282295, 0.321703, 0.433486, 0.51637, 0.730989, 0.881739, 1.26891, 1.58891");
+                            "0.193777, 0.203191, 0.234475, 0.282295, 0.321703, 0.433486, 0.51637, 0.73099, 0.881739, 1.26891, 1.58891");
                 }
                 fall_transition ("asq_delay_11x11") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
@@ -204,18 +206,18 @@ library ("asqcrit_lpflow_extracted__tt_025C_1v80") {
                             "0.0584409, 0.0619495, 0.0732872, 0.0899448, 0.103334, 0.141102, 0.169916, 0.254801, 0.349343, 0.770471, 1.21282", \
                             "0.072756, 0.0769292, 0.0904694, 0.110459, 0.126523, 0.171498, 0.205379, 0.299148, 0.382561, 0.774489, 1.21284", \
                             "0.102123, 0.107455, 0.12492, 0.151025, 0.172151, 0.231213, 0.275173, 0.393868, 0.483246, 0.820459, 1.22265", \
-                            "0.128827, 0.135028, 0.155488, 0.186391, 0.211589, 0.282408, 0.335029, 0.475419, 0.579384, 0.896903, 1.26546");
+                            "0.128827, 0.135028, 0.155488, 0.186391, 0.211589, 0.282408, 0.335029, 0.475419, 0.579383, 0.896903, 1.26546");
                 }
                 rise_transition ("asq_delay_11x11") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
                     index_2 ("0.0005, 0.00188259, 0.00708829, 0.0168885, 0.0266887, 0.0635884, 0.100488, 0.239421, 0.378354, 0.901462, 1.42457");
                     values ("0.00920307, 0.0104144, 0.014967, 0.0235466, 0.032115, 0.0643729, 0.0966357, 0.218094, 0.339537, 0.796814, 1.25402", \
-                            "0.00992349, 0.0109024, 0.014977, 0.0235415, 0.0321147, 0.0643749, 0.0966318, 0.218078, 0.339537, 0.796823, 1.25401", \
-                            "0.0163505, 0.0173959, 0.0202135, 0.0263696, 0.0335527, 0.0643747, 0.0966361, 0.218093, 0.339543, 0.796799, 1.25403", \
+                            "0.00992349, 0.0109024, 0.014977, 0.0235415, 0.0321147, 0.0643749, 0.0966318, 0.218078, 0.339537, 0.796823, 1.25399", \
+                            "0.0163505, 0.0173959, 0.0202135, 0.0263696, 0.0335527, 0.0643747, 0.0966361, 0.218093, 0.339543, 0.7968, 1.25403", \
                             "0.0218722, 0.0231298, 0.0273306, 0.0336383, 0.0392981, 0.066143, 0.0967075, 0.218093, 0.33954, 0.796777, 1.25403", \
                             "0.0270137, 0.0284813, 0.0333181, 0.0407756, 0.0470681, 0.0705445, 0.0988123, 0.218093, 0.339533, 0.79681, 1.25401", \
                             "0.0374683, 0.0394183, 0.0457195, 0.0550856, 0.0628277, 0.0858139, 0.10949, 0.218829, 0.339544, 0.796825, 1.25403", \
-                            "0.0464927, 0.0488971, 0.0566124, 0.0678568, 0.0769415, 0.103377, 0.124903, 0.22449, 0.33986, 0.796823, 1.25399", \
+                            "0.0464927, 0.0488971, 0.0566123, 0.0678568, 0.0769415, 0.103377, 0.124903, 0.22449, 0.33986, 0.796823, 1.25399", \
                             "0.0641443, 0.0674328, 0.0780211, 0.0933246, 0.105402, 0.138995, 0.164782, 0.250392, 0.352753, 0.796826, 1.25403", \
                             "0.0793522, 0.083337, 0.0962873, 0.115171, 0.130033, 0.170506, 0.200604, 0.286635, 0.377874, 0.79758, 1.25401", \
                             "0.11004, 0.115197, 0.132266, 0.157805, 0.178188, 0.233273, 0.272887, 0.378644, 0.460622, 0.826761, 1.25658", \
