@@ -22,7 +22,7 @@ CM, findings 33 to 39 of the second review, while the edges of the strike tables
 repaired, cases CN to CU while the latch joined the Liberty, and cases CV to CX while the
 library from extracted netlists was built, cases CY to DG while the ring and the rescale
 of the chain's width axis were built (CY to DB are findings 42 to 45 of the fifth review of
-the architecture), and cases DH to DR while the library was built at the kit's three corners
+the architecture), and cases DH to DS while the library was built at the kit's three corners
 with leakage at gmin = 1e-15 S (DH to DJ are findings 40, 41 and 53 of the fifth review). A case whose part is not built yet carries its rule here and stands on
 ``signoff/pending`` until the part exists.
 
@@ -1250,3 +1250,12 @@ with leakage at gmin = 1e-15 S (DH to DJ are findings 40, 41 and 53 of the fifth
        ``signoff/pending`` with its figures. The latch's constraints at ff_n40C_1v95 are left
        to the release configuration, and CI does not characterise them.
      - ``asqcrit liberty --corners`` at ff_n40C_1v95
+   * - DS
+     - The pending check of ``asqcrit liberty`` took a row of a cell that the run did not
+       characterise for an arc that was written, so ``make liberty-corners`` (``--cells
+       clkinvkapwr_8 isobufsrc_4``) failed in ``.ci/run`` on 84a78ab on the latch's row at
+       ff_n40C_1v95.
+     - high
+     - A row is judged as written only when its cell was characterised in that run.
+     - ``test_an_arc_left_out_needs_its_row_and_a_written_arc_none``; ``make liberty-corners``
+       in ``.ci/run``

@@ -400,26 +400,24 @@ latch item is the SLEEP_B to Q fall transition between grid points (0.2024 ns, 2
 table 51.19 ps, ngspice 52.37 ps, 0.45 of the bound of 5% or 2 ps. Its delays and slews
 lie 15.6% from the kit's at the median, the furthest of the seven cells (the kit is slower).
 
-Leakage by state is 31.4 pW where Q stores 1 and 32.7 pW where it stores 0, whatever D and
-SLEEP_B are, because at gmin = 1e-12 S the solver's conductances across the junctions carry
-most of it: signoff's own runs give 31.39 pW at that gmin and 7.336 pW at 1e-15 S for D,
-SLEEP_B and Q high (design review case CS). ``tests/test_latch_power.py`` holds the two
-states that an operating point alone cannot keep (the latch closed on D's other level) in a
-transient of its own for 1 ms and averages the power over its last 0.1 ms: 32.7398 and
-31.4004 pW, against 32.7396 and 31.4004 pW (within 1% is required). The average needs about
-100 us to settle, because D's edge pushes the node between two closed transistors past the
-rail, and it drains back through leakage alone; the operating point has no such history.
-At gmin = 1e-15 S the same hold gives 8.32 and 7.38 pW. The same file integrates the supply
-power of the enable run at 0.01 ns and 0.0005 pF with ngspice's own ``meas ... integ`` at a
-quarter of the time step, with 2 ns of settling: 16.9422 fJ where Q rises and 16.2616 fJ
-where it falls, against 16.9421 and 16.2602 fJ from the project's run of that point (within
-1% is required; C_load VDD^2 is 1.62 fJ of the first).
-Pin capacitance is 1.285 / 1.247 fF on D (rise / fall, with the latch open) and
+Leakage by state lies between 7.34 and 8.32 pW at gmin = 1e-15 S: about 7.4 pW where Q
+is 1 and about 8.3 pW where it is 0, whatever D and SLEEP_B are. At ngspice's default gmin of
+1e-12 S the solver's conductances across the junctions carried most of it, and signoff's own
+runs read 31.39 pW for D, SLEEP_B and Q high at that gmin against 7.336 pW at 1e-15 S (design
+review, cases CS and DH, and section 7). ``tests/test_latch_power.py`` holds the two states
+that an operating point alone cannot keep (the latch closed on D's other level) in a
+transient of its own for 1 ms and averages the power over its last 0.1 ms, which must agree
+with the written figures within 1%. The average needs about 100 us to settle, because D's
+edge pushes the node between two closed transistors past the rail, and it drains back
+through leakage alone; the operating point has no such history. The same file integrates
+the supply power of the enable run, and of the closing edge and D's edges while the latch
+holds, with ngspice's own ``meas ... integ`` at a quarter of the time step, within 1%.
+Pin capacitance is 1.291 / 1.260 fF on D (rise / fall, with the latch open) and
 1.235 / 1.234 fF on SLEEP_B.
 
-The latch adds 824 runs to a library of tt_025C_1v80 (640 of them for the constraints),
-about 3.7 core-minutes; the library took 7.7 core-minutes and 250 s on two cores in all,
-against 4.0 core-minutes before.
+The latch adds 824 runs to a library of tt_025C_1v80 with both edges in one run (640 of them
+for the constraints), about 3.7 core-minutes. With each edge a run of its own, its closing
+edge and D's quiet edges, the whole library takes 4429 runs (section 5).
 
 5 Figures
 =========
@@ -501,7 +499,7 @@ the stage has no kit table to be compared with, the EN and EN_B capacitances and
 latch's SLEEP_B energy are not simulated by signoff ("no allowed input sequence shows
 them"), and capacitance, leakage and energy are compared only roughly (a factor of 1.35).
 ``tests/test_latch_power.py`` compares the latch's closing edge and D's quiet edges with
-ngspice's own integral at a quarter of the time step, within 5%.
+ngspice's own integral at a quarter of the time step, within 1%.
 
 6 Mapped design and its path
 ============================

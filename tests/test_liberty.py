@@ -494,6 +494,10 @@ def test_an_arc_left_out_needs_its_row_and_a_written_arc_none(tmp_path):
     assert "but that arc was written" in fault
     # a row of another corner is not this run's to judge
     assert pending_mismatch(pending, "ss_100C_1v60", set()) == []
+    # nor a row of a cell that this run did not characterise (--cells)
+    assert pending_mismatch(pending, "tt_025C_1v80", set(), cells={"clkinvkapwr_8"}) == []
+    (fault,) = pending_mismatch(pending, "tt_025C_1v80", set(), cells={"clkinvkapwr_8", "isobufsrc_4"})
+    assert "but that arc was written" in fault
 
 
 @pytest.mark.parametrize("text, message", [

@@ -272,9 +272,11 @@ PENDING_KEY_EXTRACTED = "asqcrit:liberty_extracted:arc:"
 
 
 def pending_mismatch(pending: Path, corner_name: str, left_out: set[tuple[str, str]],
-                     key: str = PENDING_KEY) -> list[str]:
+                     key: str = PENDING_KEY, cells: set[str] | None = None) -> list[str]:
     """What the pending list gets wrong about the arcs left out at a corner:
-    an arc left out with no row (KEY CELL/PIN/CORNER), or a row whose arc was written."""
+    an arc left out with no row (KEY CELL/PIN/CORNER), or a row whose arc was
+    written. Given cells (short names), rows of other cells are not judged,
+    since this run wrote none of their arcs."""
     if not Path(pending).is_file():
         raise ch.CharacteriseError(f"pending list {pending} is missing")
     rows = set()
@@ -292,7 +294,8 @@ def pending_mismatch(pending: Path, corner_name: str, left_out: set[tuple[str, s
               f"{key}{cell}/{pin}/{corner} with its measured error"
               for cell, pin, corner in sorted(wanted - rows)]
     faults += [f"{pending} lists {key}{cell}/{pin}/{corner}, but that arc was written"
-               for cell, pin, corner in sorted(r for r in rows - wanted if r[2] == corner_name)]
+               for cell, pin, corner in sorted(r for r in rows - wanted if r[2] == corner_name
+                                               and (cells is None or r[0] in cells))]
     return faults
 
 
@@ -404,7 +407,8 @@ def run(args, runner_factory) -> int:
                 failed += 1
         if args.pending:
             faults = pending_mismatch(Path(args.pending), name, left_out,
-                                      PENDING_KEY_EXTRACTED if extracted else PENDING_KEY)
+                                      PENDING_KEY_EXTRACTED if extracted else PENDING_KEY,
+                                      {r.cell.short for r in results})
             for fault in faults:
                 print(f"{name}: {fault}", file=sys.stderr)
             failed += len(faults)
