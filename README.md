@@ -233,6 +233,14 @@ fail. The figures of both libraries side by side are in the Liberty datasheet, s
 `charge_playback`, `step_convergence`, `decode_error`, `mapped_path`, `ring_period`, `ring_step`, an arcs or reference item) stands on
 the pending list.
 
+Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME on an idle
+machine, `.ci/run` took 2254 s (37.6 minutes) on commit ba39ae0: set-up 33 s, `make test`
+132 s, `make liberty` 276 s, `signoff run signoff/lpflow.toml` 240 s, `make liberty-corners`
+145 s, its sign-off 5 s, the extraction and `make liberty-extracted` 244 s, their sign-off
+18 s, and `signoff run signoff/set.toml` 1159 s. That lies under the 54 minutes at which
+architecture section 6 cuts the CI sample, so the corner sample at ff_n40C_1v95, the next
+cut, stays in CI.
+
 ## 4 Files
 
 | path | content |
