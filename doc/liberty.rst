@@ -659,43 +659,50 @@ section 8. The kit's values stay in the uncommitted report.
      - leakage, extracted, tt_025C_1v80
      - leakage, ss_100C_1v60
      - leakage, ff_n40C_1v95
-     - pin capacitances, tt_025C_1v80
+     - pin capacitances, plain, tt_025C_1v80
+     - pin capacitances, extracted, tt_025C_1v80
    * - inputiso1p_1
      - 1.609
      - 1.584
      - not in the sample
      - not in the sample
      - 0.697 to 0.793
+     - 1.043 to 1.153
    * - inputiso0n_1
      - 1.574
      - 1.554
      - not in the sample
      - not in the sample
      - 0.687 to 0.761
+     - 1.042 to 1.136
    * - isobufsrc_1
      - 1.649
      - 1.628
      - not in the sample
      - not in the sample
      - 0.706 to 0.896
+     - 0.973 to 1.117
    * - isobufsrc_4
      - 1.042
      - 1.022
      - 0.002
      - 1.502
      - 0.831 to 0.987
+     - 1.014 to 1.142
    * - clkinvkapwr_8
      - 2.419
      - 2.393
      - 0.001
      - 1.506
      - 0.833 to 0.943
+     - 1.022 to 1.159
    * - inputisolatch_1
      - 1.126
      - 1.105
      - not in the sample
      - not in the sample
      - 0.713 to 0.806
+     - 1.015 to 1.207
 
 At ngspice's default gmin of 1e-12 S the same cells read 4.4 to 7.1 times the kit's
 leakage (design review, case DH). At ss_100C_1v60 the kit's leakage is about a thousand
@@ -703,7 +710,9 @@ times ours (7.94 nW for isobufsrc_4 against 14.24 pW), while signoff's own runs 
 corner, at the same gmin, read isobufsrc_4's states at 3.77 to 37.31 pW and pass ours. The
 kit's figure at that corner does not follow from these models at this gmin, and nothing here
 explains it. The pin capacitances of the corner sample lie at 0.81 to 0.95 of the kit's at
-ss_100C_1v60 and 0.84 to 1.00 at ff_n40C_1v95.
+ss_100C_1v60 and 0.84 to 1.00 at ff_n40C_1v95. On the plain netlists every pin reads below
+the kit's, and on the extracted ones within 0.97 to 1.21 of it, with the coupling capacitance
+of the cell's own wiring added by the extraction.
 
 signoff's leakage items on the latch, the one cell whose two states differ by the level that
 it stores, are given below from ``signoff run`` on the library of section 5 with

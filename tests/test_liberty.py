@@ -427,7 +427,7 @@ def test_a_run_whose_input_falls_first_fails():
               "v(y)": np.concatenate([1.8 - vout, vout[1:]]), "i(va)": np.zeros(2001)}
     args = {"vdd": 1.8, "cload": 1e-15, "pin": "v(a)", "out": "v(y)", "pin_current": "i(va)", "supplies": (),
             "t1": 0.0, "t2": 1e-9, "thresholds": tuple(THRESHOLDS.items()), "derate": 1.0}
-    with pytest.raises(BaseMeasureError, match="does not rise in the first window"):
+    with pytest.raises(BaseMeasureError, match="the input does not rise between 0 s and 1e-09 s"):
         arc_run(traces, args)
 
 

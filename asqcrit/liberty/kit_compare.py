@@ -12,13 +12,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from asqcrit.deck import Point
 from asqcrit.kit import CORNERS, corner as corner_of
 from asqcrit.liberty import characterise as ch
 from asqcrit.liberty.cells import CELLS, EXTRACTED, LibCell, lib_cell
 from asqcrit.liberty.header import Header, HeaderError, _group_end, shipped_liberty, unit_value
+from asqcrit.liberty.header import _number as _header_number, _parse as _header_parse
 from asqcrit.liberty.write import library_name
 
 
@@ -63,20 +62,12 @@ def _text(value) -> str:
 
 
 def _number(group, name: str, what: str) -> float:
-    """A numeric attribute; a missing, garbled or infinite one fails."""
-    value = group[name]
-    if value is None:
-        raise KitCompareError(f"{what} has no {name}")
-    if isinstance(value, (int, float)) and not isinstance(value, bool):
-        number = float(value)
-    else:
-        try:
-            number = float(_text(value))
-        except ValueError:
-            raise KitCompareError(f"{what}: {name} is {_text(value)!r}, not a number") from None
-    if not math.isfinite(number):
-        raise KitCompareError(f"{what}: {name} is not finite")
-    return number
+    """A numeric attribute, read as the shipped header's are; a missing,
+    garbled or infinite one fails."""
+    try:
+        return _header_number(group, name, what)
+    except HeaderError as exc:
+        raise KitCompareError(str(exc)) from None
 
 
 def _scales(library, what: str) -> tuple[float, float]:
@@ -111,10 +102,9 @@ def _check_corner(library, corner_name: str, what: str) -> None:
 
 def _parse(text: str, what: str):
     try:
-        return parse_liberty(text)
-    except Exception as exc:           # the parser raises its own error kinds
-        first = str(exc).splitlines()[0] if str(exc) else type(exc).__name__
-        raise KitCompareError(f"{what} could not be parsed: {first}") from None
+        return _header_parse(text, what)
+    except HeaderError as exc:
+        raise KitCompareError(str(exc)) from None
 
 
 # -----------------------------------------------------------------------------

@@ -102,32 +102,12 @@ def window_charge(time, current, start: float, end: float) -> float:
     return -(_integral(time, current, start, end) - float(current[k]) * (end - start))
 
 
-def _windows(traces: dict, args: dict, windows) -> dict:
-    """Edge, energy and pin charge of each window [start, end] of a run, as
-    {"first": ..., "second": ...}."""
-    time = traces["time"]
-    vdd, cload = args["vdd"], args["cload"]
-    vin, vout, iin = traces[args["pin"]], traces[args["out"]], traces[args["pin_current"]]
-    supplies = {name: (volts, traces[name]) for name, volts in args["supplies"]}
-    figures = {}
-    for name, (start, end) in zip(("first", "second"), windows):
-        found = edge(time, vin, vout, vdd, dict(args["thresholds"]), args["derate"], start, end)
-        energy = window_energy(time, supplies, start, end)
-        if found["output"] == "rise":
-            energy -= cload * vdd * vdd
-        found["energy"] = energy
-        found["charge"] = window_charge(time, iin, start, end)
-        figures[name] = found
-    return figures
-
-
 def arc_run(traces: dict, args: dict) -> dict:
-    """Both windows of an arc run: the pin rises at t1 and falls at t2."""
+    """Both windows of a run whose pin rises at t1 and falls at t2, as the
+    mapped path's bench runs its start: {"first": ..., "second": ...}."""
     stop = float(traces["time"][-1])
-    figures = _windows(traces, args, ((args["t1"], args["t2"]), (args["t2"], stop)))
-    if figures["first"]["input"] != "rise" or figures["second"]["input"] != "fall":
-        raise MeasureError("the input does not rise in the first window and fall in the second")
-    return figures
+    return {"first": _edge_window(traces, args, args["t1"], args["t2"], "rise"),
+            "second": _edge_window(traces, args, args["t2"], stop, "fall")}
 
 
 def supply_charge(time, supplies: dict[str, tuple[float, np.ndarray]], start: float, end: float) -> float:

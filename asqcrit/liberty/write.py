@@ -280,7 +280,7 @@ def library_text(results: list[CellResult], header: Header, corner: Corner, bann
                       f'        index_1 ("{ones(p)}");', "    }"]):
             if "\n".join(line) not in "\n".join(templates):
                 templates += line
-    for count in sorted({len(g.slews) for r in results for g in r.pin_power}):
+    for count in sorted({len(group.slews) for r in results for group in r.pin_power}):
         templates += [f'    power_lut_template ("asq_pin_power_{count}") {{', '        variable_1 : "input_transition_time";',
                       f'        index_1 ("{", ".join(str(k + 1) for k in range(count))}");', "    }"]
     for size in sizes:
