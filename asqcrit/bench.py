@@ -12,6 +12,7 @@ from asqcrit import strike as s
 from asqcrit.deck import Circuit, Point, fmt, template
 from asqcrit.executor import Runner
 from asqcrit.kit import KitError, Setup, cell_spec
+from asqcrit.liberty import between as bt
 from asqcrit.liberty import mapping as mp
 from asqcrit.liberty import ring as rg
 from asqcrit.liberty.cells import PLAIN, lib_cell
@@ -31,6 +32,7 @@ HAND_HOLD           = 1.8
 LIBRARIES           = Path("build/lib")             # written by asqcrit liberty, one folder a corner
 LIBRARIES_EXTRACTED = Path("build/lib_extracted")   # the same from the extracted netlists
 EXTRACTED_NETLISTS  = Path("build/extracted")       # written by signoff extract
+LATCH               = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 
 
 # -----------------------------------------------------------------------------
@@ -196,6 +198,22 @@ def ring_period(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[st
     return result.figures()
 
 
+def latch_between(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
+    """The latch's setup, hold and pulse-width tables of the written library,
+    read between their grid points, against direct searches there."""
+    liberty = LIBRARIES / setup.corner.name / f"{library_name(setup.corner)}.lib"
+    latch = lib_cell(LATCH)
+    entries, missing = bt.unseen(runner, setup, liberty, latch)
+    for entry in entries:
+        print(entry.text())
+    for table in missing:
+        print(f"{latch.short} {table} is not written, so it is not judged here")
+    worst = max(entries, key=lambda entry: entry.ratio)
+    misses = [entry for entry in entries if entry.ratio > 1]
+    print(f"{len(misses)} of {len(entries)} entries miss; the worst is {worst.text()}")
+    return [("entries", len(entries)), ("misses", len(misses)), ("worst_ratio", worst.ratio)]
+
+
 def case_label(case) -> str:
     return f"{case.cell.state_name(case.state).lower()}_{case.junction.label}"
 
@@ -209,6 +227,7 @@ BENCH_CELLS = {"step_convergence": sorted({cell for cell, _, _ in cv.CASES.value
                # the combinational kit cells, which ABC maps to; it leaves the latch alone
                "mapped_path":      [c for c in PLAIN if not lib_cell(c).netlist and not lib_cell(c).latch]}
 BENCH_CELLS["mapped_path_extracted"] = BENCH_CELLS["mapped_path"]
+BENCH_CELLS["latch_between"] = [LATCH]
 # benches whose netlists outside signoff are the extracted ones
 BENCH_NETLISTS = {"mapped_path_extracted": EXTRACTED_NETLISTS}
 
@@ -222,4 +241,5 @@ BENCHES = {
     "mapped_path":           mapped_path,
     "mapped_path_extracted": mapped_path_extracted,
     "ring_period":           ring_period,
+    "latch_between":         latch_between,
 }

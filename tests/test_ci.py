@@ -26,6 +26,8 @@ def accuracy_pattern() -> str:
     ("lpflow:spec:ring_period   49.7% against 10", True),
     ("lpflow:spec:ring_step   0.2% against 0.1", True),
     ("lpflow:spec:ring_periods   not a row of the design", False),
+    ("lpflow:spec:latch_between   3.31 against 1", True),
+    ("lpflow:spec:latch_betweens   not a row of the design", False),
     ("asqcrit:ring:tt_125C_1v80   judged by make ring alone", False),
     ("asqcrit:charge_table:inputiso1p_1.A0_SLEEP1.a_150_297_p.dexp.tt_025C_1v80   +0.2314%", False),
     ("asqcrit:heldout:inputiso1p_1.A0_SLEEP0.x_p.bias.tt_025C_1v80   1.30 of the bound", False),

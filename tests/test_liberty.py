@@ -73,7 +73,7 @@ def test_grid_of_a_cell():
 
 
 def test_grid_of_a_missing_cell_or_pin_fails():
-    with pytest.raises(HeaderError, match="not in the shipped"):
+    with pytest.raises(HeaderError, match="not in liberty_header.lib"):
         read_grid(HEADER, "nokit_nand", "Y")
     with pytest.raises(HeaderError, match="no single pin"):
         read_grid(HEADER, "nokit_inv", "Z")

@@ -35,6 +35,16 @@ def bilinear(slews: tuple[float, ...], loads: tuple[float, ...], values, slew: f
     return (v00 * (1 - fx) * (1 - fy) + v01 * (1 - fx) * fy + v10 * fx * (1 - fy) + v11 * fx * fy)
 
 
+def linear(axis: tuple[float, ...], values, x: float) -> float:
+    """Linear in the index value, within the interval that holds x, as a timer
+    reads a table of one index."""
+    if len(values) != len(axis):
+        raise GridError(f"a table of {len(values)} values does not fit an index of {len(axis)}")
+    k = _interval(axis, x)
+    f = (x - axis[k]) / (axis[k + 1] - axis[k])
+    return values[k] * (1 - f) + values[k + 1] * f
+
+
 def centres(slews: tuple[float, ...], loads: tuple[float, ...]) -> list[tuple[int, int, float, float]]:
     """The middle of every cell of the grid: (row, column, slew, load)."""
     return [(i, j, (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)

@@ -91,10 +91,10 @@ def _group_end(text: str, start: int) -> int:
     raise HeaderError("a group is not closed")
 
 
-def _cell_at(text: str, name: str) -> int:
+def _cell_at(text: str, name: str, where: str) -> int:
     match = re.search(rf'\bcell\s*\(\s*"?{re.escape(name)}"?\s*\)', text)
     if not match:
-        raise HeaderError(f"cell {name} is not in the shipped Liberty")
+        raise HeaderError(f"cell {name} is not in {where}")
     return match.start()
 
 
@@ -105,7 +105,7 @@ def _parse(text: str, what: str):
         raise HeaderError(f"{what} could not be parsed: {str(exc).splitlines()[0] if str(exc) else type(exc).__name__}") from None
 
 
-def _unquote(value) -> str:
+def unquote(value) -> str:
     return str(value).strip().strip('"')
 
 
@@ -114,7 +114,7 @@ def _number(group, name: str, what: str) -> float:
     if value is None:
         raise HeaderError(f"{what} has no {name}")
     try:
-        number = float(_unquote(value))
+        number = float(unquote(value))
     except (TypeError, ValueError):
         raise HeaderError(f"{what}: {name} is {value!r}, not a number") from None
     if not math.isfinite(number):
@@ -122,11 +122,11 @@ def _number(group, name: str, what: str) -> float:
     return number
 
 
-def _numbers(value, what: str) -> tuple[float, ...]:
+def numbers(value, what: str) -> tuple[float, ...]:
     if value is None:
         raise HeaderError(f"{what} is missing")
     items = value if isinstance(value, list) else [value]
-    text = ",".join(_unquote(v) for v in items)
+    text = ",".join(unquote(v) for v in items)
     try:
         numbers = tuple(float(v) for v in text.replace(" ", "").split(",") if v)
     except ValueError:
@@ -153,7 +153,7 @@ def read_header(path: Path) -> Header:
     for name in UNITS:
         if lib[name] is None:
             raise HeaderError(f"{what} has no {name}")
-        units.append((name, _unquote(lib[name])))
+        units.append((name, unquote(lib[name])))
     base = {"time_unit": "s", "voltage_unit": "V", "current_unit": "A", "leakage_power_unit": "W",
             "pulling_resistance_unit": "ohm"}
     for name, value in units:
@@ -162,7 +162,7 @@ def read_header(path: Path) -> Header:
     if not (isinstance(cap, list) and len(cap) == 2):
         raise HeaderError(f"{what}: capacitive_load_unit is {cap!r}")
     try:
-        capacitive = (float(cap[0]), _unquote(cap[1]).lower().removesuffix("f"))
+        capacitive = (float(cap[0]), unquote(cap[1]).lower().removesuffix("f"))
         _SCALE[capacitive[1]]
     except (ValueError, KeyError):
         raise HeaderError(f"{what}: capacitive_load_unit is {cap!r}") from None
@@ -182,11 +182,11 @@ def read_header(path: Path) -> Header:
     if len(groups) != 1:
         raise HeaderError(f"{what} holds {len(groups)} normalized_driver_waveform groups, not one")
     wave = groups[0]
-    driver = _unquote(wave["driver_waveform_name"]) if wave["driver_waveform_name"] is not None else ""
+    driver = unquote(wave["driver_waveform_name"]) if wave["driver_waveform_name"] is not None else ""
     if not driver:
         raise HeaderError(f"{what}: the driver waveform has no name")
-    slews = _numbers(wave["index_1"], "the driver waveform's index_1")
-    volts = _numbers(wave["index_2"], "the driver waveform's index_2")
+    slews = numbers(wave["index_1"], "the driver waveform's index_1")
+    volts = numbers(wave["index_2"], "the driver waveform's index_2")
     try:
         values = wave.get_array("values")
     except Exception:
@@ -211,13 +211,14 @@ class Grid:
     max_capacitance: float
 
 
-def _pin_group(path: Path, cell: str, pin: str):
+def pin_group(path: Path, cell: str, pin: str):
+    """One pin group of a cell of a Liberty file, parsed."""
     text = Path(path).read_text(errors="replace")
-    start = _cell_at(text, cell)
+    start = _cell_at(text, cell, Path(path).name)
     body = text[start:_group_end(text, start)]
     group = _parse("library (cut) {\n" + body + "\n}\n", f"cell {cell}")
     cells = group.get_groups("cell")
-    pins = [p for p in cells[0].get_groups("pin") if _unquote(p.args[0]) == pin] if cells else []
+    pins = [p for p in cells[0].get_groups("pin") if unquote(p.args[0]) == pin] if cells else []
     if len(pins) != 1:
         raise HeaderError(f"cell {cell} has no single pin {pin}")
     return pins[0]
@@ -225,14 +226,14 @@ def _pin_group(path: Path, cell: str, pin: str):
 
 def read_grid(path: Path, cell: str, pin: str) -> Grid:
     """The index of the delay tables of one output pin, and its max_capacitance."""
-    group = _pin_group(path, cell, pin)
+    group = pin_group(path, cell, pin)
     what = f"{cell}/{pin}"
     grids = set()
     for timing in group.get_groups("timing"):
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             for table in timing.get_groups(name):
-                grids.add((_numbers(table["index_1"], f"{what} {name} index_1"),
-                           _numbers(table["index_2"], f"{what} {name} index_2")))
+                grids.add((numbers(table["index_1"], f"{what} {name} index_1"),
+                           numbers(table["index_2"], f"{what} {name} index_2")))
     if not grids:
         raise HeaderError(f"{what} holds no delay table")
     slews = {g[0] for g in grids}
@@ -274,16 +275,16 @@ def read_constraint_grid(path: Path, cell: str, data: str, enable: str) -> Const
     min_pulse_width table on its enable, from the shipped Liberty."""
     related, constrained, pulse = set(), set(), set()
     what = f"{cell}/{data}"
-    for timing in _pin_group(path, cell, data).get_groups("timing"):
-        if _unquote(timing["timing_type"]) in ("setup_falling", "hold_falling"):
+    for timing in pin_group(path, cell, data).get_groups("timing"):
+        if unquote(timing["timing_type"]) in ("setup_falling", "hold_falling"):
             for name in ("rise_constraint", "fall_constraint"):
                 for table in timing.get_groups(name):
-                    related.add(_numbers(table["index_1"], f"{what} {name} index_1"))
-                    constrained.add(_numbers(table["index_2"], f"{what} {name} index_2"))
-    for timing in _pin_group(path, cell, enable).get_groups("timing"):
-        if _unquote(timing["timing_type"]) == "min_pulse_width":
+                    related.add(numbers(table["index_1"], f"{what} {name} index_1"))
+                    constrained.add(numbers(table["index_2"], f"{what} {name} index_2"))
+    for timing in pin_group(path, cell, enable).get_groups("timing"):
+        if unquote(timing["timing_type"]) == "min_pulse_width":
             for table in timing.get_groups("rise_constraint"):
-                pulse.add(_numbers(table["index_1"], f"{cell}/{enable} min_pulse_width index_1"))
+                pulse.add(numbers(table["index_1"], f"{cell}/{enable} min_pulse_width index_1"))
     return ConstraintGrid(_one_index(related, f"{what}: the setup and hold index_1"),
                           _one_index(constrained, f"{what}: the setup and hold index_2"),
                           _one_index(pulse, f"{cell}/{enable}: the min_pulse_width index_1"))
