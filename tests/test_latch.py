@@ -11,6 +11,7 @@ from liberty.parser import parse_liberty
 from asqcrit.kit import CORNERS, kit_setup
 from asqcrit.liberty import characterise as ch
 from asqcrit.liberty import constraint as cs
+from asqcrit.liberty import latch_grid as lg
 from asqcrit.liberty.cells import CellError, lib_cell
 from asqcrit.liberty.command import pending_mismatch
 from asqcrit.liberty.header import ConstraintGrid, HeaderError, read_constraint_grid, read_header, shipped_liberty
@@ -132,13 +133,14 @@ def test_a_bracket_whose_failing_end_passes_fails():
 class _Edges(_Threshold):
     """A stand-in whose edge is given for each search by its name; a search
     named in garbled passes at zero and fails at every other time."""
-    def __init__(self, edges: dict, garbled: tuple = ()):
+    def __init__(self, edges: dict, garbled: tuple = (), default: float | None = None):
         super().__init__(0.0)
-        self.edges, self.garbled, self.calls = edges, garbled, 0
+        self.edges, self.garbled, self.calls, self.default = edges, garbled, 0, default
 
     def make(self, s, x, step=cs.STEP):
         point = _Point(f"{s.name}@{x!r}@{step!r}", x)
-        point.edge, point.garbled, point.step = self.edges[s.name], s.name in self.garbled, step
+        edge = self.edges[s.name] if self.default is None else self.edges.get(s.name, self.default)
+        point.edge, point.garbled, point.step = edge, s.name in self.garbled, step
         return point
 
     def run(self, points):
@@ -215,10 +217,13 @@ def test_the_zero_widths_are_recorded_and_reported(monkeypatch):
     # zero at both levels at the middle slew, where the pulse width is checked
     for e, r in (("rise", 0.5), ("fall", 0.5), ("rise", 1.5)):
         edges[cs.Search("pulse", e, r, r).name] = -1e-12
-    stand_in = _Edges(edges)
+    # no slew is added, so that the zeros stay at the first grid's slews; the
+    # middles between them stand at 17 ps
+    stand_in = _Edges(edges, default=1.7e-11)
     stand_in.simulated, stand_in.cache = 0, SimpleNamespace(hits=0)
     monkeypatch.setattr(cs, "point_maker", lambda *args: stand_in.make)
-    found = cs.characterise_constraints(stand_in, None, None, None, grid, 0.0005)
+    monkeypatch.setattr(lg, "LEVELS", 0)
+    found = lg.characterise_constraints(stand_in, None, None, None, grid, 0.0005)
     assert found.zero == [("rise", 0.5), ("rise", 1.5), ("fall", 0.5)]
     near = pytest.approx(1.7e-11, rel=0.02, abs=0)
     assert found.pulses == {"rise": [near, 0.0, 0.0], "fall": [near, 0.0, near]}

@@ -13,8 +13,14 @@ from asqcrit.liberty import grid as g
 from asqcrit.liberty.cells import LibCell
 from asqcrit.liberty.header import HeaderError, numbers, pin_group, read_header, unquote
 
-SHARE = 0.05            # the bound: 5% of the direct value, or FLOOR, the greater
-FLOOR = 2e-12
+# The bound of the constraint class: 10% of the direct value or 4 ps, the
+# greater, twice the arcs' 5% or 2 ps. At 5% or 2 ps the latch's four setup and
+# hold tables needed 9 x 9, 7 x 6, 9 x 9 and 7 x 6 points at tt_025C_1v80, 3676
+# runs, twice the runs of the rest of the library (doc/liberty.rst, section 4).
+SHARE      = 0.10
+FLOOR      = 4e-12
+ARC_SHARE  = 0.05       # the arcs' bound, printed beside it
+ARC_FLOOR  = 2e-12
 
 # Points of the bench, in the library's time unit, off every grid point and every
 # middle that halving the kit's index (0.01, 0.5, 1.5 ns) can reach: (SLEEP_B
@@ -29,11 +35,11 @@ class BetweenError(RuntimeError):
     pass
 
 
-def ratio(table: float, direct: float) -> float:
+def ratio(table: float, direct: float, share: float = SHARE, floor: float = FLOOR) -> float:
     """A table value's error over the bound at the direct value."""
     if not (math.isfinite(table) and math.isfinite(direct)):
         raise BetweenError(f"table {table!r} or direct value {direct!r} is not a finite number")
-    return abs(table - direct) / max(SHARE * abs(direct), FLOOR)
+    return abs(table - direct) / max(share * abs(direct), floor)
 
 
 @dataclass(frozen=True)
@@ -58,8 +64,10 @@ class Entry:
         where = (f"SLEEP_B {self.related:g} ns" if self.constrained is None
                  else f"SLEEP_B {self.related:g} ns, D {self.constrained:g} ns")
         what = "min_pulse_width" if self.kind == "pulse" else f"{self.kind}_falling, D {self.edge}s"
+        arcs = ratio(self.table, self.direct, ARC_SHARE, ARC_FLOOR)
         return (f"{what} at {where}: table {self.table * 1e12:.1f} ps, direct {self.direct * 1e12:.1f} ps, "
-                f"{self.ratio:.2f} of the bound" + (", optimistic" if self.optimistic and self.ratio > 1 else ""))
+                f"{self.ratio:.2f} of the bound ({arcs:.2f} of the arcs' 5% or 2 ps)"
+                + (", optimistic" if self.optimistic and self.ratio > 1 else ""))
 
 
 # -----------------------------------------------------------------------------

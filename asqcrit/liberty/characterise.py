@@ -750,7 +750,7 @@ def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], gri
             leak_points[(cell.name, k)] = leakage_point(circuit, corner, cell, state)
     leak = runner.run(list(leak_points.values()))
 
-    from asqcrit.liberty import constraint as cs      # it builds on this module's decks
+    from asqcrit.liberty import latch_grid as lg      # it builds on this module's decks
     latches = [c for c in cells if c.latch]
     found = {}
     if latches:
@@ -758,7 +758,7 @@ def characterise(runner, setup: Setup, header: Header, cells: list[LibCell], gri
             raise CharacteriseError("a latch needs its constraint grid")
         progress(f"setup, hold and pulse width of {', '.join(c.short for c in latches)}")
         for cell in latches:
-            found[cell.name] = cs.characterise_constraints(runner, setup, header, cell, constraint_grids[cell.name],
+            found[cell.name] = lg.characterise_constraints(runner, setup, header, cell, constraint_grids[cell.name],
                                                            grids[cell.name].loads[0])
 
     progress("input edges that move no output")

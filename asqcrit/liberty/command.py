@@ -14,6 +14,7 @@ from pathlib import Path
 
 from asqcrit.kit import CORNERS, corner as corner_of, extracted_setup, kit_setup
 from asqcrit.liberty import characterise as ch
+from asqcrit.liberty import latch_grid as lg
 from asqcrit.liberty.cells import EXTRACTED, PLAIN, lib_cell
 from asqcrit.liberty.header import read_constraint_grid, read_grid, read_header, shipped_liberty
 from asqcrit.liberty.mapping import MappingError, map_design, run_sta
@@ -153,15 +154,21 @@ def negative_energies(result) -> list[dict]:
 
 
 def constraint_record(found) -> dict:
-    """A latch's constraints in seconds, and the checks of the written values."""
+    """A latch's constraints in seconds, each table on its own indices, the
+    checks between grid points and the checks of the written values."""
     widths, levels = found.worst_pulse()
-    grid = found.grid
+    tables = {}
+    for kind, edge in [(k, e) for k in ("setup", "hold") for e in ("rise", "fall")] + [("pulse", "rise")]:
+        related, constrained = found.axis(kind, edge)
+        tables[f"{kind}_{edge}"] = {
+            "related": list(related), "constrained": None if constrained is None else list(constrained),
+            "values_s": found.tables.get((kind, edge)) if kind != "pulse" else [widths],
+            "added": found.added.get((kind, edge), {"related": [], "constrained": []}),
+            "checked": found.checked.get((kind, edge), 0), "miss": found.misses.get((kind, edge))}
     return {
-        "related_slews": list(grid.related), "constrained_slews": list(grid.constrained),
-        "pulse_slews": list(grid.pulse), "load": found.load, "runs": found.runs,
-        "tables_s": {f"{k}_{e}": rows for (k, e), rows in found.tables.items()},
-        "pulse_s": {e: found.pulses[e] for e in ("rise", "fall")}, "pulse_worst_s": widths,
-        "pulse_worst_level": levels, "pulse_zero": [[e, s] for e, s in found.zero],
+        "load": found.load, "runs": found.runs, "tables": tables,
+        "pulse_s": {e: found.pulses[e] for e in ("rise", "fall")}, "pulse_worst_level": levels,
+        "pulse_zero": [[e, s] for e, s in found.zero],
         "checks": [{"kind": c.kind, "edge": c.edge, "related": c.related, "constrained": c.constrained,
                     "value_s": c.value, "short_s": c.short, "at_value": c.at_value, "at_short": c.at_short,
                     "ok": c.ok} for c in found.checks],
@@ -225,21 +232,39 @@ def report_text(record: dict, command: str, stamp: str, path: Path) -> str:
 def constraint_lines(name: str, found: dict) -> list[str]:
     short = name.removeprefix("sky130_fd_sc_hd__lpflow_")
     ps = lambda v: f"{v * 1e12:.1f}"
-    lines = ["", f"{short}: setup_falling and hold_falling on D against SLEEP_B (ps; rows: SLEEP_B slew "
-             f"{_n(found['related_slews'])} ns; columns: D slew {_n(found['constrained_slews'])} ns), from "
-             f"{found['runs']} runs at a load of {found['load']:g} pF", "",
-             "| table | " + " | ".join(f"{c:g} ns" for c in found["constrained_slews"]) + " |",
-             "|---|" + "---|" * len(found["constrained_slews"])]
-    for key, rows in found["tables_s"].items():
-        for r, row in zip(found["related_slews"], rows):
-            lines.append(f"| {key} at {r:g} ns | " + " | ".join(ps(v) for v in row) + " |")
-    lines += ["", "| min_pulse_width of SLEEP_B high | " + " | ".join(f"{s:g} ns" for s in found["pulse_slews"]) + " |",
-              "|---|" + "---|" * len(found["pulse_slews"])]
+    lines = ["", f"{short}: setup_falling and hold_falling on D against SLEEP_B and min_pulse_width of SLEEP_B high "
+             f"(ps; rows: SLEEP_B slew in ns; columns: D slew in ns), from {found['runs']} runs at a load of "
+             f"{found['load']:g} pF"]
+    for key, table in found["tables"].items():
+        if key == "pulse_rise":
+            continue
+        lines += ["", f"| {key} | " + " | ".join(f"{c:g}" for c in table["constrained"]) + " |",
+                  "|---|" + "---|" * len(table["constrained"])]
+        for r, row in zip(table["related"], table["values_s"]):
+            lines.append(f"| {r:g} | " + " | ".join(ps(v) for v in row) + " |")
+    slews = found["tables"]["pulse_rise"]["related"]
+    lines += ["", "| min_pulse_width of SLEEP_B high | " + " | ".join(f"{s:g}" for s in slews) + " |",
+              "|---|" + "---|" * len(slews)]
     for edge in ("rise", "fall"):
         lines.append(f"| D = {int(edge == 'rise')} | " + " | ".join(ps(v) for v in found["pulse_s"][edge]) + " |")
-    lines.append("| written (the greater) | " + " | ".join(ps(v) for v in found["pulse_worst_s"]) + " |")
+    lines.append("| written (the greater) | " + " | ".join(ps(v) for v in found["tables"]["pulse_rise"]["values_s"][0])
+                 + " |")
     if found["pulse_zero"]:
         lines += ["", zero_sentence(found["pulse_zero"])]
+    lines += ["", "Between the grid points, each table was checked at the middle of every interval of its grid "
+              "lines and of every cell. The grids and the checks of the last grid are given below.", "",
+              "| table | grid | SLEEP_B slews added (ns) | D slews added (ns) | middles checked | worst miss left "
+              "(of the bound) | written |", "|---|---|---|---|---|---|---|"]
+    for key, table in found["tables"].items():
+        size = f"{len(table['related'])}" + ("" if table["constrained"] is None else f" x {len(table['constrained'])}")
+        miss = table["miss"]
+        left = "none" if miss is None else (
+            f"{miss['ratio']:.2f} at {miss['related']:g}" + ("" if miss["constrained"] is None else
+                                                             f", {miss['constrained']:g}")
+            + f" ns (table {ps(miss['table'])}, search {ps(miss['direct'])})")
+        lines.append(f"| {key} | {size} | {_n(sorted(table['added']['related']))} | "
+                     f"{_n(sorted(table['added']['constrained']))} | {table['checked']} | {left} | "
+                     f"{'no' if miss else 'yes'} |")
     lines += ["", "| check | slews (ns) | written (ps) | Q off its level there | 10% short (ps) | Q off there | held |",
               "|---|---|---|---|---|---|---|"]
     for c in found["checks"]:
@@ -394,6 +419,17 @@ def run(args, runner_factory) -> int:
                 print(f"{name}: {r.cell.short} {constraint_key(pin, c.kind, c.edge)} at slews {c.related:g} and "
                       f"{c.constrained:g} ns: {c.value * 1e12:.1f} ps, Q {c.at_value['worst']:.2%} of VDD off its "
                       f"level there, {short}: " + ("written" if c.ok else "left out"))
+            for (kind, edge), (related, constrained) in r.constraints.axes.items():
+                pin = r.cell.latch[1] if kind == "pulse" else r.cell.latch[0]
+                size = f"{len(related)}" + ("" if constrained is None else f" x {len(constrained)}")
+                miss = r.constraints.misses.get((kind, edge))
+                state = "written" if miss is None else (
+                    f"left out: {miss['ratio']:.2f} of the bound at slews {miss['related']:g}"
+                    + ("" if miss["constrained"] is None else f" and {miss['constrained']:g}")
+                    + f" ns (table {miss['table'] * 1e12:.1f} ps, search {miss['direct'] * 1e12:.1f} ps) "
+                    f"after {lg.LEVELS} rounds of added slews")
+                print(f"{name}: {r.cell.short} {constraint_key(pin, kind, edge)}: grid {size}, "
+                      f"{r.constraints.checked[(kind, edge)]} middles checked, {state}")
             for edge, slew in r.constraints.zero:
                 print(f"{name}: {r.cell.short} pulse width of D = {int(edge == 'rise')} at {slew:g} ns written as "
                       f"zero, because its zero-width pulse passed")

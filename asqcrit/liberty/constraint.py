@@ -22,14 +22,17 @@
 #   at every sample from SETTLE after the falling crossing to STAND after that;
 #   the worse of D = 0 and D = 1. Where the two edges overlap, the enable follows
 #   the lower of them (smoothed: at most 0.5 mV off, where they meet).
-# The bisection runs both ends of its bracket first: the end with more time must
-# pass and the other fail, or the search fails and no value is written. It then
-# halves the bracket STEPS times and writes the end that passed, which lies at
-# most the resolution (the bracket over 2^STEPS) above the least passing time.
-# A pulse-width search whose zero-width end passes writes zero, the least width
+# Every run of a search lies on a lattice that divides the full bracket into
+# 2^STEPS steps, and the search writes the least step that passed above one that
+# failed, so it lies at most the resolution above the least passing time. A
+# search starts from the full bracket, or from NEAR steps around a guess, moved
+# and widened until its ends fail and pass. The full bracket's end with more time
+# must pass and the other fail, or the search fails and no value is written. A
+# pulse-width search whose zero-width end passes writes zero, the least width
 # that two 50% crossings can bound, and is not bisected.
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -46,6 +49,7 @@ STAND     = 0.5e-9      # samples judged after that
 BRACKET   = 1e-9        # setup and hold are searched from -BRACKET to +BRACKET
 PULSE_MAX = 2e-9        # the pulse width is searched from 0 to PULSE_MAX
 STEPS     = 13          # halvings of each bracket: 2 ns / 2^13 = 0.244 ps
+NEAR      = 2 ** 6      # lattice steps of a bracket around a guess: 15.6 ps
 # largest time step of a search run. Not a whole picosecond: the edges of these
 # runs lie whole picoseconds apart, and at a step of exactly 1 ps ngspice's summed
 # time fell 1.25e-24 s short of an edge ("Timestep too small", pulse width at a
@@ -182,52 +186,124 @@ class Search:
     edge:        str
     related:     float                  # the enable's slew, library units
     constrained: float                  # D's slew (pulse: the enable's again)
+    guess:       float | None = None    # seconds: start from a bracket around it
+    window:      float | None = None    # seconds each side of the guess (default: NEAR / 2 steps)
     fail:        float = 0.0            # seconds
     good:        float = 0.0
-    steps:       int = 0
+    steps:       int = 0                # halvings
+    widened:     int = 0                # times the bracket was widened
     zero:        bool = False           # pulse width written as zero, not bisected
+    low:         int | None = None      # lattice steps of the bracket's ends, and their verdicts
+    high:        int | None = None
+    low_passed:  bool | None = None
+    high_passed: bool | None = None
+    mid:         int | None = None
 
     @property
     def name(self) -> str:
         return f"{self.kind} {self.edge} at slews {self.related:g} and {self.constrained:g}"
 
+    @property
+    def done(self) -> bool:
+        return self.zero or (self.low_passed is False and self.high_passed is True and self.high - self.low == 1)
 
-def bisect(runner, make_point, searches: list[Search]) -> None:
+    @property
+    def straddles(self) -> bool:
+        """Both ends are run, and the least passing time lies above the lower."""
+        return self.low_passed is False and self.high_passed is True
+
+
+def time_at(kind: str, k: int) -> float:
+    """Seconds at step k of the full bracket's lattice of 2^STEPS steps."""
+    return bracket(kind)[0] + k * resolution(kind)
+
+
+def start(s: Search) -> None:
+    """The bracket's ends as lattice steps: the full bracket, or the steps
+    inside the window around the guess (NEAR steps where none is given), held
+    inside the full bracket."""
+    count = 2 ** STEPS
+    if s.guess is None:
+        s.low, s.high = 0, count
+        return
+    origin, step = time_at(s.kind, 0), resolution(s.kind)
+    if s.window is None:
+        low = min(max(round((s.guess - origin) / step) - NEAR // 2, 0), count - NEAR)
+        high = low + NEAR
+    else:
+        low = max(math.ceil((s.guess - s.window - origin) / step - 1e-9), 0)
+        high = min(math.floor((s.guess + s.window - origin) / step + 1e-9), count)
+    if high <= low:
+        raise ConstraintError(f"{s.name}: the window of {s.window!r} s around {s.guess!r} s holds no lattice step")
+    s.low, s.high = low, high
+
+
+def bisect(runner, make_point, searches: list[Search], rounds: int | None = None) -> None:
     """Bisects every search at once, a round of runs a step. make_point(search,
-    x) gives the run at time x. Fails, writing nothing, when a bracket's
+    x) gives the run at time x. A search runs both ends of its bracket first;
+    where both pass or both fail, the bracket moves past the end that was
+    passed, twice as wide, inside the full bracket. A search already begun
+    goes on from where it stopped, and rounds, where given, stops the searches
+    after that many rounds. Fails, writing nothing, when the full bracket's
     passing end fails or, except for a pulse width, its failing end passes."""
+    count = 2 ** STEPS
     for s in searches:
-        s.fail, s.good = bracket(s.kind)
-        s.steps, s.zero = 0, False
-    ends = {}
-    for s in searches:
-        ends[id(s)] = (make_point(s, s.fail), make_point(s, s.good))
-    figures = runner.run([p for pair in ends.values() for p in pair])
-    faults = []
-    for s in searches:
-        low, high = (figures[p.key] for p in ends[id(s)])
-        if not high["passed"]:
-            faults.append(f"{s.name}: the bracket's end at {s.good * 1e12:+.1f} ps never passes "
-                          f"(Q {high['worst']:.0%} of VDD off its level at {high['at']:.4g} s)")
-        if low["passed"] and s.kind == "pulse" and high["passed"]:
-            # Zero is written and the search stops, because a pulse of zero
-            # width that passes shows every wider pulse to pass
-            s.good, s.zero = s.fail, True
-        elif low["passed"]:
-            faults.append(f"{s.name}: the bracket's end at {s.fail * 1e12:+.1f} ps already passes")
-    if faults:
-        raise ConstraintError("no constraint is written: " + "; ".join(faults))
-    active = [s for s in searches if not s.zero]
-    for _ in range(STEPS if active else 0):
-        middles = {id(s): make_point(s, (s.fail + s.good) / 2) for s in active}
-        figures = runner.run(list(middles.values()))
+        if s.low is None:
+            start(s)
+    active = [s for s in searches if not s.done]
+    while active and rounds != 0:
+        rounds = None if rounds is None else rounds - 1
+        points = {}
         for s in active:
-            x = (s.fail + s.good) / 2
-            if figures[middles[id(s)].key]["passed"]:
-                s.good = x
+            for end in ("low", "high"):
+                if getattr(s, f"{end}_passed") is None:
+                    points[(id(s), end)] = make_point(s, time_at(s.kind, getattr(s, end)))
+            if s.mid is not None:
+                points[(id(s), "mid")] = make_point(s, time_at(s.kind, s.mid))
+        figures = runner.run(list(points.values()))
+        faults, still = [], []
+        for s in active:
+            done = {end: figures[points[(id(s), end)].key] for end in ("low", "high", "mid") if (id(s), end) in points}
+            for end in ("low", "high"):
+                if end in done:
+                    setattr(s, f"{end}_passed", done[end]["passed"])
+            if "mid" in done:
+                s.steps += 1
+                side = "high" if done["mid"]["passed"] else "low"
+                setattr(s, side, s.mid)
+                setattr(s, f"{side}_passed", done["mid"]["passed"])
+                s.mid = None
+            s.fail, s.good = time_at(s.kind, s.low), time_at(s.kind, s.high)
+            if not s.high_passed:
+                if s.high == count:
+                    run = done.get("high", done.get("mid", {}))
+                    faults.append(f"{s.name}: the bracket's end at {s.good * 1e12:+.1f} ps never passes "
+                                  f"(Q {run.get('worst', float('nan')):.0%} of VDD off its level at "
+                                  f"{run.get('at', float('nan')):.4g} s)")
+                    continue
+                width = s.high - s.low
+                s.low, s.low_passed, s.high, s.high_passed = s.high, False, min(count, s.high + 2 * width), None
+                s.widened += 1
+            elif s.low_passed:
+                if s.low == 0 and s.kind == "pulse":
+                    # Zero is written and the search stops, because a pulse of zero
+                    # width that passes shows every wider pulse to pass
+                    s.fail, s.good, s.zero = 0.0, 0.0, True
+                    continue
+                if s.low == 0:
+                    faults.append(f"{s.name}: the bracket's end at {s.fail * 1e12:+.1f} ps already passes")
+                    continue
+                width = s.high - s.low
+                s.high, s.high_passed, s.low, s.low_passed = s.low, True, max(0, s.low - 2 * width), None
+                s.widened += 1
+            elif s.high - s.low > 1:
+                s.mid = (s.low + s.high) // 2
             else:
-                s.fail = x
-            s.steps += 1
+                continue
+            still.append(s)
+        if faults:
+            raise ConstraintError("no constraint is written: " + "; ".join(faults))
+        active = still
 
 
 # -----------------------------------------------------------------------------
@@ -259,23 +335,36 @@ class Check:
 
 @dataclass
 class LatchConstraints:
-    grid:    ConstraintGrid
+    grid:    ConstraintGrid                                 # the first grid, before any slew was added
     load:    float                                          # library units
     tables:  dict = field(default_factory=dict)             # (kind, edge) -> rows of seconds
     pulses:  dict = field(default_factory=dict)             # edge -> the pulse width of each related slew
     zero:    list = field(default_factory=list)             # (edge, slew) of each pulse width written as zero
     checks:  list = field(default_factory=list)
     runs:    int = 0
+    axes:    dict = field(default_factory=dict)             # (kind, edge) -> (related, constrained or None)
+    added:   dict = field(default_factory=dict)             # (kind, edge) -> slews added to each index
+    checked: dict = field(default_factory=dict)             # (kind, edge) -> middles checked on the last grid
+    misses:  dict = field(default_factory=dict)             # (kind, edge) -> worst miss left between grid points
+
+    def axis(self, kind: str, edge: str) -> tuple:
+        """The indices of a table: (related, constrained); the pulse width's
+        table is ("pulse", "rise"), with no constrained index."""
+        if (kind, edge) in self.axes:
+            return self.axes[(kind, edge)]
+        return (self.grid.pulse, None) if kind == "pulse" else (self.grid.related, self.grid.constrained)
 
     def worst_pulse(self) -> tuple[list[float], list[str]]:
         return worst_pulse(self.pulses)
 
     def left_out(self) -> list[tuple[str, str]]:
-        """Tables whose check failed: (kind, edge); a pulse width is one table."""
+        """Tables whose check at the grid's middle point or between grid points
+        failed: (kind, edge); a pulse width is one table, ("pulse", "rise")."""
         out = []
         for c in self.checks:
             if not c.ok:
                 out.append((c.kind, "rise" if c.kind == "pulse" else c.edge))
+        out += [key for key in self.misses if key not in out]
         return out
 
 
@@ -326,34 +415,3 @@ def run_checks(runner, make_point, checks: list[Check]) -> None:
     for check in checks:
         runs = [figures[pt.key] for pt in points[id(check)]]
         check.at_value, check.at_short = runs[0], (runs[1] if len(runs) > 1 else {})
-
-
-def characterise_constraints(runner, setup: Setup, header: Header, cell: LibCell, grid: ConstraintGrid,
-                             load: float) -> LatchConstraints:
-    make_point = point_maker(setup, header, cell, load)
-    searches = [Search(k, e, r, c) for k in ("setup", "hold") for e in EDGES
-                for r in grid.related for c in grid.constrained]
-    searches += [Search("pulse", e, r, r) for e in EDGES for r in grid.pulse]
-    before = runner.simulated + runner.cache.hits
-    bisect(runner, make_point, searches)
-    result = LatchConstraints(grid, load)
-    found = {(s.kind, s.edge, s.related, s.constrained): s.good for s in searches}
-    for k in ("setup", "hold"):
-        for e in EDGES:
-            result.tables[(k, e)] = [[found[(k, e, r, c)] for c in grid.constrained] for r in grid.related]
-    for e in EDGES:
-        result.pulses[e] = [found[("pulse", e, r, r)] for r in grid.pulse]
-    result.zero = [(s.edge, s.related) for s in searches if s.zero]
-
-    # the checks at the grid's middle point: setup and hold of both edges, and the
-    # pulse width of the data level that sets the written value
-    i, j = len(grid.related) // 2, len(grid.constrained) // 2
-    checks = [Check(k, e, grid.related[i], grid.constrained[j], result.tables[(k, e)][i][j], 0.0)
-              for k in ("setup", "hold") for e in EDGES]
-    q = len(grid.pulse) // 2
-    widths, levels = worst_pulse(result.pulses)
-    checks.append(Check("pulse", levels[q], grid.pulse[q], grid.pulse[q], widths[q], 0.0))
-    run_checks(runner, make_point, checks)
-    result.checks = checks
-    result.runs = runner.simulated + runner.cache.hits - before
-    return result

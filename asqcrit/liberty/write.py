@@ -98,33 +98,41 @@ def _constraint_table(kind: str, name: str, index_1, index_2, rows) -> str:
 
 def constraint_groups(result: CellResult, units: Units, left_out: set[tuple[str, str]]) -> dict[str, str]:
     """The timing groups of a latch's constraints, by the pin that carries them:
-    setup_falling and hold_falling on the data pin, min_pulse_width on the enable."""
+    setup_falling and hold_falling on the data pin, min_pulse_width on the
+    enable; each table on its own indices."""
     found = result.constraints
     data, enable = result.cell.latch
-    grid = found.grid
     groups = {data: [], enable: []}
-    size = f"{len(grid.related)}x{len(grid.constrained)}"
     for kind in ("setup", "hold"):
         tables = []
         for edge in ("rise", "fall"):
             if (result.cell.name, constraint_key(data, kind, edge)) in left_out:
                 continue
+            related, constrained = found.axis(kind, edge)
             rows = [[v / units.time for v in row] for row in found.tables[(kind, edge)]]
-            tables.append(_constraint_table(f"{edge}_constraint", f"asq_constraint_{size}", grid.related,
-                                            grid.constrained, rows))
+            tables.append(_constraint_table(f"{edge}_constraint", f"asq_constraint_{len(related)}x{len(constrained)}",
+                                            related, constrained, rows))
         if tables:
             groups[data].append("\n".join([
                 "            timing () {", f'                related_pin : "{enable}";',
                 f'                timing_type : "{kind}_falling";', *tables, "            }"]))
     if (result.cell.name, constraint_key(enable, "pulse", "rise")) not in left_out:
         widths, _ = found.worst_pulse()
-        table = _constraint_table("rise_constraint", f"asq_pulse_{len(grid.pulse)}", grid.pulse, None,
+        slews, _ = found.axis("pulse", "rise")
+        table = _constraint_table("rise_constraint", f"asq_pulse_{len(slews)}", slews, None,
                                   [[w / units.time for w in widths]])
         groups[enable].append("\n".join([
             "            timing () {", f'                related_pin : "{enable}";',
             f'                related_output_pin : "{result.cell.output}";',
             '                timing_type : "min_pulse_width";', table, "            }"]))
     return {pin: "\n".join(g) for pin, g in groups.items()}
+
+
+def constraint_sizes(result: CellResult) -> tuple[set[tuple[int, int]], set[int]]:
+    """The sizes of a latch's setup and hold tables, and of its pulse-width tables."""
+    found = result.constraints
+    pairs = {(len(r), len(c)) for r, c in (found.axis(k, e) for k in ("setup", "hold") for e in ("rise", "fall"))}
+    return pairs, {len(found.axis("pulse", "rise")[0])}
 
 
 def constraint_key(pin: str, kind: str, edge: str) -> str:
@@ -267,30 +275,29 @@ def library_text(results: list[CellResult], header: Header, corner: Corner, bann
     maps = "\n".join(f'    voltage_map ("{p}", {num(rails[p])});' for p in supplies)
     sizes = sorted({_size(a) for r in results for a in r.arcs})
     templates = []
+    ones = lambda count: ", ".join(str(k + 1) for k in range(count))
+    pairs, singles = set(), set()
     for r in results:
-        if r.constraints is None:
-            continue
-        grid = r.constraints.grid
-        n, m, p = len(grid.related), len(grid.constrained), len(grid.pulse)
-        ones = lambda count: ", ".join(str(k + 1) for k in range(count))
-        for line in ([f'    lu_table_template ("asq_constraint_{n}x{m}") {{', '        variable_1 : "related_pin_transition";',
+        if r.constraints is not None:
+            more = constraint_sizes(r)
+            pairs, singles = pairs | more[0], singles | more[1]
+    for n, m in sorted(pairs):
+        templates += [f'    lu_table_template ("asq_constraint_{n}x{m}") {{', '        variable_1 : "related_pin_transition";',
                       '        variable_2 : "constrained_pin_transition";', f'        index_1 ("{ones(n)}");',
-                      f'        index_2 ("{ones(m)}");', "    }"],
-                     [f'    lu_table_template ("asq_pulse_{p}") {{', '        variable_1 : "related_pin_transition";',
-                      f'        index_1 ("{ones(p)}");', "    }"]):
-            if "\n".join(line) not in "\n".join(templates):
-                templates += line
+                      f'        index_2 ("{ones(m)}");', "    }"]
+    for p in sorted(singles):
+        templates += [f'    lu_table_template ("asq_pulse_{p}") {{', '        variable_1 : "related_pin_transition";',
+                      f'        index_1 ("{ones(p)}");', "    }"]
     for count in sorted({len(group.slews) for r in results for group in r.pin_power}):
         templates += [f'    power_lut_template ("asq_pin_power_{count}") {{', '        variable_1 : "input_transition_time";',
-                      f'        index_1 ("{", ".join(str(k + 1) for k in range(count))}");', "    }"]
+                      f'        index_1 ("{ones(count)}");', "    }"]
     for size in sizes:
         n, m = (int(x) for x in size.split("x"))
         for name, v1 in (("lu_table_template", "input_net_transition"), ("power_lut_template", "input_transition_time")):
             prefix = "asq_delay" if name == "lu_table_template" else "asq_power"
             templates += [f'    {name} ("{prefix}_{size}") {{', f'        variable_1 : "{v1}";',
                           '        variable_2 : "total_output_net_capacitance";',
-                          f'        index_1 ("{", ".join(str(k + 1) for k in range(n))}");',
-                          f'        index_2 ("{", ".join(str(k + 1) for k in range(m))}");', "    }"]
+                          f'        index_1 ("{ones(n)}");', f'        index_2 ("{ones(m)}");', "    }"]
     values = [list(times) for _, times in header.waveform]
     subst = dict(header.units)
     subst.update({name: num(value) for name, value in header.thresholds})

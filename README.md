@@ -46,7 +46,7 @@ Each of the two commands below does its own set-up on a fresh machine.
 |---|---|
 | `make study` | runs the main study on the embedded default: all six cells at the three tt corners on a local process pool |
 | `make test` | passes the unit and simulation tests |
-| `make liberty` | characterises the six lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8, and the latch inputisolatch_1 with its setup, hold and pulse-width constraints) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst), then maps `tests/cases/asqcrit_path.v` to the library with Yosys and times it in OpenSTA (into `mapped/` beside the library); it fails when the mapping or OpenSTA fails or warns, when an arc left out of the file has no row `asqcrit:liberty:arc:CELL/PIN/CORNER` in `signoff/pending`, or such a row names an arc that was written (a latch constraint left out by its own check counts as an arc: `asqcrit:liberty:arc:inputisolatch_1/D.hold_rise/CORNER`) |
+| `make liberty` | characterises the six lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8, and the latch inputisolatch_1 with its setup, hold and pulse-width constraints) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst), then maps `tests/cases/asqcrit_path.v` to the library with Yosys and times it in OpenSTA (into `mapped/` beside the library); it fails when the mapping or OpenSTA fails or warns, when an arc left out of the file has no row `asqcrit:liberty:arc:CELL/PIN/CORNER` in `signoff/pending`, or such a row names an arc that was written (a latch constraint table left out by its check at the grid's middle point or between its grid points counts as an arc: `asqcrit:liberty:arc:inputisolatch_1/D.hold_rise/CORNER`) |
 | `make liberty-corners` | characterises clkinvkapwr_8 and isobufsrc_4 at ss_100C_1v60 and ff_n40C_1v95 into `build/lib_corners/CORNER/asqcrit_lpflow__CORNER.lib`, the corner sample that CI judges (architecture section 5.6); `.venv/bin/asqcrit liberty --corners` with no corner writes every cell at all five corners of architecture section 2.1 |
 | `make liberty-extracted` | runs `signoff extract signoff/lpflow_extracted.toml`, which writes the Magic extraction of each of the six lpflow cells to `build/extracted/CELL.spice`, and characterises exactly those files into `build/lib_extracted/tt_025C_1v80/asqcrit_lpflow_extracted__tt_025C_1v80.lib` (no stage, since it has no layout), with the same reports and mapping; it fails before the first simulation when a cell's file is missing or garbled, and on the pending list it reads the rows `asqcrit:liberty_extracted:arc:CELL/PIN/CORNER` |
 | `make ring` | writes the Liberty at the three tt corners, then at each runs the 31-stage ring of chain stages in ngspice (the mean of cycles 3 to 8, with the step checked against a quarter of it) and times it in OpenSTA from the written library (`sta/ring_period.tcl`), runs the chain benches over the CI capture list for the chain's stage delay and path limits, and writes `reports/ring.md` and its record `reports/ring.json` |
@@ -209,7 +209,11 @@ Its bench `latch_between` reads the latch's setup, hold and pulse-width tables o
 library between their grid points, as a timer reads them, at SLEEP_B and D slews of 0.3 and
 0.03, 0.2 and 0.9, and 1.2 and 1.2 ns (the pulse width at SLEEP_B slews of 0.2, 0.9 and
 1.2 ns), and searches each there by the datasheet's definitions on signoff's netlist of the
-latch; the accuracy row `latch_between` bounds the worst error to 5% or 2 ps.
+latch; the accuracy row `latch_between` bounds the worst error to the constraint class's
+bound of 10% or 4 ps (Liberty datasheet, section 4), and the bench prints each error against
+the arcs' 5% or 2 ps as well. A fifth planted fault takes every check of the latch's tables
+between grid points as met, so that they keep the kit's 3 by 3 index, and `latch_between`
+must fail.
 Every characterisation run and every signoff run of the Liberty uses gmin = 1e-15 S (the
 configurations' `[spice] options`), at which the devices and not the solver's conductance to
 ground carry the leakage.
@@ -250,7 +254,7 @@ cut, stays in CI.
 
 | path | content |
 |---|---|
-| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, corner, cache, executor, signals, study, chain, rescale, bench, report, ring_report, publish, plots, commands, cli, and `liberty/` (cells, header, characterise, constraint, between, measure, grid, write, mapping, ring, kit_compare, command) |
+| asqcrit/ | the package: kit, deck, ngspice, raw, measure, strike, search, table, tables, corner, cache, executor, signals, study, chain, rescale, bench, report, ring_report, publish, plots, commands, cli, and `liberty/` (cells, header, characterise, constraint, latch_grid, between, measure, grid, write, mapping, ring, kit_compare, command) |
 | synth/, sta/ | `map.ys`, the Yosys script that maps a design to a written library, `mapped_path.tcl`, which times the mapped design's worst path in OpenSTA, and `ring_period.tcl`, which times the ring of stages (its Verilog is generated by `asqcrit/liberty/ring.py` at run time) |
 | cells/ | the chain's own subcircuits: `asqcrit_stage.spice` (stage and bare inverter) and `asqcrit_trigger.spice` (SR latch, trigger delay, hold drivers) |
 | asqcrit/templates/ | SPICE deck templates, the bias-dependent subcircuit and the Liberty templates (`liberty_*.lib`) |
