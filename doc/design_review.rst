@@ -1259,3 +1259,10 @@ with leakage at gmin = 1e-15 S (DH to DJ are findings 40, 41 and 53 of the fifth
      - A row is judged as written only when its cell was characterised in that run.
      - ``test_an_arc_left_out_needs_its_row_and_a_written_arc_none``; ``make liberty-corners``
        in ``.ci/run``
+   * - DT
+     - Latch constraint tables kept the kit's 3 x 3 index, unchecked between points: a hold
+       was 12.6 ps optimistic.
+     - high
+     - Refined at grid-line and cell middles to 10% or 4 ps (Liberty datasheet,
+       section 4).
+     - bench ``latch_between``, fault ``latch_kit_grid``

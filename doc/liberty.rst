@@ -56,7 +56,7 @@ a path outside the root is refused.
      - ``latch ("IQ","IQ_N")``, data_in D, enable SLEEP_B; Q = IQ
      - D to Q (combinational, with SLEEP_B high), SLEEP_B to Q (rising_edge); setup_falling
        and hold_falling on D, min_pulse_width on SLEEP_B (section 4)
-     - the kit's; its 3 x 3 constraint grid
+     - the kit's; the kit's 3 x 3 constraint index, with slews added to each table (section 4)
    * - asqcrit_stage
      - A, EN, EN_B, Y (readout Q left open)
      - Y = (!A) in the pass state, EN high and EN_B low
@@ -277,19 +277,21 @@ grid, or the stage's own, and the points added; slews in ns, loads in pF).
        lower of them, smoothed over 1 mV (at most 0.5 mV off, where they meet), so that the
        source adds no corner of its own to the step control.
    * - constraint search
-     - bisection on that time from a bracket of -1 to +1 ns (pulse width: 0 to 2 ns). Both ends
-       are run first; the end with more time must pass and the other fail, or the search fails
-       and no library is written. A pulse-width search whose zero-width pulse already passes
-       writes zero, the least width that two 50% crossings can bound, because that run shows
-       every wider pulse to pass. It is not bisected, and ``characterisation.md`` names the
-       slews and data levels where zero is written. Every other search takes 13 halvings, and
-       the end that passed is written: it lies at most 0.244 ps (the bracket over 2^13) above
-       the least passing time. Each run loads Q with 0.0005 pF (the delay grid's least load)
-       and takes time steps of at most 0.997 ps: at exactly 1 ps, edges placed whole
-       picoseconds apart left ngspice's summed time 1.25e-24 s short of an edge ("Timestep too
-       small"). A bisected search takes 15 runs; there are 42 (setup and hold of both D edges
-       at the 9 grid points, and the pulse width of both levels at 3 slews), 630 runs, and 10
-       more for the check.
+     - bisection on that time over a lattice of 2^13 steps of 0.244 ps across a bracket of -1 to
+       +1 ns (pulse width: 0 to 2 ns), writing the least step that passed above one that failed,
+       so the value lies at most 0.244 ps above the least passing time. A search at one of the
+       kit's grid points starts from the whole bracket, whose end with more time must pass and
+       the other fail, or the search fails and no library is written. A search at a point added
+       between them starts from a window around the table's value there (section 4) and is
+       moved and widened, twice as wide each time, until its ends fail and pass, so it lands
+       on the step that a search from the whole bracket would give. A pulse-width search whose
+       zero-width pulse already passes writes zero, the least width that two 50% crossings can
+       bound, because that run shows every wider pulse to pass. It is not bisected, and
+       ``characterisation.md`` names the slews and data levels where zero is written. Each run
+       loads Q with 0.0005 pF (the delay grid's least load) and takes time steps of at most
+       0.997 ps: at exactly 1 ps, edges placed whole picoseconds apart left ngspice's summed time
+       1.25e-24 s short of an edge ("Timestep too small"). A search from the whole bracket takes
+       15 runs.
    * - constraint check
      - at the grid's middle point (SLEEP_B and D at 0.5 ns), for setup and hold of both D edges
        and for the pulse width of the data level that sets the written value, a second simulation
@@ -299,6 +301,18 @@ grid, or the stage's own, and the points added; slews in ns, loads in pF).
        which must pass. A table whose check misses is left out of the file and must stand on
        ``signoff/pending`` as ``asqcrit:liberty:arc:CELL/PIN.KIND_EDGE/CORNER`` with its figures,
        as an arc does.
+   * - constraint tables between grid points
+     - each table (setup and hold of each D edge, and the pulse width) has an index of its own,
+       the kit's at first. It is checked at the middle of every interval of its grid lines and
+       at the middle of every cell against its lookup there, as a timer reads it (bilinear; the
+       pulse width linear, on the greater of its two data levels). A check runs the two ends of
+       a window around the lookup, inside which every value lies within 0.85 of the bound of
+       section 4, and halves it until the runs show the value inside or outside. Where a check
+       misses, the middle of its interval is added to the table's index (for the middle of a
+       cell, on the index that bends more there, and on both where the other bends at least
+       half as much), and the new grid is checked again, at most three times. A table that
+       still misses is left out of the file and must stand on ``signoff/pending`` as an arc
+       does, with the measured error of its worst miss.
 
 The energy split between the two edges is the project's own; signoff compares their sum at
 one point within a factor of 1.35. Pin capacitance and leakage are compared by signoff
@@ -312,10 +326,95 @@ within 3%.
 
 sky130_fd_sc_hd__lpflow_inputisolatch_1 is open while SLEEP_B is high and stores D when
 SLEEP_B falls. Its tables are those of section 3, and its constraints are searched and
-checked as section 3 defines them. The figures below come from ``make liberty`` pinned to
-two cores on 2026-12-24, on the tree of the change that added the latch, whose library
-``signoff run signoff/lpflow.toml`` then judged with SIGNOFF PASS; the same run's
-``characterisation.md`` holds every table (``reports/liberty_tt_025C_1v80.md``).
+checked as section 3 defines them. The figures below come from ``asqcrit liberty --corners
+--sample inputisolatch_1 --pending signoff/pending`` (all five corners) on commit 749691f,
+whose ``characterisation.md`` of tt_025C_1v80 is ``reports/liberty_tt_025C_1v80.md`` and holds
+every table, and from ``signoff run signoff/lpflow.toml`` on the library of tt_025C_1v80
+that the same commit writes, which ended SIGNOFF PASS.
+
+The setup, hold and pulse-width tables are judged between their grid points against 10% of
+the searched value or 4 ps, whichever is larger. That is twice the 5% or 2 ps of the delay
+and transition tables, the one wider bound for a class of tables that the statement of work
+allows with a measured reason. The reason is the grid that 5% or 2 ps needs. With the checks
+of section 3 at 0.85 of 5% or 2 ps, the latch's constraints alone at tt_025C_1v80 came to
+setup and hold tables of 9 x 9, 7 x 6, 9 x 9 and 7 x 6 points and a pulse width of 5 points
+in 3676 runs, about as many as the rest of the library (3789 runs). At
+10% or 4 ps they take the grids below in 1864 runs. The kit's 3 x 3 index took 640 runs and
+read up to 12.6 ps short of the search between its points.
+
+The grids of tt_025C_1v80 are given below (slews in ns). Every check between grid points
+was met on the last grid, so every table is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - grid (SLEEP_B by D)
+     - SLEEP_B slews added
+     - D slews added
+     - middles checked on the last grid
+   * - setup_falling, D rises
+     - 6 x 7
+     - 0.1325, 0.255, 1
+     - 0.1325, 0.255, 0.75, 1
+     - 101
+   * - setup_falling, D falls
+     - 5 x 3
+     - 0.255, 1
+     - none
+     - 30
+   * - hold_falling, D rises
+     - 5 x 7
+     - 0.1325, 0.255
+     - 0.1325, 0.255, 0.75, 1
+     - 82
+   * - hold_falling, D falls
+     - 4 x 4
+     - 0.255
+     - 0.255
+     - 33
+   * - min_pulse_width, SLEEP_B high
+     - 4
+     - 1
+     - (no D index)
+     - 3
+
+The bench ``latch_between`` of ``signoff/lpflow.toml`` reads each table at points that no
+check or grid point holds and searches each constraint there on signoff's netlist. Its 15
+entries are given below (ps). The worst is 0.73 of the bound, on the safe side (the table
+asks for more time than the latch needs). Against 5% or 2 ps the same entries come to at most
+0.66, but for the pulse width at 0.2 ns (1.45). On the kit's index the bench read 1.66 of the
+bound (the hold of a rising D at 0.2 and 0.9 ns, table -44.5 ps, search -37.8 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - SLEEP_B 0.3, D 0.03 ns
+     - SLEEP_B 0.2, D 0.9 ns
+     - SLEEP_B 1.2, D 1.2 ns
+   * - setup_falling, D rises (table / search)
+     - -97.0 / -98.6
+     - 62.7 / 62.0
+     - -155.1 / -155.0
+   * - setup_falling, D falls
+     - 106.8 / 107.2
+     - 376.2 / 381.3
+     - 305.4 / 311.3
+   * - hold_falling, D rises
+     - 105.6 / 106.9
+     - -38.6 / -37.8
+     - 174.7 / 180.7
+   * - hold_falling, D falls
+     - -73.9 / -74.5
+     - -329.5 / -335.0
+     - -259.2 / -262.0
+   * - min_pulse_width at SLEEP_B 0.2, 0.9 and 1.2 ns
+     - 163.7 / 152.6
+     - 155.3 / 157.7
+     - 143.5 / 145.5
+
+The check of the written values at the first grid's middle point is given below.
 
 .. list-table:: tt_025C_1v80, SLEEP_B and D slews of 0.5 ns (the check's grid point), ps
    :header-rows: 1
@@ -326,25 +425,25 @@ two cores on 2026-12-24, on the tree of the change that added the latch, whose l
      - 10% short
      - Q off its level there
    * - setup_falling, D rises
-     - -63.5
+     - -63.0
      - 0.00%
-     - -69.8
+     - -69.3
      - 100.00%
    * - setup_falling, D falls
-     - 229.2
+     - 229.7
      - 0.00%
-     - 206.3
+     - 206.8
      - 100.00%
    * - hold_falling, D rises
-     - 79.8
-     - 9.92%
-     - 71.9
-     - 28.62%
+     - 79.6
+     - 9.62%
+     - 71.6
+     - 28.14%
    * - hold_falling, D falls
-     - -192.1
-     - 9.97%
-     - -211.4
-     - 38.28%
+     - -192.6
+     - 9.94%
+     - -211.9
+     - 38.33%
    * - min_pulse_width, SLEEP_B high (D = 0, the greater)
      - 158.4
      - 0.00%
@@ -357,48 +456,23 @@ the level or keeps the other one. A hold is a glitch on Q that grows as D moves 
 its written value passes by a hair (design review case CR). ``tests/test_latch_hand.py``
 runs a bisection written by hand in ngspice's own control language on its own deck
 (straight ramps, ``meas`` of the least Q over the window) for the setup of a rising D at
-this point: it finds -63.477 ps, the same grid step as the search's. signoff judges the
-constraints at SLEEP_B 0.5 ns and D 0.01 ns: the cell worked at 1.05 times each written
-value and was disturbed 30% short of it, for both setups (71.5 and -155.5 ps), both holds
-(163.1 and -42.0 ps) and the pulse width at 0.01 ns (167.0 ps). The constraints lie 23.6%
-from the kit's at the median, a figure that signoff reports and does not judge, since the
-definitions differ (the kit's tables carry ``violation_delay_degrade_pct : 10``).
+this point: it finds -63.477 ps, the same grid step as the search's. signoff judges one
+grid point of each table: the cell worked at 1.05 times each written value and was disturbed
+30% short of it, for the setup of a rising D at SLEEP_B 0.5 and D 0.01 ns (-155.0 ps), that
+of a falling D at 0.5 and 0.5 ns (229.7 ps), the holds at 0.255 and 0.01 ns (99.1 ps) and at
+0.255 and 0.5 ns (-228.5 ps), and the pulse width at 0.01 ns (167.0 ps). The constraints lie
+21.3% from the kit's at the median, a figure that signoff reports and does not judge, since
+the definitions differ (the kit's tables carry ``violation_delay_degrade_pct : 10``).
 
-The whole grid, in ps (rows: SLEEP_B slew; columns: D slew 0.01, 0.5 and 1.5 ns):
-
-.. list-table::
-   :header-rows: 1
-
-   * - table, SLEEP_B slew
-     - 0.01 ns
-     - 0.5 ns
-     - 1.5 ns
-   * - setup, D rises, 0.01 / 0.5 / 1.5 ns
-     - 4.6 / -155.5 / -333.0
-     - 110.1 / -63.5 / -252.4
-     - 171.9 / -2.2 / -196.0
-   * - setup, D falls
-     - 172.4 / 71.5 / -22.0
-     - 333.0 / 229.2 / 117.4
-     - 572.5 / 459.7 / 337.9
-   * - hold, D rises
-     - 4.4 / 163.1 / 338.9
-     - -91.3 / 79.8 / 267.8
-     - -139.4 / 32.7 / 224.9
-   * - hold, D falls
-     - -132.8 / -42.0 / 49.6
-     - -289.6 / -192.1 / -81.3
-     - -511.5 / -405.0 / -284.2
-
-The pulse width at SLEEP_B slews of 0.01, 0.5 and 1.5 ns is 56.4, 93.3 and 17.1 ps for
-D = 1 and 167.0, 158.4 and 127.0 ps for D = 0, and the greater is written. At 1.5 ns the
-edges overlap, and a pulse whose crossings lie 17 ps apart still spends about 0.5 ns above
-40% of VDD, which writes a 1.
+The pulse width at SLEEP_B slews of 0.01, 0.5, 1 and 1.5 ns is 56.4, 93.3, 64.7 and 17.1 ps
+for D = 1 and 167.0, 158.4, 154.5 and 127.0 ps for D = 0, and the greater is written. At
+1.5 ns the edges overlap, and a pulse whose crossings lie 17 ps apart still spends about
+0.5 ns above 40% of VDD, which writes a 1.
 
 Both arcs of the latch kept the kit's 7 by 7 grid with no point added. signoff's worst
 latch item is the SLEEP_B to Q fall transition between grid points (0.2024 ns, 2.372 fF):
 table 51.19 ps, ngspice 52.37 ps, 0.45 of the bound of 5% or 2 ps. Its delays and slews
-lie 15.6% from the kit's at the median, the furthest of the seven cells (the kit is slower).
+lie 15.4% from the kit's at the median, the furthest of the seven cells (the kit is slower).
 
 Leakage by state lies between 7.34 and 8.32 pW at gmin = 1e-15 S: about 7.4 pW where Q
 is 1 and about 8.3 pW where it is 0, whatever D and SLEEP_B are. At ngspice's default gmin of
@@ -412,12 +486,10 @@ edge pushes the node between two closed transistors past the rail, and it drains
 through leakage alone; the operating point has no such history. The same file integrates
 the supply power of the enable run, and of the closing edge and D's edges while the latch
 holds, with ngspice's own ``meas ... integ`` at a quarter of the time step, within 1%.
-Pin capacitance is 1.291 / 1.260 fF on D (rise / fall, with the latch open) and
+Pin capacitance is 1.291 / 1.261 fF on D (rise / fall, with the latch open) and
 1.235 / 1.234 fF on SLEEP_B.
 
-The latch adds 824 runs to a library of tt_025C_1v80 with both edges in one run (640 of them
-for the constraints), about 3.7 core-minutes. With each edge a run of its own, its closing
-edge and D's quiet edges, the whole library takes 4429 runs (section 5).
+The latch's constraints take 1864 of the library's 5653 runs at tt_025C_1v80 (section 5).
 
 5 Figures
 =========
@@ -449,8 +521,9 @@ a later commit that changes no deck, measurement or grid rule gives the same tab
      - 151 of 151 passed (48 between grid points), with the latch's setups, holds, pulse
        width, capacitances, leakage and energy
    * - runs
-     - 4429 transient and operating-point runs (two for each point of an arc, one for each
-       edge), 9.2 core-minutes, 183 s on four cores
+     - 5653 transient and operating-point runs (two for each point of an arc, one for each
+       edge; 1864 of them for the latch's constraints), 23.1 core-minutes, 348 s on eight
+       cores, from a cold cache on commit 749691f (``asqcrit liberty --corners``)
    * - planted faults
      - isobufsrc_4's restoring PMOS at twice its length: caught by arcs (A to X rise at
        0.65 ns, 31.88 fF: table 499.4 ps, ngspice 309.8 ps); the latch's hold tables under
@@ -597,17 +670,20 @@ isobufsrc_4 at ss_100C_1v60 and ff_n40C_1v95 (``signoff/lpflow_corners.toml``). 
 cells at those corners, the latch's constraints there and the two tt corners without kit
 tables stand on ``signoff/pending`` until the release configuration judges them.
 
-At ff_n40C_1v95 a pulse of SLEEP_B of zero width between its 50% crossings, on 1.5 ns
-edges, already lets the latch take D, for both data levels, so the pulse width at that slew
-is written as zero (section 3). The falling hold of D at ff_n40C_1v95 is left out of that
-corner's library by its own check (design review, case DR).
+At ff_n40C_1v95 a pulse of SLEEP_B of zero width between its 50% crossings already lets the
+latch take D for both data levels at SLEEP_B slews of 1.125 ns and more, so the pulse width
+there is searched as zero (section 3). The width falls from 10.3 ps at 1 ns to that zero, and
+the table misses its check between grid points after three rounds (5.1 ps against 1.5 ps
+from the search at 1.0625 ns, 0.92 of the bound of section 4), so the pulse-width table is
+left out of that corner's library. The falling hold of D at ff_n40C_1v95 is left out by its
+own check (design review, case DR). Both stand on ``signoff/pending``. Every other
+constraint table meets its checks between grid points at all five corners.
 
-The runs of every corner are given below, from ``asqcrit liberty --corners`` on four cores on
-the tree of commit 124366d, whose decks, grids and measurement 6c45fb0 keeps (tt_025C_1v80
-from the cold-cache run of section 5), and the kit's
-figures from ``signoff run signoff/lpflow.toml`` and
-``signoff run signoff/lpflow_corners.toml`` on the libraries that the same tree writes,
-which both ended SIGNOFF PASS. An arc item's ratio is the table's distance from ngspice over
+The runs of every corner are given below, from ``asqcrit liberty --corners`` from a cold cache
+on eight cores on commit 749691f. The kit's figures come from ``signoff run
+signoff/lpflow.toml`` on that commit's library of tt_025C_1v80 and from ``signoff run
+signoff/lpflow_corners.toml`` on the libraries of commit 124366d, whose tables of
+clkinvkapwr_8 and isobufsrc_4 749691f keeps, which all ended SIGNOFF PASS. An arc item's ratio is the table's distance from ngspice over
 the bound of 5% or 2 ps, whichever is greater.
 
 .. list-table::
@@ -619,29 +695,29 @@ the bound of 5% or 2 ps, whichever is greater.
      - median against the kit (bound 25%)
      - worst arc item over its bound
    * - tt_025C_1v80
-     - 4429, 9.2 core-minutes
+     - 5653, 23.1 core-minutes
      - all six and the stage
      - 12.4% over 3352 entries
      - 0.48, isobufsrc_4 A to X fall transition between points
    * - ss_100C_1v60
-     - 3819, 7.5 core-minutes
+     - 4843, 18.3 core-minutes
      - clkinvkapwr_8, isobufsrc_4 (1186 runs)
      - 21.6% over 1120 entries; isobufsrc_4 is furthest, at 22.3%
      - 0.41, isobufsrc_4 A to X fall delay between points (table 689.6 ps, ngspice
        704.1 ps)
    * - ff_n40C_1v95
-     - 5941, 9.6 core-minutes
+     - 7282, 22.5 core-minutes
      - clkinvkapwr_8, isobufsrc_4 (1910 runs)
      - 8.03% over 1680 entries; clkinvkapwr_8 is furthest, at 8.91%
      - 0.42, isobufsrc_4 A to X fall transition between points (table 161.0 ps, ngspice
        157.8 ps)
    * - tt_n40C_1v80
-     - 4189, 7.6 core-minutes
+     - 5613, 20.2 core-minutes
      - none
      - no kit table
      - not judged
    * - tt_125C_1v80
-     - 4117, 7.4 core-minutes
+     - 5276, 19.6 core-minutes
      - none
      - no kit table
      - not judged
@@ -833,9 +909,9 @@ the bound of 5% or 2 ps, whichever is greater.
    * - mapped path, OpenSTA against ngspice at the rise and the fall of b
      - 411.3 / 422.6 ps and 498.3 / 480.1 ps, 3.80%
      - 558.2 / 565.7 ps and 685.2 / 659.9 ps, 3.84%
-   * - runs
-     - 4429, 9.2 core-minutes, 183 s
-     - 3584, 8.6 core-minutes, 189 s
+   * - runs, from a cold cache on eight cores on commit 749691f
+     - 5653, 23.1 core-minutes, 348 s
+     - 5128, 22.1 core-minutes, 338 s
    * - planted fault
      - (section 5)
      - the kit's netlists in place of the extracted ones: caught by reference (12.4%
@@ -853,8 +929,11 @@ lies above 20 ps, the extracted delays and transitions were 12% greater at the m
 to 2.2 times at the lightest loads, where the coupling capacitance of the cell's own nets
 counts most. The latch's constraints at SLEEP_B and D slews of 0.5 ns move from -63.0 to
 -112.3 ps (setup of a rising D), 229.7 to 256.1 ps (setup of a falling D), 79.6 to 134.8 ps
-and -192.6 to -201.4 ps (holds), and 158.4 to 251.0 ps (pulse width), and lie 37.7% from the
-kit's at the median, a figure that signoff reports and does not judge (section 4).
+and -192.6 to -201.4 ps (holds), and 158.4 to 251.0 ps (pulse width), and lie 46.0% from the
+kit's at the median on commit 749691f, a figure that signoff reports and does not judge
+(section 4). Every constraint table of the extracted latch meets its checks between grid
+points, on grids of 6 x 7, 6 x 5, 5 x 7 and 5 x 5 (setup and hold of a rising and a falling
+D) and 3 (pulse width).
 
 Before each edge ran from its own operating point, both libraries' worst grid-point item
 was the rising X of isobufsrc_4 after SLEEP falls (1.39% on the kit's netlist and 2.40% on

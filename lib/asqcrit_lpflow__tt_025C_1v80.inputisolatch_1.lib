@@ -1,4 +1,4 @@
-/* Written by asqcrit/liberty (command: asqcrit liberty --corners tt_025C_1v80 --sample inputisolatch_1 --pending signoff/pending) on 2026-12-25 01:46 UTC from commit 2afb829. Every table is from asqcrit's own ngspice runs at tt_025C_1v80 on the kit's SPICE netlists; only units, thresholds, slew derate, the driver waveform and the kit cells' index grids were read from the shipped sky130_fd_sc_hd__tt_025C_1v80 Liberty. doc/liberty.rst defines each figure. */
+/* Written by asqcrit/liberty (command: asqcrit liberty --corners tt_025C_1v80 tt_n40C_1v80 tt_125C_1v80 ss_100C_1v60 ff_n40C_1v95 --sample inputisolatch_1 --pending signoff/pending) on 2026-12-25 12:38 UTC from commit 749691f. Every table is from asqcrit's own ngspice runs at tt_025C_1v80 on the kit's SPICE netlists; only units, thresholds, slew derate, the driver waveform and the kit cells' index grids were read from the shipped sky130_fd_sc_hd__tt_025C_1v80 Liberty. doc/liberty.rst defines each figure. */
 library ("asqcrit_lpflow__tt_025C_1v80") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -57,15 +57,33 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
                 "0, 0.542286, 1.08457", \
                 "0, 1.25, 2.5");
     }
-    lu_table_template ("asq_constraint_3x3") {
+    lu_table_template ("asq_constraint_4x4") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3");
+        index_1 ("1, 2, 3, 4");
+        index_2 ("1, 2, 3, 4");
+    }
+    lu_table_template ("asq_constraint_5x3") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3, 4, 5");
         index_2 ("1, 2, 3");
     }
-    lu_table_template ("asq_pulse_3") {
+    lu_table_template ("asq_constraint_5x7") {
         variable_1 : "related_pin_transition";
-        index_1 ("1, 2, 3");
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3, 4, 5");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("asq_constraint_6x7") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3, 4, 5, 6");
+        index_2 ("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("asq_pulse_4") {
+        variable_1 : "related_pin_transition";
+        index_1 ("1, 2, 3, 4");
     }
     power_lut_template ("asq_pin_power_7") {
         variable_1 : "input_transition_time";
@@ -161,37 +179,45 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
             timing () {
                 related_pin : "SLEEP_B";
                 timing_type : "setup_falling";
-                rise_constraint ("asq_constraint_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.00512695, 0.110596, 0.172363", \
-                            "-0.155029, -0.0629883, -0.00170898", \
-                            "-0.332275, -0.251953, -0.195557");
+                rise_constraint ("asq_constraint_6x7") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1, 1.5");
+                    index_2 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                    values ("0.00512695, 0.0419922, 0.0717773, 0.110596, 0.135742, 0.152832, 0.172363", \
+                            "-0.0471191, -0.0129395, 0.0148926, 0.0532227, 0.0783691, 0.095459, 0.115479", \
+                            "-0.0905762, -0.057373, -0.0307617, 0.00610352, 0.03125, 0.048584, 0.0686035", \
+                            "-0.155029, -0.123291, -0.0981445, -0.0629883, -0.0393066, -0.0222168, -0.00170898", \
+                            "-0.252441, -0.223389, -0.200195, -0.167236, -0.144531, -0.128418, -0.108643", \
+                            "-0.332275, -0.30542, -0.283691, -0.251953, -0.22998, -0.2146, -0.195557");
                 }
-                fall_constraint ("asq_constraint_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
+                fall_constraint ("asq_constraint_5x3") {
+                    index_1 ("0.01, 0.255, 0.5, 1, 1.5");
                     index_2 ("0.01, 0.5, 1.5");
                     values ("0.172607, 0.333496, 0.572754", \
+                            "0.106689, 0.26709, 0.501465", \
                             "0.0717773, 0.229736, 0.459961", \
+                            "0.0214844, 0.170166, 0.394775", \
                             "-0.0214844, 0.118164, 0.338379");
                 }
             }
             timing () {
                 related_pin : "SLEEP_B";
                 timing_type : "hold_falling";
-                rise_constraint ("asq_constraint_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("0.00415039, -0.0917969, -0.139893", \
-                            "0.162598, 0.0795898, 0.0322266", \
-                            "0.338379, 0.267334, 0.224365");
+                rise_constraint ("asq_constraint_5x7") {
+                    index_1 ("0.01, 0.1325, 0.255, 0.5, 1.5");
+                    index_2 ("0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5");
+                    values ("0.00415039, -0.03125, -0.0578613, -0.0917969, -0.112793, -0.126221, -0.139893", \
+                            "0.0563965, 0.0231934, -0.00195312, -0.0349121, -0.0559082, -0.0695801, -0.0834961", \
+                            "0.0991211, 0.0671387, 0.0429687, 0.0112305, -0.00952148, -0.0231934, -0.0373535", \
+                            "0.162598, 0.132568, 0.110107, 0.0795898, 0.0598145, 0.0463867, 0.0322266", \
+                            "0.338379, 0.313721, 0.294434, 0.267334, 0.249268, 0.237305, 0.224365");
                 }
-                fall_constraint ("asq_constraint_3x3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    index_2 ("0.01, 0.5, 1.5");
-                    values ("-0.133057, -0.290039, -0.511963", \
-                            "-0.0422363, -0.192627, -0.405518", \
-                            "0.0490723, -0.0820312, -0.284668");
+                fall_constraint ("asq_constraint_4x4") {
+                    index_1 ("0.01, 0.255, 0.5, 1.5");
+                    index_2 ("0.01, 0.255, 0.5, 1.5");
+                    values ("-0.133057, -0.217041, -0.290039, -0.511963", \
+                            "-0.0727539, -0.156738, -0.228516, -0.445313", \
+                            "-0.0422363, -0.122314, -0.192627, -0.405518", \
+                            "0.0490723, -0.020752, -0.0820312, -0.284668");
                 }
             }
         }
@@ -215,9 +241,9 @@ library ("asqcrit_lpflow__tt_025C_1v80") {
                 related_pin : "SLEEP_B";
                 related_output_pin : "Q";
                 timing_type : "min_pulse_width";
-                rise_constraint ("asq_pulse_3") {
-                    index_1 ("0.01, 0.5, 1.5");
-                    values ("0.166992, 0.158447, 0.126953");
+                rise_constraint ("asq_pulse_4") {
+                    index_1 ("0.01, 0.5, 1, 1.5");
+                    values ("0.166992, 0.158447, 0.154541, 0.126953");
                 }
             }
         }

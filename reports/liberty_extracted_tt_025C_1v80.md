@@ -1,6 +1,6 @@
 # Liberty characterisation at tt_025C_1v80
 
-Written by `asqcrit liberty --corners tt_025C_1v80 --extracted build/extracted --sample clkinvkapwr_8 --pending signoff/pending` on 2026-12-25 01:46 UTC from commit 2afb829 into `build/sample_ext/tt_025C_1v80/asqcrit_lpflow_extracted__tt_025C_1v80.lib`, from the netlists that signoff extract wrote from the kit's layouts with Magic into build/extracted. 3584 points, 3584 of them from the cache, 0.0 core-minutes of ngspice and measurement, 1 s. Every run uses gmin = 1e-15 S.
+Written by `asqcrit liberty --corners tt_025C_1v80 --extracted build/extracted --pending signoff/pending` on 2026-12-25 13:07 UTC from commit 749691f into `build/lib_extracted/tt_025C_1v80/asqcrit_lpflow_extracted__tt_025C_1v80.lib`, from the netlists that signoff extract wrote from the kit's layouts with Magic into build/extracted. 5128 points, 0 of them from the cache, 22.1 core-minutes of ngspice and measurement, 338 s. Every run uses gmin = 1e-15 S.
 
 | cell | related pin | sense | grid | slews added (ns) | loads added (pF) | middles checked | written |
 |---|---|---|---|---|---|---|---|
@@ -41,28 +41,57 @@ Energies below zero are written only where the supplies took back more charge th
 | clkinvkapwr_8 | Y related to A | fall_power | 121 of 121 | -22.375 | 0.122474, 0.0005 |
 | inputisolatch_1 | D when !SLEEP_B | rise_power | 7 of 7 | -2.710 | 1.5 |
 
-inputisolatch_1: setup_falling and hold_falling on D against SLEEP_B (ps; rows: SLEEP_B slew 0.01, 0.5, 1.5 ns; columns: D slew 0.01, 0.5, 1.5 ns), from 640 runs at a load of 0.0005 pF
+inputisolatch_1: setup_falling and hold_falling on D against SLEEP_B and min_pulse_width of SLEEP_B high (ps; rows: SLEEP_B slew in ns; columns: D slew in ns), from 2184 runs at a load of 0.0005 pF
 
-| table | 0.01 ns | 0.5 ns | 1.5 ns |
-|---|---|---|---|
-| setup_rise at 0.01 ns | -23.7 | 86.9 | 172.1 |
-| setup_rise at 0.5 ns | -213.4 | -112.3 | -33.2 |
-| setup_rise at 1.5 ns | -439.5 | -350.6 | -281.3 |
-| setup_fall at 0.01 ns | 222.2 | 388.7 | 652.6 |
-| setup_fall at 0.5 ns | 92.8 | 256.1 | 512.7 |
-| setup_fall at 1.5 ns | -41.5 | 114.5 | 359.9 |
-| hold_rise at 0.01 ns | 38.1 | -62.7 | -130.1 |
-| hold_rise at 0.5 ns | 226.6 | 134.8 | 72.3 |
-| hold_rise at 1.5 ns | 452.6 | 372.1 | 318.1 |
-| hold_fall at 0.01 ns | -162.6 | -327.4 | -571.0 |
-| hold_fall at 0.5 ns | -43.2 | -201.4 | -436.3 |
-| hold_fall at 1.5 ns | 94.5 | -61.5 | -284.9 |
+| setup_rise | 0.01 | 0.1325 | 0.255 | 0.5 | 0.75 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | -23.7 | 11.5 | 42.2 | 86.9 | 118.4 | 141.4 | 172.1 |
+| 0.1325 | -76.4 | -40.5 | -11.0 | 32.2 | 63.2 | 86.2 | 116.7 |
+| 0.255 | -129.9 | -93.8 | -65.2 | -23.4 | 6.6 | 29.3 | 59.3 |
+| 0.5 | -213.4 | -178.2 | -151.4 | -112.3 | -83.7 | -62.3 | -33.2 |
+| 1 | -338.9 | -306.2 | -280.8 | -245.4 | -218.8 | -199.0 | -171.9 |
+| 1.5 | -439.5 | -408.0 | -384.3 | -350.6 | -325.7 | -306.9 | -281.3 |
 
-| min_pulse_width of SLEEP_B high | 0.01 ns | 0.5 ns | 1.5 ns |
+| setup_fall | 0.01 | 0.1325 | 0.255 | 0.5 | 1.5 |
+|---|---|---|---|---|---|
+| 0.01 | 222.2 | 267.3 | 308.1 | 388.7 | 652.6 |
+| 0.255 | 140.9 | 186.0 | 227.1 | 306.9 | 567.6 |
+| 0.5 | 92.8 | 137.7 | 177.5 | 256.1 | 512.7 |
+| 1 | 20.8 | 66.2 | 104.0 | 178.7 | 429.2 |
+| 1.25 | -11.0 | 35.2 | 72.5 | 145.5 | 393.3 |
+| 1.5 | -41.5 | 5.6 | 43.0 | 114.5 | 359.9 |
+
+| hold_rise | 0.01 | 0.1325 | 0.255 | 0.5 | 0.75 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 38.1 | 2.9 | -24.4 | -62.7 | -89.1 | -107.4 | -130.1 |
+| 0.1325 | 90.8 | 55.2 | 28.6 | -8.8 | -34.7 | -53.0 | -75.4 |
+| 0.255 | 144.0 | 108.4 | 82.8 | 46.4 | 21.5 | 3.4 | -18.8 |
+| 0.5 | 226.6 | 192.9 | 168.5 | 134.8 | 110.8 | 93.8 | 72.3 |
+| 1.5 | 452.6 | 422.6 | 401.1 | 372.1 | 351.8 | 336.7 | 318.1 |
+
+| hold_fall | 0.01 | 0.1325 | 0.255 | 0.5 | 1.5 |
+|---|---|---|---|---|---|
+| 0.01 | -162.6 | -208.0 | -248.8 | -327.4 | -571.0 |
+| 0.255 | -87.4 | -132.3 | -172.6 | -250.5 | -489.5 |
+| 0.5 | -43.2 | -87.9 | -126.2 | -201.4 | -436.3 |
+| 1 | 29.3 | -17.8 | -54.9 | -125.2 | -354.0 |
+| 1.5 | 94.5 | 44.9 | 6.8 | -61.5 | -284.9 |
+
+| min_pulse_width of SLEEP_B high | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
 | D = 1 | 101.3 | 187.0 | 177.7 |
 | D = 0 | 224.1 | 251.0 | 284.2 |
 | written (the greater) | 224.1 | 251.0 | 284.2 |
+
+Between the grid points, each table was checked at the middle of every interval of its grid lines and of every cell. The grids and the checks of the last grid are given below.
+
+| table | grid | SLEEP_B slews added (ns) | D slews added (ns) | middles checked | worst miss left (of the bound) | written |
+|---|---|---|---|---|---|---|
+| setup_rise | 6 x 7 | 0.1325, 0.255, 1 | 0.1325, 0.255, 0.75, 1 | 101 | none | yes |
+| setup_fall | 6 x 5 | 0.255, 1, 1.25 | 0.1325, 0.255 | 69 | none | yes |
+| hold_rise | 5 x 7 | 0.1325, 0.255 | 0.1325, 0.255, 0.75, 1 | 82 | none | yes |
+| hold_fall | 5 x 5 | 0.255, 1 | 0.1325, 0.255 | 56 | none | yes |
+| pulse_rise | 3 | none | none | 2 | none | yes |
 
 | check | slews (ns) | written (ps) | Q off its level there | 10% short (ps) | Q off there | held |
 |---|---|---|---|---|---|---|

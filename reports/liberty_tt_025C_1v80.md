@@ -1,6 +1,6 @@
 # Liberty characterisation at tt_025C_1v80
 
-Written by `asqcrit liberty --corners tt_025C_1v80 --sample clkinvkapwr_8 --pending signoff/pending` on 2026-12-25 01:24 UTC from commit 6c45fb0 into `build/fresh_lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, from the kit's SPICE netlists. 4429 points, 0 of them from the cache, 9.2 core-minutes of ngspice and measurement, 183 s. Every run uses gmin = 1e-15 S.
+Written by `asqcrit liberty --corners tt_025C_1v80 tt_n40C_1v80 tt_125C_1v80 ss_100C_1v60 ff_n40C_1v95 --sample inputisolatch_1 --pending signoff/pending` on 2026-12-25 12:38 UTC from commit 749691f into `build/lib_all/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, from the kit's SPICE netlists. 5653 points, 0 of them from the cache, 23.1 core-minutes of ngspice and measurement, 348 s. Every run uses gmin = 1e-15 S.
 
 | cell | related pin | sense | grid | slews added (ns) | loads added (pF) | middles checked | written |
 |---|---|---|---|---|---|---|---|
@@ -44,28 +44,55 @@ Energies below zero are written only where the supplies took back more charge th
 | clkinvkapwr_8 | Y related to A | fall_power | 168 of 168 | -26.977 | 0.0878035, 0.0005 |
 | inputisolatch_1 | D when !SLEEP_B | rise_power | 7 of 7 | -2.078 | 1.5 |
 
-inputisolatch_1: setup_falling and hold_falling on D against SLEEP_B (ps; rows: SLEEP_B slew 0.01, 0.5, 1.5 ns; columns: D slew 0.01, 0.5, 1.5 ns), from 640 runs at a load of 0.0005 pF
+inputisolatch_1: setup_falling and hold_falling on D against SLEEP_B and min_pulse_width of SLEEP_B high (ps; rows: SLEEP_B slew in ns; columns: D slew in ns), from 1864 runs at a load of 0.0005 pF
 
-| table | 0.01 ns | 0.5 ns | 1.5 ns |
-|---|---|---|---|
-| setup_rise at 0.01 ns | 5.1 | 110.6 | 172.4 |
-| setup_rise at 0.5 ns | -155.0 | -63.0 | -1.7 |
-| setup_rise at 1.5 ns | -332.3 | -252.0 | -195.6 |
-| setup_fall at 0.01 ns | 172.6 | 333.5 | 572.8 |
-| setup_fall at 0.5 ns | 71.8 | 229.7 | 460.0 |
-| setup_fall at 1.5 ns | -21.5 | 118.2 | 338.4 |
-| hold_rise at 0.01 ns | 4.2 | -91.8 | -139.9 |
-| hold_rise at 0.5 ns | 162.6 | 79.6 | 32.2 |
-| hold_rise at 1.5 ns | 338.4 | 267.3 | 224.4 |
-| hold_fall at 0.01 ns | -133.1 | -290.0 | -512.0 |
-| hold_fall at 0.5 ns | -42.2 | -192.6 | -405.5 |
-| hold_fall at 1.5 ns | 49.1 | -82.0 | -284.7 |
+| setup_rise | 0.01 | 0.1325 | 0.255 | 0.5 | 0.75 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 5.1 | 42.0 | 71.8 | 110.6 | 135.7 | 152.8 | 172.4 |
+| 0.1325 | -47.1 | -12.9 | 14.9 | 53.2 | 78.4 | 95.5 | 115.5 |
+| 0.255 | -90.6 | -57.4 | -30.8 | 6.1 | 31.3 | 48.6 | 68.6 |
+| 0.5 | -155.0 | -123.3 | -98.1 | -63.0 | -39.3 | -22.2 | -1.7 |
+| 1 | -252.4 | -223.4 | -200.2 | -167.2 | -144.5 | -128.4 | -108.6 |
+| 1.5 | -332.3 | -305.4 | -283.7 | -252.0 | -230.0 | -214.6 | -195.6 |
 
-| min_pulse_width of SLEEP_B high | 0.01 ns | 0.5 ns | 1.5 ns |
+| setup_fall | 0.01 | 0.5 | 1.5 |
 |---|---|---|---|
-| D = 1 | 56.4 | 93.3 | 17.1 |
-| D = 0 | 167.0 | 158.4 | 127.0 |
-| written (the greater) | 167.0 | 158.4 | 127.0 |
+| 0.01 | 172.6 | 333.5 | 572.8 |
+| 0.255 | 106.7 | 267.1 | 501.5 |
+| 0.5 | 71.8 | 229.7 | 460.0 |
+| 1 | 21.5 | 170.2 | 394.8 |
+| 1.5 | -21.5 | 118.2 | 338.4 |
+
+| hold_rise | 0.01 | 0.1325 | 0.255 | 0.5 | 0.75 | 1 | 1.5 |
+|---|---|---|---|---|---|---|---|
+| 0.01 | 4.2 | -31.3 | -57.9 | -91.8 | -112.8 | -126.2 | -139.9 |
+| 0.1325 | 56.4 | 23.2 | -2.0 | -34.9 | -55.9 | -69.6 | -83.5 |
+| 0.255 | 99.1 | 67.1 | 43.0 | 11.2 | -9.5 | -23.2 | -37.4 |
+| 0.5 | 162.6 | 132.6 | 110.1 | 79.6 | 59.8 | 46.4 | 32.2 |
+| 1.5 | 338.4 | 313.7 | 294.4 | 267.3 | 249.3 | 237.3 | 224.4 |
+
+| hold_fall | 0.01 | 0.255 | 0.5 | 1.5 |
+|---|---|---|---|---|
+| 0.01 | -133.1 | -217.0 | -290.0 | -512.0 |
+| 0.255 | -72.8 | -156.7 | -228.5 | -445.3 |
+| 0.5 | -42.2 | -122.3 | -192.6 | -405.5 |
+| 1.5 | 49.1 | -20.8 | -82.0 | -284.7 |
+
+| min_pulse_width of SLEEP_B high | 0.01 | 0.5 | 1 | 1.5 |
+|---|---|---|---|---|
+| D = 1 | 56.4 | 93.3 | 64.7 | 17.1 |
+| D = 0 | 167.0 | 158.4 | 154.5 | 127.0 |
+| written (the greater) | 167.0 | 158.4 | 154.5 | 127.0 |
+
+Between the grid points, each table was checked at the middle of every interval of its grid lines and of every cell. The grids and the checks of the last grid are given below.
+
+| table | grid | SLEEP_B slews added (ns) | D slews added (ns) | middles checked | worst miss left (of the bound) | written |
+|---|---|---|---|---|---|---|
+| setup_rise | 6 x 7 | 0.1325, 0.255, 1 | 0.1325, 0.255, 0.75, 1 | 101 | none | yes |
+| setup_fall | 5 x 3 | 0.255, 1 | none | 30 | none | yes |
+| hold_rise | 5 x 7 | 0.1325, 0.255 | 0.1325, 0.255, 0.75, 1 | 82 | none | yes |
+| hold_fall | 4 x 4 | 0.255 | 0.255 | 33 | none | yes |
+| pulse_rise | 4 | 1 | none | 3 | none | yes |
 
 | check | slews (ns) | written (ps) | Q off its level there | 10% short (ps) | Q off there | held |
 |---|---|---|---|---|---|---|
