@@ -207,11 +207,6 @@ class Search:
     def done(self) -> bool:
         return self.zero or (self.low_passed is False and self.high_passed is True and self.high - self.low == 1)
 
-    @property
-    def straddles(self) -> bool:
-        """Both ends are run, and the least passing time lies above the lower."""
-        return self.low_passed is False and self.high_passed is True
-
 
 def time_at(kind: str, k: int) -> float:
     """Seconds at step k of the full bracket's lattice of 2^STEPS steps."""
