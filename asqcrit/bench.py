@@ -91,10 +91,12 @@ def junction_bias(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[
     return list(ratios.items()) + [("least_bias_over_vdd", value)]
 
 
-def strike(runner: Runner, setup: Setup, cell: str | None) -> list[tuple[str, float]]:
-    """Critical charge of every case, and the worst playback error of the cell's tables."""
+def strike(runner: Runner, setup: Setup, cell: str | None, nodes: tuple[str, ...] | None = None
+           ) -> list[tuple[str, float]]:
+    """Critical charge of every case, or of the cases struck on nodes, and the
+    worst playback error of their tables."""
     spec = cell_spec(cell)
-    cases = run_corner(runner, setup, [spec.name], MODELS, widths=False, tables=True, seed=SEED)
+    cases = run_corner(runner, setup, [spec.name], MODELS, widths=False, tables=True, seed=SEED, nodes=nodes)
     figures = []
     jobs = []
     for case in cases:

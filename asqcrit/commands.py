@@ -39,6 +39,9 @@ CUT_CORNERS = {"sky130_fd_sc_hd__lpflow_inputiso1p_1": ["tt_025C_1v80"]}
 CUT_REASON = ("CI sample cut of architecture section 6: .ci/run took 57.2 minutes on two cores on an "
               "idle machine (commit f1f4bdc), past 54, so CI judges inputiso1p_1's strike rows at "
               "tt_025C_1v80 alone; signoff/release.toml is to judge every corner")
+# The third cut: inputiso1p_1 is struck on its output and the NOR output alone, as
+# the strike bench's --nodes in signoff/set.toml gives.
+CUT_NODES = {"sky130_fd_sc_hd__lpflow_inputiso1p_1": ("X", "a_68_297#")}
 
 
 class PathError(RuntimeError):
@@ -222,12 +225,15 @@ def _lookup(args) -> int:
 
 
 def _bench(args) -> int:
+    if args.nodes and args.name != "strike":
+        raise study.StudyError(f"--nodes chooses the struck nodes of the strike bench, not of {args.name}")
     cells = [args.cell] if args.cell else []
     names = [study.cell_spec(c).name for c in cells]
     names += [c for c in bench.BENCH_CELLS.get(args.name, []) if c not in names]
     setup = setup_from_env(args.corner, names, bench.BENCH_NETLISTS.get(args.name))
+    chosen = {"nodes": tuple(args.nodes)} if args.nodes else {}
     with _running(Runner(Path(args.build), args.workers, progress=False)) as runner:
-        figures = bench.BENCHES[args.name](runner, setup, args.cell)
+        figures = bench.BENCHES[args.name](runner, setup, args.cell, **chosen)
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
@@ -360,6 +366,8 @@ def _rows(args) -> int:
             setup = kit_setup(args.corner, [cell.name])
             circuit = study.StrikeCircuit(setup, cell, study.s.model("dexp"))
             for case in study.find_cases(runner, setup, {cell.name: circuit}):
+                if cell.name in CUT_NODES and case.junction.node not in CUT_NODES[cell.name]:
+                    continue
                 for model in ("dexp", "bias"):
                     figure = bench.figure_name(case, model)
                     lines += [
@@ -414,6 +422,7 @@ def argument_parser() -> argparse.ArgumentParser:
     one.add_argument("name", choices=sorted(bench.BENCHES))
     one.add_argument("--cell")
     one.add_argument("--corner", default="tt_025C_1v80", help="corner outside signoff")
+    one.add_argument("--nodes", nargs="+", help="strike bench: only the cases struck on these nodes")
     one.set_defaults(handler=_bench)
 
     capture = sub.add_parser("chain", parents=[running], help="chain benches at each corner, into one report")

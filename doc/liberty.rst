@@ -666,9 +666,11 @@ judges those three corners only and has nothing to compare at the other two. The
 no kit table at any corner. ``asqcrit liberty --corners`` with no corner writes every cell
 at all five corners of architecture section 2.1, with the tt header and the kit's grids, and
 ``make liberty-corners`` writes the corner sample that CI judges: clkinvkapwr_8 and
-isobufsrc_4 at ss_100C_1v60 and ff_n40C_1v95 (``signoff/lpflow_corners.toml``). The other
-cells at those corners, the latch's constraints there and the two tt corners without kit
-tables stand on ``signoff/pending`` until the release configuration judges them.
+isobufsrc_4 at ss_100C_1v60 (``signoff/lpflow_corners.toml``). The same sample at
+ff_n40C_1v95 is cut from CI by architecture section 6 (README, section 3). The other cells
+at ss_100C_1v60, the latch's constraints there, every cell at ff_n40C_1v95 and the two tt
+corners without kit tables stand on ``signoff/pending`` until the release configuration
+judges them.
 
 At ff_n40C_1v95 a pulse of SLEEP_B of zero width between its 50% crossings already lets the
 latch take D for both data levels at SLEEP_B slews of 1.125 ns and more, so the pulse width
@@ -707,7 +709,7 @@ the bound of 5% or 2 ps, whichever is greater.
        704.1 ps)
    * - ff_n40C_1v95
      - 7282, 22.5 core-minutes
-     - clkinvkapwr_8, isobufsrc_4 (1910 runs)
+     - clkinvkapwr_8, isobufsrc_4 (1910 runs) on 124366d; none in CI since the cut
      - 8.03% over 1680 entries; clkinvkapwr_8 is furthest, at 8.91%
      - 0.42, isobufsrc_4 A to X fall transition between points (table 161.0 ps, ngspice
        157.8 ps)
@@ -1073,8 +1075,8 @@ values given replace that option's defaults.
      - default
    * - ``--library FOLDER``
      - the corner folder of one written library
-     - ``build/lib/tt_025C_1v80``, ``build/lib_corners/ss_100C_1v60``,
-       ``build/lib_corners/ff_n40C_1v95`` and ``build/lib_extracted/tt_025C_1v80``
+     - ``build/lib/tt_025C_1v80``, ``build/lib_corners/ss_100C_1v60`` and
+       ``build/lib_extracted/tt_025C_1v80``
    * - ``--report FILE``
      - one ``report.json`` of signoff
      - ``build/signoff/lpflow/report.json``, ``build/signoff/lpflow_corners/report.json`` and
@@ -1102,9 +1104,10 @@ one report whose reference check has the figure ``kit_median_error_CORNER_KIND_p
 library's corner and kind (KIND is plain or extracted). The bound and entry count come from
 the reference item ``CORNER/KIND``, and an arcs item is ``CELL/CORNER/delay`` or ``slew`` with
 its ``table_ps`` and ``ngspice_ps``. With the defaults, ``lpflow`` judges the plain library at
-tt_025C_1v80, ``lpflow_corners`` the plain libraries at ss_100C_1v60 and ff_n40C_1v95, and
-``lpflow_extracted`` the extracted library at tt_025C_1v80. A report that judges no library
-given is read and not used.
+tt_025C_1v80, ``lpflow_corners`` the plain library at ss_100C_1v60, and ``lpflow_extracted``
+the extracted library at tt_025C_1v80. A report that judges no library given is read and not
+used. No configuration judges ff_n40C_1v95 since its sample was cut from CI, so a library of
+that corner has no report to take its figures from.
 
 Every input is read before the first simulation, and the command fails, naming the file,
 when any of the following holds:

@@ -508,3 +508,41 @@ def test_output_paths_under_home_are_expanded(tmp_path, monkeypatch):
 def test_a_recorded_command_leaves_out_the_placing_options(argv, expected):
     from asqcrit.commands import recorded_command
     assert recorded_command(argv) == expected
+
+
+# -----------------------------------------------------------------------------
+# The strike bench's struck nodes (the CI sample's third cut)
+# -----------------------------------------------------------------------------
+def _case(node, polarity="n"):
+    return SimpleNamespace(junction=SimpleNamespace(node=node, polarity=polarity))
+
+
+@pytest.mark.parametrize("nodes, kept", [(("X",), 2), (("a_68_297#", "X"), 3), (("X", "a_68_297#"), 3)])
+def test_the_cases_struck_on_the_named_nodes_are_kept(nodes, kept):
+    from asqcrit.corner import struck_on
+    cases = [_case("X"), _case("a_150_297#", "p"), _case("a_68_297#"), _case("X", "p")]
+    chosen = struck_on(cases, nodes)
+    assert len(chosen) == kept and all(c.junction.node in nodes for c in chosen)
+
+
+def test_a_named_node_that_no_case_strikes_fails():
+    from asqcrit.corner import struck_on
+    from asqcrit.study import StudyError
+    with pytest.raises(StudyError, match=r"no case is struck on a_68_297; struck nodes: X, a_150_297#"):
+        struck_on([_case("X"), _case("a_150_297#", "p")], ("X", "a_68_297"))
+
+
+def test_nodes_are_refused_for_a_bench_other_than_the_strike(tmp_path, capsys, stand_in):
+    code = main(["--build", str(tmp_path / "build"), "bench", "let_to_charge", "--nodes", "X"])
+    assert code == 1 and "--nodes chooses the struck nodes of the strike bench" in capsys.readouterr().err
+    assert decks_run(stand_in) == []
+
+
+def test_the_sign_off_strikes_the_nodes_that_the_rows_are_written_for():
+    import shlex
+    import tomllib
+    config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "set.toml").read_text())
+    (bench,) = [b for b in config["bench"] if b["name"] == "strike_inputiso1p_1"]
+    words = shlex.split(bench["command"])
+    nodes = tuple(words[words.index("--nodes") + 1:])
+    assert nodes == commands.CUT_NODES["sky130_fd_sc_hd__lpflow_inputiso1p_1"]

@@ -594,10 +594,9 @@ def project(tmp_path, monkeypatch):
     monkeypatch.setattr(kc, "shipped_liberty", lambda name, pdk_root=None: shipped_liberty(name, str(pdk)))
     corner_folder(root / "build/lib", CORNER)
     corner_folder(root / "build/lib_corners", "ss_100C_1v60", text=without_cell(OURS.read_text(), ISO))
-    corner_folder(root / "build/lib_corners", "ff_n40C_1v95", text=without_cell(OURS.read_text(), ISO))
     corner_folder(root / "build/lib_extracted", CORNER, "extracted")
     for name, judged in (("lpflow", [(CORNER, "plain")]),
-                         ("lpflow_corners", [("ss_100C_1v60", "plain"), ("ff_n40C_1v95", "plain")]),
+                         ("lpflow_corners", [("ss_100C_1v60", "plain")]),
                          ("lpflow_extracted", [(CORNER, "extracted")])):
         path = root / "build/signoff" / name / "report.json"
         path.parent.mkdir(parents=True)
@@ -613,13 +612,12 @@ def test_command_reads_the_default_inputs(project, capsys):
     assert not re.search(r"(^|[\s(`'\"=])/", text), text
     for name in ("build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib",
                  "build/lib_corners/ss_100C_1v60/asqcrit_lpflow__ss_100C_1v60.lib",
-                 "build/lib_corners/ff_n40C_1v95/asqcrit_lpflow__ff_n40C_1v95.lib",
                  "build/lib_extracted/tt_025C_1v80/asqcrit_lpflow_extracted__tt_025C_1v80.lib"):
         assert f"(`{name}`)" in text
-    assert "| `build/signoff/lpflow_corners/report.json` | PASS | plain at ff_n40C_1v95 |" in text
+    assert "| `build/signoff/lpflow_corners/report.json` | PASS | plain at ss_100C_1v60 |" in text
     assert "| `build/signoff/lpflow_extracted/report.json` | PASS | extracted at tt_025C_1v80 |" in text
     assert text.count("does not hold inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4 and "
-                      "inputisolatch_1") == 2
+                      "inputisolatch_1") == 1
     out = capsys.readouterr().out
     assert "ss_100C_1v60: the plain library does not hold inputiso1p_1, inputiso0n_1, isobufsrc_1" in out
     assert "tt_025C_1v80: ngspice models, rise 28.42 ps, fall 24.50 ps" in out

@@ -36,8 +36,7 @@ VOLTS_MATCH   = 0.005
 DEGREES_MATCH = 0.5
 
 # What asqcrit kit-compare reads when given no --library or no --report
-LIBRARIES = ("build/lib/tt_025C_1v80", "build/lib_corners/ss_100C_1v60", "build/lib_corners/ff_n40C_1v95",
-             "build/lib_extracted/tt_025C_1v80")
+LIBRARIES = ("build/lib/tt_025C_1v80", "build/lib_corners/ss_100C_1v60", "build/lib_extracted/tt_025C_1v80")
 REPORTS   = ("build/signoff/lpflow/report.json", "build/signoff/lpflow_corners/report.json",
              "build/signoff/lpflow_extracted/report.json")
 

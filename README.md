@@ -47,10 +47,10 @@ Each of the two commands below does its own set-up on a fresh machine.
 | `make study` | runs the main study on the embedded default: all six cells at the three tt corners on a local process pool |
 | `make test` | passes the unit and simulation tests |
 | `make liberty` | characterises the six lpflow cells (inputiso1p_1, inputiso0n_1, isobufsrc_1, isobufsrc_4, clkinvkapwr_8, and the latch inputisolatch_1 with its setup, hold and pulse-width constraints) and the chain stage at tt_025C_1v80 and writes `build/lib/tt_025C_1v80/asqcrit_lpflow__tt_025C_1v80.lib`, with `characterisation.md` and `.json` beside it (doc/liberty.rst), then maps `tests/cases/asqcrit_path.v` to the library with Yosys and times it in OpenSTA (into `mapped/` beside the library); it fails when the mapping or OpenSTA fails or warns, when an arc left out of the file has no row `asqcrit:liberty:arc:CELL/PIN/CORNER` in `signoff/pending`, or such a row names an arc that was written (a latch constraint table left out by its check at the grid's middle point or between its grid points counts as an arc: `asqcrit:liberty:arc:inputisolatch_1/D.hold_rise/CORNER`) |
-| `make liberty-corners` | characterises clkinvkapwr_8 and isobufsrc_4 at ss_100C_1v60 and ff_n40C_1v95 into `build/lib_corners/CORNER/asqcrit_lpflow__CORNER.lib`, the corner sample that CI judges (architecture section 5.6); `.venv/bin/asqcrit liberty --corners` with no corner writes every cell at all five corners of architecture section 2.1 |
+| `make liberty-corners` | characterises clkinvkapwr_8 and isobufsrc_4 at ss_100C_1v60 into `build/lib_corners/ss_100C_1v60/asqcrit_lpflow__ss_100C_1v60.lib`, the corner sample that CI judges (architecture section 5.6; the sample at ff_n40C_1v95 is cut, section 3); `.venv/bin/asqcrit liberty --corners` with no corner writes every cell at all five corners of architecture section 2.1 |
 | `make liberty-extracted` | runs `signoff extract signoff/lpflow_extracted.toml`, which writes the Magic extraction of each of the six lpflow cells to `build/extracted/CELL.spice`, and characterises exactly those files into `build/lib_extracted/tt_025C_1v80/asqcrit_lpflow_extracted__tt_025C_1v80.lib` (no stage, since it has no layout), with the same reports and mapping; it fails before the first simulation when a cell's file is missing or garbled, and on the pending list it reads the rows `asqcrit:liberty_extracted:arc:CELL/PIN/CORNER` |
 | `make ring` | writes the Liberty at the three tt corners, then at each runs the 31-stage ring of chain stages in ngspice (the mean of cycles 3 to 8, with the step checked against a quarter of it) and times it in OpenSTA from the written library (`sta/ring_period.tcl`), runs the chain benches over the CI capture list for the chain's stage delay and path limits, and writes `reports/ring.md` and its record `reports/ring.json` |
-| `.venv/bin/asqcrit kit-compare` | after `make liberty`, `make liberty-corners`, `make liberty-extracted` and the three signoff runs, compares cell_leakage_power and each input pin's capacitances of every lpflow cell that a written library holds with the kit's Liberty of the same corner, naming the lpflow cells that the library does not hold, takes each library's reference median and worst arcs item from the one signoff report that judges its corner and kind, runs clkinvkapwr_8 A to Y under both of the kit's model sets (`libs.tech/combined` and `libs.tech/ngspice`), one run for each input edge, and writes `reports/kit_compare.md`, which holds the kit's values and is never committed. `--library FOLDER` names a library's corner folder and `--report FILE` a signoff report, and each can be repeated (default: the corner folders `build/lib/tt_025C_1v80`, `build/lib_corners/ss_100C_1v60`, `build/lib_corners/ff_n40C_1v95` and `build/lib_extracted/tt_025C_1v80`, and `report.json` of `build/signoff/lpflow`, `lpflow_corners` and `lpflow_extracted`), and `--arc-corners` the corners of the model-set arc (doc/liberty.rst, section 10) |
+| `.venv/bin/asqcrit kit-compare` | after `make liberty`, `make liberty-corners`, `make liberty-extracted` and the three signoff runs, compares cell_leakage_power and each input pin's capacitances of every lpflow cell that a written library holds with the kit's Liberty of the same corner, naming the lpflow cells that the library does not hold, takes each library's reference median and worst arcs item from the one signoff report that judges its corner and kind, runs clkinvkapwr_8 A to Y under both of the kit's model sets (`libs.tech/combined` and `libs.tech/ngspice`), one run for each input edge, and writes `reports/kit_compare.md`, which holds the kit's values and is never committed. `--library FOLDER` names a library's corner folder and `--report FILE` a signoff report, and each can be repeated (default: the corner folders `build/lib/tt_025C_1v80`, `build/lib_corners/ss_100C_1v60` and `build/lib_extracted/tt_025C_1v80`, and `report.json` of `build/signoff/lpflow`, `lpflow_corners` and `lpflow_extracted`), and `--arc-corners` the corners of the model-set arc (doc/liberty.rst, section 10) |
 | `make chain` | runs the chain benches at the three tt corners over the whole capture list (12 charges and 28 check LETs for each model), measures the hold phase against its sizing rule and the decode error with the hold moved a quarter of a stage delay either way, and writes `reports/chain.md` |
 
 The main study writes the outputs below. The reports are small and committed; the lookup
@@ -162,7 +162,14 @@ the CI sample, so its strike rows (playback and recorded critical charges) carry
 `corners = ["tt_025C_1v80"]` with that reason, and its other two corners stand on
 `signoff/pending` until `signoff/release.toml` judges them. Its junction-bias row and the
 `step_convergence` rows still run at every tt corner, and clkinvkapwr_8 keeps every accuracy
-row of the strike study at every tt corner for both current models. Its spec rows are the playback gates `width_playback` and
+row of the strike study at every tt corner for both current models. `.ci/run` then took
+60.8 minutes on commit 58eccb6, when the latch's constraint tables were refined between their
+grid points, so the next two cuts of architecture section 6 apply: the corner sample at
+ff_n40C_1v95 (below), and inputiso1p_1's struck cases other than its output X and the NOR
+output a_68_297#. Its strike bench runs with `--nodes X 'a_68_297#'`, which leaves out the
+case through a_150_297# (the CI sample's forward-bias ladder), and `python3 -m asqcrit rows`
+writes the rows of the nodes struck. Both cuts stand on `signoff/pending` until the release
+configuration judges them. Its spec rows are the playback gates `width_playback` and
 `charge_playback` of each cell (worst error over its bound at most 1.0), the hand checks
 `let_to_charge` and `bias_model_charge`, the junction bias `struck_junction_bias` of each
 cell, and one recorded row for the critical charge of every struck case
@@ -219,11 +226,11 @@ configurations' `[spice] options`), at which the devices and not the solver's co
 ground carry the leakage.
 
 `signoff run signoff/lpflow_corners.toml` is the sign-off of clkinvkapwr_8 and isobufsrc_4 at
-ss_100C_1v60 and ff_n40C_1v95, run after `make liberty-corners`, with the same checks and the
-kit's median bound of 25% at each corner. The other four cells at those corners, the latch's
-constraints there, and the two tt corners at -40 C and 125 C are written by
-`.venv/bin/asqcrit liberty --corners` and stand on `signoff/pending` until the release
-configuration judges them.
+ss_100C_1v60, run after `make liberty-corners`, with the same checks and the kit's median
+bound of 25%. Its sample at ff_n40C_1v95 is cut (above). The other four cells at
+ss_100C_1v60, the latch's constraints there, every cell at ff_n40C_1v95, and the two tt
+corners at -40 C and 125 C are written by `.venv/bin/asqcrit liberty --corners` and stand on
+`signoff/pending` until the release configuration judges them.
 
 `signoff run signoff/lpflow_extracted.toml` is the sign-off of the library from extracted
 netlists, run after `make liberty-extracted`. signoff extracts the cells again in its own
@@ -243,12 +250,14 @@ fail. The figures of both libraries side by side are in the Liberty datasheet, s
 the pending list.
 
 Pinned to two cores (`taskset -c 0,1`) on a clean clone with an empty HOME on an idle
-machine, `.ci/run` took 2254 s (37.6 minutes) on commit ba39ae0: set-up 33 s, `make test`
-132 s, `make liberty` 276 s, `signoff run signoff/lpflow.toml` 240 s, `make liberty-corners`
-145 s, its sign-off 5 s, the extraction and `make liberty-extracted` 244 s, their sign-off
-18 s, and `signoff run signoff/set.toml` 1159 s. That lies under the 54 minutes at which
-architecture section 6 cuts the CI sample, so the corner sample at ff_n40C_1v95, the next
-cut, stays in CI.
+machine, `.ci/run` took 3647 s (60.8 minutes) on commit 58eccb6: set-up 28 s, `make test`
+156 s, `make liberty` 603 s, `signoff run signoff/lpflow.toml` 436 s, `make liberty-corners`
+204 s (ss_100C_1v60 74 s, ff_n40C_1v95 128 s), its sign-off 5 s, the extraction and
+`make liberty-extracted` 690 s, their sign-off 21 s, and `signoff run signoff/set.toml`
+1502 s. The same host took 439 s for the `make liberty` of the commit before the latch's
+constraint tables were refined, and hosts differ: commit ba39ae0 took 2254 s on another. That run passed 54 minutes, so the CI sample is cut by architecture section 6 as
+section 3 gives, with the corner sample at ff_n40C_1v95 and inputiso1p_1's case through
+a_150_297#; those are all the cuts that section lists.
 
 ## 4 Files
 
