@@ -437,3 +437,23 @@ def test_each_table_is_written_on_its_own_indices_with_its_template(tmp_path):
     assert written.tables[("hold", "rise")][2][3][2] == pytest.approx(0.032, rel=1e-9, abs=0)
     assert written.tables[("hold", "fall")][0] == (0.01, 0.5, 1.5)
     assert written.pulse == ((0.01, 0.5, 1.0, 1.5), pytest.approx([0.15, 0.12, 0.11, 0.08], rel=1e-9, abs=0))
+
+
+# -----------------------------------------------------------------------------
+# The bench's figures
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_bench_s_worst_is_its_greatest_entry_in_both_orders(monkeypatch, capsys, order):
+    from types import SimpleNamespace
+
+    from asqcrit import bench
+    entries = [bt.Entry("hold", "rise", 0.3, 0.03, 100e-12, 106e-12),      # 0.57 of the bound
+               bt.Entry("setup", "fall", 0.2, 0.9, 376e-12, 420e-12)]      # 1.05 of it
+    monkeypatch.setattr(bt, "unseen", lambda *args: ([entries[k] for k in order], ["min_pulse_width rise_constraint"]))
+    setup = SimpleNamespace(corner=CORNERS["tt_025C_1v80"])
+    figures = dict(bench.latch_between(None, setup, None))
+    assert figures["entries"] == 2 and figures["misses"] == 1
+    assert figures["worst_ratio"] == pytest.approx(44 / 42, rel=1e-9, abs=0)
+    out = capsys.readouterr().out
+    assert "inputisolatch_1 min_pulse_width rise_constraint is not written, so it is not judged here" in out
+    assert "1 of 2 entries miss; the worst is setup_falling, D falls" in out

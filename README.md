@@ -257,7 +257,13 @@ machine, `.ci/run` took 3647 s (60.8 minutes) on commit 58eccb6: set-up 28 s, `m
 1502 s. The same host took 439 s for the `make liberty` of the commit before the latch's
 constraint tables were refined, and hosts differ: commit ba39ae0 took 2254 s on another. That run passed 54 minutes, so the CI sample is cut by architecture section 6 as
 section 3 gives, with the corner sample at ff_n40C_1v95 and inputiso1p_1's case through
-a_150_297#; those are all the cuts that section lists.
+a_150_297#; those are all the cuts that section lists. With both cuts, `.ci/run` took 3541 s
+(59.0 minutes) on commit c6c236d on the same host, pinned and idle in the same way: set-up
+29 s, `make test` 148 s, `make liberty` 612 s, `signoff run signoff/lpflow.toml` 395 s,
+`make liberty-corners` 72 s and its sign-off 3 s, the extraction and `make liberty-extracted`
+677 s and their sign-off 22 s, and `signoff run signoff/set.toml` 1579 s, where the chain
+bench, which runs beside the strike benches, ends last. That is still past 54 minutes, and no
+further cut is written in architecture section 6.
 
 ## 4 Files
 
