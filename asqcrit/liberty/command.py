@@ -229,6 +229,13 @@ def report_text(record: dict, command: str, stamp: str, path: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
+def miss_text(miss: dict) -> str:
+    """A constraint table's worst miss between grid points: where, and its values."""
+    where = f"{miss['related']:g}" + ("" if miss["constrained"] is None else f" and {miss['constrained']:g}")
+    return (f"{miss['ratio']:.2f} of the bound at slews {where} ns (table {miss['table'] * 1e12:.1f} ps, "
+            f"search {miss['direct'] * 1e12:.1f} ps)")
+
+
 def constraint_lines(name: str, found: dict) -> list[str]:
     short = name.removeprefix("sky130_fd_sc_hd__lpflow_")
     ps = lambda v: f"{v * 1e12:.1f}"
@@ -258,10 +265,7 @@ def constraint_lines(name: str, found: dict) -> list[str]:
     for key, table in found["tables"].items():
         size = f"{len(table['related'])}" + ("" if table["constrained"] is None else f" x {len(table['constrained'])}")
         miss = table["miss"]
-        left = "none" if miss is None else (
-            f"{miss['ratio']:.2f} at {miss['related']:g}" + ("" if miss["constrained"] is None else
-                                                             f", {miss['constrained']:g}")
-            + f" ns (table {ps(miss['table'])}, search {ps(miss['direct'])})")
+        left = "none" if miss is None else miss_text(miss)
         lines.append(f"| {key} | {size} | {_n(sorted(table['added']['related']))} | "
                      f"{_n(sorted(table['added']['constrained']))} | {table['checked']} | {left} | "
                      f"{'no' if miss else 'yes'} |")
@@ -423,11 +427,8 @@ def run(args, runner_factory) -> int:
                 pin = r.cell.latch[1] if kind == "pulse" else r.cell.latch[0]
                 size = f"{len(related)}" + ("" if constrained is None else f" x {len(constrained)}")
                 miss = r.constraints.misses.get((kind, edge))
-                state = "written" if miss is None else (
-                    f"left out: {miss['ratio']:.2f} of the bound at slews {miss['related']:g}"
-                    + ("" if miss["constrained"] is None else f" and {miss['constrained']:g}")
-                    + f" ns (table {miss['table'] * 1e12:.1f} ps, search {miss['direct'] * 1e12:.1f} ps) "
-                    f"after {lg.LEVELS} rounds of added slews")
+                state = ("written" if miss is None else
+                         f"left out: {miss_text(miss)} after {lg.LEVELS} rounds of added slews")
                 print(f"{name}: {r.cell.short} {constraint_key(pin, kind, edge)}: grid {size}, "
                       f"{r.constraints.checked[(kind, edge)]} middles checked, {state}")
             for edge, slew in r.constraints.zero:

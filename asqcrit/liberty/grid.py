@@ -62,9 +62,14 @@ def inside(slews: tuple[float, ...], loads: tuple[float, ...], points) -> list[t
     return out
 
 
+def middle(a: float, b: float) -> float:
+    """The middle of an interval, to six digits, as an index holds it."""
+    return float(f"{(a + b) / 2:.6g}")
+
+
 def split(axis: tuple[float, ...], intervals: set[int]) -> tuple[float, ...]:
     """axis with the middle of each named interval added."""
-    added = [float(f"{(axis[k] + axis[k + 1]) / 2:.6g}") for k in sorted(intervals)]
+    added = [middle(axis[k], axis[k + 1]) for k in sorted(intervals)]
     return tuple(sorted(set(axis) | set(added)))
 
 

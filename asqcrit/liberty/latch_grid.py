@@ -21,11 +21,6 @@ PULSE  = ("pulse", "rise")  # the pulse width's table: the greater of the two da
 TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"), PULSE)
 
 
-def middle(a: float, b: float) -> float:
-    """The middle of an interval, as grid.split adds it."""
-    return float(f"{(a + b) / 2:.6g}")
-
-
 def window(table: float) -> float:
     """Seconds each side of a table value within which every direct value lies
     within CHECK of the bound at that direct value."""
@@ -116,11 +111,11 @@ class Grid:
         middle of a cell; i and j name the intervals."""
         r = self.related
         if self.constrained is None:
-            return [("related", i, 0, middle(r[i], r[i + 1]), None) for i in range(len(r) - 1)]
+            return [("related", i, 0, g.middle(r[i], r[i + 1]), None) for i in range(len(r) - 1)]
         c = self.constrained
-        out = [("related", i, j, middle(r[i], r[i + 1]), c[j]) for i in range(len(r) - 1) for j in range(len(c))]
-        out += [("constrained", i, j, r[i], middle(c[j], c[j + 1])) for i in range(len(r)) for j in range(len(c) - 1)]
-        out += [("centre", i, j, middle(r[i], r[i + 1]), middle(c[j], c[j + 1]))
+        out = [("related", i, j, g.middle(r[i], r[i + 1]), c[j]) for i in range(len(r) - 1) for j in range(len(c))]
+        out += [("constrained", i, j, r[i], g.middle(c[j], c[j + 1])) for i in range(len(r)) for j in range(len(c) - 1)]
+        out += [("centre", i, j, g.middle(r[i], r[i + 1]), g.middle(c[j], c[j + 1]))
                 for i in range(len(r) - 1) for j in range(len(c) - 1)]
         return out
 
