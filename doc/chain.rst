@@ -22,10 +22,13 @@ the inverter and the feedback inverter latch the stage input, and Q keeps the st
 
 The trigger ``cells/asqcrit_trigger.spice`` is an SR latch of two NAND gates. The readout Q of
 stage 11 sets it when it falls, and RESET_B low holds the latch output ``sb`` high, which
-holds the pass state. The trigger delay is two stages of the chain held in the pass state, so
-that it follows the stage delay over temperature, and a gate load of five devices of
-3.01 um on ``sb`` sets the phase of the hold by the rule of section 3. EN is driven from the last delay tap through two
-inversions and EN_B through three, so that both change within one small inverter delay.
+holds the pass state. The trigger's latch comes up in the hold state at power-up, so RESET_B
+must be held low through power-up, or pulsed low after it and after any loss of supply, before
+the chain can capture. The trigger delay is two stages of the chain held in the pass state, so
+that it follows the stage delay over temperature, and a gate load of five devices of 3.01 um
+on ``sb`` sets the phase of the hold by the rule of section 3. EN is driven from the last
+delay tap through two inversions and EN_B through three, so that both change within one small
+inverter delay.
 
 2 Device sizes
 ==============
@@ -262,6 +265,12 @@ strike's leading edge is abrupt and its trailing edge slow, and the count errs b
 share of a stage that section 3 gives. The worst ratio therefore depends on the hold phase,
 which the rule of section 3 sets.
 
+A judged capture must decode to within one stage delay of its struck-node width, and the
+decode ratio of section 4 is its error over the stage delay. The bound of one stage delay is
+met at the three tt corners at 1.8 V with nominal devices. At the fast corners at 1.95 V
+(ff_n40C_1v95 and ff_125C_1v95), and with device mismatch at tt_025C_1v80, the decode error
+passes one stage delay, and rescaling from a ring frequency (section 7) does not correct it.
+
 The capture list of each model holds 12 charges (LET 1.5 to 100) and 28 check LETs at
 2 x 1.15^k for k = 0 to 27. CI judges the 12 charges and the 14 check LETs with k even (52
 captures a corner and the two held-current captures); ``asqcrit chain`` judges all 40 of each
@@ -327,7 +336,9 @@ by the ring's simulated frequency over the given one. The chain's measured stage
 the named model's path limit are both multiplied by that ratio, and a run decodes to the
 greater of its count times the scaled stage delay and the scaled limit. A ring that runs 5%
 slow on silicon therefore moves every width by exactly 5%, and at the simulated frequency
-the widths are exactly the decoder's.
+the widths are exactly the decoder's. The rescaled widths keep the bound of one stage delay
+only where section 5 states it, so a ring frequency does not extend the bound to the fast
+corners or to a chip with device mismatch.
 
 The simulated frequency, the stage delay and both path limits of each corner are read from
 ``reports/ring.json``, which ``make ring`` writes. The two current models have their own

@@ -1266,3 +1266,9 @@ with leakage at gmin = 1e-15 S (DH to DJ are findings 40, 41 and 53 of the fifth
      - Refined at grid-line and cell middles to 10% or 4 ps (Liberty datasheet,
        section 4).
      - bench ``latch_between``, fault ``latch_kit_grid``
+   * - DU
+     - The chain datasheet omitted the reset at power-up, as the trigger's latch comes up in
+       hold, and that the decode bound fails at 1.95 V and with mismatch.
+     - medium
+     - Sections 1, 5 and 7 state both.
+     - None: documents only.
